@@ -1,0 +1,59 @@
+# GOPAD
+TCLSH ?= tclsh
+TIMED := tools/timed
+CELL := sky130_fd_io__top_gpiov2
+CORNERS := tt_025C_1v80_3v30
+LIBERTY = $(wildcard build/liberty/*.lib)
+RESULTS := build/results/gpiov2
+
+.PHONY: check test build read synth accuracy check-kit check-capacitance check-arcs check-pending signoff pending-list clean
+
+# The CI sample, in the order the README gives
+check:
+	rm -f build/report/core_seconds.tsv
+	$(TIMED) test $(MAKE) --no-print-directory test
+	$(TIMED) build ./gopad build --grid ci
+	$(TIMED) read $(MAKE) --no-print-directory read synth
+	$(TIMED) accuracy $(MAKE) --no-print-directory accuracy
+	$(TIMED) signoff $(MAKE) --no-print-directory signoff
+	$(TIMED) arcs $(MAKE) --no-print-directory check-arcs
+	$(MAKE) --no-print-directory check-pending
+	$(TCLSH) tools/core_total.tcl build/report/core_seconds.tsv
+
+test:
+	$(TCLSH) tests/all.tcl
+
+build:
+	./gopad build --grid ci
+
+read:
+	sta -no_init -no_splash -exit sta/read_all.tcl
+
+synth:
+	@set -e; for lib in build/liberty/*.lib; do yosys -q -p "read_liberty -lib $$lib; script synth/map.ys"; done
+
+accuracy: check-kit check-capacitance
+
+check-kit:
+	@for c in $(CORNERS); do \
+	  $(TCLSH) lib/check/kit.tcl --liberty build/liberty/$(CELL)__$$c.lib --report build/report/kit_$$c.md || exit 1; \
+	done
+
+check-capacitance:
+	@for c in $(CORNERS); do \
+	  $(TCLSH) lib/check/capacitance.tcl --liberty build/liberty/$(CELL)__$$c.lib \
+	    --direct $(RESULTS)/$$c/capacitance.tsv --report build/report/capacitance_$$c.md || exit 1; \
+	done
+
+check-arcs:
+	$(TCLSH) lib/check/arcs.tcl --report build/signoff/gopad/report.json --results $(RESULTS) --liberty build/liberty
+
+signoff:
+	signoff run signoff/gopad.toml 2>&1 | tee build/report/signoff.log; \
+	  tail -n 1 build/report/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+
+check-pending:
+	$(TCLSH) lib/check/pending.tcl signoff/pending
+
+clean:
+	rm -rf build

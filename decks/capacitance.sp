@@ -1,0 +1,22 @@
+* gopad capacitance bench {CELL} {CORNER} {METHOD}
+.lib {MODELS} {PROCESS}
+.include {PAD_NETLIST}
+.include {DRIVER_NETLIST}
+.option seed=1
+.temp {TEMP}
+
+* rails
+{RAILS}
+
+* each pin through its own zero-volt sense source, pulsed in its own slot
+{SOURCES}
+
+* pad under test
+{DUT}
+{LOAD_LINE}
+
+.control
+tran {STEP} {STOP}
+{MEASURES}
+.endc
+.end

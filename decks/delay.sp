@@ -1,0 +1,37 @@
+* gopad delay bench {CELL} {CORNER} load {LOAD_PF} pF
+.lib {MODELS} {PROCESS}
+.include {PAD_NETLIST}
+.include {DRIVER_NETLIST}
+.option seed=1
+.temp {TEMP}
+
+* rails
+{RAILS}
+
+* OUT and OE_N driven by buf_4 from the pad's own VCCD node, with a capacitor for the pin transition
+vin_out in_out 0 pwl({PWL_OUT})
+vin_oe in_oe 0 pwl({PWL_OE})
+xdrv_out in_out vssd vssd vccd vccd out {DRIVER}
+xdrv_oe in_oe vssd vssd vccd vccd oe_n {DRIVER}
+cslew_out out 0 {DRIVE0}
+cslew_oe oe_n 0 {DRIVE0}
+
+* pad under test
+{DUT}
+
+* board: load, pulls to the opposite rail for the three-state edges, precharge before the low enable
+cload pad 0 {LOAD}
+vpullup pullup 0 {VDDIO}
+vctl_down ctl_down 0 pwl({PWL_DOWN})
+vctl_up ctl_up 0 pwl({PWL_UP})
+vctl_pre ctl_pre 0 pwl({PWL_PRE})
+spull_down pad 0 ctl_down 0 sw_pull
+spull_up pad pullup ctl_up 0 sw_pull
+spre pad pullup ctl_pre 0 sw_pre
+.model sw_pull sw vt=0.5 vh=0.1 ron={PULL_OHM} roff=1e12
+.model sw_pre sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+.control
+{POINTS}
+.endc
+.end

@@ -1,0 +1,410 @@
+# Benches
+namespace eval ::gopad::bench {}
+
+# Fill a deck template
+proc ::gopad::bench::fill {template fields} {
+    set file [file join $::gopad::root decks $template]
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    set map {}
+    dict for {key value} $fields {
+        lappend map "{$key}" $value
+    }
+    set text [string map $map $text]
+    if {[regexp {\{[A-Z][A-Z0-9_]*\}} $text field]} {
+        error "deck template $template: field $field was not filled"
+    }
+    return $text
+}
+
+# SPICE node of a pin or rail
+proc ::gopad::bench::node {name} {
+    return [string tolower [string map {[ _ ] {}} $name]]
+}
+
+# Rail sources at the corner's supplies
+proc ::gopad::bench::rails {pad corner} {
+    set lines {}
+    dict for {rail info} [dict get $pad rails] {
+        set volts [rail_voltage $pad $corner $rail]
+        lappend lines "v_[node $rail] [node $rail] 0 $volts"
+    }
+    return [join $lines \n]
+}
+
+# A rail's voltage at a corner
+proc ::gopad::bench::rail_voltage {pad corner rail} {
+    set nominal [dict get $pad rails $rail voltage]
+    if {$nominal == 0} {
+        return 0
+    }
+    # Core rails follow the corner's VCCD, I/O rails its VDDIO
+    if {abs($nominal - 1.8) < 1e-9} {
+        return [dict get $corner vccd]
+    }
+    return [dict get $corner vddio]
+}
+
+# Pad instance: driven pins on their own nets, off-path pins tied, the rest open
+proc ::gopad::bench::dut {pad driven} {
+    set nodes {}
+    foreach port [dict get $pad ports] {
+        if {[dict exists $pad rails $port]} {
+            lappend nodes [node $port]
+        } elseif {$port in $driven} {
+            lappend nodes [node $port]
+        } elseif {[dict exists $pad pins $port value]} {
+            set pin [dict get $pad pins $port]
+            set tie [expr {[dict get $pin value] ? [dict get $pin rail] : [dict get $pin ground]}]
+            lappend nodes [node $tie]
+        } else {
+            # Ports with no logic stay unconnected (finding R1)
+            lappend nodes open_[node $port]
+        }
+    }
+    return "xdut [join $nodes] [dict get $pad cell]"
+}
+
+# A time in ns as SPICE text, to 10 fs
+proc ::gopad::bench::ns {t} {
+    return [format %.5fn $t]
+}
+
+# PWL text from time-value pairs in ns and V
+proc ::gopad::bench::pwl {pairs} {
+    set out {}
+    foreach {t v} $pairs {
+        lappend out [ns $t] [format %.6g $v]
+    }
+    return [join $out]
+}
+
+# Event times of the delay bench, in ns
+proc ::gopad::bench::delay_times {load_pf} {
+    set half [expr {6.0 + 0.35 * $load_pf}]
+    set window 5.0
+    set e1 1.0
+    set e2 [expr {$e1 + $half}]
+    set e3 [expr {$e2 + $half}]
+    set e4 [expr {$e3 + $half}]
+    set e5 [expr {$e4 + $window}]
+    set e6 [expr {$e5 + 3.5}]
+    set e7 [expr {$e6 + $half}]
+    set stop [expr {$e7 + $window}]
+    return [dict create e1 $e1 e2 $e2 e3 $e3 e4 $e4 e5 $e5 e6 $e6 e7 $e7 stop $stop]
+}
+
+# Control lines measuring one point of the delay bench
+proc ::gopad::bench::delay_point {k times vpin vpad th} {
+    dict with times {}
+    set mid [expr {[dict get $th delay_pct] / 100.0}]
+    set lo [expr {[dict get $th slew_lower_pct] / 100.0}]
+    set hi [expr {[dict get $th slew_upper_pct] / 100.0}]
+    set pm [expr {$mid * $vpin}]
+    set pl [expr {$lo * $vpin}]
+    set ph [expr {$hi * $vpin}]
+    set qm [expr {$mid * $vpad}]
+    set ql [expr {$lo * $vpad}]
+    set qh [expr {$hi * $vpad}]
+    set lines {}
+    # Pin transition, delay and PAD transition of one edge
+    set edge {{name pin pinedge padedge start} {
+        upvar 1 lines lines pm pm pl pl ph ph qm qm ql ql qh qh k k
+        set td [ns [expr {$start - 0.5}]]
+        if {$pinedge eq "rise"} {
+            lappend lines "meas tran s_${name}_$k trig v($pin) val=$pl rise=1 td=$td targ v($pin) val=$ph rise=1 td=$td"
+        } else {
+            lappend lines "meas tran s_${name}_$k trig v($pin) val=$ph fall=1 td=$td targ v($pin) val=$pl fall=1 td=$td"
+        }
+        if {$padedge eq ""} return
+        lappend lines "meas tran d_${name}_$k trig v($pin) val=$pm $pinedge=1 td=$td targ v(pad) val=$qm $padedge=1 td=$td"
+        if {$padedge eq "rise"} {
+            lappend lines "meas tran t_${name}_$k trig v(pad) val=$ql rise=1 td=$td targ v(pad) val=$qh rise=1 td=$td"
+        } else {
+            lappend lines "meas tran t_${name}_$k trig v(pad) val=$qh fall=1 td=$td targ v(pad) val=$ql fall=1 td=$td"
+        }
+    } ::gopad::bench}
+    apply $edge en_rise oe_n fall rise $e1
+    apply $edge out_fall out fall fall $e2
+    apply $edge out_rise out rise rise $e3
+    apply $edge en_fall oe_n fall fall $e6
+    # Disable: from the OE_N crossing until the driver's rail current falls to 10% of its value before the edge
+    foreach {name start source} [list dis_high $e4 v_vddio dis_low $e7 v_vssio] {
+        apply $edge $name oe_n rise "" $start
+        set td [ns [expr {$start - 0.5}]]
+        set at [ns [expr {$start - 0.1}]]
+        lappend lines "meas tran i_${name}_$k find i($source) at=$at"
+        lappend lines "let th_${name}_$k = 0.1 * i_${name}_$k"
+        set sense [expr {$source eq "v_vddio" ? "rise" : "fall"}]
+        lappend lines "meas tran d_${name}_$k trig v(oe_n) val=$pm rise=1 td=$td targ i($source) val=\$&th_${name}_$k $sense=1 td=$td"
+    }
+    return $lines
+}
+
+# Measure names of one delay point
+proc ::gopad::bench::delay_names {k} {
+    set names {}
+    foreach name {en_rise out_fall out_rise en_fall} {
+        lappend names s_${name}_$k d_${name}_$k t_${name}_$k
+    }
+    foreach name {dis_high dis_low} {
+        lappend names s_${name}_$k i_${name}_$k d_${name}_$k
+    }
+    return $names
+}
+
+# Delay deck for one load, looping over the drive settings
+proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists} {
+    set times [delay_times $load_pf]
+    dict with times {}
+    set vpin [dict get $corner vccd]
+    set vpad [dict get $corner vddio]
+    set oe [list 0 $vpin $e1 $vpin [expr {$e1 + 0.01}] 0 $e4 0 [expr {$e4 + 0.01}] $vpin \
+        $e6 $vpin [expr {$e6 + 0.01}] 0 $e7 0 [expr {$e7 + 0.01}] $vpin]
+    set out [list 0 $vpin $e2 $vpin [expr {$e2 + 0.01}] 0 $e3 0 [expr {$e3 + 0.01}] $vpin \
+        $e5 $vpin [expr {$e5 + 0.01}] 0]
+    set down [list 0 1 [expr {$e1 - 0.5}] 1 [expr {$e1 - 0.49}] 0 [expr {$e4 - 1}] 0 \
+        [expr {$e4 - 0.99}] 1 [expr {$e5 + 0.2}] 1 [expr {$e5 + 0.21}] 0]
+    set up [list 0 0 [expr {$e7 - 1}] 0 [expr {$e7 - 0.99}] 1]
+    set pre [list 0 0 [expr {$e5 + 0.5}] 0 [expr {$e5 + 0.51}] 1 [expr {$e5 + 2.5}] 1 [expr {$e5 + 2.51}] 0]
+    set points {}
+    set names {}
+    set k 0
+    foreach drive $drives {
+        lappend points "* drive $k: [format %g $drive] pF"
+        lappend points "alter cslew_out [format %gp $drive]" "alter cslew_oe [format %gp $drive]"
+        lappend points "tran [set ::gopad::step_ps]p [ns $stop]"
+        lappend points {*}[delay_point $k $times $vpin $vpad $th]
+        # Keep the OUT edge of the middle drive for signoff's driver waveform
+        if {$k == 1} {
+            lappend points "wrdata edge_out.txt v(out)"
+        }
+        foreach name [delay_names $k] {
+            lappend points "echo \"$name = \$&$name\" >> measures.txt"
+            lappend names $name
+        }
+        incr k
+    }
+    set deck [fill delay.sp [dict create \
+        CELL [dict get $pad cell] CORNER [dict get $corner name] LOAD_PF $load_pf \
+        MODELS [::gopad::kit::path models] PROCESS [dict get $corner process] \
+        PAD_NETLIST [dict get $netlists pad] DRIVER_NETLIST [dict get $netlists driver] \
+        DRIVER sky130_fd_sc_hd__buf_4 TEMP [dict get $corner temp] \
+        RAILS [rails $pad $corner] DUT [dut $pad {OUT OE_N PAD}] \
+        PWL_OUT [pwl $out] PWL_OE [pwl $oe] PWL_DOWN [pwl $down] PWL_UP [pwl $up] PWL_PRE [pwl $pre] \
+        DRIVE0 [format %gp [lindex $drives 0]] LOAD [format %gp $load_pf] VDDIO $vpad \
+        PULL_OHM [dict get $th pull_ohm] POINTS [join $points \n]]]
+    return [dict create deck $deck names $names cost [expr {$stop * [llength $drives]}]]
+}
+
+# Delay rows of one run
+proc ::gopad::bench::delay_rows {dir load_pf drives values vpad pull_ohm} {
+    set rows {}
+    set k 0
+    foreach drive $drives {
+        set v [lmap name [delay_names $k] {dict get $values $name}]
+        lassign $v sr_en dr_en tr_en sf_out df_out tf_out sr_out dr_out tr_out sf_en df_en tf_en \
+            s_dh i_dh d_dh s_dl i_dl d_dl
+        # The driver must hold PAD against the pull before a disable edge
+        set pull [expr {$vpad / $pull_ohm}]
+        if {!($i_dh < -0.5 * $pull)} {
+            error "run $dir drive $k: VDDIO current before the disable edge is $i_dh A, not a driver holding PAD high against [format %.3g $pull] A"
+        }
+        if {!($i_dl > 0.5 * $pull)} {
+            error "run $dir drive $k: VSSIO current before the disable edge is $i_dl A, not a driver holding PAD low against [format %.3g $pull] A"
+        }
+        set ns 1e9
+        lappend rows [list out_pad OUT combinational positive_unate rise $k $sr_out $load_pf $dr_out $tr_out $dir]
+        lappend rows [list out_pad OUT combinational positive_unate fall $k $sf_out $load_pf $df_out $tf_out $dir]
+        lappend rows [list oe_pad_enable OE_N three_state_enable negative_unate rise $k $sr_en $load_pf $dr_en $tr_en $dir]
+        lappend rows [list oe_pad_enable OE_N three_state_enable negative_unate fall $k $sf_en $load_pf $df_en $tf_en $dir]
+        lappend rows [list oe_pad_disable OE_N three_state_disable positive_unate [disable_edge high] $k $s_dh $load_pf $d_dh 0 $dir]
+        lappend rows [list oe_pad_disable OE_N three_state_disable positive_unate [disable_edge low] $k $s_dl $load_pf $d_dl 0 $dir]
+        incr k
+    }
+    # Seconds to ns for times
+    set out {}
+    foreach row $rows {
+        lassign $row arc pin type sense edge drive slew load delay transition run
+        foreach value [list $slew $delay $transition] {
+            if {$value < 0} {
+                error "run $dir: negative time $value in $arc $edge drive $drive"
+            }
+        }
+        lappend out [list $arc $pin $type $sense $edge $drive \
+            [format %.6g [expr {$slew * 1e9}]] $load [format %.6g [expr {$delay * 1e9}]] \
+            [format %.6g [expr {$transition * 1e9}]] $run]
+    }
+    return $out
+}
+
+# Liberty table of a disable edge by the PAD level before it
+proc ::gopad::bench::disable_edge {level} {
+    # Set from OpenSTA's reading of three_state_disable tables
+    return [dict get {high fall low rise} $level]
+}
+
+# Pins whose capacitance is measured, with the level each is held at
+proc ::gopad::bench::capacitance_pins {pad set} {
+    set pins {}
+    dict for {pin info} [dict get $pad pins] {
+        set class [dict get $info class]
+        if {$set eq "pad"} {
+            if {$class eq "pad"} {
+                lappend pins $pin
+            }
+        } elseif {$class in {data enable mode mode_h}} {
+            lappend pins $pin
+        }
+    }
+    return $pins
+}
+
+# Capacitance deck: every pin of a set pulsed in turn
+#   set: core (OE_N = 0) or pad (OE_N = 1, input buffer on)
+#   method: gate (core pins by buf_4, others by PWL) or direct (ideal PWL of the given 20-80% transitions)
+proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} {
+    set slot 4.0
+    set start 1.0
+    set pins [capacitance_pins $pad $set]
+    set sources {}
+    set measures {}
+    set names {}
+    set driven {}
+    set lo [expr {[dict get $th slew_lower_pct] / 100.0}]
+    set hi [expr {[dict get $th slew_upper_pct] / 100.0}]
+    set k 0
+    foreach pin $pins {
+        set info [dict get $pad pins $pin]
+        set net [node $pin]
+        lappend driven $pin
+        set rail [expr {$pin eq "PAD" ? "VDDIO" : [dict get $info rail]}]
+        set volts [rail_voltage $pad $corner $rail]
+        set held [expr {$pin eq "PAD" ? 0 : [dict get $info value]}]
+        set t1 [expr {$start + 2 * $k * $slot}]
+        set t2 [expr {$t1 + $slot}]
+        set t3 [expr {$t2 + $slot}]
+        set v0 [expr {$held * $volts}]
+        set v1 [expr {(1 - $held) * $volts}]
+        # First edge leaves the held level, second returns to it
+        set first [expr {$held ? "fall" : "rise"}]
+        set second [expr {$held ? "rise" : "fall"}]
+        if {$method eq "gate" && [dict get $info class] in {data enable mode}} {
+            lappend sources "vin_$net in_$net 0 pwl([pwl [list 0 $v0 $t1 $v0 [expr {$t1 + 0.01}] $v1 $t2 $v1 [expr {$t2 + 0.01}] $v0]])"
+            lappend sources "xdrv_$net in_$net vssd vssd vccd vccd drv_$net [dict get $netlists driver_cell]"
+        } else {
+            # Ideal ramps: the gate run's transition for core pins, 0.1 ns for the others
+            set r [expr {[dict exists $slews $pin,rise] ? [dict get $slews $pin,rise] : 0.1}]
+            set f [expr {[dict exists $slews $pin,fall] ? [dict get $slews $pin,fall] : 0.1}]
+            set full1 [expr {[dict get [dict create rise $r fall $f] $first] / ($hi - $lo)}]
+            set full2 [expr {[dict get [dict create rise $r fall $f] $second] / ($hi - $lo)}]
+            lappend sources "vin_$net drv_$net 0 pwl([pwl [list 0 $v0 $t1 $v0 [expr {$t1 + $full1}] $v1 $t2 $v1 [expr {$t2 + $full2}] $v0]])"
+        }
+        lappend sources "vs_$net drv_$net $net 0"
+        foreach {edge from to target} [list $first $t1 $t2 $v1 $second $t2 $t3 $v0] {
+            set name ${net}_$edge
+            set level [expr {$target > 0 ? 0.99 * $volts : 0.01 * $volts}]
+            set a [ns $from]
+            set b [ns [expr {$to - 0.05}]]
+            lappend measures "meas tran vb_$name find v($net) at=$a"
+            lappend measures "meas tran va_$name find v($net) at=$b"
+            lappend measures "meas tran ts_$name when v($net)=$level $edge=last from=$a to=$b"
+            lappend measures "meas tran q_$name integ i(vs_$net) from=$a to=\$&ts_$name"
+            lappend measures "meas tran ql_$name integ i(vs_$net) from=\$&ts_$name to=$b"
+            if {$edge eq "rise"} {
+                lappend measures "meas tran s_$name trig v($net) val=[expr {$lo * $volts}] rise=1 td=$a targ v($net) val=[expr {$hi * $volts}] rise=1 td=$a"
+            } else {
+                lappend measures "meas tran s_$name trig v($net) val=[expr {$hi * $volts}] fall=1 td=$a targ v($net) val=[expr {$lo * $volts}] fall=1 td=$a"
+            }
+            foreach m {vb va ts q ql s} {
+                lappend measures "echo \"${m}_$name = \$&${m}_$name\" >> measures.txt"
+                lappend names ${m}_$name
+            }
+            dict set edges $name [list $pin $edge $from]
+        }
+        incr k
+    }
+    set stop [expr {$start + 2 * $k * $slot + 1}]
+    # Off-path pins keep their values; PAD holds the driver off for the pad set
+    set dutpad $pad
+    if {$set eq "pad"} {
+        dict set dutpad pins OE_N value 1
+    }
+    set deck [fill capacitance.sp [dict create \
+        CELL [dict get $pad cell] CORNER [dict get $corner name] METHOD "$set $method" \
+        MODELS [::gopad::kit::path models] PROCESS [dict get $corner process] \
+        PAD_NETLIST [dict get $netlists pad] DRIVER_NETLIST [dict get $netlists driver] \
+        TEMP [dict get $corner temp] RAILS [rails $pad $corner] \
+        SOURCES [join $sources \n] DUT [dut $dutpad [lsort -unique [concat $driven PAD]]] \
+        LOAD_LINE [expr {$set eq "pad" ? "* PAD is driven by its own source" : "cload pad 0 5p"}] \
+        STEP [set ::gopad::step_ps]p STOP [ns $stop] MEASURES [join $measures \n]]]
+    return [dict create deck $deck names $names edges $edges cost $stop]
+}
+
+# Capacitance rows of one run
+proc ::gopad::bench::capacitance_rows {dir method edges values} {
+    set rows {}
+    dict for {name info} $edges {
+        lassign $info pin edge from
+        set swing [expr {[dict get $values va_$name] - [dict get $values vb_$name]}]
+        set q [dict get $values q_$name]
+        set sign [expr {$edge eq "rise" ? 1 : -1}]
+        if {$sign * $swing <= 0 || $sign * $q <= 0} {
+            error "run $dir: pin $pin $edge edge has swing $swing V and charge $q C, not of the edge's sense"
+        }
+        set cap [expr {$q / $swing}]
+        set settle [expr {[dict get $values ts_$name] * 1e9 - $from}]
+        lappend rows [list $pin $edge $method [format %.6g [expr {abs($swing)}]] \
+            [format %.6g [expr {abs($q) * 1e12}]] [format %.6g [expr {$cap * 1e12}]] \
+            [format %.4g $settle] [format %.4g [expr {$sign * [dict get $values ql_$name] * 1e12}]] \
+            [format %.6g [expr {[dict get $values s_$name] * 1e9}]] $dir]
+    }
+    return $rows
+}
+
+# Driver waveform of a rising pin edge: pairs of time in 20-80% transitions and share of swing
+proc ::gopad::bench::waveform {file from to lo hi} {
+    if {![file exists $file]} {
+        error "edge file $file is missing; run the delay step"
+    }
+    set f [open $file r]
+    set samples {}
+    while {[gets $f line] >= 0} {
+        if {[llength $line] < 2 || ![string is double -strict [lindex $line 0]]} continue
+        lassign $line t v
+        if {$t >= $from && $t <= $to} {
+            lappend samples $t $v
+        }
+    }
+    close $f
+    if {[llength $samples] < 20} {
+        error "$file holds too few samples between $from and $to s"
+    }
+    set v0 [lindex $samples 1]
+    set v1 [lindex $samples end]
+    if {$v1 - $v0 <= 0} {
+        error "$file: the edge between $from and $to s does not rise"
+    }
+    # Crossing time of a share of the swing, interpolated between samples
+    set cross {{samples v0 v1 share} {
+        foreach {ta va} [lrange $samples 0 end-2] {tb vb} [lrange $samples 2 end] {
+            set sa [expr {($va - $v0) / ($v1 - $v0)}]
+            set sb [expr {($vb - $v0) / ($v1 - $v0)}]
+            if {$sa < $share && $sb >= $share} {
+                return [expr {$ta + ($share - $sa) / ($sb - $sa) * ($tb - $ta)}]
+            }
+        }
+        error "the edge never crosses [expr {100 * $share}]% of its swing"
+    }}
+    set t20 [apply $cross $samples $v0 $v1 $lo]
+    set t80 [apply $cross $samples $v0 $v1 $hi]
+    set start [apply $cross $samples $v0 $v1 0.002]
+    set pairs {}
+    foreach share {0 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 0.98 0.995} {
+        set t [expr {$share == 0 ? $start : [apply $cross $samples $v0 $v1 $share]}]
+        lappend pairs [list [format %.4f [expr {($t - $start) / ($t80 - $t20)}]] $share]
+    }
+    lappend pairs [list [format %.4f [expr {[lindex $pairs end 0] + 1.0}]] 1]
+    return $pairs
+}

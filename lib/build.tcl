@@ -1,0 +1,251 @@
+# Build steps
+namespace eval ::gopad::build {
+    variable steps {netlist delay capacitance direct liberty}
+    variable core [dict create]
+}
+
+# Build folder
+proc ::gopad::build::dir {args} {
+    return [file join $::gopad::root build {*}$args]
+}
+
+# Write a result table
+proc ::gopad::build::write_tsv {file columns rows} {
+    file mkdir [file dirname $file]
+    set f [open $file.tmp w]
+    puts $f [join $columns \t]
+    foreach row $rows {
+        if {[llength $row] != [llength $columns]} {
+            close $f
+            error "$file: row '$row' has [llength $row] fields for [llength $columns] columns"
+        }
+        puts $f [join $row \t]
+    }
+    close $f
+    file rename -force $file.tmp $file
+}
+
+# Read a result table into a list of dicts
+proc ::gopad::build::read_tsv {file} {
+    if {![file exists $file]} {
+        error "result table $file is missing; run the step that writes it"
+    }
+    set f [open $file r]
+    set lines [split [string trimright [read $f] \n] \n]
+    close $f
+    set columns [split [lindex $lines 0] \t]
+    set rows {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $columns]} {
+            error "$file line $n: [llength $fields] fields for [llength $columns] columns"
+        }
+        set row [dict create]
+        foreach c $columns v $fields {
+            dict set row $c $v
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Corner dict by name
+proc ::gopad::build::corner {name} {
+    if {![dict exists $::gopad::corners $name]} {
+        error "unknown corner '$name' (known: [join [dict keys $::gopad::corners] {, }])"
+    }
+    set corner [dict get $::gopad::corners $name]
+    dict set corner name $name
+    return $corner
+}
+
+# Grid dict by name
+proc ::gopad::build::grid {name} {
+    if {![dict exists $::gopad::grids $name]} {
+        error "unknown grid '$name' (known: [join [dict keys $::gopad::grids] {, }])"
+    }
+    return [dict get $::gopad::grids $name]
+}
+
+# Netlists used by every bench
+proc ::gopad::build::netlist_files {pad} {
+    set cell [dict get $pad cell]
+    return [dict create \
+        pad [dir netlist $cell.sp] \
+        driver [dir netlist sky130_fd_sc_hd__buf_4.sp] \
+        driver_cell sky130_fd_sc_hd__buf_4]
+}
+
+# Thresholds and pull resistance from the kit's Liberty header
+proc ::gopad::build::thresholds {pad corner} {
+    set kitlib [dict get [::gopad::kit::liberty_for [dict get $pad kit_prefix] [dict get $corner name]] file]
+    set h [::gopad::kit::header $kitlib]
+    foreach pair {{input_threshold_pct_rise output_threshold_pct_rise} {input_threshold_pct_fall output_threshold_pct_fall}} {
+        foreach key $pair {
+            if {[dict get $h $key] != [dict get $h input_threshold_pct_rise]} {
+                error "$kitlib: delay thresholds differ by pin and edge ($key); the benches take one"
+            }
+        }
+    }
+    foreach key {slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall} twin {slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise} {
+        if {[dict get $h $key] != [dict get $h $twin]} {
+            error "$kitlib: $key differs from $twin; the benches take one"
+        }
+    }
+    if {[dict get $h three_state_pullup_res] != [dict get $h three_state_pulldn_res]} {
+        error "$kitlib: pull-up and pull-down resistances differ; the bench takes one"
+    }
+    set ohm [::gopad::units::convert [dict get $h three_state_pulldn_res] [dict get $h pulling_resistance_unit] ohm]
+    return [dict create delay_pct [dict get $h input_threshold_pct_rise] \
+        slew_lower_pct [dict get $h slew_lower_threshold_pct_rise] \
+        slew_upper_pct [dict get $h slew_upper_threshold_pct_rise] \
+        pull_ohm $ohm kit_liberty $kitlib]
+}
+
+# Step: netlists
+proc ::gopad::build::netlists {} {
+    foreach cell {sky130_fd_io__top_gpiov2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_1} {
+        lassign [::gopad::netlist::write $cell [dir netlist]] file count
+        puts "netlist: $file ($count device definition(s) replaced)"
+    }
+    puts [::gopad::netlist::report]
+}
+
+# Step: delay tables
+proc ::gopad::build::delay {padname cornername drives loads} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set nl [netlist_files $pad]
+    set jobs {}
+    foreach load $loads {
+        set d [::gopad::bench::delay_deck $pad $corner $load $drives $th $nl]
+        set run [dir runs $padname $cornername delay_${load}pF]
+        lappend jobs [dict create name delay_${load}pF dir $run deck [dict get $d deck] cost [dict get $d cost] \
+            names [dict get $d names] load $load]
+    }
+    set result [::gopad::pool::run "delay $padname $cornername" $jobs]
+    set rows {}
+    foreach job $jobs {
+        set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
+        lappend rows {*}[::gopad::bench::delay_rows [dict get $job dir] [dict get $job load] $drives $values \
+            [dict get $corner vddio] [dict get $th pull_ohm]]
+    }
+    write_tsv [dir results $padname $cornername delay.tsv] \
+        {arc related_pin timing_type timing_sense edge drive slew_ns load_pf delay_ns transition_ns run} $rows
+    return [dict get $result core]
+}
+
+# Step: capacitance, characterisation runs then direct runs at their transitions
+proc ::gopad::build::capacitance {padname cornername} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set nl [netlist_files $pad]
+    set core 0.0
+    set rows {}
+    set slews [dict create]
+    foreach method {gate direct} {
+        set jobs {}
+        foreach set {core pad} {
+            set d [::gopad::bench::capacitance_deck $pad $corner $set $method $slews $th $nl]
+            set run [dir runs $padname $cornername capacitance_${set}_$method]
+            lappend jobs [dict create name capacitance_${set}_$method dir $run deck [dict get $d deck] \
+                cost [dict get $d cost] names [dict get $d names] edges [dict get $d edges]]
+        }
+        set result [::gopad::pool::run "capacitance $method $padname $cornername" $jobs]
+        set core [expr {$core + [dict get $result core]}]
+        foreach job $jobs {
+            set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
+            foreach row [::gopad::bench::capacitance_rows [dict get $job dir] $method [dict get $job edges] $values] {
+                lappend rows $row
+                if {$method eq "gate"} {
+                    dict set slews [lindex $row 0],[lindex $row 1] [lindex $row end-1]
+                }
+            }
+        }
+    }
+    write_tsv [dir results $padname $cornername capacitance.tsv] \
+        {pin edge method swing_v charge_pc capacitance_pf settle_ns later_pc transition_ns run} $rows
+    return $core
+}
+
+# Step: direct runs of the delay bench at a grid point and a point between grid points
+proc ::gopad::build::direct {padname cornername drives loads} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set nl [netlist_files $pad]
+    # Grid point: middle drive and load; between: halfway in both axes
+    set gd [lindex $drives 1]
+    set gl [lindex $loads 1]
+    set bd [expr {([lindex $drives 1] + [lindex $drives 2]) / 2.0}]
+    set bl [expr {([lindex $loads 1] + [lindex $loads 2]) / 2.0}]
+    set jobs {}
+    foreach {point drive load} [list grid $gd $gl between $bd $bl] {
+        set d [::gopad::bench::delay_deck $pad $corner $load [list $drive] $th $nl]
+        set run [dir runs $padname $cornername direct_$point]
+        lappend jobs [dict create name direct_$point dir $run deck [dict get $d deck] cost [dict get $d cost] \
+            names [dict get $d names] load $load drive $drive point $point]
+    }
+    set result [::gopad::pool::run "direct $padname $cornername" $jobs]
+    set rows {}
+    foreach job $jobs {
+        set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
+        foreach row [::gopad::bench::delay_rows [dict get $job dir] [dict get $job load] [list [dict get $job drive]] \
+                $values [dict get $corner vddio] [dict get $th pull_ohm]] {
+            lappend rows [linsert $row end-1 [dict get $job point]]
+        }
+    }
+    write_tsv [dir results $padname $cornername direct.tsv] \
+        {arc related_pin timing_type timing_sense edge drive slew_ns load_pf delay_ns transition_ns point run} $rows
+    return [dict get $result core]
+}
+
+# Every step of a grid
+proc ::gopad::build::all {gridname only} {
+    variable steps
+    set grid [grid $gridname]
+    foreach step $only {
+        if {$step ni $steps} {
+            error "unknown step '$step' (steps: [join $steps {, }])"
+        }
+    }
+    set want [expr {[llength $only] ? $only : $steps}]
+    set total 0.0
+    set t0 [clock milliseconds]
+    if {"netlist" in $want} {
+        netlists
+    }
+    foreach padname [dict get $grid pads] {
+        foreach cornername [dict get $grid corners] {
+            foreach step {delay capacitance direct liberty} {
+                if {$step ni $want} continue
+                set start [clock milliseconds]
+                switch -- $step {
+                    delay { set core [delay $padname $cornername [dict get $grid drive_pf] [dict get $grid load_pf]] }
+                    capacitance { set core [capacitance $padname $cornername] }
+                    direct { set core [direct $padname $cornername [dict get $grid drive_pf] [dict get $grid load_pf]] }
+                    liberty { set core [liberty $padname $cornername] }
+                }
+                set total [expr {$total + $core}]
+                puts [format "step %s %s %s: %.1f core-seconds, %.1f s wall" $step $padname $cornername \
+                    $core [expr {([clock milliseconds] - $start) / 1000.0}]]
+            }
+        }
+    }
+    puts [format "build %s: %.1f core-seconds in all, %.1f s wall" $gridname $total \
+        [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# Step: Liberty
+proc ::gopad::build::liberty {padname cornername} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set out [dir liberty [dict get $pad cell]__$cornername.lib]
+    ::gopad::liberty::write $pad $corner [dir results $padname $cornername] $out
+    puts "liberty: $out"
+    return 0.0
+}

@@ -1,0 +1,274 @@
+# Shared check helpers
+namespace eval ::gopad::check {
+    variable libdir [file normalize [file join [file dirname [info script]] ..]]
+    variable root [file dirname $libdir]
+}
+
+# Load the Liberty reader, not the writer
+source [file join $::gopad::check::libdir table.tcl]
+source [file join $::gopad::check::libdir kit.tcl]
+
+# Parse command-line options
+#
+# Every option takes one value and may be written with one or two dashes.
+# A repeated option, an unknown one or a missing value is an error.
+proc ::gopad::check::options {argv known} {
+    set result [dict create]
+    set i 0
+    while {$i < [llength $argv]} {
+        set word [lindex $argv $i]
+        if {![regexp {^--?([A-Za-z][A-Za-z0-9_-]*)$} $word -> name]} {
+            error "unexpected argument '$word' (options are [join [lmap k $known {set k --$k}] {, }])"
+        }
+        set name [string map {- _} $name]
+        if {$name ni $known} {
+            error "unknown option '$word' (options are [join [lmap k $known {set k --$k}] {, }])"
+        }
+        if {$i + 1 >= [llength $argv]} {
+            error "option '$word' needs a value"
+        }
+        if {[dict exists $result $name]} {
+            error "option '$word' is given twice"
+        }
+        dict set result $name [lindex $argv $i+1]
+        incr i 2
+    }
+    return $result
+}
+
+# Demand options
+proc ::gopad::check::require {opts names} {
+    set missing {}
+    foreach name $names {
+        if {![dict exists $opts $name] || [dict get $opts $name] eq ""} {
+            lappend missing --$name
+        }
+    }
+    if {[llength $missing]} {
+        error "missing option(s): [join $missing {, }]"
+    }
+}
+
+# Read one limit from the limits file
+#
+# The file is TOML. Only bare `key = number` lines are read, in any table, and
+# a key written in two tables is refused rather than guessed.
+proc ::gopad::check::limit {file key} {
+    if {![file exists $file]} {
+        error "limits file $file does not exist"
+    }
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    set found {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        if {[regexp "^\\s*$key\\s*=\\s*(\[^#\]*?)\\s*(#.*)?\$" $line -> value]} {
+            lappend found $lineno $value
+        }
+    }
+    if {[llength $found] == 0} {
+        error "limits file $file has no key $key"
+    }
+    if {[llength $found] > 2} {
+        error "limits file $file sets $key more than once (lines [join [dict keys $found] {, }])"
+    }
+    lassign $found lineno value
+    if {![string is double -strict $value] || $value <= 0} {
+        error "limits file $file line $lineno: $key must be a positive number, not '$value'"
+    }
+    return [expr {double($value)}]
+}
+
+# Median of a list of numbers
+proc ::gopad::check::median {values} {
+    set n [llength $values]
+    if {$n == 0} {
+        error "median of no values"
+    }
+    set sorted [lsort -real $values]
+    set mid [expr {$n / 2}]
+    if {$n % 2} {
+        return [lindex $sorted $mid]
+    }
+    return [expr {([lindex $sorted $mid-1] + [lindex $sorted $mid]) / 2.0}]
+}
+
+# Position of the greatest value
+#
+# Ties keep the first, so the pick does not depend on sort stability.
+proc ::gopad::check::greatest {values} {
+    if {[llength $values] == 0} {
+        error "greatest of no values"
+    }
+    set best 0
+    set i 0
+    foreach value $values {
+        if {$value > [lindex $values $best]} {
+            set best $i
+        }
+        incr i
+    }
+    return $best
+}
+
+# Time unit to ns
+proc ::gopad::check::time_scale {unit} {
+    set scales {s 1e9 ms 1e6 us 1e3 ns 1.0 ps 1e-3 fs 1e-6}
+    set unit [string trim $unit "\" \t"]
+    if {![regexp {^([0-9.eE+-]+)\s*([a-zA-Z]+)$} $unit -> number suffix]
+            || ![string is double -strict $number]
+            || ![dict exists $scales [string tolower $suffix]]} {
+        error "time_unit '$unit' cannot be read"
+    }
+    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+}
+
+# Capacitive load unit to pF
+#
+# Liberty writes the unit as a pair, for example (1, "pf") or (1, "ff").
+proc ::gopad::check::cap_scale {pair} {
+    set scales {ff 1e-3 pf 1.0}
+    if {[llength $pair] != 2} {
+        error "capacitive_load_unit '$pair' is not a pair of a number and ff or pf"
+    }
+    lassign $pair number suffix
+    set suffix [string tolower [string trim $suffix "\" \t"]]
+    if {![string is double -strict $number] || $number <= 0 || ![dict exists $scales $suffix]} {
+        error "capacitive_load_unit '$pair' is not a pair of a number and ff or pf"
+    }
+    return [expr {$number * [dict get $scales $suffix]}]
+}
+
+# Read a tab-separated result table
+#
+# Returns a list of dicts, one a line, each with its line number in `line`.
+proc ::gopad::check::read_tsv {file columns} {
+    if {![file exists $file]} {
+        error "result table $file does not exist"
+    }
+    set f [open $file r]
+    set lines [split [read $f] \n]
+    close $f
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {[llength $lines] == 0} {
+        error "$file is empty"
+    }
+    set header [split [lindex $lines 0] \t]
+    foreach column $columns {
+        if {$column ni $header} {
+            error "$file has no column '$column' (header: [join $header { }])"
+        }
+    }
+    set rows {}
+    set lineno 1
+    foreach line [lrange $lines 1 end] {
+        incr lineno
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $header]} {
+            error "$file line $lineno has [llength $fields] fields, the header has [llength $header]"
+        }
+        set row [dict create line $lineno]
+        foreach name $header value $fields {
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Write a text file, making its folder
+proc ::gopad::check::write_file {file text} {
+    file mkdir [file dirname [file normalize $file]]
+    set f [open $file w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# Format a number for a report
+proc ::gopad::check::num {value {digits 4}} {
+    return [format %.${digits}g $value]
+}
+
+# Run a check's main proc as a command
+#
+# A miss returns 1 from main. An input that cannot be read raises an error,
+# which is printed and turned into exit status 2.
+proc ::gopad::check::command {main argv} {
+    if {[catch {$main $argv} status options]} {
+        puts stderr "[namespace tail [namespace qualifiers $main]] check: error: $status"
+        if {[info exists ::env(GOPAD_DEBUG)]} {
+            puts stderr [dict get $options -errorinfo]
+        }
+        return 2
+    }
+    return $status
+}
+
+# Read a Liberty file for the checks
+#
+# Parsing is the kit module's; units are read here from the file's own header
+# and never through the writer's conversion. Returns a dict: file, cell,
+# time_unit and capacitive_load_unit as written, time_ns and cap_pf (one file
+# unit in ns and pF), templates (name -> variables), pads (pins marked is_pad)
+# and pins as ::gopad::kit::liberty_pins gives them, values in file units.
+proc ::gopad::check::read_liberty {file} {
+    if {![file exists $file]} {
+        error "Liberty file $file does not exist"
+    }
+    set library [::gopad::kit::read_liberty $file]
+    if {[dict get $library type] ne "library"} {
+        error "$file: the top group is [dict get $library type], not library"
+    }
+
+    # Units of the file
+    set time_unit [::gopad::kit::liberty_attribute $library time_unit {}]
+    if {$time_unit eq ""} {
+        error "$file has no time_unit in its library group"
+    }
+    set load_units [::gopad::kit::liberty_complex $library capacitive_load_unit]
+    if {[llength $load_units] != 1} {
+        error "$file needs one capacitive_load_unit in its library group, found [llength $load_units]"
+    }
+    set load_unit [lindex $load_units 0]
+
+    # Template axes
+    set templates [dict create]
+    foreach template [::gopad::kit::liberty_groups $library lu_table_template] {
+        set variables {}
+        foreach key {variable_1 variable_2 variable_3} {
+            set value [::gopad::kit::liberty_attribute $template $key {}]
+            if {$value ne ""} {
+                lappend variables $value
+            }
+        }
+        dict set templates [lindex [dict get $template args] 0] $variables
+    }
+
+    # The one cell and its pad pins
+    set cells [::gopad::kit::liberty_groups $library cell]
+    if {[llength $cells] != 1} {
+        error "$file holds [llength $cells] cells, the checks read files of exactly one"
+    }
+    set cell [lindex $cells 0]
+    set name [lindex [dict get $cell args] 0]
+    set pads {}
+    set groups [::gopad::kit::liberty_groups $cell pin]
+    foreach bus [::gopad::kit::liberty_groups $cell bus] {
+        lappend groups {*}[::gopad::kit::liberty_groups $bus pin]
+    }
+    foreach group $groups {
+        if {[::gopad::kit::liberty_attribute $group is_pad false] eq "true"} {
+            lappend pads {*}[dict get $group args]
+        }
+    }
+
+    return [dict create file $file library [lindex [dict get $library args] 0] cell $name \
+        time_unit $time_unit capacitive_load_unit $load_unit \
+        time_ns [time_scale $time_unit] cap_pf [cap_scale $load_unit] \
+        templates $templates pads $pads \
+        pins [::gopad::kit::liberty_pins $file $name]]
+}

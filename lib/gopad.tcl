@@ -1,0 +1,12 @@
+# GOPAD package
+package require Tcl 8.6
+package provide gopad 0.1
+
+namespace eval ::gopad {
+    variable libdir [file normalize [file dirname [info script]]]
+    variable root [file dirname $libdir]
+}
+
+foreach module {units table kit measure netlist pool bench liberty build} {
+    source [file join $::gopad::libdir $module.tcl]
+}

@@ -1,0 +1,371 @@
+# Tests of the kit Liberty comparison
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] check_helper.tcl]
+
+puts "check_kit: when strings"
+
+test check_kit-when-1 {whitespace, parentheses and order do not matter} -body {
+    join [lsort -unique [lmap text {
+        "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )"
+        "DM[1]&DM[2]&!DM[0]&!SLOW&!OE_N"
+        "!OE_N DM[2] DM[1] !DM[0] !SLOW"
+        "(!OE_N) * (DM[2] & (DM[1])) & !DM[0] & !SLOW"
+    } {::gopad::check::kit::normalise_when $text}]] " | "
+} -result {!DM[0]&!OE_N&!SLOW&DM[1]&DM[2]}
+
+test check_kit-when-2 {another mode stays different} -body {
+    expr {[::gopad::check::kit::normalise_when {DM[2] & DM[1] & !DM[0] & !SLOW}]
+          eq [::gopad::check::kit::normalise_when {!DM[2] & DM[1] & !DM[0] & !SLOW}]}
+} -result 0
+
+test check_kit-when-3 {a disjunction keeps its parentheses} -body {
+    ::gopad::check::kit::normalise_when "C & (B | A)"
+} -result {(B|A)&C}
+
+test check_kit-when-4 {unbalanced or garbled strings are refused} -body {
+    lmap text {"A & (B" "A ) B" "A && B" "A # B"} {
+        catch {::gopad::check::kit::normalise_when $text}
+    }
+} -result {1 1 1 1}
+
+puts "check_kit: medians and worst picks"
+
+test check_kit-median-1 {median of an odd and an even count} -body {
+    list [::gopad::check::median {5 1 3}] [::gopad::check::median {4 1 3 2}]
+} -result {3 2.5}
+
+test check_kit-median-2 {median of nothing is an error} -body {
+    ::gopad::check::median {}
+} -returnCodes error -result {median of no values}
+
+test check_kit-greatest-1 {greatest in both orders, ties keep the first} -body {
+    list [::gopad::check::greatest {1 7 3}] [::gopad::check::greatest {7 1 3}] \
+        [::gopad::check::greatest {2 5 5}]
+} -result {1 0 1}
+
+# Two points of one class with errors a and b, in that order
+proc worst_of {a b} {
+    set points {}
+    foreach error [list $a $b] name {first second} {
+        lappend points [dict create class out_pad pin PAD error $error where $name \
+            kit_load 1 ours 1 kit 1]
+    }
+    set summary [::gopad::check::kit::summarise \
+        [dict create points $points errors {} scalars {} offsets {}] 25]
+    dict get $summary classes out_pad worst where
+}
+
+test check_kit-worst-1 {worst by magnitude, larger negative error second} -body {
+    worst_of 20.0 -30.0
+} -result second
+
+test check_kit-worst-2 {worst by magnitude, larger negative error first} -body {
+    worst_of -30.0 20.0
+} -result first
+
+test check_kit-worst-3 {worst by magnitude, larger positive error in either place} -body {
+    list [worst_of 31.0 -30.0] [worst_of -30.0 31.0]
+} -result {first second}
+
+test check_kit-summary-1 {median just past the limit fails at the proc} -body {
+    set points [lmap e {10.0 -25.01 40.0} {dict create class enable error $e}]
+    dict get [::gopad::check::kit::summarise \
+        [dict create points $points errors {} scalars {} offsets {}] 25] pass
+} -result 0
+
+test check_kit-summary-2 {median just under the limit passes at the proc} -body {
+    set points [lmap e {10.0 -24.99 40.0} {dict create class enable error $e}]
+    dict get [::gopad::check::kit::summarise \
+        [dict create points $points errors {} scalars {} offsets {}] 25] pass
+} -result 1
+
+test check_kit-summary-3 {an error fails even with a small median} -body {
+    set points [lmap e {1.0 2.0 3.0} {dict create class enable error $e}]
+    dict get [::gopad::check::kit::summarise \
+        [dict create points $points errors {{no kit arc}} scalars {} offsets {}] 25] pass
+} -result 0
+
+test check_kit-summary-4 {no compared point fails} -body {
+    dict get [::gopad::check::kit::summarise \
+        [dict create points {} errors {} scalars {} offsets {}] 25] pass
+} -result 0
+
+puts "check_kit: classes, offsets and lookups"
+
+test check_kit-class-1 {arc classes} -body {
+    list [::gopad::check::kit::arc_class PAD OUT combinational] \
+        [::gopad::check::kit::arc_class PAD OE_N three_state_enable] \
+        [::gopad::check::kit::arc_class PAD OE_N three_state_disable] \
+        [::gopad::check::kit::arc_class IN PAD combinational]
+} -result {out_pad enable disable pad_in}
+
+test check_kit-offset-1 {the offset is the kit fixture's PAD capacitance} -body {
+    ::gopad::check::kit::offset [::gopad::check::read_liberty $::check_test::kit] PAD
+} -result 1.117215
+
+test check_kit-offset-2 {the offset follows the kit's capacitive_load_unit} -body {
+    format %.6f [::gopad::check::kit::offset [::check_test::library {} 1117.215 1.0 0.001] PAD]
+} -result 1.117215
+
+test check_kit-offset-3 {a pad pin without capacitance is an error} -body {
+    set kit [::check_test::library {}]
+    dict set kit pads PAD
+    ::gopad::check::kit::offset $kit PAD
+} -returnCodes error -match glob -result {*pad pin PAD has no capacitance*}
+
+# Kit with a 2 by 2 table whose corners all differ, PAD capacitance 1 pF
+set kit_arc [::check_test::arc {0.01 1.01} {2.0 12.0} {{1.0 3.0} {2.0 7.0}}]
+set kit_small [::check_test::library [list $kit_arc] 1.0]
+
+test check_kit-compare-1 {our point is read at load plus offset, off the grid in both axes} -body {
+    # At 0.51 ns and 5 + 1 pF the kit reads 0.5 * (1.0 + 0.4 * 2.0) + 0.5 * (2.0 + 0.4 * 5.0) = 2.9
+    set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}}]]]
+    set result [::gopad::check::kit::compare $ours $kit_small]
+    list [dict get $result errors] [format %.6f [dict get [lindex [dict get $result points] 0] kit]] \
+        [format %.6f [expr {abs([dict get [lindex [dict get $result points] 0] error])}]]
+} -result {{} 2.900000 0.000000}
+
+test check_kit-compare-2 {without the offset the same point would read another value} -body {
+    set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}}]]]
+    set kit $kit_small
+    dict set kit pins PAD capacitance 1e-12
+    set result [::gopad::check::kit::compare $ours $kit]
+    expr {abs([dict get [lindex [dict get $result points] 0] error]) > 1.0}
+} -result 1
+
+test check_kit-compare-3 {index_1 below the kit's first point is an error, not a clamp} -body {
+    set ours [::check_test::library [list [::check_test::arc {0.005} {5.0} {{2.9}}]]]
+    set result [::gopad::check::kit::compare $ours $kit_small]
+    list [llength [dict get $result points]] [dict get $result errors]
+} -match glob -result {0 {*index_1 0.005 ns is below the kit's first point 0.01 ns*}}
+
+test check_kit-compare-4 {a load past the kit's last point is an error} -body {
+    set ours [::check_test::library [list [::check_test::arc {0.51} {11.5} {{2.9}}]]]
+    dict get [::gopad::check::kit::compare $ours $kit_small] errors
+} -match glob -result {*index_2 12.5 pF is above the kit's last point 12 pF*}
+
+test check_kit-compare-5 {the last interval in both axes} -body {
+    set kit_arc3 [::check_test::arc {0.01 0.51 1.01} {2.0 6.0 12.0} {{1.0 2.0 3.0} {1.5 4.0 5.0} {2.0 5.0 9.0}}]
+    set kit3 [::check_test::library [list $kit_arc3] 1.0]
+    # At 0.76 ns and 8 + 1 pF: rows 4.0 + 0.5 * 1.0 = 4.5 and 5.0 + 0.5 * 4.0 = 7.0, then 5.75
+    set ours [::check_test::library [list [::check_test::arc {0.76} {8.0} {{5.75}}]]]
+    set result [::gopad::check::kit::compare $ours $kit3]
+    list [dict get $result errors] [format %.6f [dict get [lindex [dict get $result points] 0] kit]]
+} -result {{} 5.750000}
+
+test check_kit-compare-6 {an arc with no kit match fails} -body {
+    set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}} combinational \
+        {!OE_N & DM[2] & !DM[1] & !DM[0] & !SLOW}]]]
+    dict get [::gopad::check::kit::compare $ours $kit_small] errors
+} -match glob -result {*the kit has no arc with this related_pin, timing_type and when*}
+
+test check_kit-compare-7 {a table with its axes swapped is refused} -body {
+    set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}}]]]
+    dict set ours templates delay_template {total_output_net_capacitance input_net_transition}
+    ::gopad::check::kit::compare $ours $kit_small
+} -returnCodes error -match glob -result {*has axes*expected input_net_transition then total_output_net_capacitance*}
+
+test check_kit-compare-8 {units are taken from each file} -body {
+    # Ours in ps and fF: 510 ps, 5000 fF, 2900 ps
+    set ours [::check_test::library [list [::check_test::arc {510} {5000} {{2900}}]] "" 0.001 0.001]
+    set result [::gopad::check::kit::compare $ours $kit_small]
+    list [dict get $result errors] [format %.6f [expr {abs([dict get [lindex [dict get $result points] 0] error])}]]
+} -result {{} 0.000000}
+
+puts "check_kit: command runs on the kit fixture"
+
+# Run the check on ours against the fixture: {status output report csv}
+proc run_kit {ours {limit 25} args} {
+    set report [::check_test::path kit.md]
+    set csv [::check_test::path kit_points.csv]
+    lassign [::check_test::run kit --liberty $ours --kit $::check_test::kit --report $report \
+        --points $csv --limits [::check_test::limits $limit] {*}$args] status output
+    set text [expr {[file exists $report] ? [::tcltest::viewFile $report] : ""}]
+    set rows [expr {[file exists $csv] ? [split [string trim [::tcltest::viewFile $csv]] \n] : {}}]
+    return [list $status $output $text $rows]
+}
+
+test check_kit-run-1 {our grid equal to the kit's passes with no error, offset stated} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    lassign [run_kit $ours] status output text rows
+    list $status [regexp {median abs error of all 150 delays and slews is 0.00%} $text] \
+        [regexp {read at our external load plus 1.117215 pF} $text] [llength $rows]
+} -result {0 1 1 151}
+
+test check_kit-run-2 {the kit's values written at the kit's total load no longer match} -body {
+    # Naming the kit's own index as our external load counts the pad capacitance twice
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0} {0 2 6} {0 1 3 4} 0.0]]
+    lassign [run_kit $ours] status output text rows
+    regexp {all 120 delays and slews is ([0-9.]+)%} $text -> median
+    expr {$median > 1.0}
+} -result 1
+
+test check_kit-run-3 {median just past 25% fails} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::spread 150 25.01}]]
+    lassign [run_kit $ours] status output text rows
+    list $status [regexp {all 150 delays and slews is 25.01%} $text] [regexp {Result: FAIL} $text]
+} -result {1 1 1}
+
+test check_kit-run-4 {median just under 25% passes} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::spread 150 24.99}]]
+    lassign [run_kit $ours] status output text rows
+    list $status [regexp {all 150 delays and slews is 24.99%} $text] [regexp {Result: pass} $text]
+} -result {0 1 1}
+
+test check_kit-run-5 {the limit is read from the limits file} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::spread 150 24.99}]]
+    lassign [run_kit $ours 20] status output text rows
+    list $status [regexp {reference_plain_pct of 20%} $text]
+} -result {1 1}
+
+test check_kit-run-6 {per-class medians and the worst point with its place} -body {
+    # Point 70 is the enable class's cell_rise at 1.5 ns and the lightest load
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {apply {n {
+        expr {$n == 70 ? -60.0 : ($n < 60 ? 5.0 : 2.0)}
+    }}}]]
+    lassign [run_kit $ours] status output text rows
+    list $status [regexp {\| out_pad \| 60 \| 5.00% \|} $text] \
+        [regexp {\| enable \| 60 \| 2.00% \| -60.00% \| OE_N to PAD three_state_enable cell_rise at 1.5 ns, 0.009995 pF} $text]
+} -result {0 1 1}
+
+test check_kit-run-7 {scalar disable transitions are named as not compared} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    lassign [run_kit $ours] status output text rows
+    regexp {Scalar tables are not compared: OE_N to PAD three_state_disable rise_transition; OE_N to PAD three_state_disable fall_transition.} $text
+} -result 1
+
+test check_kit-run-8 {an extra arc with no kit match fails} -body {
+    set arcs [::check_test::grid_arcs {::check_test::constant 0.0}]
+    set extra [lindex $arcs 0]
+    dict set extra when {!OE_N & DM[2] & !DM[1] & !DM[0] & !SLOW}
+    set ours [::check_test::liberty ours.lib [linsert $arcs end $extra]]
+    lassign [run_kit $ours] status output text rows
+    list $status [regexp {the kit has no arc with this related_pin, timing_type and when} $text]
+} -result {1 1}
+
+test check_kit-run-9 {when written in another order still matches} -body {
+    set arcs [lmap arc [::check_test::grid_arcs {::check_test::constant 0.0}] {
+        dict set arc when [join [lreverse [split [string trim [dict get $arc when] "( )"] &]] &]
+    }]
+    lassign [run_kit [::check_test::liberty ours.lib $arcs]] status output text rows
+    set status
+} -result 0
+
+test check_kit-run-10 {our index_1 below 0.01 ns is reported as an error} -body {
+    set arcs [::check_test::grid_arcs {::check_test::constant 0.0}]
+    set first [lindex $arcs 0]
+    dict set first tables cell_rise index_1 {0.005 0.51 1.5}
+    lset arcs 0 $first
+    lassign [run_kit [::check_test::liberty ours.lib $arcs]] status output text rows
+    list $status [regexp {index_1 0.005 ns is below the kit's first point 0.01 ns} $text]
+} -result {1 1}
+
+test check_kit-run-11 {ours written in ps and fF reads the same} -body {
+    set arcs [lmap arc [::check_test::grid_arcs {::check_test::constant 0.0}] {
+        dict for {name table} [dict get $arc tables] {
+            if {[dict exists $table scalar]} continue
+            dict set arc tables $name index_1 [lmap x [dict get $table index_1] {expr {$x * 1000}}]
+            dict set arc tables $name index_2 [lmap x [dict get $table index_2] {expr {$x * 1000}}]
+            dict set arc tables $name values [lmap row [dict get $table values] {lmap x $row {expr {$x * 1000}}}]
+        }
+        set arc
+    }]
+    lassign [run_kit [::check_test::liberty ours.lib $arcs 1ps {1 ff}]] status output text rows
+    list $status [regexp {is 0.00%} $text]
+} -result {0 1}
+
+puts "check_kit: finding the kit's Liberty"
+
+# Our grid equal to the kit's, in a library of the given name
+proc named_ours {library} {
+    ::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}] 1ns {1 pf} {} $library
+}
+
+test check_kit-find-1 {without --kit the kit's file of our cell and corner is read} -body {
+    set report [::check_test::path kit.md]
+    lassign [::check_test::run kit --liberty [named_ours sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30] \
+        --report $report --limits [::check_test::limits 25]] status output
+    list $status [regexp {the kit's is \S+/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib\.} $output] \
+        [file exists "[file rootname $report]_points.csv"]
+} -result {0 1 1}
+
+test check_kit-find-2 {a corner the kit does not ship fails} -body {
+    lassign [::check_test::run kit --liberty [named_ours sky130_fd_io__top_gpiov2__tt_100C_1v80_3v30] \
+        --report [::check_test::path kit.md] --limits [::check_test::limits 25]] status output
+    list $status [regexp {the kit ships no Liberty of sky130_fd_io__top_gpiov2 at tt_100C_1v80_3v30} $output]
+} -result {2 1}
+
+test check_kit-find-3 {a library name without cell and corner fails} -body {
+    lassign [::check_test::run kit --liberty [named_ours gopad_test] \
+        --report [::check_test::path kit.md] --limits [::check_test::limits 25]] status output
+    list $status [regexp {library name 'gopad_test' is not sky130_fd_io__top_gpiov2__CORNER, so give --kit} $output]
+} -result {2 1}
+
+puts "check_kit: missing and garbled inputs"
+
+test check_kit-input-1 {a missing kit file fails} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    lassign [::check_test::run kit --liberty $ours --kit [::check_test::path nokit.lib] \
+        --report [::check_test::path kit.md] --limits [::check_test::limits 25]] status output
+    list $status [regexp {nokit.lib does not exist} $output]
+} -result {2 1}
+
+test check_kit-input-2 {a missing Liberty of ours fails} -body {
+    lassign [run_kit [::check_test::path ours.lib]] status output
+    list $status [regexp {ours.lib does not exist} $output]
+} -result {2 1}
+
+test check_kit-input-3 {a table row one value short fails} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    set text [::tcltest::viewFile $ours]
+    regsub {values \("([^,]*), } $text {values ("} text
+    lassign [run_kit [::check_test::write garbled.lib $text]] status output
+    list $status [regexp {row 0 has 4 values for 5 index_2 points} $output]
+} -result {2 1}
+
+test check_kit-input-4 {a value that is not a number fails} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    set text [::tcltest::viewFile $ours]
+    regsub {values \("[^,]*, } $text {values ("1.2.3, } text
+    lassign [run_kit [::check_test::write garbled.lib $text]] status output
+    list $status [regexp {'1.2.3' is not a number} $output]
+} -result {2 1}
+
+test check_kit-input-5 {an unclosed group fails} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    set text [string range [string trimright [::tcltest::viewFile $ours]] 0 end-1]
+    lassign [run_kit [::check_test::write garbled.lib $text]] status output
+    list $status [regexp {never closed} $output]
+} -result {2 1}
+
+test check_kit-input-6 {a limits file without the key fails} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    lassign [::check_test::run kit --liberty $ours --kit $::check_test::kit \
+        --report [::check_test::path kit.md] \
+        --limits [::check_test::write gopad.limits.toml "\[limits\]\narc_error_pct = 5\n"]] status output
+    list $status [regexp {has no key reference_plain_pct} $output]
+} -result {2 1}
+
+test check_kit-input-7 {a missing limits file fails} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    lassign [::check_test::run kit --liberty $ours --kit $::check_test::kit \
+        --report [::check_test::path kit.md] --limits [::check_test::path none.toml]] status output
+    list $status [regexp {none.toml does not exist} $output]
+} -result {2 1}
+
+test check_kit-input-8 {a Liberty with no timing arcs fails} -body {
+    lassign [run_kit [::check_test::liberty ours.lib {}]] status output text
+    list $status [regexp {holds no timing arcs} $text]
+} -result {1 1}
+
+test check_kit-input-9 {a missing option fails} -body {
+    ::check_test::run kit --kit $::check_test::kit
+} -result {2 {kit check: error: missing option(s): --liberty, --report}}
+
+test check_kit-input-10 {an unknown option fails} -body {
+    lindex [::check_test::run kit --liberty x.lib --report r.md --limit 30] 0
+} -result 2
+
+::check_test::cleanup
+cleanupTests

@@ -1,0 +1,11 @@
+# Check cases
+
+These inputs were written by hand for the tests of the capacitance check. Their numbers are made up and come from no run and no kit file.
+
+| file | contents |
+|---|---|
+| `cap_pf.lib` | A Liberty with pins DM[1] and DM[0] (in a bus), OUT, IN and PAD, capacitances in pF |
+| `cap_ff.lib` | The same file with capacitive_load_unit (1, ff) and every capacitance written in fF |
+| `cap_direct.tsv` | A capacitance.tsv with gate and direct rows for DM[1], DM[0], OUT and PAD, each direct value within the bound of the Liberty's |
+
+The tests of the kit comparison write their Liberty files of ours at run time, from the kit fixture in `tests/fixtures/check`, so that no file here holds values of the kit.
