@@ -302,6 +302,8 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
             lappend sources "vin_$net drv_$net 0 pwl([pwl [list 0 $v0 $t1 $v0 [expr {$t1 + $full1}] $v1 $t2 $v1 [expr {$t2 + $full2}] $v0]])"
         }
         lappend sources "vs_$net drv_$net $net 0"
+        # Charge meter: the sense current into a 1 pF capacitor, integrated by the simulator itself
+        lappend sources "fq_$net 0 q_$net vs_$net 1" "cq_$net q_$net 0 1p" "rq_$net q_$net 0 1e9"
         foreach {edge from to target} [list $first $t1 $t2 $v1 $second $t2 $t3 $v0] {
             set name ${net}_$edge
             set level [expr {$target > 0 ? 0.99 * $volts : 0.01 * $volts}]
@@ -309,9 +311,20 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
             set b [ns [expr {$to - 0.05}]]
             lappend measures "meas tran vb_$name find v($net) at=$a"
             lappend measures "meas tran va_$name find v($net) at=$b"
-            lappend measures "meas tran ts_$name when v($net)=$level $edge=last from=$a to=$b"
-            lappend measures "meas tran q_$name integ i(vs_$net) from=$a to=\$&ts_$name"
-            lappend measures "meas tran ql_$name integ i(vs_$net) from=\$&ts_$name to=$b"
+            # The direct run integrates over the window of the characterisation run
+            if {$method eq "direct"} {
+                if {![dict exists $slews $pin,$edge,settle]} {
+                    error "no characterisation window for $pin $edge; run the gate method first"
+                }
+                lappend measures "let ts_$name = [expr {($from + [dict get $slews $pin,$edge,settle]) * 1e-9}]"
+            } else {
+                lappend measures "meas tran ts_$name when v($net)=$level $edge=last from=$a to=$b"
+            }
+            lappend measures "meas tran qa_$name find v(q_$net) at=$a"
+            lappend measures "meas tran qs_$name find v(q_$net) at=\$&ts_$name"
+            lappend measures "meas tran qb_$name find v(q_$net) at=$b"
+            lappend measures "let q_$name = (qs_$name - qa_$name) * 1e-12"
+            lappend measures "let ql_$name = (qb_$name - qs_$name) * 1e-12"
             if {$edge eq "rise"} {
                 lappend measures "meas tran s_$name trig v($net) val=[expr {$lo * $volts}] rise=1 td=$a targ v($net) val=[expr {$hi * $volts}] rise=1 td=$a"
             } else {
@@ -338,7 +351,7 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
         TEMP [dict get $corner temp] RAILS [rails $pad $corner] \
         SOURCES [join $sources \n] DUT [dut $dutpad [lsort -unique [concat $driven PAD]]] \
         LOAD_LINE [expr {$set eq "pad" ? "* PAD is driven by its own source" : "cload pad 0 5p"}] \
-        STEP [set ::gopad::step_ps]p STOP [ns $stop] MEASURES [join $measures \n]]]
+        STEP [set ::gopad::capacitance_step_ps]p STOP [ns $stop] MEASURES [join $measures \n]]]
     return [dict create deck $deck names $names edges $edges cost $stop]
 }
 

@@ -163,6 +163,7 @@ proc ::gopad::build::capacitance {padname cornername} {
                 lappend rows $row
                 if {$method eq "gate"} {
                     dict set slews [lindex $row 0],[lindex $row 1] [lindex $row end-1]
+                    dict set slews [lindex $row 0],[lindex $row 1],settle [lindex $row 6]
                 }
             }
         }
@@ -248,4 +249,22 @@ proc ::gopad::build::liberty {padname cornername} {
     ::gopad::liberty::write $pad $corner [dir results $padname $cornername] $out
     puts "liberty: $out"
     return 0.0
+}
+
+# signoff's driver waveform from the OUT rising edge of the middle drive at the lightest CI load
+proc ::gopad::build::waveform {} {
+    set grid [grid ci]
+    set padname [lindex [dict get $grid pads] 0]
+    set cornername [lindex [dict get $grid corners] 0]
+    set load [lindex [dict get $grid load_pf] 0]
+    set pad [::gopad::pads::load $padname]
+    set th [thresholds $pad [corner $cornername]]
+    set run [dir runs $padname $cornername delay_${load}pF]
+    set times [::gopad::bench::delay_times $load]
+    set from [expr {([dict get $times e3] - 0.5) * 1e-9}]
+    set to [expr {([dict get $times e4] - 1.5) * 1e-9}]
+    set pairs [::gopad::bench::waveform [file join $run edge_out.txt] $from $to \
+        [expr {[dict get $th slew_lower_pct] / 100.0}] [expr {[dict get $th slew_upper_pct] / 100.0}]]
+    set text [join [lmap p $pairs {format {[%s, %s]} {*}$p}] {, }]
+    return "# Written by ./gopad waveform from $run (buf_4, drive 1, OUT rising), time in 20-80% transitions\nwaveform = \[$text\]"
 }
