@@ -53,7 +53,7 @@ signoff:
 	  tail -n 1 build/report/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
 
 check-pending:
-	$(TCLSH) lib/check/pending.tcl signoff/pending
+	$(TCLSH) lib/check/pending.tcl signoff/pending --left-out "$(wildcard build/report/left_out_*.tsv)"
 
 clean:
 	rm -rf build

@@ -21,6 +21,3 @@ set ::gopad::grids {
 
 # Time step of every characterisation and check transient
 set ::gopad::step_ps 100
-
-# Time step of the capacitance benches, short enough to follow the pin edges
-set ::gopad::capacitance_step_ps 10

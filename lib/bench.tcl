@@ -245,6 +245,16 @@ proc ::gopad::bench::disable_edge {level} {
     return [dict get {high fall low rise} $level]
 }
 
+# Charge meter of a net: the current of its sense source into a 1 pF capacitor
+#
+# The simulator integrates the current itself, so the charge is exact at every step. The meter
+# sits 1 MV above ground (node qref holds that level), so its own charge is too large to
+# shorten the time step; read it as v(q_NET) - v(qref), in units of 1 pC.
+proc ::gopad::bench::meter {net sense} {
+    return [list "fq_$net 0 q_$net $sense 1" "cq_$net q_$net 0 1p" "rq_$net q_$net 0 1e9" \
+        "iq_$net 0 q_$net 1m"]
+}
+
 # Pins whose capacitance is measured, with the level each is held at
 proc ::gopad::bench::capacitance_pins {pad set} {
     set pins {}
@@ -268,7 +278,8 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
     set slot 4.0
     set start 1.0
     set pins [capacitance_pins $pad $set]
-    set sources {}
+    set sources [list "vqref qref 0 1e6"]
+    set meters {}
     set measures {}
     set names {}
     set driven {}
@@ -293,17 +304,25 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
         if {$method eq "gate" && [dict get $info class] in {data enable mode}} {
             lappend sources "vin_$net in_$net 0 pwl([pwl [list 0 $v0 $t1 $v0 [expr {$t1 + 0.01}] $v1 $t2 $v1 [expr {$t2 + 0.01}] $v0]])"
             lappend sources "xdrv_$net in_$net vssd vssd vccd vccd drv_$net [dict get $netlists driver_cell]"
+        } elseif {$method eq "direct" && [dict exists $slews $pin,$first,shape]} {
+            # Ideal source replaying the shape of the characterisation run's edges at their transitions
+            set points [list 0 $v0]
+            foreach edge [list $first $second] t [list $t1 $t2] a [list $v0 $v1] b [list $v1 $v0] {
+                set slew [dict get $slews $pin,$edge]
+                foreach pair [dict get $slews $pin,$edge,shape] {
+                    lassign $pair x share
+                    lappend points [expr {$t + 0.01 + $x * $slew}] [expr {$a + $share * ($b - $a)}]
+                }
+            }
+            lappend sources "vin_$net drv_$net 0 pwl([pwl $points])"
         } else {
-            # Ideal ramps: the gate run's transition for core pins, 0.1 ns for the others
-            set r [expr {[dict exists $slews $pin,rise] ? [dict get $slews $pin,rise] : 0.1}]
-            set f [expr {[dict exists $slews $pin,fall] ? [dict get $slews $pin,fall] : 0.1}]
-            set full1 [expr {[dict get [dict create rise $r fall $f] $first] / ($hi - $lo)}]
-            set full2 [expr {[dict get [dict create rise $r fall $f] $second] / ($hi - $lo)}]
-            lappend sources "vin_$net drv_$net 0 pwl([pwl [list 0 $v0 $t1 $v0 [expr {$t1 + $full1}] $v1 $t2 $v1 [expr {$t2 + $full2}] $v0]])"
+            # Straight ramps of 0.1 ns for pins that no kit gate drives
+            set full [expr {0.1 / ($hi - $lo)}]
+            lappend sources "vin_$net drv_$net 0 pwl([pwl [list 0 $v0 $t1 $v0 [expr {$t1 + $full}] $v1 $t2 $v1 [expr {$t2 + $full}] $v0]])"
         }
         lappend sources "vs_$net drv_$net $net 0"
-        # Charge meter: the sense current into a 1 pF capacitor, integrated by the simulator itself
-        lappend sources "fq_$net 0 q_$net vs_$net 1" "cq_$net q_$net 0 1p" "rq_$net q_$net 0 1e9"
+        lappend sources {*}[meter $net vs_$net]
+        lappend meters "let qd_$net = v(q_$net) - v(qref)"
         foreach {edge from to target} [list $first $t1 $t2 $v1 $second $t2 $t3 $v0] {
             set name ${net}_$edge
             set level [expr {$target > 0 ? 0.99 * $volts : 0.01 * $volts}]
@@ -320,9 +339,9 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
             } else {
                 lappend measures "meas tran ts_$name when v($net)=$level $edge=last from=$a to=$b"
             }
-            lappend measures "meas tran qa_$name find v(q_$net) at=$a"
-            lappend measures "meas tran qs_$name find v(q_$net) at=\$&ts_$name"
-            lappend measures "meas tran qb_$name find v(q_$net) at=$b"
+            lappend measures "meas tran qa_$name find qd_$net at=$a"
+            lappend measures "meas tran qs_$name find qd_$net at=\$&ts_$name"
+            lappend measures "meas tran qb_$name find qd_$net at=$b"
             lappend measures "let q_$name = (qs_$name - qa_$name) * 1e-12"
             lappend measures "let ql_$name = (qb_$name - qs_$name) * 1e-12"
             if {$edge eq "rise"} {
@@ -339,6 +358,9 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
         incr k
     }
     set stop [expr {$start + 2 * $k * $slot + 1}]
+    # Keep every pin's waveform for the direct run's sources
+    set columns [lmap pin $driven {node $pin}]
+    lappend measures "set wr_singlescale" "wrdata pins.txt [join [lmap net $columns {format v(%s) $net}]]"
     # Off-path pins keep their values; PAD holds the driver off for the pad set
     set dutpad $pad
     if {$set eq "pad"} {
@@ -351,8 +373,24 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
         TEMP [dict get $corner temp] RAILS [rails $pad $corner] \
         SOURCES [join $sources \n] DUT [dut $dutpad [lsort -unique [concat $driven PAD]]] \
         LOAD_LINE [expr {$set eq "pad" ? "* PAD is driven by its own source" : "cload pad 0 5p"}] \
-        STEP [set ::gopad::capacitance_step_ps]p STOP [ns $stop] MEASURES [join $measures \n]]]
-    return [dict create deck $deck names $names edges $edges cost $stop]
+        STEP [set ::gopad::step_ps]p STOP [ns $stop] MEASURES [join [concat $meters $measures] \n]]]
+    return [dict create deck $deck names $names edges $edges cost $stop pins $driven slot $slot]
+}
+
+# Edge shapes of a characterisation run, for the direct run's sources
+proc ::gopad::bench::capacitance_shapes {dir pins edges slot lo hi} {
+    set rows [read_wrdata [file join $dir pins.txt]]
+    set shapes [dict create]
+    dict for {name info} $edges {
+        lassign $info pin edge from
+        set column [expr {[lsearch -exact $pins $pin] + 1}]
+        if {$column < 1} {
+            error "run $dir: pin $pin has no column in pins.txt"
+        }
+        set samples [window $rows $column [expr {$from * 1e-9}] [expr {($from + $slot - 0.05) * 1e-9}]]
+        dict set shapes $pin,$edge,shape [edge_shape $samples $lo $hi "run $dir pin $pin $edge"]
+    }
+    return $shapes
 }
 
 # Capacitance rows of one run
@@ -376,48 +414,74 @@ proc ::gopad::bench::capacitance_rows {dir method edges values} {
     return $rows
 }
 
-# Driver waveform of a rising pin edge: pairs of time in 20-80% transitions and share of swing
-proc ::gopad::bench::waveform {file from to lo hi} {
+# Columns of an ngspice wrdata file written with wr_singlescale: time, then one column a vector
+proc ::gopad::bench::read_wrdata {file} {
     if {![file exists $file]} {
-        error "edge file $file is missing; run the delay step"
+        error "waveform file $file is missing; run the step that writes it"
     }
     set f [open $file r]
-    set samples {}
+    set rows {}
     while {[gets $f line] >= 0} {
         if {[llength $line] < 2 || ![string is double -strict [lindex $line 0]]} continue
-        lassign $line t v
-        if {$t >= $from && $t <= $to} {
-            lappend samples $t $v
-        }
+        lappend rows $line
     }
     close $f
+    return $rows
+}
+
+# Shape of one edge: pairs of time in 20-80% transitions from the start of the edge, and share of swing
+#   samples: flat list of time (s) and voltage inside the window of the edge
+proc ::gopad::bench::edge_shape {samples lo hi where} {
     if {[llength $samples] < 20} {
-        error "$file holds too few samples between $from and $to s"
+        error "$where holds too few samples for an edge"
     }
     set v0 [lindex $samples 1]
     set v1 [lindex $samples end]
-    if {$v1 - $v0 <= 0} {
-        error "$file: the edge between $from and $to s does not rise"
+    if {abs($v1 - $v0) < 1e-3} {
+        error "$where: the edge does not move"
     }
-    # Crossing time of a share of the swing, interpolated between samples
-    set cross {{samples v0 v1 share} {
-        foreach {ta va} [lrange $samples 0 end-2] {tb vb} [lrange $samples 2 end] {
-            set sa [expr {($va - $v0) / ($v1 - $v0)}]
-            set sb [expr {($vb - $v0) / ($v1 - $v0)}]
-            if {$sa < $share && $sb >= $share} {
-                return [expr {$ta + ($share - $sa) / ($sb - $sa) * ($tb - $ta)}]
-            }
-        }
-        error "the edge never crosses [expr {100 * $share}]% of its swing"
-    }}
-    set t20 [apply $cross $samples $v0 $v1 $lo]
-    set t80 [apply $cross $samples $v0 $v1 $hi]
-    set start [apply $cross $samples $v0 $v1 0.002]
+    set t20 [crossing $samples $v0 $v1 $lo $where]
+    set t80 [crossing $samples $v0 $v1 $hi $where]
+    set start [crossing $samples $v0 $v1 0.002 $where]
     set pairs {}
     foreach share {0 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 0.98 0.995} {
-        set t [expr {$share == 0 ? $start : [apply $cross $samples $v0 $v1 $share]}]
+        set t [expr {$share == 0 ? $start : [crossing $samples $v0 $v1 $share $where]}]
         lappend pairs [list [format %.4f [expr {($t - $start) / ($t80 - $t20)}]] $share]
     }
     lappend pairs [list [format %.4f [expr {[lindex $pairs end 0] + 1.0}]] 1]
     return $pairs
+}
+
+# First time an edge crosses a share of its swing, interpolated between samples
+proc ::gopad::bench::crossing {samples v0 v1 share where} {
+    foreach {ta va} [lrange $samples 0 end-2] {tb vb} [lrange $samples 2 end] {
+        set sa [expr {($va - $v0) / ($v1 - $v0)}]
+        set sb [expr {($vb - $v0) / ($v1 - $v0)}]
+        if {$sa < $share && $sb >= $share} {
+            return [expr {$ta + ($share - $sa) / ($sb - $sa) * ($tb - $ta)}]
+        }
+    }
+    error "$where: the edge never crosses [expr {100 * $share}]% of its swing"
+}
+
+# Samples of one column between two times
+proc ::gopad::bench::window {rows column from to} {
+    set samples {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t >= $from && $t <= $to} {
+            lappend samples $t [lindex $row $column]
+        }
+    }
+    return $samples
+}
+
+# Driver waveform of a rising pin edge, for signoff
+proc ::gopad::bench::waveform {file from to lo hi} {
+    set rows [read_wrdata $file]
+    set samples [window $rows 1 $from $to]
+    if {[llength $samples] >= 4 && [lindex $samples end] <= [lindex $samples 1]} {
+        error "$file: the edge between $from and $to s does not rise"
+    }
+    return [edge_shape $samples $lo $hi $file]
 }

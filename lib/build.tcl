@@ -153,12 +153,18 @@ proc ::gopad::build::capacitance {padname cornername} {
             set d [::gopad::bench::capacitance_deck $pad $corner $set $method $slews $th $nl]
             set run [dir runs $padname $cornername capacitance_${set}_$method]
             lappend jobs [dict create name capacitance_${set}_$method dir $run deck [dict get $d deck] \
-                cost [dict get $d cost] names [dict get $d names] edges [dict get $d edges]]
+                cost [dict get $d cost] names [dict get $d names] edges [dict get $d edges] \
+                pins [dict get $d pins] slot [dict get $d slot]]
         }
         set result [::gopad::pool::run "capacitance $method $padname $cornername" $jobs]
         set core [expr {$core + [dict get $result core]}]
         foreach job $jobs {
             set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
+            if {$method eq "gate"} {
+                set slews [dict merge $slews [::gopad::bench::capacitance_shapes [dict get $job dir] \
+                    [dict get $job pins] [dict get $job edges] [dict get $job slot] \
+                    [expr {[dict get $th slew_lower_pct] / 100.0}] [expr {[dict get $th slew_upper_pct] / 100.0}]]]
+            }
             foreach row [::gopad::bench::capacitance_rows [dict get $job dir] $method [dict get $job edges] $values] {
                 lappend rows $row
                 if {$method eq "gate"} {
@@ -241,13 +247,80 @@ proc ::gopad::build::all {gridname only} {
         [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 
-# Step: Liberty
+# Arc of the Liberty writer for each class of the kit check
+proc ::gopad::build::class_arc {class} {
+    set arcs {out_pad out_pad enable oe_pad_enable disable oe_pad_disable}
+    if {![dict exists $arcs $class]} {
+        error "kit check class '$class' has no arc of the Liberty writer"
+    }
+    return [dict get $arcs $class]
+}
+
+# Parts of a full Liberty whose kit median misses the specification's bound
+#   Returns a list of {part median_pct} with part an arc name or "corner".
+proc ::gopad::build::kit_misses {file} {
+    if {![namespace exists ::gopad::check::kit]} {
+        source [file join $::gopad::libdir check kit.tcl]
+    }
+    set limit [::gopad::check::limit [file join $::gopad::root signoff gopad.limits.toml] reference_plain_pct]
+    set ours [::gopad::check::read_liberty $file]
+    set kit [::gopad::check::read_liberty [::gopad::check::kit::kit_file $ours]]
+    set result [::gopad::check::kit::compare $ours $kit]
+    if {[llength [dict get $result errors]]} {
+        error "kit comparison of $file: [join [dict get $result errors] {; }]"
+    }
+    set summary [::gopad::check::kit::summarise $result $limit]
+    set misses {}
+    set kept {}
+    dict for {class info} [dict get $summary classes] {
+        if {[dict get $info median] > $limit} {
+            lappend misses [list [class_arc $class] [format %.2f [dict get $info median]]]
+        } else {
+            foreach point [dict get $result points] {
+                if {[dict get $point class] eq $class} {
+                    lappend kept [expr {abs([dict get $point error])}]
+                }
+            }
+        }
+    }
+    # The corner goes too when what is left still misses
+    if {![llength $kept]} {
+        lappend misses [list corner [format %.2f [dict get $summary median]]]
+    } elseif {[::gopad::check::median $kept] > $limit} {
+        lappend misses [list corner [format %.2f [::gopad::check::median $kept]]]
+    }
+    return [list $misses $limit]
+}
+
+# Step: Liberty, with every part whose model misses left out and listed
 proc ::gopad::build::liberty {padname cornername} {
     set pad [::gopad::pads::load $padname]
     set corner [corner $cornername]
-    set out [dir liberty [dict get $pad cell]__$cornername.lib]
-    ::gopad::liberty::write $pad $corner [dir results $padname $cornername] $out
-    puts "liberty: $out"
+    set cell [dict get $pad cell]
+    set name ${cell}__$cornername
+    set full [dir liberty full $name.lib]
+    set out [dir liberty $name.lib]
+    set listing [dir report left_out_$name.tsv]
+    file mkdir [file dirname $full] [file dirname $listing]
+    ::gopad::liberty::write $pad $corner [dir results $padname $cornername] $full
+    set misses {}
+    set limit {}
+    if {[dict get $corner kit] ne ""} {
+        lassign [kit_misses $full] misses limit
+    }
+    set parts [lmap miss $misses {lindex $miss 0}]
+    set rows [lmap miss $misses {list $cell $cornername {*}$miss $limit}]
+    write_tsv $listing {cell corner part kit_median_pct limit_pct} $rows
+    foreach miss $misses {
+        puts "liberty: $name [lindex $miss 0] left out, kit median [lindex $miss 1]% against $limit%"
+    }
+    if {"corner" in $parts} {
+        file delete -force $out
+        puts "liberty: $name not written"
+    } else {
+        ::gopad::liberty::write $pad $corner [dir results $padname $cornername] $out -leave_out $parts
+        puts "liberty: $out"
+    }
     return 0.0
 }
 
@@ -266,5 +339,6 @@ proc ::gopad::build::waveform {} {
     set pairs [::gopad::bench::waveform [file join $run edge_out.txt] $from $to \
         [expr {[dict get $th slew_lower_pct] / 100.0}] [expr {[dict get $th slew_upper_pct] / 100.0}]]
     set text [join [lmap p $pairs {format {[%s, %s]} {*}$p}] {, }]
-    return "# Written by ./gopad waveform from $run (buf_4, drive 1, OUT rising), time in 20-80% transitions\nwaveform = \[$text\]"
+    set shown [file join build runs $padname $cornername delay_${load}pF]
+    return "# Written by ./gopad waveform from $shown (buf_4, drive 1, OUT rising), time in 20-80% transitions\nwaveform = \[$text\]"
 }

@@ -56,7 +56,7 @@ set ::gopad::pads::gpiov2 {
     }
     mode {
         name push_pull_fast
-        pins {DM[2] DM[1] DM[0] SLOW}
+        pins {DM[2] DM[1] DM[0] SLOW INP_DIS}
     }
 }
 

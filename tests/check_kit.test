@@ -91,6 +91,23 @@ test check_kit-summary-4 {no compared point fails} -body {
         [dict create points {} errors {} scalars {} offsets {}] 25] pass
 } -result 0
 
+test check_kit-summary-5 {one class just past the limit fails although the corner median passes} -body {
+    set points [concat \
+        [lmap e {1.0 2.0 3.0 4.0 5.0} {dict create class out_pad error $e}] \
+        [lmap e {25.01 26.0 -27.0} {dict create class disable error $e}]]
+    set summary [::gopad::check::kit::summarise \
+        [dict create points $points errors {} scalars {} offsets {}] 25]
+    list [dict get $summary median] [dict get $summary pass]
+} -result {4.5 0}
+
+test check_kit-summary-6 {every class just under the limit passes} -body {
+    set points [concat \
+        [lmap e {1.0 2.0 3.0} {dict create class out_pad error $e}] \
+        [lmap e {24.99 -24.0 30.0} {dict create class disable error $e}]]
+    dict get [::gopad::check::kit::summarise \
+        [dict create points $points errors {} scalars {} offsets {}] 25] pass
+} -result 1
+
 puts "check_kit: classes, offsets and lookups"
 
 test check_kit-class-1 {arc classes} -body {
@@ -158,7 +175,13 @@ test check_kit-compare-6 {an arc with no kit match fails} -body {
     set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}} combinational \
         {!OE_N & DM[2] & !DM[1] & !DM[0] & !SLOW}]]]
     dict get [::gopad::check::kit::compare $ours $kit_small] errors
-} -match glob -result {*the kit has no arc with this related_pin, timing_type and when*}
+} -match glob -result {*the kit has no arc with this related_pin and timing_type whose when our when refines*}
+
+test check_kit-compare-6b {a when that adds a term to the kit's own matches the kit's arc} -body {
+    set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}} combinational \
+        {!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW & !INP_DIS}]]]
+    dict get [::gopad::check::kit::compare $ours $kit_small] errors
+} -result {}
 
 test check_kit-compare-7 {a table with its axes swapped is refused} -body {
     set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}}]]]
@@ -207,8 +230,8 @@ test check_kit-run-3 {median just past 25% fails} -body {
     list $status [regexp {all 150 delays and slews is 25.01%} $text] [regexp {Result: FAIL} $text]
 } -result {1 1 1}
 
-test check_kit-run-4 {median just under 25% passes} -body {
-    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::spread 150 24.99}]]
+test check_kit-run-4 {median just under 25% in the corner and in every class passes} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 24.99}]]
     lassign [run_kit $ours] status output text rows
     list $status [regexp {all 150 delays and slews is 24.99%} $text] [regexp {Result: pass} $text]
 } -result {0 1 1}
@@ -241,7 +264,7 @@ test check_kit-run-8 {an extra arc with no kit match fails} -body {
     dict set extra when {!OE_N & DM[2] & !DM[1] & !DM[0] & !SLOW}
     set ours [::check_test::liberty ours.lib [linsert $arcs end $extra]]
     lassign [run_kit $ours] status output text rows
-    list $status [regexp {the kit has no arc with this related_pin, timing_type and when} $text]
+    list $status [regexp {the kit has no arc with this related_pin and timing_type whose when our when refines} $text]
 } -result {1 1}
 
 test check_kit-run-9 {when written in another order still matches} -body {

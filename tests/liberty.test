@@ -277,7 +277,7 @@ test liberty-3.6 {when and sdf_cond of the three arcs} -body {
         list [dict get $timing related_pin] [dict get $timing timing_type] \
             [dict get $timing timing_sense] [dict get $timing when] [dict get $timing sdf_cond]
     }
-} -result {{OUT combinational positive_unate {!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW} {OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0}} {OE_N three_state_enable negative_unate {DM[2] & DM[1] & !DM[0] & !SLOW} {DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0}} {OE_N three_state_disable positive_unate {DM[2] & DM[1] & !DM[0] & !SLOW} {DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0}}}
+} -result {{OUT combinational positive_unate {!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW & !INP_DIS} {OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0 & INP_DIS==1'b0}} {OE_N three_state_enable negative_unate {DM[2] & DM[1] & !DM[0] & !SLOW & !INP_DIS} {DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0 & INP_DIS==1'b0}} {OE_N three_state_disable positive_unate {DM[2] & DM[1] & !DM[0] & !SLOW & !INP_DIS} {DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0 & INP_DIS==1'b0}}}
 
 test liberty-3.7 {every table re-read as the results give it} -body {
     set pins [::gopad::kit::liberty_pins $written $cell]

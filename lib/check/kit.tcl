@@ -19,6 +19,11 @@ source [file join [file dirname [info script]] common.tcl]
 # terms sorted, each without enclosing parentheses. Logically equal strings of
 # other shapes may still differ.
 proc ::gopad::check::kit::normalise_when {text} {
+    return [join [when_terms $text] &]
+}
+
+# Sorted terms of a when string's top-level conjunction
+proc ::gopad::check::kit::when_terms {text} {
     set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*(?:\[[0-9]+\])?|\S} $text]
     set out {}
     set previous ""
@@ -52,9 +57,9 @@ proc ::gopad::check::kit::normalise_when {text} {
         error "when string '$text' has an unclosed parenthesis"
     }
     if {[llength $out] == 0} {
-        return ""
+        return {}
     }
-    return [join [lsort [terms $out $text]] &]
+    return [lsort -unique [terms $out $text]]
 }
 
 # Terms of a conjunction
@@ -172,12 +177,12 @@ proc ::gopad::check::kit::arcs {library} {
             }
             set when [dict get $timing when]
             set name "$related to $pin $timing_type"
-            if {[catch {normalise_when $when} normal]} {
-                error "$where: $normal"
+            if {[catch {when_terms $when} terms]} {
+                error "$where: $terms"
             }
             lappend result [dict create pin $pin related_pin $related timing_type $timing_type \
                 when $when name $name where $where tables [dict get $timing tables] \
-                key [list $pin $related $timing_type $normal]]
+                key [list $pin $related $timing_type] terms $terms]
         }
     }
     return $result
@@ -244,14 +249,22 @@ proc ::gopad::check::kit::compare {ours kit} {
         set pin [dict get $arc pin]
         set class [arc_class $pin [dict get $arc related_pin] [dict get $arc timing_type]]
 
-        # Find the kit's arc
+        # Find the kit's arc: same pins and type, and a when that our mode refines
         set matches [lmap candidate $kit_arcs {
             if {[dict get $candidate key] ne [dict get $arc key]} continue
+            set covered 1
+            foreach term [dict get $candidate terms] {
+                if {$term ni [dict get $arc terms]} {
+                    set covered 0
+                    break
+                }
+            }
+            if {!$covered} continue
             set candidate
         }]
         if {[llength $matches] != 1} {
             set count [expr {[llength $matches] ? "[llength $matches] arcs" : "no arc"}]
-            lappend errors "$name when \"[dict get $arc when]\": the kit has $count with this related_pin, timing_type and when"
+            lappend errors "$name when \"[dict get $arc when]\": the kit has $count with this related_pin and timing_type whose when our when refines"
             continue
         }
         set match [lindex $matches 0]
@@ -333,8 +346,14 @@ proc ::gopad::check::kit::summarise {result limit} {
     if {[llength $all]} {
         dict set summary median [::gopad::check::median $all]
     }
+    # Every arc class meets the bound on its own, as well as the whole corner
     set pass [expr {[llength $all] > 0 && [llength [dict get $result errors]] == 0
                     && [dict get $summary median] <= $limit}]
+    dict for {class info} [dict get $summary classes] {
+        if {[dict get $info median] > $limit} {
+            set pass 0
+        }
+    }
     dict set summary pass $pass
     return $summary
 }

@@ -76,11 +76,53 @@ proc ::gopad::check::pending::problems {rows root recipe} {
     return $problems
 }
 
-# Command line: print the list, fail on a waived gate
+# Parts the Liberty step left out, from its listings: key -> kit median
+proc ::gopad::check::pending::left_out {files} {
+    set parts [dict create]
+    foreach file $files {
+        set f [open $file r]
+        set lines [split [string trimright [read $f] \n] \n]
+        close $f
+        if {[lindex $lines 0] ne "cell\tcorner\tpart\tkit_median_pct\tlimit_pct"} {
+            error "$file: not a listing of left-out parts (header '[lindex $lines 0]')"
+        }
+        foreach line [lrange $lines 1 end] {
+            set fields [split $line \t]
+            if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 3]]} {
+                error "$file: cannot read '$line'"
+            }
+            lassign $fields cell corner part median limit
+            dict set parts left_out:$cell/$corner/$part $median
+        }
+    }
+    return $parts
+}
+
+# Problems between the left-out parts and the rows that list them
+proc ::gopad::check::pending::left_out_problems {rows parts} {
+    set problems {}
+    set listed {}
+    foreach row $rows {
+        lassign $row n key reason
+        if {![string match left_out:* $key]} continue
+        lappend listed $key
+        if {![dict exists $parts $key]} {
+            lappend problems "line $n: $key is listed but the build left nothing of that name out"
+        }
+    }
+    dict for {key median} $parts {
+        if {$key ni $listed} {
+            lappend problems "the build left out $key (kit median $median%) and no row lists it"
+        }
+    }
+    return $problems
+}
+
+# Command line: print the list, fail on a waived gate or an unlisted part left out
 proc ::gopad::check::pending::main {argv} {
     set file [lindex $argv 0]
-    if {$file eq ""} {
-        error "usage: pending.tcl signoff/pending"
+    if {$file eq "" || [llength $argv] ni {1 3} || ([llength $argv] == 3 && [lindex $argv 1] ne "--left-out")} {
+        error "usage: pending.tcl signoff/pending ?--left-out 'LISTING ...'?"
     }
     set root [file dirname [file dirname [file normalize $file]]]
     set makefile [file join $root Makefile]
@@ -97,11 +139,23 @@ proc ::gopad::check::pending::main {argv} {
         puts [format "  %-44s %s" $key $reason]
     }
     set problems [problems $rows $root $recipe]
+    if {[llength $argv] == 3} {
+        set listings [lindex $argv 2]
+        if {![llength $listings]} {
+            error "--left-out names no listing; run the Liberty step first"
+        }
+        foreach listing $listings {
+            if {![file exists $listing]} {
+                error "listing $listing is missing; run the Liberty step first"
+            }
+        }
+        lappend problems {*}[left_out_problems $rows [left_out $listings]]
+    }
     foreach problem $problems {
         puts "pending: $problem"
     }
     if {[llength $problems]} {
-        error "[llength $problems] row(s) waive an accuracy gate or lack a stand-in"
+        error "[llength $problems] problem(s) with the pending list"
     }
     puts "pending: no row waives an accuracy gate"
 }

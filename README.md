@@ -1,0 +1,59 @@
+# GOPAD
+
+GOPAD characterises the sky130 I/O pads with ngspice and writes the timing models that a timing engineer loads: a Liberty file per pad and corner and, in later releases, a supply-to-delay map and an SDF whose pad delays follow the supply that each pad instance sees. It follows the method of the paper "Full-Circuit SPICE Simulation Based Validation of Dynamic Delay Estimation" (Section II): core-side pins are driven by a real gate, off-path pins sit at their non-controlling values, and every number comes from the project's own ngspice runs.
+
+The first slice characterises sky130_fd_io__top_gpiov2 at tt, 25 C, in push-pull mode (DM = 110, SLOW = 0, input buffer enabled). Parts of the design that are not built yet are listed in `signoff/pending`.
+
+## Set up and run
+
+On a fresh machine, run these from the project's root. `.ci/run` installs the Debian packages the project uses and then runs `make check`.
+
+| command | what it does | what it writes |
+|---|---|---|
+| `./gopad run` | builds the default sample: netlists, delay and capacitance benches, direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30 | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/` |
+| `make check` | runs the tests, the build, OpenSTA and Yosys on the written Liberty, the project's accuracy checks, `signoff run signoff/gopad.toml` and the pending-list check, and prints the core-seconds of every step | `build/report/`, `build/signoff/gopad/` |
+
+`tclsh tests/all.tcl` runs the unit tests alone and ends with the line `N passed, N failed`. `GOPAD_JOBS` sets the number of ngspice processes that run at once (the default is the number of cores). Each process is single-threaded.
+
+## Tools
+
+| tool | use |
+|---|---|
+| tclsh 8.6 and tcllib | GOPAD itself and its tests (tcltest) |
+| ngspice 45 | every bench and direct run |
+| OpenSTA (`sta`) | reads every written Liberty with no warning (`sta/read_all.tcl`) |
+| Yosys | maps a small design that instantiates the pad (`synth/map.ys`) |
+| signoff | the project's sign-off, see below |
+| sky130A in `$PDK_ROOT` | kit SPICE of the pads and of sky130_fd_sc_hd, device models, kit Liberty header and LEF |
+| make, patch, gnuplot | the test command, fault copies, report plots |
+
+### signoff
+
+`signoff run signoff/gopad.toml` re-simulates the written Liberty against ngspice and judges it by the limits in `signoff/gopad.limits.toml`, which is a locked copy of the specification's limits. Only its last line `SIGNOFF PASS` means the models are signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
+
+## Benches
+
+| bench | deck | what it measures |
+|---|---|---|
+| delay | `decks/delay.sp` | OUT to PAD (both edges), OE_N to PAD three-state enable (both levels) and disable (both levels), at 3 pin transitions and 3 loads; one deck per load loops over the drive settings with `alter` |
+| capacitance | `decks/capacitance.sp` | rise and fall capacitance of every input pin, and of PAD with the driver disabled and the input buffer on |
+| direct | `decks/delay.sp` | the delay bench at one grid point and one point between grid points, for the arcs that signoff does not simulate |
+
+OUT and OE_N are driven by sky130_fd_sc_hd__buf_4, powered from the pad's own VCCD node, with a capacitor between the gate and the pin that sets the pin transition. buf_4 pulls up about 2.5 times slower than it pulls down, so the rising pin transitions of the CI grid reach 1.43 ns and the falling ones 0.58 ns. A falling OUT or OE_N edge slower than 0.58 ns lies outside the tables.
+
+Delay is measured at 50% of each pin's own rail and transition between 20% and 80%, as the kit's Liberty header of the pad states. A three-state disable is measured with the header's 1 kohm pull to the opposite rail, from the OE_N crossing until the driver's rail current has fallen to 10% of its value before the edge.
+
+Pin capacitance is the charge into the pin, from the start of the edge until the pin has settled within 1% of its final value, divided by the swing. The charge is read from a charge meter in the deck (a current-controlled current source into a 1 pF capacitor), because the `integ` measure of a 100 ps step was 1 to 3% off on a plain 5 fF capacitor. The direct run drives each pin from an ideal source that replays the shape and transition of the characterisation run's edge.
+
+## Results and checks
+
+| check | bound | code |
+|---|---|---|
+| Liberty delay and slew against fresh ngspice runs | 5% or 2 ps | `signoff run`, check arcs |
+| arcs that signoff notes as not simulated | 5% or 2 ps | `lib/check/arcs.tcl` |
+| pin capacitance against direct runs | 3% or 0.5 fF | `lib/check/capacitance.tcl` |
+| median of delays and slews against the kit's Liberty | 25% | `lib/check/kit.tcl` |
+
+The kit's load index of PAD includes the PAD pin's own capacitance, so `lib/check/kit.tcl` reads the kit's tables at our external load plus the kit's PAD capacitance. An arc class whose median misses the kit bound is left out of the written Liberty, and `signoff/pending` lists it with its measured error.
+
+`reports/ci.md` holds the figures of the last CI run. `doc/design_review.rst` follows every finding of the design review.
