@@ -6,7 +6,7 @@ CORNERS := tt_025C_1v80_3v30
 LIBERTY = $(wildcard build/liberty/*.lib)
 RESULTS := build/results/gpiov2
 
-.PHONY: check test build read synth accuracy check-kit check-capacitance check-arcs check-pending signoff pending-list clean
+.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-arcs check-pending signoff clean
 
 # The CI sample, in the order the README gives
 check:
@@ -32,7 +32,7 @@ read:
 synth:
 	@set -e; for lib in build/liberty/*.lib; do yosys -q -p "read_liberty -lib $$lib; script synth/map.ys"; done
 
-accuracy: check-kit check-capacitance
+accuracy: check-kit check-capacitance check-three-state
 
 check-kit:
 	@for c in $(CORNERS); do \
@@ -43,6 +43,11 @@ check-capacitance:
 	@for c in $(CORNERS); do \
 	  $(TCLSH) lib/check/capacitance.tcl --liberty build/liberty/$(CELL)__$$c.lib \
 	    --direct $(RESULTS)/$$c/capacitance.tsv --report build/report/capacitance_$$c.md || exit 1; \
+	done
+
+check-three-state:
+	@for c in $(CORNERS); do \
+	  $(TCLSH) lib/check/three_state.tcl --release $(RESULTS)/$$c/release.tsv --report build/report/three_state_$$c.md || exit 1; \
 	done
 
 check-arcs:

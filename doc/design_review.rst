@@ -103,9 +103,12 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
      - The plain netlist is about 30% faster than the kit's tables.
      - high
      - The kit check runs from the first landing and prints the median per
-       arc class. No bound is widened.
-     - ``lib/check/kit.tcl`` in every CI run (see ``reports/ci.md`` for the
-       measured median).
+       arc class. No bound is widened. An arc class whose median misses is
+       left out of the written Liberty and listed with its error; the
+       corner goes too when what is left still misses (see case S2 below).
+     - ``lib/check/kit.tcl`` in every CI run (``reports/ci.md`` gives the
+       measured medians); ``tests/check_kit.test`` for a class just past
+       the bound.
    * - R13
      - The kit's load index includes the PAD pin's own capacitance.
      - medium
@@ -113,3 +116,70 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
        kit's PAD capacitance and says so in its output.
      - ``tests/check_kit.test`` has a case that fails when the offset is
        dropped.
+
+Cases of the second review
+--------------------------
+
+The second review found these cases by reading the plan. Each was checked
+against this first slice where a short run could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The PAD tables index the external load while PAD also carries its
+       own capacitance, so an STA tool reads the tables at a load too high
+       by that capacitance. Held: OpenSTA 3.1.0 on the CI Liberty with
+       5 pF on PAD looked the tables up at 5.4242 pF (rise) and 5.4545 pF
+       (fall), and gave 2.8733 ns and 2.9824 ns delays and 0.9555 ns and
+       1.0865 ns transitions, against 2.8406, 2.9403, 0.9261 and 1.0275 ns
+       in the table at 5 pF. The fall transition is 5.7% high.
+     - high
+     - Still open. Writing index_2 as the external load plus the written PAD
+       capacitance makes STA exact, but signoff places index_2 directly as
+       the external load, and its answer to such a table is not yet known.
+     - ``signoff/pending`` row ``plan:liberty:pad_load_index``.
+   * - S2
+     - The plain schematic netlist misses the kit median, and no extraction
+       step is planned. Held: the CI build's corner median is 25.50%
+       against 25%; the disable class alone is 37.04%.
+     - high
+     - The disable arc is left out of the Liberty and listed with its
+       error, which leaves the corner at a median under 25%. A study of
+       the extracted layout netlist (``reports/extraction.md``) brought
+       OUT to PAD to a median error of 6.1%, at 4.5 times the run time.
+       The same study found that finding R12's first extraction try had
+       144 more size mismatches than R12 says.
+     - ``lib/check/kit.tcl`` in every CI run; ``signoff/pending`` rows
+       ``left_out:...`` and ``plan:netlist:extracted``.
+   * - S3
+     - The SDF would replace slew-dependent Liberty delays with delays for
+       buf_4's natural edge.
+     - high
+     - Not built yet. The rule is in the ``plan:sdf`` row: the supply file
+       gives OUT and OE_N transitions.
+     - Not built yet (``plan:sdf``).
+   * - S4
+     - Input paths get no droop model, and xres4v2 has an empty map.
+     - high
+     - Not built yet. The rule is in the ``plan:map`` row.
+     - Not built yet (``plan:map``).
+   * - S5
+     - The supply file's averages have no time window.
+     - medium
+     - Not built yet. The rule is in the ``plan:sdf`` row: averages over
+       each edge's input-to-output window, per edge.
+     - Not built yet (``plan:sdf``).
+   * - S6
+     - The map alone exceeds its CI budget, and the direct runs had no
+       budget.
+     - high
+     - Not built yet for the map. Every step of this slice prints its
+       core-seconds, direct runs included.
+     - The core-second table of ``make check``; ``plan:map``.

@@ -98,6 +98,7 @@ proc ::gopad::bench::delay_times {load_pf} {
 # Control lines measuring one point of the delay bench
 proc ::gopad::bench::delay_point {k times vpin vpad th} {
     dict with times {}
+    set window [expr {$e5 - $e4}]
     set mid [expr {[dict get $th delay_pct] / 100.0}]
     set lo [expr {[dict get $th slew_lower_pct] / 100.0}]
     set hi [expr {[dict get $th slew_upper_pct] / 100.0}]
@@ -138,6 +139,9 @@ proc ::gopad::bench::delay_point {k times vpin vpad th} {
         lappend lines "let th_${name}_$k = 0.1 * i_${name}_$k"
         set sense [expr {$source eq "v_vddio" ? "rise" : "fall"}]
         lappend lines "meas tran d_${name}_$k trig v(oe_n) val=$pm rise=1 td=$td targ i($source) val=\$&th_${name}_$k $sense=1 td=$td"
+        # PAD before the edge and at the end of the window, to show that the pull moves it
+        lappend lines "meas tran vb_${name}_$k find v(pad) at=$at"
+        lappend lines "meas tran ve_${name}_$k find v(pad) at=[ns [expr {$start + $window - 0.1}]]"
     }
     return $lines
 }
@@ -149,7 +153,7 @@ proc ::gopad::bench::delay_names {k} {
         lappend names s_${name}_$k d_${name}_$k t_${name}_$k
     }
     foreach name {dis_high dis_low} {
-        lappend names s_${name}_$k i_${name}_$k d_${name}_$k
+        lappend names s_${name}_$k i_${name}_$k d_${name}_$k vb_${name}_$k ve_${name}_$k
     }
     return $names
 }
@@ -205,7 +209,7 @@ proc ::gopad::bench::delay_rows {dir load_pf drives values vpad pull_ohm} {
     foreach drive $drives {
         set v [lmap name [delay_names $k] {dict get $values $name}]
         lassign $v sr_en dr_en tr_en sf_out df_out tf_out sr_out dr_out tr_out sf_en df_en tf_en \
-            s_dh i_dh d_dh s_dl i_dl d_dl
+            s_dh i_dh d_dh vb_dh ve_dh s_dl i_dl d_dl vb_dl ve_dl
         # The driver must hold PAD against the pull before a disable edge
         set pull [expr {$vpad / $pull_ohm}]
         if {!($i_dh < -0.5 * $pull)} {
@@ -237,6 +241,21 @@ proc ::gopad::bench::delay_rows {dir load_pf drives values vpad pull_ohm} {
             [format %.6g [expr {$transition * 1e9}]] $run]
     }
     return $out
+}
+
+# PAD after each disable edge of one run: level, PAD before, PAD at the window's end, window
+proc ::gopad::bench::release_rows {dir load_pf drives values times vpad pull_ohm} {
+    set window [expr {[dict get $times e5] - [dict get $times e4] - 0.1}]
+    set rows {}
+    set k 0
+    foreach drive $drives {
+        foreach {name level} {dis_high high dis_low low} {
+            lappend rows [list $level $k $load_pf [format %.6g [dict get $values vb_${name}_$k]] \
+                [format %.6g [dict get $values ve_${name}_$k]] [format %.4g $window] $vpad $pull_ohm $dir]
+        }
+        incr k
+    }
+    return $rows
 }
 
 # Liberty table of a disable edge by the PAD level before it

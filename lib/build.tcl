@@ -128,13 +128,18 @@ proc ::gopad::build::delay {padname cornername drives loads} {
     }
     set result [::gopad::pool::run "delay $padname $cornername" $jobs]
     set rows {}
+    set release {}
     foreach job $jobs {
         set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
         lappend rows {*}[::gopad::bench::delay_rows [dict get $job dir] [dict get $job load] $drives $values \
             [dict get $corner vddio] [dict get $th pull_ohm]]
+        lappend release {*}[::gopad::bench::release_rows [dict get $job dir] [dict get $job load] $drives $values \
+            [::gopad::bench::delay_times [dict get $job load]] [dict get $corner vddio] [dict get $th pull_ohm]]
     }
     write_tsv [dir results $padname $cornername delay.tsv] \
         {arc related_pin timing_type timing_sense edge drive slew_ns load_pf delay_ns transition_ns run} $rows
+    write_tsv [dir results $padname $cornername release.tsv] \
+        {level drive load_pf pad_before_v pad_after_v window_ns vddio_v pull_ohm run} $release
     return [dict get $result core]
 }
 
