@@ -140,6 +140,7 @@ proc ::gopad::bench::delay_point {k times vpin vpad th} {
         set sense [expr {$source eq "v_vddio" ? "rise" : "fall"}]
         lappend lines "meas tran d_${name}_$k trig v(oe_n) val=$pm rise=1 td=$td targ i($source) val=\$&th_${name}_$k $sense=1 td=$td"
         # PAD before the edge and at the end of the window, to show that the pull moves it
+        lappend lines "meas tran tc_${name}_$k when v(oe_n)=$pm rise=1 td=$td"
         lappend lines "meas tran vb_${name}_$k find v(pad) at=$at"
         lappend lines "meas tran ve_${name}_$k find v(pad) at=[ns [expr {$start + $window - 0.1}]]"
     }
@@ -153,7 +154,7 @@ proc ::gopad::bench::delay_names {k} {
         lappend names s_${name}_$k d_${name}_$k t_${name}_$k
     }
     foreach name {dis_high dis_low} {
-        lappend names s_${name}_$k i_${name}_$k d_${name}_$k vb_${name}_$k ve_${name}_$k
+        lappend names s_${name}_$k i_${name}_$k d_${name}_$k tc_${name}_$k vb_${name}_$k ve_${name}_$k
     }
     return $names
 }
@@ -209,7 +210,7 @@ proc ::gopad::bench::delay_rows {dir load_pf drives values vpad pull_ohm} {
     foreach drive $drives {
         set v [lmap name [delay_names $k] {dict get $values $name}]
         lassign $v sr_en dr_en tr_en sf_out df_out tf_out sr_out dr_out tr_out sf_en df_en tf_en \
-            s_dh i_dh d_dh vb_dh ve_dh s_dl i_dl d_dl vb_dl ve_dl
+            s_dh i_dh d_dh tc_dh vb_dh ve_dh s_dl i_dl d_dl tc_dl vb_dl ve_dl
         # The driver must hold PAD against the pull before a disable edge
         set pull [expr {$vpad / $pull_ohm}]
         if {!($i_dh < -0.5 * $pull)} {
@@ -243,15 +244,20 @@ proc ::gopad::bench::delay_rows {dir load_pf drives values vpad pull_ohm} {
     return $out
 }
 
-# PAD after each disable edge of one run: level, PAD before, PAD at the window's end, window
+# PAD after each disable edge of one run: level, PAD before, PAD at the window's end, and how
+# long PAD was free before that reading (from the OE_N crossing plus the disable delay)
 proc ::gopad::bench::release_rows {dir load_pf drives values times vpad pull_ohm} {
-    set window [expr {[dict get $times e5] - [dict get $times e4] - 0.1}]
     set rows {}
     set k 0
     foreach drive $drives {
-        foreach {name level} {dis_high high dis_low low} {
+        foreach {name level start} [list dis_high high [dict get $times e4] dis_low low [dict get $times e7]] {
+            set reading [expr {($start + [dict get $times e5] - [dict get $times e4] - 0.1) * 1e-9}]
+            set free [expr {($reading - [dict get $values tc_${name}_$k] - [dict get $values d_${name}_$k]) * 1e9}]
+            if {$free <= 0} {
+                error "run $dir drive $k: the driver lets PAD go only after the window of the $level disable edge"
+            }
             lappend rows [list $level $k $load_pf [format %.6g [dict get $values vb_${name}_$k]] \
-                [format %.6g [dict get $values ve_${name}_$k]] [format %.4g $window] $vpad $pull_ohm $dir]
+                [format %.6g [dict get $values ve_${name}_$k]] [format %.4g $free] $vpad $pull_ohm $dir]
         }
         incr k
     }

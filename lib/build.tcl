@@ -139,7 +139,7 @@ proc ::gopad::build::delay {padname cornername drives loads} {
     write_tsv [dir results $padname $cornername delay.tsv] \
         {arc related_pin timing_type timing_sense edge drive slew_ns load_pf delay_ns transition_ns run} $rows
     write_tsv [dir results $padname $cornername release.tsv] \
-        {level drive load_pf pad_before_v pad_after_v window_ns vddio_v pull_ohm run} $release
+        {level drive load_pf pad_before_v pad_after_v free_ns vddio_v pull_ohm run} $release
     return [dict get $result core]
 }
 

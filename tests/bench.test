@@ -83,6 +83,22 @@ test bench-2.5 {a negative time is an error} -body {
     ::gopad::bench::delay_rows run 5 {0} [point_values 0 d_out_rise -1e-10] 3.3 1000
 } -returnCodes error -match glob -result {run run: negative time *out_pad rise drive 0}
 
+test bench-2.6 {PAD is free from the OE_N crossing plus the disable delay to the reading} -body {
+    set times [::gopad::bench::delay_times 5]
+    set e4 [dict get $times e4]
+    set values [point_values 0 tc_dis_high [expr {($e4 + 0.3) * 1e-9}] d_dis_high 1.2e-9 \
+        tc_dis_low [expr {([dict get $times e7] + 0.3) * 1e-9}] d_dis_low 1.5e-9 \
+        vb_dis_high 3.2 ve_dis_high 1.7 vb_dis_low 0.05 ve_dis_low 1.5]
+    lmap row [::gopad::bench::release_rows run 5 {0} $values $times 3.3 1000] {lrange $row 0 5}
+} -result {{high 0 5 3.2 1.7 3.4} {low 0 5 0.05 1.5 3.1}}
+
+test bench-2.7 {a driver that lets go after the window is an error} -body {
+    set times [::gopad::bench::delay_times 5]
+    set values [point_values 0 tc_dis_high [expr {([dict get $times e4] + 0.3) * 1e-9}] d_dis_high 6e-9 \
+        tc_dis_low [expr {([dict get $times e7] + 0.3) * 1e-9}] d_dis_low 1.5e-9]
+    ::gopad::bench::release_rows run 5 {0} $values $times 3.3 1000
+} -returnCodes error -match glob -result {*lets PAD go only after the window of the high disable edge}
+
 puts "bench: capacitance rows"
 
 test bench-3.1 {charge over swing, in pF, with the later charge apart} -body {

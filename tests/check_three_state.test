@@ -10,7 +10,7 @@ file mkdir $scratch
 # A release row; the RC of 1 kohm and 5 pF moves PAD 1 - exp(-1) = 63.2% in 5 ns
 proc row {level before after {load 5} {window 5} {line 2}} {
     dict create line $line level $level drive 0 load_pf $load pad_before_v $before \
-        pad_after_v $after window_ns $window vddio_v 3.3 pull_ohm 1000 run r
+        pad_after_v $after free_ns $window vddio_v 3.3 pull_ohm 1000 run r
 }
 
 # Move share of the way for a row pulled down from 3.3 V
@@ -61,7 +61,7 @@ test three_state-2.1 {a missing release table fails with status 2} -body {
 
 test three_state-2.2 {a table with no edge fails} -body {
     set f [open [file join $scratch empty.tsv] w]
-    puts $f "level\tdrive\tload_pf\tpad_before_v\tpad_after_v\twindow_ns\tvddio_v\tpull_ohm\trun"
+    puts $f "level\tdrive\tload_pf\tpad_before_v\tpad_after_v\tfree_ns\tvddio_v\tpull_ohm\trun"
     close $f
     ::gopad::check::command ::gopad::check::three_state::main \
         [list --release [file join $scratch empty.tsv] --report [file join $scratch r.md]]
@@ -69,7 +69,7 @@ test three_state-2.2 {a table with no edge fails} -body {
 
 test three_state-2.3 {a miss gives status 1 and a report} -body {
     set f [open [file join $scratch one.tsv] w]
-    puts $f "level\tdrive\tload_pf\tpad_before_v\tpad_after_v\twindow_ns\tvddio_v\tpull_ohm\trun"
+    puts $f "level\tdrive\tload_pf\tpad_before_v\tpad_after_v\tfree_ns\tvddio_v\tpull_ohm\trun"
     puts $f "high\t0\t5\t3.3\t3.2\t5\t3.3\t1000\tr"
     close $f
     ::gopad::check::command ::gopad::check::three_state::main \

@@ -1,6 +1,6 @@
 # Three-state release check
 namespace eval ::gopad::check::three_state {
-    # PAD must move at least this share of the way an external load alone would move
+    # PAD must move at least this share of the way an RC of the pull and the external load would move
     variable share 0.5
 }
 
@@ -12,13 +12,13 @@ proc ::gopad::check::three_state::judge {rows} {
     variable share
     set out {}
     foreach row $rows {
-        foreach key {load_pf pad_before_v pad_after_v window_ns vddio_v pull_ohm} {
+        foreach key {load_pf pad_before_v pad_after_v free_ns vddio_v pull_ohm} {
             if {![string is double -strict [dict get $row $key]]} {
                 error "release row at line [dict get $row line]: $key '[dict get $row $key]' is not a number"
             }
         }
-        if {[dict get $row load_pf] <= 0 || [dict get $row window_ns] <= 0} {
-            error "release row at line [dict get $row line]: load and window must be positive"
+        if {[dict get $row load_pf] <= 0 || [dict get $row free_ns] <= 0} {
+            error "release row at line [dict get $row line]: load and free time must be positive"
         }
         set vddio [dict get $row vddio_v]
         set pull_ohm [dict get $row pull_ohm]
@@ -36,7 +36,7 @@ proc ::gopad::check::three_state::judge {rows} {
         }
         set moved [expr {($after - $before) / ($target - $before)}]
         set tau [expr {$pull_ohm * [dict get $row load_pf] * 1e-12}]
-        set ideal [expr {1.0 - exp(-[dict get $row window_ns] * 1e-9 / $tau)}]
+        set ideal [expr {1.0 - exp(-[dict get $row free_ns] * 1e-9 / $tau)}]
         dict set row moved $moved
         dict set row ideal $ideal
         dict set row ok [expr {$moved >= $share * $ideal}]
@@ -51,13 +51,13 @@ proc ::gopad::check::three_state::main {argv} {
     set opts [::gopad::check::options $argv {release report}]
     ::gopad::check::require $opts {release report}
     set file [dict get $opts release]
-    set rows [::gopad::check::read_tsv $file {level drive load_pf pad_before_v pad_after_v window_ns vddio_v pull_ohm run}]
+    set rows [::gopad::check::read_tsv $file {level drive load_pf pad_before_v pad_after_v free_ns vddio_v pull_ohm run}]
     if {![llength $rows]} {
         error "$file holds no disable edge"
     }
     set judged [judge $rows]
     set lines [list "# Three-state release" "" \
-        "Each disable edge of $file, with PAD's move toward the pulled rail as a share of the way, against [expr {$share * 100}]% of the move that an RC of the pull (pull_ohm) and the external load alone would make in the same time." "" \
+        "Each disable edge of $file, with PAD's move toward the pulled rail as a share of the way, against [expr {$share * 100}]% of the move that an RC of the pull (pull_ohm) and the external load alone would make in the time PAD was free (from the OE_N crossing plus the disable delay to the reading)." "" \
         "| level | drive | load (pF) | PAD before (V) | PAD after (V) | moved | RC alone | result |" \
         "|---|---|---|---|---|---|---|---|"]
     set misses 0

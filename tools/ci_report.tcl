@@ -1,0 +1,129 @@
+# CI report
+#
+# Writes reports/ci.md from the files that make check leaves in build/report and
+# build/signoff/gopad. Run it after make check: tclsh tools/ci_report.tcl reports/ci.md
+package require json
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set out [lindex $argv 0]
+if {$out eq ""} {
+    puts stderr "usage: tclsh tools/ci_report.tcl reports/ci.md"
+    exit 2
+}
+
+# Whole text of a file, which must exist
+proc slurp {file} {
+    if {![file exists $file]} {
+        puts stderr "ci_report: $file is missing; run make check first"
+        exit 1
+    }
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Rows of a tab-separated file with a header
+proc rows {file} {
+    set lines [split [string trimright [slurp $file] \n] \n]
+    set header [split [lindex $lines 0] \t]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set row [dict create]
+        foreach name $header value [split $line \t] {
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+set commit [exec git rev-parse --short HEAD]
+set run "make check at commit $commit on [exec nproc] cores, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
+set report [json::json2dict [slurp build/signoff/gopad/report.json]]
+set lines [list "# CI report" "" \
+    "Written by tools/ci_report.tcl from the run of $run. Every figure below comes from that run." ""]
+
+# Verdict
+set log [split [string trimright [slurp build/report/signoff.log] \n] \n]
+lappend lines "## Sign-off" "" "signoff's last line:" "" "    [lindex $log end]" "" \
+    "| check | status | seconds |" "|---|---|---|"
+dict for {name check} [dict get $report checks] {
+    set seconds [expr {[dict exists $check seconds] ? [dict get $check seconds] : ""}]
+    lappend lines "| $name | [dict get $check status] | $seconds |"
+}
+lappend lines ""
+
+# Worst signoff error of each arc table
+if {[dict exists $report checks arcs items]} {
+    set worst [dict create]
+    foreach item [dict get $report checks arcs items] {
+        if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} continue
+        set table [dict get $item table_ps]
+        set spice [dict get $item ngspice_ps]
+        if {![string is double -strict $table] || ![string is double -strict $spice] || $spice == 0} continue
+        set error [expr {100.0 * ($table - $spice) / $spice}]
+        # Group by the item name without its point
+        set key [join [lrange [split [dict get $item name] /] 0 end-1] /]
+        if {![dict exists $worst $key] || abs($error) > abs([lindex [dict get $worst $key] 0])} {
+            dict set worst $key [list $error $table $spice [dict get $item name]]
+        }
+    }
+    lappend lines "## signoff's arcs check, worst point of each table" "" \
+        "| table | worst error | Liberty (ps) | ngspice (ps) | point |" "|---|---|---|---|---|"
+    dict for {key value} $worst {
+        lassign $value error table spice name
+        lappend lines [format "| %s | %+.2f%% | %.1f | %.1f | %s |" $key $error $table $spice $name]
+    }
+    lappend lines ""
+}
+
+# Kit median, per class
+foreach file [lsort [glob -nocomplain build/report/kit_*.md]] {
+    lappend lines "## Kit median ([file rootname [file tail $file]])" ""
+    foreach line [split [slurp $file] \n] {
+        if {[string match "|*" $line] || [string match "The median*" $line] || [string match "Result*" $line]} {
+            lappend lines $line
+        }
+    }
+    lappend lines ""
+}
+
+# Parts left out
+lappend lines "## Left out of the Liberty" "" "| cell | corner | part | kit median | limit |" "|---|---|---|---|---|"
+foreach file [lsort [glob -nocomplain build/report/left_out_*.tsv]] {
+    foreach row [rows $file] {
+        lappend lines "| [dict get $row cell] | [dict get $row corner] | [dict get $row part] | [dict get $row kit_median_pct]% | [dict get $row limit_pct]% |"
+    }
+}
+lappend lines ""
+
+# Capacitance and three-state checks: their summary lines
+foreach pattern {capacitance_*.md three_state_*.md} {
+    foreach file [lsort [glob -nocomplain build/report/$pattern]] {
+        lappend lines "## [file rootname [file tail $file]]" ""
+        foreach line [split [slurp $file] \n] {
+            if {[string match "The worst*" $line] || [string match "*miss*" $line] || [string match "Result*" $line]} {
+                lappend lines $line
+            }
+        }
+        lappend lines ""
+    }
+}
+
+# Core-seconds
+lappend lines "## Core time" "" "| step | core-seconds | wall seconds |" "|---|---|---|"
+set total 0.0
+foreach line [split [string trimright [slurp build/report/core_seconds.tsv] \n] \n] {
+    lassign [split $line \t] step core wall status
+    lappend lines "| $step | $core | $wall |"
+    set total [expr {$total + $core}]
+}
+lappend lines "" [format "make check used %.1f core-minutes on %s cores, against a budget of 100." \
+    [expr {$total / 60.0}] [exec nproc]] ""
+
+set f [open $out w]
+puts -nonewline $f [join $lines \n]
+close $f
+puts "ci_report: wrote $out"
