@@ -51,7 +51,7 @@ check-three-state:
 	done
 
 check-arcs:
-	$(TCLSH) lib/check/arcs.tcl --report build/signoff/gopad/report.json --results $(RESULTS) --liberty build/liberty
+	$(TCLSH) lib/check/arcs.tcl --report build/signoff/gopad/report.json --results $(RESULTS) --liberty build/liberty --out build/report/arcs.md
 
 signoff:
 	signoff run signoff/gopad.toml 2>&1 | tee build/report/signoff.log; \

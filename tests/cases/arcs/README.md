@@ -1,0 +1,12 @@
+# Arcs check test cases
+
+Written for `tests/check_arcs.test`. The report files stand in for signoff's `report.json` and hold only the parts the check reads; their note texts are made up in the form of signoff's notes. The Liberty the tests compare with is written at test time from the made-up results in `tests/cases/liberty/tt_025C_1v80_3v30`.
+
+| file | what it holds |
+|---|---|
+| `report_disable.json` | an arcs check whose note names OE_N rise to PAD rise and fall as not simulated |
+| `report_none.json` | an arcs check with no such note |
+| `report_more.json` | a note that names one arc and "2 more" |
+| `report_unread.json` | a "not simulated" note that names no arc in a readable form |
+| `report_no_arcs.json` | a report with no arcs check |
+| `report_garbled.json` | text that is not JSON |
