@@ -10,6 +10,7 @@ RESULTS := build/results/gpiov2
 
 # The CI sample, in the order the README gives
 check:
+	tools/setup
 	rm -f build/report/core_seconds.tsv
 	$(TIMED) test $(MAKE) --no-print-directory test
 	$(TIMED) build ./gopad build --grid ci

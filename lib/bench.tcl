@@ -334,9 +334,10 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
             set points [list 0 $v0]
             foreach edge [list $first $second] t [list $t1 $t2] a [list $v0 $v1] b [list $v1 $v0] {
                 set slew [dict get $slews $pin,$edge]
+                set offset [dict get $slews $pin,$edge,offset]
                 foreach pair [dict get $slews $pin,$edge,shape] {
                     lassign $pair x share
-                    lappend points [expr {$t + 0.01 + $x * $slew}] [expr {$a + $share * ($b - $a)}]
+                    lappend points [expr {$t + $offset + $x * $slew}] [expr {$a + $share * ($b - $a)}]
                 }
             }
             lappend sources "vin_$net drv_$net 0 pwl([pwl $points])"
@@ -413,7 +414,12 @@ proc ::gopad::bench::capacitance_shapes {dir pins edges slot lo hi} {
             error "run $dir: pin $pin has no column in pins.txt"
         }
         set samples [window $rows $column [expr {$from * 1e-9}] [expr {($from + $slot - 0.05) * 1e-9}]]
-        dict set shapes $pin,$edge,shape [edge_shape $samples $lo $hi "run $dir pin $pin $edge"]
+        set where "run $dir pin $pin $edge"
+        dict set shapes $pin,$edge,shape [edge_shape $samples $lo $hi $where]
+        # Start of the edge after its slot begins, so that the replay keeps the window
+        set v0 [lindex $samples 1]
+        set v1 [lindex $samples end]
+        dict set shapes $pin,$edge,offset [expr {[crossing $samples $v0 $v1 0.002 $where] * 1e9 - $from}]
     }
     return $shapes
 }
@@ -473,7 +479,13 @@ proc ::gopad::bench::edge_shape {samples lo hi where} {
         set t [expr {$share == 0 ? $start : [crossing $samples $v0 $v1 $share $where]}]
         lappend pairs [list [format %.4f [expr {($t - $start) / ($t80 - $t20)}]] $share]
     }
-    lappend pairs [list [format %.4f [expr {[lindex $pairs end 0] + 1.0}]] 1]
+    # The edge ends where it first comes within 0.1% of its final value
+    if {[catch {crossing $samples $v0 $v1 0.999 $where} t]} {
+        set end [expr {[lindex $pairs end 0] + 1.0}]
+    } else {
+        set end [expr {max(($t - $start) / ($t80 - $t20), [lindex $pairs end 0] + 0.0001)}]
+    }
+    lappend pairs [list [format %.4f $end] 1]
     return $pairs
 }
 

@@ -6,7 +6,7 @@ The first slice characterises sky130_fd_io__top_gpiov2 at tt, 25 C, in push-pull
 
 ## Set up and run
 
-On a fresh machine, run these from the project's root. `.ci/run` installs the Debian packages the project uses and then runs `make check`.
+On a fresh machine, run these from the project's root, as root or with the Debian packages below already installed. `make check` first runs `tools/setup`, which installs the Debian packages it lacks and stops if a tool or the kit is missing. CI runs `.ci/run`, which does the same with an empty HOME.
 
 | command | what it does | what it writes |
 |---|---|---|
@@ -25,7 +25,7 @@ On a fresh machine, run these from the project's root. `.ci/run` installs the De
 | Yosys | maps a small design that instantiates the pad (`synth/map.ys`) |
 | signoff | the project's sign-off, see below |
 | sky130A in `$PDK_ROOT` | kit SPICE of the pads and of sky130_fd_sc_hd, device models, kit Liberty header and LEF |
-| make, patch, gnuplot | the test command, fault copies, report plots |
+| make, patch, gnuplot | the test command, fault copies and later report plots (Debian packages tcl, tcllib, make, patch, gnuplot-nox) |
 
 ### signoff
 
@@ -52,7 +52,10 @@ Pin capacitance is the charge into the pin, from the start of the edge until the
 | Liberty delay and slew against fresh ngspice runs | 5% or 2 ps | `signoff run`, check arcs |
 | arcs that signoff notes as not simulated | 5% or 2 ps | `lib/check/arcs.tcl` |
 | pin capacitance against direct runs | 3% or 0.5 fF | `lib/check/capacitance.tcl` |
-| median of delays and slews against the kit's Liberty | 25% | `lib/check/kit.tcl` |
+| median of delays and slews against the kit's Liberty, per arc class and per corner | 25% | `lib/check/kit.tcl` |
+| PAD follows the pull once the driver lets go, after every disable edge | half the move of the pull and the external load alone | `lib/check/three_state.tcl` |
+
+The last check stands in for signoff's own judgement of PAD in its high-impedance state, which signoff makes through a pull too weak for the pad's own capacitance (see `signoff/pending`).
 
 The kit's load index of PAD includes the PAD pin's own capacitance, so `lib/check/kit.tcl` reads the kit's tables at our external load plus the kit's PAD capacitance. An arc class whose median misses the kit bound is left out of the written Liberty, and `signoff/pending` lists it with its measured error.
 
