@@ -25,32 +25,6 @@ proc ::gopad::build::write_tsv {file columns rows} {
     file rename -force $file.tmp $file
 }
 
-# Read a result table into a list of dicts
-proc ::gopad::build::read_tsv {file} {
-    if {![file exists $file]} {
-        error "result table $file is missing; run the step that writes it"
-    }
-    set f [open $file r]
-    set lines [split [string trimright [read $f] \n] \n]
-    close $f
-    set columns [split [lindex $lines 0] \t]
-    set rows {}
-    set n 1
-    foreach line [lrange $lines 1 end] {
-        incr n
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $columns]} {
-            error "$file line $n: [llength $fields] fields for [llength $columns] columns"
-        }
-        set row [dict create]
-        foreach c $columns v $fields {
-            dict set row $c $v
-        }
-        lappend rows $row
-    }
-    return $rows
-}
-
 # Corner dict by name
 proc ::gopad::build::corner {name} {
     if {![dict exists $::gopad::corners $name]} {

@@ -357,26 +357,14 @@ proc ::gopad::kit::header {file} {
     dict set header capacitive_load_unit \
         [::gopad::units::from_liberty capacitive_load_unit [lindex $load 0]]
 
-    # Thresholds in percent
+    # Thresholds in percent, and the pull resistors of a three-state disable in pulling_resistance_unit
     foreach name {
         input_threshold_pct_rise input_threshold_pct_fall
         output_threshold_pct_rise output_threshold_pct_fall
         slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
         slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-        slew_derate_from_library
+        slew_derate_from_library three_state_pullup_res three_state_pulldn_res
     } {
-        set value [liberty_attribute $library $name {}]
-        if {$value eq ""} {
-            error "$file: the library header has no $name"
-        }
-        if {![string is double -strict $value]} {
-            error "$file: $name is '$value', not a number"
-        }
-        dict set header $name $value
-    }
-
-    # Pull resistors of a three-state disable, in pulling_resistance_unit
-    foreach name {three_state_pullup_res three_state_pulldn_res} {
         set value [liberty_attribute $library $name {}]
         if {$value eq ""} {
             error "$file: the library header has no $name"

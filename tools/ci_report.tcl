@@ -1,14 +1,11 @@
 # CI report
-#
-# Writes reports/ci.md from the files that make check leaves in build/report and
-# build/signoff/gopad. Run it after make check: tclsh tools/ci_report.tcl reports/ci.md
 package require json
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set out [lindex $argv 0]
 if {$out eq ""} {
-    puts stderr "usage: tclsh tools/ci_report.tcl reports/ci.md"
+    puts stderr "usage: tclsh tools/ci_report.tcl reports/ci.md, after make check has left build/report and build/signoff/gopad"
     exit 2
 }
 
