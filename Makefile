@@ -6,7 +6,7 @@ CORNERS := tt_025C_1v80_3v30
 LIBERTY = $(wildcard build/liberty/*.lib)
 RESULTS := build/results/gpiov2
 
-.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-arcs check-pending signoff clean
+.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-arcs check-pending signoff clean
 
 # The CI sample, in the order the README gives
 check:
@@ -33,7 +33,7 @@ read:
 synth:
 	@set -e; for lib in build/liberty/*.lib; do yosys -q -p "read_liberty -lib $$lib; script synth/map.ys"; done
 
-accuracy: check-kit check-capacitance check-three-state
+accuracy: check-kit check-capacitance check-three-state check-disable
 
 check-kit:
 	@for c in $(CORNERS); do \
@@ -53,6 +53,10 @@ check-three-state:
 
 check-arcs:
 	$(TCLSH) lib/check/arcs.tcl --report build/signoff/gopad/report.json --results $(RESULTS) --liberty build/liberty --out build/report/arcs.md
+
+# The disable tables of the full Liberty, written before any part is left out, against direct runs
+check-disable:
+	$(TCLSH) lib/check/arcs.tcl --arcs "{OE_N rise PAD}" --results $(RESULTS) --liberty build/liberty/full --out build/report/disable.md
 
 signoff:
 	signoff run signoff/gopad.toml 2>&1 | tee build/report/signoff.log; \

@@ -36,7 +36,11 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
        the opposite rail. ``lib/check/arcs.tcl`` re-simulates every arc that
        signoff notes as not simulated, at one grid point and one point
        between.
-     - The delay bench of the CI build; ``lib/check/arcs.tcl`` and its tests.
+     - The delay bench of the CI build; ``lib/check/arcs.tcl`` on what
+       signoff notes (``make check-arcs``) and on the disable tables of the
+       full Liberty (``make check-disable``), with its tests;
+       ``lib/check/three_state.tcl``, which checks that PAD follows the pull
+       after every disable edge.
    * - R3
      - ``make check`` did not fit 100 core-minutes on two cores.
      - high

@@ -413,7 +413,8 @@ proc ::gopad::bench::capacitance_shapes {dir pins edges slot lo hi} {
         if {$column < 1} {
             error "run $dir: pin $pin has no column in pins.txt"
         }
-        set samples [window $rows $column [expr {$from * 1e-9}] [expr {($from + $slot - 0.05) * 1e-9}]]
+        # Start the window before the slot, so that its first sample holds the level before the edge
+        set samples [window $rows $column [expr {($from - 0.05) * 1e-9}] [expr {($from + $slot - 0.05) * 1e-9}]]
         set where "run $dir pin $pin $edge"
         dict set shapes $pin,$edge,shape [edge_shape $samples $lo $hi $where]
         # Start of the edge after its slot begins, so that the replay keeps the window

@@ -114,5 +114,28 @@ test check_arcs-2.8 {OE_N falling names the enable arc, which the disable rows d
         [list [row rise grid 0.41123 12 $grid] [row rise between 0.67201 21 $between]] {{OE_N fall PAD}}] problems
 } -result {{OE_N to PAD three_state_enable: direct runs cover no point, not a grid point and a point between}}
 
+puts "check_arcs: command line"
+
+test check_arcs-3.1 {both --report and --arcs is an error} -body {
+    ::gopad::check::command ::gopad::check::arcs::main [list --report [file join $cases report_none.json] \
+        --arcs {{OE_N rise PAD}} --results $scratch --liberty $scratch --out [file join $scratch o.md]]
+} -result 2 -errorOutput {*give either --report*} -match glob
+
+test check_arcs-3.2 {an --arcs entry that is not a triple is an error} -body {
+    ::gopad::check::command ::gopad::check::arcs::main [list --arcs {{OE_N PAD}} \
+        --results $scratch --liberty $scratch --out [file join $scratch o.md]]
+} -result 2 -errorOutput {*wants {related edge pin} triples*} -match glob
+
+test check_arcs-3.3 {a report that notes nothing passes and says so} -body {
+    ::gopad::check::command ::gopad::check::arcs::main [list --report [file join $cases report_none.json] \
+        --results $scratch --liberty $scratch --out [file join $scratch o.md]]
+} -result 0 -output {*names no arc that signoff does not simulate*} -match glob
+
+test check_arcs-3.4 {a folder with no Liberty fails} -body {
+    file mkdir [file join $scratch empty]
+    ::gopad::check::command ::gopad::check::arcs::main [list --report [file join $cases report_none.json] \
+        --results $scratch --liberty [file join $scratch empty] --out [file join $scratch o.md]]
+} -result 2 -errorOutput {*no Liberty in*} -match glob
+
 file delete -force $scratch
 cleanupTests

@@ -132,18 +132,32 @@ proc ::gopad::check::arcs::compare {library rows noted} {
 
 # Command line
 proc ::gopad::check::arcs::main {argv} {
-    set opts [::gopad::check::options $argv {report results liberty out}]
-    ::gopad::check::require $opts {report results liberty out}
-    set noted [noted [dict get $opts report]]
+    set opts [::gopad::check::options $argv {report results liberty out arcs}]
+    ::gopad::check::require $opts {results liberty out}
+    if {[dict exists $opts report] == [dict exists $opts arcs]} {
+        error "give either --report (arcs that signoff notes) or --arcs (a list of {related edge pin})"
+    }
+    if {[dict exists $opts report]} {
+        set noted [noted [dict get $opts report]]
+        set source "signoff's arcs check in [dict get $opts report]"
+    } else {
+        set noted [dict get $opts arcs]
+        foreach triple $noted {
+            if {[llength $triple] != 3 || [lindex $triple 1] ni {rise fall}} {
+                error "--arcs wants {related edge pin} triples, not '$triple'"
+            }
+        }
+        set source "the --arcs option"
+    }
     set files [lsort [glob -nocomplain -directory [dict get $opts liberty] *.lib]]
     if {![llength $files]} {
         error "no Liberty in [dict get $opts liberty]"
     }
     set lines [list "# Arcs that signoff does not simulate" ""]
     if {![llength $noted]} {
-        lappend lines "signoff's arcs check in [dict get $opts report] notes no arc as not simulated, so no direct run is compared." ""
+        lappend lines "$source names no arc that signoff does not simulate, so no direct run is compared." ""
     } else {
-        lappend lines "signoff notes these arcs as not simulated: [join [lmap t $noted {format "%s %s to %s" {*}$t}] {, }]." "" \
+        lappend lines "Arcs from $source: [join [lmap t $noted {format "%s %s to %s" {*}$t}] {, }]." "" \
             "| arc | table | point | transition (ns) | load (pF) | Liberty (ns) | direct (ns) | error (ps) | bound (ps) | result |" \
             "|---|---|---|---|---|---|---|---|---|---|"
     }
@@ -151,9 +165,11 @@ proc ::gopad::check::arcs::main {argv} {
     set problems {}
     foreach file $files {
         set library [::gopad::check::read_liberty $file]
-        if {![regexp {__([^_].*)$} [dict get $library library] -> corner]} {
+        set parts [split [string map {__ \x01} [dict get $library library]] \x01]
+        if {[llength $parts] < 2} {
             error "$file: library [dict get $library library] does not name its corner as CELL__CORNER"
         }
+        set corner [lindex $parts end]
         if {![llength $noted]} continue
         set direct [file join [dict get $opts results] $corner direct.tsv]
         set rows [::gopad::check::read_tsv $direct {arc related_pin timing_type edge slew_ns load_pf delay_ns transition_ns point}]
