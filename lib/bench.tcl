@@ -337,7 +337,13 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
                 set offset [dict get $slews $pin,$edge,offset]
                 foreach pair [dict get $slews $pin,$edge,shape] {
                     lassign $pair x share
-                    lappend points [expr {$t + $offset + $x * $slew}] [expr {$a + $share * ($b - $a)}]
+                    set time [expr {$t + $offset + $x * $slew}]
+                    # Keep corners at least 2 ps apart; closer ones stall the time step
+                    if {$time - [lindex $points end-1] < 0.002} {
+                        if {$share < 1} continue
+                        set points [lrange $points 0 end-2]
+                    }
+                    lappend points $time [expr {$a + $share * ($b - $a)}]
                 }
             }
             lappend sources "vin_$net drv_$net 0 pwl([pwl $points])"

@@ -33,21 +33,33 @@ set between [expr {(1.38914 + 1.45617 + 1.46211 + 1.55271) / 4.0}]
 
 puts "check_arcs: reading signoff's notes"
 
-test check_arcs-1.1 {a note names the arcs not simulated} -body {
+test check_arcs-1.1 {a note names a timing type not simulated} -body {
     ::gopad::check::arcs::noted [file join $cases report_disable.json]
+} -result {arcs {} types three_state_disable pins {} more 0}
+
+test check_arcs-1.1b {a note names arcs by their edges} -body {
+    dict get [::gopad::check::arcs::noted [file join $cases report_edges.json]] arcs
 } -result {{OE_N rise PAD}}
 
-test check_arcs-1.2 {no such note names no arc} -body {
+test check_arcs-1.1c {a note names pin capacitances and hides more} -body {
+    ::gopad::check::arcs::noted [file join $cases report_caps.json]
+} -result {arcs {} types {} pins {ANALOG_EN {DM[2]}} more 1}
+
+test check_arcs-1.1d {an arcs check that ended in an error fails} -body {
+    ::gopad::check::arcs::noted [file join $cases report_error.json]
+} -returnCodes error -match glob -result {*did not run to its end*}
+
+test check_arcs-1.2 {no such note names nothing} -body {
     ::gopad::check::arcs::noted [file join $cases report_none.json]
-} -result {}
+} -result {arcs {} types {} pins {} more 0}
 
 test check_arcs-1.3 {a note that hides arcs behind "more" fails} -body {
     ::gopad::check::arcs::noted [file join $cases report_more.json]
-} -returnCodes error -match glob -result {*2 more that it does not list*}
+} -returnCodes error -match glob -result {*hides arcs behind 'more'*}
 
 test check_arcs-1.4 {a note that cannot be read fails} -body {
     ::gopad::check::arcs::noted [file join $cases report_unread.json]
-} -returnCodes error -match glob -result {*cannot read which arcs this note names*}
+} -returnCodes error -match glob -result {*cannot read what this note names*}
 
 test check_arcs-1.5 {a report with no arcs check fails} -body {
     ::gopad::check::arcs::noted [file join $cases report_no_arcs.json]
@@ -114,6 +126,22 @@ test check_arcs-2.8 {OE_N falling names the enable arc, which the disable rows d
         [list [row rise grid 0.41123 12 $grid] [row rise between 0.67201 21 $between]] {{OE_N fall PAD}}] problems
 } -result {{OE_N to PAD three_state_enable: direct runs cover no point, not a grid point and a point between}}
 
+test check_arcs-2.9 {every arc of a noted timing type is compared} -body {
+    set result [::gopad::check::arcs::compare $library \
+        [list [row rise grid 0.41123 12 $grid] [row rise between 0.67201 21 $between]] {{* * three_state_disable}}]
+    list [dict get $result problems] [llength [dict get $result results]]
+} -result {{} 4}
+
+test check_arcs-2.10 {every capacitive pin needs direct rows of both edges} -body {
+    set rows [list [dict create pin OUT edge rise method direct] [dict create pin OUT edge fall method gate]]
+    set gaps [::gopad::check::arcs::capacitance_gaps $library $rows {ANALOG_EN}]
+    list [lsearch -inline $gaps {*fall capacitance of OUT}] [lsearch -inline $gaps {*rise capacitance of OUT}]
+} -result {{no direct run of the fall capacitance of OUT} {}}
+
+test check_arcs-2.11 {a noted capacitance of a pin the Liberty does not give is a problem} -body {
+    lsearch -inline [::gopad::check::arcs::capacitance_gaps $library {} {NOKIT_PIN}] {signoff notes*}
+} -match glob -result {signoff notes the capacitance of NOKIT_PIN, which * does not give}
+
 puts "check_arcs: command line"
 
 test check_arcs-3.1 {both --report and --arcs is an error} -body {
@@ -129,7 +157,7 @@ test check_arcs-3.2 {an --arcs entry that is not a triple is an error} -body {
 test check_arcs-3.3 {a report that notes nothing passes and says so} -body {
     ::gopad::check::command ::gopad::check::arcs::main [list --report [file join $cases report_none.json] \
         --results $scratch --liberty $scratch --out [file join $scratch o.md]]
-} -result 0 -output {*names no arc that signoff does not simulate*} -match glob
+} -result 0 -output {*names nothing that signoff does not simulate*} -match glob
 
 test check_arcs-3.4 {a folder with no Liberty fails} -body {
     file mkdir [file join $scratch empty]

@@ -9,7 +9,9 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] kit.tcl]
 package require json
 
-# Arcs that the notes of signoff's arcs check name as not simulated: list of {related edge pin}
+# What the notes of signoff's arcs check name as not simulated
+#   Returns a dict: arcs (list of {related edge pin}), types (timing types), pins (capacitance
+#   pins named), more (1 when a note hides some names behind "and N more").
 proc ::gopad::check::arcs::noted {report_file} {
     if {![file exists $report_file]} {
         error "signoff report $report_file does not exist; run signoff first"
@@ -24,27 +26,80 @@ proc ::gopad::check::arcs::noted {report_file} {
         error "$report_file has no arcs check, so nothing says which arcs signoff left out"
     }
     set check [dict get $report checks arcs]
-    if {[dict get $check status] in {error}} {
-        error "$report_file: signoff's arcs check did not run ([dict get $check status])"
+    if {[dict get $check status] eq "error"} {
+        error "$report_file: signoff's arcs check did not run to its end (status error)"
     }
     set notes [expr {[dict exists $check notes] ? [dict get $check notes] : {}}]
-    set arcs {}
+    set result [dict create arcs {} types {} pins {} more 0]
     foreach note $notes {
         if {![regexp -nocase {not simulated} $note]} continue
-        if {[regexp {and (\d+) more} $note -> more]} {
-            error "$report_file: a note names some arcs not simulated and $more more that it does not list: $note"
+        set more [regexp {and (\d+) more} $note]
+        # Timing types that signoff never simulates
+        if {[regexp {^entry types that are not simulated: (.+)$} $note -> list]} {
+            if {$more} {
+                error "$report_file: a note hides timing types behind 'more': $note"
+            }
+            foreach type [split $list ,] {
+                dict lappend result types [string trim $type]
+            }
+            continue
         }
+        # Capacitances of pins that no allowed sequence moves
+        if {[regexp {capacitance/} $note]} {
+            foreach {all pin} [regexp -all -inline {capacitance/([A-Za-z_][A-Za-z0-9_\[\]]*)} $note] {
+                dict lappend result pins $pin
+            }
+            if {$more} {
+                dict set result more 1
+            }
+            continue
+        }
+        # Arcs named by their edges
         set found [regexp -all -inline {([A-Za-z_][A-Za-z0-9_\[\]]*) (rise|fall) to ([A-Za-z_][A-Za-z0-9_\[\]]*) (?:rise|fall)} $note]
         if {![llength $found]} {
-            error "$report_file: cannot read which arcs this note names: $note"
+            error "$report_file: cannot read what this note names: $note"
+        }
+        if {$more} {
+            error "$report_file: a note hides arcs behind 'more': $note"
         }
         foreach {all related edge pin} $found {
-            if {[list $related $edge $pin] ni $arcs} {
-                lappend arcs [list $related $edge $pin]
+            if {[list $related $edge $pin] ni [dict get $result arcs]} {
+                dict lappend result arcs [list $related $edge $pin]
             }
         }
     }
-    return $arcs
+    return $result
+}
+
+# Direct capacitance rows missing for the capacitive pins of a library
+#   Every capacitive pin is covered, so a note that names only some of them is covered too.
+proc ::gopad::check::arcs::capacitance_gaps {library rows named} {
+    set pins {}
+    dict for {pin data} [dict get $library pins] {
+        if {[dict exists $data rise_capacitance] || [dict exists $data capacitance]} {
+            lappend pins $pin
+        }
+    }
+    set problems {}
+    foreach pin $named {
+        if {$pin ni $pins} {
+            lappend problems "signoff notes the capacitance of $pin, which [dict get $library file] does not give"
+        }
+    }
+    foreach pin $pins {
+        foreach edge {rise fall} {
+            set found 0
+            foreach row $rows {
+                if {[dict get $row pin] eq $pin && [dict get $row edge] eq $edge && [dict get $row method] eq "direct"} {
+                    set found 1
+                }
+            }
+            if {!$found} {
+                lappend problems "no direct run of the $edge capacitance of $pin"
+            }
+        }
+    }
+    return $problems
 }
 
 # Edges of the related pin that start an arc
@@ -75,17 +130,29 @@ proc ::gopad::check::arcs::compare {library rows noted} {
     set arcs [::gopad::check::kit::arcs $library]
     foreach triple $noted {
         lassign $triple related related_edge pin
+        if {$related_edge eq "*"} {
+            # Every arc of a timing type: the type stands where the edge stood
+            set mine [lmap arc $arcs {
+                if {[dict get $arc timing_type] ne $pin} continue
+                set arc
+            }]
+        } else {
         set mine [lmap arc $arcs {
             if {[dict get $arc related_pin] ne $related || [dict get $arc pin] ne $pin} continue
             if {$related_edge ni [trigger_edges $library $arc]} continue
             set arc
         }]
-        if {![llength $mine]} {
+        }
+        if {$related_edge eq "*"} {
+            if {![llength $mine]} continue
+        } elseif {![llength $mine]} {
             lappend problems "signoff notes $related $related_edge to $pin, which [dict get $library file] does not hold"
             continue
         }
         foreach arc $mine {
             set type [dict get $arc timing_type]
+            set related [dict get $arc related_pin]
+            set pin [dict get $arc pin]
             set direct [lmap row $rows {
                 if {[dict get $row related_pin] ne $related || [dict get $row timing_type] ne $type} continue
                 set row
@@ -135,29 +202,39 @@ proc ::gopad::check::arcs::main {argv} {
     set opts [::gopad::check::options $argv {report results liberty out arcs}]
     ::gopad::check::require $opts {results liberty out}
     if {[dict exists $opts report] == [dict exists $opts arcs]} {
-        error "give either --report (arcs that signoff notes) or --arcs (a list of {related edge pin})"
+        error "give either --report (what signoff notes) or --arcs (a list of {related edge pin})"
     }
     if {[dict exists $opts report]} {
         set noted [noted [dict get $opts report]]
         set source "signoff's arcs check in [dict get $opts report]"
     } else {
-        set noted [dict get $opts arcs]
-        foreach triple $noted {
+        set noted [dict create arcs [dict get $opts arcs] types {} pins {} more 0]
+        foreach triple [dict get $noted arcs] {
             if {[llength $triple] != 3 || [lindex $triple 1] ni {rise fall}} {
                 error "--arcs wants {related edge pin} triples, not '$triple'"
             }
         }
         set source "the --arcs option"
     }
+    # Timing types stand as triples with the edge "*"
+    set triples [dict get $noted arcs]
+    foreach type [dict get $noted types] {
+        lappend triples [list * * $type]
+    }
+    set pins [dict get $noted pins]
     set files [lsort [glob -nocomplain -directory [dict get $opts liberty] *.lib]]
     if {![llength $files]} {
         error "no Liberty in [dict get $opts liberty]"
     }
-    set lines [list "# Arcs that signoff does not simulate" ""]
-    if {![llength $noted]} {
-        lappend lines "$source names no arc that signoff does not simulate, so no direct run is compared." ""
-    } else {
-        lappend lines "Arcs from $source: [join [lmap t $noted {format "%s %s to %s" {*}$t}] {, }]." "" \
+    set lines [list "# What signoff does not simulate" ""]
+    if {![llength $triples] && ![llength $pins]} {
+        lappend lines "$source names nothing that signoff does not simulate, so no direct run is compared." ""
+    }
+    if {[llength $pins]} {
+        lappend lines "$source names the capacitance of [join $pins {, }][expr {[dict get $noted more] ? " and more" : ""}] as not simulated. Every capacitive pin of the Liberty must have direct runs, which the capacitance check (make check-capacitance) judges." ""
+    }
+    if {[llength $triples]} {
+        lappend lines "Arcs and timing types from $source: [join [lmap t $triples {expr {[lindex $t 1] eq "*" ? "every [lindex $t 2] arc" : [format "%s %s to %s" {*}$t]}}] {, }]." "" \
             "| arc | table | point | transition (ns) | load (pF) | Liberty (ns) | direct (ns) | error (ps) | bound (ps) | result |" \
             "|---|---|---|---|---|---|---|---|---|---|"
     }
@@ -170,10 +247,14 @@ proc ::gopad::check::arcs::main {argv} {
             error "$file: library [dict get $library library] does not name its corner as CELL__CORNER"
         }
         set corner [lindex $parts end]
-        if {![llength $noted]} continue
+        if {[llength $pins]} {
+            set crows [::gopad::check::read_tsv [file join [dict get $opts results] $corner capacitance.tsv] {pin edge method}]
+            lappend problems {*}[capacitance_gaps $library $crows $pins]
+        }
+        if {![llength $triples]} continue
         set direct [file join [dict get $opts results] $corner direct.tsv]
         set rows [::gopad::check::read_tsv $direct {arc related_pin timing_type edge slew_ns load_pf delay_ns transition_ns point}]
-        set result [compare $library $rows $noted]
+        set result [compare $library $rows $triples]
         lappend problems {*}[dict get $result problems]
         foreach r [dict get $result results] {
             if {![dict get $r ok]} { incr misses }

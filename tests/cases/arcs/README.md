@@ -4,7 +4,10 @@ Written for `tests/check_arcs.test`. The report files stand in for signoff's `re
 
 | file | what it holds |
 |---|---|
-| `report_disable.json` | an arcs check whose note names OE_N rise to PAD rise and fall as not simulated |
+| `report_disable.json` | an arcs check whose note names the timing type three_state_disable as not simulated, in the words of signoff 1.6c |
+| `report_edges.json` | a note that names OE_N rise to PAD rise and fall as not simulated |
+| `report_caps.json` | a note that names two pin capacitances as not simulated and hides 11 more, in the words of signoff 1.6c |
+| `report_error.json` | an arcs check that ended in an error |
 | `report_none.json` | an arcs check with no such note |
 | `report_more.json` | a note that names one arc and "2 more" |
 | `report_unread.json` | a "not simulated" note that names no arc in a readable form |
