@@ -6,7 +6,7 @@ CORNERS := tt_025C_1v80_3v30
 LIBERTY = $(wildcard build/liberty/*.lib)
 RESULTS := build/results/gpiov2
 
-.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-arcs check-pending signoff clean
+.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-arcs check-pending signoff clean
 
 # The CI sample, in the order the README gives
 check:
@@ -33,7 +33,7 @@ read:
 synth:
 	@set -e; for lib in build/liberty/*.lib; do yosys -q -p "read_liberty -lib $$lib; script synth/map.ys"; done
 
-accuracy: check-kit check-capacitance check-three-state check-disable
+accuracy: check-kit check-capacitance check-three-state check-disable check-timestep
 
 check-kit:
 	@for c in $(CORNERS); do \
@@ -49,6 +49,11 @@ check-capacitance:
 check-three-state:
 	@for c in $(CORNERS); do \
 	  $(TCLSH) lib/check/three_state.tcl --release $(RESULTS)/$$c/release.tsv --report build/report/three_state_$$c.md || exit 1; \
+	done
+
+check-timestep:
+	@for c in $(CORNERS); do \
+	  $(TCLSH) lib/check/timestep.tcl --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/timestep.tsv --report build/report/timestep_$$c.md || exit 1; \
 	done
 
 check-arcs:

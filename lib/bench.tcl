@@ -160,7 +160,10 @@ proc ::gopad::bench::delay_names {k} {
 }
 
 # Delay deck for one load, looping over the drive settings
-proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists} {
+proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps {}}} {
+    if {$step_ps eq ""} {
+        set step_ps $::gopad::step_ps
+    }
     set times [delay_times $load_pf]
     dict with times {}
     set vpin [dict get $corner vccd]
@@ -179,7 +182,7 @@ proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists} {
     foreach drive $drives {
         lappend points "* drive $k: [format %g $drive] pF"
         lappend points "alter cslew_out [format %gp $drive]" "alter cslew_oe [format %gp $drive]"
-        lappend points "tran [set ::gopad::step_ps]p [ns $stop]"
+        lappend points "tran ${step_ps}p [ns $stop]"
         lappend points {*}[delay_point $k $times $vpin $vpad $th]
         # Keep the OUT edge of the middle drive for signoff's driver waveform
         if {$k == 1} {

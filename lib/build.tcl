@@ -1,6 +1,6 @@
 # Build steps
 namespace eval ::gopad::build {
-    variable steps {netlist delay capacitance direct liberty}
+    variable steps {netlist delay capacitance direct timestep liberty}
     variable core [dict create]
 }
 
@@ -190,6 +190,31 @@ proc ::gopad::build::direct {padname cornername drives loads} {
     return [dict get $result core]
 }
 
+# Step: one delay point again with a 10 ps step, against the characterisation step
+proc ::gopad::build::timestep {padname cornername drives loads} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set nl [netlist_files $pad]
+    set drive [lindex $drives 1]
+    set load [lindex $loads 1]
+    set d [::gopad::bench::delay_deck $pad $corner $load [list $drive] $th $nl 10]
+    set run [dir runs $padname $cornername timestep_10ps]
+    set job [dict create name timestep_10ps dir $run deck [dict get $d deck] cost [dict get $d cost]]
+    set result [::gopad::pool::run "timestep $padname $cornername" [list $job]]
+    set values [::gopad::measure::read_run $run [dict get $d names]]
+    set fine [::gopad::bench::delay_rows $run $load [list $drive] $values [dict get $corner vddio] [dict get $th pull_ohm]]
+    # The characterisation rows of the same drive and load
+    set rows {}
+    foreach row $fine {
+        lassign $row arc pin type sense edge k slew l delay transition
+        lappend rows [list $arc $edge 1 $load $delay $transition $run]
+    }
+    write_tsv [dir results $padname $cornername timestep.tsv] \
+        {arc edge drive load_pf delay_ns transition_ns run} $rows
+    return [dict get $result core]
+}
+
 # Every step of a grid
 proc ::gopad::build::all {gridname only} {
     variable steps
@@ -207,13 +232,14 @@ proc ::gopad::build::all {gridname only} {
     }
     foreach padname [dict get $grid pads] {
         foreach cornername [dict get $grid corners] {
-            foreach step {delay capacitance direct liberty} {
+            foreach step {delay capacitance direct timestep liberty} {
                 if {$step ni $want} continue
                 set start [clock milliseconds]
                 switch -- $step {
                     delay { set core [delay $padname $cornername [dict get $grid drive_pf] [dict get $grid load_pf]] }
                     capacitance { set core [capacitance $padname $cornername] }
                     direct { set core [direct $padname $cornername [dict get $grid drive_pf] [dict get $grid load_pf]] }
+                    timestep { set core [timestep $padname $cornername [dict get $grid drive_pf] [dict get $grid load_pf]] }
                     liberty { set core [liberty $padname $cornername] }
                 }
                 set total [expr {$total + $core}]

@@ -1,0 +1,74 @@
+# Time step check
+namespace eval ::gopad::check::timestep {
+    # The characterisation step's share of the 5% bound
+    variable bound_pct 1.0
+}
+
+source [file join [file dirname [info script]] common.tcl]
+
+# Compare the 10 ps rows with the characterisation rows of the same point
+#   Returns a list of dicts: arc, edge, kind, coarse, fine, error_pct, ok
+proc ::gopad::check::timestep::compare {coarse fine} {
+    variable bound_pct
+    set out {}
+    foreach row $fine {
+        set match {}
+        foreach c $coarse {
+            if {[dict get $c arc] eq [dict get $row arc] && [dict get $c edge] eq [dict get $row edge]
+                    && [dict get $c drive] eq [dict get $row drive]
+                    && [dict get $c load_pf] == [dict get $row load_pf]} {
+                lappend match $c
+            }
+        }
+        if {[llength $match] != 1} {
+            error "[llength $match] characterisation rows for [dict get $row arc] [dict get $row edge] drive [dict get $row drive] at [dict get $row load_pf] pF, not one"
+        }
+        set c [lindex $match 0]
+        foreach kind {delay_ns transition_ns} {
+            foreach value [list [dict get $c $kind] [dict get $row $kind]] {
+                if {![string is double -strict $value]} {
+                    error "[dict get $row arc] [dict get $row edge]: $kind '$value' is not a number"
+                }
+            }
+            # A disable has no transition of its own
+            if {[dict get $row $kind] == 0 && [dict get $c $kind] == 0} continue
+            set error [expr {100.0 * ([dict get $c $kind] - [dict get $row $kind]) / [dict get $row $kind]}]
+            lappend out [dict create arc [dict get $row arc] edge [dict get $row edge] kind $kind \
+                coarse [dict get $c $kind] fine [dict get $row $kind] error_pct $error \
+                ok [expr {abs($error) <= $bound_pct}]]
+        }
+    }
+    return $out
+}
+
+# Command line
+proc ::gopad::check::timestep::main {argv} {
+    variable bound_pct
+    set opts [::gopad::check::options $argv {delay timestep report}]
+    ::gopad::check::require $opts {delay timestep report}
+    set coarse [::gopad::check::read_tsv [dict get $opts delay] {arc edge drive load_pf delay_ns transition_ns}]
+    set fine [::gopad::check::read_tsv [dict get $opts timestep] {arc edge drive load_pf delay_ns transition_ns}]
+    if {![llength $fine]} {
+        error "[dict get $opts timestep] holds no point"
+    }
+    set results [compare $coarse $fine]
+    set lines [list "# Characterisation step against a 10 ps step" "" \
+        "Each delay and transition of [dict get $opts timestep] against the same point of [dict get $opts delay]; the bound is $bound_pct%." "" \
+        "| arc | edge | quantity | characterisation (ns) | 10 ps step (ns) | error | result |" "|---|---|---|---|---|---|---|"]
+    set misses 0
+    foreach r $results {
+        if {![dict get $r ok]} { incr misses }
+        lappend lines [format "| %s | %s | %s | %.5f | %.5f | %+.3f%% | %s |" [dict get $r arc] [dict get $r edge] \
+            [dict get $r kind] [dict get $r coarse] [dict get $r fine] [dict get $r error_pct] \
+            [expr {[dict get $r ok] ? "pass" : "MISS"}]]
+    }
+    lappend lines "" "$misses of [llength $results] values miss." "" "Result: [expr {$misses ? "FAIL" : "pass"}]"
+    set text "[join $lines \n]\n"
+    ::gopad::check::write_file [dict get $opts report] $text
+    puts -nonewline $text
+    return [expr {$misses ? 1 : 0}]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::gopad::check::command ::gopad::check::timestep::main $::argv]
+}
