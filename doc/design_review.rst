@@ -85,10 +85,11 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
      - medium
      - Charge is integrated from the start of the edge until the pin has
        settled within 1% and later charge is reported apart. The direct run
-       drives an ideal ramp of the same 20-80% transition over the same
-       window. Charge is taken from a charge meter inside the deck, with a
-       10 ps step, because the ``integ`` measure on a 100 ps step was 1 to 3%
-       off on a plain 5 fF capacitor.
+       drives an ideal source that replays the characterisation edge's shape
+       at the same 20-80% transition over the same window. Charge is taken
+       from a charge meter inside the deck, because the ``integ`` measure on
+       a 100 ps step was 1 to 3% off on a plain 5 fF capacitor; the meter
+       reads that capacitor exactly (``tests/bench.test``).
      - ``lib/check/capacitance.tcl`` on the CI build. FILT_IN_H of xres4v2 is
        not built yet.
    * - R10

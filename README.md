@@ -43,7 +43,7 @@ OUT and OE_N are driven by sky130_fd_sc_hd__buf_4, powered from the pad's own VC
 
 Delay is measured at 50% of each pin's own rail and transition between 20% and 80%, as the kit's Liberty header of the pad states. A three-state disable is measured with the header's 1 kohm pull to the opposite rail, from the OE_N crossing until the driver's rail current has fallen to 10% of its value before the edge.
 
-Pin capacitance is the charge into the pin, from the start of the edge until the pin has settled within 1% of its final value, divided by the swing. The charge is read from a charge meter in the deck (a current-controlled current source into a 1 pF capacitor), because the `integ` measure of a 100 ps step was 1 to 3% off on a plain 5 fF capacitor. The direct run drives each pin from an ideal source that replays the shape and transition of the characterisation run's edge.
+Pin capacitance is the charge into the pin, from the start of the edge until the pin has settled within 1% of its final value, divided by the swing. The charge is read from a charge meter in the deck (a current-controlled current source into a 1 pF capacitor), because the `integ` measure of a 100 ps step was 1 to 3% off on a plain 5 fF capacitor. The direct run drives each pin from an ideal source that replays the shape and transition of the characterisation run's edge, and integrates over the same window. A straight ramp of the same 20-80% transition was tried first and differed by up to 6% on OUT and OE_N falling, because a buf_4 edge ends in a slower tail than a ramp and the pad's first stage takes Miller charge during that tail. Both capacitance decks integrate with Gear's method, because the replayed edges stalled the trapezoidal step.
 
 ## Results and checks
 
@@ -54,6 +54,8 @@ Pin capacitance is the charge into the pin, from the start of the edge until the
 | pin capacitance against direct runs | 3% or 0.5 fF | `lib/check/capacitance.tcl` |
 | median of delays and slews against the kit's Liberty, per arc class and per corner | 25% | `lib/check/kit.tcl` |
 | PAD follows the pull once the driver lets go, after every disable edge | half the move of the pull and the external load alone | `lib/check/three_state.tcl` |
+| the disable tables of the full Liberty against direct runs, while the arc is left out | 5% or 2 ps | `lib/check/arcs.tcl` (`make check-disable`) |
+| one delay point with the characterisation step against a 10 ps step | 1% | `lib/check/timestep.tcl` |
 
 The last check stands in for signoff's own judgement of PAD in its high-impedance state, which signoff makes through a pull too weak for the pad's own capacitance (see `signoff/pending`).
 
