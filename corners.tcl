@@ -15,7 +15,7 @@ set ::gopad::grids {
         pads {gpiov2}
         corners {tt_025C_1v80_3v30}
         drive_pf {0 0.24 0.53}
-        load_pf {5 12 30}
+        load_pf {5 12 20 30}
     }
 }
 

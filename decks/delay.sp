@@ -29,6 +29,10 @@ spull_down pad 0 ctl_down 0 sw_pull
 spull_up pad pullup ctl_up 0 sw_pull
 spre pad pullup ctl_pre 0 sw_pre
 .model sw_pull sw vt=0.5 vh=0.1 ron={PULL_OHM} roff=1e12
+
+* time grid: a source whose corners set the step around the disable edges
+vgrid grid 0 pwl({PWL_GRID})
+rgrid grid 0 1meg
 .model sw_pre sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .control

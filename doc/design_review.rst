@@ -68,7 +68,10 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
    * - R7
      - A straight line in load misses the driver's knee near 12 pF.
      - high
-     - The CI load axis is 5, 12 and 30 pF.
+     - The CI load axis is 5, 12, 20 and 30 pF. With 5, 12 and 30 pF only,
+       signoff's arcs check found the OUT to PAD fall transition at 21 pF
+       6.8% above the table's straight line from 12 to 30 pF, so the grid
+       gained a point at 20 pF.
      - signoff's ``arcs`` check at grid points and between points.
    * - R8
      - buf_4 alone gives pin transitions of 0.04 to 0.13 ns only.

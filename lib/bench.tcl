@@ -176,6 +176,14 @@ proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps 
         [expr {$e4 - 0.99}] 1 [expr {$e5 + 0.2}] 1 [expr {$e5 + 0.21}] 0]
     set up [list 0 0 [expr {$e7 - 1}] 0 [expr {$e7 - 0.99}] 1]
     set pre [list 0 0 [expr {$e5 + 0.5}] 0 [expr {$e5 + 0.51}] 1 [expr {$e5 + 2.5}] 1 [expr {$e5 + 2.51}] 0]
+    # Corners every 25 ps while the driver lets go: the rail current drops in a few
+    # tenths of a nanosecond, faster than the 100 ps step can follow
+    set grid [list 0 0]
+    foreach start [list $e4 $e7] {
+        for {set i 0} {$i <= 80} {incr i} {
+            lappend grid [expr {$start + 1.0 + 0.025 * $i}] [expr {$i % 2 ? 1e-3 : 0}]
+        }
+    }
     set points {}
     set names {}
     set k 0
@@ -201,6 +209,7 @@ proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps 
         DRIVER sky130_fd_sc_hd__buf_4 TEMP [dict get $corner temp] \
         RAILS [rails $pad $corner] DUT [dut $pad {OUT OE_N PAD}] \
         PWL_OUT [pwl $out] PWL_OE [pwl $oe] PWL_DOWN [pwl $down] PWL_UP [pwl $up] PWL_PRE [pwl $pre] \
+        PWL_GRID [pwl $grid] \
         DRIVE0 [format %gp [lindex $drives 0]] LOAD [format %gp $load_pf] VDDIO $vpad \
         PULL_OHM [dict get $th pull_ohm] POINTS [join $points \n]]]
     return [dict create deck $deck names $names cost [expr {$stop * [llength $drives]}]]

@@ -76,6 +76,10 @@ if {[dict exists $report checks arcs items]} {
     lappend lines ""
 }
 
+# Devices replaced in the netlist
+lappend lines "## Netlist" "" "Devices that the netlist step replaced, as \`./gopad report-netlist\` prints them:" "" \
+    {*}[split [exec tclsh gopad report-netlist] \n] ""
+
 # Kit median, per class
 foreach file [lsort [glob -nocomplain build/report/kit_*.md]] {
     lappend lines "## Kit median ([file rootname [file tail $file]])" ""
@@ -97,7 +101,7 @@ foreach file [lsort [glob -nocomplain build/report/left_out_*.tsv]] {
 lappend lines ""
 
 # Capacitance and three-state checks: their summary lines
-foreach pattern {capacitance_*.md three_state_*.md} {
+foreach pattern {capacitance_*.md three_state_*.md disable.md timestep_*.md arcs.md} {
     foreach file [lsort [glob -nocomplain build/report/$pattern]] {
         lappend lines "## [file rootname [file tail $file]]" ""
         foreach line [split [slurp $file] \n] {

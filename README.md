@@ -35,7 +35,7 @@ On a fresh machine, run these from the project's root, as root or with the Debia
 
 | bench | deck | what it measures |
 |---|---|---|
-| delay | `decks/delay.sp` | OUT to PAD (both edges), OE_N to PAD three-state enable (both levels) and disable (both levels), at 3 pin transitions and 3 loads; one deck per load loops over the drive settings with `alter` |
+| delay | `decks/delay.sp` | OUT to PAD (both edges), OE_N to PAD three-state enable (both levels) and disable (both levels), at 3 pin transitions and 4 loads (5, 12, 20 and 30 pF); one deck per load loops over the drive settings with `alter` |
 | capacitance | `decks/capacitance.sp` | rise and fall capacitance of every input pin, and of PAD with the driver disabled and the input buffer on |
 | direct | `decks/delay.sp` | the delay bench at one grid point and one point between grid points, for the arcs that signoff does not simulate |
 
