@@ -6,7 +6,7 @@ CORNERS := tt_025C_1v80_3v30
 LIBERTY = $(wildcard build/liberty/*.lib)
 RESULTS := build/results/gpiov2
 
-.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-arcs check-pending signoff clean
+.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-sta-load check-arcs check-pending signoff clean
 
 # The CI sample, in the order the README gives
 check:
@@ -33,7 +33,7 @@ read:
 synth:
 	@set -e; for lib in build/liberty/*.lib; do yosys -q -p "read_liberty -lib $$lib; script synth/map.ys"; done
 
-accuracy: check-kit check-capacitance check-three-state check-disable check-timestep
+accuracy: check-kit check-capacitance check-three-state check-disable check-timestep check-sta-load
 
 check-kit:
 	@for c in $(CORNERS); do \
@@ -54,6 +54,11 @@ check-three-state:
 check-timestep:
 	@for c in $(CORNERS); do \
 	  $(TCLSH) lib/check/timestep.tcl --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/timestep.tsv --report build/report/timestep_$$c.md || exit 1; \
+	done
+
+check-sta-load:
+	@for c in $(CORNERS); do \
+	  $(TCLSH) lib/check/sta_load.tcl --liberty build/liberty/$(CELL)__$$c.lib --delay $(RESULTS)/$$c/delay.tsv --load 12 --report build/report/sta_load_$$c.md || exit 1; \
 	done
 
 check-arcs:

@@ -2,7 +2,8 @@
 .lib {MODELS} {PROCESS}
 .include {PAD_NETLIST}
 .include {DRIVER_NETLIST}
-.option seed=1
+* Gear integration: the dense corners around the disable edges stall the trapezoidal step
+.option seed=1 method=gear
 .temp {TEMP}
 
 * rails

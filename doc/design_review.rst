@@ -120,8 +120,11 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
    * - R13
      - The kit's load index includes the PAD pin's own capacitance.
      - medium
-     - The kit check reads the kit's tables at our external load plus the
-       kit's PAD capacitance and says so in its output.
+     - Our PAD tables, like the kit's, index the external load plus PAD's own
+       capacitance of the table's edge (see case S1). The kit check takes our
+       PAD capacitance out of our index, reads the kit's tables at that
+       external load plus the kit's PAD capacitance, and says so in its
+       output.
      - ``tests/check_kit.test`` has a case that fails when the offset is
        dropped.
 
@@ -149,10 +152,15 @@ against this first slice where a short run could show it.
        1.0865 ns transitions, against 2.8406, 2.9403, 0.9261 and 1.0275 ns
        in the table at 5 pF. The fall transition is 5.7% high.
      - high
-     - Still open. Writing index_2 as the external load plus the written PAD
-       capacitance makes STA exact, but signoff places index_2 directly as
-       the external load, and its answer to such a table is not yet known.
-     - ``signoff/pending`` row ``plan:liberty:pad_load_index``.
+     - Fixed. Each PAD table's index_2 is the external load plus PAD's own
+       rise or fall capacitance, so OpenSTA reads the table at the point
+       that was simulated. signoff places index_2 as the external load, so
+       it simulates about 0.44 pF more than the point means; a signoff run
+       of the arcs check on such a Liberty (three loads, before the 20 pF
+       point) passed every grid and bend item, the worst being the fall
+       transition at the lightest load, 4.3% low.
+     - ``lib/check/sta_load.tcl`` (``make check-sta-load``) and its tests;
+       ``tests/liberty.test`` for the written index.
    * - S2
      - The plain schematic netlist misses the kit median, and no extraction
        step is planned. Held: the CI build's corner median is 25.50%
@@ -191,3 +199,56 @@ against this first slice where a short run could show it.
      - Not built yet for the map. Every step of this slice prints its
        core-seconds, direct runs included.
      - The core-second table of ``make check``; ``plan:map``.
+
+Findings of the first build
+---------------------------
+
+These came up while the first slice was built and run. Each names the run
+that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The disable delay with a 100 ps step was 3.7% (PAD high) and 2.7%
+       (PAD low) off a 10 ps step at drive 1 and 12 pF, because the
+       driver's rail current falls within a few tenths of a nanosecond and
+       the OE_N edge is fast (local runs of the first slice).
+     - high
+     - The delay deck holds a source with a corner every 10 ps from each
+       disable edge until the driver has let go, and every deck uses Gear's
+       method, because those corners stalled the trapezoidal step.
+     - ``lib/check/timestep.tcl`` (``make check-timestep``) in every CI run.
+   * - B2
+     - buf_4 with a capacitor on its output pulls up about 2.5 times slower
+       than it pulls down (0.24 pF: 0.67 ns rising, 0.28 ns falling), so one
+       capacitor cannot give both edges the same span of pin transitions.
+     - medium
+     - Not fixed. Falling OUT and OE_N transitions reach 0.58 ns in the CI
+       grid, and the README says so.
+     - The delay tables of the CI build.
+   * - B3
+     - signoff's logic check judges the three-state PAD through a pull that
+       it sizes with the vector step, and PAD (about 0.6 pF with its ESD and
+       input stage) reaches only a third of the swing in one step, with a
+       9.3 ns step and with step_ns = 60 alike (signoff runs of the first
+       slice).
+     - medium
+     - A ``tool:`` row in ``signoff/pending``; ``lib/check/three_state.tcl``
+       stands in with the kit header's 1 kohm pull after every disable edge.
+     - ``make check-three-state`` in every CI run.
+   * - B4
+     - A direct capacitance run with a straight ramp of the same 20-80%
+       transition differed by up to 6% from the buf_4-driven run on OUT and
+       OE_N falling, because the buf_4 edge ends in a slower tail during
+       which the first stage takes Miller charge.
+     - medium
+     - The direct run replays the characterisation edge's shape from an
+       ideal source, over the same window.
+     - ``make check-capacitance`` in every CI run.

@@ -176,12 +176,13 @@ proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps 
         [expr {$e4 - 0.99}] 1 [expr {$e5 + 0.2}] 1 [expr {$e5 + 0.21}] 0]
     set up [list 0 0 [expr {$e7 - 1}] 0 [expr {$e7 - 0.99}] 1]
     set pre [list 0 0 [expr {$e5 + 0.5}] 0 [expr {$e5 + 0.51}] 1 [expr {$e5 + 2.5}] 1 [expr {$e5 + 2.51}] 0]
-    # Corners every 25 ps while the driver lets go: the rail current drops in a few
-    # tenths of a nanosecond, faster than the 100 ps step can follow
+    # Corners every 10 ps from the OE_N edge until the driver has let go: the rail
+    # current drops in a few tenths of a nanosecond, faster than the 100 ps step can
+    # follow (corners from 1.1 ns on left the disable delay 2% off a 10 ps step)
     set grid [list 0 0]
     foreach start [list $e4 $e7] {
-        for {set i 0} {$i <= 80} {incr i} {
-            lappend grid [expr {$start + 1.0 + 0.025 * $i}] [expr {$i % 2 ? 1e-3 : 0}]
+        for {set i 1} {$i <= 290} {incr i} {
+            lappend grid [expr {$start + 0.01 * $i}] [expr {$i % 2 ? 1e-3 : 0}]
         }
     }
     set points {}

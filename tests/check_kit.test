@@ -151,6 +151,22 @@ test check_kit-compare-2 {without the offset the same point would read another v
     expr {abs([dict get [lindex [dict get $result points] 0] error]) > 1.0}
 } -result 1
 
+test check_kit-compare-2b {our pad pin's own capacitance is taken out of our index before the kit's goes in} -body {
+    # Our index 5.4 pF holds 5 pF outside and our PAD's 0.4 pF rise capacitance, so the kit reads at 6 pF
+    set ours [::check_test::library [list [::check_test::arc {0.51} {5.4} {{2.9}}]] 0.5]
+    dict set ours pins PAD rise_capacitance 0.4
+    dict set ours pins PAD fall_capacitance 0.6
+    set result [::gopad::check::kit::compare $ours $kit_small]
+    list [dict get $result errors] [format %.6f [dict get [lindex [dict get $result points] 0] kit_load]] \
+        [format %.6f [expr {abs([dict get [lindex [dict get $result points] 0] error])}]]
+} -result {{} 6.000000 0.000000}
+
+test check_kit-compare-2c {our pad pin without an edge's capacitance is an error} -body {
+    set ours [::check_test::library [list [::check_test::arc {0.51} {5.4} {{2.9}}]] 0.5]
+    dict set ours pins PAD rise_capacitance 0.4
+    dict get [::gopad::check::kit::compare $ours $kit_small] errors
+} -match glob -result {*pad pin PAD has no fall_capacitance*}
+
 test check_kit-compare-3 {index_1 below the kit's first point is an error, not a clamp} -body {
     set ours [::check_test::library [list [::check_test::arc {0.005} {5.0} {{2.9}}]]]
     set result [::gopad::check::kit::compare $ours $kit_small]
@@ -213,7 +229,7 @@ test check_kit-run-1 {our grid equal to the kit's passes with no error, offset s
     set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
     lassign [run_kit $ours] status output text rows
     list $status [regexp {median abs error of all 150 delays and slews is 0.00%} $text] \
-        [regexp {read at our external load plus 1.117215 pF} $text] [llength $rows]
+        [regexp {plus 1.117215 pF \(the kit.s PAD capacitance\)} $text] [llength $rows]
 } -result {0 1 1 151}
 
 test check_kit-run-2 {the kit's values written at the kit's total load no longer match} -body {

@@ -41,9 +41,9 @@ On a fresh machine, run these from the project's root, as root or with the Debia
 
 OUT and OE_N are driven by sky130_fd_sc_hd__buf_4, powered from the pad's own VCCD node, with a capacitor between the gate and the pin that sets the pin transition. buf_4 pulls up about 2.5 times slower than it pulls down, so the rising pin transitions of the CI grid reach 1.43 ns and the falling ones 0.58 ns. A falling OUT or OE_N edge slower than 0.58 ns lies outside the tables.
 
-Delay is measured at 50% of each pin's own rail and transition between 20% and 80%, as the kit's Liberty header of the pad states. A three-state disable is measured with the header's 1 kohm pull to the opposite rail, from the OE_N crossing until the driver's rail current has fallen to 10% of its value before the edge.
+Delay is measured at 50% of each pin's own rail and transition between 20% and 80%, as the kit's Liberty header of the pad states. A three-state disable is measured with the header's 1 kohm pull to the opposite rail, from the OE_N crossing until the driver's rail current has fallen to 10% of its value before the edge. That current falls within a few tenths of a nanosecond, so the delay deck holds a source with a corner every 10 ps around each disable edge; the time step check compares one point with a deck run at a 10 ps step throughout.
 
-Pin capacitance is the charge into the pin, from the start of the edge until the pin has settled within 1% of its final value, divided by the swing. The charge is read from a charge meter in the deck (a current-controlled current source into a 1 pF capacitor), because the `integ` measure of a 100 ps step was 1 to 3% off on a plain 5 fF capacitor. The direct run drives each pin from an ideal source that replays the shape and transition of the characterisation run's edge, and integrates over the same window. A straight ramp of the same 20-80% transition was tried first and differed by up to 6% on OUT and OE_N falling, because a buf_4 edge ends in a slower tail than a ramp and the pad's first stage takes Miller charge during that tail. Both capacitance decks integrate with Gear's method, because the replayed edges stalled the trapezoidal step.
+Pin capacitance is the charge into the pin, from the start of the edge until the pin has settled within 1% of its final value, divided by the swing. The charge is read from a charge meter in the deck (a current-controlled current source into a 1 pF capacitor), because the `integ` measure of a 100 ps step was 1 to 3% off on a plain 5 fF capacitor. The direct run drives each pin from an ideal source that replays the shape and transition of the characterisation run's edge, and integrates over the same window. A straight ramp of the same 20-80% transition was tried first and differed by up to 6% on OUT and OE_N falling, because a buf_4 edge ends in a slower tail than a ramp and the pad's first stage takes Miller charge during that tail. Every deck integrates with Gear's method, as signoff's own decks do, because the replayed edges of the direct capacitance run and the dense time corners around the disable edges stalled the trapezoidal step.
 
 ## Results and checks
 
@@ -56,9 +56,10 @@ Pin capacitance is the charge into the pin, from the start of the edge until the
 | PAD follows the pull once the driver lets go, after every disable edge | half the move of the pull and the external load alone | `lib/check/three_state.tcl` |
 | the disable tables of the full Liberty against direct runs, while the arc is left out | 5% or 2 ps | `lib/check/arcs.tcl` (`make check-disable`) |
 | one delay point with the characterisation step against a 10 ps step | 1% | `lib/check/timestep.tcl` |
+| OpenSTA's OUT to PAD delay and transition at a characterised point, with its own PAD capacitance added | 0.5% | `lib/check/sta_load.tcl` |
 
 The last check stands in for signoff's own judgement of PAD in its high-impedance state, which signoff makes through a pull too weak for the pad's own capacitance (see `signoff/pending`).
 
-The kit's load index of PAD includes the PAD pin's own capacitance, so `lib/check/kit.tcl` reads the kit's tables at our external load plus the kit's PAD capacitance. An arc class whose median misses the kit bound is left out of the written Liberty, and `signoff/pending` lists it with its measured error.
+The load index of every PAD table is the external load plus PAD's own rise or fall capacitance, as in the kit's Liberty, because an STA tool adds the capacitance of every pin on a net, the driving pad's own included. `lib/check/sta_load.tcl` reads the Liberty in OpenSTA with 12 pF on PAD and checks that it returns the ngspice delay and transition of that point. `lib/check/kit.tcl` reads the kit's tables at our external load plus the kit's PAD capacitance. An arc class whose median misses the kit bound is left out of the written Liberty, and `signoff/pending` lists it with its measured error.
 
 `reports/ci.md` holds the figures of the last CI run. `doc/design_review.rst` follows every finding of the design review.
