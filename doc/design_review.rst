@@ -163,8 +163,9 @@ against this first slice where a short run could show it.
        ``tests/liberty.test`` for the written index.
    * - S2
      - The plain schematic netlist misses the kit median, and no extraction
-       step is planned. Held: the CI build's corner median is 25.50%
-       against 25%; the disable class alone is 37.04%.
+       step is planned. Held: a build with loads of 5, 12 and 30 pF gave a
+       corner median of 25.50% against 25%; the disable class alone was
+       37.04%, and 37.84% in the CI build with the 20 pF point.
      - high
      - The disable arc is left out of the Liberty and listed with its
        error, which leaves the corner at a median under 25%. A study of
@@ -252,3 +253,13 @@ that showed it.
      - The direct run replays the characterisation edge's shape from an
        ideal source, over the same window.
      - ``make check-capacitance`` in every CI run.
+   * - B5
+     - signoff's arcs check judged only the arcs that its input sequences
+       show and said nothing of the others: with a seven-step ``vectors``
+       list it judged the falling OUT to PAD edge alone, and no run judged
+       an enable arc (signoff runs of the first slice).
+     - high
+     - ``lib/check/arcs.tcl`` reads the judged tables from signoff's items
+       and compares every other edge of the written Liberty with the direct
+       runs at a grid point and a point between.
+     - ``make check-arcs`` in every CI run, and ``tests/check_arcs.test``.

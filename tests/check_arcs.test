@@ -35,7 +35,7 @@ puts "check_arcs: reading signoff's notes"
 
 test check_arcs-1.1 {a note names a timing type not simulated} -body {
     ::gopad::check::arcs::noted [file join $cases report_disable.json]
-} -result {arcs {} types three_state_disable pins {} more 0}
+} -result {arcs {} types three_state_disable pins {} more 0 judged {}}
 
 test check_arcs-1.1b {a note names arcs by their edges} -body {
     dict get [::gopad::check::arcs::noted [file join $cases report_edges.json]] arcs
@@ -43,7 +43,7 @@ test check_arcs-1.1b {a note names arcs by their edges} -body {
 
 test check_arcs-1.1c {a note names pin capacitances and hides more} -body {
     ::gopad::check::arcs::noted [file join $cases report_caps.json]
-} -result {arcs {} types {} pins {ANALOG_EN {DM[2]}} more 1}
+} -result {arcs {} types {} pins {ANALOG_EN {DM[2]}} more 1 judged {}}
 
 test check_arcs-1.1d {an arcs check that ended in an error fails} -body {
     ::gopad::check::arcs::noted [file join $cases report_error.json]
@@ -51,7 +51,7 @@ test check_arcs-1.1d {an arcs check that ended in an error fails} -body {
 
 test check_arcs-1.2 {no such note names nothing} -body {
     ::gopad::check::arcs::noted [file join $cases report_none.json]
-} -result {arcs {} types {} pins {} more 0}
+} -result {arcs {} types {} pins {} more 0 judged {}}
 
 test check_arcs-1.3 {a note that hides arcs behind "more" fails} -body {
     ::gopad::check::arcs::noted [file join $cases report_more.json]
@@ -142,6 +142,24 @@ test check_arcs-2.11 {a noted capacitance of a pin the Liberty does not give is 
     lsearch -inline [::gopad::check::arcs::capacitance_gaps $library {} {NOKIT_PIN}] {signoff notes*}
 } -match glob -result {signoff notes the capacitance of NOKIT_PIN, which * does not give}
 
+test check_arcs-2.12 {edges that signoff's items do not judge, a disable never judged} -body {
+    set when {DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS}
+    set judged [list "delay OUT-PAD@!OE_N&$when fall" "slew OUT-PAD@!OE_N&$when fall" \
+        "delay OUT-PAD@!OE_N&$when rise" "delay OE_N-PAD@$when rise" "slew OE_N-PAD@$when rise"]
+    ::gopad::check::arcs::unjudged $library $judged
+} -result {{OUT PAD combinational} rise {OE_N PAD three_state_enable} fall {OE_N PAD three_state_disable} {rise fall}}
+
+test check_arcs-2.13 {only the unjudged edges are compared} -body {
+    set result [::gopad::check::arcs::compare $library \
+        [list [row rise grid 0.41123 12 $grid] [row rise between 0.67201 21 $between] [row fall grid 0.41533 12 9.9]] \
+        {{* * three_state_disable}} {{OE_N PAD three_state_disable} rise}]
+    lsort -unique [lmap r [dict get $result results] {dict get $r table}]
+} -result {cell_rise rise_transition}
+
+test check_arcs-2.14 {items are read from the report} -body {
+    dict get [::gopad::check::arcs::noted [file join $cases report_items.json]] judged
+} -result {{delay OUT-PAD@!OE_N fall} {slew OUT-PAD@!OE_N fall}}
+
 puts "check_arcs: command line"
 
 test check_arcs-3.1 {both --report and --arcs is an error} -body {
@@ -154,10 +172,10 @@ test check_arcs-3.2 {an --arcs entry that is not a triple is an error} -body {
         --results $scratch --liberty $scratch --out [file join $scratch o.md]]
 } -result 2 -errorOutput {*wants {related edge pin} triples*} -match glob
 
-test check_arcs-3.3 {a report that notes nothing passes and says so} -body {
+test check_arcs-3.3 {a report whose items judge nothing needs direct runs of every arc} -body {
     ::gopad::check::command ::gopad::check::arcs::main [list --report [file join $cases report_none.json] \
         --results $scratch --liberty $scratch --out [file join $scratch o.md]]
-} -result 0 -output {*names nothing that signoff does not simulate*} -match glob
+} -result 2 -errorOutput {*direct.tsv does not exist*} -match glob
 
 test check_arcs-3.4 {a folder with no Liberty fails} -body {
     file mkdir [file join $scratch empty]

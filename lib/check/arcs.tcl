@@ -30,7 +30,21 @@ proc ::gopad::check::arcs::noted {report_file} {
         error "$report_file: signoff's arcs check did not run to its end (status error)"
     }
     set notes [expr {[dict exists $check notes] ? [dict get $check notes] : {}}]
-    set result [dict create arcs {} types {} pins {} more 0]
+    set result [dict create arcs {} types {} pins {} more 0 judged {}]
+    # Tables that signoff's items judge: RELATED-PIN@WHEN/edge, for delay or slew
+    foreach item [expr {[dict exists $check items] ? [dict get $check items] : {}}] {
+        set parts [split [dict get $item name] /]
+        set at [lsearch -regexp $parts {^(delay|slew)$}]
+        if {$at < 0 || [llength $parts] < $at + 3} continue
+        set kind [lindex $parts $at]
+        set arc [lindex $parts $at+1]
+        set edge [lindex $parts $at+2]
+        if {$edge ni {rise fall}} continue
+        set key "$kind $arc $edge"
+        if {$key ni [dict get $result judged]} {
+            dict lappend result judged $key
+        }
+    }
     foreach note $notes {
         if {![regexp -nocase {not simulated} $note]} continue
         set more [regexp {and (\d+) more} $note]
@@ -119,10 +133,28 @@ proc ::gopad::check::arcs::trigger_edges {library arc} {
     }
 }
 
+# Edges of a library's arcs that signoff's items do not judge: "RELATED PIN TYPE" -> edges
+#   judged: "delay|slew RELATED-PIN@WHEN edge" keys from the report. A disable is never judged.
+proc ::gopad::check::arcs::unjudged {library judged} {
+    set out [dict create]
+    foreach arc [::gopad::check::kit::arcs $library] {
+        set type [dict get $arc timing_type]
+        set name "[dict get $arc related_pin]-[dict get $arc pin]@[string map {" " "" ( "" ) ""} [dict get $arc when]]"
+        foreach edge {rise fall} {
+            set seen [expr {"delay $name $edge" in $judged && "slew $name $edge" in $judged}]
+            if {$type eq "three_state_disable" || !$seen} {
+                dict lappend out "[dict get $arc related_pin] [dict get $arc pin] $type" $edge
+            }
+        }
+    }
+    return $out
+}
+
 # Compare direct rows of the noted arcs with a library's tables
 #   library: as ::gopad::check::read_liberty gives it; rows: dicts of direct.tsv
 #   Returns a dict: results (one dict a value compared) and problems.
-proc ::gopad::check::arcs::compare {library rows noted} {
+#   only: when not empty, a dict "RELATED PIN TYPE" -> edges that limits the arcs and edges compared
+proc ::gopad::check::arcs::compare {library rows noted {only {}}} {
     variable bound_pct
     variable bound_ns
     set results {}
@@ -153,8 +185,11 @@ proc ::gopad::check::arcs::compare {library rows noted} {
             set type [dict get $arc timing_type]
             set related [dict get $arc related_pin]
             set pin [dict get $arc pin]
+            set key "$related $pin $type"
+            if {[dict size $only] && ![dict exists $only $key]} continue
             set direct [lmap row $rows {
                 if {[dict get $row related_pin] ne $related || [dict get $row timing_type] ne $type} continue
+                if {[dict size $only] && [dict get $row edge] ni [dict get $only $key]} continue
                 set row
             }]
             set kinds [lsort -unique [lmap row $direct {dict get $row point}]]
@@ -253,10 +288,23 @@ proc ::gopad::check::arcs::main {argv} {
             set crows [::gopad::check::read_tsv [file join [dict get $opts results] $corner capacitance.tsv] {pin edge method}]
             lappend problems {*}[capacitance_gaps $library $crows $pins]
         }
-        if {![llength $triples]} continue
         set direct [file join [dict get $opts results] $corner direct.tsv]
         set rows [::gopad::check::read_tsv $direct {arc related_pin timing_type edge slew_ns load_pf delay_ns transition_ns point}]
         set result [compare $library $rows $triples]
+        # Arcs and edges that no item of signoff's judges, whether or not a note names them
+        if {[dict exists $opts report]} {
+            set rest [unjudged $library [dict get $noted judged]]
+            if {[dict size $rest]} {
+                set more [compare $library $rows {{* * combinational} {* * three_state_enable} {* * three_state_disable}} $rest]
+                dict lappend result results {*}[dict get $more results]
+                dict lappend result problems {*}[dict get $more problems]
+                lappend lines "" "signoff's items do not judge: [join [lmap {k e} $rest {format "%s (%s)" $k [join $e { and }]}] {, }]; direct runs stand in." ""
+                if {![llength $triples]} {
+                    lappend lines "| arc | table | point | transition (ns) | load (pF) | Liberty (ns) | direct (ns) | error (ps) | bound (ps) | result |" \
+                        "|---|---|---|---|---|---|---|---|---|---|"
+                }
+            }
+        }
         lappend problems {*}[dict get $result problems]
         foreach r [dict get $result results] {
             if {![dict get $r ok]} { incr misses }

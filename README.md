@@ -50,7 +50,7 @@ Pin capacitance is the charge into the pin, from the start of the edge until the
 | check | bound | code |
 |---|---|---|
 | Liberty delay and slew against fresh ngspice runs | 5% or 2 ps | `signoff run`, check arcs |
-| arcs that signoff notes as not simulated | 5% or 2 ps | `lib/check/arcs.tcl` |
+| arcs and edges that signoff notes as not simulated, or that none of its items judges | 5% or 2 ps, at a grid point and a point between | `lib/check/arcs.tcl` |
 | pin capacitance against direct runs | 3% or 0.5 fF | `lib/check/capacitance.tcl` |
 | median of delays and slews against the kit's Liberty, per arc class and per corner | 25% | `lib/check/kit.tcl` |
 | PAD follows the pull once the driver lets go, after every disable edge | half the move of the pull and the external load alone | `lib/check/three_state.tcl` |
@@ -58,7 +58,9 @@ Pin capacitance is the charge into the pin, from the start of the edge until the
 | one delay point with the characterisation step against a 10 ps step | 1% | `lib/check/timestep.tcl` |
 | OpenSTA's OUT to PAD delay and transition at a characterised point, with its own PAD capacitance added | 0.5% | `lib/check/sta_load.tcl` |
 
-The last check stands in for signoff's own judgement of PAD in its high-impedance state, which signoff makes through a pull too weak for the pad's own capacitance (see `signoff/pending`).
+signoff's arcs check judges only the arcs that its input sequences show. With the short `vectors` sequence of `signoff/gopad.toml` its items cover the falling OUT to PAD edge; `lib/check/arcs.tcl` compares every other edge of the written Liberty with the direct runs.
+
+The three-state release check stands in for signoff's own judgement of PAD in its high-impedance state, which signoff makes through a pull too weak for the pad's own capacitance (see `signoff/pending`).
 
 The load index of every PAD table is the external load plus PAD's own rise or fall capacitance, as in the kit's Liberty, because an STA tool adds the capacitance of every pin on a net, the driving pad's own included. `lib/check/sta_load.tcl` reads the Liberty in OpenSTA with 12 pF on PAD and checks that it returns the ngspice delay and transition of that point. `lib/check/kit.tcl` reads the kit's tables at our external load plus the kit's PAD capacitance. An arc class whose median misses the kit bound is left out of the written Liberty, and `signoff/pending` lists it with its measured error.
 

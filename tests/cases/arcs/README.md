@@ -13,3 +13,4 @@ Written for `tests/check_arcs.test`. The report files stand in for signoff's `re
 | `report_unread.json` | a "not simulated" note that names no arc in a readable form |
 | `report_no_arcs.json` | a report with no arcs check |
 | `report_garbled.json` | text that is not JSON |
+| `report_items.json` | an arcs check with items in the name form of signoff 1.6c (made-up figures) |
