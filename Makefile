@@ -70,7 +70,7 @@ check-disable:
 
 signoff:
 	signoff run signoff/gopad.toml 2>&1 | tee build/report/signoff.log; \
-	  tail -n 1 build/report/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	  tail -n 1 build/report/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 check-pending:
 	$(TCLSH) lib/check/pending.tcl signoff/pending --left-out "$(wildcard build/report/left_out_*.tsv)"
