@@ -52,26 +52,24 @@ dict for {name check} [dict get $report checks] {
 }
 lappend lines ""
 
-# Worst signoff error of each arc table
+# Every point that signoff's arcs check judged
 if {[dict exists $report checks arcs items]} {
-    set worst [dict create]
+    lappend lines "## signoff's arcs check, every judged point" "" \
+        "| item | Liberty (ps) | ngspice (ps) | error |" "|---|---|---|---|"
     foreach item [dict get $report checks arcs items] {
         if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} continue
         set table [dict get $item table_ps]
-        set spice [dict get $item ngspice_ps]
-        if {![string is double -strict $table] || ![string is double -strict $spice] || $spice == 0} continue
-        set error [expr {100.0 * ($table - $spice) / $spice}]
-        # Group by the item name without its point
-        set key [join [lrange [split [dict get $item name] /] 0 end-1] /]
-        if {![dict exists $worst $key] || abs($error) > abs([lindex [dict get $worst $key] 0])} {
-            dict set worst $key [list $error $table $spice [dict get $item name]]
+        # signoff gives one ngspice value for each side state it ran; take the farthest
+        set spice {}
+        foreach value [dict get $item ngspice_ps] {
+            if {![string is double -strict $value] || $value == 0} continue
+            if {$spice eq "" || abs($table - $value) > abs($table - $spice)} {
+                set spice $value
+            }
         }
-    }
-    lappend lines "## signoff's arcs check, worst point of each table" "" \
-        "| table | worst error | Liberty (ps) | ngspice (ps) | point |" "|---|---|---|---|---|"
-    dict for {key value} $worst {
-        lassign $value error table spice name
-        lappend lines [format "| %s | %+.2f%% | %.1f | %.1f | %s |" $key $error $table $spice $name]
+        if {![string is double -strict $table] || $spice eq ""} continue
+        set name [join [lrange [split [dict get $item name] /] 2 end] /]
+        lappend lines [format "| %s | %.1f | %.1f | %+.2f%% |" $name $table $spice [expr {100.0 * ($table - $spice) / $spice}]]
     }
     lappend lines ""
 }
@@ -101,7 +99,7 @@ foreach file [lsort [glob -nocomplain build/report/left_out_*.tsv]] {
 lappend lines ""
 
 # Capacitance and three-state checks: their summary lines
-foreach pattern {capacitance_*.md three_state_*.md disable.md timestep_*.md arcs.md} {
+foreach pattern {capacitance_*.md three_state_*.md disable.md timestep_*.md sta_load_*.md arcs.md} {
     foreach file [lsort [glob -nocomplain build/report/$pattern]] {
         lappend lines "## [file rootname [file tail $file]]" ""
         foreach line [split [slurp $file] \n] {

@@ -64,4 +64,4 @@ The three-state release check stands in for signoff's own judgement of PAD in it
 
 The load index of every PAD table is the external load plus PAD's own rise or fall capacitance, as in the kit's Liberty, because an STA tool adds the capacitance of every pin on a net, the driving pad's own included. `lib/check/sta_load.tcl` reads the Liberty in OpenSTA with 12 pF on PAD and checks that it returns the ngspice delay and transition of that point. `lib/check/kit.tcl` reads the kit's tables at our external load plus the kit's PAD capacitance. An arc class whose median misses the kit bound is left out of the written Liberty, and `signoff/pending` lists it with its measured error.
 
-`reports/ci.md` holds the figures of the last CI run. `doc/design_review.rst` follows every finding of the design review.
+`reports/ci.md` holds the figures of a CI run; `tclsh tools/ci_report.tcl reports/ci.md` writes it from what `make check` leaves in `build/report` and `build/signoff/gopad`. `doc/design_review.rst` follows every finding of the design review.
