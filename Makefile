@@ -6,10 +6,16 @@ CORNERS := tt_025C_1v80_3v30
 LIBERTY = $(wildcard build/liberty/*.lib)
 RESULTS := build/results/gpiov2
 
-.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-sta-load check-arcs check-pending signoff clean
+# Kit location as CI sets it, for every tool called from here
+PDK_ROOT := $(or $(PDK_ROOT),/opt/pdk)
+PDK := $(or $(PDK),sky130A)
+export PDK_ROOT PDK
+
+.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load check-arcs check-pending signoff clean
 
 # The CI sample, in the order the README gives
 check:
+	mkdir -p build/report && date +%s.%N > build/report/check_start
 	tools/setup
 	rm -f build/report/core_seconds.tsv
 	$(TIMED) test $(MAKE) --no-print-directory test
@@ -19,7 +25,7 @@ check:
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
 	$(TIMED) arcs $(MAKE) --no-print-directory check-arcs
 	$(MAKE) --no-print-directory check-pending
-	$(TCLSH) tools/core_total.tcl build/report/core_seconds.tsv
+	$(TCLSH) tools/core_total.tcl build/report/core_seconds.tsv build/report/check_start
 
 test:
 	$(TCLSH) tests/all.tcl
@@ -33,11 +39,11 @@ read:
 synth:
 	@set -e; for lib in build/liberty/*.lib; do yosys -q -p "read_liberty -lib $$lib; script synth/map.ys"; done
 
-accuracy: check-kit check-capacitance check-three-state check-disable check-timestep check-sta-load
+accuracy: check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load
 
 check-kit:
 	@for c in $(CORNERS); do \
-	  $(TCLSH) lib/check/kit.tcl --liberty build/liberty/$(CELL)__$$c.lib --report build/report/kit_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/kit.tcl --liberty build/liberty/$(CELL)__$$c.lib --report build/report/kit_$$c.md --netlist extracted || exit 1; \
 	done
 
 check-capacitance:
@@ -54,6 +60,12 @@ check-three-state:
 check-timestep:
 	@for c in $(CORNERS); do \
 	  $(TCLSH) lib/check/timestep.tcl --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/timestep.tsv --report build/report/timestep_$$c.md || exit 1; \
+	done
+
+# The merged extracted netlist against the unmerged one at one delay point
+check-merge:
+	@for c in $(CORNERS); do \
+	  $(TCLSH) lib/check/timestep.tcl --against unmerged --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/merge.tsv --report build/report/merge_$$c.md || exit 1; \
 	done
 
 check-sta-load:

@@ -3,7 +3,7 @@
 .include {PAD_NETLIST}
 .include {DRIVER_NETLIST}
 * Gear integration: the replayed edges of the direct run stall the trapezoidal step
-.option seed=1 method=gear
+.option klu seed=1 method=gear
 .temp {TEMP}
 
 * rails

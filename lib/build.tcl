@@ -1,7 +1,9 @@
 # Build steps
 namespace eval ::gopad::build {
-    variable steps {netlist delay capacitance direct timestep liberty}
+    variable steps {netlist delay capacitance direct timestep merge liberty}
     variable core [dict create]
+    # Names and edges of each direct capacitance deck, kept by its maker for the collection
+    variable made [dict create]
 }
 
 # Build folder
@@ -43,11 +45,12 @@ proc ::gopad::build::grid {name} {
     return [dict get $::gopad::grids $name]
 }
 
-# Netlists used by every bench
-proc ::gopad::build::netlist_files {pad} {
+# Netlists used by every bench: the merged extracted netlist, or another form for the merge check and the costs
+proc ::gopad::build::netlist_files {pad {form merged}} {
     set cell [dict get $pad cell]
+    set file [dict get [dict create merged $cell.sp unmerged $cell.unmerged.sp schematic $cell.schematic.sp] $form]
     return [dict create \
-        pad [dir netlist $cell.sp] \
+        pad [dir netlist $file] \
         driver [dir netlist sky130_fd_sc_hd__buf_4.sp] \
         driver_cell sky130_fd_sc_hd__buf_4]
 }
@@ -79,16 +82,59 @@ proc ::gopad::build::thresholds {pad corner} {
 }
 
 # Step: netlists
-proc ::gopad::build::netlists {} {
-    foreach cell {sky130_fd_io__top_gpiov2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_1} {
-        lassign [::gopad::netlist::write $cell [dir netlist]] file count
-        puts "netlist: $file ($count device definition(s) replaced)"
+#   Each pad is extracted from the kit layout, matched against the kit schematic, cleared of
+#   islands, merged and given one operating point; the plain schematic is written for the report.
+proc ::gopad::build::netlists {grid} {
+    set core 0.0
+    set rows {}
+    set cornername [lindex [dict get $grid corners] 0]
+    foreach padname [dict get $grid pads] {
+        set pad [::gopad::pads::load $padname]
+        set cell [dict get $pad cell]
+        lassign [::gopad::netlist::write $cell [dir netlist] $cell.schematic.sp] file count
+        puts "netlist: $file, the plain schematic for the report ($count device(s) replaced)"
+        set work [dir netlist extract $cell]
+        puts "netlist: extracting $cell with Magic in $work"
+        set forms [::gopad::netlist::extract $cell $work]
+        set match [::gopad::netlist::match $cell [dict get $forms lvs] $work]
+        puts "netlist: netgen against the kit schematic: [dict get $match verdict]\
+            ([dict get $match rewritten] kit line(s) rewritten by the known differences)"
+        set reduced [::gopad::netlist::reduce $cell [dict get $forms c] [dir netlist]]
+        set islands [dict get $reduced islands]
+        puts "netlist: [dict get $reduced merged_file]: [dict get $reduced merged transistors] transistor instances\
+            from [dict get $reduced unmerged transistors] fingers, [dict get $reduced merged capacitors] capacitors;\
+            [dict get $islands zero_capacitor] zero capacitors dropped, [dict get $islands floating_metal] floating metal\
+            and [dict get $islands tapless_well] tapless well island(s) removed into [dict get $islands mesh_capacitor] capacitors"
+        set op [::gopad::netlist::operating_point $pad [corner $cornername] [dict get $reduced merged_file] \
+            [dir netlist op $cell]]
+        puts "netlist: operating point at $cornername with no singular node (PAD at [format %.4g [dict get $op pad]] V)"
+        set core [expr {$core + [dict get $forms core] + [dict get $match core] + [dict get $op core]}]
+        foreach form {raw unmerged merged} {
+            set c [dict get $reduced $form]
+            lappend rows [list $cell $form [dict get $c transistors] [dict get $c fingers] [dict get $c capacitors]]
+        }
+        foreach kind {zero_capacitor floating_metal tapless_well mesh_capacitor} {
+            lappend rows [list $cell $kind {} {} [dict get $islands $kind]]
+        }
     }
+    foreach cell {sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_1} {
+        lassign [::gopad::netlist::write $cell [dir netlist]] file count
+        puts "netlist: $file ($count device(s) replaced)"
+    }
+    write_tsv [dir results netlist.tsv] {cell what transistors fingers count} $rows
     puts [::gopad::netlist::report]
+    return $core
 }
 
-# Step: delay tables
-proc ::gopad::build::delay {padname cornername drives loads} {
+# Pool job of one deck of a step, named by pad, corner and run folder
+proc ::gopad::build::job {padname cornername step run d args} {
+    return [dict create name $padname/$cornername/$run dir [dir runs $padname $cornername $run] \
+        step $step pad $padname corner $cornername deck [dict get $d deck] cost [dict get $d cost] \
+        names [dict get $d names] {*}$args]
+}
+
+# Step: delay tables, one deck a load
+proc ::gopad::build::delay_jobs {padname cornername drives loads} {
     set pad [::gopad::pads::load $padname]
     set corner [corner $cornername]
     set th [thresholds $pad $corner]
@@ -96,11 +142,16 @@ proc ::gopad::build::delay {padname cornername drives loads} {
     set jobs {}
     foreach load $loads {
         set d [::gopad::bench::delay_deck $pad $corner $load $drives $th $nl]
-        set run [dir runs $padname $cornername delay_${load}pF]
-        lappend jobs [dict create name delay_${load}pF dir $run deck [dict get $d deck] cost [dict get $d cost] \
-            names [dict get $d names] load $load]
+        lappend jobs [job $padname $cornername delay delay_${load}pF $d load $load]
     }
-    set result [::gopad::pool::run "delay $padname $cornername" $jobs]
+    return $jobs
+}
+
+# Delay and release tables from the delay runs
+proc ::gopad::build::delay_collect {padname cornername drives jobs} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
     set rows {}
     set release {}
     foreach job $jobs {
@@ -114,52 +165,72 @@ proc ::gopad::build::delay {padname cornername drives loads} {
         {arc related_pin timing_type timing_sense edge drive slew_ns load_pf delay_ns transition_ns run} $rows
     write_tsv [dir results $padname $cornername release.tsv] \
         {level drive load_pf pad_before_v pad_after_v free_ns vddio_v pull_ohm run} $release
-    return [dict get $result core]
 }
 
 # Step: capacitance, characterisation runs then direct runs at their transitions
-proc ::gopad::build::capacitance {padname cornername} {
+#   Each set's direct deck waits for that set's characterisation run and is made from it.
+proc ::gopad::build::capacitance_jobs {padname cornername} {
     set pad [::gopad::pads::load $padname]
     set corner [corner $cornername]
     set th [thresholds $pad $corner]
     set nl [netlist_files $pad]
-    set core 0.0
+    set jobs {}
+    foreach set {core pad} {
+        set d [::gopad::bench::capacitance_deck $pad $corner $set gate {} $th $nl]
+        set gate [job $padname $cornername capacitance capacitance_${set}_gate $d method gate \
+            edges [dict get $d edges] pins [dict get $d pins] slot [dict get $d slot]]
+        lappend jobs $gate
+        # Price the direct deck as its characterisation deck, which pulses the same pins in the same slots
+        set run capacitance_${set}_direct
+        lappend jobs [dict create name $padname/$cornername/$run dir [dir runs $padname $cornername $run] \
+            step capacitance pad $padname corner $cornername method direct cost [dict get $d cost] \
+            needs [list [dict get $gate name]] \
+            make [list ::gopad::build::capacitance_direct $padname $cornername $set [dict remove $gate deck]]]
+    }
+    return $jobs
+}
+
+# Direct capacitance deck of a set, from the edges of its characterisation run
+proc ::gopad::build::capacitance_direct {padname cornername set gate needed} {
+    variable made
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set nl [netlist_files $pad]
+    set dir [dict get $needed [dict get $gate name] dir]
+    set values [::gopad::measure::read_run $dir [dict get $gate names]]
+    set slews [::gopad::bench::capacitance_shapes $dir [dict get $gate pins] [dict get $gate edges] \
+        [dict get $gate slot] [expr {[dict get $th slew_lower_pct] / 100.0}] [expr {[dict get $th slew_upper_pct] / 100.0}]]
+    foreach row [::gopad::bench::capacitance_rows $dir gate [dict get $gate edges] $values] {
+        dict set slews [lindex $row 0],[lindex $row 1] [lindex $row end-1]
+        dict set slews [lindex $row 0],[lindex $row 1],settle [lindex $row 6]
+    }
+    set d [::gopad::bench::capacitance_deck $pad $corner $set direct $slews $th $nl]
+    dict set made $padname/$cornername/capacitance_${set}_direct \
+        [dict create names [dict get $d names] edges [dict get $d edges]]
+    return [dict get $d deck]
+}
+
+# Capacitance table from the characterisation and direct runs
+proc ::gopad::build::capacitance_collect {padname cornername jobs} {
+    variable made
     set rows {}
-    set slews [dict create]
     foreach method {gate direct} {
-        set jobs {}
-        foreach set {core pad} {
-            set d [::gopad::bench::capacitance_deck $pad $corner $set $method $slews $th $nl]
-            set run [dir runs $padname $cornername capacitance_${set}_$method]
-            lappend jobs [dict create name capacitance_${set}_$method dir $run deck [dict get $d deck] \
-                cost [dict get $d cost] names [dict get $d names] edges [dict get $d edges] \
-                pins [dict get $d pins] slot [dict get $d slot]]
-        }
-        set result [::gopad::pool::run "capacitance $method $padname $cornername" $jobs]
-        set core [expr {$core + [dict get $result core]}]
         foreach job $jobs {
+            if {[dict get $job method] ne $method} continue
+            if {$method eq "direct"} {
+                set job [dict merge $job [dict get $made [dict get $job name]]]
+            }
             set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
-            if {$method eq "gate"} {
-                set slews [dict merge $slews [::gopad::bench::capacitance_shapes [dict get $job dir] \
-                    [dict get $job pins] [dict get $job edges] [dict get $job slot] \
-                    [expr {[dict get $th slew_lower_pct] / 100.0}] [expr {[dict get $th slew_upper_pct] / 100.0}]]]
-            }
-            foreach row [::gopad::bench::capacitance_rows [dict get $job dir] $method [dict get $job edges] $values] {
-                lappend rows $row
-                if {$method eq "gate"} {
-                    dict set slews [lindex $row 0],[lindex $row 1] [lindex $row end-1]
-                    dict set slews [lindex $row 0],[lindex $row 1],settle [lindex $row 6]
-                }
-            }
+            lappend rows {*}[::gopad::bench::capacitance_rows [dict get $job dir] $method [dict get $job edges] $values]
         }
     }
     write_tsv [dir results $padname $cornername capacitance.tsv] \
         {pin edge method swing_v charge_pc capacitance_pf settle_ns later_pc transition_ns run} $rows
-    return $core
 }
 
 # Step: direct runs of the delay bench at a grid point and a point between grid points
-proc ::gopad::build::direct {padname cornername drives loads} {
+proc ::gopad::build::direct_jobs {padname cornername drives loads} {
     set pad [::gopad::pads::load $padname]
     set corner [corner $cornername]
     set th [thresholds $pad $corner]
@@ -172,11 +243,16 @@ proc ::gopad::build::direct {padname cornername drives loads} {
     set jobs {}
     foreach {point drive load} [list grid $gd $gl between $bd $bl] {
         set d [::gopad::bench::delay_deck $pad $corner $load [list $drive] $th $nl]
-        set run [dir runs $padname $cornername direct_$point]
-        lappend jobs [dict create name direct_$point dir $run deck [dict get $d deck] cost [dict get $d cost] \
-            names [dict get $d names] load $load drive $drive point $point]
+        lappend jobs [job $padname $cornername direct direct_$point $d load $load drive $drive point $point]
     }
-    set result [::gopad::pool::run "direct $padname $cornername" $jobs]
+    return $jobs
+}
+
+# Direct delay table
+proc ::gopad::build::direct_collect {padname cornername jobs} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
     set rows {}
     foreach job $jobs {
         set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
@@ -187,11 +263,10 @@ proc ::gopad::build::direct {padname cornername drives loads} {
     }
     write_tsv [dir results $padname $cornername direct.tsv] \
         {arc related_pin timing_type timing_sense edge drive slew_ns load_pf delay_ns transition_ns point run} $rows
-    return [dict get $result core]
 }
 
 # Step: one delay point again with a 10 ps step, against the characterisation step
-proc ::gopad::build::timestep {padname cornername drives loads} {
+proc ::gopad::build::timestep_jobs {padname cornername drives loads} {
     set pad [::gopad::pads::load $padname]
     set corner [corner $cornername]
     set th [thresholds $pad $corner]
@@ -199,23 +274,94 @@ proc ::gopad::build::timestep {padname cornername drives loads} {
     set drive [lindex $drives 1]
     set load [lindex $loads 1]
     set d [::gopad::bench::delay_deck $pad $corner $load [list $drive] $th $nl 10]
-    set run [dir runs $padname $cornername timestep_10ps]
-    set job [dict create name timestep_10ps dir $run deck [dict get $d deck] cost [dict get $d cost]]
-    set result [::gopad::pool::run "timestep $padname $cornername" [list $job]]
-    set values [::gopad::measure::read_run $run [dict get $d names]]
-    set fine [::gopad::bench::delay_rows $run $load [list $drive] $values [dict get $corner vddio] [dict get $th pull_ohm]]
-    # The characterisation rows of the same drive and load
-    set rows {}
-    foreach row $fine {
-        lassign $row arc pin type sense edge k slew l delay transition
-        lappend rows [list $arc $edge 1 $load $delay $transition $run]
-    }
-    write_tsv [dir results $padname $cornername timestep.tsv] \
-        {arc edge drive load_pf delay_ns transition_ns run} $rows
-    return [dict get $result core]
+    return [list [job $padname $cornername timestep timestep_10ps $d load $load drive $drive]]
 }
 
-# Every step of a grid
+# Time-step table
+proc ::gopad::build::timestep_collect {padname cornername jobs} {
+    point_collect $padname $cornername $jobs timestep.tsv
+}
+
+# Step: one delay point on the unmerged netlist, against the merged netlist's point
+proc ::gopad::build::merge_jobs {padname cornername drives loads} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set drive [lindex $drives 1]
+    set load [lindex $loads 1]
+    set d [::gopad::bench::delay_deck $pad $corner $load [list $drive] $th [netlist_files $pad unmerged]]
+    return [list [job $padname $cornername merge merge_unmerged $d load $load drive $drive]]
+}
+
+# Table of a single point of the delay bench
+proc ::gopad::build::point_collect {padname cornername jobs file} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set rows {}
+    foreach job $jobs {
+        set run [dict get $job dir]
+        set load [dict get $job load]
+        set values [::gopad::measure::read_run $run [dict get $job names]]
+        set fine [::gopad::bench::delay_rows $run $load [list [dict get $job drive]] $values \
+            [dict get $corner vddio] [dict get $th pull_ohm]]
+        foreach row $fine {
+            lassign $row arc pin type sense edge k slew l delay transition
+            lappend rows [list $arc $edge 1 $load $delay $transition $run]
+        }
+    }
+    write_tsv [dir results $padname $cornername $file] \
+        {arc edge drive load_pf delay_ns transition_ns run} $rows
+}
+
+# Per-transient cost of each netlist form, from decks of one and two points run side by side
+#   The second transient of a deck costs what the first does, so the difference of the two
+#   decks is one transient and the rest is the deck's set-up.
+proc ::gopad::build::costs {gridname} {
+    set grid [grid $gridname]
+    set padname [lindex [dict get $grid pads] 0]
+    set cornername [lindex [dict get $grid corners] 0]
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set drive [lindex [dict get $grid drive_pf] 1]
+    set load [lindex [dict get $grid load_pf] 1]
+    set jobs {}
+    foreach form {schematic unmerged merged} {
+        foreach points {1 2} {
+            set d [::gopad::bench::delay_deck $pad $corner $load [lrepeat $points $drive] $th [netlist_files $pad $form]]
+            lappend jobs [job $padname $cornername costs costs_${form}_$points $d form $form points $points]
+        }
+    }
+    set saved [expr {[info exists ::env(GOPAD_JOBS)] ? $::env(GOPAD_JOBS) : ""}]
+    set ::env(GOPAD_JOBS) [llength $jobs]
+    try {
+        set runs [dict get [::gopad::pool::run "costs $padname $cornername" $jobs] runs]
+    } finally {
+        if {$saved eq ""} {
+            unset ::env(GOPAD_JOBS)
+        } else {
+            set ::env(GOPAD_JOBS) $saved
+        }
+    }
+    set core [dict create]
+    foreach job $jobs {
+        dict set core [dict get $job form] [dict get $job points] [dict get $runs [dict get $job name] core]
+    }
+    set rows {}
+    foreach form {schematic unmerged merged} {
+        set one [dict get $core $form 1]
+        set two [dict get $core $form 2]
+        lappend rows [list $form $drive $load [format %.1f $one] [format %.1f $two] \
+            [format %.1f [expr {$two - $one}]] [format %.1f [expr {2 * $one - $two}]] [dir runs $padname $cornername]]
+        puts [format "costs: %-9s one point %.1f core-s, two points %.1f core-s, %.1f core-s a transient" \
+            $form $one $two [expr {$two - $one}]]
+    }
+    write_tsv [dir results $padname $cornername costs.tsv] \
+        {netlist drive_pf load_pf one_point_s two_points_s transient_s setup_s runs} $rows
+}
+
+# Every step of a grid, with the decks of every pad, corner and step in one pool
 proc ::gopad::build::all {gridname only} {
     variable steps
     set grid [grid $gridname]
@@ -225,31 +371,67 @@ proc ::gopad::build::all {gridname only} {
         }
     }
     set want [expr {[llength $only] ? $only : $steps}]
-    set total 0.0
+    set drives [dict get $grid drive_pf]
+    set loads [dict get $grid load_pf]
     set t0 [clock milliseconds]
+    set total 0.0
     if {"netlist" in $want} {
-        netlists
+        set core [netlists $grid]
+        set total $core
+        puts [format "step netlist: %.1f core-seconds, %.1f s wall" $core [expr {([clock milliseconds] - $t0) / 1000.0}]]
     }
+
+    # Decks of the wanted steps
+    set jobs {}
     foreach padname [dict get $grid pads] {
         foreach cornername [dict get $grid corners] {
-            foreach step {delay capacitance direct timestep liberty} {
+            foreach step {delay capacitance direct timestep merge} {
                 if {$step ni $want} continue
-                set start [clock milliseconds]
                 switch -- $step {
-                    delay { set core [delay $padname $cornername [dict get $grid drive_pf] [dict get $grid load_pf]] }
-                    capacitance { set core [capacitance $padname $cornername] }
-                    direct { set core [direct $padname $cornername [dict get $grid drive_pf] [dict get $grid load_pf]] }
-                    timestep { set core [timestep $padname $cornername [dict get $grid drive_pf] [dict get $grid load_pf]] }
-                    liberty { set core [liberty $padname $cornername] }
+                    delay { lappend jobs {*}[delay_jobs $padname $cornername $drives $loads] }
+                    capacitance { lappend jobs {*}[capacitance_jobs $padname $cornername] }
+                    direct { lappend jobs {*}[direct_jobs $padname $cornername $drives $loads] }
+                    timestep { lappend jobs {*}[timestep_jobs $padname $cornername $drives $loads] }
+                    merge { lappend jobs {*}[merge_jobs $padname $cornername $drives $loads] }
                 }
-                set total [expr {$total + $core}]
-                puts [format "step %s %s %s: %.1f core-seconds, %.1f s wall" $step $padname $cornername \
-                    $core [expr {([clock milliseconds] - $start) / 1000.0}]]
             }
         }
     }
-    puts [format "build %s: %.1f core-seconds in all, %.1f s wall" $gridname $total \
-        [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set runs [dict create]
+    if {[llength $jobs]} {
+        set runs [dict get [::gopad::pool::run "build $gridname" $jobs] runs]
+    }
+
+    # Tables of each step, then the Liberty
+    foreach padname [dict get $grid pads] {
+        foreach cornername [dict get $grid corners] {
+            foreach step {delay capacitance direct timestep merge liberty} {
+                if {$step ni $want} continue
+                set mine [lmap job $jobs {
+                    expr {[dict get $job step] eq $step && [dict get $job pad] eq $padname
+                        && [dict get $job corner] eq $cornername ? $job : [continue]}
+                }]
+                set core 0.0
+                foreach job $mine {
+                    set core [expr {$core + [dict get $runs [dict get $job name] core]}]
+                }
+                switch -- $step {
+                    delay { delay_collect $padname $cornername $drives $mine }
+                    capacitance { capacitance_collect $padname $cornername $mine }
+                    direct { direct_collect $padname $cornername $mine }
+                    timestep { timestep_collect $padname $cornername $mine }
+                    merge { point_collect $padname $cornername $mine merge.tsv }
+                    liberty { liberty $padname $cornername }
+                }
+                set total [expr {$total + $core}]
+                puts [format "step %s %s %s: %.1f core-seconds in %d run(s)" $step $padname $cornername \
+                    $core [llength $mine]]
+            }
+        }
+    }
+    set wall [expr {max(([clock milliseconds] - $t0) / 1000.0, 0.001)}]
+    puts [format "build %s: %.1f core-seconds in all, %.1f s wall, %.1f busy cores on average" \
+        $gridname $total $wall [expr {$total / $wall}]]
 }
 
 # Arc of the Liberty writer for each class of the kit check
@@ -269,7 +451,7 @@ proc ::gopad::build::kit_misses {file pad resultsdir} {
     if {![namespace exists ::gopad::check::kit]} {
         source [file join $::gopad::libdir check kit.tcl]
     }
-    set limit [::gopad::check::limit [file join $::gopad::root signoff gopad.limits.toml] reference_plain_pct]
+    set limit [::gopad::check::limit [file join $::gopad::root signoff gopad.limits.toml] [::gopad::check::kit::limit_key extracted]]
     set ours [::gopad::check::read_liberty $file]
     set padpin [::gopad::liberty::pin_of_class $pad pad]
     set caps [::gopad::liberty::pin_capacitances $pad [file join $resultsdir capacitance.tsv]]

@@ -5,11 +5,16 @@ namespace eval ::gopad::kit {
 
 # Kit root
 proc ::gopad::kit::root {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set; it must name the folder that holds sky130A"
+    # Default as .ci/run does, an empty value included
+    set base /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set base $::env(PDK_ROOT)
     }
-    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
-    set dir [file join $::env(PDK_ROOT) $pdk]
+    set pdk sky130A
+    if {[info exists ::env(PDK)] && $::env(PDK) ne ""} {
+        set pdk $::env(PDK)
+    }
+    set dir [file join $base $pdk]
     if {![file isdirectory $dir]} {
         error "kit folder $dir does not exist"
     }
@@ -25,6 +30,8 @@ proc ::gopad::kit::path {what} {
         models   { set p [file join $kit libs.tech combined sky130.lib.spice] }
         io_lib   { set p [file join $kit libs.ref sky130_fd_io lib] }
         io_lef   { set p [file join $kit libs.ref sky130_fd_io lef sky130_fd_io.lef] }
+        magicrc  { set p [file join $kit libs.tech magic sky130A.magicrc] }
+        netgen_setup { set p [file join $kit libs.tech netgen sky130A_setup.tcl] }
         default  { error "unknown kit file '$what'" }
     }
     if {![file exists $p]} {

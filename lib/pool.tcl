@@ -2,6 +2,8 @@
 namespace eval ::gopad::pool {
     variable running [dict create]
     variable results [dict create]
+    # Command that runs a folder's deck.sp; the pool tests put a shell stand-in here
+    variable command {ngspice -b deck.sp}
 }
 
 # Worker count
@@ -58,7 +60,7 @@ proc ::gopad::pool::log_errors {file} {
     set n 0
     while {[gets $f line] >= 0} {
         incr n
-        if {[regexp -nocase {^\s*error\b|simulation interrupted|timestep too small|singular matrix|could not find a valid modelname|no such vector} $line]} {
+        if {[regexp -nocase {^\s*error\y|simulation interrupted|timestep too small|singular matrix|could not find a valid modelname|no such vector} $line]} {
             lappend bad "$n: $line"
         }
     }
@@ -66,11 +68,86 @@ proc ::gopad::pool::log_errors {file} {
     return $bad
 }
 
+# Jobs a job needs
+proc ::gopad::pool::needs {job} {
+    return [expr {[dict exists $job needs] ? [dict get $job needs] : {}}]
+}
+
+# Check names, needs and decks before anything starts
+proc ::gopad::pool::check {jobs} {
+    set known [dict create]
+    foreach job $jobs {
+        if {![dict exists $job name]} {
+            error "a job has no name"
+        }
+        set name [dict get $job name]
+        if {[dict exists $known $name]} {
+            error "job $name is given twice"
+        }
+        foreach key {dir cost} {
+            if {![dict exists $job $key]} {
+                error "job $name has no $key"
+            }
+        }
+        if {![string is double -strict [dict get $job cost]]} {
+            error "job $name has a cost of '[dict get $job cost]', not a number"
+        }
+        if {[dict exists $job deck] == [dict exists $job make]} {
+            error "job $name must have exactly one of deck and make"
+        }
+        dict set known $name [needs $job]
+    }
+    dict for {name wanted} $known {
+        foreach need $wanted {
+            if {![dict exists $known $need]} {
+                error "job $name needs $need, which is no job of this pool"
+            }
+        }
+    }
+
+    # Peel off jobs whose needs are all peeled; what is left holds a cycle
+    set left $known
+    while {[dict size $left]} {
+        set free {}
+        dict for {name wanted} $left {
+            set open 0
+            foreach need $wanted {
+                if {[dict exists $left $need]} {
+                    set open 1
+                    break
+                }
+            }
+            if {!$open} {
+                lappend free $name
+            }
+        }
+        if {![llength $free]} break
+        foreach name $free {
+            dict unset left $name
+        }
+    }
+    if {[dict size $left]} {
+        # Walk needs that are left until a job comes round again
+        set name [lindex [dict keys $left] 0]
+        set path {}
+        while {$name ni $path} {
+            lappend path $name
+            foreach need [dict get $left $name] {
+                if {[dict exists $left $need]} break
+            }
+            set name $need
+        }
+        set cycle [lrange $path [lsearch -exact $path $name] end]
+        error "jobs need each other in a cycle: [join [concat $cycle [list $name]] { -> }]"
+    }
+}
+
 # Start one job
 proc ::gopad::pool::start {job} {
     variable running
+    variable command
     set dir [dict get $job dir]
-    set script {ngspice -b deck.sp > deck.log 2>&1; echo $? > rc; times > times.txt}
+    set script "$command > deck.log 2>&1; echo \$? > rc; times > times.txt"
     set pipe [open |[list sh -c "cd [list $dir] && $script" 2>@1] r]
     fconfigure $pipe -blocking 0
     dict set job started [clock milliseconds]
@@ -78,10 +155,31 @@ proc ::gopad::pool::start {job} {
     fileevent $pipe readable [list ::gopad::pool::drain $pipe]
 }
 
+# Make a job's deck if it has a maker, then start it
+proc ::gopad::pool::launch {job} {
+    variable results
+    set name [dict get $job name]
+    if {[dict exists $job make]} {
+        set needed [dict create]
+        foreach need [needs $job] {
+            dict set needed $need [dict get $results $need]
+        }
+        if {[catch {{*}[dict get $job make] $needed} deck]} {
+            dict set results $name [dict create status failed why "its deck could not be made: $deck" \
+                wall 0.0 core 0.0 dir [dict get $job dir]]
+            return
+        }
+        dict set job deck $deck
+    }
+    prepare [dict get $job dir] [dict get $job deck]
+    start $job
+}
+
 # Collect a finished job
 proc ::gopad::pool::drain {pipe} {
     variable running
     variable results
+    variable command
     read $pipe
     if {![eof $pipe]} return
     fconfigure $pipe -blocking 1
@@ -102,7 +200,7 @@ proc ::gopad::pool::drain {pipe} {
         close $f
         if {$rc ne "0"} {
             set status failed
-            set why "ngspice exited with $rc"
+            set why "[lindex $command 0] exited with $rc"
         }
     }
     set core 0.0
@@ -122,47 +220,86 @@ proc ::gopad::pool::drain {pipe} {
     set ::gopad::pool::done [dict size $results]
 }
 
-# Run every job, longest first, and fail on any failed run
-proc ::gopad::pool::run {step jobs} {
+# Print every job that ended since the last call; returns the new count and core-seconds
+proc ::gopad::pool::progress {label seen total core} {
+    variable results
+    foreach name [lrange [dict keys $results] $seen end] {
+        incr seen
+        set r [dict get $results $name]
+        set core [expr {$core + [dict get $r core]}]
+        set why [expr {[dict get $r status] eq "ok" ? "" : " ([dict get $r why])"}]
+        puts [format "%s: \[%d/%d\] %s %s%s %s, %.1f s, core-seconds so far %.1f" \
+            $label $seen $total $name [dict get $r status] $why [dict get $r dir] [dict get $r wall] $core]
+    }
+    flush stdout
+    return [list $seen $core]
+}
+
+# Run every job, longest first among those whose needs have ended well, and fail on any failed run
+#   A job holds name, dir, cost and either deck (its text) or make (a command prefix called with a
+#   dict of each needed job's result, which returns the text); needs lists the jobs it waits for.
+proc ::gopad::pool::run {label jobs} {
     variable running
     variable results
+    check $jobs
     set running [dict create]
     set results [dict create]
     set limit [workers]
-    set queue [lsort -real -decreasing -index 1 [lmap job $jobs {list $job [dict get $job cost]}]]
-    set queue [lmap pair $queue {lindex $pair 0}]
-    set total [llength $queue]
+    # Sort once; lsort keeps the given order among equal costs
+    set pending [lsort -real -decreasing -index 1 [lmap job $jobs {list $job [dict get $job cost]}]]
+    set pending [lmap pair $pending {lindex $pair 0}]
+    set total [llength $pending]
     set seen 0
-    set stepcore 0.0
-    puts "$step: $total run(s) on $limit worker(s)"
+    set core 0.0
+    puts "$label: $total run(s) on $limit worker(s)"
     flush stdout
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $limit} {
-            set job [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            prepare [dict get $job dir] [dict get $job deck]
-            start $job
+    while {[llength $pending] || [dict size $running]} {
+        set before [dict size $results]
+        set waiting {}
+        foreach job $pending {
+            set ready 1
+            set broken {}
+            foreach need [needs $job] {
+                if {![dict exists $results $need]} {
+                    set ready 0
+                } elseif {[dict get $results $need status] ne "ok"} {
+                    lappend broken $need
+                }
+            }
+            if {[llength $broken]} {
+                # Never start a job behind a failed one
+                dict set results [dict get $job name] [dict create status "not started" \
+                    why "it needs [join $broken {, }], which did not end well" wall 0.0 core 0.0 dir [dict get $job dir]]
+            } elseif {$ready && [dict size $running] < $limit} {
+                launch $job
+            } else {
+                lappend waiting $job
+            }
         }
-        vwait ::gopad::pool::done
-        # Print each job that ended since the last wake
-        foreach name [lrange [dict keys $results] $seen end] {
-            incr seen
-            set r [dict get $results $name]
-            set stepcore [expr {$stepcore + [dict get $r core]}]
-            puts [format "%s: \[%d/%d\] %s %s %s, %.1f s, step core-seconds %.1f" \
-                $step $seen $total $name [dict get $r status] [dict get $r dir] \
-                [dict get $r wall] $stepcore]
-            flush stdout
+        set pending $waiting
+        lassign [progress $label $seen $total $core] seen core
+        if {[dict size $running]} {
+            vwait ::gopad::pool::done
+            lassign [progress $label $seen $total $core] seen core
+        } elseif {[dict size $results] == $before} {
+            error "$label: [llength $pending] job(s) can never start"
         }
     }
     set failed {}
+    set skipped {}
     dict for {name r} $results {
-        if {[dict get $r status] ne "ok"} {
-            lappend failed "$name in [dict get $r dir]: [dict get $r why]"
+        switch -- [dict get $r status] {
+            ok {}
+            failed { lappend failed "$name in [dict get $r dir]: [dict get $r why]" }
+            default { lappend skipped $name }
         }
     }
     if {[llength $failed]} {
-        error "$step: [llength $failed] run(s) failed:\n[join $failed \n]"
+        set message "$label: [llength $failed] run(s) failed:\n[join $failed \n]"
+        if {[llength $skipped]} {
+            append message "\n[llength $skipped] run(s) not started, as a run they need failed: [join $skipped {, }]"
+        }
+        error $message
     }
-    return [dict create core $stepcore runs $results]
+    return [dict create core $core runs $results]
 }

@@ -57,9 +57,13 @@ proc ::check_test::run {check args} {
     return [list $status $output]
 }
 
-# Limits file with one reference_plain_pct
-proc ::check_test::limits {value} {
-    return [write gopad.limits.toml "kind = \"models\"\n\n\[limits\]\narc_error_pct = 5\nreference_plain_pct = $value\n"]
+# Limits file with reference_plain_pct and, unless empty, reference_extracted_pct
+proc ::check_test::limits {plain {extracted ""}} {
+    set text "kind = \"models\"\n\n\[limits\]\narc_error_pct = 5\nreference_plain_pct = $plain\n"
+    if {$extracted ne ""} {
+        append text "reference_extracted_pct = $extracted\n"
+    }
+    return [write gopad.limits.toml $text]
 }
 
 # Liberty list text
@@ -71,7 +75,8 @@ proc ::check_test::numbers {values} {
 #
 # arcs is a list of dicts: related_pin, timing_type, when and tables (name ->
 # {index_1 index_2 values} or {scalar VALUE}). Values are written as given, in
-# the units named by time_unit and cap_unit.
+# the units named by time_unit and cap_unit. pins gives each extra pin's
+# attributes; those given for PAD go into PAD's own group.
 proc ::check_test::liberty {name arcs {time_unit 1ns} {cap_unit {1 pf}} {pins {}} {library gopad_test}} {
     set lines {}
     lappend lines "library (\"$library\") \{"
@@ -87,6 +92,7 @@ proc ::check_test::liberty {name arcs {time_unit 1ns} {cap_unit {1 pf}} {pins {}
     lappend lines "  cell (\"sky130_fd_io__top_gpiov2\") \{"
     lappend lines "    pad_cell : true;"
     foreach {pin attributes} $pins {
+        if {$pin eq "PAD"} continue
         lappend lines "    pin (\"$pin\") \{"
         foreach {key value} $attributes {
             lappend lines "      $key : $value;"
@@ -96,6 +102,11 @@ proc ::check_test::liberty {name arcs {time_unit 1ns} {cap_unit {1 pf}} {pins {}
     lappend lines "    pin (\"PAD\") \{"
     lappend lines "      direction : \"inout\";"
     lappend lines "      three_state : \"OE_N\";"
+    if {[dict exists $pins PAD]} {
+        foreach {key value} [dict get $pins PAD] {
+            lappend lines "      $key : $value;"
+        }
+    }
     foreach arc $arcs {
         lappend lines "      timing () \{"
         foreach key {related_pin timing_type when} {

@@ -214,15 +214,21 @@ test check_kit-compare-8 {units are taken from each file} -body {
 
 puts "check_kit: command runs on the kit fixture"
 
-# Run the check on ours against the fixture: {status output report csv}
-proc run_kit {ours {limit 25} args} {
+# Lines of a CSV, none if it was not written
+proc csv_lines {file} {
+    expr {[file exists $file] ? [split [string trim [::tcltest::viewFile $file]] \n] : {}}
+}
+
+# Run the check on ours against the fixture: {status output report csv capacitance-csv}
+#
+# The limits file holds reference_plain_pct = limit and reference_extracted_pct = 10.
+proc run_kit {ours {limit 25} {netlist plain}} {
     set report [::check_test::path kit.md]
     set csv [::check_test::path kit_points.csv]
     lassign [::check_test::run kit --liberty $ours --kit $::check_test::kit --report $report \
-        --points $csv --limits [::check_test::limits $limit] {*}$args] status output
+        --points $csv --limits [::check_test::limits $limit 10] --netlist $netlist] status output
     set text [expr {[file exists $report] ? [::tcltest::viewFile $report] : ""}]
-    set rows [expr {[file exists $csv] ? [split [string trim [::tcltest::viewFile $csv]] \n] : {}}]
-    return [list $status $output $text $rows]
+    return [list $status $output $text [csv_lines $csv] [csv_lines "[file rootname $report]_capacitance.csv"]]
 }
 
 test check_kit-run-1 {our grid equal to the kit's passes with no error, offset stated} -body {
@@ -314,6 +320,163 @@ test check_kit-run-11 {ours written in ps and fF reads the same} -body {
     list $status [regexp {is 0.00%} $text]
 } -result {0 1}
 
+puts "check_kit: netlist and bound"
+
+test check_kit-netlist-1 {each netlist word names its limits key} -body {
+    list [::gopad::check::kit::limit_key extracted] [::gopad::check::kit::limit_key plain]
+} -result {reference_extracted_pct reference_plain_pct}
+
+test check_kit-netlist-2 {another word or none is refused, naming the allowed words} -body {
+    lmap word {nokit {} Extracted} {
+        catch {::gopad::check::kit::limit_key $word} message
+        set message
+    }
+} -result {{netlist 'nokit' is neither extracted nor plain} {netlist '' is neither extracted nor plain} {netlist 'Extracted' is neither extracted nor plain}}
+
+test check_kit-netlist-3 {a run without --netlist fails} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    set report [::check_test::path kit.md]
+    lassign [::check_test::run kit --liberty $ours --kit $::check_test::kit \
+        --report $report --limits [::check_test::limits 25 10]] status output
+    list $status $output [file exists $report]
+} -result {2 {kit check: error: missing option --netlist, which must be extracted or plain} 0}
+
+test check_kit-netlist-4 {a garbled --netlist fails} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    set report [::check_test::path kit.md]
+    lassign [::check_test::run kit --liberty $ours --kit $::check_test::kit \
+        --report $report --limits [::check_test::limits 25 10] --netlist nokit] status output
+    list $status $output [file exists $report]
+} -result {2 {kit check: error: netlist 'nokit' is neither extracted nor plain} 0}
+
+test check_kit-netlist-5 {extracted reads reference_extracted_pct from a file holding both keys} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    lassign [run_kit $ours 25 extracted] status output text
+    list $status [regexp {kit check: bound reference_extracted_pct = 10% for the extracted netlist} $output] \
+        [regexp {The bound is the specification's reference_extracted_pct of 10% \(--netlist extracted\)} $text] \
+        [regexp {against the specification's reference_extracted_pct of 10%\.} $text] \
+        [regexp {reference_plain_pct} $text]
+} -result {0 1 1 1 0}
+
+test check_kit-netlist-6 {plain reads reference_plain_pct from a file holding both keys} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    lassign [run_kit $ours 25 plain] status output text
+    list $status [regexp {kit check: bound reference_plain_pct = 25% for the plain netlist} $output] \
+        [regexp {against the specification's reference_plain_pct of 25%\.} $text] \
+        [regexp {reference_extracted_pct} $text]
+} -result {0 1 1 0}
+
+test check_kit-netlist-7 {median just past 10% fails under extracted} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 10.01}]]
+    lassign [run_kit $ours 25 extracted] status output text
+    list $status [regexp {all 150 delays and slews is 10.01%, against the specification's reference_extracted_pct of 10%} $text] \
+        [regexp {Result: FAIL} $text]
+} -result {1 1 1}
+
+test check_kit-netlist-8 {the same median passes under plain} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 10.01}]]
+    lassign [run_kit $ours 25 plain] status output text
+    list $status [regexp {all 150 delays and slews is 10.01%, against the specification's reference_plain_pct of 25%} $text] \
+        [regexp {Result: pass} $text]
+} -result {0 1 1}
+
+test check_kit-netlist-9 {median just under 10% passes under extracted} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 9.99}]]
+    lassign [run_kit $ours 25 extracted] status output text
+    list $status [regexp {all 150 delays and slews is 9.99%} $text] [regexp {Result: pass} $text]
+} -result {0 1 1}
+
+puts "check_kit: pin capacitance table"
+
+# Rows of the case pair: ours in pF, the other side in fF
+proc case_capacitances {} {
+    ::gopad::check::kit::capacitances \
+        [::gopad::check::read_liberty [file join $::check_test::cases kit_cap_ours_pf.lib]] \
+        [::gopad::check::read_liberty [file join $::check_test::cases kit_cap_kit_ff.lib]]
+}
+
+test check_kit-cap-1 {errors in fF of each file's unit, ours above and below the kit} -body {
+    set result [case_capacitances]
+    lmap row [dict get $result rows] {
+        if {[dict get $row error] eq ""} continue
+        format "%s %s %.3f %.3f %+.2f" [dict get $row pin] [dict get $row edge] \
+            [expr {[dict get $row ours] * 1e3}] [expr {[dict get $row kit] * 1e3}] [dict get $row error]
+    }
+} -result {{DM[0] rise 6.300 6.000 +5.00} {DM[0] fall 5.700 6.000 -5.00} {DM[1] rise 5.500 5.000 +10.00} {DM[1] fall 4.500 5.000 -10.00} {INP_DIS rise 7.200 6.000 +20.00} {OUT rise 30.000 40.000 -25.00} {OUT fall 30.000 24.000 +25.00} {PAD rise 1300.000 1000.000 +30.00} {PAD fall 1200.000 1000.000 +20.00}}
+
+test check_kit-cap-2 {median of the absolute errors of every compared value} -body {
+    # Magnitudes 5 5 10 10 20 20 25 25 30
+    set result [case_capacitances]
+    list [dict get $result count] [format %.2f [dict get $result median]]
+} -result {9 20.00}
+
+test check_kit-cap-3 {the kit's edge values are used, its single capacitance only where it has nothing else} -body {
+    lmap row [dict get [case_capacitances] rows] {
+        if {[dict get $row pin] ni {OUT PAD}} continue
+        list [dict get $row pin] [dict get $row edge] [dict get $row attribute]
+    }
+} -result {{OUT rise rise_capacitance} {OUT fall fall_capacitance} {PAD rise capacitance} {PAD fall capacitance}}
+
+test check_kit-cap-4 {values that cannot be compared are listed with the reason} -body {
+    lmap row [dict get [case_capacitances] rows] {
+        if {[dict get $row note] eq ""} continue
+        list [dict get $row pin] [dict get $row edge] [dict get $row note]
+    }
+} -result {{INP_DIS fall {ours has no fall_capacitance}} {OE_N rise {the kit's pin OE_N has neither rise_capacitance nor capacitance}} {OE_N fall {the kit's pin OE_N has neither fall_capacitance nor capacitance}} {SLOW rise {the kit has no pin SLOW}} {SLOW fall {the kit has no pin SLOW}}}
+
+test check_kit-cap-5 {a pin of ours without capacitance is not listed} -body {
+    lsearch -exact [lmap row [dict get [case_capacitances] rows] {dict get $row pin}] IN
+} -result -1
+
+test check_kit-cap-6 {ours in fF against a kit in pF} -body {
+    set result [::gopad::check::kit::capacitances \
+        [::gopad::check::read_liberty [file join $::check_test::cases cap_ff.lib]] \
+        [::gopad::check::read_liberty [file join $::check_test::cases cap_pf.lib]]]
+    list [dict get $result count] [format %.6f [dict get $result median]] \
+        [lmap row [dict get $result rows] {format %.3f [expr {[dict get $row ours] * 1e3}]}]
+} -result {8 0.000000 {6.300 6.000 5.200 5.000 31.000 30.000 1300.000 1200.000}}
+
+test check_kit-cap-7 {the report and the CSV hold the table} -body {
+    set report [::check_test::path kit.md]
+    lassign [::check_test::run kit --liberty [file join $::check_test::cases kit_cap_ours_pf.lib] \
+        --kit [file join $::check_test::cases kit_cap_kit_ff.lib] --report $report \
+        --limits [::check_test::limits 25 10] --netlist extracted] status output
+    set text [::tcltest::viewFile $report]
+    set rows [csv_lines "[file rootname $report]_capacitance.csv"]
+    list [regexp {\| PAD \| rise \| 1300.000 \| 1000.000 \| capacitance \(the kit's one value for both edges\) \| \+30.00% \|} $text] \
+        [regexp {\| OUT \| rise \| 30.000 \| 40.000 \| rise_capacitance \| -25.00% \|} $text] \
+        [regexp {\| SLOW \| rise \| 14.000 \| \| \| not compared: the kit has no pin SLOW \|} $text] \
+        [regexp {all 9 compared pin capacitances is 20.00%} $text] \
+        [llength $rows] [lindex $rows 0] [lindex $rows end]
+} -result {1 1 1 1 15 pin,edge,ours_ff,kit_ff,kit_attribute,error_pct,note {SLOW,fall,14,,,,the kit has no pin SLOW}}
+
+test check_kit-cap-8 {a pin the kit lacks is listed as not compared in a run} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}] 1ns {1 pf} \
+        {OUT {direction input rise_capacitance 0.031 fall_capacitance 0.03}}]
+    lassign [run_kit $ours] status output text rows capacitance
+    list $status [regexp {\| OUT \| fall \| 30.000 \| \| \| not compared: the kit has no pin OUT \|} $text] \
+        [regexp {No pin capacitance was compared.} $text] $capacitance
+} -result {0 1 1 {pin,edge,ours_ff,kit_ff,kit_attribute,error_pct,note {OUT,rise,31,,,,the kit has no pin OUT} {OUT,fall,30,,,,the kit has no pin OUT}}}
+
+# PAD is not marked is_pad in these files, so its capacitance does not move the kit's load index
+
+test check_kit-cap-9 {a large capacitance error leaves a passing result passing} -body {
+    set arcs [::check_test::grid_arcs {::check_test::constant 0.0}]
+    set ours [::check_test::liberty ours.lib $arcs 1ns {1 pf} {PAD {rise_capacitance 5.0 fall_capacitance 0.2}}]
+    lassign [run_kit $ours 25 extracted] status output text
+    lassign [run_kit [::check_test::liberty ours.lib $arcs] 25 extracted] plain_status
+    list $status $plain_status [regexp {\| PAD \| rise \| 5000.000 \| 1117.215 \| capacitance[^|]*\| \+347.54% \|} $text] \
+        [regexp {\| PAD \| fall \| 200.000 \| 1117.215 \| capacitance[^|]*\| -82.10% \|} $text] \
+        [regexp {all 2 compared pin capacitances is 214.82%} $text] [regexp {Result: pass} $text]
+} -result {0 0 1 1 1 1}
+
+test check_kit-cap-10 {capacitances equal to the kit's leave a failing result failing} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 10.01}] 1ns {1 pf} \
+        {PAD {rise_capacitance 1.117215 fall_capacitance 1.117215}}]
+    lassign [run_kit $ours 25 extracted] status output text
+    list $status [regexp {all 2 compared pin capacitances is 0.00%} $text] [regexp {Result: FAIL} $text]
+} -result {1 1 1}
+
 puts "check_kit: finding the kit's Liberty"
 
 # Our grid equal to the kit's, in a library of the given name
@@ -324,20 +487,20 @@ proc named_ours {library} {
 test check_kit-find-1 {without --kit the kit's file of our cell and corner is read} -body {
     set report [::check_test::path kit.md]
     lassign [::check_test::run kit --liberty [named_ours sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30] \
-        --report $report --limits [::check_test::limits 25]] status output
+        --report $report --limits [::check_test::limits 25] --netlist plain] status output
     list $status [regexp {the kit's is \S+/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib\.} $output] \
-        [file exists "[file rootname $report]_points.csv"]
-} -result {0 1 1}
+        [file exists "[file rootname $report]_points.csv"] [file exists "[file rootname $report]_capacitance.csv"]
+} -result {0 1 1 1}
 
 test check_kit-find-2 {a corner the kit does not ship fails} -body {
     lassign [::check_test::run kit --liberty [named_ours sky130_fd_io__top_gpiov2__tt_100C_1v80_3v30] \
-        --report [::check_test::path kit.md] --limits [::check_test::limits 25]] status output
+        --report [::check_test::path kit.md] --limits [::check_test::limits 25] --netlist plain] status output
     list $status [regexp {the kit ships no Liberty of sky130_fd_io__top_gpiov2 at tt_100C_1v80_3v30} $output]
 } -result {2 1}
 
 test check_kit-find-3 {a library name without cell and corner fails} -body {
     lassign [::check_test::run kit --liberty [named_ours gopad_test] \
-        --report [::check_test::path kit.md] --limits [::check_test::limits 25]] status output
+        --report [::check_test::path kit.md] --limits [::check_test::limits 25] --netlist plain] status output
     list $status [regexp {library name 'gopad_test' is not sky130_fd_io__top_gpiov2__CORNER, so give --kit} $output]
 } -result {2 1}
 
@@ -346,7 +509,7 @@ puts "check_kit: missing and garbled inputs"
 test check_kit-input-1 {a missing kit file fails} -body {
     set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
     lassign [::check_test::run kit --liberty $ours --kit [::check_test::path nokit.lib] \
-        --report [::check_test::path kit.md] --limits [::check_test::limits 25]] status output
+        --report [::check_test::path kit.md] --limits [::check_test::limits 25] --netlist plain] status output
     list $status [regexp {nokit.lib does not exist} $output]
 } -result {2 1}
 
@@ -381,15 +544,23 @@ test check_kit-input-5 {an unclosed group fails} -body {
 test check_kit-input-6 {a limits file without the key fails} -body {
     set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
     lassign [::check_test::run kit --liberty $ours --kit $::check_test::kit \
-        --report [::check_test::path kit.md] \
+        --report [::check_test::path kit.md] --netlist plain \
         --limits [::check_test::write gopad.limits.toml "\[limits\]\narc_error_pct = 5\n"]] status output
     list $status [regexp {has no key reference_plain_pct} $output]
+} -result {2 1}
+
+test check_kit-input-6b {a limits file with the plain key only fails for the extracted netlist} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    lassign [::check_test::run kit --liberty $ours --kit $::check_test::kit \
+        --report [::check_test::path kit.md] --netlist extracted \
+        --limits [::check_test::limits 25]] status output
+    list $status [regexp {has no key reference_extracted_pct} $output]
 } -result {2 1}
 
 test check_kit-input-7 {a missing limits file fails} -body {
     set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
     lassign [::check_test::run kit --liberty $ours --kit $::check_test::kit \
-        --report [::check_test::path kit.md] --limits [::check_test::path none.toml]] status output
+        --report [::check_test::path kit.md] --limits [::check_test::path none.toml] --netlist plain] status output
     list $status [regexp {none.toml does not exist} $output]
 } -result {2 1}
 
@@ -399,11 +570,11 @@ test check_kit-input-8 {a Liberty with no timing arcs fails} -body {
 } -result {1 1}
 
 test check_kit-input-9 {a missing option fails} -body {
-    ::check_test::run kit --kit $::check_test::kit
+    ::check_test::run kit --kit $::check_test::kit --netlist plain
 } -result {2 {kit check: error: missing option(s): --liberty, --report}}
 
 test check_kit-input-10 {an unknown option fails} -body {
-    lindex [::check_test::run kit --liberty x.lib --report r.md --limit 30] 0
+    lindex [::check_test::run kit --liberty x.lib --report r.md --netlist plain --limit 30] 0
 } -result 2
 
 ::check_test::cleanup

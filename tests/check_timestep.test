@@ -33,4 +33,49 @@ test timestep-1.4 {a value that is not a number is an error} -body {
     ::gopad::check::timestep::compare [list [row out_pad rise fast]] [list [row out_pad rise 1.0]]
 } -returnCodes error -match glob -result {*delay_ns 'fast' is not a number}
 
+puts "timestep: merged against unmerged"
+
+test timestep-2.1 {the merge bound: just past 0.5% fails and just under passes, in both directions} -body {
+    set merged [list [row out_pad rise 1.00501] [row out_pad fall 0.99499] [row oe_pad_enable rise 1.00499] [row oe_pad_enable fall 0.99501]]
+    set unmerged [list [row out_pad rise 1.0] [row out_pad fall 1.0] [row oe_pad_enable rise 1.0] [row oe_pad_enable fall 1.0]]
+    lmap r [::gopad::check::timestep::compare $merged $unmerged 0.5] {
+        if {[dict get $r kind] ne "delay_ns"} continue
+        dict get $r ok
+    }
+} -result {0 0 1 1}
+
+# Run the command on two small tables; returns its exit code and result line
+proc run_main {against merged unmerged} {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_timestep_[pid]]
+    file mkdir $dir
+    foreach {name rows} [list delay.tsv $merged point.tsv $unmerged] {
+        set f [open [file join $dir $name] w]
+        puts $f "arc\tedge\tdrive\tload_pf\tdelay_ns\ttransition_ns\trun"
+        foreach r $rows {
+            puts $f [join [list [dict get $r arc] [dict get $r edge] [dict get $r drive] [dict get $r load_pf] \
+                [dict get $r delay_ns] [dict get $r transition_ns] run] \t]
+        }
+        close $f
+    }
+    set options [list --delay [file join $dir delay.tsv] --timestep [file join $dir point.tsv] --report [file join $dir report.md]]
+    if {$against ne ""} {
+        lappend options --against $against
+    }
+    set status [catch {::gopad::check::command ::gopad::check::timestep::main $options} code]
+    set f [open [file join $dir report.md] r]
+    set text [read $f]
+    close $f
+    file delete -force $dir
+    return [list $code [regexp -inline -line {^Result: .*$} $text] [regexp -inline {the bound is [0-9.]+%} $text]]
+}
+
+test timestep-2.2 {0.7% passes the time step check and fails the merge check} -body {
+    list [run_main timestep [list [row out_pad rise 1.007]] [list [row out_pad rise 1.0]]] \
+        [run_main unmerged [list [row out_pad rise 1.007]] [list [row out_pad rise 1.0]]]
+} -result {{0 {{Result: pass}} {{the bound is 1.0%}}} {1 {{Result: FAIL}} {{the bound is 0.5%}}}}
+
+test timestep-2.3 {an unknown comparison is an error} -body {
+    ::gopad::check::timestep::main [list --delay a --timestep b --report c --against nokit]
+} -returnCodes error -result {--against must be timestep or unmerged, not 'nokit'}
+
 cleanupTests

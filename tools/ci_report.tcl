@@ -113,14 +113,28 @@ foreach pattern {capacitance_*.md three_state_*.md disable.md timestep_*.md sta_
 
 # Core-seconds
 lappend lines "## Core time" "" "| step | core-seconds | wall seconds |" "|---|---|---|"
-set total 0.0
 foreach line [split [string trimright [slurp build/report/core_seconds.tsv] \n] \n] {
-    lassign [split $line \t] step core wall status
-    lappend lines "| $step | $core | $wall |"
-    set total [expr {$total + $core}]
+    lassign [split $line \t] step core seconds status
+    lappend lines "| $step | $core | $seconds |"
 }
-lappend lines "" [format "make check used %.1f core-minutes on %s cores, against a budget of 100." \
-    [expr {$total / 60.0}] [exec nproc]] ""
+
+# Wall time, core time and busy cores of the whole make check
+set totals [lindex [rows build/report/check_total.tsv] 0]
+foreach key {wall_s core_s cores busy_cores budget_min} {
+    if {![dict exists $totals $key] || ![string is double -strict [dict get $totals $key]]} {
+        puts stderr "ci_report: build/report/check_total.tsv has no number for $key"
+        exit 1
+    }
+}
+set wall [dict get $totals wall_s]
+set budget [dict get $totals budget_min]
+lappend lines "" [format "make check took %.1f minutes of wall time against a budget of %s, and used %.1f core-minutes on %s cores, %.1f busy cores on average." \
+    [expr {$wall / 60.0}] $budget [expr {[dict get $totals core_s] / 60.0}] [dict get $totals cores] \
+    [dict get $totals busy_cores]]
+if {$wall > 60.0 * $budget} {
+    lappend lines "" "make check was over its $budget minute wall budget."
+}
+lappend lines ""
 
 set f [open $out w]
 puts -nonewline $f [join $lines \n]

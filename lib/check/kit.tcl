@@ -8,9 +8,21 @@ namespace eval ::gopad::check::kit {
 
     # Relative tolerance at the ends of a kit index
     variable edge 1e-9
+
+    # Limits key of the kit bound for each characterisation netlist
+    variable limit_keys {extracted reference_extracted_pct plain reference_plain_pct}
 }
 
 source [file join [file dirname [info script]] common.tcl]
+
+# Limits key of the kit bound for a netlist word
+proc ::gopad::check::kit::limit_key {netlist} {
+    variable limit_keys
+    if {![dict exists $limit_keys $netlist]} {
+        error "netlist '$netlist' is neither extracted nor plain"
+    }
+    return [dict get $limit_keys $netlist]
+}
 
 # Normalise a when string
 #
@@ -349,6 +361,73 @@ proc ::gopad::check::kit::compare {ours kit} {
     return [dict create points $points errors $errors scalars $scalars offsets $offsets]
 }
 
+# One edge of a pin's capacitance against the kit's
+#
+# Returns a dict: pin, edge, ours and kit in pF, attribute (the kit's), error
+# in percent, and note, which holds the reason when the value is not compared.
+proc ::gopad::check::kit::capacitance_row {ours kit pin edge} {
+    set row [dict create pin $pin edge $edge ours "" kit "" attribute "" error "" note ""]
+    set attributes [dict get $ours pins $pin]
+    if {![dict exists $attributes ${edge}_capacitance]} {
+        dict set row note "ours has no ${edge}_capacitance"
+        return $row
+    }
+    set value [expr {[dict get $attributes ${edge}_capacitance] * [dict get $ours cap_pf]}]
+    dict set row ours $value
+    if {![dict exists $kit pins $pin]} {
+        dict set row note "the kit has no pin $pin"
+        return $row
+    }
+
+    # Take the kit's edge value, or its single capacitance for both edges
+    set kit_attributes [dict get $kit pins $pin]
+    if {[dict exists $kit_attributes ${edge}_capacitance]} {
+        set attribute ${edge}_capacitance
+    } elseif {[dict exists $kit_attributes capacitance]} {
+        set attribute capacitance
+    } else {
+        dict set row note "the kit's pin $pin has neither ${edge}_capacitance nor capacitance"
+        return $row
+    }
+    set reference [expr {[dict get $kit_attributes $attribute] * [dict get $kit cap_pf]}]
+    if {$reference <= 0} {
+        dict set row note "the kit's $attribute of $pin is [::gopad::check::num [expr {$reference * 1e3}]] fF, not positive"
+        return $row
+    }
+    dict set row kit $reference
+    dict set row attribute $attribute
+    dict set row error [expr {($value - $reference) / $reference * 100.0}]
+    return $row
+}
+
+# Pin capacitances of ours against the kit's
+#
+# Every pin of ours with rise_capacitance or fall_capacitance gives a row for
+# each edge. The result is a figure without a bound. Returns a dict: rows and,
+# when a value was compared, median (of the absolute errors in percent).
+proc ::gopad::check::kit::capacitances {ours kit} {
+    set rows {}
+    set magnitudes {}
+    foreach pin [lsort -dictionary [dict keys [dict get $ours pins]]] {
+        if {![dict exists $ours pins $pin rise_capacitance]
+                && ![dict exists $ours pins $pin fall_capacitance]} {
+            continue
+        }
+        foreach edge {rise fall} {
+            set row [capacitance_row $ours $kit $pin $edge]
+            if {[dict get $row error] ne ""} {
+                lappend magnitudes [expr {abs([dict get $row error])}]
+            }
+            lappend rows $row
+        }
+    }
+    set result [dict create rows $rows count [llength $magnitudes]]
+    if {[llength $magnitudes]} {
+        dict set result median [::gopad::check::median $magnitudes]
+    }
+    return $result
+}
+
 # Medians and worst errors
 proc ::gopad::check::kit::summarise {result limit} {
     set classes [dict create]
@@ -382,10 +461,13 @@ proc ::gopad::check::kit::summarise {result limit} {
 }
 
 # Report text
-proc ::gopad::check::kit::report {result summary ours_file kit_file} {
+proc ::gopad::check::kit::report {result summary ours_file kit_file netlist capacitance} {
+    set key [limit_key $netlist]
+    set limit [dict get $summary limit]
     set lines {}
     lappend lines "# Kit Liberty comparison" ""
     lappend lines "Our Liberty is $ours_file and the kit's is $kit_file."
+    lappend lines "The bound is the specification's $key of [::gopad::check::num $limit]% (--netlist $netlist), for every arc class and for the whole corner."
     lappend lines "Errors are (ours - kit) / kit, with the kit's table interpolated at our index points."
     dict for {pin offset} [dict get $result offsets] {
         if {$offset > 0} {
@@ -408,12 +490,47 @@ proc ::gopad::check::kit::report {result summary ours_file kit_file} {
             [::gopad::check::num [dict get $worst ours]] ns | [::gopad::check::num [dict get $worst kit]] ns |"
     }
     lappend lines ""
-    set limit [dict get $summary limit]
     if {[dict get $summary count]} {
         lappend lines "The median abs error of all [dict get $summary count] delays and slews is\
-            [format %.2f [dict get $summary median]]%, against the specification's reference_plain_pct of [::gopad::check::num $limit]%."
+            [format %.2f [dict get $summary median]]%, against the specification's $key of [::gopad::check::num $limit]%."
     } else {
         lappend lines "No value was compared."
+    }
+
+    # Pin capacitances, reported without a bound
+    lappend lines "" "## Pin capacitance" ""
+    lappend lines "Each pin of ours with rise_capacitance or fall_capacitance is set against the kit's pin of the same name.\
+        These figures have no bound and never change the result."
+    set rows [dict get $capacitance rows]
+    if {[llength $rows]} {
+        lappend lines "" "| pin | edge | ours (fF) | kit (fF) | kit attribute | error |" \
+            "|---|---|---|---|---|---|"
+        foreach row $rows {
+            set ours ""
+            if {[dict get $row ours] ne ""} {
+                set ours [format %.3f [expr {[dict get $row ours] * 1e3}]]
+            }
+            if {[dict get $row note] ne ""} {
+                lappend lines "| [dict get $row pin] | [dict get $row edge] | $ours | | | not compared: [dict get $row note] |"
+                continue
+            }
+            set attribute [dict get $row attribute]
+            if {$attribute eq "capacitance"} {
+                set attribute "capacitance (the kit's one value for both edges)"
+            }
+            lappend lines "| [dict get $row pin] | [dict get $row edge] | $ours |\
+                [format %.3f [expr {[dict get $row kit] * 1e3}]] | $attribute |\
+                [format %+.2f [dict get $row error]]% |"
+        }
+        lappend lines ""
+        if {[dict get $capacitance count]} {
+            lappend lines "The median abs error of all [dict get $capacitance count] compared pin capacitances is\
+                [format %.2f [dict get $capacitance median]]%."
+        } else {
+            lappend lines "No pin capacitance was compared."
+        }
+    } else {
+        lappend lines "" "No pin of ours has rise_capacitance or fall_capacitance."
     }
     set errors [dict get $result errors]
     if {[llength $errors]} {
@@ -426,20 +543,44 @@ proc ::gopad::check::kit::report {result summary ours_file kit_file} {
     return [join $lines \n]\n
 }
 
+# One CSV line
+proc ::gopad::check::kit::csv_line {values} {
+    set fields {}
+    foreach value $values {
+        if {[string first , $value] >= 0 || [string first \" $value] >= 0} {
+            set value "\"[string map {\" \"\"} $value]\""
+        }
+        lappend fields $value
+    }
+    return [join $fields ,]
+}
+
 # Points as CSV
 proc ::gopad::check::kit::csv {result} {
     set columns {class pin related_pin timing_type when table kind index_1_ns load_pf kit_load_pf ours_ns kit_ns error_pct}
     set lines [list [join $columns ,]]
     foreach point [dict get $result points] {
-        set fields {}
-        foreach key {class pin related_pin timing_type when table kind slew load kit_load ours kit error} {
-            set value [dict get $point $key]
-            if {[string first , $value] >= 0 || [string first \" $value] >= 0} {
-                set value "\"[string map {\" \"\"} $value]\""
+        lappend lines [csv_line [lmap key {class pin related_pin timing_type when table kind slew load kit_load ours kit error} {
+            dict get $point $key
+        }]]
+    }
+    return [join $lines \n]\n
+}
+
+# Pin capacitances as CSV, in fF
+proc ::gopad::check::kit::capacitance_csv {capacitance} {
+    set lines [list [join {pin edge ours_ff kit_ff kit_attribute error_pct note} ,]]
+    foreach row [dict get $capacitance rows] {
+        set values [list [dict get $row pin] [dict get $row edge]]
+        foreach key {ours kit} {
+            set value [dict get $row $key]
+            if {$value ne ""} {
+                set value [format %.10g [expr {$value * 1e3}]]
             }
-            lappend fields $value
+            lappend values $value
         }
-        lappend lines [join $fields ,]
+        lappend values [dict get $row attribute] [dict get $row error] [dict get $row note]
+        lappend lines [csv_line $values]
     }
     return [join $lines \n]\n
 }
@@ -465,15 +606,22 @@ proc ::gopad::check::kit::kit_file {ours} {
 
 # Command
 proc ::gopad::check::kit::main {argv} {
-    set opts [::gopad::check::options $argv {liberty kit report points limits}]
+    set opts [::gopad::check::options $argv {liberty kit report points limits netlist}]
     ::gopad::check::require $opts {liberty report}
+    if {![dict exists $opts netlist]} {
+        error "missing option --netlist, which must be extracted or plain"
+    }
+    set netlist [dict get $opts netlist]
+    set key [limit_key $netlist]
     set report_file [dict get $opts report]
     set points_file [expr {[dict exists $opts points] ? [dict get $opts points]
                           : "[file rootname $report_file]_points.csv"}]
+    set capacitance_file "[file rootname $report_file]_capacitance.csv"
     set limits_file [expr {[dict exists $opts limits] ? [dict get $opts limits]
                           : [file join $::gopad::check::root signoff gopad.limits.toml]}]
 
-    set limit [::gopad::check::limit $limits_file reference_plain_pct]
+    set limit [::gopad::check::limit $limits_file $key]
+    puts "kit check: bound $key = [::gopad::check::num $limit]% for the $netlist netlist"
     puts "kit check: reading [dict get $opts liberty]"
     set ours [::gopad::check::read_liberty [dict get $opts liberty]]
     if {[dict exists $opts kit]} {
@@ -485,11 +633,13 @@ proc ::gopad::check::kit::main {argv} {
     set kit [::gopad::check::read_liberty $kit_file]
     set result [compare $ours $kit]
     set summary [summarise $result $limit]
-    set text [report $result $summary [dict get $opts liberty] $kit_file]
+    set capacitance [capacitances $ours $kit]
+    set text [report $result $summary [dict get $opts liberty] $kit_file $netlist $capacitance]
     ::gopad::check::write_file $report_file $text
     ::gopad::check::write_file $points_file [csv $result]
+    ::gopad::check::write_file $capacitance_file [capacitance_csv $capacitance]
     puts -nonewline $text
-    puts "kit check: wrote $report_file and $points_file"
+    puts "kit check: wrote $report_file, $points_file and $capacitance_file"
     return [expr {[dict get $summary pass] ? 0 : 1}]
 }
 

@@ -1,15 +1,19 @@
-# Time step check
+# Time step and merge checks
 namespace eval ::gopad::check::timestep {
-    # The characterisation step's share of the 5% bound
-    variable bound_pct 1.0
+    # Bound and wording of each second simulation of one point
+    #   timestep: the characterisation step's share of the 5% bound, against a 10 ps step
+    #   unmerged: the merged netlist against the netlist with every finger its own instance
+    variable kinds {
+        timestep {bound 1.0 title "Characterisation step against a 10 ps step" label "10 ps step"}
+        unmerged {bound 0.5 title "Merged fingers against the unmerged netlist" label "unmerged"}
+    }
 }
 
 source [file join [file dirname [info script]] common.tcl]
 
 # Compare the 10 ps rows with the characterisation rows of the same point
 #   Returns a list of dicts: arc, edge, kind, coarse, fine, error_pct, ok
-proc ::gopad::check::timestep::compare {coarse fine} {
-    variable bound_pct
+proc ::gopad::check::timestep::compare {coarse fine {bound_pct 1.0}} {
     set out {}
     foreach row $fine {
         set match {}
@@ -43,18 +47,23 @@ proc ::gopad::check::timestep::compare {coarse fine} {
 
 # Command line
 proc ::gopad::check::timestep::main {argv} {
-    variable bound_pct
-    set opts [::gopad::check::options $argv {delay timestep report}]
+    variable kinds
+    set opts [::gopad::check::options $argv {delay timestep report against}]
     ::gopad::check::require $opts {delay timestep report}
+    set against [expr {[dict exists $opts against] ? [dict get $opts against] : "timestep"}]
+    if {![dict exists $kinds $against]} {
+        error "--against must be [join [dict keys $kinds] { or }], not '$against'"
+    }
+    dict with kinds $against {}
     set coarse [::gopad::check::read_tsv [dict get $opts delay] {arc edge drive load_pf delay_ns transition_ns}]
     set fine [::gopad::check::read_tsv [dict get $opts timestep] {arc edge drive load_pf delay_ns transition_ns}]
     if {![llength $fine]} {
         error "[dict get $opts timestep] holds no point"
     }
-    set results [compare $coarse $fine]
-    set lines [list "# Characterisation step against a 10 ps step" "" \
-        "Each delay and transition of [dict get $opts timestep] against the same point of [dict get $opts delay]; the bound is $bound_pct%." "" \
-        "| arc | edge | quantity | characterisation (ns) | 10 ps step (ns) | error | result |" "|---|---|---|---|---|---|---|"]
+    set results [compare $coarse $fine $bound]
+    set lines [list "# $title" "" \
+        "Each delay and transition of [dict get $opts timestep] against the same point of [dict get $opts delay]; the bound is $bound%." "" \
+        "| arc | edge | quantity | characterisation (ns) | $label (ns) | error | result |" "|---|---|---|---|---|---|---|"]
     set misses 0
     foreach r $results {
         if {![dict get $r ok]} { incr misses }
