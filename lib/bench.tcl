@@ -288,8 +288,9 @@ proc ::gopad::bench::disable_edge {level} {
 # The simulator integrates the current itself, so the charge is exact at every step. The meter
 # sits 1 MV above ground (node qref holds that level), so its own charge is too large to
 # shorten the time step; read it as v(q_NET) - v(qref), in units of 1 pC.
-proc ::gopad::bench::meter {net sense} {
-    return [list "fq_$net 0 q_$net $sense 1" "cq_$net q_$net 0 1p" "rq_$net q_$net 0 1e9" \
+#   gain is 1 for a sense source in series with the pin, and -1 for a source from the pin to ground
+proc ::gopad::bench::meter {net sense {gain 1}} {
+    return [list "fq_$net 0 q_$net $sense $gain" "cq_$net q_$net 0 1p" "rq_$net q_$net 0 1e9" \
         "iq_$net 0 q_$net 1m"]
 }
 
@@ -359,14 +360,20 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
                     lappend points $time [expr {$a + $share * ($b - $a)}]
                 }
             }
-            lappend sources "vin_$net drv_$net 0 pwl([pwl $points])"
+            set ideal "vin_$net $net 0 pwl([pwl $points])"
         } else {
             # Straight ramps of 0.1 ns for pins that no kit gate drives
             set full [expr {0.1 / ($hi - $lo)}]
-            lappend sources "vin_$net drv_$net 0 pwl([pwl [list 0 $v0 $t1 $v0 [expr {$t1 + $full}] $v1 $t2 $v1 [expr {$t2 + $full}] $v0]])"
+            set ideal "vin_$net $net 0 pwl([pwl [list 0 $v0 $t1 $v0 [expr {$t1 + $full}] $v1 $t2 $v1 [expr {$t2 + $full}] $v0]])"
         }
-        lappend sources "vs_$net drv_$net $net 0"
-        lappend sources {*}[meter $net vs_$net]
+        # An ideal source sits on the pin and is metered itself: KLU stops at the first time
+        # point when every pin hangs from a source through a zero-volt sense source
+        if {[info exists ideal]} {
+            lappend sources $ideal {*}[meter $net vin_$net -1]
+            unset ideal
+        } else {
+            lappend sources "vs_$net drv_$net $net 0" {*}[meter $net vs_$net]
+        }
         lappend meters "let qd_$net = v(q_$net) - v(qref)"
         foreach {edge from to target} [list $first $t1 $t2 $v1 $second $t2 $t3 $v0] {
             set name ${net}_$edge

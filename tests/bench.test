@@ -145,6 +145,23 @@ test bench-3.5 {the charge meter reads a 5 fF capacitor as 9 fC over 1.8 V, both
     list [expr {abs([dict get $values rise] - 9e-15) < 9e-18}] [expr {abs([dict get $values fall] + 9e-15) < 9e-18}]
 } -output * -match glob -result {1 1}
 
+test bench-3.6 {the meter of a source on the pin reads the same 9 fC, both edges, with KLU} -body {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_meter_[pid]]
+    set deck [join [list "* charge meter of a source on the pin against a hand calculation" \
+        "vin_pin pin 0 pwl(0 0 1n 0 1.05n 1.8 5n 1.8 5.05n 0)" "cpin pin 0 5f" ".option klu" \
+        "vqref qref 0 1e6" {*}[::gopad::bench::meter pin vin_pin -1] \
+        ".control" "tran 100p 9n" "let qd_pin = v(q_pin) - v(qref)" \
+        "meas tran a find qd_pin at=1n" "meas tran b find qd_pin at=4.9n" "meas tran c find qd_pin at=8.9n" \
+        "let rise = (b - a) * 1e-12" "let fall = (c - b) * 1e-12" \
+        {echo "rise = $&rise" >> measures.txt} {echo "fall = $&fall" >> measures.txt} ".endc" ".end"] \n]
+    set ::env(GOPAD_JOBS) 1
+    ::gopad::pool::run "meter" [list [dict create name meter dir $dir deck $deck cost 1]]
+    set values [::gopad::measure::read_run $dir {rise fall}]
+    file delete -force $dir
+    # Hand calculation: Q = C V = 5 fF * 1.8 V = 9 fC, within 0.1%, charge into the pin on the rise
+    list [expr {abs([dict get $values rise] - 9e-15) < 9e-18}] [expr {abs([dict get $values fall] + 9e-15) < 9e-18}]
+} -output * -match glob -result {1 1}
+
 puts "bench: driver waveform"
 
 test bench-4.1 {a straight ramp normalises to 20-80% = 1} -body {

@@ -2,7 +2,7 @@
 
 GOPAD characterises the sky130 I/O pads with ngspice and writes the timing models that a timing engineer loads: a Liberty file per pad and corner and, in later releases, a supply-to-delay map and an SDF whose pad delays follow the supply that each pad instance sees. It follows the method of the paper "Full-Circuit SPICE Simulation Based Validation of Dynamic Delay Estimation" (Section II): core-side pins are driven by a real gate, off-path pins sit at their non-controlling values, and every number comes from the project's own ngspice runs.
 
-The first slice characterises sky130_fd_io__top_gpiov2 at tt, 25 C, in push-pull mode (DM = 110, SLOW = 0, input buffer enabled). Parts of the design that are not built yet are listed in `signoff/pending`.
+The first slice characterises sky130_fd_io__top_gpiov2 at tt, 25 C, in push-pull mode (DM = 110, SLOW = 0, input buffer enabled). Every bench runs on the kit's layout of the pad, extracted with its wiring capacitance. Parts of the design that are not built yet are listed in `signoff/pending`.
 
 ## Set up and run
 
@@ -11,25 +11,39 @@ On a fresh machine, run these from the project's root, as root or with the Debia
 | command | what it does | what it writes |
 |---|---|---|
 | `./gopad run` | builds the default sample: netlists, delay and capacitance benches, direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30 | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/` |
-| `make check` | runs the tests, the build, OpenSTA and Yosys on the written Liberty, the project's accuracy checks, `signoff run signoff/gopad.toml` and the pending-list check, and prints the core-seconds of every step | `build/report/`, `build/signoff/gopad/` |
+| `make check` | runs the tests, the build, OpenSTA and Yosys on the written Liberty, the project's accuracy checks, `signoff run signoff/gopad.toml` and the pending-list check, and prints the core-seconds of every step, then its wall time against the budget of 45 minutes, its core-minutes, the number of cores and the average number of busy cores | `build/report/`, `build/signoff/gopad/` |
 
-`tclsh tests/all.tcl` runs the unit tests alone and ends with the line `N passed, N failed`. `GOPAD_JOBS` sets the number of ngspice processes that run at once (the default is the number of cores). Each process is single-threaded.
+Both commands find the kit in `$PDK_ROOT/$PDK`. When `PDK_ROOT` is unset they use /opt/pdk, and `PDK` defaults to sky130A, as `.ci/run` does.
+
+`tclsh tests/all.tcl` runs the unit tests alone and ends with the line `N passed, N failed`. `GOPAD_JOBS` sets the number of ngspice processes that run at once (the default is the number of cores). Each process is single-threaded. Every deck of every pad, corner and step goes into one pool, longest first, and a direct capacitance deck waits only for the characterisation run it is made from. `./gopad build --steps a,b` runs only the named steps, and `--steps liberty` alone starts no ngspice. `./gopad costs` runs one and two delay points on each netlist form side by side and writes the per-transient core-seconds to `build/results/gpiov2/tt_025C_1v80_3v30/costs.tsv`.
 
 ## Tools
 
 | tool | use |
 |---|---|
 | tclsh 8.6 and tcllib | GOPAD itself and its tests (tcltest) |
-| ngspice 45 | every bench and direct run |
+| ngspice 45 | every bench and direct run, with the KLU solver |
+| Magic and netgen | extract the pad's layout and match it against the kit's schematic (`lib/netlist.tcl`, `lib/netlist/extract.tcl`) |
 | OpenSTA (`sta`) | reads every written Liberty with no warning (`sta/read_all.tcl`) |
 | Yosys | maps a small design that instantiates the pad (`synth/map.ys`) |
 | signoff | the project's sign-off, see below |
-| sky130A in `$PDK_ROOT` | kit SPICE of the pads and of sky130_fd_sc_hd, device models, kit Liberty header and LEF |
+| sky130A in `$PDK_ROOT` | kit layout (`.mag`) and SPICE of the pads, SPICE of sky130_fd_sc_hd, device models, Magic and netgen set-up, kit Liberty header and LEF |
 | make, patch, gnuplot | the test command, fault copies and later report plots (Debian packages tcl, tcllib, make, patch, gnuplot-nox) |
 
 ### signoff
 
 `signoff run signoff/gopad.toml` re-simulates the written Liberty against ngspice and judges it by the limits in `signoff/gopad.limits.toml`, which is a locked copy of the specification's limits. Only its last line `SIGNOFF PASS` means the models are signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
+
+## Netlist
+
+Every bench, direct run and time-step run, and signoff's own re-simulation, use one netlist of the pad, `build/netlist/CELL.sp`. `lib/netlist.tcl` writes it in four steps.
+
+1. Magic extracts the kit's layout (`libs.ref/sky130_fd_io/mag`, with the kit's `sky130A.magicrc`) with capacitance to substrate and between nets, through `lib/netlist/extract.tcl`. Resistance is not extracted, because Magic's `extresist` crashes on PAD's metal-4 resistor.
+2. netgen compares the extracted devices with the kit's schematic, using the kit's netgen set-up. The known differences between the two are a table in `lib/netlist.tcl`, each with its reason, and the step fails unless netgen reports a unique match with no property error.
+3. Capacitors of exactly 0 F are dropped. Nodes that reach only capacitors (floating metal and one n-well with no tap) are removed by the star-to-mesh transform, which keeps the charge that each shares with its neighbours. A node of any other kind that reaches only capacitors stops the step. The substrate and the tapped wells are tied as the layout's taps tie them, which Magic's extraction already does, and the subcircuit keeps the kit's port order. Then one operating point runs, and a singular matrix at any node stops the step with the node's name.
+4. Parallel fingers of the same model, W and L between the same nodes become one instance with `m`, with junction areas and perimeters averaged so that the totals stay. Every capacitor stays. The unmerged netlist (`CELL.unmerged.sp`) is kept for `make check-merge`, which compares one delay point of each within 0.5%.
+
+The kit's continuous models have no bin for `sky130_fd_pr__esd_nfet_g5v0d10v5` below W = 17.495 um. The netlist step replaces every such device by `sky130_fd_pr__nfet_g5v0d10v5` of the same size, with a comment line above it (`./gopad report-netlist` prints the rule). They are gate-grounded clamps that stay off in every bench. The plain schematic netlist is still written (`CELL.schematic.sp`), for the netlist report only.
 
 ## Benches
 
@@ -52,7 +66,9 @@ Pin capacitance is the charge into the pin, from the start of the edge until the
 | Liberty delay and slew against fresh ngspice runs | 5% or 2 ps | `signoff run`, check arcs |
 | arcs and edges that signoff notes as not simulated, or that none of its items judges | 5% or 2 ps, at a grid point and a point between | `lib/check/arcs.tcl` |
 | pin capacitance against direct runs | 3% or 0.5 fF | `lib/check/capacitance.tcl` |
-| median of delays and slews against the kit's Liberty, per arc class and per corner | 25% | `lib/check/kit.tcl` |
+| median of delays and slews against the kit's Liberty, per arc class and per corner | 10%, the specification's bound for extracted netlists | `lib/check/kit.tcl` |
+| pin capacitance against the kit's Liberty | reported, no bound | `lib/check/kit.tcl` |
+| the merged netlist against the unmerged one, every delay and transition of one point | 0.5% | `lib/check/timestep.tcl --against unmerged` (`make check-merge`) |
 | PAD follows the pull once the driver lets go, after every disable edge | half the move of the pull and the external load alone | `lib/check/three_state.tcl` |
 | the disable tables of the full Liberty against direct runs, while the arc is left out | 5% or 2 ps | `lib/check/arcs.tcl` (`make check-disable`) |
 | one delay point with the characterisation step against a 10 ps step | 1% | `lib/check/timestep.tcl` |
