@@ -14,7 +14,7 @@ set ::gopad::grids {
     ci {
         pads {gpiov2}
         corners {tt_025C_1v80_3v30}
-        drive_pf {0 0.24 0.53}
+        drive_pf {0 0.24 0.50}
         load_pf {5 12 20 30}
     }
 }

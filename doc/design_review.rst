@@ -44,9 +44,11 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
    * - R3
      - ``make check`` did not fit 100 core-minutes on two cores.
      - high
-     - Budgets in core-minutes; the CI sample is gpiov2 only; every step
-       prints its core-seconds through ``tools/timed``.
-     - The core-second table that ``make check`` prints at its end.
+     - The CI sample is gpiov2 only; every step prints its core-seconds
+       through ``tools/timed``. R15 replaced the 2-core rule of this fix:
+       the budget is now 45 minutes of wall time on the CI machine.
+     - The core-second table and the wall time that ``make check`` prints
+       at its end.
    * - R4
      - Fault copies repeated heavy steps.
      - high
@@ -80,11 +82,13 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
      - medium
      - A capacitor between the gate and the pin sets the pin transition.
        buf_4 pulls up about 2.5 times slower than it pulls down, so one
-       capacitor gives rising OUT and OE_N transitions up to 1.43 ns and
-       falling ones only up to 0.58 ns (``corners.tcl``, drive 0, 0.24 and
-       0.53 pF).
+       capacitor gives rising OUT and OE_N transitions up to 1.44 ns and
+       falling ones only up to 0.59 ns (``corners.tcl``, drive 0, 0.24 and
+       0.50 pF). The largest capacitor was 0.53 pF on the plain netlist;
+       the extracted OUT pin's larger capacitance took its rising
+       transition to 1.517 ns, past the kit's last index point.
      - The delay tables of the CI build. Falling pin transitions above
-       0.58 ns lie outside the tables (see the README's limits).
+       0.59 ns lie outside the tables (see the README's limits).
    * - R9
      - Resistively shielded pins made the capacitance depend on the edge.
      - medium
@@ -112,13 +116,16 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
    * - R12
      - The plain netlist is about 30% faster than the kit's tables.
      - high
-     - The kit check runs from the first landing and prints the median per
+     - Every bench now runs on the kit's extracted layout (R16, R17), held
+       to the specification's 10% for netlists with parasitics
+       (``reference_extracted_pct``). The kit check prints the median per
        arc class. No bound is widened. An arc class whose median misses is
        left out of the written Liberty and listed with its error; the
-       corner goes too when what is left still misses (see case S2 below).
-     - ``lib/check/kit.tcl`` in every CI run (``reports/ci.md`` gives the
-       measured medians); ``tests/check_kit.test`` for a class just past
-       the bound.
+       corner goes too when what is left still misses.
+     - ``lib/check/kit.tcl --netlist extracted`` in every CI run
+       (``reports/ci.md`` gives the measured medians);
+       ``tests/check_kit.test`` for a class just past the bound under each
+       netlist kind.
    * - R13
      - The kit's load index includes the PAD pin's own capacitance.
      - medium
@@ -129,6 +136,56 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
        output.
      - ``tests/check_kit.test`` has a case that fails when the offset is
        dropped.
+   * - R14
+     - The droop-sign fault crashed again: with a ``ci`` VCCD axis of 0 and
+       10% only, a ring pad at 4% VCCD droop read with the sign reversed
+       leaves the grid.
+     - high
+     - The ``ci`` VCCD axis keeps -10, 0 and 10%.
+     - Not built yet (``plan:map``, ``plan:ring``,
+       ``plan:fault:droop_sign``).
+   * - R15
+     - The budget could not close with the extracted netlist: steps ran one
+       after another, decks of one point paid their set-up each time, the
+       netlist step was in no line, and signoff runs on one core whatever
+       the core count.
+     - high
+     - Decks hold several points (one load each). Every deck of every step
+       goes into one pool, longest first, and a direct capacitance deck
+       waits only for the characterisation run it replays. The netlist step
+       is a budget line of its own, and the fault copy rebuilds only the
+       Liberty from the netlist and results already built. The budget is
+       wall time on the CI machine (45 minutes on 8 cores), and
+       ``make check`` prints its wall time, core-minutes, cores and busy
+       cores.
+     - ``tests/pool.test`` and ``tests/build.test`` for the one pool; the
+       figures that ``make check`` prints, in ``reports/ci.md``.
+   * - R16
+     - The netlist step stopped on gpiov2's own layout: 156 floating metal
+       pieces and one n-well with no tap reach only capacitors, and ngspice
+       finds the matrix singular at such a node.
+     - high
+     - Capacitors of exactly 0 F are dropped first, then every node that
+       reaches only capacitors is removed by the star-to-mesh transform.
+       Each kind is a row of the known-differences table in
+       ``lib/netlist.tcl``, and the step prints its count. A node of any
+       other kind that reaches only capacitors stops the step, and so does
+       a singular matrix in the operating point that follows.
+     - ``tests/netlist.test`` with ``tests/cases/netlist/islands.spice``
+       (one metal island and one tapless well, singular in ngspice until
+       they are removed) and ``unknown_island.spice``; the operating point
+       of every netlist build.
+   * - R17
+     - A capacitance reduction would lump pin-to-first-stage coupling to
+       ground and move rail charge onto ground, which no delay comparison
+       sees.
+     - medium
+     - No capacitor is reduced. Parallel fingers are merged instead, with
+       junction areas and perimeters averaged so that the totals stay, and
+       the merged netlist is compared with the unmerged one at one delay
+       point within 0.5%.
+     - ``make check-merge`` in every CI run, and ``tests/netlist.test`` for
+       the merge.
 
 Cases of the second review
 --------------------------
@@ -169,14 +226,13 @@ against this first slice where a short run could show it.
        corner median of 25.50% against 25%; the disable class alone was
        37.04%, and 37.84% in the CI build with the 20 pF point.
      - high
-     - The disable arc is left out of the Liberty and listed with its
-       error, which leaves the corner at a median under 25%. A study of
-       the extracted layout netlist (``reports/extraction.md``) brought
-       OUT to PAD to a median error of 6.1%, at 4.5 times the run time.
-       The same study found that finding R12's first extraction try had
-       144 more size mismatches than R12 says.
-     - ``lib/check/kit.tcl`` in every CI run; ``signoff/pending`` rows
-       ``left_out:...`` and ``plan:netlist:extracted``.
+     - Fixed by characterising on the kit's extracted layout with fingers
+       merged, at about the plain netlist's run time (``reports/extraction.md``
+       gives the costs). The disable arc is back in the Liberty, and every
+       class is held to 10%. ``reports/ci.md`` gives the medians of the last
+       CI run.
+     - ``lib/check/kit.tcl`` in every CI run; ``make check-pending``, which
+       fails while a ``left_out:`` row names a part that the build kept.
    * - S3
      - The SDF would replace slew-dependent Liberty delays with delays for
        buf_4's natural edge.
@@ -233,7 +289,7 @@ that showed it.
        than it pulls down (0.24 pF: 0.67 ns rising, 0.28 ns falling), so one
        capacitor cannot give both edges the same span of pin transitions.
      - medium
-     - Not fixed. Falling OUT and OE_N transitions reach 0.58 ns in the CI
+     - Not fixed. Falling OUT and OE_N transitions reach 0.59 ns in the CI
        grid, and the README says so.
      - The delay tables of the CI build.
    * - B3
@@ -265,3 +321,44 @@ that showed it.
        and compares every other edge of the written Liberty with the direct
        runs at a grid point and a point between.
      - ``make check-arcs`` in every CI run, and ``tests/check_arcs.test``.
+   * - B6
+     - Error lines of ngspice never voided a run. The pool's log scan wrote
+       ``\b``, which in Tcl's regular expressions is a backspace, not a word
+       boundary, so ``Error: ...`` lines passed. It showed when the netlist
+       step's operating point printed ``Error: RHS "v(pad)" invalid`` and
+       its measure reader, not the log scan, stopped it.
+     - high
+     - The scan uses ``\y``.
+     - ``tests/pool.test`` (pool-1.5).
+   * - B7
+     - With ``.option klu`` the direct capacitance deck stopped at its first
+       time point (``Timestep too small; initial timepoint``) while the same
+       deck without KLU ran. There every pin hung from an ideal source
+       through a zero-volt sense source.
+     - high
+     - A pin driven by an ideal source has the source on the pin, and the
+       charge meter reads the source's own current. On the extracted
+       netlist the rewritten deck gave every charge equal to the old deck
+       run without KLU, to four decimals of a percent (a side run).
+     - ``tests/bench.test`` (bench-3.6, the meter of a source on the pin
+       with KLU against a hand calculation); ``make check-capacitance``.
+   * - B8
+     - Magic wrote the pad's ``.ext`` files beside the kit's ``.mag`` files,
+       inside the kit folder, when no extraction path was set.
+     - high
+     - ``lib/netlist/extract.tcl`` sets the extraction path to its work
+       folder, and the step fails unless the top cell's ``.ext`` lies there.
+       The files written into the kit folder were deleted.
+     - The netlist step of every build.
+   * - B9
+     - On the extracted netlist at 30 pF the driver's VDDIO current 0.9 ns
+       after the 1 kohm pull came on was 1.64 mA against the 3.23 mA that
+       the pull draws, so a disable's 10% threshold would have been taken
+       from a current that had not settled. The delay bench stopped on its
+       own check of that current.
+     - high
+     - The pull comes on 1 + 0.15 x load ns before each disable edge (5.5 ns
+       at 30 pF), and the delay bench spaces its events 6 + 0.45 x load ns
+       apart.
+     - The check of the rail current before every disable edge in
+       ``bench::delay_rows``; ``tests/bench.test`` (bench-1.4).

@@ -81,8 +81,11 @@ proc ::gopad::bench::pwl {pairs} {
 }
 
 # Event times of the delay bench, in ns
+#   The pull of a disable edge comes on lead ns before it, so that the driver's rail current
+#   has settled through a few time constants of the driver and the load by the edge
 proc ::gopad::bench::delay_times {load_pf} {
-    set half [expr {6.0 + 0.35 * $load_pf}]
+    set half [expr {6.0 + 0.45 * $load_pf}]
+    set lead [expr {1.0 + 0.15 * $load_pf}]
     set window 5.0
     set e1 1.0
     set e2 [expr {$e1 + $half}]
@@ -92,7 +95,7 @@ proc ::gopad::bench::delay_times {load_pf} {
     set e6 [expr {$e5 + 3.5}]
     set e7 [expr {$e6 + $half}]
     set stop [expr {$e7 + $window}]
-    return [dict create e1 $e1 e2 $e2 e3 $e3 e4 $e4 e5 $e5 e6 $e6 e7 $e7 stop $stop]
+    return [dict create e1 $e1 e2 $e2 e3 $e3 e4 $e4 e5 $e5 e6 $e6 e7 $e7 stop $stop lead $lead]
 }
 
 # Control lines measuring one point of the delay bench
@@ -172,9 +175,9 @@ proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps 
         $e6 $vpin [expr {$e6 + 0.01}] 0 $e7 0 [expr {$e7 + 0.01}] $vpin]
     set out [list 0 $vpin $e2 $vpin [expr {$e2 + 0.01}] 0 $e3 0 [expr {$e3 + 0.01}] $vpin \
         $e5 $vpin [expr {$e5 + 0.01}] 0]
-    set down [list 0 1 [expr {$e1 - 0.5}] 1 [expr {$e1 - 0.49}] 0 [expr {$e4 - 1}] 0 \
-        [expr {$e4 - 0.99}] 1 [expr {$e5 + 0.2}] 1 [expr {$e5 + 0.21}] 0]
-    set up [list 0 0 [expr {$e7 - 1}] 0 [expr {$e7 - 0.99}] 1]
+    set down [list 0 1 [expr {$e1 - 0.5}] 1 [expr {$e1 - 0.49}] 0 [expr {$e4 - $lead}] 0 \
+        [expr {$e4 - $lead + 0.01}] 1 [expr {$e5 + 0.2}] 1 [expr {$e5 + 0.21}] 0]
+    set up [list 0 0 [expr {$e7 - $lead}] 0 [expr {$e7 - $lead + 0.01}] 1]
     set pre [list 0 0 [expr {$e5 + 0.5}] 0 [expr {$e5 + 0.51}] 1 [expr {$e5 + 2.5}] 1 [expr {$e5 + 2.51}] 0]
     # Corners every 10 ps from the OE_N edge until the driver has let go: the rail
     # current drops in a few tenths of a nanosecond, faster than the 100 ps step can

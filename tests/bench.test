@@ -57,8 +57,10 @@ test bench-1.4 {events of the delay bench come in order and leave room for the l
             set prev [dict get [set $t] $key]
         }
     }
-    list $order [expr {[dict get $b e3] - [dict get $b e2] > [dict get $a e3] - [dict get $a e2]}]
-} -result {1 1}
+    list $order [expr {[dict get $b e3] - [dict get $b e2] > [dict get $a e3] - [dict get $a e2]}] \
+        [expr {[dict get $b lead] > [dict get $a lead]}] \
+        [expr {[dict get $b e4] - [dict get $b lead] > [dict get $b e3] + 0.4 * 30}]
+} -result {1 1 1 1}
 
 puts "bench: delay rows"
 

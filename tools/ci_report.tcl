@@ -74,8 +74,13 @@ if {[dict exists $report checks arcs items]} {
     lappend lines ""
 }
 
-# Devices replaced in the netlist
-lappend lines "## Netlist" "" "Devices that the netlist step replaced, as \`./gopad report-netlist\` prints them:" "" \
+# Extracted netlist and the devices replaced in it
+lappend lines "## Netlist" "" "The extracted netlist of each pad as the netlist step wrote it (transistor instances, fingers and capacitors by form; counts of what it removed):" "" \
+    "| cell | what | transistors | fingers | count |" "|---|---|---|---|---|"
+foreach row [rows build/results/netlist.tsv] {
+    lappend lines "| [dict get $row cell] | [dict get $row what] | [dict get $row transistors] | [dict get $row fingers] | [dict get $row count] |"
+}
+lappend lines "" "Devices that the netlist step replaced, as \`./gopad report-netlist\` prints them:" "" \
     {*}[split [exec tclsh gopad report-netlist] \n] ""
 
 # Kit median, per class
@@ -99,7 +104,7 @@ foreach file [lsort [glob -nocomplain build/report/left_out_*.tsv]] {
 lappend lines ""
 
 # Capacitance and three-state checks: their summary lines
-foreach pattern {capacitance_*.md three_state_*.md disable.md timestep_*.md sta_load_*.md arcs.md} {
+foreach pattern {capacitance_*.md three_state_*.md disable.md timestep_*.md merge_*.md sta_load_*.md arcs.md} {
     foreach file [lsort [glob -nocomplain build/report/$pattern]] {
         lappend lines "## [file rootname [file tail $file]]" ""
         foreach line [split [slurp $file] \n] {

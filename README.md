@@ -53,7 +53,7 @@ The kit's continuous models have no bin for `sky130_fd_pr__esd_nfet_g5v0d10v5` b
 | capacitance | `decks/capacitance.sp` | rise and fall capacitance of every input pin, and of PAD with the driver disabled and the input buffer on |
 | direct | `decks/delay.sp` | the delay bench at one grid point and one point between grid points, for the arcs that signoff does not simulate |
 
-OUT and OE_N are driven by sky130_fd_sc_hd__buf_4, powered from the pad's own VCCD node, with a capacitor between the gate and the pin that sets the pin transition. buf_4 pulls up about 2.5 times slower than it pulls down, so the rising pin transitions of the CI grid reach 1.43 ns and the falling ones 0.58 ns. A falling OUT or OE_N edge slower than 0.58 ns lies outside the tables.
+OUT and OE_N are driven by sky130_fd_sc_hd__buf_4, powered from the pad's own VCCD node, with a capacitor between the gate and the pin that sets the pin transition. buf_4 pulls up about 2.5 times slower than it pulls down, so the rising pin transitions of the CI grid (0, 0.24 and 0.50 pF) reach 1.40 ns (OE_N) and 1.44 ns (OUT), and the falling ones 0.57 ns and 0.59 ns. A falling OUT or OE_N edge slower than that lies outside the tables. The largest capacitor keeps the rising transition inside the kit's last index point of 1.5 ns, which the kit check will not read beyond.
 
 Delay is measured at 50% of each pin's own rail and transition between 20% and 80%, as the kit's Liberty header of the pad states. A three-state disable is measured with the header's 1 kohm pull to the opposite rail, from the OE_N crossing until the driver's rail current has fallen to 10% of its value before the edge. That current falls within a few tenths of a nanosecond, so the delay deck holds a source with a corner every 10 ps around each disable edge; the time step check compares one point with a deck run at a 10 ps step throughout.
 

@@ -1,44 +1,59 @@
-# Extracted netlist study, gpiov2 at tt 25 C
+# gpiov2 netlist
 
-This study asked whether an extracted netlist of the kit's own gpiov2 layout closes the gap between the plain schematic netlist and the kit's Liberty (finding R12). It ran once in a scratch project beside GOPAD, on the 8-core machine of the first-slice session, with two decks at a time. Its scripts are not part of GOPAD, and no GOPAD build uses the extracted netlist yet.
+Every bench, direct run and time-step run of GOPAD, and signoff's own re-simulation, use one netlist of sky130_fd_io__top_gpiov2: the kit's layout extracted by Magic with its wiring capacitance, matched against the kit's schematic by netgen, cleared of islands and with its parallel fingers merged. This report gives what that netlist step did, what the merge costs in accuracy, what each netlist form costs in run time, and how the plain and extracted netlists compare with the kit's Liberty. Each figure names the run that made it.
 
-## Extraction
+## Match against the kit schematic
 
-`signoff extract` with `parasitics = "c"` matched the layout to a project-side copy of the kit schematic after three kinds of change, each confined to gpiov2-only copies of the kit's subcircuits:
+netgen compares the extracted devices with the kit's schematic subcircuit, using the kit's netgen set-up (`libs.tech/netgen/sky130A_setup.tcl`). The known differences are the table `differences` in `lib/netlist.tcl`.
 
-| change | devices | why |
+| kind | applies to | reason | count |
+|---|---|---|---|
+{MATCH_ROWS}
+
+The match reports `{VERDICT}` on {MATCH_RUN}. The differences that the first study of the extracted layout had to write into a copy of the schematic (142 metal option-token and `Rshort` resistor sizes and the two ESD clamps at W = 5.57 um against 5.4 um) are not reported by this match. The kit's netgen set-up compares metal resistor sizes with a tolerance of 10, and it reported no property error at all. That study ran `signoff extract`, whose own extraction and match were not read for this report, so the cause of the difference was not traced.
+
+## Islands and ties
+
+Magic ties the substrate and every tapped well to the rail that its taps reach, so the extracted subcircuit has the kit's 39 ports and no substrate port. It keeps the kit's port order. Then the step removes what no device holds.
+
+| what | count | how |
 |---|---|---|
-| two metal-1 resistors from VDDIO_Q to their own slivers, in `sky130_fd_io__signal_5_sym_hv_local_5term` under the input path's local ESD | 2 | the schematic's `RI8` ties both ends to VDDIO_Q, so the match drops it as a shorted dummy |
-| the layout's widths and lengths for metal option-token resistors and for the three `Rshort` resistors of `gpiov2_ctl_hld` | 142 | the schematic draws them at 0.26 or 0.66 um wide (W=1, L=1 for `Rshort`) |
-| W = 5.57 um for the two ESD clamps | 2 | the schematic gives 5.4 um, 3% off, against the match's 1% |
+{ISLAND_ROWS}
 
-Finding R12 of the design review says that the first try failed only on the two resistors. With them added, the match reported the other 144 size differences. The token resistors are milliohms, so their sizes matter to the match and not to timing. `parasitics = "rc"` stopped with a Magic segmentation fault in `extresist` on the metal-4 resistor between PAD and PAD_A_NOESD_H.
+One operating point of the merged netlist at tt_025C_1v80_3v30 then ran with no singular node.
 
-The extracted netlist holds the two ESD clamps at W = 5.57 um, which the replacement table of `lib/netlist.tcl` (keyed on W = 5.4 um) does not yet catch.
+## Netlist forms
 
-## Results
+| form | transistor instances | fingers | capacitors | file |
+|---|---|---|---|---|
+{FORM_ROWS}
 
-OUT to PAD at the lightest drive, each netlist against the kit's table read at the run's own input transition and at the load plus the kit's PAD capacitance (1.117215 pF). Times in ns.
+The replacement of the unbinned ESD clamps (W below 17.495 um, replaced by `sky130_fd_pr__nfet_g5v0d10v5` of the same size) caught both extracted clamps at W = 5.57 um, and the schematic's two at W = 5.4 um.
 
-| load | table | kit | schematic | extracted | schematic error | extracted error |
-|---|---|---|---|---|---|---|
-| 5 pF | cell_rise | 3.99 | 2.853 | 4.377 | -28.5% | +8.8% |
-| 5 pF | rise_transition | 1.48 | 0.928 | 1.492 | -37.1% | +1.1% |
-| 5 pF | cell_fall | 4.11 | 2.905 | 4.505 | -29.4% | +8.2% |
-| 5 pF | fall_transition | 1.35 | 1.025 | 1.420 | -24.2% | +5.0% |
-| 12 pF | cell_rise | 4.67 | 3.392 | 5.009 | -27.3% | +6.5% |
-| 12 pF | rise_transition | 1.89 | 1.408 | 1.804 | -25.4% | -4.4% |
-| 12 pF | cell_fall | 4.98 | 3.670 | 5.314 | -26.3% | +5.7% |
-| 12 pF | fall_transition | 2.22 | 1.937 | 2.260 | -12.7% | +1.8% |
-| 30 pF | cell_rise | 6.04 | 4.575 | 6.269 | -24.2% | +3.2% |
-| 30 pF | rise_transition | 3.66 | 3.045 | 3.376 | -16.7% | -7.7% |
-| 30 pF | cell_fall | 6.21 | 5.260 | 7.080 | -15.2% | +13.2% |
-| 30 pF | fall_transition | 3.09 | 3.043 | 3.826 | -1.7% | +23.7% |
+## Merged against unmerged
 
-The median error of these twelve is 24.8% for the schematic and 6.1% for the extracted netlist. Two extracted points exceed the 10% bound that the specification sets for extracted netlists (reference_extracted_pct), both falling edges at 30 pF. The kit's value there comes from a straight line between its 15.6 and 90.3 pF columns, where the table bends, so part of that error may be the kit's interpolation.
+`make check-merge` runs the delay bench at drive 1 (0.24 pF) and 12 pF on the unmerged netlist and compares every delay and transition with the same point of the merged netlist's delay tables. The bound is 0.5%.
 
-A deck of one point (model load and one 45 ns transient) took 67 to 72 s on the schematic and 311 to 321 s on the extracted netlist, about 4.5 times longer. The extracted netlist holds about 11,200 coupling capacitors.
+| arc | edge | quantity | merged (ns) | unmerged (ns) | error |
+|---|---|---|---|---|---|
+{MERGE_ROWS}
 
-## What follows
+## Costs
 
-The extracted netlist would meet the kit median, but at 4.5 times the run time it does not fit the 100 core-minute budget of `make check` with the present grids, benches and signoff's own re-simulation. `signoff/pending` keeps it as a row of its own.
+`./gopad costs` runs the delay bench at drive 1 and 12 pF on each netlist form, once with one point and once with two points in the deck, all six decks side by side on one machine, so that each sees the same load. The second transient of a deck costs what the first does, so the difference of the two decks is the cost of one transient. The run was made on the 8-core machine of this change's session with the netlists of the local build of commit {COSTS_COMMIT}.
+
+| netlist | transistor instances | one point (core-s) | two points (core-s) | one transient (core-s) | set-up (core-s) |
+|---|---|---|---|---|---|
+{COSTS_ROWS}
+
+## Kit comparison
+
+Each figure is the median absolute error of the delays and slews of one arc class against the kit's Liberty tt_tt_025C_1v80_3v30, read as `lib/check/kit.tcl` reads it.
+
+| arc class | plain schematic netlist | extracted netlist, fingers merged |
+|---|---|---|
+{KIT_ROWS}
+
+The plain figures come from the fresh-clone CI run of commit da31090 (`reports/ci.md` of that landing), against the specification's 25% for plain netlists, with the disable arc left out. The extracted figures come from {KIT_RUN}, against the specification's 10% for netlists with parasitics.
+
+The pin capacitances of the extracted netlist sit above the kit's. The median over the 40 rise and fall values is {CAP_MEDIAN}, and PAD measures {PAD_RISE} rising and {PAD_FALL} falling against the kit's 1.117 pF ({KIT_RUN}). The plain netlist gave PAD 0.44 pF rising and 0.46 pF falling. These figures have no bound.
