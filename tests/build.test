@@ -133,7 +133,7 @@ test build-2.1 {the direct deck replays the edges of the run it needs, from that
     set deck [{*}[dict get $job make] [dict create $gate [dict create status ok dir [file join $scratch gate]]]]
     set made [dict get $::gopad::build::made [dict get $job name]]
     # The ramp starts at 0.2% of its swing and passes half way at 1.1 ns
-    list [regexp {\nvin_pad drv_pad 0 pwl\(0\.00000n 0 1\.00040n 0 [^)]* 1\.10000n 1\.65 } $deck] \
+    list [regexp {\nvin_pad pad 0 pwl\(0\.00000n 0 1\.00040n 0 [^)]* 1\.10000n 1\.65 } $deck] \
         [regexp {\nlet ts_pad_rise = 1\.50*[0-9]?e-9\n} $deck] \
         [llength [dict get $made names]] [dict keys [dict get $made edges]]
 } -result {1 1 12 {pad_rise pad_fall}}
