@@ -129,11 +129,10 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
    * - R13
      - The kit's load index includes the PAD pin's own capacitance.
      - medium
-     - Our PAD tables, like the kit's, index the external load plus PAD's own
-       capacitance of the table's edge (see case S1). The kit check takes our
-       PAD capacitance out of our index, reads the kit's tables at that
-       external load plus the kit's PAD capacitance, and says so in its
-       output.
+     - Our PAD tables index the external load that the bench places, which
+       is also what signoff places (see case S1 and B10). The kit check reads
+       the kit's tables at our load plus the kit's PAD capacitance, and says
+       so in its output.
      - ``tests/check_kit.test`` has a case that fails when the offset is
        dropped.
    * - R14
@@ -211,15 +210,18 @@ against this first slice where a short run could show it.
        1.0865 ns transitions, against 2.8406, 2.9403, 0.9261 and 1.0275 ns
        in the table at 5 pF. The fall transition is 5.7% high.
      - high
-     - Fixed. Each PAD table's index_2 is the external load plus PAD's own
-       rise or fall capacitance, so OpenSTA reads the table at the point
-       that was simulated. signoff places index_2 as the external load, so
-       it simulates about 0.44 pF more than the point means; a signoff run
-       of the arcs check on such a Liberty (three loads, before the 20 pF
-       point) passed every grid and bend item, the worst being the fall
-       transition at the lightest load, 4.3% low.
-     - ``lib/check/sta_load.tcl`` (``make check-sta-load``) and its tests;
-       ``tests/liberty.test`` for the written index.
+     - Open, a ``tool:`` row in ``signoff/pending``. The first slice put
+       PAD's own capacitance into each PAD table's index_2. On the extracted
+       netlist PAD holds 1.65 pF, and signoff, which places index_2 outside
+       PAD, found the OUT to PAD fall transition 7.5% off between the 12
+       and 20 pF points (see B10). The tables now index the load outside
+       PAD, as the plan states, and OpenSTA must be given the board load
+       less PAD's capacitance; with the whole board load it reads the fall
+       transition 8.1% high at 12 pF.
+     - ``lib/check/sta_load.tcl`` (``make check-sta-load``), which reads
+       OpenSTA at the board load less PAD's capacitance and reports the
+       whole-load figures, and its tests; ``tests/liberty.test`` for the
+       written index.
    * - S2
      - The plain schematic netlist misses the kit median, and no extraction
        step is planned. Held: a build with loads of 5, 12 and 30 pF gave a
@@ -362,3 +364,17 @@ that showed it.
        apart.
      - The check of the rail current before every disable edge in
        ``bench::delay_rows``; ``tests/bench.test`` (bench-1.4).
+   * - B10
+     - With PAD's own capacitance in each PAD table's load index, signoff's
+       arcs check on the extracted netlist failed the OUT to PAD fall
+       transition between the 12 and 20 pF points: 2713 ps in the table
+       against 2934 ps in ngspice (-7.5%). signoff places index_2 outside
+       PAD, so it simulated 1.65 pF more than the point means. Read at that
+       heavier load the table gives 2893 ps, 1.4% from ngspice (a local
+       signoff run of this change).
+     - high
+     - The tables index the load outside PAD. OpenSTA, which adds PAD's
+       own capacitance to the net, is then read with the board load less
+       that capacitance, and ``signoff/pending`` keeps the conflict open as
+       a ``tool:`` row.
+     - signoff's ``arcs`` check in every CI run; ``make check-sta-load``.

@@ -445,19 +445,12 @@ proc ::gopad::build::class_arc {class} {
 
 # Parts of a full Liberty whose kit median misses the specification's bound
 #   Returns a list of {part median_pct} with part an arc name or "corner".
-#   The load index of the pad pin holds its characterised capacitance, which is taken from the
-#   results here, so that a slip in the written capacitances is left to the capacitance check.
-proc ::gopad::build::kit_misses {file pad resultsdir} {
+proc ::gopad::build::kit_misses {file} {
     if {![namespace exists ::gopad::check::kit]} {
         source [file join $::gopad::libdir check kit.tcl]
     }
     set limit [::gopad::check::limit [file join $::gopad::root signoff gopad.limits.toml] [::gopad::check::kit::limit_key extracted]]
     set ours [::gopad::check::read_liberty $file]
-    set padpin [::gopad::liberty::pin_of_class $pad pad]
-    set caps [::gopad::liberty::pin_capacitances $pad [file join $resultsdir capacitance.tsv]]
-    foreach edge {rise fall} {
-        dict set ours pins $padpin ${edge}_capacitance [expr {[dict get $caps $padpin $edge] / [dict get $ours cap_pf]}]
-    }
     set kit [::gopad::check::read_liberty [::gopad::check::kit::kit_file $ours]]
     set result [::gopad::check::kit::compare $ours $kit]
     if {[llength [dict get $result errors]]} {
@@ -500,7 +493,7 @@ proc ::gopad::build::liberty {padname cornername} {
     set misses {}
     set limit {}
     if {[dict get $corner kit] ne ""} {
-        lassign [kit_misses $full $pad [dir results $padname $cornername]] misses limit
+        lassign [kit_misses $full] misses limit
     }
     set parts [lmap miss $misses {lindex $miss 0}]
     set rows [lmap miss $misses {list $cell $cornername {*}$miss $limit}]

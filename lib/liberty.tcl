@@ -416,9 +416,9 @@ proc ::gopad::liberty::emit_table {textVar depth type template index_1 index_2 v
 
 # Timing groups of the output pin, tables converted into the header's units
 #   each a list: related pin, timing_type, timing_sense, when, sdf_cond, tables
-#   padcap: the output pin's own rise and fall capacitance in pF. An STA tool adds it to the
-#   net's load, as the kit's tables do, so each load index holds the external load plus it.
-proc ::gopad::liberty::timing_groups {pad tables leave_out time load where padcap} {
+#   The load index is the external load that the bench placed on the pad pin, which is what
+#   signoff places when it simulates the table again; the pin's own capacitance is not in it.
+proc ::gopad::liberty::timing_groups {pad tables leave_out time load where} {
     variable arcs
     variable edge_tables
     set enablepin [pin_of_class $pad enable]
@@ -439,8 +439,7 @@ proc ::gopad::liberty::timing_groups {pad tables leave_out time load where padca
             }
             set t [dict get $tables $arc $edge]
             set index_1 [lmap v [dict get $t index_1] {::gopad::units::convert $v ns $time}]
-            set own [dict get $padcap $edge]
-            set index_2 [lmap v [dict get $t index_2] {::gopad::units::convert [expr {$v + $own}] pF $load}]
+            set index_2 [lmap v [dict get $t index_2] {::gopad::units::convert $v pF $load}]
             foreach kind {delay transition} {
                 set type [dict get $edge_tables $edge $kind]
                 if {"$arc/$type" in $leave_out} {
@@ -696,13 +695,7 @@ proc ::gopad::liberty::write {pad corner resultsdir outfile args} {
     set tables [delay_tables $pad $delayfile $leave_out]
     set capacitances [pin_capacitances $pad $capacitancefile]
     set capacitive [capacitive_pins $pad $capacitances $leave_out $capacitancefile]
-    set padpin [pin_of_class $pad pad]
-    foreach edge {rise fall} {
-        if {![dict exists $capacitances $padpin $edge]} {
-            error "$capacitancefile: no $edge capacitance of $padpin, which the load index of its tables needs"
-        }
-    }
-    set timing [timing_groups $pad $tables $leave_out $time $load $delayfile [dict get $capacitances $padpin]]
+    set timing [timing_groups $pad $tables $leave_out $time $load $delayfile]
     if {[llength $timing] == 0} {
         puts "liberty: note: every arc of $cell at $cornername is left out"
     }

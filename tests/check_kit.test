@@ -151,21 +151,15 @@ test check_kit-compare-2 {without the offset the same point would read another v
     expr {abs([dict get [lindex [dict get $result points] 0] error]) > 1.0}
 } -result 1
 
-test check_kit-compare-2b {our pad pin's own capacitance is taken out of our index before the kit's goes in} -body {
-    # Our index 5.4 pF holds 5 pF outside and our PAD's 0.4 pF rise capacitance, so the kit reads at 6 pF
-    set ours [::check_test::library [list [::check_test::arc {0.51} {5.4} {{2.9}}]] 0.5]
+test check_kit-compare-2b {our index is the external load: our pad pin's own capacitance does not move the kit's reading} -body {
+    # Our index 5 pF is the load outside PAD, so the kit reads at 5 pF plus its own 1 pF
+    set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}}]] 0.5]
     dict set ours pins PAD rise_capacitance 0.4
     dict set ours pins PAD fall_capacitance 0.6
     set result [::gopad::check::kit::compare $ours $kit_small]
     list [dict get $result errors] [format %.6f [dict get [lindex [dict get $result points] 0] kit_load]] \
         [format %.6f [expr {abs([dict get [lindex [dict get $result points] 0] error])}]]
 } -result {{} 6.000000 0.000000}
-
-test check_kit-compare-2c {our pad pin without an edge's capacitance is an error} -body {
-    set ours [::check_test::library [list [::check_test::arc {0.51} {5.4} {{2.9}}]] 0.5]
-    dict set ours pins PAD rise_capacitance 0.4
-    dict get [::gopad::check::kit::compare $ours $kit_small] errors
-} -match glob -result {*pad pin PAD has no fall_capacitance*}
 
 test check_kit-compare-3 {index_1 below the kit's first point is an error, not a clamp} -body {
     set ours [::check_test::library [list [::check_test::arc {0.005} {5.0} {{2.9}}]]]

@@ -45,4 +45,23 @@ test sta_load-2.1 {a Liberty OpenSTA cannot read fails} -body {
     list $code [string match "OpenSTA*" $message]
 } -result {1 1}
 
+test sta_load-2.2 {each edge is read at the port load less PAD's own capacitance: at 12 pF the table gives 3.7 and 4.7 ns} -body {
+    set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_sta_load_[pid]]
+    file mkdir $work
+    set delay [file join $work delay.tsv]
+    set f [open $delay w]
+    puts $f "arc\tedge\tdrive\tslew_ns\tload_pf\tdelay_ns\ttransition_ns"
+    puts $f "out_pad\trise\t0\t0.5\t12\t3.7\t1.7"
+    puts $f "out_pad\tfall\t0\t0.5\t12\t4.7\t2.7"
+    close $f
+    set lib [file join $root tests cases check sta_pad_linear.lib]
+    set code [::gopad::check::sta_load::main [list --liberty $lib --delay $delay --load 12 --report [file join $work report.md]]]
+    set f [open [file join $work report.md] r]
+    set text [read $f]
+    close $f
+    file delete -force $work
+    # With the whole 12 pF on the port, OpenSTA reads 13 pF: 0.1 ns more on each figure
+    list $code [regexp {\| rise \| delay \| 3\.80000 \| 3\.70000 \| \+2\.703% \|} $text]
+} -output * -match glob -result {0 1}
+
 cleanupTests

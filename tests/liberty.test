@@ -286,12 +286,11 @@ test liberty-3.7 {every table re-read as the results give it} -body {
         set timing [timing_of $pins PAD $related $type]
         foreach edge {rise fall} {
             set want [expected $arc $edge]
-            # The load index holds the external load plus PAD's own capacitance of the edge
-            set own [dict get $pins PAD ${edge}_capacitance]
+            # The load index is the external load that the bench placed on PAD
             foreach {kind name} [list delay cell_$edge transition ${edge}_transition] {
                 set table [dict get $timing tables $name]
                 if {![all_near [dict get $table index_1] [dict get $want index_1]]
-                    || ![all_near [dict get $table index_2] [lmap v [dict get $want index_2] {expr {$v + $own}}]]
+                    || ![all_near [dict get $table index_2] [dict get $want index_2]]
                     || ![all_near [dict get $table values] [dict get $want $kind]]} {
                     lappend bad $arc/$name
                 }
@@ -333,7 +332,7 @@ test liberty-3.10 {a header in ps, fF and mV converts every value} -body {
         [all_near [dict get $table values] [lmap row [dict get $want delay] {lmap v $row {expr {$v * 1000}}}]] \
         [lsearch -inline [::gopad::kit::liberty_complex $library voltage_map] {VDDIO *}] \
         [::gopad::kit::liberty_attribute [lindex [::gopad::kit::liberty_groups $library operating_conditions] 0] voltage]
-} -output "liberty: wrote *\n" -match glob -result {1ps 1ff 1234.5 {6234.5 13234.5 31234.5} 1 1 {VDDIO 3300} 1800}
+} -output "liberty: wrote *\n" -match glob -result {1ps 1ff 1234.5 {5000 12000 30000} 1 1 {VDDIO 3300} 1800}
 
 test liberty-3.11 {150 C is flagged as model extrapolation} -body {
     set file [file join $work good hot.lib]
@@ -609,10 +608,12 @@ test liberty-6.4 {OpenSTA reads disable cell_rise as 0Z and enable cell_rise as 
     close $f
     set out [exec sta -no_init -no_splash -exit $script 2>@1]
 
-    # With no slew and no load the test tables give disable rise 1.30 and fall 1.47, and
-    # enable rise 2.40 and fall 2.57, read below their first load point
+    # With no slew the test tables give disable rise 1.30 and fall 1.47, and enable rise
+    # 2.47 and fall 2.65, read below their first point at PAD's own capacitance, which OpenSTA
+    # adds to the net: 2.7235 - 3.7655 pF x 0.0611 ns/pF at drive 0 is 2.493 ns, and the
+    # slew axis takes it to 2.47 ns at no slew
     list [regexp {\^ -> 0Z 1\.30} $out] [regexp {\^ -> 1Z 1\.47} $out] \
-        [regexp {v -> Z1 2\.40} $out] [regexp {v -> Z0 2\.57} $out]
+        [regexp {v -> Z1 2\.47} $out] [regexp {v -> Z0 2\.65} $out]
 } -result {1 1 1 1}
 
 test liberty-6.5 {Yosys maps the pad against the written file} -body {

@@ -214,9 +214,7 @@ proc ::gopad::check::arcs::compare {library rows noted {only {}}} {
                     if {[dict exists $t scalar]} {
                         set ours [dict get $t scalar]
                     } else {
-                        # The load index holds the pad pin's own capacitance too
-                        set own [dict get [::gopad::check::kit::own_capacitance $library $pin] $edge]
-                        set ours [::gopad::table::lookup $t [dict get $row slew_ns] [expr {[dict get $row load_pf] + $own}]]
+                        set ours [::gopad::table::lookup $t [dict get $row slew_ns] [dict get $row load_pf]]
                     }
                     set spice [dict get $row $column]
                     if {![string is double -strict $spice]} {

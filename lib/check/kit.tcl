@@ -200,24 +200,6 @@ proc ::gopad::check::kit::arcs {library} {
     return $result
 }
 
-# Our own pin capacitance in our load index: rise and fall in pF
-#
-# Our pad pin's tables, like the kit's, index the external load plus the pin's own
-# capacitance of the table's edge. Other pins hold the external load alone.
-proc ::gopad::check::kit::own_capacitance {ours pin} {
-    if {$pin ni [dict get $ours pads]} {
-        return {rise 0.0 fall 0.0}
-    }
-    set own {}
-    foreach edge {rise fall} {
-        if {![dict exists $ours pins $pin ${edge}_capacitance]} {
-            error "[dict get $ours file]: pad pin $pin has no ${edge}_capacitance, so its load index cannot be read"
-        }
-        dict set own $edge [expr {[dict get $ours pins $pin ${edge}_capacitance] * [dict get $ours cap_pf]}]
-    }
-    return $own
-}
-
 # Load offset of a kit pin
 #
 # The kit's load index of a pad pin includes the pin's own capacitance. Other
@@ -306,10 +288,6 @@ proc ::gopad::check::kit::compare {ours kit} {
             dict set offsets $pin $value
         }
         set offset [dict get $offsets $pin]
-        if {[catch {own_capacitance $ours $pin} own]} {
-            lappend errors $own
-            continue
-        }
 
         dict for {table_name raw} [dict get $arc tables] {
             if {![dict exists $tables $table_name]} {
@@ -334,10 +312,9 @@ proc ::gopad::check::kit::compare {ours kit} {
             }
 
             # Read the kit at each of our points: our external load plus the kit's pin capacitance
-            set edge [expr {[string match *rise* $table_name] ? "rise" : "fall"}]
             foreach slew [dict get $table index_1] row [dict get $table values] {
                 foreach load [dict get $table index_2] value $row {
-                    set kit_load [expr {$load - [dict get $own $edge] + $offset}]
+                    set kit_load [expr {$load + $offset}]
                     set where "$name $table_name at [::gopad::check::num $slew] ns, [::gopad::check::num $load] pF"
                     if {[catch {lookup $kit_table $slew $kit_load} reference]} {
                         lappend errors "$where (kit read at [::gopad::check::num $kit_load 7] pF): $reference"
@@ -471,7 +448,7 @@ proc ::gopad::check::kit::report {result summary ours_file kit_file netlist capa
     lappend lines "Errors are (ours - kit) / kit, with the kit's table interpolated at our index points."
     dict for {pin offset} [dict get $result offsets] {
         if {$offset > 0} {
-            lappend lines "Both load indexes of $pin include the pin's own capacitance, so each kit table of $pin is read at our external load (our index less our $pin capacitance of the table's edge) plus [::gopad::check::num $offset 7] pF (the kit's $pin capacitance)."
+            lappend lines "The kit's load index of $pin includes the pin's own capacitance and ours is the external load, so each kit table of $pin is read at our load plus [::gopad::check::num $offset 7] pF (the kit's $pin capacitance)."
         } else {
             lappend lines "The kit's tables of $pin are read at our load without an offset, because $pin is not the kit's pad pin."
         }

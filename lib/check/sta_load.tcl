@@ -88,19 +88,42 @@ proc ::gopad::check::sta_load::main {argv} {
             error "[dict get $opts delay] has no out_pad $edge row of drive 0 at $load pF"
         }
     }
-    set work [file join [file dirname [dict get $opts report]] sta_load]
-    set load_lib [expr {$load / [dict get $library cap_pf]}]
-    set sta [sta_arcs [dict get $opts liberty] [dict get $library cell] $load_lib \
-        [dict get $slews rise] [dict get $slews fall] $work]
+    # OpenSTA adds PAD's own capacitance of the edge to the port's load, while the tables
+    # index the external load, so each edge is read with the port load less that capacitance
+    set pin PAD
+    set sta [dict create]
+    set board [dict create]
+    foreach edge {rise fall} {
+        if {![dict exists $library pins $pin ${edge}_capacitance]} {
+            error "[dict get $opts liberty]: $pin has no ${edge}_capacitance"
+        }
+        set own [expr {[dict get $library pins $pin ${edge}_capacitance] * [dict get $library cap_pf]}]
+        dict set owns $edge $own
+        set work [file join [file dirname [dict get $opts report]] sta_load_$edge]
+        set port [expr {($load - $own) / [dict get $library cap_pf]}]
+        dict set sta $edge [dict get [sta_arcs [dict get $opts liberty] [dict get $library cell] $port \
+            [dict get $slews rise] [dict get $slews fall] $work] $edge]
+    }
     set results [judge $sta $rows $load [dict get $library time_ns]]
+
+    # What OpenSTA gives with the whole external load on the port, reported and not judged
+    set whole [sta_arcs [dict get $opts liberty] [dict get $library cell] [expr {$load / [dict get $library cap_pf]}] \
+        [dict get $slews rise] [dict get $slews fall] [file join [file dirname [dict get $opts report]] sta_load_whole]]
+    set plain [judge $whole $rows $load [dict get $library time_ns]]
     set lines [list "# OpenSTA at a characterised point" "" \
-        "OpenSTA reads [dict get $opts liberty] with $load pF set on the PAD port and the first drive's transitions on OUT, and adds PAD's own capacitance to the load as it does for every pin on a net. Its OUT to PAD delay and transition must match the ngspice point of [dict get $opts delay] within $bound_pct%." "" \
+        "OpenSTA reads [dict get $opts liberty] with the first drive's transitions on OUT. It adds PAD's own capacitance to the load of the PAD port, as it does for every pin on a net, while the tables index the external load. So each edge is read with $load pF less PAD's capacitance of the edge ([format %.4g [dict get $owns rise]] pF rising, [format %.4g [dict get $owns fall]] pF falling) on the port. Its OUT to PAD delay and transition must match the ngspice point of [dict get $opts delay] within $bound_pct%." "" \
         "| edge | quantity | OpenSTA (ns) | ngspice (ns) | error | result |" "|---|---|---|---|---|---|"]
     set misses 0
     foreach r $results {
         if {![dict get $r ok]} { incr misses }
         lappend lines [format "| %s | %s | %.5f | %.5f | %+.3f%% | %s |" [dict get $r edge] [dict get $r kind] \
             [dict get $r sta] [dict get $r spice] [dict get $r error_pct] [expr {[dict get $r ok] ? "pass" : "MISS"}]]
+    }
+    lappend lines "" "With the whole $load pF on the PAD port, OpenSTA reads the tables PAD's capacitance heavy. These figures are reported, not judged:" "" \
+        "| edge | quantity | OpenSTA (ns) | ngspice (ns) | error |" "|---|---|---|---|---|"
+    foreach r $plain {
+        lappend lines [format "| %s | %s | %.5f | %.5f | %+.3f%% |" [dict get $r edge] [dict get $r kind] \
+            [dict get $r sta] [dict get $r spice] [dict get $r error_pct]]
     }
     lappend lines "" "$misses of [llength $results] values miss." "" "Result: [expr {$misses ? "FAIL" : "pass"}]"
     set text "[join $lines \n]\n"

@@ -72,12 +72,12 @@ Pin capacitance is the charge into the pin, from the start of the edge until the
 | PAD follows the pull once the driver lets go, after every disable edge | half the move of the pull and the external load alone | `lib/check/three_state.tcl` |
 | the disable tables of the full Liberty against direct runs, while the arc is left out | 5% or 2 ps | `lib/check/arcs.tcl` (`make check-disable`) |
 | one delay point with the characterisation step against a 10 ps step | 1% | `lib/check/timestep.tcl` |
-| OpenSTA's OUT to PAD delay and transition at a characterised point, with its own PAD capacitance added | 0.5% | `lib/check/sta_load.tcl` |
+| OpenSTA's OUT to PAD delay and transition at a characterised point, read with the port load less PAD's own capacitance | 0.5% | `lib/check/sta_load.tcl` |
 
 signoff's arcs check judges only the arcs that its input sequences show. With the short `vectors` sequence of `signoff/gopad.toml` its items cover the falling OUT to PAD edge; `lib/check/arcs.tcl` compares every other edge of the written Liberty with the direct runs.
 
 The three-state release check stands in for signoff's own judgement of PAD in its high-impedance state, which signoff makes through a pull too weak for the pad's own capacitance (see `signoff/pending`).
 
-The load index of every PAD table is the external load plus PAD's own rise or fall capacitance, as in the kit's Liberty, because an STA tool adds the capacitance of every pin on a net, the driving pad's own included. `lib/check/sta_load.tcl` reads the Liberty in OpenSTA with 12 pF on PAD and checks that it returns the ngspice delay and transition of that point. `lib/check/kit.tcl` reads the kit's tables at our external load plus the kit's PAD capacitance. An arc class whose median misses the kit bound is left out of the written Liberty, and `signoff/pending` lists it with its measured error.
+The load index of every PAD table is the external load that the bench placed on PAD, which is also the load that signoff places when it simulates a table again. PAD's own capacitance (about 1.65 pF on the extracted netlist) is not in the index. OpenSTA adds the capacitance of every pin on a net to its load, the driving pad's own included, so in OpenSTA you must give `set_load` the board load less PAD's capacitance. With the whole board load OpenSTA reads the tables about 1.65 pF heavy, 8% on the fall transition at 12 pF (`signoff/pending` keeps this open). `lib/check/sta_load.tcl` reads the Liberty in OpenSTA with 12 pF less PAD's capacitance of each edge on the port and checks that it returns the ngspice delay and transition of that point, and reports what the whole 12 pF gives. The kit's own index includes the kit's PAD capacitance, so `lib/check/kit.tcl` reads the kit's tables at our load plus 1.117 pF. An arc class whose median misses the kit bound is left out of the written Liberty, and `signoff/pending` lists it with its measured error.
 
 `reports/ci.md` holds the figures of a CI run; `tclsh tools/ci_report.tcl reports/ci.md` writes it from what `make check` leaves in `build/report` and `build/signoff/gopad`. `doc/design_review.rst` follows every finding of the design review.
