@@ -53,9 +53,8 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
      - Fault copies repeated heavy steps.
      - high
      - ``pf_as_ff`` rebuilds only the Liberty from built results and fails
-       ``make check-capacitance``. The Liberty step's own kit comparison
-       takes PAD's capacitance from the results, because the PAD load index
-       holds it, so that the written slip reaches the capacitance check.
+       ``make check-capacitance``. The fault copy reuses the netlist and
+       the results already built.
      - signoff's ``faults`` check of the CI build. ``out_gate_length`` and
        ``droop_sign`` are not built yet.
    * - R5
