@@ -211,16 +211,22 @@ proc ::gopad::netlist::value {text} {
     return [expr {$number * [dict get $scales [string tolower $suffix]]}]
 }
 
-# Read a flat extracted netlist: ports, devices and capacitors
-#   Each device is a dict: name, nodes, master, params (name value pairs in order).
-#   Each capacitor is a list: name, node a, node b, farads.
-proc ::gopad::netlist::read_flat {file cell} {
+# Whole text of a file that must exist; missing names it as what it is
+proc ::gopad::netlist::slurp {file missing} {
     if {![file exists $file]} {
-        error "extracted netlist $file is missing"
+        error $missing
     }
     set f [open $file r]
     set text [read $f]
     close $f
+    return $text
+}
+
+# Read a flat extracted netlist: ports, devices and capacitors
+#   Each device is a dict: name, nodes, master, params (name value pairs in order).
+#   Each capacitor is a list: name, node a, node b, farads.
+proc ::gopad::netlist::read_flat {file cell} {
+    set text [slurp $file "extracted netlist $file is missing"]
     set ports {}
     set devices {}
     set capacitors {}
@@ -532,9 +538,7 @@ proc ::gopad::netlist::run_tool {dir log args} {
         file delete -force [file join $dir $stale]
     }
     exec sh -c "cd [shell_word $dir] && $command > [shell_word $log] 2>&1; echo \$? > rc; times > times.txt"
-    set f [open [file join $dir rc] r]
-    set rc [string trim [read $f]]
-    close $f
+    set rc [string trim [slurp [file join $dir rc] "[lindex $args 0] wrote no exit status in $dir"]]
     if {$rc ne "0"} {
         error "[lindex $args 0] exited with $rc in $dir (see [file join $dir $log])"
     }
@@ -556,9 +560,7 @@ proc ::gopad::netlist::extract {cell work} {
         unset ::env(GOPAD_WORK)
         set ::env(GOPAD_CELL) $env_cell
     }
-    set f [open [file join $work magic.log] r]
-    set log [read $f]
-    close $f
+    set log [slurp [file join $work magic.log] "Magic wrote no magic.log in $work"]
     if {[regexp -line {^gopad extract: ERROR: .*$} $log message] || ![regexp -line {^gopad extract: done$} $log]} {
         error "Magic extraction of $cell failed in $work: [expr {[info exists message] ? $message : {no end line in magic.log}}]"
     }
@@ -576,9 +578,7 @@ proc ::gopad::netlist::extract {cell work} {
 # Copy of the kit netlist with the match's known differences applied; returns the copy and the count
 proc ::gopad::netlist::match_copy {kit out} {
     variable differences
-    set f [open $kit r]
-    set lines [split [read $f] \n]
-    close $f
+    set lines [split [slurp $kit "kit netlist $kit is missing"] \n]
     set count 0
     foreach row $differences {
         lassign $row kind place pattern reason
@@ -609,17 +609,8 @@ proc ::gopad::netlist::match {cell lvs work} {
 
 # netgen's verdict: the circuits match uniquely and no property differs, or an error
 proc ::gopad::netlist::match_verdict {log report} {
-    foreach file [list $log $report] {
-        if {![file exists $file]} {
-            error "netgen wrote no $file"
-        }
-    }
-    set f [open $log r]
-    set text [read $f]
-    close $f
-    set f [open $report r]
-    append text \n [read $f]
-    close $f
+    set text [slurp $log "netgen wrote no $log"]
+    append text \n [slurp $report "netgen wrote no $report"]
     if {[regexp -line {^.*Property errors were found.*$} $text line]} {
         error "netgen found property errors that no known difference explains (see $report): $line"
     }
@@ -658,12 +649,7 @@ proc ::gopad::netlist::reduce {cell cfile outdir} {
 
 # Nodes that an ngspice log names in a singular-matrix warning
 proc ::gopad::netlist::singular_nodes {log} {
-    if {![file exists $log]} {
-        error "ngspice log $log is missing"
-    }
-    set f [open $log r]
-    set text [read $f]
-    close $f
+    set text [slurp $log "ngspice log $log is missing"]
     set nodes {}
     foreach {all first second} [regexp -all -inline -line {singular matrix:\s+check nodes?\s+(\S+)(?:\s+and\s+(\S+))?} $text] {
         foreach node [list $first $second] {
