@@ -70,7 +70,7 @@ Pin capacitance is the charge into the pin, from the start of the edge until the
 | pin capacitance against the kit's Liberty | reported, no bound | `lib/check/kit.tcl` |
 | the merged netlist against the unmerged one, every delay and transition of one point | 0.5% | `lib/check/timestep.tcl --against unmerged` (`make check-merge`) |
 | PAD follows the pull once the driver lets go, after every disable edge | half the move of the pull and the external load alone | `lib/check/three_state.tcl` |
-| the disable tables of the full Liberty against direct runs, while the arc is left out | 5% or 2 ps | `lib/check/arcs.tcl` (`make check-disable`) |
+| the disable tables of the full Liberty, written before any part is left out, against direct runs | 5% or 2 ps | `lib/check/arcs.tcl` (`make check-disable`) |
 | one delay point with the characterisation step against a 10 ps step | 1% | `lib/check/timestep.tcl` |
 | OpenSTA's OUT to PAD delay and transition at a characterised point, read with the port load less PAD's own capacitance | 0.5% | `lib/check/sta_load.tcl` |
 

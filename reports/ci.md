@@ -1,6 +1,6 @@
 # CI report
 
-Written by tools/ci_report.tcl from the run of `.ci/run` (make check) on a fresh clone at commit da31090, on 8 cores, 2026-12-20. Every figure below comes from that run.
+Written by tools/ci_report.tcl from the run of make check at commit 8db263c on 8 cores, 2026-12-21. Every figure below comes from that run.
 
 ## Sign-off
 
@@ -10,51 +10,106 @@ signoff's last line:
 
 | check | status | seconds |
 |---|---|---|
-| lock | pass | 0.1 |
-| logic | open | 130.6 |
-| liberty | pass | 1.5 |
-| arcs | pass | 861.6 |
+| lock | pass | 0.3 |
+| logic | open | 159.7 |
+| liberty | pass | 1.4 |
+| arcs | pass | 947.3 |
 | reference | n/a | 0.8 |
 | spec | n/a | 0.0 |
 | rebuilt | n/a | 0.0 |
 | goals | n/a | 0.0 |
-| faults | pass | 1.4 |
+| faults | pass | 0.7 |
 
 ## signoff's arcs check, every judged point
 
 | item | Liberty (ps) | ngspice (ps) | error |
 |---|---|---|---|
-| delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 5285.1 | 5302.4 | -0.33% |
-| slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 3049.8 | 3062.7 | -0.42% |
-| delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 4164.5 | 4218.7 | -1.28% |
-| slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 2281.2 | 2382.2 | -4.24% |
+| delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 7132.3 | 7121.5 | +0.15% |
+| slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 3819.3 | 3821.5 | -0.06% |
+| delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 5855.0 | 5863.9 | -0.15% |
+| slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 2712.8 | 2755.1 | -1.54% |
 
 ## Netlist
 
+The extracted netlist of each pad as the netlist step wrote it (transistor instances, fingers and capacitors by form; counts of what it removed):
+
+| cell | what | transistors | fingers | count |
+|---|---|---|---|---|
+| sky130_fd_io__top_gpiov2 | raw | 1799 | 1799 | 18328 |
+| sky130_fd_io__top_gpiov2 | unmerged | 1799 | 1799 | 10789 |
+| sky130_fd_io__top_gpiov2 | merged | 961 | 1799 | 10789 |
+| sky130_fd_io__top_gpiov2 | zero_capacitor |  |  | 7377 |
+| sky130_fd_io__top_gpiov2 | floating_metal |  |  | 156 |
+| sky130_fd_io__top_gpiov2 | tapless_well |  |  | 1 |
+| sky130_fd_io__top_gpiov2 | mesh_capacitor |  |  | 41 |
+
 Devices that the netlist step replaced, as `./gopad report-netlist` prints them:
 
-| device | W (um) | L (um) | replaced by | reason |
-|---|---|---|---|---|
-| sky130_fd_pr__esd_nfet_g5v0d10v5 | 5.4 | 0.6 | sky130_fd_pr__nfet_g5v0d10v5 | the continuous models bin this device only from W = 17.495 um |
+| device | W (um) | replaced by | reason |
+|---|---|---|---|
+| sky130_fd_pr__esd_nfet_g5v0d10v5 | below 17.495 | sky130_fd_pr__nfet_g5v0d10v5 | the continuous models bin this device only from W = 17.495 um |
 
 ## Kit median (kit_tt_025C_1v80_3v30)
 
 | class | points | median abs error | worst error | worst at | ours | kit |
 |---|---|---|---|---|---|---|
-| out_pad | 48 | 23.76% | -36.88% | OUT to PAD combinational rise_transition at 0.04242 ns, 5.442 pF (kit read at 6.117215 pF) | 0.9314 ns | 1.476 ns |
-| enable | 48 | 24.45% | -36.49% | OE_N to PAD three_state_enable rise_transition at 0.58 ns, 5.442 pF (kit read at 6.117215 pF) | 0.9644 ns | 1.518 ns |
-The median abs error of all 96 delays and slews is 24.24%, against the specification's reference_plain_pct of 25%.
+| out_pad | 48 | 7.08% | +23.42% | OUT to PAD combinational fall_transition at 0.07358 ns, 30 pF (kit read at 31.11722 pF) | 3.819 ns | 3.094 ns |
+| enable | 48 | 6.76% | +23.21% | OE_N to PAD three_state_enable fall_transition at 0.3069 ns, 30 pF (kit read at 31.11722 pF) | 3.832 ns | 3.11 ns |
+| disable | 24 | 5.96% | -13.71% | OE_N to PAD three_state_disable cell_fall at 0.0819 ns, 30 pF (kit read at 31.11722 pF) | 1.99 ns | 2.306 ns |
+The median abs error of all 120 delays and slews is 6.76%, against the specification's reference_extracted_pct of 10%.
+| pin | edge | ours (fF) | kit (fF) | kit attribute | error |
+|---|---|---|---|---|---|
+| ANALOG_EN | rise | 42.837 | 33.150 | rise_capacitance | +29.22% |
+| ANALOG_EN | fall | 41.646 | 32.418 | fall_capacitance | +28.47% |
+| ANALOG_POL | rise | 23.935 | 17.763 | rise_capacitance | +34.75% |
+| ANALOG_POL | fall | 23.586 | 17.592 | fall_capacitance | +34.07% |
+| ANALOG_SEL | rise | 27.508 | 16.840 | rise_capacitance | +63.35% |
+| ANALOG_SEL | fall | 27.148 | 16.681 | fall_capacitance | +62.75% |
+| DM[0] | rise | 9.762 | 6.515 | rise_capacitance | +49.84% |
+| DM[0] | fall | 9.371 | 6.147 | fall_capacitance | +52.44% |
+| DM[1] | rise | 6.245 | 4.835 | rise_capacitance | +29.16% |
+| DM[1] | fall | 5.775 | 4.514 | fall_capacitance | +27.93% |
+| DM[2] | rise | 7.141 | 6.624 | rise_capacitance | +7.80% |
+| DM[2] | fall | 6.798 | 6.255 | fall_capacitance | +8.68% |
+| ENABLE_H | rise | 18.907 | 19.112 | rise_capacitance | -1.07% |
+| ENABLE_H | fall | 17.518 | 17.265 | fall_capacitance | +1.47% |
+| ENABLE_INP_H | rise | 11.755 | 12.603 | rise_capacitance | -6.73% |
+| ENABLE_INP_H | fall | 11.570 | 12.006 | fall_capacitance | -3.63% |
+| ENABLE_VDDA_H | rise | 39.702 | 33.093 | rise_capacitance | +19.97% |
+| ENABLE_VDDA_H | fall | 39.557 | 32.927 | fall_capacitance | +20.14% |
+| ENABLE_VDDIO | rise | 63.615 | 52.525 | rise_capacitance | +21.11% |
+| ENABLE_VDDIO | fall | 63.140 | 51.413 | fall_capacitance | +22.81% |
+| ENABLE_VSWITCH_H | rise | 33.095 | 28.245 | rise_capacitance | +17.17% |
+| ENABLE_VSWITCH_H | fall | 33.067 | 28.236 | fall_capacitance | +17.11% |
+| HLD_H_N | rise | 6.068 | 5.650 | rise_capacitance | +7.39% |
+| HLD_H_N | fall | 6.097 | 5.053 | fall_capacitance | +20.65% |
+| HLD_OVR | rise | 7.685 | 7.059 | rise_capacitance | +8.87% |
+| HLD_OVR | fall | 7.372 | 6.701 | fall_capacitance | +10.02% |
+| IB_MODE_SEL | rise | 5.425 | 5.502 | rise_capacitance | -1.41% |
+| IB_MODE_SEL | fall | 5.289 | 5.179 | fall_capacitance | +2.13% |
+| INP_DIS | rise | 7.088 | 6.821 | rise_capacitance | +3.91% |
+| INP_DIS | fall | 6.737 | 6.458 | fall_capacitance | +4.31% |
+| OE_N | rise | 28.956 | 25.205 | rise_capacitance | +14.88% |
+| OE_N | fall | 27.179 | 24.019 | fall_capacitance | +13.16% |
+| OUT | rise | 43.665 | 37.418 | rise_capacitance | +16.70% |
+| OUT | fall | 41.218 | 36.167 | fall_capacitance | +13.97% |
+| PAD | rise | 1646.170 | 1117.215 | capacitance (the kit's one value for both edges) | +47.35% |
+| PAD | fall | 1662.850 | 1117.215 | capacitance (the kit's one value for both edges) | +48.84% |
+| SLOW | rise | 17.731 | 14.241 | rise_capacitance | +24.51% |
+| SLOW | fall | 17.197 | 13.990 | fall_capacitance | +22.92% |
+| VTRIP_SEL | rise | 7.492 | 6.908 | rise_capacitance | +8.46% |
+| VTRIP_SEL | fall | 7.140 | 6.543 | fall_capacitance | +9.12% |
+The median abs error of all 40 compared pin capacitances is 17.14%.
 Result: pass
 
 ## Left out of the Liberty
 
 | cell | corner | part | kit median | limit |
 |---|---|---|---|---|
-| sky130_fd_io__top_gpiov2 | tt_025C_1v80_3v30 | oe_pad_disable | 37.84% | 25.0% |
 
 ## capacitance_tt_025C_1v80_3v30
 
-The worst is ENABLE_VDDA_H fall: 10.669 fF against 10.772 fF, 0.21 times its bound.
+The worst is SLOW rise: 17.731 fF against 17.788 fF, 0.11 times its bound.
 0 of 40 values miss the bound.
 Result: pass
 
@@ -73,6 +128,11 @@ Result: pass
 0 of 10 values miss.
 Result: pass
 
+## merge_tt_025C_1v80_3v30
+
+0 of 10 values miss.
+Result: pass
+
 ## sta_load_tt_025C_1v80_3v30
 
 0 of 4 values miss.
@@ -87,11 +147,11 @@ Result: pass
 
 | step | core-seconds | wall seconds |
 |---|---|---|
-| test | 7.1 | 7.4 |
-| build | 2457.6 | 1124.4 |
-| read | 0.3 | 0.3 |
-| accuracy | 0.8 | 0.8 |
-| signoff | 866.5 | 864.9 |
-| arcs | 0.2 | 0.2 |
+| test | 5.6 | 6.9 |
+| build | 1918.3 | 430.5 |
+| read | 0.1 | 0.1 |
+| accuracy | 0.5 | 0.5 |
+| signoff | 951.6 | 948.9 |
+| arcs | 0.1 | 0.1 |
 
-make check used 55.5 core-minutes on 8 cores, against a budget of 100.
+make check took 23.1 minutes of wall time against a budget of 45, and used 47.9 core-minutes on 8 cores, 2.1 busy cores on average.
