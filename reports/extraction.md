@@ -36,6 +36,8 @@ One operating point of the merged netlist at tt_025C_1v80_3v30 then ran with no 
 | extracted, unmerged | 1799 | 1799 | 10789 | `build/netlist/CELL.unmerged.sp` |
 | extracted, fingers merged | 961 | 1799 | 10789 | `build/netlist/CELL.sp` |
 
+Magic can merge fingers itself. A side run of `ext2spice merge conservative` on the `.ext` files of a local build, outside GOPAD, gave the same 961 transistor instances, but a merged instance keeps one finger's junction areas and perimeters and multiplies them by M. For the three fingers from DRVHI_H to PU_H_N[3] that is a source area of 3 x 1.325 = 3.975 um2 against the fingers' own total of 1.325 + 0.7 + 0.7 = 2.725 um2. `ext2spice merge aggressive` gave 959 instances. The netlist step therefore merges the fingers itself and averages the areas and perimeters, which keeps each total. Where the fingers are all alike, as in the 18 pull-up fingers on PAD, both merges write the same values.
+
 The replacement of the unbinned ESD clamps (W below 17.495 um, replaced by `sky130_fd_pr__nfet_g5v0d10v5` of the same size) caught both extracted clamps at W = 5.57 um, and the schematic's one clamp definition at W = 5.4 um.
 
 The netlist step took 138 core-seconds and 140 s of wall time there, extraction, match, merge and the operating point included.
