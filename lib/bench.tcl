@@ -343,6 +343,7 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
         # First edge leaves the held level, second returns to it
         set first [expr {$held ? "fall" : "rise"}]
         set second [expr {$held ? "rise" : "fall"}]
+        set ideal {}
         if {$method eq "gate" && [dict get $info class] in {data enable mode}} {
             lappend sources "vin_$net in_$net 0 pwl([pwl [list 0 $v0 $t1 $v0 [expr {$t1 + 0.01}] $v1 $t2 $v1 [expr {$t2 + 0.01}] $v0]])"
             lappend sources "xdrv_$net in_$net vssd vssd vccd vccd drv_$net [dict get $netlists driver_cell]"
@@ -371,9 +372,8 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
         }
         # An ideal source sits on the pin and is metered itself: KLU stops at the first time
         # point when every pin hangs from a source through a zero-volt sense source
-        if {[info exists ideal]} {
+        if {$ideal ne ""} {
             lappend sources $ideal {*}[meter $net vin_$net -1]
-            unset ideal
         } else {
             lappend sources "vs_$net drv_$net $net 0" {*}[meter $net vs_$net]
         }

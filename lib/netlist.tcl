@@ -551,14 +551,12 @@ proc ::gopad::netlist::extract {cell work} {
     file mkdir $work
     set script [file join $::gopad::libdir netlist extract.tcl]
     set rc [::gopad::kit::path magicrc]
-    set env_cell [expr {[info exists ::env(GOPAD_CELL)] ? $::env(GOPAD_CELL) : ""}]
     set ::env(GOPAD_CELL) $cell
     set ::env(GOPAD_WORK) $work
     try {
         set core [run_tool $work magic.log magic -dnull -noconsole -rcfile $rc $script]
     } finally {
-        unset ::env(GOPAD_WORK)
-        set ::env(GOPAD_CELL) $env_cell
+        unset ::env(GOPAD_CELL) ::env(GOPAD_WORK)
     }
     set log [slurp [file join $work magic.log] "Magic wrote no magic.log in $work"]
     if {[regexp -line {^gopad extract: ERROR: .*$} $log message] || ![regexp -line {^gopad extract: done$} $log]} {
@@ -677,14 +675,9 @@ proc ::gopad::netlist::operating_point {pad corner netlist work} {
         "vout out 0 0" "voe oe_n 0 0" \
         [::gopad::bench::dut $pad {OUT OE_N PAD}] \
         ".control" "op" "let pad_v = v(pad)" "echo \"pad = \$&pad_v\" > measures.txt" ".endc" ".end"]
-    set f [open [file join $work .spiceinit] w]
-    puts $f "set num_threads=1"
-    close $f
-    set f [open [file join $work op.sp] w]
-    puts $f [join $deck \n]
-    close $f
-    set status [catch {run_tool $work op.log ngspice -b op.sp} core]
-    set log [file join $work op.log]
+    ::gopad::pool::prepare $work [join $deck \n]\n
+    set status [catch {run_tool $work deck.log ngspice -b deck.sp} core]
+    set log [file join $work deck.log]
     set nodes [singular_nodes $log]
     if {[llength $nodes]} {
         error "operating point of $netlist: singular matrix at node(s) [join $nodes {, }] (see $log)"
