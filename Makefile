@@ -3,6 +3,7 @@ TCLSH ?= tclsh
 TIMED := tools/timed
 CELL := sky130_fd_io__top_gpiov2
 CORNERS := tt_025C_1v80_3v30
+MAP_CORNERS := tt_150C_1v80_3v30
 LIBERTY = $(wildcard build/liberty/*.lib)
 RESULTS := build/results/gpiov2
 
@@ -11,7 +12,7 @@ PDK_ROOT := $(or $(PDK_ROOT),/opt/pdk)
 PDK := $(or $(PDK),sky130A)
 export PDK_ROOT PDK
 
-.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load check-arcs check-pending signoff clean
+.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load check-unseen check-map-timestep check-map-bench check-arcs check-pending signoff clean
 
 # The CI sample, in the order the README gives
 check:
@@ -39,7 +40,8 @@ read:
 synth:
 	@set -e; for lib in build/liberty/*.lib; do yosys -q -p "read_liberty -lib $$lib; script synth/map.ys"; done
 
-accuracy: check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load
+accuracy: check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load \
+	check-unseen check-map-timestep check-map-bench
 
 check-kit:
 	@for c in $(CORNERS); do \
@@ -71,6 +73,24 @@ check-merge:
 check-sta-load:
 	@for c in $(CORNERS); do \
 	  $(TCLSH) lib/check/sta_load.tcl --liberty build/liberty/$(CELL)__$$c.lib --delay $(RESULTS)/$$c/delay.tsv --load 12 --report build/report/sta_load_$$c.md || exit 1; \
+	done
+
+# The map at points that no grid holds, against their own transients
+check-unseen:
+	@for c in $(MAP_CORNERS); do \
+	  $(TCLSH) lib/check/unseen.tcl --map build/map/$(CELL)__$$c.map --direct $(RESULTS)/$$c/unseen.tsv --report build/report/unseen_$$c.md || exit 1; \
+	done
+
+# One map point against the same point at a 10 ps step
+check-map-timestep:
+	@for c in $(MAP_CORNERS); do \
+	  $(TCLSH) lib/check/timestep.tcl --against map --delay $(RESULTS)/$$c/map.tsv --timestep $(RESULTS)/$$c/map_timestep.tsv --report build/report/map_timestep_$$c.md || exit 1; \
+	done
+
+# The map file at its nominal point against the delay bench at the same load
+check-map-bench:
+	@for c in $(MAP_CORNERS); do \
+	  $(TCLSH) lib/check/unseen.tcl --against delay_bench --map build/map/$(CELL)__$$c.map --direct $(RESULTS)/$$c/map_delay_bench.tsv --report build/report/map_bench_$$c.md || exit 1; \
 	done
 
 check-arcs:

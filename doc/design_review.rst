@@ -40,7 +40,10 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
        signoff notes (``make check-arcs``) and on the disable tables of the
        full Liberty (``make check-disable``), with its tests;
        ``lib/check/three_state.tcl``, which checks that PAD follows the pull
-       after every disable edge.
+       after every disable edge. The map bench measures both disables at
+       every map point the same way, and its check of the driver's rail
+       current before each disable edge uses the point's own drooped VDDIO
+       (``tests/bench.test``, bench-5.5).
    * - R3
      - ``make check`` did not fit 100 core-minutes on two cores.
      - high
@@ -61,13 +64,22 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
      - The droop-sign fault crashed on a grid edge instead of failing on a
        value.
      - high
-     - Not built yet: the map, its axes and the ring come later.
-     - Not built yet (``plan:map``, ``plan:ring``).
+     - The ``ci`` map axes run from -10 to 10% on both rails. The map's
+       lookup locates each axis with the table module's relative tolerance of
+       1e-9, so 3.63 V on a 3.3 V VDDIO (a droop of -10.000000000000004%)
+       reads the -10% edge, and a value past an edge fails with the axis and
+       the value. The ring and the droop_sign fault are not built yet.
+     - ``tests/map.test`` (map-1.9 and map-1.10 on both edges of every axis
+       and at 3.63 V, map-2 just past each edge); the ring and the fault are
+       not built yet (``plan:ring``, ``plan:fault:droop_sign``).
    * - R6
      - The 150 C corner had no gate.
      - high
-     - CI is to build gpiov2 at 150 C as well.
-     - Not built yet (``plan:corner:tt_150C_1v80_3v30``).
+     - CI builds the map of gpiov2 at 150 C and gates it on every landing.
+       The Liberty at 150 C and its signoff corner are not built yet.
+     - ``make check-unseen``, ``make check-map-timestep`` and ``make
+       check-map-bench`` in every CI run; the Liberty corner is not built yet
+       (``plan:corner:tt_150C_1v80_3v30``).
    * - R7
      - A straight line in load misses the driver's knee near 12 pF.
      - high
@@ -75,7 +87,9 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
        signoff's arcs check found the OUT to PAD fall transition at 21 pF
        6.8% above the table's straight line from 12 to 30 pF, so the grid
        gained a point at 20 pF.
-     - signoff's ``arcs`` check at grid points and between points.
+     - signoff's ``arcs`` check at grid points and between points. For the
+       map, the unseen points at 8, 9.5, 15 and 22 pF (``make
+       check-unseen``), see B11.
    * - R8
      - buf_4 alone gives pin transitions of 0.04 to 0.13 ns only.
      - medium
@@ -140,7 +154,8 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
        leaves the grid.
      - high
      - The ``ci`` VCCD axis keeps -10, 0 and 10%.
-     - Not built yet (``plan:map``, ``plan:ring``,
+     - ``tests/build.test`` (build-3.1, the decks of the ``ci`` map). The
+       ring and the fault are not built yet (``plan:ring``,
        ``plan:fault:droop_sign``).
    * - R15
      - The budget could not close with the extracted netlist: steps ran one
@@ -244,8 +259,11 @@ against this first slice where a short run could show it.
    * - S4
      - Input paths get no droop model, and xres4v2 has an empty map.
      - high
-     - Not built yet. The rule is in the ``plan:map`` row.
-     - Not built yet (``plan:map``).
+     - The map of gpiov2 is written without PAD to IN and PAD to IN_H,
+       because those arcs are not built. The rule stays in the ``plan:map``
+       row.
+     - Not built yet (``plan:map``, ``plan:arc:PAD_IN``,
+       ``plan:arc:PAD_IN_H``).
    * - S5
      - The supply file's averages have no time window.
      - medium
@@ -256,9 +274,13 @@ against this first slice where a short run could show it.
      - The map alone exceeds its CI budget, and the direct runs had no
        budget.
      - high
-     - Not built yet for the map. Every step of this slice prints its
-       core-seconds, direct runs included.
-     - The core-second table of ``make check``; ``plan:map``.
+     - A map deck holds the three VCCD points of one load and VDDIO droop,
+       so its set-up is paid once, and the map and unseen decks go into the
+       build's one pool. The map step writes the core-seconds of every deck
+       and point, the unseen runs included.
+     - The core-second lines of the build in ``make check``;
+       ``build/results/gpiov2/tt_150C_1v80_3v30/map_costs.tsv`` and the
+       map report.
 
 Findings of the first build
 ---------------------------
@@ -377,3 +399,17 @@ that showed it.
        that capacitance, and ``signoff/pending`` keeps the conflict open as
        a ``tool:`` row.
      - signoff's ``arcs`` check in every CI run; ``make check-sta-load``.
+   * - B11
+     - The map's PAD transitions bend with load more than a straight line
+       between 5, 12 and 30 pF follows. The unseen points found the OUT to
+       PAD rise transition 4.84% above its direct run at 8 pF, 4.11% at
+       9.5 pF and 4.09% at 15 pF, and the fall transition 4.04% below at
+       22 pF. Each passed the 5% bound, but above the 3% share that the plan
+       gives interpolation (side run of ``./gopad build --steps map,unseen``
+       on this slice).
+     - high
+     - The ``ci`` load axis is 5, 9, 12, 20 and 30 pF (45 points). The same
+       unseen runs then gave at most 2.52% (the OUT to PAD rise transition
+       at 15 pF), and every delay within 0.97%.
+     - ``make check-unseen`` in every CI run, whose report states the
+       largest error against the 3% share.

@@ -1,5 +1,9 @@
 # Benches
-namespace eval ::gopad::bench {}
+namespace eval ::gopad::bench {
+    # Rails that follow each droop axis of the map: VDDIO_Q moves with VDDIO and VCCHIB with
+    # VCCD, as on a ring that feeds each pair from one supply; VDDA and VSWITCH stay at nominal
+    variable droop_rails {VDDIO vddio VDDIO_Q vddio VCCD vccd VCCHIB vccd}
+}
 
 # Fill a deck template
 proc ::gopad::bench::fill {template fields} {
@@ -162,19 +166,13 @@ proc ::gopad::bench::delay_names {k} {
     return $names
 }
 
-# Delay deck for one load, looping over the drive settings
-proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps {}}} {
-    if {$step_ps eq ""} {
-        set step_ps $::gopad::step_ps
-    }
-    set times [delay_times $load_pf]
+# Sources of the delay bench: pin edges from 0 to high, pull and precharge controls, time grid
+proc ::gopad::bench::delay_waves {times high} {
     dict with times {}
-    set vpin [dict get $corner vccd]
-    set vpad [dict get $corner vddio]
-    set oe [list 0 $vpin $e1 $vpin [expr {$e1 + 0.01}] 0 $e4 0 [expr {$e4 + 0.01}] $vpin \
-        $e6 $vpin [expr {$e6 + 0.01}] 0 $e7 0 [expr {$e7 + 0.01}] $vpin]
-    set out [list 0 $vpin $e2 $vpin [expr {$e2 + 0.01}] 0 $e3 0 [expr {$e3 + 0.01}] $vpin \
-        $e5 $vpin [expr {$e5 + 0.01}] 0]
+    set oe [list 0 $high $e1 $high [expr {$e1 + 0.01}] 0 $e4 0 [expr {$e4 + 0.01}] $high \
+        $e6 $high [expr {$e6 + 0.01}] 0 $e7 0 [expr {$e7 + 0.01}] $high]
+    set out [list 0 $high $e2 $high [expr {$e2 + 0.01}] 0 $e3 0 [expr {$e3 + 0.01}] $high \
+        $e5 $high [expr {$e5 + 0.01}] 0]
     set down [list 0 1 [expr {$e1 - 0.5}] 1 [expr {$e1 - 0.49}] 0 [expr {$e4 - $lead}] 0 \
         [expr {$e4 - $lead + 0.01}] 1 [expr {$e5 + 0.2}] 1 [expr {$e5 + 0.21}] 0]
     set up [list 0 0 [expr {$e7 - $lead}] 0 [expr {$e7 - $lead + 0.01}] 1]
@@ -188,6 +186,27 @@ proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps 
             lappend grid [expr {$start + 0.01 * $i}] [expr {$i % 2 ? 1e-3 : 0}]
         }
     }
+    return [dict create PWL_OUT $out PWL_OE $oe PWL_DOWN $down PWL_UP $up PWL_PRE $pre PWL_GRID $grid]
+}
+
+# Price factor of a deck's time step, for the pool's order
+#   A one-point map deck at a 10 ps step took 137 core-s, against 63 core-s a point at the
+#   100 ps step (12 pF, set-up included), since both steps keep the dense corners around the
+#   disable edges.
+proc ::gopad::bench::step_weight {step_ps} {
+    return [expr {$step_ps < $::gopad::step_ps ? 2.2 : 1.0}]
+}
+
+# Delay deck for one load, looping over the drive settings
+proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps {}}} {
+    if {$step_ps eq ""} {
+        set step_ps $::gopad::step_ps
+    }
+    set times [delay_times $load_pf]
+    dict with times {}
+    set vpin [dict get $corner vccd]
+    set vpad [dict get $corner vddio]
+    set waves [delay_waves $times $vpin]
     set points {}
     set names {}
     set k 0
@@ -212,17 +231,16 @@ proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps 
         PAD_NETLIST [dict get $netlists pad] DRIVER_NETLIST [dict get $netlists driver] \
         DRIVER sky130_fd_sc_hd__buf_4 TEMP [dict get $corner temp] \
         RAILS [rails $pad $corner] DUT [dut $pad {OUT OE_N PAD}] \
-        PWL_OUT [pwl $out] PWL_OE [pwl $oe] PWL_DOWN [pwl $down] PWL_UP [pwl $up] PWL_PRE [pwl $pre] \
-        PWL_GRID [pwl $grid] \
+        {*}[dict map {name wave} $waves {pwl $wave}] \
         DRIVE0 [format %gp [lindex $drives 0]] LOAD [format %gp $load_pf] VDDIO $vpad \
         PULL_OHM [dict get $th pull_ohm] POINTS [join $points \n]]]
-    return [dict create deck $deck names $names cost [expr {$stop * [llength $drives]}]]
+    return [dict create deck $deck names $names cost [expr {$stop * [llength $drives] * [step_weight $step_ps]}]]
 }
 
-# Delay rows of one run
-proc ::gopad::bench::delay_rows {dir load_pf drives values vpad pull_ohm} {
+# Delay rows of one run, its points numbered from first
+proc ::gopad::bench::delay_rows {dir load_pf drives values vpad pull_ohm {first 0}} {
     set rows {}
-    set k 0
+    set k $first
     foreach drive $drives {
         set v [lmap name [delay_names $k] {dict get $values $name}]
         lassign $v sr_en dr_en tr_en sf_out df_out tf_out sr_out dr_out tr_out sf_en df_en tf_en \
@@ -258,6 +276,77 @@ proc ::gopad::bench::delay_rows {dir load_pf drives values vpad pull_ohm} {
             [format %.6g [expr {$transition * 1e9}]] $run]
     }
     return $out
+}
+
+# Supplies of a map point in V: {vddio vccd}
+proc ::gopad::bench::map_supplies {corner point} {
+    set vddio [expr {[dict get $corner vddio] * (1.0 - [dict get $point vddio_droop_pct] / 100.0)}]
+    set vccd [expr {[dict get $corner vccd] * (1.0 - [dict get $point vccd_droop_pct] / 100.0)}]
+    return [list $vddio $vccd]
+}
+
+# Map deck for one load, looping over supply points
+#   points: list of dicts with vddio_droop_pct and vccd_droop_pct
+# The driving gate has no added capacitor, so each pin sees buf_4's own edge at the drooped
+# VCCD, and every threshold follows the drooped rail of its pin.
+proc ::gopad::bench::map_deck {pad corner load_pf points th netlists {step_ps {}}} {
+    variable droop_rails
+    if {$step_ps eq ""} {
+        set step_ps $::gopad::step_ps
+    }
+    if {![llength $points]} {
+        error "map deck at $load_pf pF holds no point"
+    }
+    set times [delay_times $load_pf]
+    set waves [delay_waves $times 1]
+    set lines {}
+    set names {}
+    set k 0
+    foreach point $points {
+        lassign [map_supplies $corner $point] vddio vccd
+        if {$vddio <= 0 || $vccd <= 0} {
+            error "map point [dict get $point vddio_droop_pct]% VDDIO, [dict get $point vccd_droop_pct]% VCCD droop leaves no supply"
+        }
+        lappend lines [format "* point %d: VDDIO droop %g%%, VCCD droop %g%%" $k \
+            [dict get $point vddio_droop_pct] [dict get $point vccd_droop_pct]]
+        foreach {rail axis} $droop_rails {
+            lappend lines "alter v_[node $rail] dc = [format %.9g [set $axis]]"
+        }
+        lappend lines "alter vpullup dc = [format %.9g $vddio]"
+        lappend lines "tran ${step_ps}p [ns [dict get $times stop]]"
+        lappend lines {*}[delay_point $k $times $vccd $vddio $th]
+        foreach name [delay_names $k] {
+            lappend lines "echo \"$name = \$&$name\" >> measures.txt"
+            lappend names $name
+        }
+        incr k
+    }
+    set deck [fill map.sp [dict create \
+        CELL [dict get $pad cell] CORNER [dict get $corner name] LOAD_PF $load_pf \
+        MODELS [::gopad::kit::path models] PROCESS [dict get $corner process] \
+        PAD_NETLIST [dict get $netlists pad] DRIVER_NETLIST [dict get $netlists driver] \
+        DRIVER sky130_fd_sc_hd__buf_4 TEMP [dict get $corner temp] \
+        RAILS [rails $pad $corner] DUT [dut $pad {OUT OE_N PAD}] \
+        {*}[dict map {name wave} $waves {pwl $wave}] \
+        LOAD [format %gp $load_pf] VDDIO [dict get $corner vddio] \
+        PULL_OHM [dict get $th pull_ohm] POINTS [join $lines \n]]]
+    return [dict create deck $deck names $names cost [expr {[dict get $times stop] * [llength $points] * [step_weight $step_ps]}]]
+}
+
+# Map rows of one run: supplies, load, arc, edge, delay and transition in ns
+proc ::gopad::bench::map_rows {dir corner load_pf points values pull_ohm} {
+    set rows {}
+    set k 0
+    foreach point $points {
+        set vddio [lindex [map_supplies $corner $point] 0]
+        foreach row [delay_rows $dir $load_pf {0} $values $vddio $pull_ohm $k] {
+            lassign $row arc pin type sense edge drive slew load delay transition
+            lappend rows [list [dict get $point vddio_droop_pct] [dict get $point vccd_droop_pct] $load_pf \
+                $arc $edge $delay $transition $slew $dir]
+        }
+        incr k
+    }
+    return $rows
 }
 
 # PAD after each disable edge of one run: level, PAD before, PAD at the window's end, and how

@@ -1,6 +1,6 @@
 # Build steps
 namespace eval ::gopad::build {
-    variable steps {netlist delay capacitance direct timestep merge liberty}
+    variable steps {netlist delay capacitance direct timestep merge liberty map unseen}
     variable core [dict create]
     # Names and edges of each direct capacitance deck, kept by its maker for the collection
     variable made [dict create]
@@ -314,6 +314,179 @@ proc ::gopad::build::point_collect {padname cornername jobs file} {
         {arc edge drive load_pf delay_ns transition_ns run} $rows
 }
 
+# Map grid of a grid, with its corners and unseen points
+proc ::gopad::build::map_spec {grid} {
+    if {![dict exists $grid map]} {
+        error "the grid has no map"
+    }
+    set spec [dict get $grid map]
+    foreach key {corners vddio_droop_pct vccd_droop_pct load_pf unseen} {
+        if {![dict exists $spec $key]} {
+            error "the map of the grid has no $key"
+        }
+    }
+    foreach axis {vddio_droop_pct vccd_droop_pct load_pf} {
+        ::gopad::table::check_axis $axis [dict get $spec $axis]
+    }
+    return $spec
+}
+
+# Middle value of an axis
+proc ::gopad::build::middle {axis} {
+    return [lindex $axis [expr {[llength $axis] / 2}]]
+}
+
+# Step: map, one deck a load and VDDIO droop holding every VCCD droop, and one point again at a 10 ps step
+proc ::gopad::build::map_jobs {padname cornername spec} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set nl [netlist_files $pad]
+    set jobs {}
+    foreach load [dict get $spec load_pf] {
+        foreach vddio [dict get $spec vddio_droop_pct] {
+            set points [lmap vccd [dict get $spec vccd_droop_pct] {
+                dict create vddio_droop_pct $vddio vccd_droop_pct $vccd
+            }]
+            set d [::gopad::bench::map_deck $pad $corner $load $points $th $nl]
+            lappend jobs [job $padname $cornername map map_${load}pF_vddio$vddio $d \
+                load $load points $points kind grid]
+        }
+    }
+    set point [dict create vddio_droop_pct [middle [dict get $spec vddio_droop_pct]] \
+        vccd_droop_pct [middle [dict get $spec vccd_droop_pct]]]
+    set load [middle [dict get $spec load_pf]]
+    set d [::gopad::bench::map_deck $pad $corner $load [list $point] $th $nl 10]
+    lappend jobs [job $padname $cornername map map_timestep_10ps $d load $load points [list $point] kind timestep]
+
+    # The same load at nominal supply on the delay bench, whose pin is driven straight by buf_4
+    set d [::gopad::bench::delay_deck $pad $corner $load {0} $th $nl]
+    lappend jobs [job $padname $cornername map map_delay_bench $d load $load \
+        points [list [dict create vddio_droop_pct 0 vccd_droop_pct 0]] kind delay_bench]
+    return $jobs
+}
+
+# Value columns of the map file: delay and transition of each output edge, a disable's delay alone
+proc ::gopad::build::map_columns {} {
+    set columns {}
+    foreach {arc edge} {out_pad rise out_pad fall oe_pad_enable rise oe_pad_enable fall oe_pad_disable rise oe_pad_disable fall} {
+        lappend columns ${arc}_${edge}_delay_ns
+        if {$arc ne "oe_pad_disable"} {
+            lappend columns ${arc}_${edge}_transition_ns
+        }
+    }
+    return $columns
+}
+
+# Map rows of a list of jobs, each job with its core-seconds
+proc ::gopad::build::map_job_rows {padname cornername jobs} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set rows {}
+    foreach job $jobs {
+        set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
+        lappend rows {*}[::gopad::bench::map_rows [dict get $job dir] $corner [dict get $job load] \
+            [dict get $job points] $values [dict get $th pull_ohm]]
+    }
+    return $rows
+}
+
+# Map rows of delay-bench runs at nominal supply, one drive each
+proc ::gopad::build::bench_rows {padname cornername jobs} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set rows {}
+    foreach job $jobs {
+        set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
+        foreach row [::gopad::bench::delay_rows [dict get $job dir] [dict get $job load] {0} $values \
+                [dict get $corner vddio] [dict get $th pull_ohm]] {
+            lassign $row arc pin type sense edge drive slew load delay transition run
+            lappend rows [list 0 0 $load $arc $edge $delay $transition $slew $run]
+        }
+    }
+    return $rows
+}
+
+# Map results, the map file, the 10 ps point and the cost of each deck
+proc ::gopad::build::map_collect {padname cornername spec jobs} {
+    set pad [::gopad::pads::load $padname]
+    set columns {vddio_droop_pct vccd_droop_pct load_pf arc edge delay_ns transition_ns slew_ns run}
+    set grid [lmap job $jobs {expr {[dict get $job kind] eq "grid" ? $job : [continue]}}]
+    set fine [lmap job $jobs {expr {[dict get $job kind] eq "timestep" ? $job : [continue]}}]
+    set bench [lmap job $jobs {expr {[dict get $job kind] eq "delay_bench" ? $job : [continue]}}]
+    set rows [map_job_rows $padname $cornername $grid]
+    write_tsv [dir results $padname $cornername map.tsv] $columns $rows
+    write_tsv [dir results $padname $cornername map_timestep.tsv] $columns [map_job_rows $padname $cornername $fine]
+    write_tsv [dir results $padname $cornername map_delay_bench.tsv] \
+        {point vddio_droop_pct vccd_droop_pct load_pf arc edge delay_ns transition_ns run} \
+        [lmap row [bench_rows $padname $cornername $bench] {
+            lassign $row vddio vccd load arc edge delay transition slew run
+            list delay_bench $vddio $vccd $load $arc $edge $delay $transition $run
+        }]
+
+    # One line a point, load fastest, then VCCD, then VDDIO
+    set values [dict create]
+    foreach row $rows {
+        lassign $row vddio vccd load arc edge delay transition
+        dict set values [list $vddio $vccd $load] ${arc}_${edge}_delay_ns $delay
+        if {$arc ne "oe_pad_disable"} {
+            dict set values [list $vddio $vccd $load] ${arc}_${edge}_transition_ns $transition
+        }
+    }
+    set lines {}
+    foreach vddio [dict get $spec vddio_droop_pct] {
+        foreach vccd [dict get $spec vccd_droop_pct] {
+            foreach load [dict get $spec load_pf] {
+                set key [list $vddio $vccd $load]
+                if {![dict exists $values $key]} {
+                    error "map of $padname at $cornername: no run gave the point $vddio% VDDIO, $vccd% VCCD droop, $load pF"
+                }
+                lappend lines [list {*}$key {*}[lmap column [map_columns] {dict get $values $key $column}]]
+            }
+        }
+    }
+    set file [dir map [dict get $pad cell]__$cornername.map]
+    ::gopad::map::write $file [list {*}$::gopad::map::axes {*}[map_columns]] $lines
+    puts "map: $file, [llength $lines] points"
+
+    set costs [lmap job $jobs {
+        list [file tail [dict get $job dir]] [dict get $job kind] [llength [dict get $job points]] [dict get $job load] \
+            [format %.1f [dict get $job core]] [format %.1f [expr {[dict get $job core] / [llength [dict get $job points]]}]]
+    }]
+    write_tsv [dir results $padname $cornername map_costs.tsv] {run kind points load_pf core_s core_s_a_point} $costs
+}
+
+# Step: unseen points of the map, each its own transient
+proc ::gopad::build::unseen_jobs {padname cornername spec} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set nl [netlist_files $pad]
+    set jobs {}
+    dict for {name point} [dict get $spec unseen] {
+        set load [dict get $point load_pf]
+        set points [list [dict remove $point load_pf]]
+        set d [::gopad::bench::map_deck $pad $corner $load $points $th $nl]
+        lappend jobs [job $padname $cornername unseen unseen_$name $d load $load points $points point $name]
+    }
+    return $jobs
+}
+
+# Unseen-point table
+proc ::gopad::build::unseen_collect {padname cornername jobs} {
+    set rows {}
+    foreach job $jobs {
+        foreach row [map_job_rows $padname $cornername [list $job]] {
+            lassign $row vddio vccd load arc edge delay transition slew run
+            lappend rows [list [dict get $job point] $vddio $vccd $load $arc $edge $delay $transition $run]
+        }
+    }
+    write_tsv [dir results $padname $cornername unseen.tsv] \
+        {point vddio_droop_pct vccd_droop_pct load_pf arc edge delay_ns transition_ns run} $rows
+}
+
 # Per-transient cost of each netlist form, from decks of one and two points run side by side
 #   The second transient of a deck costs what the first does, so the difference of the two
 #   decks is one transient and the rest is the deck's set-up.
@@ -397,9 +570,28 @@ proc ::gopad::build::all {gridname only} {
             }
         }
     }
+    set mapspec {}
+    if {"map" in $want || "unseen" in $want} {
+        set mapspec [map_spec $grid]
+        foreach padname [dict get $grid pads] {
+            foreach cornername [dict get $mapspec corners] {
+                if {"map" in $want} {
+                    lappend jobs {*}[map_jobs $padname $cornername $mapspec]
+                }
+                if {"unseen" in $want} {
+                    lappend jobs {*}[unseen_jobs $padname $cornername $mapspec]
+                }
+            }
+        }
+    }
     set runs [dict create]
     if {[llength $jobs]} {
         set runs [dict get [::gopad::pool::run "build $gridname" $jobs] runs]
+        write_tsv [dir results jobs_$gridname.tsv] {job step pad corner wall_s core_s} [lmap job $jobs {
+            set r [dict get $runs [dict get $job name]]
+            list [dict get $job name] [dict get $job step] [dict get $job pad] [dict get $job corner] \
+                [format %.1f [dict get $r wall]] [format %.1f [dict get $r core]]
+        }]
     }
 
     # Tables of each step, then the Liberty
@@ -426,6 +618,33 @@ proc ::gopad::build::all {gridname only} {
                 set total [expr {$total + $core}]
                 puts [format "step %s %s %s: %.1f core-seconds in %d run(s)" $step $padname $cornername \
                     $core [llength $mine]]
+            }
+        }
+    }
+
+    # Map and unseen points of each map corner
+    if {$mapspec ne ""} {
+        foreach padname [dict get $grid pads] {
+            foreach cornername [dict get $mapspec corners] {
+                foreach step {map unseen} {
+                    if {$step ni $want} continue
+                    set mine [lmap job $jobs {
+                        expr {[dict get $job step] eq $step && [dict get $job pad] eq $padname
+                            && [dict get $job corner] eq $cornername
+                            ? [dict merge $job [dict create core [dict get $runs [dict get $job name] core]]] : [continue]}
+                    }]
+                    set core 0.0
+                    foreach job $mine {
+                        set core [expr {$core + [dict get $job core]}]
+                    }
+                    switch -- $step {
+                        map { map_collect $padname $cornername $mapspec $mine }
+                        unseen { unseen_collect $padname $cornername $mine }
+                    }
+                    set total [expr {$total + $core}]
+                    puts [format "step %s %s %s: %.1f core-seconds in %d run(s)" $step $padname $cornername \
+                        $core [llength $mine]]
+                }
             }
         }
     }

@@ -182,4 +182,48 @@ test bench-4.3 {an edge that does not rise is an error} -body {
     ::gopad::bench::waveform [file join $cases linear_edge.txt] 2.1e-9 2.9e-9 0.2 0.8
 } -returnCodes error -match glob -result {*does not rise}
 
+puts "bench: map deck"
+
+# Lines of a deck that start with a prefix
+proc lines_of {deck prefix} {
+    lmap line [split $deck \n] {expr {[string match $prefix* $line] ? $line : [continue]}}
+}
+
+set corner150 [::gopad::build::corner tt_150C_1v80_3v30]
+set th [dict create delay_pct 50 slew_lower_pct 20 slew_upper_pct 80 pull_ohm 1000.0]
+set netlists [dict create pad pad.sp driver buf_4.sp driver_cell sky130_fd_sc_hd__buf_4]
+
+test bench-5.1 {a map point droops VDDIO with VDDIO_Q and VCCD with VCCHIB, and leaves VDDA and VSWITCH} -body {
+    set d [::gopad::bench::map_deck $pad $corner150 12 [list {vddio_droop_pct 10 vccd_droop_pct -10}] $th $netlists]
+    lines_of [dict get $d deck] alter
+} -result {{alter v_vddio dc = 2.97} {alter v_vddio_q dc = 2.97} {alter v_vccd dc = 1.98} {alter v_vcchib dc = 1.98} {alter vpullup dc = 2.97}}
+
+test bench-5.2 {thresholds follow the drooped rail of each pin: PAD at half of 2.97 V, OUT at half of 1.98 V} -body {
+    set d [::gopad::bench::map_deck $pad $corner150 12 [list {vddio_droop_pct 10 vccd_droop_pct -10}] $th $netlists]
+    set line [lindex [lines_of [dict get $d deck] "meas tran d_out_fall_0"] 0]
+    regexp {v\(out\) val=([0-9.]+) .* v\(pad\) val=([0-9.]+)} $line -> pin padlevel
+    list [format %.9g $pin] [format %.9g $padlevel]
+} -result {0.99 1.485}
+
+test bench-5.3 {the map's pins are driven by buf_4 alone from the VCCD node, with no slew capacitor} -body {
+    set d [::gopad::bench::map_deck $pad $corner150 5 [list {vddio_droop_pct 0 vccd_droop_pct 0} {vddio_droop_pct 0 vccd_droop_pct 10}] $th $netlists]
+    set deck [dict get $d deck]
+    list [llength [lines_of $deck cslew]] [lines_of $deck bin_out] [llength [lines_of $deck tran]] \
+        [llength [dict get $d names]] [lindex [dict get $d names] end]
+} -result {0 {{bin_out in_out 0 v = v(ctl_out) * v(vccd)}} 2 48 ve_dis_low_1}
+
+test bench-5.4 {a map deck with no point, or a droop that leaves no supply, is an error} -body {
+    list [catch {::gopad::bench::map_deck $pad $corner150 5 {} $th $netlists} a] $a \
+        [catch {::gopad::bench::map_deck $pad $corner150 5 [list {vddio_droop_pct 100 vccd_droop_pct 0}] $th $netlists} b] $b
+} -result {1 {map deck at 5 pF holds no point} 1 {map point 100% VDDIO, 0% VCCD droop leaves no supply}}
+
+test bench-5.5 {the driver's hold against the pull is judged at the point's own drooped VDDIO} -body {
+    # 1.6 mA is under half of 3.3 V / 1 kohm but over half of 2.97 V / 1 kohm
+    set values [dict merge [point_values 0 i_dis_high -1.6e-3] [point_values 1 i_dis_high -1.6e-3]]
+    set points [list {vddio_droop_pct 10 vccd_droop_pct 0} {vddio_droop_pct 0 vccd_droop_pct 0}]
+    list [catch {::gopad::bench::map_rows run $corner150 12 [lrange $points 0 0] $values 1000.0} rows] [llength $rows] \
+        [lrange [lindex $rows 0] 0 4] \
+        [catch {::gopad::bench::map_rows run $corner150 12 $points $values 1000.0} message] $message
+} -result {0 6 {10 0 12 out_pad rise} 1 {run run drive 1: VDDIO current before the disable edge is -1.6e-3 A, not a driver holding PAD high against 0.0033 A}}
+
 cleanupTests

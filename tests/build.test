@@ -14,6 +14,12 @@ dict set ::gopad::grids two {
     load_pf {5 12 20 30}
 }
 
+# Build folder in a scratch place, so that no test writes into the project's build
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_build_[pid]]
+proc ::gopad::build::dir {args} {
+    return [file join $::scratch build {*}$args]
+}
+
 # Stand-ins for the pool, the collections and the Liberty step, which log their calls
 set calls {}
 set jobs {}
@@ -26,7 +32,7 @@ stand_in ::gopad::pool::run {label given} {
     lappend ::calls [list pool $label [llength $given]]
     set runs [dict create]
     foreach job $given {
-        dict set runs [dict get $job name] [dict create status ok core 1.5 dir [dict get $job dir]]
+        dict set runs [dict get $job name] [dict create status ok core 1.5 wall 2.0 dir [dict get $job dir]]
     }
     return [dict create core [expr {1.5 * [llength $given]}] runs $runs]
 }
@@ -92,11 +98,9 @@ test build-1.5 {a direct capacitance deck costs as much as its characterisation 
 
 test build-1.6 {an unknown step is an error before anything runs} -body {
     list [catch {build {delay nonsense}} message] $message $::calls
-} -result {1 {unknown step 'nonsense' (steps: netlist, delay, capacitance, direct, timestep, merge, liberty)} {}}
+} -result {1 {unknown step 'nonsense' (steps: netlist, delay, capacitance, direct, timestep, merge, liberty, map, unseen)} {}}
 
 puts "build: direct capacitance deck made from its characterisation run"
-
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_build_[pid]]
 
 # A made-up PAD characterisation run: 0.2 ns ramps of 3.3 V at 1 ns and 5 ns, sampled every 10 ps
 proc pad_gate_run {dir} {
@@ -144,6 +148,92 @@ test build-2.2 {a needed run without measures fails the deck maker naming its fo
     file mkdir [file join $scratch empty]
     {*}[dict get $job make] [dict create $gate [dict create status ok dir [file join $scratch empty]]]
 } -returnCodes error -match glob -result {run */empty wrote no measures.txt*}
+
+puts "build: map and unseen points"
+
+# Short names of jobs: run folder, points and load
+proc job_summary {jobs} {
+    lmap job $jobs {
+        list [file tail [dict get $job name]] [llength [dict get $job points]] [dict get $job load]
+    }
+}
+
+test build-3.1 {the ci map: a deck a load and VDDIO droop with every VCCD droop, a 10 ps point, a delay-bench point, four unseen points} -body {
+    set spec [::gopad::build::map_spec [::gopad::build::grid ci]]
+    list [dict get $spec corners] [job_summary [::gopad::build::map_jobs gpiov2 tt_150C_1v80_3v30 $spec]] \
+        [job_summary [::gopad::build::unseen_jobs gpiov2 tt_150C_1v80_3v30 $spec]]
+} -result {tt_150C_1v80_3v30 {{map_5pF_vddio-10 3 5} {map_5pF_vddio0 3 5} {map_5pF_vddio10 3 5} {map_9pF_vddio-10 3 9} {map_9pF_vddio0 3 9} {map_9pF_vddio10 3 9} {map_12pF_vddio-10 3 12} {map_12pF_vddio0 3 12} {map_12pF_vddio10 3 12} {map_20pF_vddio-10 3 20} {map_20pF_vddio0 3 20} {map_20pF_vddio10 3 20} {map_30pF_vddio-10 3 30} {map_30pF_vddio0 3 30} {map_30pF_vddio10 3 30} {map_timestep_10ps 1 12} {map_delay_bench 1 12}} {{unseen_u1 1 15} {unseen_u2 1 8} {unseen_u3 1 22} {unseen_u4 1 9.5}}}
+
+test build-3.2 {the full map holds every point of its axes once at each of the four corners} -body {
+    set spec [::gopad::build::map_spec [::gopad::build::grid full]]
+    set found {}
+    foreach cornername [dict get $spec corners] {
+        set points {}
+        foreach job [::gopad::build::map_jobs gpiov2 $cornername $spec] {
+            if {[dict get $job kind] ne "grid"} continue
+            foreach point [dict get $job points] {
+                lappend points [list [dict get $point vddio_droop_pct] [dict get $point vccd_droop_pct] [dict get $job load]]
+            }
+        }
+        lappend found $cornername [llength $points] [llength [lsort -unique $points]]
+    }
+    set found
+} -result {tt_n40C_1v80_3v30 245 245 tt_025C_1v80_3v30 245 245 tt_125C_1v80_3v30 245 245 tt_150C_1v80_3v30 245 245}
+
+test build-3.3 {a grid without a map, or a map axis that does not increase, is an error} -body {
+    set bad [dict get $::gopad::grids ci map]
+    dict set bad load_pf {5 30 12}
+    list [catch {::gopad::build::map_spec [::gopad::build::grid two]} a] $a \
+        [catch {::gopad::build::map_spec [dict create map $bad]} b] $b
+} -result {1 {the grid has no map} 1 {load_pf does not increase: 30 is followed by 12 (index 5 30 12)}}
+
+# Measures of every point of a map job, each delay and transition from the point's own supplies
+proc map_run {job} {
+    file mkdir [dict get $job dir]
+    set f [open [file join [dict get $job dir] measures.txt] w]
+    set k 0
+    foreach point [dict get $job points] {
+        set base [expr {1e-9 * (1 + [dict get $point vddio_droop_pct] / 100.0 + [dict get $point vccd_droop_pct] / 1000.0 + [dict get $job load] / 10.0)}]
+        foreach name [::gopad::bench::delay_names $k] {
+            set value $base
+            if {[string match i_dis_high_* $name]} {
+                set value -3e-3
+            } elseif {[string match i_dis_low_* $name]} {
+                set value 3e-3
+            }
+            puts $f "$name = $value"
+        }
+        incr k
+    }
+    close $f
+}
+
+test build-3.4 {map_collect writes the map with every point, load fastest, read back by the map reader} -body {
+    set spec [dict create corners {tt_150C_1v80_3v30} vddio_droop_pct {0 10} vccd_droop_pct {0 10} load_pf {5 12} unseen {}]
+    set jobs [::gopad::build::map_jobs gpiov2 tt_150C_1v80_3v30 $spec]
+    foreach job $jobs {
+        map_run $job
+    }
+    set jobs [lmap job $jobs {dict set job core 10.0}]
+    ::gopad::build::map_collect gpiov2 tt_150C_1v80_3v30 $spec $jobs
+    set map [::gopad::map::read [::gopad::build::dir map sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map]]
+    set f [open [::gopad::build::dir map sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map] r]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    list [llength $lines] [lrange [split [lindex $lines 1] \t] 0 3] [lrange [split [lindex $lines 2] \t] 0 2] \
+        [llength [dict get $map columns]] [format %.4f [dict get [::gopad::map::lookup $map 10 0 12] out_pad_fall_delay_ns]]
+} -result {9 {0 0 5 1.5} {0 0 12} 10 2.3000} -output {*map: * 8 points*} -match glob
+
+test build-3.5 {a map point that no run gave is an error naming it} -body {
+    set spec [dict create corners {tt_150C_1v80_3v30} vddio_droop_pct {0 10} vccd_droop_pct {0 10} load_pf {5 12} unseen {}]
+    set jobs [::gopad::build::map_jobs gpiov2 tt_150C_1v80_3v30 $spec]
+    foreach job $jobs {
+        map_run $job
+    }
+    set jobs [lmap job $jobs {dict set job core 10.0}]
+    dict set spec load_pf {5 12 30}
+    ::gopad::build::map_collect gpiov2 tt_150C_1v80_3v30 $spec $jobs
+} -returnCodes error -result {map of gpiov2 at tt_150C_1v80_3v30: no run gave the point 0% VDDIO, 0% VCCD droop, 30 pF}
 
 file delete -force $scratch
 cleanupTests

@@ -27,7 +27,7 @@ test timestep-1.2 {a disable's zero transition is not compared} -body {
 
 test timestep-1.3 {a point the characterisation lacks is an error} -body {
     ::gopad::check::timestep::compare [list [row out_pad rise 1.0 1.0 5]] [list [row out_pad rise 1.0]]
-} -returnCodes error -match glob -result {0 characterisation rows for out_pad rise drive 1 at 12 pF, not one}
+} -returnCodes error -match glob -result {0 characterisation rows for out_pad rise drive 1, load_pf 12, not one}
 
 test timestep-1.4 {a value that is not a number is an error} -body {
     ::gopad::check::timestep::compare [list [row out_pad rise fast]] [list [row out_pad rise 1.0]]
@@ -76,6 +76,31 @@ test timestep-2.2 {0.7% passes the time step check and fails the merge check} -b
 
 test timestep-2.3 {an unknown comparison is an error} -body {
     ::gopad::check::timestep::main [list --delay a --timestep b --report c --against nokit]
-} -returnCodes error -result {--against must be timestep or unmerged, not 'nokit'}
+} -returnCodes error -result {--against must be timestep or unmerged or map, not 'nokit'}
+
+puts "timestep: a map point against a 10 ps step"
+
+# One row of a map table
+proc maprow {arc edge delay vddio vccd {load 12} {transition 1.0}} {
+    dict create line 2 arc $arc edge $edge vddio_droop_pct $vddio vccd_droop_pct $vccd load_pf $load \
+        delay_ns $delay transition_ns $transition
+}
+
+test timestep-3.1 {a map point matches by both droops and the load; just past 1% fails in both directions} -body {
+    set keys [dict get $::gopad::check::timestep::kinds map keys]
+    set coarse [list [maprow out_pad rise 1.0101 0 0] [maprow out_pad rise 5.0 0 10] [maprow out_pad fall 0.9899 0 0] \
+        [maprow out_pad fall 5.0 -10 0] [maprow oe_pad_enable rise 1.0099 0 0] [maprow oe_pad_enable fall 0.9901 0 0]]
+    set fine [list [maprow out_pad rise 1.0 0 0] [maprow out_pad fall 1.0 0.0 0] [maprow oe_pad_enable rise 1.0 0 0] \
+        [maprow oe_pad_enable fall 1.0 0 0]]
+    lmap r [::gopad::check::timestep::compare $coarse $fine 1.0 $keys] {
+        if {[dict get $r kind] ne "delay_ns"} continue
+        list [dict get $r coarse] [dict get $r ok]
+    }
+} -result {{1.0101 0} {0.9899 0} {1.0099 1} {0.9901 1}}
+
+test timestep-3.2 {a map point the map lacks is an error that names its droops} -body {
+    ::gopad::check::timestep::compare [list [maprow out_pad rise 1.0 0 10]] [list [maprow out_pad rise 1.0 0 0]] 1.0 \
+        [dict get $::gopad::check::timestep::kinds map keys]
+} -returnCodes error -result {0 characterisation rows for out_pad rise vddio_droop_pct 0, vccd_droop_pct 0, load_pf 12, not one}
 
 cleanupTests

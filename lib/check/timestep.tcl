@@ -3,9 +3,15 @@ namespace eval ::gopad::check::timestep {
     # Bound and wording of each second simulation of one point
     #   timestep: the characterisation step's share of the 5% bound, against a 10 ps step
     #   unmerged: the merged netlist against the netlist with every finger its own instance
+    #   map: a map point against the same point at a 10 ps step
+    # keys name the columns that identify one point of either table
     variable kinds {
-        timestep {bound 1.0 title "Characterisation step against a 10 ps step" label "10 ps step"}
-        unmerged {bound 0.5 title "Merged fingers against the unmerged netlist" label "unmerged"}
+        timestep {bound 1.0 title "Characterisation step against a 10 ps step" label "10 ps step"
+            keys {arc edge drive load_pf}}
+        unmerged {bound 0.5 title "Merged fingers against the unmerged netlist" label "unmerged"
+            keys {arc edge drive load_pf}}
+        map {bound 1.0 title "Map step against a 10 ps step" label "10 ps step"
+            keys {arc edge vddio_droop_pct vccd_droop_pct load_pf}}
     }
 }
 
@@ -13,19 +19,28 @@ source [file join [file dirname [info script]] common.tcl]
 
 # Compare the 10 ps rows with the characterisation rows of the same point
 #   Returns a list of dicts: arc, edge, kind, coarse, fine, error_pct, ok
-proc ::gopad::check::timestep::compare {coarse fine {bound_pct 1.0}} {
+proc ::gopad::check::timestep::compare {coarse fine {bound_pct 1.0} {keys {arc edge drive load_pf}}} {
     set out {}
     foreach row $fine {
         set match {}
         foreach c $coarse {
-            if {[dict get $c arc] eq [dict get $row arc] && [dict get $c edge] eq [dict get $row edge]
-                    && [dict get $c drive] eq [dict get $row drive]
-                    && [dict get $c load_pf] == [dict get $row load_pf]} {
+            set same 1
+            foreach key $keys {
+                set a [dict get $c $key]
+                set b [dict get $row $key]
+                # Numbers match by value, names by text
+                if {[string is double -strict $a] && [string is double -strict $b] ? $a != $b : $a ne $b} {
+                    set same 0
+                    break
+                }
+            }
+            if {$same} {
                 lappend match $c
             }
         }
         if {[llength $match] != 1} {
-            error "[llength $match] characterisation rows for [dict get $row arc] [dict get $row edge] drive [dict get $row drive] at [dict get $row load_pf] pF, not one"
+            set where [lmap key [lrange $keys 2 end] {format "%s %s" $key [dict get $row $key]}]
+            error "[llength $match] characterisation rows for [dict get $row arc] [dict get $row edge] [join $where {, }], not one"
         }
         set c [lindex $match 0]
         foreach kind {delay_ns transition_ns} {
@@ -55,12 +70,12 @@ proc ::gopad::check::timestep::main {argv} {
         error "--against must be [join [dict keys $kinds] { or }], not '$against'"
     }
     dict with kinds $against {}
-    set coarse [::gopad::check::read_tsv [dict get $opts delay] {arc edge drive load_pf delay_ns transition_ns}]
-    set fine [::gopad::check::read_tsv [dict get $opts timestep] {arc edge drive load_pf delay_ns transition_ns}]
+    set coarse [::gopad::check::read_tsv [dict get $opts delay] [list {*}$keys delay_ns transition_ns]]
+    set fine [::gopad::check::read_tsv [dict get $opts timestep] [list {*}$keys delay_ns transition_ns]]
     if {![llength $fine]} {
         error "[dict get $opts timestep] holds no point"
     }
-    set results [compare $coarse $fine $bound]
+    set results [compare $coarse $fine $bound $keys]
     set lines [list "# $title" "" \
         "Each delay and transition of [dict get $opts timestep] against the same point of [dict get $opts delay]; the bound is $bound%." "" \
         "| arc | edge | quantity | characterisation (ns) | $label (ns) | error | result |" "|---|---|---|---|---|---|---|"]

@@ -1,8 +1,8 @@
 # GOPAD
 
-GOPAD characterises the sky130 I/O pads with ngspice and writes the timing models that a timing engineer loads: a Liberty file per pad and corner and, in later releases, a supply-to-delay map and an SDF whose pad delays follow the supply that each pad instance sees. It follows the method of the paper "Full-Circuit SPICE Simulation Based Validation of Dynamic Delay Estimation" (Section II): core-side pins are driven by a real gate, off-path pins sit at their non-controlling values, and every number comes from the project's own ngspice runs.
+GOPAD characterises the sky130 I/O pads with ngspice and writes the timing models that a timing engineer loads: a Liberty file per pad and corner, a supply-to-delay map and, in later releases, an SDF whose pad delays follow the supply that each pad instance sees. It follows the method of the paper "Full-Circuit SPICE Simulation Based Validation of Dynamic Delay Estimation" (Section II): core-side pins are driven by a real gate, off-path pins sit at their non-controlling values, and every number comes from the project's own ngspice runs.
 
-The first slice characterises sky130_fd_io__top_gpiov2 at tt, 25 C, in push-pull mode (DM = 110, SLOW = 0, input buffer enabled). Every bench runs on the kit's layout of the pad, extracted with its wiring capacitance. Parts of the design that are not built yet are listed in `signoff/pending`.
+The first slice characterises sky130_fd_io__top_gpiov2 at tt, 25 C, in push-pull mode (DM = 110, SLOW = 0, input buffer enabled), and writes its supply-to-delay map at tt, 150 C. Every bench runs on the kit's layout of the pad, extracted with its wiring capacitance. Parts of the design that are not built yet are listed in `signoff/pending`.
 
 ## Set up and run
 
@@ -10,7 +10,7 @@ On a fresh machine, run these from the project's root, as root or with the Debia
 
 | command | what it does | what it writes |
 |---|---|---|
-| `./gopad run` | builds the default sample: netlists, delay and capacitance benches, direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30 | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/` |
+| `./gopad run` | builds the default sample: netlists, delay and capacitance benches, direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30, and the map of gpiov2 at tt_150C_1v80_3v30 with its unseen points | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/`, `build/map/` |
 | `make check` | runs the tests, the build, OpenSTA and Yosys on the written Liberty, the project's accuracy checks, `signoff run signoff/gopad.toml` and the pending-list check, and prints the core-seconds of every step, then its wall time against the budget of 45 minutes, its core-minutes, the number of cores and the average number of busy cores | `build/report/`, `build/signoff/gopad/` |
 
 Both commands find the kit in `$PDK_ROOT/$PDK`. When `PDK_ROOT` is unset they use /opt/pdk, and `PDK` defaults to sky130A, as `.ci/run` does.
@@ -28,7 +28,7 @@ Both commands find the kit in `$PDK_ROOT/$PDK`. When `PDK_ROOT` is unset they us
 | Yosys | maps a small design that instantiates the pad (`synth/map.ys`) |
 | signoff | the project's sign-off, see below |
 | sky130A in `$PDK_ROOT` | kit layout (`.mag`) and SPICE of the pads, SPICE of sky130_fd_sc_hd, device models, Magic and netgen set-up, kit Liberty header and LEF |
-| make, patch, gnuplot | the test command, fault copies and later report plots (Debian packages tcl, tcllib, make, patch, gnuplot-nox) |
+| make, patch, gnuplot | the test command, fault copies and the map report's plot (Debian packages tcl, tcllib, make, patch, gnuplot-nox) |
 
 ### signoff
 
@@ -59,6 +59,27 @@ Delay is measured at 50% of each pin's own rail and transition between 20% and 8
 
 Pin capacitance is the charge into the pin, from the start of the edge until the pin has settled within 1% of its final value, divided by the swing. The charge is read from a charge meter in the deck (a current-controlled current source into a 1 pF capacitor), because the `integ` measure of a 100 ps step was 1 to 3% off on a plain 5 fF capacitor. The direct run drives each pin from an ideal source that replays the shape and transition of the characterisation run's edge, and integrates over the same window. A straight ramp of the same 20-80% transition was tried first and differed by up to 6% on OUT and OE_N falling, because a buf_4 edge ends in a slower tail than a ramp and the pad's first stage takes Miller charge during that tail. Every deck integrates with Gear's method, as signoff's own decks do, because the replayed edges of the direct capacitance run and the dense time corners around the disable edges stalled the trapezoidal step.
 
+## Supply-to-delay map
+
+The map gives the delay and transition of OUT to PAD (rise and fall) and of OE_N to PAD (enable and disable, at both PAD levels) over three axes: the VDDIO droop, the VCCD droop and the external PAD load. Droop is (nominal - V) / nominal in percent, so a negative droop is an overvoltage. CI builds the map of gpiov2 at tt_150C_1v80_3v30, with SLOW = 0.
+
+| axis | `ci` grid | `full` grid |
+|---|---|---|
+| VDDIO droop (%) | -10, 0, 10 | -10, -5, 0, 5, 10, 15, 20 |
+| VCCD droop (%) | -10, 0, 10 | -10, -5, 0, 5, 10 |
+| PAD load (pF) | 5, 9, 12, 20, 30 | 1, 3, 6, 12, 25, 50, 100 |
+| corners | tt_150C_1v80_3v30 | tt_n40C, tt_025C, tt_125C and tt_150C, all at 1v80_3v30 |
+
+The `ci` load axis holds 9 and 20 pF besides the plan's 5, 12 and 30 pF. With three loads the unseen points found the PAD transitions up to 4.84% off the straight line between loads, above the 3% share of the 5% bound that interpolation may take, and with five loads the worst was 2.52% (side runs of this slice, recorded as B11 in the design review findings). `corners.tcl` lists the four unseen points of each grid, which lie on no grid value of any axis. `./gopad build --grid full` builds the full map at the four temperatures. It runs for several hours on 8 cores and is never part of CI.
+
+A map point is one transient of `decks/map.sp` that carries all six output edges, measured as the delay bench measures them. buf_4 drives OUT and OE_N with its own edge and no added capacitor, so the map has no slew axis (the Liberty tables hold the slew dependence at nominal supply). The gate and its input both come from the pad's drooped VCCD node. VDDIO_Q moves with VDDIO and VCCHIB with VCCD, while VDDA and VSWITCH stay at 3.3 V. Every threshold follows the drooped rail of its pin, so a PAD edge crosses at half of the drooped VDDIO. A map deck holds the three VCCD points of one load and one VDDIO droop and sets each point's supplies with `alter`, so its set-up is paid once.
+
+The map file is `build/map/CELL__CORNER.map`, a TSV file with one header line and one line a point. The header names the axes (`vddio_droop_pct`, `vccd_droop_pct`, `load_pf`) and then the values (`out_pad_rise_delay_ns`, `out_pad_rise_transition_ns` and so on; a disable has a delay only, because its transition is Liberty's scalar zero). Points run with the load fastest, then VCCD, then VDDIO. `lib/map.tcl` reads the file back and fails on a missing or repeated point, a missing column, a non-number or an axis that does not increase, naming the line. Its lookup is multilinear in the three axes. A lookup outside the grid fails with the axis and the value, and a value on a grid edge is inside to a relative tolerance of 1e-9, so 3.63 V (a droop of -10.000000000000004%) reads the -10% edge.
+
+PAD to IN and PAD to IN_H are not in the map yet, because their arcs are not built (`signoff/pending`).
+
+`tclsh tools/map_report.tcl reports/map.md` writes the map report and its plot from what `make check` leaves in `build/`.
+
 ## Results and checks
 
 | check | bound | code |
@@ -73,6 +94,9 @@ Pin capacitance is the charge into the pin, from the start of the edge until the
 | the disable tables of the full Liberty, written before any part is left out, against direct runs | 5% or 2 ps | `lib/check/arcs.tcl` (`make check-disable`) |
 | one delay point with the characterisation step against a 10 ps step | 1% | `lib/check/timestep.tcl` |
 | OpenSTA's OUT to PAD delay and transition at a characterised point, read with the port load less PAD's own capacitance | 0.5% | `lib/check/sta_load.tcl` |
+| every map delay and transition at 4 points that no grid value holds, against their own transients (`make check-unseen`) | 5% or 2 ps | `lib/check/unseen.tcl` |
+| one map point with the map's step against a 10 ps step (`make check-map-timestep`) | 1% | `lib/check/timestep.tcl --against map` |
+| the map file at its nominal point against the delay bench at the same load, whose pins buf_4 drives straight from a PWL source (`make check-map-bench`) | 0.5% | `lib/check/unseen.tcl --against delay_bench` |
 
 signoff's arcs check judges only the arcs that its input sequences show. With the short `vectors` sequence of `signoff/gopad.toml` its items cover the falling OUT to PAD edge; `lib/check/arcs.tcl` compares every other edge of the written Liberty with the direct runs.
 
