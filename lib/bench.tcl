@@ -197,6 +197,18 @@ proc ::gopad::bench::step_weight {step_ps} {
     return [expr {$step_ps < $::gopad::step_ps ? 2.2 : 1.0}]
 }
 
+# Template fields that the delay and map decks share
+proc ::gopad::bench::output_fields {pad corner load_pf th netlists waves} {
+    return [dict create \
+        CELL [dict get $pad cell] CORNER [dict get $corner name] LOAD_PF $load_pf \
+        MODELS [::gopad::kit::path models] PROCESS [dict get $corner process] \
+        PAD_NETLIST [dict get $netlists pad] DRIVER_NETLIST [dict get $netlists driver] \
+        DRIVER sky130_fd_sc_hd__buf_4 TEMP [dict get $corner temp] \
+        RAILS [rails $pad $corner] DUT [dut $pad {OUT OE_N PAD}] \
+        {*}[dict map {name wave} $waves {pwl $wave}] \
+        LOAD [format %gp $load_pf] PULL_OHM [dict get $th pull_ohm]]
+}
+
 # Delay deck for one load, looping over the drive settings
 proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps {}}} {
     if {$step_ps eq ""} {
@@ -225,15 +237,8 @@ proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps 
         }
         incr k
     }
-    set deck [fill delay.sp [dict create \
-        CELL [dict get $pad cell] CORNER [dict get $corner name] LOAD_PF $load_pf \
-        MODELS [::gopad::kit::path models] PROCESS [dict get $corner process] \
-        PAD_NETLIST [dict get $netlists pad] DRIVER_NETLIST [dict get $netlists driver] \
-        DRIVER sky130_fd_sc_hd__buf_4 TEMP [dict get $corner temp] \
-        RAILS [rails $pad $corner] DUT [dut $pad {OUT OE_N PAD}] \
-        {*}[dict map {name wave} $waves {pwl $wave}] \
-        DRIVE0 [format %gp [lindex $drives 0]] LOAD [format %gp $load_pf] VDDIO $vpad \
-        PULL_OHM [dict get $th pull_ohm] POINTS [join $points \n]]]
+    set deck [fill delay.sp [dict merge [output_fields $pad $corner $load_pf $th $netlists $waves] [dict create \
+        DRIVE0 [format %gp [lindex $drives 0]] VDDIO $vpad POINTS [join $points \n]]]]
     return [dict create deck $deck names $names cost [expr {$stop * [llength $drives] * [step_weight $step_ps]}]]
 }
 
@@ -321,15 +326,8 @@ proc ::gopad::bench::map_deck {pad corner load_pf points th netlists {step_ps {}
         }
         incr k
     }
-    set deck [fill map.sp [dict create \
-        CELL [dict get $pad cell] CORNER [dict get $corner name] LOAD_PF $load_pf \
-        MODELS [::gopad::kit::path models] PROCESS [dict get $corner process] \
-        PAD_NETLIST [dict get $netlists pad] DRIVER_NETLIST [dict get $netlists driver] \
-        DRIVER sky130_fd_sc_hd__buf_4 TEMP [dict get $corner temp] \
-        RAILS [rails $pad $corner] DUT [dut $pad {OUT OE_N PAD}] \
-        {*}[dict map {name wave} $waves {pwl $wave}] \
-        LOAD [format %gp $load_pf] VDDIO [dict get $corner vddio] \
-        PULL_OHM [dict get $th pull_ohm] POINTS [join $lines \n]]]
+    set deck [fill map.sp [dict merge [output_fields $pad $corner $load_pf $th $netlists $waves] [dict create \
+        VDDIO [dict get $corner vddio] POINTS [join $lines \n]]]]
     return [dict create deck $deck names $names cost [expr {[dict get $times stop] * [llength $points] * [step_weight $step_ps]}]]
 }
 

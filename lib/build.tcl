@@ -378,7 +378,7 @@ proc ::gopad::build::map_columns {} {
     return $columns
 }
 
-# Map rows of a list of jobs, each job with its core-seconds
+# Map rows of a list of jobs
 proc ::gopad::build::map_job_rows {padname cornername jobs} {
     set pad [::gopad::pads::load $padname]
     set corner [corner $cornername]

@@ -9,32 +9,7 @@ if {$out eq ""} {
     exit 2
 }
 
-# Whole text of a file, which must exist
-proc slurp {file} {
-    if {![file exists $file]} {
-        puts stderr "ci_report: $file is missing; run make check first"
-        exit 1
-    }
-    set f [open $file r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-# Rows of a tab-separated file with a header
-proc rows {file} {
-    set lines [split [string trimright [slurp $file] \n] \n]
-    set header [split [lindex $lines 0] \t]
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set row [dict create]
-        foreach name $header value [split $line \t] {
-            dict set row $name $value
-        }
-        lappend rows $row
-    }
-    return $rows
-}
+source [file join $root tools report_files.tcl]
 
 set commit [exec git rev-parse --short HEAD]
 set run "make check at commit $commit on [exec nproc] cores, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"

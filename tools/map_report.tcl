@@ -12,37 +12,7 @@ source [file join $root lib table.tcl]
 source [file join $root lib map.tcl]
 source [file join $root corners.tcl]
 
-# Whole text of a file, which must exist
-proc slurp {file} {
-    if {![file exists $file]} {
-        puts stderr "map_report: $file is missing; run make check first"
-        exit 1
-    }
-    set f [open $file r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-# Rows of a tab-separated file with a header
-proc rows {file} {
-    set lines [split [string trimright [slurp $file] \n] \n]
-    set header [split [lindex $lines 0] \t]
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $header]} {
-            puts stderr "map_report: $file: '$line' does not match its header"
-            exit 1
-        }
-        set row [dict create]
-        foreach name $header value $fields {
-            dict set row $name $value
-        }
-        lappend rows $row
-    }
-    return $rows
-}
+source [file join $root tools report_files.tcl]
 
 # Lines of a check report from its first table on, without its title
 proc body {file} {
