@@ -290,6 +290,8 @@ proc ::gopad::build::merge_jobs {padname cornername drives loads} {
     set drive [lindex $drives 1]
     set load [lindex $loads 1]
     set d [::gopad::bench::delay_deck $pad $corner $load [list $drive] $th [netlist_files $pad unmerged]]
+    # Price it as the unmerged netlist runs: a one-point deck took 196 core-s against 83 merged
+    dict set d cost [expr {[dict get $d cost] * 2.4}]
     return [list [job $padname $cornername merge merge_unmerged $d load $load drive $drive]]
 }
 

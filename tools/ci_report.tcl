@@ -79,17 +79,33 @@ foreach file [lsort [glob -nocomplain build/report/left_out_*.tsv]] {
 lappend lines ""
 
 # Capacitance and three-state checks: their summary lines
-foreach pattern {capacitance_*.md three_state_*.md disable.md timestep_*.md merge_*.md sta_load_*.md arcs.md} {
+foreach pattern {capacitance_*.md three_state_*.md disable.md timestep_*.md merge_*.md sta_load_*.md
+        unseen_*.md map_timestep_*.md map_bench_*.md arcs.md} {
     foreach file [lsort [glob -nocomplain build/report/$pattern]] {
         lappend lines "## [file rootname [file tail $file]]" ""
         foreach line [split [slurp $file] \n] {
-            if {[string match "The worst*" $line] || [string match "*miss*" $line] || [string match "Result*" $line]} {
+            if {[string match "The worst*" $line] || [string match "Worst*" $line] || [string match "The largest*" $line]
+                    || [string match "*miss*" $line] || [string match "Result*" $line]} {
                 lappend lines $line
             }
         }
         lappend lines ""
     }
 }
+
+# Core-seconds of the build's steps, from its pool
+set steps [dict create]
+foreach job [rows build/results/jobs_ci.tsv] {
+    set step [dict get $job step]
+    set before [expr {[dict exists $steps $step] ? [dict get $steps $step] : 0.0}]
+    dict set steps $step [expr {$before + [dict get $job core_s]}]
+}
+lappend lines "## Build steps" "" "The ngspice decks of the build's one pool, by step (the netlist step runs before the pool)." "" \
+    "| step | core-seconds | core-minutes |" "|---|---|---|"
+dict for {step core} $steps {
+    lappend lines [format "| %s | %.1f | %.1f |" $step $core [expr {$core / 60.0}]]
+}
+lappend lines ""
 
 # Core-seconds
 lappend lines "## Core time" "" "| step | core-seconds | wall seconds |" "|---|---|---|"

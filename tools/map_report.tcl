@@ -44,7 +44,7 @@ lappend lines "## Grid" "" "| axis | values | nominal |" "|---|---|---|" \
 set costs [rows [file join $results map_costs.tsv]]
 set jobs [rows build/results/jobs_ci.tsv]
 lappend lines "## Cost" "" \
-    "Each grid deck holds the VCCD points of one load and VDDIO droop, so its set-up is paid once for three points. The core-seconds a point below share that set-up out. Each unseen point is a deck of its own." "" \
+    "Each grid deck holds the VCCD points of one load and VDDIO droop, so its set-up is paid once for three points. The core-seconds a point below share that set-up out. Each unseen point is a deck of its own. Every deck ran in the build's one pool, up to one a core beside the Liberty's decks, so its time includes that load on the machine." "" \
     "| run | kind | points | load (pF) | core-s | core-s a point |" "|---|---|---|---|---|---|"
 set grid_core 0.0
 set grid_points 0
@@ -67,8 +67,9 @@ lappend lines "" [format "A map point cost %.1f core-seconds on average over the
     [expr {$grid_core / $grid_points}] $grid_points $share $pool [expr {100.0 * $share / $pool}]]
 if {[file exists build/report/check_total.tsv]} {
     set total [lindex [rows build/report/check_total.tsv] 0]
-    lappend lines [format "The whole of make check took %.1f minutes of wall time and %.1f core-minutes on %s cores." \
-        [expr {[dict get $total wall_s] / 60.0}] [expr {[dict get $total core_s] / 60.0}] [dict get $total cores]]
+    lappend lines [format "The whole of make check took %.1f minutes of wall time and %.1f core-minutes on %s cores, so the map and unseen steps were %.0f%% of its core-minutes." \
+        [expr {[dict get $total wall_s] / 60.0}] [expr {[dict get $total core_s] / 60.0}] [dict get $total cores] \
+        [expr {100.0 * $share / [dict get $total core_s]}]]
 }
 lappend lines ""
 

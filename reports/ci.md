@@ -1,6 +1,6 @@
 # CI report
 
-Written by tools/ci_report.tcl from the run of make check at commit 8db263c on 8 cores, 2026-12-21. Every figure below comes from that run.
+Written by tools/ci_report.tcl from the run of make check at commit b9fedbd on 8 cores, 2026-12-21. Every figure below comes from that run.
 
 ## Sign-off
 
@@ -10,22 +10,22 @@ signoff's last line:
 
 | check | status | seconds |
 |---|---|---|
-| lock | pass | 0.3 |
-| logic | open | 159.7 |
+| lock | pass | 0.0 |
+| logic | open | 115.3 |
 | liberty | pass | 1.4 |
-| arcs | pass | 947.3 |
-| reference | n/a | 0.8 |
+| arcs | pass | 905.1 |
+| reference | n/a | 0.7 |
 | spec | n/a | 0.0 |
 | rebuilt | n/a | 0.0 |
 | goals | n/a | 0.0 |
-| faults | pass | 0.7 |
+| faults | pass | 0.8 |
 
 ## signoff's arcs check, every judged point
 
 | item | Liberty (ps) | ngspice (ps) | error |
 |---|---|---|---|
-| delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 7132.3 | 7121.5 | +0.15% |
-| slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 3819.3 | 3821.5 | -0.06% |
+| delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 7132.3 | 7121.6 | +0.15% |
+| slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 3819.3 | 3821.6 | -0.06% |
 | delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 5855.0 | 5863.9 | -0.15% |
 | slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 2712.8 | 2755.1 | -1.54% |
 
@@ -35,10 +35,10 @@ The extracted netlist of each pad as the netlist step wrote it (transistor insta
 
 | cell | what | transistors | fingers | count |
 |---|---|---|---|---|
-| sky130_fd_io__top_gpiov2 | raw | 1799 | 1799 | 18328 |
+| sky130_fd_io__top_gpiov2 | raw | 1799 | 1799 | 18329 |
 | sky130_fd_io__top_gpiov2 | unmerged | 1799 | 1799 | 10789 |
 | sky130_fd_io__top_gpiov2 | merged | 961 | 1799 | 10789 |
-| sky130_fd_io__top_gpiov2 | zero_capacitor |  |  | 7377 |
+| sky130_fd_io__top_gpiov2 | zero_capacitor |  |  | 7378 |
 | sky130_fd_io__top_gpiov2 | floating_metal |  |  | 156 |
 | sky130_fd_io__top_gpiov2 | tapless_well |  |  | 1 |
 | sky130_fd_io__top_gpiov2 | mesh_capacitor |  |  | 41 |
@@ -76,7 +76,7 @@ The median abs error of all 120 delays and slews is 6.76%, against the specifica
 | ENABLE_INP_H | rise | 11.755 | 12.603 | rise_capacitance | -6.73% |
 | ENABLE_INP_H | fall | 11.570 | 12.006 | fall_capacitance | -3.63% |
 | ENABLE_VDDA_H | rise | 39.702 | 33.093 | rise_capacitance | +19.97% |
-| ENABLE_VDDA_H | fall | 39.557 | 32.927 | fall_capacitance | +20.14% |
+| ENABLE_VDDA_H | fall | 39.558 | 32.927 | fall_capacitance | +20.14% |
 | ENABLE_VDDIO | rise | 63.615 | 52.525 | rise_capacitance | +21.11% |
 | ENABLE_VDDIO | fall | 63.140 | 51.413 | fall_capacitance | +22.81% |
 | ENABLE_VSWITCH_H | rise | 33.095 | 28.245 | rise_capacitance | +17.17% |
@@ -138,20 +138,56 @@ Result: pass
 0 of 4 values miss.
 Result: pass
 
+## unseen_tt_150C_1v80_3v30
+
+Worst value: point u1, out_pad rise transition_ns, error +83.14 ps (+2.52%), 0.50 of the allowed 165.25 ps.
+Worst delay: point u1, oe_pad_disable rise delay_ns, error +26.10 ps (+0.97%), 0.19 of the allowed 134.69 ps.
+Worst transition: point u1, out_pad rise transition_ns, error +83.14 ps (+2.52%), 0.50 of the allowed 165.25 ps.
+The largest error is 2.52%, within the 3% share of the bound that interpolation may take. This share is reported only and does not change the result.
+0 of 40 values miss.
+Result: pass
+
+## map_timestep_tt_150C_1v80_3v30
+
+0 of 10 values miss.
+Result: pass
+
+## map_bench_tt_150C_1v80_3v30
+
+Worst value: point delay_bench, out_pad rise delay_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 32.99 ps.
+Worst delay: point delay_bench, out_pad rise delay_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 32.99 ps.
+Worst transition: point delay_bench, out_pad rise transition_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 14.75 ps.
+0 of 10 values miss.
+Result: pass
+
 ## arcs
 
 0 value(s) miss the bound of 5% or 2 ps.
 Result: pass
 
+## Build steps
+
+The ngspice decks of the build's one pool, by step (the netlist step runs before the pool).
+
+| step | core-seconds | core-minutes |
+|---|---|---|
+| delay | 1116.5 | 18.6 |
+| capacitance | 278.6 | 4.6 |
+| direct | 193.0 | 3.2 |
+| timestep | 167.8 | 2.8 |
+| merge | 166.4 | 2.8 |
+| map | 4138.8 | 69.0 |
+| unseen | 337.1 | 5.6 |
+
 ## Core time
 
 | step | core-seconds | wall seconds |
 |---|---|---|
-| test | 5.6 | 6.9 |
-| build | 1918.3 | 430.5 |
-| read | 0.1 | 0.1 |
+| test | 5.0 | 6.3 |
+| build | 6521.3 | 1044.0 |
+| read | 0.1 | 0.2 |
 | accuracy | 0.5 | 0.5 |
-| signoff | 951.6 | 948.9 |
+| signoff | 909.0 | 906.7 |
 | arcs | 0.1 | 0.1 |
 
-make check took 23.1 minutes of wall time against a budget of 45, and used 47.9 core-minutes on 8 cores, 2.1 busy cores on average.
+make check took 32.6 minutes of wall time against a budget of 45, and used 123.9 core-minutes on 8 cores, 3.8 busy cores on average.
