@@ -338,7 +338,8 @@ proc ::gopad::build::middle {axis} {
     return [lindex $axis [expr {[llength $axis] / 2}]]
 }
 
-# Step: map, one deck a load and VDDIO droop holding every VCCD droop, and one point again at a 10 ps step
+# Step: map, one deck a load and VDDIO droop holding every VCCD droop, one point again at a 10 ps
+#   step, and the delay bench at that point's load and nominal supply
 proc ::gopad::build::map_jobs {padname cornername spec} {
     set pad [::gopad::pads::load $padname]
     set corner [corner $cornername]

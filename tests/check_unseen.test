@@ -198,9 +198,9 @@ test unseen-3.7 {a point on a grid value} -body {
     garbled on_grid.tsv
 } -result {1 {on_grid.tsv: point u2 (line 8) sits on the map's vccd_droop_pct value 0.0, so it is not unseen}}
 
-test unseen-3.8 {a map column that no row checks} -body {
+test unseen-3.8 {rows left out at every point, which would leave two map columns unchecked} -body {
     garbled unchecked.tsv
-} -result {1 {unchecked.tsv: no direct row checks the map's column(s) oe_pad_enable_fall_delay_ns, oe_pad_enable_fall_transition_ns of gpiov2.map}}
+} -result {1 {unchecked.tsv: point u1 (line 2) has no oe_pad_enable fall row}}
 
 test unseen-3.9 {a disable row with a transition} -body {
     garbled disable_transition.tsv
@@ -319,6 +319,13 @@ test unseen-5.3 {a tighter limits file turns the 4% value into a miss} -body {
 test unseen-5.4 {a garbled table exits 2 and writes no report} -body {
     command repeated.tsv
 } -result {2 {}}
+
+test unseen-3.18 {a point without one of its rows, while another point has it} -body {
+    set rows [concat [rows_at $map u1 $u1] [lrange [rows_at $map u2 {6 -7 20}] 0 end-1]]
+    set n 2
+    set rows [lmap row $rows {dict set row line [incr n]}]
+    ::gopad::check::unseen::compare $map $rows $limits
+} -returnCodes error -result {point u2 (line 9) has no oe_pad_disable fall row}
 
 puts "unseen: the delay bench at a grid point"
 

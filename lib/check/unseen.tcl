@@ -102,6 +102,17 @@ proc ::gopad::check::unseen::points {rows} {
             }
         }
     }
+
+    # Every edge of every arc at each point
+    foreach name $names {
+        foreach arc $arcs {
+            foreach edge $edges {
+                if {![dict exists $seen [list $name $arc $edge]]} {
+                    error "point $name (line [dict get $points $name line]) has no $arc $edge row"
+                }
+            }
+        }
+    }
     return $points
 }
 
