@@ -2,8 +2,17 @@
 TCLSH ?= tclsh
 TIMED := tools/timed
 CELL := sky130_fd_io__top_gpiov2
-CORNERS := tt_025C_1v80_3v30
+CORNERS := tt_025C_1v80_3v30 tt_150C_1v80_3v30
+# Corners with a kit Liberty to compare with, and the corner of the one-point checks
+KIT_CORNERS := tt_025C_1v80_3v30
+POINT_CORNER := tt_025C_1v80_3v30
 MAP_CORNERS := tt_150C_1v80_3v30
+# signoff reads the Liberty only, so the first build makes just what the Liberty holds, and the
+# second, beside signoff, every other deck; signoff runs its simulations one after another, so
+# the second build leaves it one core
+LIBERTY_STEPS := netlist,delay,capacitance,liberty
+OTHER_STEPS := capacitance,direct,timestep,merge,map,unseen
+MAP_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
 LIBERTY = $(wildcard build/liberty/*.lib)
 RESULTS := build/results/gpiov2
 
@@ -18,12 +27,16 @@ export PDK_ROOT PDK
 check:
 	mkdir -p build/report && date +%s.%N > build/report/check_start
 	tools/setup
-	rm -f build/report/core_seconds.tsv
+	rm -f build/report/core_seconds.tsv build/results/jobs_ci.tsv
 	$(TIMED) test $(MAKE) --no-print-directory test
-	$(TIMED) build ./gopad build --grid ci
+	$(TIMED) liberty ./gopad build --grid ci --steps $(LIBERTY_STEPS) --decks liberty
 	$(TIMED) read $(MAKE) --no-print-directory read synth
+	@echo "signoff runs beside the second build on its own core; its output follows when both have ended"
+	@( $(TIMED) signoff $(MAKE) --no-print-directory signoff > build/report/signoff_run.log 2>&1 ) & signoff=$$!; \
+	  $(TIMED) build env GOPAD_JOBS=$(MAP_JOBS) ./gopad build --grid ci --steps $(OTHER_STEPS); build=$$?; \
+	  wait $$signoff; status=$$?; cat build/report/signoff_run.log; \
+	  test $$build -eq 0 && test $$status -eq 0
 	$(TIMED) accuracy $(MAKE) --no-print-directory accuracy
-	$(TIMED) signoff $(MAKE) --no-print-directory signoff
 	$(TIMED) arcs $(MAKE) --no-print-directory check-arcs
 	$(MAKE) --no-print-directory check-pending
 	$(TCLSH) tools/core_total.tcl build/report/core_seconds.tsv build/report/check_start
@@ -44,7 +57,7 @@ accuracy: check-kit check-capacitance check-three-state check-disable check-time
 	check-unseen check-map-timestep check-map-bench
 
 check-kit:
-	@for c in $(CORNERS); do \
+	@for c in $(KIT_CORNERS); do \
 	  $(TCLSH) lib/check/kit.tcl --liberty build/liberty/$(CELL)__$$c.lib --report build/report/kit_$$c.md --netlist extracted || exit 1; \
 	done
 
@@ -60,13 +73,13 @@ check-three-state:
 	done
 
 check-timestep:
-	@for c in $(CORNERS); do \
+	@for c in $(POINT_CORNER); do \
 	  $(TCLSH) lib/check/timestep.tcl --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/timestep.tsv --report build/report/timestep_$$c.md || exit 1; \
 	done
 
 # The merged extracted netlist against the unmerged one at one delay point
 check-merge:
-	@for c in $(CORNERS); do \
+	@for c in $(POINT_CORNER); do \
 	  $(TCLSH) lib/check/timestep.tcl --against unmerged --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/merge.tsv --report build/report/merge_$$c.md || exit 1; \
 	done
 

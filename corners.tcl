@@ -1,12 +1,19 @@
 # Corners and grids
 namespace eval ::gopad {}
 
-# Corner: process, temperature, core and I/O supply, kit corner of the same process
+# Corner: process, temperature, core and I/O supply, kit corner of the same process, and the
+# stretch of the delay bench's spacings (every spacing between edges, and the spacings before
+# its disable edges with the lead of their pulls)
+#   PAD settles more slowly when hot. At 150 C the unstretched spacings left PAD up to 7.9% of
+#   VDDIO off its rail before the OUT edges, and a stretch of 1.5 before the disable edges left
+#   it 1.38% off when a pull came on (5 pF). At 25 C only the spacings before the disable edges
+#   needed stretching. Each pair is the least tried at 5 and 30 pF with which PAD settled
+#   before every edge and pull.
 set ::gopad::corners {
-    tt_n40C_1v80_3v30 {process tt temp -40 vccd 1.8 vddio 3.3 kit {}}
-    tt_025C_1v80_3v30 {process tt temp 25  vccd 1.8 vddio 3.3 kit tt_tt_025C_1v80_3v30}
-    tt_125C_1v80_3v30 {process tt temp 125 vccd 1.8 vddio 3.3 kit {}}
-    tt_150C_1v80_3v30 {process tt temp 150 vccd 1.8 vddio 3.3 kit {}}
+    tt_n40C_1v80_3v30 {process tt temp -40 vccd 1.8 vddio 3.3 kit {} stretch {1.0 1.3}}
+    tt_025C_1v80_3v30 {process tt temp 25  vccd 1.8 vddio 3.3 kit tt_tt_025C_1v80_3v30 stretch {1.0 1.3}}
+    tt_125C_1v80_3v30 {process tt temp 125 vccd 1.8 vddio 3.3 kit {} stretch {1.5 2.0}}
+    tt_150C_1v80_3v30 {process tt temp 150 vccd 1.8 vddio 3.3 kit {} stretch {1.5 2.0}}
 }
 
 # Grids: capacitor between the driving gate and the pin, external PAD load, and the map
@@ -15,7 +22,7 @@ set ::gopad::corners {
 set ::gopad::grids {
     ci {
         pads {gpiov2}
-        corners {tt_025C_1v80_3v30}
+        corners {tt_025C_1v80_3v30 tt_150C_1v80_3v30}
         drive_pf {0 0.24 0.50}
         load_pf {5 12 20 30}
         map {
@@ -36,7 +43,7 @@ set ::gopad::grids {
     }
     full {
         pads {gpiov2}
-        corners {tt_025C_1v80_3v30}
+        corners {tt_n40C_1v80_3v30 tt_025C_1v80_3v30 tt_125C_1v80_3v30 tt_150C_1v80_3v30}
         drive_pf {0 0.24 0.50}
         load_pf {5 12 20 30}
         map {

@@ -17,6 +17,7 @@
 {LOAD_LINE}
 
 .control
+{SETUP}
 tran {STEP} {STOP}
 {MEASURES}
 .endc

@@ -58,8 +58,11 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
      - ``pf_as_ff`` rebuilds only the Liberty from built results and fails
        ``make check-capacitance``. The fault copy reuses the netlist and
        the results already built.
-     - signoff's ``faults`` check of the CI build. ``out_gate_length`` and
-       ``droop_sign`` are not built yet.
+     - signoff's ``faults`` check of the CI build. ``out_gate_length``
+       reruns the netlist step on the extraction already built
+       (``--reuse extraction``), OUT's one capacitance deck and the Liberty
+       step with one job, 75 s in a side run. ``droop_sign`` is not built
+       yet.
    * - R5
      - The droop-sign fault crashed on a grid edge instead of failing on a
        value.
@@ -75,11 +78,18 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
    * - R6
      - The 150 C corner had no gate.
      - high
-     - CI builds the map of gpiov2 at 150 C and gates it on every landing.
-       The Liberty at 150 C and its signoff corner are not built yet.
-     - ``make check-unseen``, ``make check-map-timestep`` and ``make
-       check-map-bench`` in every CI run; the Liberty corner is not built yet
-       (``plan:corner:tt_150C_1v80_3v30``).
+     - CI builds gpiov2 at 150 C as well as 25 C: the same arcs and
+       capacitances in a Liberty of its own, and the map. The Liberty's
+       ``comment`` flags 150 C as model extrapolation, because the kit's
+       Liberty files of the pad span -40 to 100 C only, and the CI and
+       capacitance reports repeat the flag. ``signoff/gopad.toml`` has
+       both corners, so signoff judges both on every landing.
+     - signoff's ``liberty`` and ``arcs`` items of both corners in
+       ``report.json``; ``make check-capacitance``, ``check-three-state``
+       and ``check-sta-load`` at both corners; ``make check-unseen``,
+       ``check-map-timestep`` and ``check-map-bench``;
+       ``tests/liberty.test`` (liberty-3.11 to 3.11.2, the flag at 150 C
+       and 125 C and none at 25 C).
    * - R7
      - A straight line in load misses the driver's knee near 12 pF.
      - high
@@ -112,8 +122,10 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
        from a charge meter inside the deck, because the ``integ`` measure on
        a 100 ps step was 1 to 3% off on a plain 5 fF capacitor; the meter
        reads that capacitor exactly (``tests/bench.test``).
-     - ``lib/check/capacitance.tcl`` on the CI build. FILT_IN_H of xres4v2 is
-       not built yet.
+     - ``lib/check/capacitance.tcl`` on the CI build at both corners, for
+       the Liberty's values and for the held and buffer-off cases, each
+       against its own direct run. FILT_IN_H of xres4v2 and its two edge
+       rates are not built yet (``plan:pad:sky130_fd_io__top_xres4v2``).
    * - R10
      - The release run was priced by point counts.
      - medium
@@ -413,3 +425,51 @@ that showed it.
        at 15 pF), and every delay within 0.97%.
      - ``make check-unseen`` in every CI run, whose report states the
        largest error against the 3% share.
+   * - B12
+     - The delay bench's fixed spacing let PAD start an edge, or meet a
+       pull, before it had settled. Side runs of the 5 pF delay deck at
+       150 C with every spacing 1.5 times longer moved the OUT to PAD rise
+       transition from 2.590 to 2.414 ns (-6.8%, fastest drive) and from
+       2.783 to 2.414 ns (-13.3%, 0.5 pF drive), the enable fall
+       transition by -13.2% and -18.2%, and the disable delays by +4.9% to
+       +14.6%, because the pull of the next disable edge came on during the
+       tail of the edge before it. At 25 C the low disable delay moved by
+       +3.9% (2.273 to 2.362 ns). Every reference shared the spacing, so
+       no check saw it.
+     - high
+     - Each delay, map and unseen run reads PAD before every edge and before
+       each pull comes on, and stops unless PAD lies within 1% of VDDIO of
+       its rail and moved less than 0.5% in the last 0.5 ns before a
+       disable edge. Side runs with that check found the old spacing at
+       25 C 4.3% and 18.8% off the low rail when the pull-up came on (5 pF),
+       and at 150 C up to 7.9% off before the OUT edges. Each corner now
+       gives two stretch factors (``corners.tcl``): 1.0 and 1.3 at 25 C,
+       1.5 and 2.0 at 150 C, the least tried with which every check held
+       at 5 and 30 pF.
+     - ``bench::settle_check`` in every delay, map and unseen run of the CI
+       build; ``tests/bench.test`` (bench-2.5.1 to 2.5.8, just past and
+       just inside each limit in both senses, at a drooped VDDIO, and the
+       stretch factors).
+   * - B13
+     - The Miller part of a falling edge reads close to zero for most core
+       pins (OUT: 2.530 fF rising, 0.126 fF falling, side run of the
+       capacitance step at 25 C), while the charge of a state change is
+       the same both ways. The driving gate settles the pin within 1%
+       before the first stage's output has finished its rising swing, so
+       most of that charge flows after the window and is reported as
+       later charge (OUT falling: 6.55 fC switching against 0.84 fC held).
+     - low
+     - None to the method, which integrates to the pin's settling, as the
+       delay that the gate sees depends only on the charge it moves during
+       its own edge. The capacitance report gives both edges of every pin.
+     - ``reports/capacitance.md``.
+   * - B14
+     - Magic writes the coupling capacitors of two extractions of the same
+       layout in different orders and with one zero capacitor more or less
+       (7376 and 7377 dropped in two runs), so two builds are not byte for
+       byte the same. The Liberty figures of the two builds differed by at
+       most 1e-5 relative.
+     - low
+     - The committed Liberty samples are compared within the ``rebuilt``
+       check's 1%, which holds that difference.
+     - signoff's ``rebuilt`` check in every CI run.

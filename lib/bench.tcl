@@ -51,7 +51,8 @@ proc ::gopad::bench::rail_voltage {pad corner rail} {
 }
 
 # Pad instance: driven pins on their own nets, off-path pins tied, the rest open
-proc ::gopad::bench::dut {pad driven} {
+#   extra: nodes of ports that a derived subcircuit appends, such as the held netlist's clamps
+proc ::gopad::bench::dut {pad driven {extra {}} {cell {}}} {
     set nodes {}
     foreach port [dict get $pad ports] {
         if {[dict exists $pad rails $port]} {
@@ -67,7 +68,10 @@ proc ::gopad::bench::dut {pad driven} {
             lappend nodes open_[node $port]
         }
     }
-    return "xdut [join $nodes] [dict get $pad cell]"
+    if {$cell eq ""} {
+        set cell [dict get $pad cell]
+    }
+    return "xdut [join [concat $nodes $extra]] $cell"
 }
 
 # A time in ns as SPICE text, to 10 fs
@@ -86,20 +90,42 @@ proc ::gopad::bench::pwl {pairs} {
 
 # Event times of the delay bench, in ns
 #   The pull of a disable edge comes on lead ns before it, so that the driver's rail current
-#   has settled through a few time constants of the driver and the load by the edge
-proc ::gopad::bench::delay_times {load_pf} {
-    set half [expr {6.0 + 0.45 * $load_pf}]
-    set lead [expr {1.0 + 0.15 * $load_pf}]
+#   has settled through a few time constants of the driver and the load by the edge. A slow
+#   corner stretches the spacings: the first factor every spacing between edges, the second
+#   the two spacings that end in a disable edge and the lead, so that PAD settles after the
+#   edge before until its pull comes on, and again under the pull. delay_rows stops a run in
+#   which PAD had not settled.
+proc ::gopad::bench::delay_times {load_pf {stretch {1.0 1.0}}} {
+    if {[llength $stretch] != 2} {
+        error "the delay bench's stretch is '$stretch', not two factors"
+    }
+    lassign $stretch spread hold
+    foreach factor $stretch {
+        if {![string is double -strict $factor] || $factor < 1.0} {
+            error "the delay bench's stretch is '$stretch', not two factors of at least 1"
+        }
+    }
+    set half [expr {$spread * (6.0 + 0.45 * $load_pf)}]
+    set held [expr {$hold * (6.0 + 0.45 * $load_pf)}]
+    set lead [expr {$hold * (1.0 + 0.15 * $load_pf)}]
     set window 5.0
     set e1 1.0
     set e2 [expr {$e1 + $half}]
     set e3 [expr {$e2 + $half}]
-    set e4 [expr {$e3 + $half}]
+    set e4 [expr {$e3 + $held}]
     set e5 [expr {$e4 + $window}]
     set e6 [expr {$e5 + 3.5}]
-    set e7 [expr {$e6 + $half}]
+    set e7 [expr {$e6 + $held}]
     set stop [expr {$e7 + $window}]
     return [dict create e1 $e1 e2 $e2 e3 $e3 e4 $e4 e5 $e5 e6 $e6 e7 $e7 stop $stop lead $lead]
+}
+
+# Spacing factor of the delay bench at a corner
+proc ::gopad::bench::stretch {corner} {
+    if {![dict exists $corner stretch]} {
+        error "corner [dict get $corner name] gives no stretch of the delay bench's spacing"
+    }
+    return [dict get $corner stretch]
 }
 
 # Control lines measuring one point of the delay bench
@@ -150,8 +176,44 @@ proc ::gopad::bench::delay_point {k times vpin vpad th} {
         lappend lines "meas tran tc_${name}_$k when v(oe_n)=$pm rise=1 td=$td"
         lappend lines "meas tran vb_${name}_$k find v(pad) at=$at"
         lappend lines "meas tran ve_${name}_$k find v(pad) at=[ns [expr {$start + $window - 0.1}]]"
+        lappend lines "meas tran g_${name}_$k find v(pad) at=[ns [expr {$start - 0.6}]]"
+    }
+
+    # PAD before each edge and before each pull comes on, for the check that it had settled
+    foreach {name at} [list en_rise $e1 out_fall $e2 out_rise $e3 en_fall $e6 \
+            pull_high [expr {$e4 - $lead}] pull_low [expr {$e7 - $lead}]] {
+        lappend lines "meas tran g_${name}_$k find v(pad) at=[ns [expr {$at - 0.1}]]"
     }
     return $lines
+}
+
+# PAD's level before each guarded moment of the delay bench: low, high, or steady before a disable edge
+proc ::gopad::bench::settle_levels {} {
+    return {en_rise low out_fall high out_rise low en_fall high pull_high high pull_low low
+        dis_high steady dis_low steady}
+}
+
+# Check that PAD had settled before each edge and each pull of one point
+#   PAD must lie within 1% of VDDIO of its rail, and move less than 0.5% of VDDIO over the
+#   last 0.5 ns before a disable edge, while the pull holds it against the driver.
+proc ::gopad::bench::settle_check {dir k values vpad} {
+    foreach {name level} [settle_levels] {
+        set v [dict get $values g_${name}_$k]
+        switch -- $level {
+            low { set off [expr {abs($v)}]; set limit 0.01 }
+            high { set off [expr {abs($vpad - $v)}]; set limit 0.01 }
+            steady {
+                set off [expr {abs([dict get $values vb_${name}_$k] - $v)}]
+                set limit 0.005
+            }
+        }
+        if {$off > $limit * $vpad} {
+            set what [expr {$level eq "steady" ? "still moving by [format %.4g $off] V in the last 0.5 ns" :
+                "at [format %.4g $v] V, not within [expr {100 * $limit}]% of its $level rail"}]
+            error "run $dir point $k: PAD is $what before [string map {_ " "} $name];\
+                the bench's spacing is too short for this corner (see its stretch in corners.tcl)"
+        }
+    }
 }
 
 # Measure names of one delay point
@@ -162,6 +224,9 @@ proc ::gopad::bench::delay_names {k} {
     }
     foreach name {dis_high dis_low} {
         lappend names s_${name}_$k i_${name}_$k d_${name}_$k tc_${name}_$k vb_${name}_$k ve_${name}_$k
+    }
+    foreach {name level} [settle_levels] {
+        lappend names g_${name}_$k
     }
     return $names
 }
@@ -214,7 +279,7 @@ proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps 
     if {$step_ps eq ""} {
         set step_ps $::gopad::step_ps
     }
-    set times [delay_times $load_pf]
+    set times [delay_times $load_pf [stretch $corner]]
     dict with times {}
     set vpin [dict get $corner vccd]
     set vpad [dict get $corner vddio]
@@ -250,6 +315,7 @@ proc ::gopad::bench::delay_rows {dir load_pf drives values vpad pull_ohm {first 
         set v [lmap name [delay_names $k] {dict get $values $name}]
         lassign $v sr_en dr_en tr_en sf_out df_out tf_out sr_out dr_out tr_out sf_en df_en tf_en \
             s_dh i_dh d_dh tc_dh vb_dh ve_dh s_dl i_dl d_dl tc_dl vb_dl ve_dl
+        settle_check $dir $k $values $vpad
         # The driver must hold PAD against the pull before a disable edge
         set pull [expr {$vpad / $pull_ohm}]
         if {!($i_dh < -0.5 * $pull)} {
@@ -302,7 +368,7 @@ proc ::gopad::bench::map_deck {pad corner load_pf points th netlists {step_ps {}
     if {![llength $points]} {
         error "map deck at $load_pf pF holds no point"
     }
-    set times [delay_times $load_pf]
+    set times [delay_times $load_pf [stretch $corner]]
     set waves [delay_waves $times 1]
     set lines {}
     set names {}
@@ -384,12 +450,22 @@ proc ::gopad::bench::meter {net sense {gain 1}} {
         "iq_$net 0 q_$net 1m"]
 }
 
+# Case of each capacitance set: the Liberty keeps switching for core pins and buffer_on for PAD
+proc ::gopad::bench::capacitance_case {set} {
+    set cases {core switching held held pad buffer_on pad_off buffer_off}
+    if {![dict exists $cases $set]} {
+        error "capacitance set '$set' is none of [join [dict keys $cases] {, }]"
+    }
+    return [dict get $cases $set]
+}
+
 # Pins whose capacitance is measured, with the level each is held at
 proc ::gopad::bench::capacitance_pins {pad set} {
     set pins {}
+    set padset [expr {[capacitance_case $set] in {buffer_on buffer_off}}]
     dict for {pin info} [dict get $pad pins] {
         set class [dict get $info class]
-        if {$set eq "pad"} {
+        if {$padset} {
             if {$class eq "pad"} {
                 lappend pins $pin
             }
@@ -400,18 +476,69 @@ proc ::gopad::bench::capacitance_pins {pad set} {
     return $pins
 }
 
+# Clamp lines of one pin's first stage: each net through a switch that closes only over the pin's slot
+#   The switch closes before the first edge and opens after the second has settled, both while
+#   no pin moves. Each source takes its net's operating-point value, set by alter before the
+#   transient, so that closing the switch moves no charge.
+proc ::gopad::bench::clamp_lines {pin nets ports t1 t3} {
+    set net [node $pin]
+    set lines [list "vctl_$net ctl_$net 0 pwl([pwl [list 0 0 [expr {$t1 - 0.4}] 0 [expr {$t1 - 0.38}] 1 \
+        [expr {$t3 - 0.06}] 1 [expr {$t3 - 0.04}] 0]])"]
+    set setup {}
+    set measures {}
+    set names {}
+    set held {}
+    set i 0
+    foreach first $nets {
+        set port fs_[lsearch -exact $ports $first]
+        set name ${net}_$i
+        lappend lines "scl_$name $port cl_$name ctl_$net 0 swclamp" "vcl_$name cl_$name 0 0"
+        # Write the clamp value while the operating point is the current plot
+        lappend setup "let cv_$name = v($port)" "alter vcl_$name dc = \$&cv_$name" \
+            "echo \"cv_$name = \$&cv_$name\" >> measures.txt"
+        lappend measures "meas tran fb_$name find v($port) at=[ns [expr {$t1 - 0.45}]]" \
+            "echo \"fb_$name = \$&fb_$name\" >> measures.txt"
+        lappend names cv_$name fb_$name
+        lappend held [list $pin $first $name]
+        incr i
+    }
+    return [dict create lines $lines setup $setup measures $measures names $names held $held]
+}
+
 # Capacitance deck: every pin of a set pulsed in turn
-#   set: core (OE_N = 0) or pad (OE_N = 1, input buffer on)
+#   set: core (OE_N = 0), held (core with each pin's first stage clamped over its slot),
+#   pad (OE_N = 1, input buffer on) or pad_off (OE_N = 1, INP_DIS = 1)
 #   method: gate (core pins by buf_4, others by PWL) or direct (ideal PWL of the given 20-80% transitions)
-proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} {
+#   opts: ports and pins, the clamp ports of the held netlist in order and each pin's nets (held
+#   set only); only, the pins to pulse (default: every pin of the set)
+proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {opts {}}} {
     set slot 4.0
     set start 1.0
+    set case [capacitance_case $set]
     set pins [capacitance_pins $pad $set]
+    if {[dict exists $opts only]} {
+        set pins [lmap pin $pins {expr {$pin in [dict get $opts only] ? $pin : [continue]}}]
+    }
     set sources [list "vqref qref 0 1e6"]
+    set setup {}
     set meters {}
     set measures {}
     set names {}
     set driven {}
+    set clamps {}
+    set extra {}
+    set cell {}
+    if {$case eq "held"} {
+        foreach key {ports pins} {
+            if {![dict exists $opts $key]} {
+                error "the held set needs the first stage of each pin ($key)"
+            }
+        }
+        set ports [dict get $opts ports]
+        set extra [lmap first $ports {format fs_%d [lsearch -exact $ports $first]}]
+        set cell [dict get $netlists held_cell]
+        lappend sources ".model swclamp sw vt=0.5 vh=0.1 ron=1 roff=1e12"
+    }
     set lo [expr {[dict get $th slew_lower_pct] / 100.0}]
     set hi [expr {[dict get $th slew_upper_pct] / 100.0}]
     set k 0
@@ -427,6 +554,14 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
         set t3 [expr {$t2 + $slot}]
         set v0 [expr {$held * $volts}]
         set v1 [expr {(1 - $held) * $volts}]
+        if {$case eq "held" && [dict exists $opts pins $pin] && [llength [dict get $opts pins $pin]]} {
+            set c [clamp_lines $pin [dict get $opts pins $pin] $ports $t1 $t3]
+            lappend sources {*}[dict get $c lines]
+            lappend setup {*}[dict get $c setup]
+            lappend measures {*}[dict get $c measures]
+            lappend names {*}[dict get $c names]
+            lappend clamps {*}[dict get $c held]
+        }
         # First edge leaves the held level, second returns to it
         set first [expr {$held ? "fall" : "rise"}]
         set second [expr {$held ? "rise" : "fall"}]
@@ -499,24 +634,33 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists} 
         }
         incr k
     }
+    if {$k == 0} {
+        error "capacitance set $set holds no pin to measure"
+    }
     set stop [expr {$start + 2 * $k * $slot + 1}]
     # Keep every pin's waveform for the direct run's sources
     set columns [lmap pin $driven {node $pin}]
     lappend measures "set wr_singlescale" "wrdata pins.txt [join [lmap net $columns {format v(%s) $net}]]"
-    # Off-path pins keep their values; PAD holds the driver off for the pad set
+    # Off-path pins keep their values; PAD holds the driver off for the pad sets
     set dutpad $pad
-    if {$set eq "pad"} {
+    if {$case in {buffer_on buffer_off}} {
         dict set dutpad pins OE_N value 1
     }
+    if {$case eq "buffer_off"} {
+        dict set dutpad pins INP_DIS value 1
+    }
+    set padnetlist [dict get $netlists [expr {$case eq "held" ? "held" : "pad"}]]
     set deck [fill capacitance.sp [dict create \
         CELL [dict get $pad cell] CORNER [dict get $corner name] METHOD "$set $method" \
         MODELS [::gopad::kit::path models] PROCESS [dict get $corner process] \
-        PAD_NETLIST [dict get $netlists pad] DRIVER_NETLIST [dict get $netlists driver] \
+        PAD_NETLIST $padnetlist DRIVER_NETLIST [dict get $netlists driver] \
         TEMP [dict get $corner temp] RAILS [rails $pad $corner] \
-        SOURCES [join $sources \n] DUT [dut $dutpad [lsort -unique [concat $driven PAD]]] \
-        LOAD_LINE [expr {$set eq "pad" ? "* PAD is driven by its own source" : "cload pad 0 5p"}] \
+        SOURCES [join $sources \n] DUT [dut $dutpad [lsort -unique [concat $driven PAD]] $extra $cell] \
+        LOAD_LINE [expr {$case in {buffer_on buffer_off} ? "* PAD is driven by its own source" : "cload pad 0 5p"}] \
+        SETUP [expr {[llength $setup] ? [join [concat op $setup] \n] : "* no clamps to set"}] \
         STEP [set ::gopad::step_ps]p STOP [ns $stop] MEASURES [join [concat $meters $measures] \n]]]
-    return [dict create deck $deck names $names edges $edges cost $stop pins $driven slot $slot]
+    return [dict create deck $deck names $names edges $edges cost $stop pins $driven slot $slot \
+        case $case clamps $clamps]
 }
 
 # Edge shapes of a characterisation run, for the direct run's sources
@@ -542,7 +686,7 @@ proc ::gopad::bench::capacitance_shapes {dir pins edges slot lo hi} {
 }
 
 # Capacitance rows of one run
-proc ::gopad::bench::capacitance_rows {dir method edges values} {
+proc ::gopad::bench::capacitance_rows {dir case method edges values} {
     set rows {}
     dict for {name info} $edges {
         lassign $info pin edge from
@@ -554,12 +698,52 @@ proc ::gopad::bench::capacitance_rows {dir method edges values} {
         }
         set cap [expr {$q / $swing}]
         set settle [expr {[dict get $values ts_$name] * 1e9 - $from}]
-        lappend rows [list $pin $edge $method [format %.6g [expr {abs($swing)}]] \
+        lappend rows [list $pin $edge $case $method [format %.6g [expr {abs($swing)}]] \
             [format %.6g [expr {abs($q) * 1e12}]] [format %.6g [expr {$cap * 1e12}]] \
             [format %.4g $settle] [format %.4g [expr {$sign * [dict get $values ql_$name] * 1e12}]] \
             [format %.6g [expr {[dict get $values s_$name] * 1e9}]] $dir]
     }
     return $rows
+}
+
+# Clamp rows of a held run: the value each clamp holds, and its net just before the clamp closes
+proc ::gopad::bench::clamp_rows {dir clamps values} {
+    set rows {}
+    foreach clamp $clamps {
+        lassign $clamp pin net name
+        lappend rows [list $pin $net [format %.6g [dict get $values cv_$name]] \
+            [format %.6g [dict get $values fb_$name]] $dir]
+    }
+    return $rows
+}
+
+# Miller split: the switching capacitance less the held one, per pin, edge and method
+#   rows: capacitance rows (pin edge case method swing charge capacitance ...); other cases are passed over
+proc ::gopad::bench::miller_rows {rows} {
+    set found [dict create]
+    foreach row $rows {
+        lassign $row pin edge case method swing charge cap
+        if {$case ni {switching held}} continue
+        if {[dict exists $found [list $pin $edge $method] $case]} {
+            error "capacitance rows give $pin $edge $case ($method) twice"
+        }
+        dict set found [list $pin $edge $method] $case $cap
+    }
+    set result {}
+    dict for {key cases} $found {
+        lassign $key pin edge method
+        foreach {need other} {held switching switching held} {
+            if {![dict exists $cases $need]} {
+                error "$pin $edge ($method) has a $other row and no $need row, so it has no Miller part"
+            }
+        }
+        set switching [dict get $cases switching]
+        set held [dict get $cases held]
+        set miller [expr {$switching - $held}]
+        lappend result [list $pin $edge $method $switching $held [format %.6g $miller] \
+            [format %.4g [expr {100.0 * $miller / $switching}]]]
+    }
+    return $result
 }
 
 # Columns of an ngspice wrdata file written with wr_singlescale: time, then one column a vector

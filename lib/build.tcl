@@ -2,6 +2,8 @@
 namespace eval ::gopad::build {
     variable steps {netlist delay capacitance direct timestep merge liberty map unseen}
     variable core [dict create]
+    # First stage and held netlist of each pad, found once a build
+    variable stages [dict create]
     # Names and edges of each direct capacitance deck, kept by its maker for the collection
     variable made [dict create]
 }
@@ -84,7 +86,11 @@ proc ::gopad::build::thresholds {pad corner} {
 # Step: netlists
 #   Each pad is extracted from the kit layout, matched against the kit schematic, cleared of
 #   islands, merged and given one operating point; the plain schematic is written for the report.
-proc ::gopad::build::netlists {grid} {
+#   reuse: with "extraction", take Magic's netlists and netgen's verdict already in the work folder
+proc ::gopad::build::netlists {grid {reuse {}}} {
+    if {$reuse ni {{} extraction}} {
+        error "--reuse takes extraction, not '$reuse'"
+    }
     set core 0.0
     set rows {}
     set cornername [lindex [dict get $grid corners] 0]
@@ -94,9 +100,15 @@ proc ::gopad::build::netlists {grid} {
         lassign [::gopad::netlist::write $cell [dir netlist] $cell.schematic.sp] file count
         puts "netlist: $file, the plain schematic for the report ($count device(s) replaced)"
         set work [dir netlist extract $cell]
-        puts "netlist: extracting $cell with Magic in $work"
-        set forms [::gopad::netlist::extract $cell $work]
-        set match [::gopad::netlist::match $cell [dict get $forms lvs] $work]
+        if {$reuse eq "extraction"} {
+            puts "netlist: taking the extraction and netgen match of $cell already in $work"
+            set forms [::gopad::netlist::extracted $cell $work]
+            set match [::gopad::netlist::matched $work]
+        } else {
+            puts "netlist: extracting $cell with Magic in $work"
+            set forms [::gopad::netlist::extract $cell $work]
+            set match [::gopad::netlist::match $cell [dict get $forms lvs] $work]
+        }
         puts "netlist: netgen against the kit schematic: [dict get $match verdict]\
             ([dict get $match rewritten] kit line(s) rewritten by the known differences)"
         set reduced [::gopad::netlist::reduce $cell [dict get $forms c] [dir netlist]]
@@ -159,7 +171,8 @@ proc ::gopad::build::delay_collect {padname cornername drives jobs} {
         lappend rows {*}[::gopad::bench::delay_rows [dict get $job dir] [dict get $job load] $drives $values \
             [dict get $corner vddio] [dict get $th pull_ohm]]
         lappend release {*}[::gopad::bench::release_rows [dict get $job dir] [dict get $job load] $drives $values \
-            [::gopad::bench::delay_times [dict get $job load]] [dict get $corner vddio] [dict get $th pull_ohm]]
+            [::gopad::bench::delay_times [dict get $job load] [::gopad::bench::stretch $corner]] \
+            [dict get $corner vddio] [dict get $th pull_ohm]]
     }
     write_tsv [dir results $padname $cornername delay.tsv] \
         {arc related_pin timing_type timing_sense edge drive slew_ns load_pf delay_ns transition_ns run} $rows
@@ -167,24 +180,91 @@ proc ::gopad::build::delay_collect {padname cornername drives jobs} {
         {level drive load_pf pad_before_v pad_after_v free_ns vddio_v pull_ohm run} $release
 }
 
+# First stage of every core pin of a pad, and the held netlist with those nets as ports
+#   Found once a build, from the merged netlist, for every corner.
+proc ::gopad::build::first_stage {padname} {
+    variable stages
+    if {[dict exists $stages $padname]} {
+        return [dict get $stages $padname]
+    }
+    set pad [::gopad::pads::load $padname]
+    set cell [dict get $pad cell]
+    set source [dict get [netlist_files $pad] pad]
+    set parsed [::gopad::stage::read $source $cell]
+    set rails [dict keys [dict get $pad rails]]
+    set ports {}
+    set pins [dict create]
+    set rows {}
+    foreach pin [::gopad::bench::capacitance_pins $pad held] {
+        set found [::gopad::stage::first_stage $parsed $pin $rails]
+        set nets [dict get $found nets]
+        dict set pins $pin $nets
+        foreach net $nets {
+            if {$net ni $ports} {
+                lappend ports $net
+            }
+        }
+        lappend rows [list $pin [llength [dict get $found devices]] [llength [dict get $found diffusion]] \
+            [llength $nets] [join $nets " "]]
+        if {![llength $nets]} {
+            puts "capacitance: $pin drives no gate, so its held case clamps nothing"
+        }
+    }
+    set held [dir netlist $cell.held.sp]
+    ::gopad::stage::held_netlist $source $cell $ports $held
+    write_tsv [dir netlist $cell.first_stage.tsv] {pin devices diffusion_devices nets net_names} $rows
+    puts "capacitance: $held, [llength $ports] first-stage net(s) of [dict size $pins] pin(s) as clamp ports"
+    set stage [dict create ports $ports pins $pins held $held held_cell ${cell}__held]
+    dict set stages $padname $stage
+    return $stage
+}
+
+# Netlists of a capacitance set: the held set instantiates the held netlist
+proc ::gopad::build::capacitance_netlists {padname set} {
+    set nl [netlist_files [::gopad::pads::load $padname]]
+    if {$set eq "held"} {
+        set stage [first_stage $padname]
+        dict set nl held [dict get $stage held]
+        dict set nl held_cell [dict get $stage held_cell]
+    }
+    return $nl
+}
+
 # Step: capacitance, characterisation runs then direct runs at their transitions
-#   Each set's direct deck waits for that set's characterisation run and is made from it.
-proc ::gopad::build::capacitance_jobs {padname cornername} {
+#   Each set's direct deck waits for that set's characterisation run and is made from it. With
+#   pins given, only their switching characterisation deck runs, for a quick Liberty value. With
+#   decks "liberty", only the characterisation decks whose values the Liberty holds run.
+proc ::gopad::build::capacitance_jobs {padname cornername {pins {}} {decks all}} {
     set pad [::gopad::pads::load $padname]
     set corner [corner $cornername]
     set th [thresholds $pad $corner]
-    set nl [netlist_files $pad]
     set jobs {}
-    foreach set {core pad} {
-        set d [::gopad::bench::capacitance_deck $pad $corner $set gate {} $th $nl]
-        set gate [job $padname $cornername capacitance capacitance_${set}_gate $d method gate \
-            edges [dict get $d edges] pins [dict get $d pins] slot [dict get $d slot]]
+    set sets [expr {[llength $pins] ? {core} : $decks eq "liberty" ? {core pad} : {core held pad pad_off}}]
+    foreach set $sets {
+        set nl [capacitance_netlists $padname $set]
+        set opts [expr {$set eq "held" ? [first_stage $padname] : {}}]
+        if {[llength $pins]} {
+            foreach pin $pins {
+                if {$pin ni [::gopad::bench::capacitance_pins $pad $set]} {
+                    error "--pins: $pin is not a core pin of $padname"
+                }
+            }
+            dict set opts only $pins
+        }
+        set d [::gopad::bench::capacitance_deck $pad $corner $set gate {} $th $nl $opts]
+        set run capacitance_${set}_gate
+        if {[llength $pins]} {
+            append run _[join [lmap pin $pins {::gopad::bench::node $pin}] _]
+        }
+        set gate [job $padname $cornername capacitance $run $d method gate case [dict get $d case] \
+            edges [dict get $d edges] pins [dict get $d pins] slot [dict get $d slot] clamps [dict get $d clamps]]
         lappend jobs $gate
+        if {[llength $pins] || $decks eq "liberty"} continue
         # Price the direct deck as its characterisation deck, which pulses the same pins in the same slots
         set run capacitance_${set}_direct
         lappend jobs [dict create name $padname/$cornername/$run dir [dir runs $padname $cornername $run] \
-            step capacitance pad $padname corner $cornername method direct cost [dict get $d cost] \
-            needs [list [dict get $gate name]] \
+            step capacitance pad $padname corner $cornername method direct case [dict get $d case] \
+            cost [dict get $d cost] needs [list [dict get $gate name]] \
             make [list ::gopad::build::capacitance_direct $padname $cornername $set [dict remove $gate deck]]]
     }
     return $jobs
@@ -196,25 +276,30 @@ proc ::gopad::build::capacitance_direct {padname cornername set gate needed} {
     set pad [::gopad::pads::load $padname]
     set corner [corner $cornername]
     set th [thresholds $pad $corner]
-    set nl [netlist_files $pad]
+    set nl [capacitance_netlists $padname $set]
+    set opts [expr {$set eq "held" ? [first_stage $padname] : {}}]
     set dir [dict get $needed [dict get $gate name] dir]
     set values [::gopad::measure::read_run $dir [dict get $gate names]]
     set slews [::gopad::bench::capacitance_shapes $dir [dict get $gate pins] [dict get $gate edges] \
         [dict get $gate slot] [expr {[dict get $th slew_lower_pct] / 100.0}] [expr {[dict get $th slew_upper_pct] / 100.0}]]
-    foreach row [::gopad::bench::capacitance_rows $dir gate [dict get $gate edges] $values] {
+    foreach row [::gopad::bench::capacitance_rows $dir [dict get $gate case] gate [dict get $gate edges] $values] {
         dict set slews [lindex $row 0],[lindex $row 1] [lindex $row end-1]
-        dict set slews [lindex $row 0],[lindex $row 1],settle [lindex $row 6]
+        dict set slews [lindex $row 0],[lindex $row 1],settle [lindex $row 7]
     }
-    set d [::gopad::bench::capacitance_deck $pad $corner $set direct $slews $th $nl]
+    set d [::gopad::bench::capacitance_deck $pad $corner $set direct $slews $th $nl $opts]
     dict set made $padname/$cornername/capacitance_${set}_direct \
-        [dict create names [dict get $d names] edges [dict get $d edges]]
+        [dict create names [dict get $d names] edges [dict get $d edges] clamps [dict get $d clamps]]
     return [dict get $d deck]
 }
 
-# Capacitance table from the characterisation and direct runs
-proc ::gopad::build::capacitance_collect {padname cornername jobs} {
+# Capacitance, Miller and clamp tables from the characterisation and direct runs
+#   With pins given, their new switching rows replace the old ones and every other row is kept.
+proc ::gopad::build::capacitance_collect {padname cornername jobs {pins {}} {decks all}} {
     variable made
+    set columns {pin edge case method swing_v charge_pc capacitance_pf settle_ns later_pc transition_ns run}
+    set file [dir results $padname $cornername capacitance.tsv]
     set rows {}
+    set clamps {}
     foreach method {gate direct} {
         foreach job $jobs {
             if {[dict get $job method] ne $method} continue
@@ -222,11 +307,39 @@ proc ::gopad::build::capacitance_collect {padname cornername jobs} {
                 set job [dict merge $job [dict get $made [dict get $job name]]]
             }
             set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
-            lappend rows {*}[::gopad::bench::capacitance_rows [dict get $job dir] $method [dict get $job edges] $values]
+            lappend rows {*}[::gopad::bench::capacitance_rows [dict get $job dir] [dict get $job case] $method \
+                [dict get $job edges] $values]
+            foreach row [::gopad::bench::clamp_rows [dict get $job dir] [dict get $job clamps] $values] {
+                lappend clamps [linsert $row 2 $method]
+            }
         }
     }
-    write_tsv [dir results $padname $cornername capacitance.tsv] \
-        {pin edge method swing_v charge_pc capacitance_pf settle_ns later_pc transition_ns run} $rows
+    if {[llength $pins]} {
+        set kept {}
+        foreach row [::gopad::liberty::read_tsv $file $columns {}] {
+            set old [lmap column $columns {dict get $row $column}]
+            if {[dict get $row pin] in $pins && [dict get $row case] eq "switching" && [dict get $row method] eq "gate"} continue
+            lappend kept $old
+        }
+        puts "capacitance: new switching rows of [join $pins {, }] at $cornername; their held and direct rows\
+            are those of the earlier run, and miller.tsv takes the new switching rows less those held rows"
+        set rows [concat $rows $kept]
+        write_tsv $file $columns $rows
+        write_tsv [dir results $padname $cornername miller.tsv] \
+            {pin edge method switching_pf held_pf miller_pf miller_pct} [::gopad::bench::miller_rows $rows]
+        return
+    }
+    write_tsv $file $columns $rows
+    if {$decks eq "liberty"} {
+        # Remove the tables of an earlier run, which the rows just written no longer match
+        file delete [dir results $padname $cornername miller.tsv] [dir results $padname $cornername clamps.tsv]
+        puts "capacitance: only the decks that the Liberty reads at $cornername; the held, buffer-off and direct rows\
+            and the Miller and clamp tables come with the whole capacitance step"
+        return
+    }
+    write_tsv [dir results $padname $cornername miller.tsv] \
+        {pin edge method switching_pf held_pf miller_pf miller_pct} [::gopad::bench::miller_rows $rows]
+    write_tsv [dir results $padname $cornername clamps.tsv] {pin net method clamp_v before_v run} $clamps
 }
 
 # Step: direct runs of the delay bench at a grid point and a point between grid points
@@ -538,9 +651,30 @@ proc ::gopad::build::costs {gridname} {
 }
 
 # Every step of a grid, with the decks of every pad, corner and step in one pool
-proc ::gopad::build::all {gridname only} {
+#   options: corners (some of the grid's Liberty corners), pins (capacitance of these core pins
+#   only), decks (liberty: only the capacitance decks whose values the Liberty holds) and reuse
+#   (extraction: no new Magic run)
+proc ::gopad::build::all {gridname only {options {}}} {
     variable steps
     set grid [grid $gridname]
+    foreach key [dict keys $options] {
+        if {$key ni {corners pins reuse decks}} {
+            error "unknown build option '$key'"
+        }
+    }
+    set pins [expr {[dict exists $options pins] ? [dict get $options pins] : {}}]
+    set decks [expr {[dict exists $options decks] ? [dict get $options decks] : "all"}]
+    if {$decks ni {all liberty}} {
+        error "--decks takes all or liberty, not '$decks'"
+    }
+    if {[dict exists $options corners]} {
+        foreach name [dict get $options corners] {
+            if {$name ni [dict get $grid corners]} {
+                error "corner $name is not a Liberty corner of grid $gridname ([join [dict get $grid corners] {, }])"
+            }
+        }
+        dict set grid corners [dict get $options corners]
+    }
     foreach step $only {
         if {$step ni $steps} {
             error "unknown step '$step' (steps: [join $steps {, }])"
@@ -552,7 +686,7 @@ proc ::gopad::build::all {gridname only} {
     set t0 [clock milliseconds]
     set total 0.0
     if {"netlist" in $want} {
-        set core [netlists $grid]
+        set core [netlists $grid [expr {[dict exists $options reuse] ? [dict get $options reuse] : {}}]]
         set total $core
         puts [format "step netlist: %.1f core-seconds, %.1f s wall" $core [expr {([clock milliseconds] - $t0) / 1000.0}]]
     }
@@ -563,9 +697,11 @@ proc ::gopad::build::all {gridname only} {
         foreach cornername [dict get $grid corners] {
             foreach step {delay capacitance direct timestep merge} {
                 if {$step ni $want} continue
+                # The time step and the merge are checked at one point, at the first corner
+                if {$step in {timestep merge} && $cornername ne [lindex [dict get $grid corners] 0]} continue
                 switch -- $step {
                     delay { lappend jobs {*}[delay_jobs $padname $cornername $drives $loads] }
-                    capacitance { lappend jobs {*}[capacitance_jobs $padname $cornername] }
+                    capacitance { lappend jobs {*}[capacitance_jobs $padname $cornername $pins $decks] }
                     direct { lappend jobs {*}[direct_jobs $padname $cornername $drives $loads] }
                     timestep { lappend jobs {*}[timestep_jobs $padname $cornername $drives $loads] }
                     merge { lappend jobs {*}[merge_jobs $padname $cornername $drives $loads] }
@@ -590,11 +726,21 @@ proc ::gopad::build::all {gridname only} {
     set runs [dict create]
     if {[llength $jobs]} {
         set runs [dict get [::gopad::pool::run "build $gridname" $jobs] runs]
-        write_tsv [dir results jobs_$gridname.tsv] {job step pad corner wall_s core_s} [lmap job $jobs {
+        set listed [lmap job $jobs {
             set r [dict get $runs [dict get $job name]]
             list [dict get $job name] [dict get $job step] [dict get $job pad] [dict get $job corner] \
                 [format %.1f [dict get $r wall]] [format %.1f [dict get $r core]]
         }]
+        # Keep the jobs of an earlier build of other steps, such as make check's Liberty part
+        set file [dir results jobs_$gridname.tsv]
+        if {[file exists $file]} {
+            set names [lmap job $jobs {dict get $job name}]
+            foreach row [::gopad::liberty::read_tsv $file {job step pad corner wall_s core_s} {wall_s core_s}] {
+                if {[dict get $row job] in $names} continue
+                lappend listed [lmap column {job step pad corner wall_s core_s} {dict get $row $column}]
+            }
+        }
+        write_tsv $file {job step pad corner wall_s core_s} $listed
     }
 
     # Tables of each step, then the Liberty
@@ -602,6 +748,7 @@ proc ::gopad::build::all {gridname only} {
         foreach cornername [dict get $grid corners] {
             foreach step {delay capacitance direct timestep merge liberty} {
                 if {$step ni $want} continue
+                if {$step in {timestep merge} && $cornername ne [lindex [dict get $grid corners] 0]} continue
                 set mine [lmap job $jobs {
                     expr {[dict get $job step] eq $step && [dict get $job pad] eq $padname
                         && [dict get $job corner] eq $cornername ? $job : [continue]}
@@ -612,7 +759,7 @@ proc ::gopad::build::all {gridname only} {
                 }
                 switch -- $step {
                     delay { delay_collect $padname $cornername $drives $mine }
-                    capacitance { capacitance_collect $padname $cornername $mine }
+                    capacitance { capacitance_collect $padname $cornername $mine $pins $decks }
                     direct { direct_collect $padname $cornername $mine }
                     timestep { timestep_collect $padname $cornername $mine }
                     merge { point_collect $padname $cornername $mine merge.tsv }
@@ -742,7 +889,7 @@ proc ::gopad::build::waveform {} {
     set pad [::gopad::pads::load $padname]
     set th [thresholds $pad [corner $cornername]]
     set run [dir runs $padname $cornername delay_${load}pF]
-    set times [::gopad::bench::delay_times $load]
+    set times [::gopad::bench::delay_times $load [::gopad::bench::stretch [corner $cornername]]]
     set from [expr {([dict get $times e3] - 0.5) * 1e-9}]
     set to [expr {([dict get $times e4] - 1.5) * 1e-9}]
     set pairs [::gopad::bench::waveform [file join $run edge_out.txt] $from $to \

@@ -407,6 +407,22 @@ proc ::gopad::kit::corner_parts {corner} {
                 voltages $volts suffix [string trimleft $suffix _]]
 }
 
+# Temperature span of the kit's shipped Liberty files of a pad: {coldest hottest} in C
+proc ::gopad::kit::liberty_span {prefix} {
+    set folder [path io_lib]
+    set temperatures {}
+    foreach name [glob -nocomplain -directory $folder -tails "${prefix}_*.lib"] {
+        set kit_corner [string range [file rootname $name] [string length $prefix]+1 end]
+        if {[catch {corner_parts $kit_corner} parts]} continue
+        lappend temperatures [dict get $parts temperature]
+    }
+    if {![llength $temperatures]} {
+        error "the kit ships no Liberty for $prefix in $folder"
+    }
+    set temperatures [lsort -real $temperatures]
+    return [list [lindex $temperatures 0] [lindex $temperatures end]]
+}
+
 # Kit Liberty of a pad at the nearest shipped corner
 #   PAD: a pad dict (its kit_prefix is used) or a cell name; CORNER: a name or a dict with name
 # Returns a dict with file, kit_corner, exact and note.

@@ -20,15 +20,16 @@ namespace eval ::gopad::liberty {
     }
     variable delay_numbers {drive slew_ns load_pf delay_ns transition_ns}
     variable capacitance_columns {
-        pin edge method swing_v charge_pc capacitance_pf settle_ns later_pc run
+        pin edge case method swing_v charge_pc capacitance_pf settle_ns later_pc run
     }
+    # Case of the capacitance that a pin's Liberty value holds: PAD with the driver off and the
+    # input buffer on, as a three-state pin is measured; every other pin with its stage switching
+    variable liberty_cases {pad buffer_on}
     variable capacitance_numbers {swing_v charge_pc capacitance_pf settle_ns later_pc}
 
     # Largest spread of the slews in one row of a table, as a fraction of their mean
     variable slew_spread 0.02
 
-    # Temperature from which a Liberty is flagged as model extrapolation, in C
-    variable extrapolation_temp 150
 }
 
 # Read a result table strictly: every column present, every number a number
@@ -366,9 +367,10 @@ proc ::gopad::liberty::delay_tables {pad file leave_out} {
     return $tables
 }
 
-# Pin capacitances in pF from capacitance.tsv, method gate: pin -> rise, fall
+# Pin capacitances in pF from capacitance.tsv, method gate, each pin's Liberty case: pin -> rise, fall
 proc ::gopad::liberty::pin_capacitances {pad file} {
     variable capacitance_columns
+    variable liberty_cases
     variable capacitance_numbers
     set rows [read_tsv $file $capacitance_columns $capacitance_numbers]
     set found [dict create]
@@ -386,11 +388,17 @@ proc ::gopad::liberty::pin_capacitances {pad file} {
         if {$method ni {gate direct}} {
             error "$where: method is '$method', not gate or direct"
         }
-        if {$method ne "gate"} {
+        set case [dict get $row case]
+        if {$case ni {switching held buffer_on buffer_off}} {
+            error "$where: case is '$case', not switching, held, buffer_on or buffer_off"
+        }
+        set class [dict get $pad pins $pin class]
+        set wanted [expr {[dict exists $liberty_cases $class] ? [dict get $liberty_cases $class] : "switching"}]
+        if {$method ne "gate" || $case ne $wanted} {
             continue
         }
         if {[dict exists $found $pin $edge]} {
-            error "$where: pin $pin $edge (method gate) is given twice"
+            error "$where: pin $pin $edge (method gate, case $case) is given twice"
         }
         dict set found $pin $edge [dict get $row capacitance_pf]
     }
@@ -470,6 +478,7 @@ proc ::gopad::liberty::timing_groups {pad tables leave_out time load where} {
 
 # Pins whose capacitance goes in the file: every input pin and the pad pin
 proc ::gopad::liberty::capacitive_pins {pad capacitances leave_out where} {
+    variable liberty_cases
     set padpin [pin_of_class $pad pad]
     set capacitive {}
     dict for {pin info} [dict get $pad pins] {
@@ -484,7 +493,9 @@ proc ::gopad::liberty::capacitive_pins {pad capacitances leave_out where} {
         }
         foreach edge {rise fall} {
             if {![dict exists $capacitances $pin $edge]} {
-                error "$where: pin $pin has no $edge capacitance of method gate"
+                set class [dict get $info class]
+                set case [expr {[dict exists $liberty_cases $class] ? [dict get $liberty_cases $class] : "switching"}]
+                error "$where: pin $pin has no $edge capacitance of method gate, case $case"
             }
         }
         lappend capacitive $pin
@@ -649,7 +660,6 @@ proc ::gopad::liberty::emit_cell {textVar pad area capacitances capacitive load 
 # PAD is a pad dict, CORNER a corner dict (name, process, temp, vccd, vddio); RESULTSDIR holds
 # delay.tsv and capacitance.tsv. Returns the file written, or "" when the corner is left out.
 proc ::gopad::liberty::write {pad corner resultsdir outfile args} {
-    variable extrapolation_temp
     set options [options $args]
     set leave_out [dict get $options -leave_out]
     leave_out_names $pad $leave_out
@@ -720,8 +730,12 @@ proc ::gopad::liberty::write {pad corner resultsdir outfile args} {
     }
     set comment "Written by gopad liberty from the results in $results.\
                  Units and thresholds from the header of [file tail $kitfile] ($kitnote)."
-    if {[dict get $corner temp] >= $extrapolation_temp} {
-        append comment " Model extrapolation: temperature [number [dict get $corner temp]] C."
+    # Flag a corner outside the temperatures that the kit characterised this pad at
+    lassign [::gopad::kit::liberty_span [dict get $pad kit_prefix]] coldest hottest
+    set temp [dict get $corner temp]
+    if {$temp > $hottest || $temp < $coldest} {
+        append comment " Model extrapolation: [number $temp] C lies outside [number $coldest] to [number $hottest] C,\
+            the temperatures of the kit's Liberty files of [dict get $pad kit_prefix]."
     }
 
     set text {}

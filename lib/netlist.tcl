@@ -573,6 +573,26 @@ proc ::gopad::netlist::extract {cell work} {
     return [dict create lvs [file join $work $cell.lvs.spice] c [file join $work $cell.c.spice] core $core]
 }
 
+# Magic's netlists of an earlier extraction in the work folder, for a netlist step that reruns no Magic
+proc ::gopad::netlist::extracted {cell work} {
+    set forms [dict create core 0.0]
+    foreach form {lvs c} {
+        set file [file join $work $cell.$form.spice]
+        if {![file exists $file]} {
+            error "no earlier extraction to take: $file is missing"
+        }
+        dict set forms $form $file
+    }
+    return $forms
+}
+
+# netgen's verdict of an earlier match in the work folder
+proc ::gopad::netlist::matched {work} {
+    set verdict [match_verdict [file join $work netgen.log] [file join $work netgen.out]]
+    set rewritten [match_copy [::gopad::kit::path io_spice] [file join $work kit_for_match.spice]]
+    return [dict create rewritten $rewritten verdict $verdict report [file join $work netgen.out] core 0.0]
+}
+
 # Copy of the kit netlist with the match's known differences applied; returns the copy and the count
 proc ::gopad::netlist::match_copy {kit out} {
     variable differences

@@ -11,6 +11,8 @@ set cases [file join $root tests cases bench]
 set pad [::gopad::pads::load gpiov2]
 
 # Measures of one delay point, in seconds and amperes, with a driver that holds PAD
+#   PAD has settled before every edge: at 3.3 V where it should be high, and steady before each
+#   disable edge, unless the arguments say otherwise
 proc point_values {k args} {
     set values [dict create]
     foreach name [::gopad::bench::delay_names $k] {
@@ -18,8 +20,15 @@ proc point_values {k args} {
     }
     dict set values i_dis_high_$k -3.2e-3
     dict set values i_dis_low_$k 3.2e-3
+    foreach name {out_fall en_fall pull_high} {
+        dict set values g_${name}_$k 3.3
+    }
     foreach {name value} $args {
         dict set values ${name}_$k $value
+    }
+    foreach name {dis_high dis_low} {
+        if {[dict exists $args g_$name]} continue
+        dict set values g_${name}_$k [dict get $values vb_${name}_$k]
     }
     return $values
 }
@@ -85,6 +94,52 @@ test bench-2.5 {a negative time is an error} -body {
     ::gopad::bench::delay_rows run 5 {0} [point_values 0 d_out_rise -1e-10] 3.3 1000
 } -returnCodes error -match glob -result {run run: negative time *out_pad rise drive 0}
 
+test bench-2.5.1 {PAD just inside 1% of its rail before every edge and pull passes} -body {
+    llength [::gopad::bench::delay_rows run 5 {0} [point_values 0 g_en_rise 0.0329 g_out_fall 3.2671 \
+        g_out_rise 0.0329 g_en_fall 3.2671 g_pull_high 3.2671 g_pull_low 0.0329] 3.3 1000]
+} -result 6
+
+test bench-2.5.2 {PAD just past 1% of its high rail before the pull comes on is an error} -body {
+    ::gopad::bench::delay_rows run 5 {0} [point_values 0 g_pull_high 3.2669] 3.3 1000
+} -returnCodes error -result {run run point 0: PAD is at 3.267 V, not within 1.0% of its high rail before pull high; the bench's spacing is too short for this corner (see its stretch in corners.tcl)}
+
+test bench-2.5.3 {PAD just past 1% of its low rail before an edge is an error} -body {
+    ::gopad::bench::delay_rows run 5 {0} [point_values 0 g_out_rise 0.0331] 3.3 1000
+} -returnCodes error -match glob -result {run run point 0: PAD is at 0.0331 V, not within 1.0% of its low rail before out rise;*}
+
+test bench-2.5.4 {PAD below its rail by more than 1%, the other sense, is an error too} -body {
+    ::gopad::bench::delay_rows run 5 {0} [point_values 0 g_en_fall 3.2669] 3.3 1000
+} -returnCodes error -match glob -result {*PAD is at 3.267 V, not within 1.0% of its high rail before en fall;*}
+
+test bench-2.5.5 {PAD still moving before a disable edge, just past 0.5% and just inside, in both senses} -body {
+    list [catch {::gopad::bench::delay_rows run 5 {0} [point_values 0 vb_dis_high 3.0 g_dis_high 3.0166] 3.3 1000} m] $m \
+        [catch {::gopad::bench::delay_rows run 5 {0} [point_values 0 vb_dis_low 0.3 g_dis_low 0.2834] 3.3 1000} m] \
+        [llength [::gopad::bench::delay_rows run 5 {0} [point_values 0 vb_dis_high 3.0 g_dis_high 3.0164 \
+            vb_dis_low 0.3 g_dis_low 0.2836] 3.3 1000]]
+} -result {1 {run run point 0: PAD is still moving by 0.0166 V in the last 0.5 ns before dis high; the bench's spacing is too short for this corner (see its stretch in corners.tcl)} 1 6}
+
+test bench-2.5.6 {a map point judges PAD against its drooped VDDIO} -body {
+    list [llength [::gopad::bench::delay_rows run 5 {0} [point_values 0 g_out_fall 2.97 g_en_fall 2.97 \
+        g_pull_high 2.97] 2.97 1000]] \
+        [catch {::gopad::bench::delay_rows run 5 {0} [point_values 0 g_out_fall 2.97 g_en_fall 2.97 \
+        g_pull_high 2.97] 3.3 1000}]
+} -result {6 1}
+
+test bench-2.5.7 {a stretch spreads every spacing by its first factor, and the disable spacings and lead by its second} -body {
+    set a [::gopad::bench::delay_times 10]
+    set b [::gopad::bench::delay_times 10 {1.2 1.5}]
+    lmap t [list $a $b] {
+        lmap v [list [expr {[dict get $t e2] - [dict get $t e1]}] [expr {[dict get $t e3] - [dict get $t e2]}] \
+            [expr {[dict get $t e4] - [dict get $t e3]}] [expr {[dict get $t e7] - [dict get $t e6]}] \
+            [dict get $t lead] [expr {[dict get $t e5] - [dict get $t e4]}]] {format %.4g $v}
+    }
+} -result {{10.5 10.5 10.5 10.5 2.5 5} {12.6 12.6 15.75 15.75 3.75 5}}
+
+test bench-2.5.8 {a stretch factor below 1, or other than two factors, is an error} -body {
+    list [catch {::gopad::bench::delay_times 10 {0.9 1.3}} m] $m [catch {::gopad::bench::delay_times 10 1.3} m] $m \
+        [catch {::gopad::bench::delay_times 10 {1.0 x}} m] $m
+} -result {1 {the delay bench's stretch is '0.9 1.3', not two factors of at least 1} 1 {the delay bench's stretch is '1.3', not two factors} 1 {the delay bench's stretch is '1.0 x', not two factors of at least 1}}
+
 test bench-2.6 {PAD is free from the OE_N crossing plus the disable delay to the reading} -body {
     set times [::gopad::bench::delay_times 5]
     set e4 [dict get $times e4]
@@ -107,21 +162,21 @@ test bench-3.1 {charge over swing, in pF, with the later charge apart} -body {
     set edges [dict create out_rise {OUT rise 1.0}]
     set values [dict create vb_out_rise 0 va_out_rise 1.8 ts_out_rise 1.2e-9 q_out_rise 18e-15 \
         ql_out_rise 1e-15 s_out_rise 4e-11]
-    lrange [lindex [::gopad::bench::capacitance_rows run gate $edges $values] 0] 0 8
-} -result {OUT rise gate 1.8 0.018 0.01 0.2 0.001 0.04}
+    lrange [lindex [::gopad::bench::capacitance_rows run switching gate $edges $values] 0] 0 9
+} -result {OUT rise switching gate 1.8 0.018 0.01 0.2 0.001 0.04}
 
 test bench-3.2 {a rising edge with negative charge is an error} -body {
     set edges [dict create out_rise {OUT rise 1.0}]
     set values [dict create vb_out_rise 0 va_out_rise 1.8 ts_out_rise 1.2e-9 q_out_rise -18e-15 \
         ql_out_rise 0 s_out_rise 4e-11]
-    ::gopad::bench::capacitance_rows run gate $edges $values
+    ::gopad::bench::capacitance_rows run switching gate $edges $values
 } -returnCodes error -match glob -result {run run: pin OUT rise edge has swing 1.8 V and charge -18e-15 C*}
 
 test bench-3.3 {a falling edge that rises is an error} -body {
     set edges [dict create out_fall {OUT fall 1.0}]
     set values [dict create vb_out_fall 0 va_out_fall 1.8 ts_out_fall 1.2e-9 q_out_fall -18e-15 \
         ql_out_fall 0 s_out_fall 4e-11]
-    ::gopad::bench::capacitance_rows run gate $edges $values
+    ::gopad::bench::capacitance_rows run switching gate $edges $values
 } -returnCodes error -match glob -result {*pin OUT fall edge has swing 1.8 V*}
 
 test bench-3.4 {the direct deck needs the characterisation window} -body {
@@ -163,6 +218,85 @@ test bench-3.6 {the meter of a source on the pin reads the same 9 fC, both edges
     # Hand calculation: Q = C V = 5 fF * 1.8 V = 9 fC, within 0.1%, charge into the pin on the rise
     list [expr {abs([dict get $values rise] - 9e-15) < 9e-18}] [expr {abs([dict get $values fall] + 9e-15) < 9e-18}]
 } -output * -match glob -result {1 1}
+
+puts "bench: Miller split and held decks"
+
+# Capacitance rows of made-up values: pin edge case method swing charge capacitance
+proc cap_row {pin edge case method cap} {
+    list $pin $edge $case $method 1.8 [expr {$cap * 1.8}] $cap 0.3 0 0.1 run
+}
+
+test bench-3.7 {the Miller part is switching less held, per pin, edge and method} -body {
+    set rows [list [cap_row OUT rise switching gate 0.0437] [cap_row OUT rise held gate 0.0312] \
+        [cap_row OUT fall held gate 0.0301] [cap_row OUT fall switching gate 0.0412] \
+        [cap_row OUT rise switching direct 0.0440] [cap_row OUT rise held direct 0.0310] \
+        [cap_row PAD rise buffer_on gate 1.65] [cap_row PAD rise buffer_off gate 1.2]]
+    lsort -index 0 [lmap row [::gopad::bench::miller_rows $rows] {lrange $row 1 end}]
+} -result {{fall gate 0.0412 0.0301 0.0111 26.94} {rise gate 0.0437 0.0312 0.0125 28.6} {rise direct 0.0440 0.0310 0.013 29.55}}
+
+test bench-3.8 {a held value above the switching one gives a negative Miller part, not an error} -body {
+    lrange [lindex [::gopad::bench::miller_rows [list [cap_row SLOW rise switching gate 0.010] \
+        [cap_row SLOW rise held gate 0.011]]] 0] 5 6
+} -result {-0.001 -10}
+
+test bench-3.9 {a switching row without its held row is an error} -body {
+    ::gopad::bench::miller_rows [list [cap_row OUT rise switching gate 0.0437] [cap_row OE_N rise held gate 0.02] \
+        [cap_row OE_N rise switching gate 0.03]]
+} -returnCodes error -result {OUT rise (gate) has a switching row and no held row, so it has no Miller part}
+
+test bench-3.10 {a held row without its switching row is an error} -body {
+    ::gopad::bench::miller_rows [list [cap_row OUT rise held direct 0.0437]]
+} -returnCodes error -result {OUT rise (direct) has a held row and no switching row, so it has no Miller part}
+
+test bench-3.11 {a row given twice is an error} -body {
+    ::gopad::bench::miller_rows [list [cap_row OUT rise held gate 0.03] [cap_row OUT rise held gate 0.03]]
+} -returnCodes error -result {capacitance rows give OUT rise held (gate) twice}
+
+set th {delay_pct 50 slew_lower_pct 20 slew_upper_pct 80 pull_ohm 1000}
+set nl {pad p.sp driver d.sp driver_cell sky130_fd_sc_hd__buf_4 held h.sp held_cell sky130_fd_io__top_gpiov2__held}
+set c25 [::gopad::build::corner tt_025C_1v80_3v30]
+
+test bench-3.12 {the held set needs each pin's first stage} -body {
+    ::gopad::bench::capacitance_deck $pad $c25 held gate {} $th $nl
+} -returnCodes error -result {the held set needs the first stage of each pin (ports)}
+
+test bench-3.13 {an unknown set is an error} -body {
+    ::gopad::bench::capacitance_deck $pad $c25 clamped gate {} $th $nl
+} -returnCodes error -result {capacitance set 'clamped' is none of core, held, pad, pad_off}
+
+test bench-3.14 {the held deck clamps each pin's nets over its own slot through the held netlist's ports} -body {
+    set stage {ports {n1 n2 n3} pins {OUT {n1 n2} OE_N {n2 n3} SLOW {}}}
+    set d [::gopad::bench::capacitance_deck $pad $c25 held gate {} $th $nl $stage]
+    set deck [dict get $d deck]
+    set dut [lsearch -inline [split $deck \n] {xdut *}]
+    set switches [lmap line [split $deck \n] {expr {[string match {scl_*} $line] ? $line : [continue]}}]
+    list [lrange $dut end-3 end] $switches [regexp -line {^\.include h\.sp$} $deck] \
+        [regexp -line {^op$} $deck] [regexp -line {^alter vcl_out_1 dc = \$&cv_out_1$} $deck] \
+        [lsearch -all -inline -index 0 [dict get $d clamps] SLOW] [dict get $d case] \
+        [lindex [regexp -inline -line {^vctl_out .*$} $deck] 0]
+} -result {{fs_0 fs_1 fs_2 sky130_fd_io__top_gpiov2__held} {{scl_out_0 fs_0 cl_out_0 ctl_out 0 swclamp} {scl_out_1 fs_1 cl_out_1 ctl_out 0 swclamp} {scl_oe_n_0 fs_1 cl_oe_n_0 ctl_oe_n 0 swclamp} {scl_oe_n_1 fs_2 cl_oe_n_1 ctl_oe_n 0 swclamp}} 1 1 1 {} held {vctl_out ctl_out 0 pwl(0.00000n 0 0.60000n 0 0.62000n 1 8.94000n 1 8.96000n 0)}}
+
+test bench-3.15 {the switching deck has no clamp, no operating point and the plain netlist} -body {
+    set deck [dict get [::gopad::bench::capacitance_deck $pad $c25 core gate {} $th $nl] deck]
+    list [regexp {scl_|swclamp|__held} $deck] [regexp -line {^op$} $deck] [regexp -line {^\.include p\.sp$} $deck]
+} -result {0 0 1}
+
+test bench-3.16 {the buffer-off deck holds OE_N and INP_DIS high and pulses PAD alone} -body {
+    set d [::gopad::bench::capacitance_deck $pad $c25 pad_off gate {} $th $nl]
+    set words [lrange [lsearch -inline [split [dict get $d deck] \n] {xdut *}] 1 end-1]
+    set ports [dict get $pad ports]
+    list [dict get $d pins] [dict get $d case] [lindex $words [lsearch -exact $ports OE_N]] \
+        [lindex $words [lsearch -exact $ports INP_DIS]] \
+        [lindex [lsearch -inline [split [dict get [::gopad::bench::capacitance_deck $pad $c25 pad gate {} $th $nl] deck] \n] {xdut *}] [expr {1 + [lsearch -exact $ports INP_DIS]}]]
+} -result {PAD buffer_off vcchib vccd vssd}
+
+test bench-3.17 {only the named pins are pulsed} -body {
+    dict get [::gopad::bench::capacitance_deck $pad $c25 core gate {} $th $nl {only OUT}] pins
+} -result OUT
+
+test bench-3.18 {clamp rows give each net's clamp value and its voltage before the clamp closes} -body {
+    ::gopad::bench::clamp_rows run {{OUT n1 out_0} {OUT n2 out_1}} {cv_out_0 1.8 fb_out_0 1.79999 cv_out_1 0 fb_out_1 2e-6}
+} -result {{OUT n1 1.8 1.79999 run} {OUT n2 0 2e-06 run}}
 
 puts "bench: driver waveform"
 
@@ -210,7 +344,7 @@ test bench-5.3 {the map's pins are driven by buf_4 alone from the VCCD node, wit
     set deck [dict get $d deck]
     list [llength [lines_of $deck cslew]] [lines_of $deck bin_out] [llength [lines_of $deck tran]] \
         [llength [dict get $d names]] [lindex [dict get $d names] end]
-} -result {0 {{bin_out in_out 0 v = v(ctl_out) * v(vccd)}} 2 48 ve_dis_low_1}
+} -result {0 {{bin_out in_out 0 v = v(ctl_out) * v(vccd)}} 2 64 g_dis_low_1}
 
 test bench-5.4 {a map deck with no point, or a droop that leaves no supply, is an error} -body {
     list [catch {::gopad::bench::map_deck $pad $corner150 5 {} $th $netlists} a] $a \
@@ -219,7 +353,8 @@ test bench-5.4 {a map deck with no point, or a droop that leaves no supply, is a
 
 test bench-5.5 {the driver's hold against the pull is judged at the point's own drooped VDDIO} -body {
     # 1.6 mA is under half of 3.3 V / 1 kohm but over half of 2.97 V / 1 kohm
-    set values [dict merge [point_values 0 i_dis_high -1.6e-3] [point_values 1 i_dis_high -1.6e-3]]
+    set values [dict merge [point_values 0 i_dis_high -1.6e-3 g_out_fall 2.97 g_en_fall 2.97 g_pull_high 2.97] \
+        [point_values 1 i_dis_high -1.6e-3]]
     set points [list {vddio_droop_pct 10 vccd_droop_pct 0} {vddio_droop_pct 0 vccd_droop_pct 0}]
     list [catch {::gopad::bench::map_rows run $corner150 12 [lrange $points 0 0] $values 1000.0} rows] [llength $rows] \
         [lrange [lindex $rows 0] 0 4] \

@@ -36,11 +36,36 @@ stand_in ::gopad::pool::run {label given} {
     }
     return [dict create core [expr {1.5 * [llength $given]}] runs $runs]
 }
-foreach step {delay capacitance direct timestep} {
+foreach step {delay direct timestep} {
     stand_in ::gopad::build::${step}_collect args [format {
         lappend ::calls [list %s [lmap job [lindex $args end] {dict get $job name}]]
     } $step]
 }
+stand_in ::gopad::build::point_collect {padname cornername jobs file} {
+    lappend ::calls [list point $file [lmap job $jobs {dict get $job name}]]
+}
+stand_in ::gopad::build::capacitance_collect {padname cornername jobs {pins {}} {decks all}} {
+    lappend ::calls [list capacitance [lmap job $jobs {dict get $job name}]]
+}
+
+# A merged netlist with the pad's ports, in which OUT drives one inverter and no other pin drives a gate
+proc fake_netlist {} {
+    set pad [::gopad::pads::load gpiov2]
+    set cell [dict get $pad cell]
+    set file [::gopad::build::dir netlist $cell.sp]
+    file mkdir [file dirname $file]
+    set f [open $file w]
+    puts $f "* made-up netlist of the build tests"
+    puts $f ".subckt $cell [join [dict get $pad ports]]"
+    puts $f "X1 VSSD OUT out_b VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15"
+    puts $f "X2 out_b OUT VCCHIB VCCHIB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15"
+    puts $f "C1 OE_N VSSD 1f"
+    puts $f ".ends"
+    close $f
+    dict set ::gopad::build::stages gpiov2 {}
+    set ::gopad::build::stages [dict create]
+}
+fake_netlist
 stand_in ::gopad::build::liberty {padname cornername} {
     lappend ::calls [list liberty $padname $cornername]
 }
@@ -63,9 +88,9 @@ test build-1.2 {every deck of every step and corner goes into one pool, the coll
     set calls [build {delay capacitance direct timestep liberty}]
     set names [lmap job $::jobs {dict get $job name}]
     list [lindex $calls 0] [llength [lsort -unique $names]] [lmap call [lrange $calls 1 end] {lindex $call 0}]
-} -result {{pool {build two} 22} 22 {delay capacitance direct timestep liberty delay capacitance direct timestep liberty}} \
+} -result {{pool {build two} 29} 29 {delay capacitance direct timestep liberty delay capacitance direct liberty}} \
     -match glob \
-    -output "*step delay gpiov2 tt_025C_1v80_3v30: 6.0 core-seconds in 4 run(s)*step timestep gpiov2 tt_150C_1v80_3v30: 1.5 core-seconds in 1 run(s)*build two: 33.0 core-seconds in all*"
+    -output "*step delay gpiov2 tt_025C_1v80_3v30: 6.0 core-seconds in 4 run(s)*step timestep gpiov2 tt_025C_1v80_3v30: 1.5 core-seconds in 1 run(s)*step capacitance gpiov2 tt_150C_1v80_3v30: 12.0 core-seconds in 8 run(s)*build two: 43.5 core-seconds in all*"
 
 test build-1.3 {a subset of steps puts only those steps' decks into the pool} -body {
     build direct
@@ -83,7 +108,7 @@ test build-1.4 {each direct capacitance deck waits for its own set's characteris
             [dict exists $job make] [file join {*}[lrange [file split [dict get $job dir]] end-4 end]]
     }
     set found
-} -result {capacitance_core_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_core_gate capacitance_core_direct capacitance_core_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_core_direct capacitance_pad_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_gate capacitance_pad_direct capacitance_pad_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_direct} \
+} -result {capacitance_core_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_core_gate capacitance_core_direct capacitance_core_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_core_direct capacitance_held_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_held_gate capacitance_held_direct capacitance_held_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_held_direct capacitance_pad_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_gate capacitance_pad_direct capacitance_pad_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_direct capacitance_pad_off_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_off_gate capacitance_pad_off_direct capacitance_pad_off_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_off_direct} \
     -match glob -output *
 
 test build-1.5 {a direct capacitance deck costs as much as its characterisation deck} -body {
@@ -95,6 +120,56 @@ test build-1.5 {a direct capacitance deck costs as much as its characterisation 
     list [expr {[dict get $costs capacitance_core_direct] == [dict get $costs capacitance_core_gate]}] \
         [expr {[dict get $costs capacitance_pad_direct] == [dict get $costs capacitance_pad_gate]}]
 } -result {1 1} -match glob -output *
+
+test build-1.5.1 {the held decks use the held netlist, whose ports the first stage of each pin extends} -body {
+    build capacitance
+    set held [lsearch -inline -index 1 [lmap job $::jobs {list $job [file tail [dict get $job name]]}] capacitance_held_gate]
+    set deck [dict get [lindex $held 0] deck]
+    set netlist [::gopad::build::dir netlist sky130_fd_io__top_gpiov2.held.sp]
+    set f [open $netlist]
+    set text [read $f]
+    close $f
+    set f [open [::gopad::build::dir netlist sky130_fd_io__top_gpiov2.first_stage.tsv]]
+    set table [split [string trim [read $f]] \n]
+    close $f
+    list [regexp -line "^\\.include [string map {. \\.} $netlist]\$" $deck] \
+        [regexp -line {^\.subckt sky130_fd_io__top_gpiov2__held .* VTRIP_SEL out_b$} $text] \
+        [regexp -line {^xdut .* fs_0 sky130_fd_io__top_gpiov2__held$} $deck] \
+        [lindex $table 0] [lsearch -inline $table "OUT\t*"] [lsearch -inline $table "OE_N\t*"]
+} -result [list 1 1 1 "pin\tdevices\tdiffusion_devices\tnets\tnet_names" "OUT\t2\t0\t1\tout_b" "OE_N\t0\t0\t0\t"] \
+    -match glob -output *
+
+test build-1.5.2 {the time step and the merge run at the first corner only} -body {
+    build {timestep merge}
+    lsort [lmap job $::jobs {dict get $job name}]
+} -result {gpiov2/tt_025C_1v80_3v30/merge_unmerged gpiov2/tt_025C_1v80_3v30/timestep_10ps} -match glob -output *
+
+test build-1.5.3 {pins given: their switching characterisation deck alone, at the corners given} -body {
+    set ::calls {}
+    ::gopad::build::all two capacitance {pins {OUT} corners tt_150C_1v80_3v30}
+    list [lmap job $::jobs {dict get $job name}] [dict get [lindex $::jobs 0] pins]
+} -result {gpiov2/tt_150C_1v80_3v30/capacitance_core_gate_out OUT} -match glob -output *
+
+test build-1.5.3.1 {decks liberty: the characterisation decks of the switching and buffer-on cases alone} -body {
+    ::gopad::build::all two capacitance {decks liberty corners tt_025C_1v80_3v30}
+    lmap job $::jobs {list [file tail [dict get $job name]] [dict get $job case] [dict exists $job needs]}
+} -result {{capacitance_core_gate switching 0} {capacitance_pad_gate buffer_on 0}} -match glob -output *
+
+test build-1.5.3.2 {decks takes all or liberty} -body {
+    ::gopad::build::all two capacitance {decks some}
+} -returnCodes error -result {--decks takes all or liberty, not 'some'}
+
+test build-1.5.4 {a pin that no core set holds is an error} -body {
+    ::gopad::build::all two capacitance {pins {PAD}}
+} -returnCodes error -result {--pins: PAD is not a core pin of gpiov2}
+
+test build-1.5.5 {a corner that the grid does not build is an error} -body {
+    ::gopad::build::all two capacitance {corners tt_125C_1v80_3v30}
+} -returnCodes error -result {corner tt_125C_1v80_3v30 is not a Liberty corner of grid two (tt_025C_1v80_3v30, tt_150C_1v80_3v30)}
+
+test build-1.5.6 {an unknown build option is an error} -body {
+    ::gopad::build::all two capacitance {pin OUT}
+} -returnCodes error -result {unknown build option 'pin'}
 
 test build-1.6 {an unknown step is an error before anything runs} -body {
     list [catch {build {delay nonsense}} message] $message $::calls
@@ -200,6 +275,9 @@ proc map_run {job} {
                 set value -3e-3
             } elseif {[string match i_dis_low_* $name]} {
                 set value 3e-3
+            } elseif {[regexp {^g_(out_fall|en_fall|pull_high)_} $name]} {
+                # PAD settled at the point's own VDDIO before these
+                set value [expr {3.3 * (1 - [dict get $point vddio_droop_pct] / 100.0)}]
             }
             puts $f "$name = $value"
         }

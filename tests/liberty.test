@@ -256,7 +256,7 @@ test liberty-3.3 {rails, operating conditions and area} -body {
         [llength [::gopad::kit::liberty_groups $libcell pg_pin]]
 } -result {10 {VDDIO_Q 3.3} tt_025C_1v80_3v30 25 1.8 16000 true 10}
 
-test liberty-3.4 {pin capacitances from method gate} -body {
+test liberty-3.4 {pin capacitances from method gate, switching and PAD's buffer_on, never held or buffer_off} -body {
     set pins [::gopad::kit::liberty_pins $written $cell]
     list [dict get $pins PAD rise_capacitance] [dict get $pins PAD fall_capacitance] \
         [near [dict get $pins PAD capacitance] [expr {(1.2345 + 1.2556) / 2}]] \
@@ -334,15 +334,30 @@ test liberty-3.10 {a header in ps, fF and mV converts every value} -body {
         [::gopad::kit::liberty_attribute [lindex [::gopad::kit::liberty_groups $library operating_conditions] 0] voltage]
 } -output "liberty: wrote *\n" -match glob -result {1ps 1ff 1234.5 {5000 12000 30000} 1 1 {VDDIO 3300} 1800}
 
-test liberty-3.11 {150 C is flagged as model extrapolation} -body {
+test liberty-3.11 {150 C, above the kit's hottest pad Liberty, is flagged as model extrapolation} -body {
     set file [file join $work good hot.lib]
     ::gopad::liberty::write $pad $c150 $good $file
     set library [::gopad::kit::read_liberty $file]
     set comment [::gopad::kit::liberty_attribute $library comment]
-    list [string match "*Model extrapolation: temperature 150 C.*" $comment] \
+    list [string match "*Model extrapolation: 150 C lies outside -40 to 100 C, the temperatures of the kit's Liberty files of sky130_fd_io__top_gpiov2." $comment] \
         [string match "*(kit corner tt_tt_025C_1v80_3v30, the nearest shipped one)*" $comment] \
         [dict get $library args]
 } -output "liberty: wrote *\n" -match glob -result {1 1 sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30}
+
+test liberty-3.11.1 {25 C and 125 C: one inside the kit's temperatures, one just past them} -body {
+    set cool [file join $work good cool.lib]
+    set warm [file join $work good warm.lib]
+    ::gopad::liberty::write $pad $c25 $good $cool
+    ::gopad::liberty::write $pad [corner tt_125C_1v80_3v30] $good $warm
+    lmap file [list $cool $warm] {
+        string match "*Model extrapolation*" [::gopad::kit::liberty_attribute [::gopad::kit::read_liberty $file] comment]
+    }
+} -output "liberty: wrote *\nliberty: wrote *\n" -match glob -result {0 1}
+
+test liberty-3.11.2 {the kit's temperature span of the pad, and of a pad it lacks} -body {
+    list [::gopad::kit::liberty_span sky130_fd_io__top_gpiov2] \
+        [catch {::gopad::kit::liberty_span nokit_pad} message] [string match "the kit ships no Liberty for nokit_pad in *" $message]
+} -result {{-40 100} 1 1}
 
 test liberty-3.12 {area from another LEF} -body {
     set file [file join $work good small_lef.lib]
@@ -529,18 +544,34 @@ test liberty-5.12 {an arc with no rows at all} -body {
 test liberty-5.13 {a pin capacitance missing} -body {
     set dir [results no_pin]
     edit [file join $dir capacitance.tsv] {apply {{n line} {
-        expr {[string match "SLOW\tfall\tgate*" $line] ? "-" : [list $line]}
+        expr {[string match "SLOW\tfall\tswitching\tgate*" $line] ? "-" : [list $line]}
     }}}
     ::gopad::liberty::write $pad $c25 $dir [file join $work no_pin x.lib]
-} -returnCodes error -match glob -result {*capacitance.tsv: pin SLOW has no fall capacitance of method gate}
+} -returnCodes error -match glob -result {*capacitance.tsv: pin SLOW has no fall capacitance of method gate, case switching}
 
 test liberty-5.14 {a pin capacitance given twice} -body {
     set dir [results twice_pin]
     edit [file join $dir capacitance.tsv] {apply {{n line} {
-        expr {[string match "SLOW\tfall\tgate*" $line] ? [list $line $line] : [list $line]}
+        expr {[string match "SLOW\tfall\tswitching\tgate*" $line] ? [list $line $line] : [list $line]}
     }}}
     ::gopad::liberty::write $pad $c25 $dir [file join $work twice_pin x.lib]
-} -returnCodes error -match glob -result {*capacitance.tsv:*: pin SLOW fall (method gate) is given twice}
+} -returnCodes error -match glob -result {*capacitance.tsv:*: pin SLOW fall (method gate, case switching) is given twice}
+
+test liberty-5.14.1 {a capacitance row of an unknown case} -body {
+    set dir [results unknown_case]
+    edit [file join $dir capacitance.tsv] {apply {{n line} {
+        expr {[string match "SLOW\tfall\tswitching\tgate*" $line] ? [list [string map {switching clamped} $line]] : [list $line]}
+    }}}
+    ::gopad::liberty::write $pad $c25 $dir [file join $work unknown_case x.lib]
+} -returnCodes error -match glob -result {*capacitance.tsv:*: case is 'clamped', not switching, held, buffer_on or buffer_off}
+
+test liberty-5.14.2 {PAD without its buffer_on rows has no Liberty value, though buffer_off rows exist} -body {
+    set dir [results no_buffer_on]
+    edit [file join $dir capacitance.tsv] {apply {{n line} {
+        expr {[string match "PAD\trise\tbuffer_on\tgate*" $line] ? "-" : [list $line]}
+    }}}
+    ::gopad::liberty::write $pad $c25 $dir [file join $work no_buffer_on x.lib]
+} -returnCodes error -match glob -result {*capacitance.tsv: pin PAD has no rise capacitance of method gate, case buffer_on}
 
 test liberty-5.15 {a capacitance row of an unknown pin} -body {
     set dir [results unknown_pin]

@@ -27,6 +27,13 @@ dict for {name check} [dict get $report checks] {
 }
 lappend lines ""
 
+# Corners flagged as model extrapolation by their Liberty's comment
+foreach file [lsort [glob -nocomplain build/liberty/*.lib]] {
+    if {[regexp {comment : "[^"]*(Model extrapolation: [^"]*)";} [slurp $file] -> flag]} {
+        lappend lines "[file rootname [file tail $file]] is flagged in its Liberty: $flag" ""
+    }
+}
+
 # Every point that signoff's arcs check judged
 if {[dict exists $report checks arcs items]} {
     lappend lines "## signoff's arcs check, every judged point" "" \
@@ -43,7 +50,7 @@ if {[dict exists $report checks arcs items]} {
             }
         }
         if {![string is double -strict $table] || $spice eq ""} continue
-        set name [join [lrange [split [dict get $item name] /] 2 end] /]
+        set name [join [lrange [split [dict get $item name] /] 1 end] /]
         lappend lines [format "| %s | %.1f | %.1f | %+.2f%% |" $name $table $spice [expr {100.0 * ($table - $spice) / $spice}]]
     }
     lappend lines ""
@@ -96,14 +103,14 @@ foreach pattern {capacitance_*.md three_state_*.md disable.md timestep_*.md merg
 # Core-seconds of the build's steps, from its pool
 set steps [dict create]
 foreach job [rows build/results/jobs_ci.tsv] {
-    set step [dict get $job step]
-    set before [expr {[dict exists $steps $step] ? [dict get $steps $step] : 0.0}]
-    dict set steps $step [expr {$before + [dict get $job core_s]}]
+    set key [list [dict get $job step] [dict get $job corner]]
+    set before [expr {[dict exists $steps $key] ? [dict get $steps $key] : 0.0}]
+    dict set steps $key [expr {$before + [dict get $job core_s]}]
 }
-lappend lines "## Build steps" "" "The ngspice decks of the build's one pool, by step (the netlist step runs before the pool)." "" \
-    "| step | core-seconds | core-minutes |" "|---|---|---|"
-dict for {step core} $steps {
-    lappend lines [format "| %s | %.1f | %.1f |" $step $core [expr {$core / 60.0}]]
+lappend lines "## Build steps" "" "The ngspice decks of make check's two build pools, by step and corner. The first pool runs the decks whose values the Liberty holds, and the second, beside signoff, every capacitance deck again with the rest of the build. A job that both pools ran is listed with the second pool's time. The netlist step runs before the first pool." "" \
+    "| step | corner | core-seconds | core-minutes |" "|---|---|---|---|"
+dict for {key core} $steps {
+    lappend lines [format "| %s | %s | %.1f | %.1f |" {*}$key $core [expr {$core / 60.0}]]
 }
 lappend lines ""
 

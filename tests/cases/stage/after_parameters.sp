@@ -1,0 +1,4 @@
+* A node written after the parameters
+.subckt cell A Y VCCD VSSD
+X0 Y A VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 VSSD
+.ends cell

@@ -1,0 +1,5 @@
+* A device line that holds only its name
+.subckt cell A Y VCCD VSSD
+X0 Y A VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1
+.ends cell

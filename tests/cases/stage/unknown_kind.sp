@@ -1,0 +1,5 @@
+* A source inside the subcircuit
+.subckt cell A Y VCCD VSSD
+X0 Y A VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
+V0 A VSSD 1.8
+.ends cell

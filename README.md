@@ -2,7 +2,7 @@
 
 GOPAD characterises the sky130 I/O pads with ngspice and writes the timing models that a timing engineer loads: a Liberty file per pad and corner, a supply-to-delay map and, in later releases, an SDF whose pad delays follow the supply that each pad instance sees. It follows the method of the paper "Full-Circuit SPICE Simulation Based Validation of Dynamic Delay Estimation" (Section II): core-side pins are driven by a real gate, off-path pins sit at their non-controlling values, and every number comes from the project's own ngspice runs.
 
-The first slice characterises sky130_fd_io__top_gpiov2 at tt, 25 C, in push-pull mode (DM = 110, SLOW = 0, input buffer enabled), and writes its supply-to-delay map at tt, 150 C. Every bench runs on the kit's layout of the pad, extracted with its wiring capacitance. Parts of the design that are not built yet are listed in `signoff/pending`.
+The first slice characterises sky130_fd_io__top_gpiov2 at tt, 25 C and 150 C, in push-pull mode (DM = 110, SLOW = 0, input buffer enabled), and writes its supply-to-delay map at tt, 150 C. The kit ships Liberty files of this pad from -40 C to 100 C only, so the 150 C Liberty says in its library `comment` that it is model extrapolation. Every bench runs on the kit's layout of the pad, extracted with its wiring capacitance. Parts of the design that are not built yet are listed in `signoff/pending`.
 
 ## Set up and run
 
@@ -10,12 +10,14 @@ On a fresh machine, run these from the project's root, as root or with the Debia
 
 | command | what it does | what it writes |
 |---|---|---|
-| `./gopad run` | builds the default sample: netlists, delay and capacitance benches, direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30, and the map of gpiov2 at tt_150C_1v80_3v30 with its unseen points | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/`, `build/map/` |
+| `./gopad run` | builds the default sample: netlists, delay and capacitance benches, direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30 and tt_150C_1v80_3v30, and the map of gpiov2 at tt_150C_1v80_3v30 with its unseen points | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/`, `build/map/` |
 | `make check` | runs the tests, the build, OpenSTA and Yosys on the written Liberty, the project's accuracy checks, `signoff run signoff/gopad.toml` and the pending-list check, and prints the core-seconds of every step, then its wall time against the budget of 45 minutes, its core-minutes, the number of cores and the average number of busy cores | `build/report/`, `build/signoff/gopad/` |
+
+`make check` builds in two parts, because signoff reads only the Liberty and runs its simulations one after another. The first part builds the netlist, the delay decks and the capacitance decks whose values the Liberty holds (`--decks liberty`), and writes the Liberty at both corners. signoff then runs beside the second part, which runs every capacitance deck again with the held, buffer-off and direct ones, the direct and time-step runs, the merge check's run, the map and its unseen points, and leaves signoff one core. A deck run twice gives the same values, because every run is single-threaded with a fixed seed.
 
 Both commands find the kit in `$PDK_ROOT/$PDK`. When `PDK_ROOT` is unset they use /opt/pdk, and `PDK` defaults to sky130A, as `.ci/run` does.
 
-`tclsh tests/all.tcl` runs the unit tests alone and ends with the line `N passed, N failed`. `GOPAD_JOBS` sets the number of ngspice processes that run at once (the default is the number of cores). Each process is single-threaded. Every deck of every pad, corner and step goes into one pool, longest first, and a direct capacitance deck waits only for the characterisation run it is made from. `./gopad build --steps a,b` runs only the named steps, and `--steps liberty` alone starts no ngspice. `./gopad costs` runs one and two delay points on each netlist form side by side and writes the per-transient core-seconds to `build/results/gpiov2/tt_025C_1v80_3v30/costs.tsv`.
+`tclsh tests/all.tcl` runs the unit tests alone and ends with the line `N passed, N failed`. `GOPAD_JOBS` sets the number of ngspice processes that run at once (the default is the number of cores). Each process is single-threaded. Every deck of every pad, corner and step goes into one pool, longest first, and a direct capacitance deck waits only for the characterisation run it is made from. `./gopad build --steps a,b` runs only the named steps, and `--steps liberty` alone starts no ngspice. `--corners a,b` narrows the grid's Liberty corners, `--pins OUT` reruns only the switching characterisation deck of the named core pins and keeps every other capacitance row, and `--reuse extraction` makes the netlist step take Magic's netlists and netgen's verdict already in `build/netlist/extract/` instead of extracting again. The time-step and merge runs are one point each, at the grid's first corner. `./gopad costs` runs one and two delay points on each netlist form side by side and writes the per-transient core-seconds to `build/results/gpiov2/tt_025C_1v80_3v30/costs.tsv`.
 
 ## Tools
 
@@ -28,7 +30,7 @@ Both commands find the kit in `$PDK_ROOT/$PDK`. When `PDK_ROOT` is unset they us
 | Yosys | maps a small design that instantiates the pad (`synth/map.ys`) |
 | signoff | the project's sign-off, see below |
 | sky130A in `$PDK_ROOT` | kit layout (`.mag`) and SPICE of the pads, SPICE of sky130_fd_sc_hd, device models, Magic and netgen set-up, kit Liberty header and LEF |
-| make, patch, gnuplot | the test command, fault copies and the map report's plot (Debian packages tcl, tcllib, make, patch, gnuplot-nox) |
+| make, patch, gnuplot | the test command, fault copies and the plots of the map and capacitance reports (Debian packages tcl, tcllib, make, patch, gnuplot-nox) |
 
 ### signoff
 
@@ -50,14 +52,16 @@ The kit's continuous models have no bin for `sky130_fd_pr__esd_nfet_g5v0d10v5` b
 | bench | deck | what it measures |
 |---|---|---|
 | delay | `decks/delay.sp` | OUT to PAD (both edges), OE_N to PAD three-state enable (both levels) and disable (both levels), at 3 pin transitions and 4 loads (5, 12, 20 and 30 pF); one deck per load loops over the drive settings with `alter` |
-| capacitance | `decks/capacitance.sp` | rise and fall capacitance of every input pin, and of PAD with the driver disabled and the input buffer on |
+| capacitance | `decks/capacitance.sp` | rise and fall capacitance of every input pin with its first stage switching and held, and of PAD with the driver disabled and the input buffer on and off |
 | direct | `decks/delay.sp` | the delay bench at one grid point and one point between grid points, for the arcs that signoff does not simulate |
 
 OUT and OE_N are driven by sky130_fd_sc_hd__buf_4, powered from the pad's own VCCD node, with a capacitor between the gate and the pin that sets the pin transition. buf_4 pulls up about 2.5 times slower than it pulls down, so the rising pin transitions of the CI grid (0, 0.24 and 0.50 pF) reach 1.40 ns (OE_N) and 1.44 ns (OUT), and the falling ones 0.57 ns and 0.59 ns. A falling OUT or OE_N edge slower than that lies outside the tables. The largest capacitor keeps the rising transition inside the kit's last index point of 1.5 ns, which the kit check will not read beyond.
 
-Delay is measured at 50% of each pin's own rail and transition between 20% and 80%, as the kit's Liberty header of the pad states. A three-state disable is measured with the header's 1 kohm pull to the opposite rail, from the OE_N crossing until the driver's rail current has fallen to 10% of its value before the edge. That current falls within a few tenths of a nanosecond, so the delay deck holds a source with a corner every 10 ps around each disable edge; the time step check compares one point with a deck run at a 10 ps step throughout.
+Delay is measured at 50% of each pin's own rail and transition between 20% and 80%, as the kit's Liberty header of the pad states. One transient of the delay bench holds six PAD edges, two pulls and a precharge in turn, so PAD must have settled before each of them. The bench reads PAD before every edge and before each pull comes on, and stops the run unless PAD lies within 1% of VDDIO of its rail there, and moved less than 0.5% of VDDIO in the last 0.5 ns before each disable edge. PAD settles more slowly when hot, so each corner in `corners.tcl` gives two stretch factors: the first spreads every spacing between edges, and the second the two spacings that end in a disable edge and the lead of their pulls. tt_025C_1v80_3v30 takes 1.0 and 1.3, and tt_150C_1v80_3v30 1.5 and 2.0. The map and the unseen points use the same bench and the same check. A three-state disable is measured with the header's 1 kohm pull to the opposite rail, from the OE_N crossing until the driver's rail current has fallen to 10% of its value before the edge. That current falls within a few tenths of a nanosecond, so the delay deck holds a source with a corner every 10 ps around each disable edge; the time step check compares one point with a deck run at a 10 ps step throughout.
 
-Pin capacitance is the charge into the pin, from the start of the edge until the pin has settled within 1% of its final value, divided by the swing. The charge is read from a charge meter in the deck (a current-controlled current source into a 1 pF capacitor), because the `integ` measure of a 100 ps step was 1 to 3% off on a plain 5 fF capacitor. The direct run drives each pin from an ideal source that replays the shape and transition of the characterisation run's edge, and integrates over the same window. A straight ramp of the same 20-80% transition was tried first and differed by up to 6% on OUT and OE_N falling, because a buf_4 edge ends in a slower tail than a ramp and the pad's first stage takes Miller charge during that tail. Every deck integrates with Gear's method, as signoff's own decks do, because the replayed edges of the direct capacitance run and the dense time corners around the disable edges stalled the trapezoidal step.
+Pin capacitance is the charge into the pin, from the start of the edge until the pin has settled within 1% of its final value, divided by the swing. The charge is read from a charge meter in the deck (a current-controlled current source into a 1 pF capacitor), because the `integ` measure of a 100 ps step was 1 to 3% off on a plain 5 fF capacitor. The direct run drives each pin from an ideal source that replays the shape and transition of the characterisation run's edge, and integrates over the same window. A straight ramp of the same 20-80% transition was tried first and differed by up to 6% on OUT and OE_N falling, because a buf_4 edge ends in a slower tail than a ramp and the pad's first stage takes Miller charge during that tail. The Liberty holds each core pin's capacitance with its first stage free to switch. The held case clamps the output nets of the first stage that the pin drives, found from the netlist as every diffusion terminal, other than a rail, of every device whose gate is on the pin's net (`lib/stage.tcl`). Both diffusion terminals are taken, because Magic writes drain and source in either order. ngspice cannot tie a source to a node inside a subcircuit, so the held decks instantiate `build/netlist/CELL.held.sp`, the same netlist with those nets appended to its ports. Each net is clamped through a switch that closes only over its pin's two edges, to a source set by `alter` to the net's operating-point value. The Miller part is the switching value less the held value (`build/results/PAD/CORNER/miller.tsv`), and `build/netlist/CELL.first_stage.tsv` lists each pin's nets. PAD is measured with OE_N = 1, once with the input buffer on and once with INP_DIS = 1. The Liberty keeps the buffer-on value, because a three-state or bidirectional pin has its capacitance measured with the driver off. Every case has its own direct run. `tclsh tools/capacitance_report.tcl reports/capacitance.md` writes the capacitance report and its histogram plot from what `make check` leaves in `build/`.
+
+Every deck integrates with Gear's method, as signoff's own decks do, because the replayed edges of the direct capacitance run and the dense time corners around the disable edges stalled the trapezoidal step.
 
 ## Supply-to-delay map
 
@@ -86,7 +90,7 @@ PAD to IN and PAD to IN_H are not in the map yet, because their arcs are not bui
 |---|---|---|
 | Liberty delay and slew against fresh ngspice runs | 5% or 2 ps | `signoff run`, check arcs |
 | arcs and edges that signoff notes as not simulated, or that none of its items judges | 5% or 2 ps, at a grid point and a point between | `lib/check/arcs.tcl` |
-| pin capacitance against direct runs | 3% or 0.5 fF | `lib/check/capacitance.tcl` |
+| pin capacitance against direct runs, the Liberty's values and the held and buffer-off cases at both corners | 3% or 0.5 fF | `lib/check/capacitance.tcl` |
 | median of delays and slews against the kit's Liberty, per arc class and per corner | 10%, the specification's bound for extracted netlists | `lib/check/kit.tcl` |
 | pin capacitance against the kit's Liberty | reported, no bound | `lib/check/kit.tcl` |
 | the merged netlist against the unmerged one, every delay and transition of one point | 0.5% | `lib/check/timestep.tcl --against unmerged` (`make check-merge`) |
@@ -103,5 +107,9 @@ signoff's arcs check judges only the arcs that its input sequences show. With th
 The three-state release check stands in for signoff's own judgement of PAD in its high-impedance state, which signoff makes through a pull too weak for the pad's own capacitance (see `signoff/pending`).
 
 The load index of every PAD table is the external load that the bench placed on PAD, which is also the load that signoff places when it simulates a table again. PAD's own capacitance (about 1.65 pF on the extracted netlist) is not in the index. OpenSTA adds the capacitance of every pin on a net to its load, the driving pad's own included, so in OpenSTA you must give `set_load` the board load less PAD's capacitance. With the whole board load OpenSTA reads the tables about 1.65 pF heavy, 8% on the fall transition at 12 pF (`signoff/pending` keeps this open). `lib/check/sta_load.tcl` reads the Liberty in OpenSTA with 12 pF less PAD's capacitance of each edge on the port and checks that it returns the ngspice delay and transition of that point, and reports what the whole 12 pF gives. The kit's own index includes the kit's PAD capacitance, so `lib/check/kit.tcl` reads the kit's tables at our load plus 1.117 pF. An arc class whose median misses the kit bound is left out of the written Liberty, and `signoff/pending` lists it with its measured error.
+
+## Committed Liberty samples
+
+`liberty/` holds the Liberty files of a CI build, one per corner, each with a first comment line that names its generator and run. signoff's `rebuilt` check compares them with the files just built, within 1% or 0.5 ps, so a change that moves a Liberty figure must come with new samples. Copy them from `build/liberty/` after a `make check` of the change and write the comment line again. The fault `out_gate_length` (`tests/faults/out_gate_length.patch`) doubles the gate length of the pfet of the first inverter that OUT drives, reruns the netlist step on the extraction already built, OUT's capacitance deck and the Liberty step with one job, and must fail `rebuilt`.
 
 `reports/ci.md` holds the figures of a CI run; `tclsh tools/ci_report.tcl reports/ci.md` writes it from what `make check` leaves in `build/report` and `build/signoff/gopad`. `doc/design_review.rst` follows every finding of the design review.
