@@ -132,8 +132,9 @@ test check_arcs-2.9 {every arc of a noted timing type is compared} -body {
     list [dict get $result problems] [llength [dict get $result results]]
 } -result {{} 4}
 
-test check_arcs-2.10 {every capacitive pin needs direct rows of both edges} -body {
-    set rows [list [dict create pin OUT edge rise method direct] [dict create pin OUT edge fall method gate]]
+test check_arcs-2.10 {every capacitive pin needs direct rows of both edges, of the case that the Liberty holds} -body {
+    set rows [list [dict create pin OUT edge rise case switching method direct] \
+        [dict create pin OUT edge fall case switching method gate] [dict create pin OUT edge fall case held method direct]]
     set gaps [::gopad::check::arcs::capacitance_gaps $library $rows {ANALOG_EN}]
     list [lsearch -inline $gaps {*fall capacitance of OUT}] [lsearch -inline $gaps {*rise capacitance of OUT}]
 } -result {{no direct run of the fall capacitance of OUT} {}}

@@ -104,7 +104,8 @@ proc ::gopad::check::arcs::capacitance_gaps {library rows named} {
         foreach edge {rise fall} {
             set found 0
             foreach row $rows {
-                if {[dict get $row pin] eq $pin && [dict get $row edge] eq $edge && [dict get $row method] eq "direct"} {
+                if {[dict get $row pin] eq $pin && [dict get $row edge] eq $edge && [dict get $row method] eq "direct"
+                        && [dict get $row case] in {switching buffer_on}} {
                     set found 1
                 }
             }
@@ -283,7 +284,7 @@ proc ::gopad::check::arcs::main {argv} {
         }
         set corner [lindex $parts end]
         if {[llength $pins]} {
-            set crows [::gopad::check::read_tsv [file join [dict get $opts results] $corner capacitance.tsv] {pin edge method}]
+            set crows [::gopad::check::read_tsv [file join [dict get $opts results] $corner capacitance.tsv] {pin edge case method}]
             lappend problems {*}[capacitance_gaps $library $crows $pins]
         }
         set direct [file join [dict get $opts results] $corner direct.tsv]

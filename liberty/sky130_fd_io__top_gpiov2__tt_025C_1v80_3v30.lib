@@ -1,0 +1,402 @@
+/* Committed sample, generated: ./gopad build --grid ci --steps netlist,delay,capacitance,liberty --decks liberty (the first build of make check) wrote it from the sources of commit 4dcadf5 in a fresh clone on 8 cores, 2026-12-21. signoff's rebuilt check compares build/liberty/sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30.lib with it. */
+library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
+  comment : "Written by gopad liberty from the results in build/results/gpiov2/tt_025C_1v80_3v30. Units and thresholds from the header of sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib (kit corner tt_tt_025C_1v80_3v30).";
+  define (three_state_pullup_res, library, string);
+  define (three_state_pulldn_res, library, string);
+  technology (cmos);
+  delay_model : table_lookup;
+  bus_naming_style : "%s[%d]";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  three_state_pullup_res : "1";
+  three_state_pulldn_res : "1";
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.8;
+  voltage_map (VCCD, 1.8);
+  voltage_map (VCCHIB, 1.8);
+  voltage_map (VDDIO, 3.3);
+  voltage_map (VDDIO_Q, 3.3);
+  voltage_map (VDDA, 3.3);
+  voltage_map (VSWITCH, 3.3);
+  voltage_map (VSSD, 0);
+  voltage_map (VSSIO, 0);
+  voltage_map (VSSIO_Q, 0);
+  voltage_map (VSSA, 0);
+  operating_conditions ("tt_025C_1v80_3v30") {
+    process : 1;
+    temperature : 25;
+    voltage : 1.8;
+  }
+  default_operating_conditions : "tt_025C_1v80_3v30";
+  lu_table_template (gopad_delay_3x4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2, 3");
+    index_2 ("1, 2, 3, 4");
+  }
+  type (sky130_fd_io__top_gpiov2_dm_bus) {
+    base_type : array;
+    data_type : bit;
+    bit_width : 3;
+    bit_from : 2;
+    bit_to : 0;
+    downto : true;
+  }
+  cell ("sky130_fd_io__top_gpiov2") {
+    pad_cell : true;
+    area : 16000;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VCCD) {
+      voltage_name : VCCD;
+      pg_type : primary_power;
+    }
+    pg_pin (VCCHIB) {
+      voltage_name : VCCHIB;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDA) {
+      voltage_name : VDDA;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDIO) {
+      voltage_name : VDDIO;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDIO_Q) {
+      voltage_name : VDDIO_Q;
+      pg_type : primary_power;
+    }
+    pg_pin (VSSA) {
+      voltage_name : VSSA;
+      pg_type : primary_ground;
+    }
+    pg_pin (VSSD) {
+      voltage_name : VSSD;
+      pg_type : primary_ground;
+    }
+    pg_pin (VSSIO) {
+      voltage_name : VSSIO;
+      pg_type : primary_ground;
+    }
+    pg_pin (VSSIO_Q) {
+      voltage_name : VSSIO_Q;
+      pg_type : primary_ground;
+    }
+    pg_pin (VSWITCH) {
+      voltage_name : VSWITCH;
+      pg_type : primary_power;
+    }
+    pin ("AMUXBUS_A") {
+      direction : inout;
+    }
+    pin ("AMUXBUS_B") {
+      direction : inout;
+    }
+    pin ("ANALOG_EN") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.0422414;
+      rise_capacitance : 0.042837;
+      fall_capacitance : 0.0416458;
+    }
+    pin ("ANALOG_POL") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.0237606;
+      rise_capacitance : 0.0239351;
+      fall_capacitance : 0.0235861;
+    }
+    pin ("ANALOG_SEL") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.0273277;
+      rise_capacitance : 0.0275075;
+      fall_capacitance : 0.0271479;
+    }
+    bus (DM) {
+      bus_type : sky130_fd_io__top_gpiov2_dm_bus;
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      pin ("DM[2]") {
+        direction : input;
+        related_power_pin : VCCD;
+        related_ground_pin : VSSD;
+        capacitance : 0.006969175;
+        rise_capacitance : 0.00714061;
+        fall_capacitance : 0.00679774;
+      }
+      pin ("DM[1]") {
+        direction : input;
+        related_power_pin : VCCD;
+        related_ground_pin : VSSD;
+        capacitance : 0.00600997;
+        rise_capacitance : 0.00624511;
+        fall_capacitance : 0.00577483;
+      }
+      pin ("DM[0]") {
+        direction : input;
+        related_power_pin : VCCD;
+        related_ground_pin : VSSD;
+        capacitance : 0.00956639;
+        rise_capacitance : 0.00976205;
+        fall_capacitance : 0.00937073;
+      }
+    }
+    pin ("ENABLE_H") {
+      direction : input;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+      capacitance : 0.0182128;
+      rise_capacitance : 0.0189071;
+      fall_capacitance : 0.0175185;
+    }
+    pin ("ENABLE_INP_H") {
+      direction : input;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+      capacitance : 0.01166265;
+      rise_capacitance : 0.0117552;
+      fall_capacitance : 0.0115701;
+    }
+    pin ("ENABLE_VDDA_H") {
+      direction : input;
+      related_power_pin : VDDA;
+      related_ground_pin : VSSA;
+      capacitance : 0.03962985;
+      rise_capacitance : 0.0397021;
+      fall_capacitance : 0.0395576;
+    }
+    pin ("ENABLE_VDDIO") {
+      direction : input;
+      related_power_pin : VCCHIB;
+      related_ground_pin : VSSD;
+      capacitance : 0.0633778;
+      rise_capacitance : 0.0636154;
+      fall_capacitance : 0.0631402;
+    }
+    pin ("ENABLE_VSWITCH_H") {
+      direction : input;
+      related_power_pin : VSWITCH;
+      related_ground_pin : VSSA;
+      capacitance : 0.03308075;
+      rise_capacitance : 0.0330948;
+      fall_capacitance : 0.0330667;
+    }
+    pin ("HLD_H_N") {
+      direction : input;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+      capacitance : 0.006082185;
+      rise_capacitance : 0.00606776;
+      fall_capacitance : 0.00609661;
+    }
+    pin ("HLD_OVR") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.007528665;
+      rise_capacitance : 0.007685;
+      fall_capacitance : 0.00737233;
+    }
+    pin ("IB_MODE_SEL") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.005356785;
+      rise_capacitance : 0.00542451;
+      fall_capacitance : 0.00528906;
+    }
+    pin ("IN") {
+      direction : output;
+      related_power_pin : VCCHIB;
+      related_ground_pin : VSSD;
+      function : "PAD&!INP_DIS";
+    }
+    pin ("IN_H") {
+      direction : output;
+      related_power_pin : VDDIO_Q;
+      related_ground_pin : VSSD;
+      function : "PAD&!INP_DIS";
+    }
+    pin ("INP_DIS") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.006912055;
+      rise_capacitance : 0.0070875;
+      fall_capacitance : 0.00673661;
+    }
+    pin ("OE_N") {
+      direction : input;
+      related_power_pin : VCCHIB;
+      related_ground_pin : VSSD;
+      capacitance : 0.02806725;
+      rise_capacitance : 0.0289556;
+      fall_capacitance : 0.0271789;
+    }
+    pin ("OUT") {
+      direction : input;
+      related_power_pin : VCCHIB;
+      related_ground_pin : VSSD;
+      capacitance : 0.04244145;
+      rise_capacitance : 0.0436651;
+      fall_capacitance : 0.0412178;
+    }
+    pin ("PAD") {
+      direction : inout;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+      capacitance : 1.65451;
+      rise_capacitance : 1.64617;
+      fall_capacitance : 1.66285;
+      is_pad : true;
+      function : "OUT";
+      three_state : "OE_N";
+      timing () {
+        related_pin : "OUT";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        when : "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW & !INP_DIS";
+        sdf_cond : "OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0 & INP_DIS==1'b0";
+        cell_rise (gopad_delay_3x4) {
+          index_1 ("0.1306765, 0.7591298, 1.438463");
+          index_2 ("5, 12, 20, 30");
+          values ("4.37939, 5.01712, 5.59599, 6.27847", \
+            "4.49745, 5.13493, 5.71244, 6.3939", \
+            "4.56601, 5.20064, 5.78494, 6.46057");
+        }
+        rise_transition (gopad_delay_3x4) {
+          index_1 ("0.1306765, 0.7591298, 1.438463");
+          index_2 ("5, 12, 20, 30");
+          values ("1.53186, 1.82229, 2.44852, 3.36177", \
+            "1.53115, 1.82037, 2.44871, 3.36249", \
+            "1.53076, 1.82175, 2.44922, 3.36265");
+        }
+        cell_fall (gopad_delay_3x4) {
+          index_1 ("0.07357658, 0.3223295, 0.5866432");
+          index_2 ("5, 12, 20, 30");
+          values ("4.55922, 5.3699, 6.20723, 7.13228", \
+            "4.69203, 5.50279, 6.34, 7.26512", \
+            "4.83052, 5.64132, 6.47854, 7.40366");
+        }
+        fall_transition (gopad_delay_3x4) {
+          index_1 ("0.07357658, 0.3223295, 0.5866432");
+          index_2 ("5, 12, 20, 30");
+          values ("1.44712, 2.27143, 3.15411, 3.81934", \
+            "1.44707, 2.27161, 3.15408, 3.8198", \
+            "1.44711, 2.27138, 3.15415, 3.81984");
+        }
+      }
+      timing () {
+        related_pin : "OE_N";
+        timing_type : three_state_enable;
+        timing_sense : negative_unate;
+        when : "DM[2] & DM[1] & !DM[0] & !SLOW & !INP_DIS";
+        sdf_cond : "DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0 & INP_DIS==1'b0";
+        cell_rise (gopad_delay_3x4) {
+          index_1 ("0.0596187, 0.30693, 0.572637");
+          index_2 ("5, 12, 20, 30");
+          values ("4.44144, 5.07942, 5.65655, 6.33249", \
+            "4.58214, 5.22, 5.79734, 6.47336", \
+            "4.70916, 5.3469, 5.92414, 6.60003");
+        }
+        rise_transition (gopad_delay_3x4) {
+          index_1 ("0.0596187, 0.30693, 0.572637");
+          index_2 ("5, 12, 20, 30");
+          values ("1.59372, 1.84658, 2.45986, 3.36709", \
+            "1.5924, 1.84614, 2.45977, 3.36733", \
+            "1.59279, 1.84634, 2.46012, 3.367");
+        }
+        cell_fall (gopad_delay_3x4) {
+          index_1 ("0.0596187, 0.30693, 0.572637");
+          index_2 ("5, 12, 20, 30");
+          values ("4.83676, 5.64834, 6.48561, 7.41361", \
+            "4.9842, 5.79563, 6.63296, 7.56105", \
+            "5.11855, 5.93008, 6.7674, 7.69608");
+        }
+        fall_transition (gopad_delay_3x4) {
+          index_1 ("0.0596187, 0.30693, 0.572637");
+          index_2 ("5, 12, 20, 30");
+          values ("1.464, 2.27938, 3.16339, 3.83232", \
+            "1.46307, 2.27841, 3.16311, 3.83228", \
+            "1.46394, 2.27943, 3.16356, 3.83247");
+        }
+      }
+      timing () {
+        related_pin : "OE_N";
+        timing_type : three_state_disable;
+        timing_sense : positive_unate;
+        when : "DM[2] & DM[1] & !DM[0] & !SLOW & !INP_DIS";
+        sdf_cond : "DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0 & INP_DIS==1'b0";
+        cell_rise (gopad_delay_3x4) {
+          index_1 ("0.0818952, 0.7196242, 1.40027");
+          index_2 ("5, 12, 20, 30");
+          values ("2.33057, 2.2554, 2.27393, 2.29316", \
+            "2.48219, 2.41285, 2.42624, 2.44565", \
+            "2.51184, 2.46662, 2.48907, 2.50141");
+        }
+        rise_transition (scalar) {
+          values ("0");
+        }
+        cell_fall (gopad_delay_3x4) {
+          index_1 ("0.08189555, 0.7196185, 1.400315");
+          index_2 ("5, 12, 20, 30");
+          values ("2.18949, 2.04007, 2.00908, 2.00169", \
+            "2.34225, 2.19277, 2.16196, 2.15458", \
+            "2.37269, 2.25082, 2.21852, 2.21106");
+        }
+        fall_transition (scalar) {
+          values ("0");
+        }
+      }
+    }
+    pin ("PAD_A_ESD_0_H") {
+      direction : inout;
+    }
+    pin ("PAD_A_ESD_1_H") {
+      direction : inout;
+    }
+    pin ("PAD_A_NOESD_H") {
+      direction : inout;
+    }
+    pin ("SLOW") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.01746385;
+      rise_capacitance : 0.0177312;
+      fall_capacitance : 0.0171965;
+    }
+    pin ("TIE_HI_ESD") {
+      direction : output;
+    }
+    pin ("TIE_LO_ESD") {
+      direction : output;
+    }
+    pin ("VTRIP_SEL") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.007316195;
+      rise_capacitance : 0.00749239;
+      fall_capacitance : 0.00714;
+    }
+  }
+}
