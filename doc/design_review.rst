@@ -178,13 +178,16 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
      - Decks hold several points (one load each). Every deck of every step
        goes into one pool, longest first, and a direct capacitance deck
        waits only for the characterisation run it replays. The netlist step
-       is a budget line of its own, and the fault copy rebuilds only the
-       Liberty from the netlist and results already built. The budget is
-       wall time on the CI machine (45 minutes on 8 cores), and
+       is a budget line of its own, and no fault copy extracts again. The
+       budget is wall time on the CI machine (45 minutes on 8 cores), and
        ``make check`` prints its wall time, core-minutes, cores and busy
-       cores.
-     - ``tests/pool.test`` and ``tests/build.test`` for the one pool; the
-       figures that ``make check`` prints, in ``reports/ci.md``.
+       cores. With both corners in signoff, ``make check`` first builds
+       only what the Liberty holds, then runs signoff on one core beside a
+       second pool of the other decks: 26.2 minutes in the CI run of
+       143fa41, with signoff at 1083 s.
+     - ``tests/pool.test`` and ``tests/build.test`` for the pool and the
+       ``--decks liberty`` part; the figures that ``make check`` prints, in
+       ``reports/ci.md``.
    * - R16
      - The netlist step stopped on gpiov2's own layout: 156 floating metal
        pieces and one n-well with no tap reach only capacitors, and ngspice
@@ -427,15 +430,14 @@ that showed it.
        largest error against the 3% share.
    * - B12
      - The delay bench's fixed spacing let PAD start an edge, or meet a
-       pull, before it had settled. Side runs of the 5 pF delay deck at
-       150 C with every spacing 1.5 times longer moved the OUT to PAD rise
-       transition from 2.590 to 2.414 ns (-6.8%, fastest drive) and from
-       2.783 to 2.414 ns (-13.3%, 0.5 pF drive), the enable fall
-       transition by -13.2% and -18.2%, and the disable delays by +4.9% to
-       +14.6%, because the pull of the next disable edge came on during the
-       tail of the edge before it. At 25 C the low disable delay moved by
-       +3.9% (2.273 to 2.362 ns). Every reference shared the spacing, so
-       no check saw it.
+       pull, before it had settled, because the pull of each disable edge
+       came on during the tail of the edge before it. Against a side build
+       of the same decks with the old spacing, the CI build of 143fa41 moved
+       at 150 C the disable delays by up to +13.9%, the enable fall
+       transition by up to -18.2% and the OUT to PAD rise transition by up
+       to -13.3% (each at 5 pF and the 0.5 pF drive), and at 25 C the low
+       disable delay by up to +3.0% (12 pF). Every reference shared the
+       spacing, so no check saw it.
      - high
      - Each delay, map and unseen run reads PAD before every edge and before
        each pull comes on, and stops unless PAD lies within 1% of VDDIO of

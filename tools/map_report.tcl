@@ -44,7 +44,7 @@ lappend lines "## Grid" "" "| axis | values | nominal |" "|---|---|---|" \
 set costs [rows [file join $results map_costs.tsv]]
 set jobs [rows build/results/jobs_ci.tsv]
 lappend lines "## Cost" "" \
-    "Each grid deck holds the VCCD points of one load and VDDIO droop, so its set-up is paid once for three points. The core-seconds a point below share that set-up out. Each unseen point is a deck of its own. Every deck ran in the build's one pool, up to one a core beside the Liberty's decks, so its time includes that load on the machine." "" \
+    "Each grid deck holds the VCCD points of one load and VDDIO droop, so its set-up is paid once for three points. The core-seconds a point below share that set-up out. Each unseen point is a deck of its own. In make check every map deck runs in the second build pool, one fewer at a time than the machine has cores, beside signoff and the rest of that pool, so its time includes that load on the machine." "" \
     "| run | kind | points | load (pF) | core-s | core-s a point |" "|---|---|---|---|---|---|"
 set grid_core 0.0
 set grid_points 0
@@ -63,7 +63,7 @@ foreach job $jobs {
         set share [expr {$share + [dict get $job core_s]}]
     }
 }
-lappend lines "" [format "A map point cost %.1f core-seconds on average over the %d grid points, set-up included. The map and unseen steps took %.0f of the build pool's %.0f core-seconds (%.0f%%)." \
+lappend lines "" [format "A map point cost %.1f core-seconds on average over the %d grid points, set-up included. The map and unseen steps took %.0f of the build pools' %.0f core-seconds (%.0f%%)." \
     [expr {$grid_core / $grid_points}] $grid_points $share $pool [expr {100.0 * $share / $pool}]]
 if {[file exists build/report/check_total.tsv]} {
     set total [lindex [rows build/report/check_total.tsv] 0]

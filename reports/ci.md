@@ -1,33 +1,39 @@
 # CI report
 
-Written by tools/ci_report.tcl from the run of make check at commit b9fedbd on 8 cores, 2026-12-21. Every figure below comes from that run.
+Written by tools/ci_report.tcl from the run of make check at commit 143fa41 on 8 cores, 2026-12-21. Every figure below comes from that run.
 
 ## Sign-off
 
 signoff's last line:
 
-    SIGNOFF OPEN gopad (not signed off): 4 passed; open: logic; not applicable: reference, spec, rebuilt, goals
+    SIGNOFF OPEN gopad (not signed off): 5 passed; open: logic; not applicable: reference, spec, goals
 
 | check | status | seconds |
 |---|---|---|
 | lock | pass | 0.0 |
-| logic | open | 115.3 |
-| liberty | pass | 1.4 |
-| arcs | pass | 905.1 |
-| reference | n/a | 0.7 |
+| logic | open | 161.2 |
+| liberty | pass | 2.6 |
+| arcs | pass | 1024.0 |
+| reference | n/a | 1.5 |
 | spec | n/a | 0.0 |
-| rebuilt | n/a | 0.0 |
+| rebuilt | pass | 0.4 |
 | goals | n/a | 0.0 |
-| faults | pass | 0.8 |
+| faults | pass | 58.5 |
+
+sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30 is flagged in its Liberty: Model extrapolation: 150 C lies outside -40 to 100 C, the temperatures of the kit's Liberty files of sky130_fd_io__top_gpiov2.
 
 ## signoff's arcs check, every judged point
 
 | item | Liberty (ps) | ngspice (ps) | error |
 |---|---|---|---|
-| delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 7132.3 | 7121.6 | +0.15% |
-| slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 3819.3 | 3821.6 | -0.06% |
-| delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 5855.0 | 5863.9 | -0.15% |
-| slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 2712.8 | 2755.1 | -1.54% |
+| tt_025C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 7132.3 | 7121.6 | +0.15% |
+| tt_025C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 3819.3 | 3821.5 | -0.06% |
+| tt_025C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 5855.0 | 5863.9 | -0.15% |
+| tt_025C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 2712.8 | 2755.1 | -1.54% |
+| tt_150C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 9053.7 | 9070.5 | -0.18% |
+| tt_150C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 4972.6 | 4971.2 | +0.03% |
+| tt_150C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 8420.9 | 8466.3 | -0.54% |
+| tt_150C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 4539.4 | 4579.6 | -0.88% |
 
 ## Netlist
 
@@ -35,10 +41,10 @@ The extracted netlist of each pad as the netlist step wrote it (transistor insta
 
 | cell | what | transistors | fingers | count |
 |---|---|---|---|---|
-| sky130_fd_io__top_gpiov2 | raw | 1799 | 1799 | 18329 |
+| sky130_fd_io__top_gpiov2 | raw | 1799 | 1799 | 18328 |
 | sky130_fd_io__top_gpiov2 | unmerged | 1799 | 1799 | 10789 |
 | sky130_fd_io__top_gpiov2 | merged | 961 | 1799 | 10789 |
-| sky130_fd_io__top_gpiov2 | zero_capacitor |  |  | 7378 |
+| sky130_fd_io__top_gpiov2 | zero_capacitor |  |  | 7377 |
 | sky130_fd_io__top_gpiov2 | floating_metal |  |  | 156 |
 | sky130_fd_io__top_gpiov2 | tapless_well |  |  | 1 |
 | sky130_fd_io__top_gpiov2 | mesh_capacitor |  |  | 41 |
@@ -55,7 +61,7 @@ Devices that the netlist step replaced, as `./gopad report-netlist` prints them:
 |---|---|---|---|---|---|---|
 | out_pad | 48 | 7.08% | +23.42% | OUT to PAD combinational fall_transition at 0.07358 ns, 30 pF (kit read at 31.11722 pF) | 3.819 ns | 3.094 ns |
 | enable | 48 | 6.76% | +23.21% | OE_N to PAD three_state_enable fall_transition at 0.3069 ns, 30 pF (kit read at 31.11722 pF) | 3.832 ns | 3.11 ns |
-| disable | 24 | 5.96% | -13.71% | OE_N to PAD three_state_disable cell_fall at 0.0819 ns, 30 pF (kit read at 31.11722 pF) | 1.99 ns | 2.306 ns |
+| disable | 24 | 4.37% | -13.20% | OE_N to PAD three_state_disable cell_fall at 0.0819 ns, 30 pF (kit read at 31.11722 pF) | 2.002 ns | 2.306 ns |
 The median abs error of all 120 delays and slews is 6.76%, against the specification's reference_extracted_pct of 10%.
 | pin | edge | ours (fF) | kit (fF) | kit attribute | error |
 |---|---|---|---|---|---|
@@ -109,11 +115,26 @@ Result: pass
 
 ## capacitance_tt_025C_1v80_3v30
 
-The worst is SLOW rise: 17.731 fF against 17.788 fF, 0.11 times its bound.
-0 of 40 values miss the bound.
+The worst Liberty value is SLOW rise: 17.731 fF against 17.788 fF, 0.11 times its bound.
+0 of 40 Liberty values miss the bound.
+The worst reported value is DM[0] fall held: gate 9.326 fF against direct 9.256 fF, 0.14 times its bound.
+0 of 40 reported values miss the bound.
+Result: pass
+
+## capacitance_tt_150C_1v80_3v30
+
+The worst Liberty value is SLOW rise: 17.690 fF against 17.603 fF, 0.16 times its bound.
+0 of 40 Liberty values miss the bound.
+The worst reported value is ANALOG_SEL rise held: gate 27.164 fF against direct 27.017 fF, 0.18 times its bound.
+0 of 40 reported values miss the bound.
 Result: pass
 
 ## three_state_tt_025C_1v80_3v30
+
+0 of 24 edges miss.
+Result: pass
+
+## three_state_tt_150C_1v80_3v30
 
 0 of 24 edges miss.
 Result: pass
@@ -138,12 +159,17 @@ Result: pass
 0 of 4 values miss.
 Result: pass
 
+## sta_load_tt_150C_1v80_3v30
+
+0 of 4 values miss.
+Result: pass
+
 ## unseen_tt_150C_1v80_3v30
 
-Worst value: point u1, out_pad rise transition_ns, error +83.14 ps (+2.52%), 0.50 of the allowed 165.25 ps.
-Worst delay: point u1, oe_pad_disable rise delay_ns, error +26.10 ps (+0.97%), 0.19 of the allowed 134.69 ps.
-Worst transition: point u1, out_pad rise transition_ns, error +83.14 ps (+2.52%), 0.50 of the allowed 165.25 ps.
-The largest error is 2.52%, within the 3% share of the bound that interpolation may take. This share is reported only and does not change the result.
+Worst value: point u1, oe_pad_enable rise transition_ns, error +56.52 ps (+1.70%), 0.34 of the allowed 166.01 ps.
+Worst delay: point u2, oe_pad_disable fall delay_ns, error +24.59 ps (+1.04%), 0.21 of the allowed 118.50 ps.
+Worst transition: point u1, oe_pad_enable rise transition_ns, error +56.52 ps (+1.70%), 0.34 of the allowed 166.01 ps.
+The largest error is 1.70%, within the 3% share of the bound that interpolation may take. This share is reported only and does not change the result.
 0 of 40 values miss.
 Result: pass
 
@@ -154,9 +180,9 @@ Result: pass
 
 ## map_bench_tt_150C_1v80_3v30
 
-Worst value: point delay_bench, out_pad rise delay_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 32.99 ps.
-Worst delay: point delay_bench, out_pad rise delay_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 32.99 ps.
-Worst transition: point delay_bench, out_pad rise transition_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 14.75 ps.
+Worst value: point delay_bench, out_pad rise delay_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 33.04 ps.
+Worst delay: point delay_bench, out_pad rise delay_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 33.04 ps.
+Worst transition: point delay_bench, out_pad rise transition_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 14.70 ps.
 0 of 10 values miss.
 Result: pass
 
@@ -167,27 +193,31 @@ Result: pass
 
 ## Build steps
 
-The ngspice decks of the build's one pool, by step (the netlist step runs before the pool).
+The ngspice decks of make check's two build pools, by step and corner. The first pool runs the decks whose values the Liberty holds, and the second, beside signoff, every capacitance deck again with the rest of the build. A job that both pools ran is listed with the second pool's time. The netlist step runs before the first pool.
 
-| step | core-seconds | core-minutes |
-|---|---|---|
-| delay | 1116.5 | 18.6 |
-| capacitance | 278.6 | 4.6 |
-| direct | 193.0 | 3.2 |
-| timestep | 167.8 | 2.8 |
-| merge | 166.4 | 2.8 |
-| map | 4138.8 | 69.0 |
-| unseen | 337.1 | 5.6 |
+| step | corner | core-seconds | core-minutes |
+|---|---|---|---|
+| capacitance | tt_025C_1v80_3v30 | 454.3 | 7.6 |
+| direct | tt_025C_1v80_3v30 | 171.0 | 2.9 |
+| timestep | tt_025C_1v80_3v30 | 163.5 | 2.7 |
+| merge | tt_025C_1v80_3v30 | 172.5 | 2.9 |
+| capacitance | tt_150C_1v80_3v30 | 451.0 | 7.5 |
+| direct | tt_150C_1v80_3v30 | 191.4 | 3.2 |
+| map | tt_150C_1v80_3v30 | 3788.9 | 63.1 |
+| unseen | tt_150C_1v80_3v30 | 366.2 | 6.1 |
+| delay | tt_025C_1v80_3v30 | 997.1 | 16.6 |
+| delay | tt_150C_1v80_3v30 | 1046.9 | 17.4 |
 
 ## Core time
 
 | step | core-seconds | wall seconds |
 |---|---|---|
-| test | 5.0 | 6.3 |
-| build | 6521.3 | 1044.0 |
-| read | 0.1 | 0.2 |
-| accuracy | 0.5 | 0.5 |
-| signoff | 909.0 | 906.7 |
+| test | 7.0 | 8.4 |
+| liberty | 2449.2 | 477.5 |
+| read | 0.2 | 0.2 |
+| build | 5761.3 | 965.3 |
+| signoff | 1884.5 | 1083.3 |
+| accuracy | 0.7 | 0.7 |
 | arcs | 0.1 | 0.1 |
 
-make check took 32.6 minutes of wall time against a budget of 45, and used 123.9 core-minutes on 8 cores, 3.8 busy cores on average.
+make check took 26.2 minutes of wall time against a budget of 45, and used 168.4 core-minutes on 8 cores, 6.4 busy cores on average.

@@ -1,6 +1,6 @@
 # Supply-to-delay map
 
-Written by tools/map_report.tcl from the run of make check at commit b9fedbd on 8 cores, 2026-12-21. Every figure below comes from that run.
+Written by tools/map_report.tcl from the run of make check at commit 143fa41 on 8 cores, 2026-12-21. Every figure below comes from that run.
 
 The map holds the delay and transition of OUT to PAD and of OE_N to PAD (enable and disable, at both PAD levels) of sky130_fd_io__top_gpiov2 at tt_150C_1v80_3v30, with SLOW = 0. Each point is one transient with buf_4 driving OUT and OE_N on its own edge from the drooped VCCD node. VDDIO_Q moves with VDDIO and VCCHIB with VCCD. Droop is (nominal - V) / nominal, so a negative droop is an overvoltage.
 
@@ -16,30 +16,30 @@ The map file `build/map/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map` has 45 
 
 ## Cost
 
-Each grid deck holds the VCCD points of one load and VDDIO droop, so its set-up is paid once for three points. The core-seconds a point below share that set-up out. Each unseen point is a deck of its own. Every deck ran in the build's one pool, up to one a core beside the Liberty's decks, so its time includes that load on the machine.
+Each grid deck holds the VCCD points of one load and VDDIO droop, so its set-up is paid once for three points. The core-seconds a point below share that set-up out. Each unseen point is a deck of its own. In make check every map deck runs in the second build pool, one fewer at a time than the machine has cores, beside signoff and the rest of that pool, so its time includes that load on the machine.
 
 | run | kind | points | load (pF) | core-s | core-s a point |
 |---|---|---|---|---|---|
-| map_5pF_vddio-10 | grid | 3 | 5 | 228.7 | 76.2 |
-| map_5pF_vddio0 | grid | 3 | 5 | 221.9 | 74.0 |
-| map_5pF_vddio10 | grid | 3 | 5 | 206.7 | 68.9 |
-| map_9pF_vddio-10 | grid | 3 | 9 | 220.8 | 73.6 |
-| map_9pF_vddio0 | grid | 3 | 9 | 233.4 | 77.8 |
-| map_9pF_vddio10 | grid | 3 | 9 | 240.4 | 80.1 |
-| map_12pF_vddio-10 | grid | 3 | 12 | 236.9 | 79.0 |
-| map_12pF_vddio0 | grid | 3 | 12 | 231.8 | 77.2 |
-| map_12pF_vddio10 | grid | 3 | 12 | 241.4 | 80.5 |
-| map_20pF_vddio-10 | grid | 3 | 20 | 305.9 | 102.0 |
-| map_20pF_vddio0 | grid | 3 | 20 | 303.2 | 101.1 |
-| map_20pF_vddio10 | grid | 3 | 20 | 295.4 | 98.5 |
-| map_30pF_vddio-10 | grid | 3 | 30 | 304.4 | 101.5 |
-| map_30pF_vddio0 | grid | 3 | 30 | 303.4 | 101.1 |
-| map_30pF_vddio10 | grid | 3 | 30 | 312.9 | 104.3 |
-| map_timestep_10ps | timestep | 1 | 12 | 176.1 | 176.1 |
-| map_delay_bench | delay_bench | 1 | 12 | 75.5 | 75.5 |
+| map_5pF_vddio-10 | grid | 3 | 5 | 222.0 | 74.0 |
+| map_5pF_vddio0 | grid | 3 | 5 | 232.2 | 77.4 |
+| map_5pF_vddio10 | grid | 3 | 5 | 201.6 | 67.2 |
+| map_9pF_vddio-10 | grid | 3 | 9 | 231.6 | 77.2 |
+| map_9pF_vddio0 | grid | 3 | 9 | 231.0 | 77.0 |
+| map_9pF_vddio10 | grid | 3 | 9 | 230.6 | 76.9 |
+| map_12pF_vddio-10 | grid | 3 | 12 | 229.6 | 76.5 |
+| map_12pF_vddio0 | grid | 3 | 12 | 236.1 | 78.7 |
+| map_12pF_vddio10 | grid | 3 | 12 | 236.4 | 78.8 |
+| map_20pF_vddio-10 | grid | 3 | 20 | 235.6 | 78.5 |
+| map_20pF_vddio0 | grid | 3 | 20 | 241.9 | 80.6 |
+| map_20pF_vddio10 | grid | 3 | 20 | 233.9 | 78.0 |
+| map_30pF_vddio-10 | grid | 3 | 30 | 249.8 | 83.3 |
+| map_30pF_vddio0 | grid | 3 | 30 | 251.3 | 83.8 |
+| map_30pF_vddio10 | grid | 3 | 30 | 246.6 | 82.2 |
+| map_timestep_10ps | timestep | 1 | 12 | 186.6 | 186.6 |
+| map_delay_bench | delay_bench | 1 | 12 | 92.1 | 92.1 |
 
-A map point cost 86.4 core-seconds on average over the 45 grid points, set-up included. The map and unseen steps took 4476 of the build pool's 6398 core-seconds (70%).
-The whole of make check took 32.6 minutes of wall time and 123.9 core-minutes on 8 cores, so the map and unseen steps were 60% of its core-minutes.
+A map point cost 78.0 core-seconds on average over the 45 grid points, set-up included. The map and unseen steps took 4155 of the build pools' 7803 core-seconds (53%).
+The whole of make check took 26.2 minutes of wall time and 168.4 core-minutes on 8 cores, so the map and unseen steps were 41% of its core-minutes.
 
 ## Delay against VDDIO droop
 
@@ -47,21 +47,21 @@ OUT to PAD delay at nominal VCCD, from the map file. The figure `map_delay.png` 
 
 | load (pF) | VDDIO droop (%) | rise delay (ns) | fall delay (ns) | enable rise (ns) | enable fall (ns) |
 |---|---|---|---|---|---|
-| 5 | -10 | 5.3542 | 5.2172 | 5.3987 | 5.5893 |
-| 5 | 0 | 5.6549 | 5.6425 | 5.7141 | 6.0197 |
-| 5 | 10 | 6.1079 | 6.2417 | 6.2018 | 6.7335 |
-| 9 | -10 | 5.9439 | 5.8263 | 5.9875 | 6.2053 |
-| 9 | 0 | 6.2458 | 6.2751 | 6.3038 | 6.6591 |
-| 9 | 10 | 6.7247 | 6.9207 | 6.8215 | 7.3426 |
-| 12 | -10 | 6.3010 | 6.2357 | 6.3448 | 6.6213 |
-| 12 | 0 | 6.5987 | 6.7046 | 6.6591 | 7.0942 |
-| 12 | 10 | 7.0992 | 7.3797 | 7.1914 | 7.8077 |
-| 20 | -10 | 7.2305 | 7.2311 | 7.2627 | 7.6344 |
-| 20 | 0 | 7.4891 | 7.7605 | 7.5440 | 8.1667 |
-| 20 | 10 | 7.9784 | 8.5208 | 8.0645 | 8.9660 |
-| 30 | -10 | 8.4083 | 8.2845 | 8.4305 | 8.7076 |
-| 30 | 0 | 8.6235 | 8.8896 | 8.6669 | 9.3113 |
-| 30 | 10 | 9.0578 | 9.7763 | 9.1356 | 10.2388 |
+| 5 | -10 | 5.3591 | 5.2236 | 5.3987 | 5.5925 |
+| 5 | 0 | 5.6626 | 5.6462 | 5.7141 | 6.0210 |
+| 5 | 10 | 6.1246 | 6.2510 | 6.2018 | 6.6609 |
+| 9 | -10 | 5.9493 | 5.8337 | 5.9875 | 6.2062 |
+| 9 | 0 | 6.2482 | 6.2832 | 6.3038 | 6.6598 |
+| 9 | 10 | 6.7393 | 6.9318 | 6.8215 | 7.3433 |
+| 12 | -10 | 6.3069 | 6.2476 | 6.3448 | 6.6216 |
+| 12 | 0 | 6.6071 | 6.7175 | 6.6591 | 7.0947 |
+| 12 | 10 | 7.1090 | 7.3962 | 7.1914 | 7.8083 |
+| 20 | -10 | 7.2342 | 7.2563 | 7.2627 | 7.6531 |
+| 20 | 0 | 7.4969 | 7.7881 | 7.5440 | 8.1703 |
+| 20 | 10 | 7.9844 | 8.5534 | 8.0645 | 8.9665 |
+| 30 | -10 | 8.4090 | 8.3214 | 8.4305 | 8.7523 |
+| 30 | 0 | 8.6280 | 8.9300 | 8.6669 | 9.3836 |
+| 30 | 10 | 9.0646 | 9.8236 | 9.1356 | 10.2575 |
 
 ![OUT to PAD delay against VDDIO droop](map_delay.png)
 
@@ -73,52 +73,52 @@ Each delay and transition of build/map/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v
 
 | point | VDDIO droop (%) | VCCD droop (%) | load (pF) | arc | edge | quantity | map (ns) | direct (ns) | error (ps) | error (%) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| u1 | 6.5 | 4 | 15 | out_pad | rise | delay_ns | 7.27361 | 7.24602 | +27.59 | +0.38% | pass |
-| u1 | 6.5 | 4 | 15 | out_pad | rise | transition_ns | 3.38812 | 3.30498 | +83.14 | +2.52% | pass |
-| u1 | 6.5 | 4 | 15 | out_pad | fall | delay_ns | 7.56954 | 7.54595 | +23.59 | +0.31% | pass |
-| u1 | 6.5 | 4 | 15 | out_pad | fall | transition_ns | 3.64666 | 3.68539 | -38.73 | -1.05% | pass |
+| u1 | 6.5 | 4 | 15 | out_pad | rise | delay_ns | 7.28148 | 7.25029 | +31.19 | +0.43% | pass |
+| u1 | 6.5 | 4 | 15 | out_pad | rise | transition_ns | 3.34942 | 3.29669 | +52.73 | +1.60% | pass |
+| u1 | 6.5 | 4 | 15 | out_pad | fall | delay_ns | 7.59055 | 7.56639 | +24.16 | +0.32% | pass |
+| u1 | 6.5 | 4 | 15 | out_pad | fall | transition_ns | 3.63715 | 3.67663 | -39.48 | -1.07% | pass |
 | u1 | 6.5 | 4 | 15 | oe_pad_enable | rise | delay_ns | 7.34539 | 7.31574 | +29.65 | +0.41% | pass |
 | u1 | 6.5 | 4 | 15 | oe_pad_enable | rise | transition_ns | 3.37678 | 3.32026 | +56.52 | +1.70% | pass |
-| u1 | 6.5 | 4 | 15 | oe_pad_enable | fall | delay_ns | 7.98992 | 7.96974 | +20.18 | +0.25% | pass |
-| u1 | 6.5 | 4 | 15 | oe_pad_enable | fall | transition_ns | 3.94417 | 3.97232 | -28.15 | -0.71% | pass |
-| u1 | 6.5 | 4 | 15 | oe_pad_disable | fall | delay_ns | 2.47980 | 2.46659 | +13.21 | +0.54% | pass |
-| u1 | 6.5 | 4 | 15 | oe_pad_disable | rise | delay_ns | 2.71992 | 2.69382 | +26.10 | +0.97% | pass |
-| u2 | -6 | 7.5 | 8 | out_pad | rise | delay_ns | 5.95692 | 5.95844 | -1.52 | -0.03% | pass |
-| u2 | -6 | 7.5 | 8 | out_pad | rise | transition_ns | 2.64216 | 2.59895 | +43.21 | +1.66% | pass |
-| u2 | -6 | 7.5 | 8 | out_pad | fall | delay_ns | 5.87919 | 5.86378 | +15.41 | +0.26% | pass |
-| u2 | -6 | 7.5 | 8 | out_pad | fall | transition_ns | 2.35859 | 2.34678 | +11.81 | +0.50% | pass |
+| u1 | 6.5 | 4 | 15 | oe_pad_enable | fall | delay_ns | 7.99086 | 7.97031 | +20.55 | +0.26% | pass |
+| u1 | 6.5 | 4 | 15 | oe_pad_enable | fall | transition_ns | 3.64748 | 3.68596 | -38.48 | -1.04% | pass |
+| u1 | 6.5 | 4 | 15 | oe_pad_disable | fall | delay_ns | 2.54951 | 2.53043 | +19.08 | +0.75% | pass |
+| u1 | 6.5 | 4 | 15 | oe_pad_disable | rise | delay_ns | 2.99330 | 2.97611 | +17.19 | +0.58% | pass |
+| u2 | -6 | 7.5 | 8 | out_pad | rise | delay_ns | 5.96079 | 5.96047 | +0.32 | +0.01% | pass |
+| u2 | -6 | 7.5 | 8 | out_pad | rise | transition_ns | 2.60168 | 2.57733 | +24.35 | +0.94% | pass |
+| u2 | -6 | 7.5 | 8 | out_pad | fall | delay_ns | 5.88590 | 5.87004 | +15.86 | +0.27% | pass |
+| u2 | -6 | 7.5 | 8 | out_pad | fall | transition_ns | 2.35434 | 2.34253 | +11.81 | +0.50% | pass |
 | u2 | -6 | 7.5 | 8 | oe_pad_enable | rise | delay_ns | 5.99447 | 5.99637 | -1.90 | -0.03% | pass |
 | u2 | -6 | 7.5 | 8 | oe_pad_enable | rise | transition_ns | 2.64962 | 2.63034 | +19.28 | +0.73% | pass |
-| u2 | -6 | 7.5 | 8 | oe_pad_enable | fall | delay_ns | 6.25629 | 6.23667 | +19.62 | +0.31% | pass |
-| u2 | -6 | 7.5 | 8 | oe_pad_enable | fall | transition_ns | 2.50082 | 2.47226 | +28.56 | +1.16% | pass |
-| u2 | -6 | 7.5 | 8 | oe_pad_disable | fall | delay_ns | 2.32508 | 2.30689 | +18.19 | +0.79% | pass |
-| u2 | -6 | 7.5 | 8 | oe_pad_disable | rise | delay_ns | 2.54457 | 2.52870 | +15.87 | +0.63% | pass |
-| u3 | 3 | -7 | 22 | out_pad | rise | delay_ns | 7.84938 | 7.81592 | +33.46 | +0.43% | pass |
-| u3 | 3 | -7 | 22 | out_pad | rise | transition_ns | 4.38462 | 4.36797 | +16.65 | +0.38% | pass |
-| u3 | 3 | -7 | 22 | out_pad | fall | delay_ns | 8.21365 | 8.20374 | +9.91 | +0.12% | pass |
-| u3 | 3 | -7 | 22 | out_pad | fall | transition_ns | 4.41491 | 4.42771 | -12.80 | -0.29% | pass |
+| u2 | -6 | 7.5 | 8 | oe_pad_enable | fall | delay_ns | 6.25747 | 6.23831 | +19.16 | +0.31% | pass |
+| u2 | -6 | 7.5 | 8 | oe_pad_enable | fall | transition_ns | 2.37559 | 2.36078 | +14.81 | +0.63% | pass |
+| u2 | -6 | 7.5 | 8 | oe_pad_disable | fall | delay_ns | 2.39460 | 2.37001 | +24.59 | +1.04% | pass |
+| u2 | -6 | 7.5 | 8 | oe_pad_disable | rise | delay_ns | 2.75905 | 2.73700 | +22.05 | +0.81% | pass |
+| u3 | 3 | -7 | 22 | out_pad | rise | delay_ns | 7.85352 | 7.82054 | +32.98 | +0.42% | pass |
+| u3 | 3 | -7 | 22 | out_pad | rise | transition_ns | 4.38118 | 4.36486 | +16.32 | +0.37% | pass |
+| u3 | 3 | -7 | 22 | out_pad | fall | delay_ns | 8.24536 | 8.23575 | +9.61 | +0.12% | pass |
+| u3 | 3 | -7 | 22 | out_pad | fall | transition_ns | 4.40020 | 4.41373 | -13.53 | -0.31% | pass |
 | u3 | 3 | -7 | 22 | oe_pad_enable | rise | delay_ns | 7.91694 | 7.87125 | +45.69 | +0.58% | pass |
 | u3 | 3 | -7 | 22 | oe_pad_enable | rise | transition_ns | 4.38556 | 4.36731 | +18.25 | +0.42% | pass |
-| u3 | 3 | -7 | 22 | oe_pad_enable | fall | delay_ns | 8.63604 | 8.62091 | +15.13 | +0.18% | pass |
-| u3 | 3 | -7 | 22 | oe_pad_enable | fall | transition_ns | 4.46361 | 4.43013 | +33.48 | +0.76% | pass |
-| u3 | 3 | -7 | 22 | oe_pad_disable | fall | delay_ns | 2.32986 | 2.32027 | +9.59 | +0.41% | pass |
-| u3 | 3 | -7 | 22 | oe_pad_disable | rise | delay_ns | 2.67347 | 2.67570 | -2.23 | -0.08% | pass |
-| u4 | -3.5 | -2.5 | 9.5 | out_pad | rise | delay_ns | 6.19462 | 6.17839 | +16.23 | +0.26% | pass |
-| u4 | -3.5 | -2.5 | 9.5 | out_pad | rise | transition_ns | 2.72288 | 2.70777 | +15.11 | +0.56% | pass |
-| u4 | -3.5 | -2.5 | 9.5 | out_pad | fall | delay_ns | 6.18440 | 6.16449 | +19.91 | +0.32% | pass |
-| u4 | -3.5 | -2.5 | 9.5 | out_pad | fall | transition_ns | 2.61651 | 2.61007 | +6.44 | +0.25% | pass |
+| u3 | 3 | -7 | 22 | oe_pad_enable | fall | delay_ns | 8.64930 | 8.62389 | +25.41 | +0.29% | pass |
+| u3 | 3 | -7 | 22 | oe_pad_enable | fall | transition_ns | 4.41574 | 4.42572 | -9.98 | -0.23% | pass |
+| u3 | 3 | -7 | 22 | oe_pad_disable | fall | delay_ns | 2.38845 | 2.37755 | +10.90 | +0.46% | pass |
+| u3 | 3 | -7 | 22 | oe_pad_disable | rise | delay_ns | 2.85862 | 2.85406 | +4.56 | +0.16% | pass |
+| u4 | -3.5 | -2.5 | 9.5 | out_pad | rise | delay_ns | 6.19827 | 6.18058 | +17.69 | +0.29% | pass |
+| u4 | -3.5 | -2.5 | 9.5 | out_pad | rise | transition_ns | 2.70389 | 2.68908 | +14.81 | +0.55% | pass |
+| u4 | -3.5 | -2.5 | 9.5 | out_pad | fall | delay_ns | 6.19331 | 6.17327 | +20.04 | +0.32% | pass |
+| u4 | -3.5 | -2.5 | 9.5 | out_pad | fall | transition_ns | 2.61139 | 2.60502 | +6.37 | +0.24% | pass |
 | u4 | -3.5 | -2.5 | 9.5 | oe_pad_enable | rise | delay_ns | 6.24986 | 6.23226 | +17.60 | +0.28% | pass |
 | u4 | -3.5 | -2.5 | 9.5 | oe_pad_enable | rise | transition_ns | 2.74761 | 2.73216 | +15.45 | +0.57% | pass |
-| u4 | -3.5 | -2.5 | 9.5 | oe_pad_enable | fall | delay_ns | 6.56846 | 6.54190 | +26.56 | +0.41% | pass |
-| u4 | -3.5 | -2.5 | 9.5 | oe_pad_enable | fall | transition_ns | 2.77162 | 2.72704 | +44.58 | +1.63% | pass |
-| u4 | -3.5 | -2.5 | 9.5 | oe_pad_disable | fall | delay_ns | 2.27772 | 2.27046 | +7.26 | +0.32% | pass |
-| u4 | -3.5 | -2.5 | 9.5 | oe_pad_disable | rise | delay_ns | 2.49213 | 2.48216 | +9.97 | +0.40% | pass |
+| u4 | -3.5 | -2.5 | 9.5 | oe_pad_enable | fall | delay_ns | 6.56918 | 6.54256 | +26.62 | +0.41% | pass |
+| u4 | -3.5 | -2.5 | 9.5 | oe_pad_enable | fall | transition_ns | 2.62688 | 2.61833 | +8.55 | +0.33% | pass |
+| u4 | -3.5 | -2.5 | 9.5 | oe_pad_disable | fall | delay_ns | 2.33749 | 2.32798 | +9.51 | +0.41% | pass |
+| u4 | -3.5 | -2.5 | 9.5 | oe_pad_disable | rise | delay_ns | 2.72417 | 2.71764 | +6.53 | +0.24% | pass |
 
-Worst value: point u1, out_pad rise transition_ns, error +83.14 ps (+2.52%), 0.50 of the allowed 165.25 ps.
-Worst delay: point u1, oe_pad_disable rise delay_ns, error +26.10 ps (+0.97%), 0.19 of the allowed 134.69 ps.
-Worst transition: point u1, out_pad rise transition_ns, error +83.14 ps (+2.52%), 0.50 of the allowed 165.25 ps.
+Worst value: point u1, oe_pad_enable rise transition_ns, error +56.52 ps (+1.70%), 0.34 of the allowed 166.01 ps.
+Worst delay: point u2, oe_pad_disable fall delay_ns, error +24.59 ps (+1.04%), 0.21 of the allowed 118.50 ps.
+Worst transition: point u1, oe_pad_enable rise transition_ns, error +56.52 ps (+1.70%), 0.34 of the allowed 166.01 ps.
 
-The largest error is 2.52%, within the 3% share of the bound that interpolation may take. This share is reported only and does not change the result.
+The largest error is 1.70%, within the 3% share of the bound that interpolation may take. This share is reported only and does not change the result.
 
 0 of 40 values miss.
 
@@ -132,16 +132,16 @@ Each delay and transition of build/results/gpiov2/tt_150C_1v80_3v30/map_timestep
 
 | arc | edge | quantity | characterisation (ns) | 10 ps step (ns) | error | result |
 |---|---|---|---|---|---|---|
-| out_pad | rise | delay_ns | 6.59871 | 6.57923 | +0.296% | pass |
-| out_pad | rise | transition_ns | 2.95072 | 2.94627 | +0.151% | pass |
-| out_pad | fall | delay_ns | 6.70456 | 6.68499 | +0.293% | pass |
-| out_pad | fall | transition_ns | 3.06227 | 3.05928 | +0.098% | pass |
+| out_pad | rise | delay_ns | 6.60707 | 6.58173 | +0.385% | pass |
+| out_pad | rise | transition_ns | 2.93953 | 2.93439 | +0.175% | pass |
+| out_pad | fall | delay_ns | 6.71751 | 6.69814 | +0.289% | pass |
+| out_pad | fall | transition_ns | 3.05576 | 3.05282 | +0.096% | pass |
 | oe_pad_enable | rise | delay_ns | 6.65913 | 6.63851 | +0.311% | pass |
 | oe_pad_enable | rise | transition_ns | 2.97008 | 2.96754 | +0.086% | pass |
-| oe_pad_enable | fall | delay_ns | 7.09417 | 7.06289 | +0.443% | pass |
-| oe_pad_enable | fall | transition_ns | 3.21363 | 3.19381 | +0.621% | pass |
-| oe_pad_disable | fall | delay_ns | 2.32500 | 2.32581 | -0.035% | pass |
-| oe_pad_disable | rise | delay_ns | 2.54436 | 2.54639 | -0.080% | pass |
+| oe_pad_enable | fall | delay_ns | 7.09472 | 7.06338 | +0.444% | pass |
+| oe_pad_enable | fall | transition_ns | 3.06575 | 3.06271 | +0.099% | pass |
+| oe_pad_disable | fall | delay_ns | 2.38268 | 2.38257 | +0.005% | pass |
+| oe_pad_disable | rise | delay_ns | 2.80438 | 2.80447 | -0.003% | pass |
 
 0 of 10 values miss.
 
@@ -155,20 +155,20 @@ Each delay and transition of build/map/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v
 
 | point | VDDIO droop (%) | VCCD droop (%) | load (pF) | arc | edge | quantity | map (ns) | direct (ns) | error (ps) | error (%) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| delay_bench | 0 | 0 | 12 | out_pad | rise | delay_ns | 6.59871 | 6.59871 | +0.00 | +0.00% | pass |
-| delay_bench | 0 | 0 | 12 | out_pad | rise | transition_ns | 2.95072 | 2.95072 | +0.00 | +0.00% | pass |
-| delay_bench | 0 | 0 | 12 | out_pad | fall | delay_ns | 6.70456 | 6.70456 | +0.00 | +0.00% | pass |
-| delay_bench | 0 | 0 | 12 | out_pad | fall | transition_ns | 3.06227 | 3.06227 | +0.00 | +0.00% | pass |
+| delay_bench | 0 | 0 | 12 | out_pad | rise | delay_ns | 6.60707 | 6.60707 | +0.00 | +0.00% | pass |
+| delay_bench | 0 | 0 | 12 | out_pad | rise | transition_ns | 2.93953 | 2.93953 | +0.00 | +0.00% | pass |
+| delay_bench | 0 | 0 | 12 | out_pad | fall | delay_ns | 6.71751 | 6.71751 | +0.00 | +0.00% | pass |
+| delay_bench | 0 | 0 | 12 | out_pad | fall | transition_ns | 3.05576 | 3.05576 | +0.00 | +0.00% | pass |
 | delay_bench | 0 | 0 | 12 | oe_pad_enable | rise | delay_ns | 6.65913 | 6.65913 | +0.00 | +0.00% | pass |
 | delay_bench | 0 | 0 | 12 | oe_pad_enable | rise | transition_ns | 2.97008 | 2.97008 | +0.00 | +0.00% | pass |
-| delay_bench | 0 | 0 | 12 | oe_pad_enable | fall | delay_ns | 7.09417 | 7.09417 | +0.00 | +0.00% | pass |
-| delay_bench | 0 | 0 | 12 | oe_pad_enable | fall | transition_ns | 3.21363 | 3.21363 | +0.00 | +0.00% | pass |
-| delay_bench | 0 | 0 | 12 | oe_pad_disable | fall | delay_ns | 2.32500 | 2.32500 | +0.00 | +0.00% | pass |
-| delay_bench | 0 | 0 | 12 | oe_pad_disable | rise | delay_ns | 2.54436 | 2.54436 | +0.00 | +0.00% | pass |
+| delay_bench | 0 | 0 | 12 | oe_pad_enable | fall | delay_ns | 7.09472 | 7.09472 | +0.00 | +0.00% | pass |
+| delay_bench | 0 | 0 | 12 | oe_pad_enable | fall | transition_ns | 3.06575 | 3.06575 | +0.00 | +0.00% | pass |
+| delay_bench | 0 | 0 | 12 | oe_pad_disable | fall | delay_ns | 2.38268 | 2.38268 | +0.00 | +0.00% | pass |
+| delay_bench | 0 | 0 | 12 | oe_pad_disable | rise | delay_ns | 2.80438 | 2.80438 | +0.00 | +0.00% | pass |
 
-Worst value: point delay_bench, out_pad rise delay_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 32.99 ps.
-Worst delay: point delay_bench, out_pad rise delay_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 32.99 ps.
-Worst transition: point delay_bench, out_pad rise transition_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 14.75 ps.
+Worst value: point delay_bench, out_pad rise delay_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 33.04 ps.
+Worst delay: point delay_bench, out_pad rise delay_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 33.04 ps.
+Worst transition: point delay_bench, out_pad rise transition_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 14.70 ps.
 
 0 of 10 values miss.
 
