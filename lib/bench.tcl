@@ -707,12 +707,24 @@ proc ::gopad::bench::capacitance_rows {dir case method edges values} {
 }
 
 # Clamp rows of a held run: the value each clamp holds, and its net just before the clamp closes
-proc ::gopad::bench::clamp_rows {dir clamps values} {
+#   A clamp that meets its net more than limit_v away would move charge as it closes, so the
+#   run stops.
+proc ::gopad::bench::clamp_rows {dir clamps values limit_v} {
     set rows {}
     foreach clamp $clamps {
         lassign $clamp pin net name
-        lappend rows [list $pin $net [format %.6g [dict get $values cv_$name]] \
-            [format %.6g [dict get $values fb_$name]] $dir]
+        foreach measure [list cv_$name fb_$name] {
+            if {![dict exists $values $measure]} {
+                error "run $dir: no measure $measure for the clamp of $pin's net $net"
+            }
+        }
+        set held [dict get $values cv_$name]
+        set before [dict get $values fb_$name]
+        if {abs($before - $held) > $limit_v} {
+            error "run $dir: the clamp of $pin's net $net holds [format %.4g $held] V, but the net stood at\
+                [format %.4g $before] V before it closed, more than [format %.4g $limit_v] V away"
+        }
+        lappend rows [list $pin $net [format %.6g $held] [format %.6g $before] $dir]
     }
     return $rows
 }

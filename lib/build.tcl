@@ -309,7 +309,9 @@ proc ::gopad::build::capacitance_collect {padname cornername jobs {pins {}} {dec
             set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
             lappend rows {*}[::gopad::bench::capacitance_rows [dict get $job dir] [dict get $job case] $method \
                 [dict get $job edges] $values]
-            foreach row [::gopad::bench::clamp_rows [dict get $job dir] [dict get $job clamps] $values] {
+            # A clamp may meet its net within 1% of VCCD, the lowest rail
+            set limit [expr {0.01 * [dict get [corner $cornername] vccd]}]
+            foreach row [::gopad::bench::clamp_rows [dict get $job dir] [dict get $job clamps] $values $limit] {
                 lappend clamps [linsert $row 2 $method]
             }
         }

@@ -407,19 +407,29 @@ proc ::gopad::kit::corner_parts {corner} {
                 voltages $volts suffix [string trimleft $suffix _]]
 }
 
-# Temperature span of the kit's shipped Liberty files of a pad: {coldest hottest} in C
-proc ::gopad::kit::liberty_span {prefix} {
+# Shipped Liberty files of a pad: flat list of file name, kit corner and its parts
+#   Names whose corner cannot be read are passed over.
+proc ::gopad::kit::liberty_files {prefix} {
     set folder [path io_lib]
-    set temperatures {}
-    foreach name [glob -nocomplain -directory $folder -tails "${prefix}_*.lib"] {
-        set kit_corner [string range [file rootname $name] [string length $prefix]+1 end]
-        if {[catch {corner_parts $kit_corner} parts]} continue
-        lappend temperatures [dict get $parts temperature]
-    }
-    if {![llength $temperatures]} {
+    set files [lsort [glob -nocomplain -directory $folder -tails "${prefix}_*.lib"]]
+    if {[llength $files] == 0} {
         error "the kit ships no Liberty for $prefix in $folder"
     }
-    set temperatures [lsort -real $temperatures]
+    set result {}
+    foreach name $files {
+        set kit_corner [string range [file rootname $name] [string length $prefix]+1 end]
+        if {[catch {corner_parts $kit_corner} parts]} continue
+        lappend result $name $kit_corner $parts
+    }
+    return $result
+}
+
+# Temperature span of the kit's shipped Liberty files of a pad: {coldest hottest} in C
+proc ::gopad::kit::liberty_span {prefix} {
+    set temperatures [lsort -real [lmap {name kit_corner parts} [liberty_files $prefix] {dict get $parts temperature}]]
+    if {![llength $temperatures]} {
+        error "the kit ships no Liberty of $prefix whose corner can be read"
+    }
     return [list [lindex $temperatures 0] [lindex $temperatures end]]
 }
 
@@ -441,19 +451,11 @@ proc ::gopad::kit::liberty_for {pad corner} {
         error "corner $corner names more than one process; give a single-process corner"
     }
     set folder [path io_lib]
-    set files [lsort [glob -nocomplain -directory $folder -tails "${prefix}_*.lib"]]
-    if {[llength $files] == 0} {
-        error "the kit ships no Liberty for $prefix in $folder"
-    }
 
     # Rank the shipped corners of the same process: voltages first, then temperature
     set best {}
     set shipped {}
-    foreach name $files {
-        set kit_corner [string range [file rootname $name] [string length $prefix]+1 end]
-        if {[catch {corner_parts $kit_corner} parts]} {
-            continue
-        }
+    foreach {name kit_corner parts} [liberty_files $prefix] {
         lappend shipped $kit_corner
         if {[dict get $parts suffix] ne ""} {
             continue

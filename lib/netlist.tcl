@@ -30,13 +30,23 @@ namespace eval ::gopad::netlist {
 }
 
 # Join continuation lines
+#   A continuation joins the last line that is no comment, as in ngspice, so a comment between
+#   a card and its + line leaves the card whole.
 proc ::gopad::netlist::logical_lines {text} {
     set out {}
+    set card -1
     foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && [llength $out]} {
-            lset out end "[lindex $out end] [string range $line 1 end]"
-        } else {
-            lappend out $line
+        if {[string index $line 0] eq "+"} {
+            if {$card < 0} {
+                error "continuation line '$line' has no card before it"
+            }
+            lset out $card "[lindex $out $card] [string range $line 1 end]"
+            continue
+        }
+        lappend out $line
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] && [string index [lindex $words 0] 0] ne "*"} {
+            set card [expr {[llength $out] - 1}]
         }
     }
     return $out
@@ -231,8 +241,12 @@ proc ::gopad::netlist::read_flat {file cell} {
     set devices {}
     set capacitors {}
     set inside 0
+    set opened 0
     set lineno 0
-    foreach line [logical_lines $text] {
+    if {[catch {logical_lines $text} lines]} {
+        error "$file: $lines"
+    }
+    foreach line $lines {
         incr lineno
         # Drop inline comments
         set line [lindex [split $line \$] 0]
@@ -243,8 +257,17 @@ proc ::gopad::netlist::read_flat {file cell} {
             if {[lindex $words 1] ne $cell} {
                 error "$file: subcircuit [lindex $words 1] where only $cell was expected"
             }
+            if {$opened} {
+                error "$file: logical line $lineno opens $cell a second time"
+            }
             set ports [lrange $words 2 end]
+            foreach port $ports {
+                if {[string first = $port] >= 0 || [string tolower $port] eq "params:"} {
+                    error "$file: .subckt $cell has parameters, which the netlist step does not take"
+                }
+            }
             set inside 1
+            set opened 1
             continue
         }
         if {$key eq ".ends"} {
@@ -268,7 +291,12 @@ proc ::gopad::netlist::read_flat {file cell} {
                 set master {}
                 foreach w [lrange $words 1 end] {
                     if {[regexp {^([^=]+)=(.*)$} $w -> name v]} {
+                        if {$v eq ""} {
+                            error "$file: parameter '$w' has no value: $line"
+                        }
                         lappend params [string tolower $name] $v
+                    } elseif {[llength $params]} {
+                        error "$file: '$w' follows the parameters: $line"
                     } else {
                         if {$master ne ""} {
                             lappend nodes $master
@@ -276,7 +304,9 @@ proc ::gopad::netlist::read_flat {file cell} {
                         set master $w
                     }
                 }
-                if {$master eq "" || ![llength $nodes]} {
+                # A resistor has two nodes, an instance at least one
+                set least [expr {[string index $key 0] eq "r" ? 2 : 1}]
+                if {$master eq "" || [llength $nodes] < $least} {
                     error "$file: device line cannot be read: $line"
                 }
                 lappend devices [dict create name [lindex $words 0] nodes $nodes master $master params $params]
@@ -288,6 +318,9 @@ proc ::gopad::netlist::read_flat {file cell} {
     }
     if {![llength $ports]} {
         error "$file: no .subckt $cell line"
+    }
+    if {$inside} {
+        error "$file: .subckt $cell has no .ends"
     }
     return [dict create ports $ports devices $devices capacitors $capacitors]
 }

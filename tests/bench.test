@@ -295,8 +295,20 @@ test bench-3.17 {only the named pins are pulsed} -body {
 } -result OUT
 
 test bench-3.18 {clamp rows give each net's clamp value and its voltage before the clamp closes} -body {
-    ::gopad::bench::clamp_rows run {{OUT n1 out_0} {OUT n2 out_1}} {cv_out_0 1.8 fb_out_0 1.79999 cv_out_1 0 fb_out_1 2e-6}
+    ::gopad::bench::clamp_rows run {{OUT n1 out_0} {OUT n2 out_1}} {cv_out_0 1.8 fb_out_0 1.79999 cv_out_1 0 fb_out_1 2e-6} 0.018
 } -result {{OUT n1 1.8 1.79999 run} {OUT n2 0 2e-06 run}}
+
+test bench-3.19 {a clamp that meets its net just past the limit stops the run, above or below; just inside passes} -body {
+    set clamps {{OUT n1 out_0}}
+    list [catch {::gopad::bench::clamp_rows run $clamps {cv_out_0 1.8 fb_out_0 1.7819} 0.018} m] $m \
+        [catch {::gopad::bench::clamp_rows run $clamps {cv_out_0 0 fb_out_0 0.0181} 0.018}] \
+        [llength [::gopad::bench::clamp_rows run $clamps {cv_out_0 1.8 fb_out_0 1.7821} 0.018]] \
+        [llength [::gopad::bench::clamp_rows run $clamps {cv_out_0 0 fb_out_0 -0.0179} 0.018]]
+} -result {1 {run run: the clamp of OUT's net n1 holds 1.8 V, but the net stood at 1.782 V before it closed, more than 0.018 V away} 1 1 1}
+
+test bench-3.20 {a clamp row without its measures is an error} -body {
+    ::gopad::bench::clamp_rows run {{OUT n1 out_0}} {cv_out_0 1.8} 0.018
+} -returnCodes error -result {run run: no measure fb_out_0 for the clamp of OUT's net n1}
 
 puts "bench: driver waveform"
 

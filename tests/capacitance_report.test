@@ -361,14 +361,14 @@ test capacitance_report-input-1 {a missing capacitance.tsv fails} -body {
     set dir [tree]
     file delete [results $dir $cold capacitance.tsv]
     load $dir $cold
-} -match glob -result "error: */build/results/gpiov2/tt_025C_1v80_3v30/capacitance.tsv is missing"
+} -match glob -result "error: result table */build/results/gpiov2/tt_025C_1v80_3v30/capacitance.tsv does not exist"
 
 test capacitance_report-input-2 {a missing miller.tsv or clamps.tsv fails} -body {
     set dir [tree]
     file delete [results $dir $cold miller.tsv]
     file delete [results $dir $hot clamps.tsv]
     list [load $dir $cold] [load $dir $hot]
-} -match glob -result "{error: */tt_025C_1v80_3v30/miller.tsv is missing} {error: */tt_150C_1v80_3v30/clamps.tsv is missing}"
+} -match glob -result "{error: result table */tt_025C_1v80_3v30/miller.tsv does not exist} {error: result table */tt_150C_1v80_3v30/clamps.tsv does not exist}"
 
 test capacitance_report-input-3 {a missing Liberty fails} -body {
     set dir [tree]

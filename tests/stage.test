@@ -4,7 +4,8 @@ namespace import ::tcltest::*
 testConstraint ngspice [expr {![catch {exec sh -c "command -v ngspice"}]}]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root lib stage.tcl]
+lappend auto_path [file join $root lib]
+package require gopad
 
 set cases [file join $root tests cases stage]
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_stage_[pid]]
@@ -41,27 +42,15 @@ proc with_lines {file args} {
 
 puts "stage: reading a netlist"
 
-test stage-1.1 {the ports keep their order and every element is read} -body {
+test stage-1.1 {the netlist step's reader gives the ports in order and every element, with the file and cell} -body {
     set parsed [case inverter.sp]
     list [file tail [dict get $parsed file]] [dict get $parsed cell] [dict get $parsed ports] \
-        [lmap device [dict get $parsed devices] {dict get $device kind}]
-} -result {inverter.sp cell {A Y VCCD VSSD} {mos mos instance resistor capacitor capacitor}}
+        [lmap device [dict get $parsed devices] {dict get $device master}] [llength [dict get $parsed capacitors]]
+} -result {inverter.sp cell {A Y VCCD VSSD} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__res_generic_po sky130_fd_pr__res_generic_m1} 2}
 
-test stage-1.2 {the model of an X line is its last word without =} -body {
-    set device [lindex [dict get [case inverter.sp] devices] 2]
-    list [dict get $device name] [dict get $device nodes] [dict get $device model] [dict get $device line]
-} -result {X2 {Y Z} sky130_fd_pr__res_generic_po 5}
-
-test stage-1.3 {M lines and continuation lines, a comment between a card and its + line} -body {
-    lmap device [dict get [case mline.sp] devices] {
-        list [dict get $device name] [dict get $device kind] [dict get $device nodes] [dict get $device model] [dict get $device line]
-    }
-} -result {{M1 mos {Y A VSSD VSSD} nch 3} {M2 mos {Y A VCCD VCCD} pch 4} {X3 mos {Z A VSSD VSSD} sky130_fd_pr__nfet_01v8 6}}
-
-test stage-1.4 {lines outside the cell are not read} -body {
-    set parsed [case held.sp]
-    list [dict get $parsed ports] [llength [dict get $parsed devices]] [dict get $parsed header]
-} -result {{A B Y VCCD VSSD} 5 {6 7}}
+test stage-1.2 {continuation lines join their card across a comment} -body {
+    lmap device [dict get [case continued.sp] devices] {list [dict get $device name] [dict get $device nodes]}
+} -result {{X1 {Y A VSSD VSSD}} {X2 {Y A VCCD VCCD}} {X3 {Z A VSSD VSSD}}}
 
 puts "stage: first-stage nets"
 
@@ -89,9 +78,9 @@ test stage-2.6 {the upper device of a stack gives both its terminals} -body {
     stage stack.sp B
 } -result {{Y n1} {X0 X3} {}}
 
-test stage-2.7 {M lines and continued X lines are searched} -body {
-    stage mline.sp A
-} -result {{Y Z} {M1 M2 X3} {}}
+test stage-2.7 {continued X lines are searched} -body {
+    stage continued.sp A
+} -result {{Y Z} {X1 X2 X3} {}}
 
 test stage-2.8 {the pin itself and the bulk are not nets, a diode is in both lists} -body {
     stage diode.sp A
@@ -116,28 +105,31 @@ test stage-2.12 {a rail that is not a port is an error} -body {
 puts "stage: netlists that cannot be read"
 
 foreach {id file cell message} {
-    3.1  three_nodes.sp        cell   {*/three_nodes.sp:4: MOS device X1 (sky130_fd_pr__pfet_01v8) has 3 nodes, not four}
-    3.2  mline_five.sp         cell   {*/mline_five.sp:3: MOS device M0 (nch) has 5 nodes, not four}
-    3.3  missing.sp            cell   {netlist */missing.sp is missing}
-    3.4  inverter.sp           absent {*/inverter.sp: no .subckt absent}
-    3.5  open.sp               cell   {*/open.sp:2: .subckt cell has no .ends}
-    3.6  empty_line.sp         cell   {*/empty_line.sp:4: empty element line X1}
-    3.7  no_model.sp           cell   {*/no_model.sp:3: device line X0 has no nodes and model}
-    3.8  after_parameters.sp   cell   {*/after_parameters.sp:3: word 'VSSD' follows the parameters of X0}
-    3.9  bad_parameter.sp      cell   {*/bad_parameter.sp:3: parameter 'w=' cannot be read in X0}
-    3.10 short_capacitor.sp    cell   {*/short_capacitor.sp:4: element line cannot be read: C0 Y}
-    3.11 no_value.sp           cell   {*/no_value.sp:3: element line cannot be read: R0 A Y}
-    3.12 unknown_kind.sp       cell   {*/unknown_kind.sp:4: element V0 is of no kind the stage reader knows}
-    3.13 dot_card.sp           cell   {*/dot_card.sp:3: card .include inside cell is not read by the stage reader}
-    3.14 nested.sp             cell   {*/nested.sp:4: .subckt inner opens inside cell}
-    3.15 twice.sp              cell   {*/twice.sp:5: a second .subckt cell}
-    3.16 lone_continuation.sp  cell   {*/lone_continuation.sp:2: continuation line with no card before it}
-    3.17 parameters.sp         cell   {*/parameters.sp:2: .subckt cell has parameters, which the stage reader does not take}
+    3.2  mline.sp              cell   {*/mline.sp: element M1 is of no kind the netlist step knows}
+    3.3  missing.sp            cell   {extracted netlist */missing.sp is missing}
+    3.4  inverter.sp           absent {*/inverter.sp: subcircuit cell where only absent was expected}
+    3.5  open.sp               cell   {*/open.sp: .subckt cell has no .ends}
+    3.6  empty_line.sp         cell   {*/empty_line.sp: device line cannot be read: X1}
+    3.7  no_model.sp           cell   {*/no_model.sp: device line cannot be read: X0 sky130_fd_pr__nfet_01v8 w=1 l=0.15}
+    3.8  after_parameters.sp   cell   {*/after_parameters.sp: 'VSSD' follows the parameters: X0 *}
+    3.9  bad_parameter.sp      cell   {*/bad_parameter.sp: parameter 'w=' has no value: X0 *}
+    3.10 short_capacitor.sp    cell   {*/short_capacitor.sp: capacitor line cannot be read: C0 Y}
+    3.11 no_value.sp           cell   {*/no_value.sp: device line cannot be read: R0 A Y}
+    3.12 unknown_kind.sp       cell   {*/unknown_kind.sp: element V0 is of no kind the netlist step knows}
+    3.13 dot_card.sp           cell   {*/dot_card.sp: element .include is of no kind the netlist step knows}
+    3.14 nested.sp             cell   {*/nested.sp: subcircuit inner where only cell was expected}
+    3.15 twice.sp              cell   {*/twice.sp: logical line 5 opens cell a second time}
+    3.16 lone_continuation.sp  cell   {*/lone_continuation.sp: continuation line '+ w=1 l=0.15' has no card before it}
+    3.17 parameters.sp         cell   {*/parameters.sp: .subckt cell has parameters, which the netlist step does not take}
 } {
     test stage-$id "[file rootname $file] is refused" -body {
         case $file $cell
     } -returnCodes error -match glob -result $message
 }
+
+test stage-3.1 {a FET written with three nodes is refused when its stage is sought} -body {
+    stage three_nodes.sp A
+} -returnCodes error -match glob -result {*/three_nodes.sp: MOS device X1 (sky130_fd_pr__pfet_01v8) has 3 nodes, not four}
 
 puts "stage: held netlist"
 
@@ -146,7 +138,7 @@ set held [file join $scratch held.sp]
 test stage-4.1 {the port list grows in order on the card's last line, the rest is byte for byte} -body {
     set written [::gopad::stage::held_netlist [file join $cases held.sp] cell {n1 m1_3_4#} $held]
     list [expr {$written eq $held}] [file exists $held.tmp] \
-        [expr {[bytes $held] eq [with_lines [file join $cases held.sp] 6 {.subckt cell__held A B} 7 {+ Y VCCD VSSD n1 m1_3_4#}]}]
+        [expr {[bytes $held] eq [with_lines [file join $cases held.sp] 2 {.subckt cell__held A B} 3 {+ Y VCCD VSSD n1 m1_3_4#}]}]
 } -result {1 0 1}
 
 test stage-4.2 {the held copy reads back with the extended ports} -body {
@@ -171,7 +163,6 @@ test stage-4.5 {a CRLF file with no nets is copied byte for byte apart from the 
 foreach {id nets message} {
     4.7  {nowhere}    {net nowhere is on no element line of cell in *held.sp}
     4.8  {only_named} {net only_named is on no element line of cell in *held.sp}
-    4.9  {elsewhere}  {net elsewhere is on no element line of cell in *held.sp}
     4.10 {n1 n1}      {net n1 is given twice}
     4.11 {n1 Y}       {net Y is already a port of cell}
 } {
@@ -184,11 +175,11 @@ foreach {id nets message} {
 
 test stage-4.12 {a missing cell is an error} -body {
     ::gopad::stage::held_netlist [file join $cases held.sp] absent {n1} $held
-} -returnCodes error -match glob -result {*/held.sp: no .subckt absent}
+} -returnCodes error -match glob -result {*/held.sp: subcircuit cell where only absent was expected}
 
 test stage-4.13 {a missing source is an error} -body {
     ::gopad::stage::held_netlist [file join $cases missing.sp] cell {n1} $held
-} -returnCodes error -match glob -result {netlist */missing.sp is missing}
+} -returnCodes error -match glob -result {extracted netlist */missing.sp is missing}
 
 puts "stage: ngspice runs the held copy"
 
@@ -198,7 +189,7 @@ test stage-5.1 {a clamped first-stage net turns the buffer's output over} -const
     ::gopad::stage::held_netlist [file join $cases spice_models.sp] buf $nets $copy
     set deck [file join $scratch held_deck.sp]
     set f [open $deck w]
-    puts $f [join [list "* held buffer" ".include $copy" \
+    puts $f [join [list "* held buffer" ".include [file join $cases spice_models_lib.sp]" ".include $copy" \
         "vcc vcc 0 1.8" "vin in 0 0" "vhold hold 0 0" "rfree free 0 1e12" \
         "xheld in out_held vcc 0 hold buf__held" "xfree in out_free vcc 0 free buf__held" \
         ".control" "op" "print v(out_held) v(out_free)" ".endc" ".end"] \n]

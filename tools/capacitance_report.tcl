@@ -28,34 +28,7 @@ source [file join $::gopad::capacitance_report::project tools report_files.tcl]
 
 # Rows of a tab-separated result table, each with its line number in `line`
 proc ::gopad::capacitance_report::table {file columns} {
-    if {![file exists $file]} {
-        error "$file is missing"
-    }
-    set lines [split [string trimright [slurp $file] \n] \n]
-    if {[string trim [lindex $lines 0]] eq ""} {
-        error "$file is empty"
-    }
-    set header [split [lindex $lines 0] \t]
-    foreach column $columns {
-        if {$column ni $header} {
-            error "$file has no column '$column' (header: [join $header { }])"
-        }
-    }
-    set lineno 1
-    foreach line [lrange $lines 1 end] {
-        incr lineno
-        set count [llength [split $line \t]]
-        if {$count != [llength $header]} {
-            error "$file line $lineno has $count fields, the header has [llength $header]"
-        }
-    }
-    set result {}
-    set lineno 1
-    foreach row [rows $file] {
-        dict set row line [incr lineno]
-        lappend result $row
-    }
-    return $result
+    return [::gopad::check::read_tsv $file $columns]
 }
 
 # One number of a row

@@ -1,8 +1,4 @@
 * Cell with a two-line port list, for the held netlist
-.subckt other A Y
-R0 A elsewhere 1k
-R1 elsewhere Y 1k
-.ends other
 .subckt cell A B
 + Y VCCD VSSD
 * n1 is the stack node, only_named is named in this comment alone

@@ -1,9 +1,7 @@
-* Buffer on plain level-1 models, for ngspice to run its held copy
-.model nch nmos level=1 vto=0.5 kp=100u
-.model pch pmos level=1 vto=-0.5 kp=50u
+* Buffer whose devices are the wrappers of spice_models_lib.sp
 .subckt buf A Y VCCD VSSD
-M0 VSSD A mid VSSD nch w=1u l=1u
-M1 mid A VCCD VCCD pch w=2u l=1u
-M2 Y mid VSSD VSSD nch w=1u l=1u
-M3 VCCD mid Y VCCD pch w=2u l=1u
+X0 VSSD A mid VSSD sky130_fd_pr__nfet_01v8 w=1 l=1
+X1 mid A VCCD VCCD sky130_fd_pr__pfet_01v8 w=2 l=1
+X2 Y mid VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=1
+X3 VCCD mid Y VCCD sky130_fd_pr__pfet_01v8 w=2 l=1
 .ends buf

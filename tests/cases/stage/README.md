@@ -1,6 +1,6 @@
 # First-stage finder cases
 
-Each file was written for the first-stage finder tests. None is taken from the kit. Every subcircuit is named `cell`, except `other` in held.sp and `buf` in spice_models.sp.
+Each file was written for the first-stage finder tests, which read them with the netlist step's own reader. None is taken from the kit. Every subcircuit is named `cell`, except `buf` in spice_models.sp and the two device stand-ins of spice_models_lib.sp.
 
 | file | what it holds |
 |---|---|
@@ -9,11 +9,12 @@ Each file was written for the first-stage finder tests. None is taken from the k
 | no_gate.sp | P on a capacitor and on the diffusion of two pass devices, once as drain and once as source |
 | stack.sp | a two-high nand stack with A on the lower nfet and B on the upper one |
 | diode.sp | a diode-connected nfet on A and a pfet whose bulk is a well net, with an inline comment |
-| mline.sp | M lines, and continuation lines with a comment inside one card |
-| held.sp | a cell whose port list takes two lines, after another subcircuit, with a blank line of spaces in its body |
+| continued.sp | continuation lines, with a comment inside one card |
+| mline.sp | an M line, which the reader refuses |
+| held.sp | a cell whose port list takes two lines, with a blank line of spaces in its body |
 | crlf.sp | a cell with CRLF line ends |
-| spice_models.sp | a buffer on level-1 models that ngspice runs without the PDK |
-| three_nodes.sp, mline_five.sp | a FET with three nodes and an M line with five |
+| spice_models.sp, spice_models_lib.sp | a buffer of X lines, and level-1 stand-ins under the kit's device names, that ngspice runs without the PDK |
+| three_nodes.sp | a FET with three nodes |
 | open.sp, twice.sp, nested.sp | a cell with no .ends, a cell defined twice, a subcircuit opened inside the cell |
 | empty_line.sp, no_model.sp, after_parameters.sp, bad_parameter.sp | X lines with only a name, with no nodes, with a node after the parameters, with a parameter that has no value |
 | short_capacitor.sp, no_value.sp | a capacitor with one node and a resistor with no value |
