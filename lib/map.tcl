@@ -3,12 +3,9 @@ namespace eval ::gopad::map {
     variable axes {vddio_droop_pct vccd_droop_pct load_pf}
 }
 
-# Whether a field is a plain finite number
-#
-# Tcl's own test takes NaN, Inf, hex and surrounding blanks, none of which a
-# map or a result table may hold.
+# Whether a field is a plain finite number, by the project's one reader
 proc ::gopad::map::is_number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+    return [::gopad::read::is_number $text]
 }
 
 # Axis values of a point, for messages
@@ -68,13 +65,9 @@ proc ::gopad::map::parse {text where} {
         if {[llength $fields] != [llength $header]} {
             error "$where line $lineno has [llength $fields] fields, the header has [llength $header]"
         }
-        foreach name $header field $fields {
-            if {![is_number $field]} {
-                error "$where line $lineno: $name '$field' is not a number"
-            }
-        }
-        # Add 0.0 so that -0 and 0 are the same value
-        set numbers [lmap field $fields {expr {double($field) + 0.0}}]
+        set numbers [lmap name $header field $fields {
+            ::gopad::read::number $field "$where line $lineno column $name"
+        }]
         set point [lrange $numbers 0 2]
         if {[dict exists $at $point]} {
             error "$where line $lineno repeats the point of line [dict get $at $point] ([describe $point])"
@@ -131,13 +124,7 @@ proc ::gopad::map::parse {text where} {
 
 # Read a map file
 proc ::gopad::map::read {file} {
-    if {![file exists $file]} {
-        error "map file $file does not exist"
-    }
-    set f [open $file r]
-    set text [::read $f]
-    close $f
-    return [parse $text $file]
+    return [parse [::gopad::read::text $file "map file"] $file]
 }
 
 # Write a map file
@@ -166,8 +153,11 @@ proc ::gopad::map::write {file columns rows} {
 # Returns a dict: value column -> value. A point outside the grid fails.
 proc ::gopad::map::lookup {map vddio_droop_pct vccd_droop_pct load_pf} {
     variable axes
-    set point [list $vddio_droop_pct $vccd_droop_pct $load_pf]
-    set asked "asked for [join [lmap name $axes x $point {set x $name=$x}] { }] in [dict get $map where]"
+    set raw [list $vddio_droop_pct $vccd_droop_pct $load_pf]
+    set asked "asked for [join [lmap name $axes x $raw {set x $name=$x}] { }] in [dict get $map where]"
+    set point [lmap name $axes x $raw {
+        ::gopad::read::number $x "map lookup in [dict get $map where]: $name"
+    }]
 
     # Corners of the cell and their weights
     set corners [list [list {} 1.0]]
@@ -209,12 +199,8 @@ proc ::gopad::map::lookup {map vddio_droop_pct vccd_droop_pct load_pf} {
 
 # Droop of a supply in percent of its nominal
 proc ::gopad::map::droop {nominal volts} {
-    if {![string is double -strict $nominal] || $nominal <= 0} {
-        error "nominal supply '$nominal' is not a positive number"
-    }
-    if {![string is double -strict $volts]} {
-        error "supply '$volts' is not a number"
-    }
+    set nominal [::gopad::read::number $nominal "nominal supply" -positive]
+    set volts [::gopad::read::number $volts "supply"]
     return [expr {100.0 * ($nominal - $volts) / $nominal}]
 }
 

@@ -479,7 +479,7 @@ test check_capacitance-input-5 {a result table without the capacitance column fa
 
 test check_capacitance-input-6 {a result table with no direct rows fails} -body {
     set text [::tcltest::viewFile [file join $cases cap_direct.tsv]]
-    set text [join [lsearch -all -inline -not [split $text \n] "*\tdirect\t*"] \n]
+    set text "[join [lsearch -all -inline -not [split $text \n] "*\tdirect\t*"] \n]\n"
     lassign [run_cap [file join $cases cap_pf.lib] [::check_test::write capacitance.tsv $text]] status output
     list $status [regexp {has no direct rows} $output]
 } -result {2 1}

@@ -65,7 +65,7 @@ test three_state-2.2 {a table with no edge fails} -body {
     close $f
     ::gopad::check::command ::gopad::check::three_state::main \
         [list --release [file join $scratch empty.tsv] --report [file join $scratch r.md]]
-} -result 2 -errorOutput {*holds no disable edge*} -match glob
+} -result 2 -errorOutput {*holds a header and no rows*} -match glob
 
 test three_state-2.3 {a miss gives status 1 and a report} -body {
     set f [open [file join $scratch one.tsv] w]

@@ -220,7 +220,7 @@ test unseen-3.12 {an unknown arc} -body {
 
 test unseen-3.13 {a header and no points} -body {
     garbled header_only.tsv
-} -result {1 {header_only.tsv: the direct table holds no point}}
+} -result {1 {header_only.tsv holds a header and no rows}}
 
 test unseen-3.14 {a map without a column that a row needs} -body {
     set short $map

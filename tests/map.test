@@ -137,7 +137,7 @@ foreach {a b c axis value} {
 
 test map-2.7 {a lookup value that is not a number fails} -body {
     ::gopad::map::lookup $grid 0 nokit 12
-} -returnCodes error -match glob -result {vccd_droop_pct value 'nokit' is not a number (*}
+} -returnCodes error -match glob -result {map lookup in *: vccd_droop_pct: 'nokit' is not a plain decimal number}
 
 puts "map: writing"
 
@@ -212,7 +212,7 @@ test map-4.7 {a repeated column} -body {
 
 test map-4.8 {a value that is not a number} -body {
     garbled non_number.map
-} -result {non_number.map line 4: out_pad_fall_delay_ns 'fast' is not a number}
+} -result {non_number.map line 4 column out_pad_fall_delay_ns: 'fast' is not a plain decimal number}
 
 test map-4.9 {a load axis that goes down} -body {
     garbled not_increasing.map
@@ -228,7 +228,7 @@ test map-4.11 {a line with a field too few} -body {
 
 test map-4.12 {an empty file} -body {
     garbled empty.map
-} -result {empty.map line 1: the file is empty, a header is expected}
+} -result {map file empty.map is empty}
 
 test map-4.13 {a header and no points} -body {
     garbled header_only.map
@@ -242,7 +242,7 @@ test map-4.15 {NaN and Inf are not numbers} -body {
     set text "vddio_droop_pct\tvccd_droop_pct\tload_pf\tout_pad_rise_delay_ns\n0\t0\t12\tNaN\n"
     list [catch {::gopad::map::parse $text nan.map} message] $message \
         [catch {::gopad::map::parse [string map {NaN Inf} $text] inf.map} message] $message
-} -result {1 {nan.map line 2: out_pad_rise_delay_ns 'NaN' is not a number} 1 {inf.map line 2: out_pad_rise_delay_ns 'Inf' is not a number}}
+} -result {1 {nan.map line 2 column out_pad_rise_delay_ns: 'NaN' is not a plain decimal number} 1 {inf.map line 2 column out_pad_rise_delay_ns: 'Inf' is not a plain decimal number}}
 
 puts "map: droop"
 
@@ -252,14 +252,64 @@ test map-5.1 {2.97 V on 3.3 V is 10% and 3.63 V is -10%} -body {
 
 test map-5.2 {a nominal of zero fails} -body {
     ::gopad::map::droop 0 1.8
-} -returnCodes error -result {nominal supply '0' is not a positive number}
+} -returnCodes error -result {nominal supply: '0' must be greater than zero}
 
 test map-5.3 {a nominal that is not a number fails} -body {
     ::gopad::map::droop nokit 1.8
-} -returnCodes error -result {nominal supply 'nokit' is not a positive number}
+} -returnCodes error -result {nominal supply: 'nokit' is not a plain decimal number}
 
 test map-5.4 {a supply that is not a number fails} -body {
     ::gopad::map::droop 1.8 low
-} -returnCodes error -result {supply 'low' is not a number}
+} -returnCodes error -result {supply: 'low' is not a plain decimal number}
+
+puts "map: strict numbers"
+
+# Map text of grid.map with one field of its first point replaced
+proc grid_with {column text} {
+    set lines [split [::tcltest::viewFile [file join $::cases grid.map]] \n]
+    set fields [split [lindex $lines 1] \t]
+    lset fields $column $text
+    lset lines 1 [join $fields \t]
+    return "[join $lines \n]\n"
+}
+
+foreach {id text message} {
+    6.1 0xc  {'0xc' is not a plain decimal number}
+    6.2 { 12} {' 12' is not a plain decimal number}
+    6.3 {12 } {'12 ' is not a plain decimal number}
+    6.4 Inf  {'Inf' is not a plain decimal number}
+} {
+    test map-$id "a lookup of [list $text] fails" -body {
+        ::gopad::map::lookup $grid 0 0 $text
+    } -returnCodes error -match glob -result "map lookup in *: load_pf: $message"
+}
+
+test map-6.5 {a lookup of 010 reads ten, not octal eight} -body {
+    expr {[::gopad::map::lookup $grid 0 0 010] eq [::gopad::map::lookup $grid 0 0 10]
+          && [::gopad::map::lookup $grid 0 0 010] ne [::gopad::map::lookup $grid 0 0 8]}
+} -result 1
+
+test map-6.6 {a value of 1e400 in a map fails} -body {
+    ::gopad::map::parse [grid_with 3 1e400] big.map
+} -returnCodes error -result {big.map line 2 column out_pad_rise_delay_ns: '1e400' overflows to infinity}
+
+test map-6.7 {a value of 1e-400 in a map fails} -body {
+    ::gopad::map::parse [grid_with 3 1e-400] tiny.map
+} -returnCodes error -result {tiny.map line 2 column out_pad_rise_delay_ns: '1e-400' underflows to zero}
+
+test map-6.8 {a hexadecimal axis value in a map fails} -body {
+    ::gopad::map::parse [grid_with 2 0x5] hex.map
+} -returnCodes error -result {hex.map line 2 column load_pf: '0x5' is not a plain decimal number}
+
+test map-6.9 {a map cut inside its last line fails} -body {
+    set text [::tcltest::viewFile [file join $cases grid.map]]
+    set file [file join [temporaryDirectory] cut_[pid].map]
+    set f [open $file w]
+    puts -nonewline $f [string range $text 0 end-2]
+    close $f
+    set result [catch {::gopad::map::read $file} message]
+    file delete $file
+    list $result [string match "*line 28: the last line has no newline, the map file was cut short" $message]
+} -result {1 1}
 
 cleanupTests

@@ -27,8 +27,8 @@ source [file join $::gopad::capacitance_report::project corners.tcl]
 source [file join $::gopad::capacitance_report::project tools report_files.tcl]
 
 # Rows of a tab-separated result table, each with its line number in `line`
-proc ::gopad::capacitance_report::table {file columns} {
-    return [::gopad::check::read_tsv $file $columns]
+proc ::gopad::capacitance_report::table {file columns args} {
+    return [::gopad::check::read_tsv $file $columns {*}$args]
 }
 
 # One number of a row
@@ -187,7 +187,8 @@ proc ::gopad::capacitance_report::read_miller {file core caps capfile} {
 proc ::gopad::capacitance_report::read_clamps {file core} {
     set values [dict create]
     set seen [dict create]
-    foreach row [table $file {pin net clamp_v before_v}] {
+    # A corner with no held run writes a header alone
+    foreach row [table $file {pin net clamp_v before_v} -empty 1] {
         set line [dict get $row line]
         set pin [dict get $row pin]
         set net [dict get $row net]

@@ -8,6 +8,7 @@ if {$out eq "" || [llength $argv] != 1} {
 }
 namespace eval ::gopad {}
 set ::gopad::root $root
+source [file join $root lib read.tcl]
 source [file join $root lib table.tcl]
 source [file join $root lib map.tcl]
 source [file join $root corners.tcl]

@@ -4,36 +4,14 @@ namespace eval ::gopad::check {
     variable root [file dirname $libdir]
 }
 
-# Load the Liberty reader, not the writer
+# Load the strict readers and the Liberty reader, not the writer
+source [file join $::gopad::check::libdir read.tcl]
 source [file join $::gopad::check::libdir table.tcl]
 source [file join $::gopad::check::libdir kit.tcl]
 
-# Parse command-line options
-#
-# Every option takes one value and may be written with one or two dashes.
-# A repeated option, an unknown one or a missing value is an error.
+# Parse command-line options, each taking one value
 proc ::gopad::check::options {argv known} {
-    set result [dict create]
-    set i 0
-    while {$i < [llength $argv]} {
-        set word [lindex $argv $i]
-        if {![regexp {^--?([A-Za-z][A-Za-z0-9_-]*)$} $word -> name]} {
-            error "unexpected argument '$word' (options are [join [lmap k $known {set k --$k}] {, }])"
-        }
-        set name [string map {- _} $name]
-        if {$name ni $known} {
-            error "unknown option '$word' (options are [join [lmap k $known {set k --$k}] {, }])"
-        }
-        if {$i + 1 >= [llength $argv]} {
-            error "option '$word' needs a value"
-        }
-        if {[dict exists $result $name]} {
-            error "option '$word' is given twice"
-        }
-        dict set result $name [lindex $argv $i+1]
-        incr i 2
-    }
-    return $result
+    return [::gopad::read::options $argv $known]
 }
 
 # Demand options
@@ -50,35 +28,8 @@ proc ::gopad::check::require {opts names} {
 }
 
 # Read one limit from the limits file
-#
-# The file is TOML. Only bare `key = number` lines are read, in any table, and
-# a key written in two tables is refused rather than guessed.
 proc ::gopad::check::limit {file key} {
-    if {![file exists $file]} {
-        error "limits file $file does not exist"
-    }
-    set f [open $file r]
-    set text [read $f]
-    close $f
-    set found {}
-    set lineno 0
-    foreach line [split $text \n] {
-        incr lineno
-        if {[regexp "^\\s*$key\\s*=\\s*(\[^#\]*?)\\s*(#.*)?\$" $line -> value]} {
-            lappend found $lineno $value
-        }
-    }
-    if {[llength $found] == 0} {
-        error "limits file $file has no key $key"
-    }
-    if {[llength $found] > 2} {
-        error "limits file $file sets $key more than once (lines [join [dict keys $found] {, }])"
-    }
-    lassign $found lineno value
-    if {![string is double -strict $value] || $value <= 0} {
-        error "limits file $file line $lineno: $key must be a positive number, not '$value'"
-    }
-    return [expr {double($value)}]
+    return [::gopad::read::limit $file $key]
 }
 
 # Median of a list of numbers
@@ -144,40 +95,9 @@ proc ::gopad::check::cap_scale {pair} {
 # Read a tab-separated result table
 #
 # Returns a list of dicts, one a line, each with its line number in `line`.
-proc ::gopad::check::read_tsv {file columns} {
-    if {![file exists $file]} {
-        error "result table $file does not exist"
-    }
-    set f [open $file r]
-    set lines [split [read $f] \n]
-    close $f
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
-    if {[llength $lines] == 0} {
-        error "$file is empty"
-    }
-    set header [split [lindex $lines 0] \t]
-    foreach column $columns {
-        if {$column ni $header} {
-            error "$file has no column '$column' (header: [join $header { }])"
-        }
-    }
-    set rows {}
-    set lineno 1
-    foreach line [lrange $lines 1 end] {
-        incr lineno
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $header]} {
-            error "$file line $lineno has [llength $fields] fields, the header has [llength $header]"
-        }
-        set row [dict create line $lineno]
-        foreach name $header value $fields {
-            dict set row $name $value
-        }
-        lappend rows $row
-    }
-    return $rows
+# Further options go to ::gopad::read::tsv (-numbers, -key).
+proc ::gopad::check::read_tsv {file columns args} {
+    return [::gopad::read::tsv $file -columns $columns {*}$args]
 }
 
 # Write a text file, making its folder
