@@ -805,34 +805,23 @@ proc ::gopad::build::all {gridname only {options {}}} {
         $gridname $total $wall [expr {$total / $wall}]]
 }
 
-# Arc of the Liberty writer for each class of the kit check
-proc ::gopad::build::class_arc {class} {
-    set arcs {out_pad out_pad enable oe_pad_enable disable oe_pad_disable}
-    if {![dict exists $arcs $class]} {
-        error "kit check class '$class' has no arc of the Liberty writer"
-    }
-    return [dict get $arcs $class]
-}
-
 # Parts of a full Liberty whose kit median misses the specification's bound
 #   Returns a list of {part median_pct} with part an arc name or "corner".
 proc ::gopad::build::kit_misses {file} {
-    if {![namespace exists ::gopad::check::kit]} {
-        source [file join $::gopad::libdir check kit.tcl]
-    }
-    set limit [::gopad::check::limit [file join $::gopad::root signoff gopad.limits.toml] [::gopad::check::kit::limit_key extracted]]
-    set ours [::gopad::check::read_liberty $file]
-    set kit [::gopad::check::read_liberty [::gopad::check::kit::kit_file $ours]]
-    set result [::gopad::check::kit::compare $ours $kit]
+    set limit [::gopad::read::limit [file join $::gopad::root signoff gopad.limits.toml] \
+        [::gopad::compare::limit_key extracted]]
+    set ours [::gopad::compare::read_liberty $file]
+    set kit [::gopad::compare::read_liberty [::gopad::compare::kit_file $ours]]
+    set result [::gopad::compare::timing $ours $kit]
     if {[llength [dict get $result errors]]} {
         error "kit comparison of $file: [join [dict get $result errors] {; }]"
     }
-    set summary [::gopad::check::kit::summarise $result $limit]
+    set summary [::gopad::compare::summarise $result]
     set misses {}
     set kept {}
     dict for {class info} [dict get $summary classes] {
         if {[dict get $info median] > $limit} {
-            lappend misses [list [class_arc $class] [format %.2f [dict get $info median]]]
+            lappend misses [list [::gopad::compare::class_arc $class] [format %.2f [dict get $info median]]]
         } else {
             foreach point [dict get $result points] {
                 if {[dict get $point class] eq $class} {
@@ -844,8 +833,8 @@ proc ::gopad::build::kit_misses {file} {
     # The corner goes too when what is left still misses
     if {![llength $kept]} {
         lappend misses [list corner [format %.2f [dict get $summary median]]]
-    } elseif {[::gopad::check::median $kept] > $limit} {
-        lappend misses [list corner [format %.2f [::gopad::check::median $kept]]]
+    } elseif {[::gopad::compare::median $kept] > $limit} {
+        lappend misses [list corner [format %.2f [::gopad::compare::median $kept]]]
     }
     return [list $misses $limit]
 }

@@ -11,37 +11,37 @@ test check_kit-when-1 {whitespace, parentheses and order do not matter} -body {
         "DM[1]&DM[2]&!DM[0]&!SLOW&!OE_N"
         "!OE_N DM[2] DM[1] !DM[0] !SLOW"
         "(!OE_N) * (DM[2] & (DM[1])) & !DM[0] & !SLOW"
-    } {::gopad::check::kit::normalise_when $text}]] " | "
+    } {::gopad::compare::normalise_when $text}]] " | "
 } -result {!DM[0]&!OE_N&!SLOW&DM[1]&DM[2]}
 
 test check_kit-when-2 {another mode stays different} -body {
-    expr {[::gopad::check::kit::normalise_when {DM[2] & DM[1] & !DM[0] & !SLOW}]
-          eq [::gopad::check::kit::normalise_when {!DM[2] & DM[1] & !DM[0] & !SLOW}]}
+    expr {[::gopad::compare::normalise_when {DM[2] & DM[1] & !DM[0] & !SLOW}]
+          eq [::gopad::compare::normalise_when {!DM[2] & DM[1] & !DM[0] & !SLOW}]}
 } -result 0
 
 test check_kit-when-3 {a disjunction keeps its parentheses} -body {
-    ::gopad::check::kit::normalise_when "C & (B | A)"
+    ::gopad::compare::normalise_when "C & (B | A)"
 } -result {(B|A)&C}
 
 test check_kit-when-4 {unbalanced or garbled strings are refused} -body {
     lmap text {"A & (B" "A ) B" "A && B" "A # B"} {
-        catch {::gopad::check::kit::normalise_when $text}
+        catch {::gopad::compare::normalise_when $text}
     }
 } -result {1 1 1 1}
 
 puts "check_kit: medians and worst picks"
 
 test check_kit-median-1 {median of an odd and an even count} -body {
-    list [::gopad::check::median {5 1 3}] [::gopad::check::median {4 1 3 2}]
+    list [::gopad::compare::median {5 1 3}] [::gopad::compare::median {4 1 3 2}]
 } -result {3 2.5}
 
 test check_kit-median-2 {median of nothing is an error} -body {
-    ::gopad::check::median {}
+    ::gopad::compare::median {}
 } -returnCodes error -result {median of no values}
 
 test check_kit-greatest-1 {greatest in both orders, ties keep the first} -body {
-    list [::gopad::check::greatest {1 7 3}] [::gopad::check::greatest {7 1 3}] \
-        [::gopad::check::greatest {2 5 5}]
+    list [::gopad::compare::greatest {1 7 3}] [::gopad::compare::greatest {7 1 3}] \
+        [::gopad::compare::greatest {2 5 5}]
 } -result {1 0 1}
 
 # Two points of one class with errors a and b, in that order
@@ -51,8 +51,7 @@ proc worst_of {a b} {
         lappend points [dict create class out_pad pin PAD error $error where $name \
             kit_load 1 ours 1 kit 1]
     }
-    set summary [::gopad::check::kit::summarise \
-        [dict create points $points errors {} scalars {} offsets {}] 25]
+    set summary [::gopad::compare::summarise [dict create points $points errors {} scalars {} offsets {}]]
     dict get $summary classes out_pad worst where
 }
 
@@ -68,67 +67,79 @@ test check_kit-worst-3 {worst by magnitude, larger positive error in either plac
     list [worst_of 31.0 -30.0] [worst_of -30.0 31.0]
 } -result {first second}
 
-test check_kit-summary-1 {median just past the limit fails at the proc} -body {
-    set points [lmap e {10.0 -25.01 40.0} {dict create class enable error $e}]
-    dict get [::gopad::check::kit::summarise \
-        [dict create points $points errors {} scalars {} offsets {}] 25] pass
+# Verdict of the check on points and errors, limit 25%
+proc verdict_of {points {errors {}}} {
+    set result [dict create points $points errors $errors scalars {} offsets {}]
+    ::gopad::check::kit::verdict $result [::gopad::compare::summarise $result] 25
+}
+
+test check_kit-summary-1 {median just past the limit fails the verdict} -body {
+    verdict_of [lmap e {10.0 -25.01 40.0} {dict create class enable error $e}]
 } -result 0
 
-test check_kit-summary-2 {median just under the limit passes at the proc} -body {
-    set points [lmap e {10.0 -24.99 40.0} {dict create class enable error $e}]
-    dict get [::gopad::check::kit::summarise \
-        [dict create points $points errors {} scalars {} offsets {}] 25] pass
+test check_kit-summary-2 {median just under the limit passes the verdict} -body {
+    verdict_of [lmap e {10.0 -24.99 40.0} {dict create class enable error $e}]
 } -result 1
 
 test check_kit-summary-3 {an error fails even with a small median} -body {
-    set points [lmap e {1.0 2.0 3.0} {dict create class enable error $e}]
-    dict get [::gopad::check::kit::summarise \
-        [dict create points $points errors {{no kit arc}} scalars {} offsets {}] 25] pass
+    verdict_of [lmap e {1.0 2.0 3.0} {dict create class enable error $e}] {{no kit arc}}
 } -result 0
 
 test check_kit-summary-4 {no compared point fails} -body {
-    dict get [::gopad::check::kit::summarise \
-        [dict create points {} errors {} scalars {} offsets {}] 25] pass
+    verdict_of {}
 } -result 0
 
 test check_kit-summary-5 {one class just past the limit fails although the corner median passes} -body {
     set points [concat \
         [lmap e {1.0 2.0 3.0 4.0 5.0} {dict create class out_pad error $e}] \
         [lmap e {25.01 26.0 -27.0} {dict create class disable error $e}]]
-    set summary [::gopad::check::kit::summarise \
-        [dict create points $points errors {} scalars {} offsets {}] 25]
-    list [dict get $summary median] [dict get $summary pass]
+    set summary [::gopad::compare::summarise [dict create points $points errors {} scalars {} offsets {}]]
+    list [dict get $summary median] [verdict_of $points]
 } -result {4.5 0}
 
 test check_kit-summary-6 {every class just under the limit passes} -body {
-    set points [concat \
+    verdict_of [concat \
         [lmap e {1.0 2.0 3.0} {dict create class out_pad error $e}] \
         [lmap e {24.99 -24.0 30.0} {dict create class disable error $e}]]
-    dict get [::gopad::check::kit::summarise \
-        [dict create points $points errors {} scalars {} offsets {}] 25] pass
 } -result 1
+
+test check_kit-summary-7 {classes in the other order: the class just past the limit first} -body {
+    verdict_of [concat \
+        [lmap e {25.01 26.0 -27.0} {dict create class disable error $e}] \
+        [lmap e {1.0 2.0 3.0 4.0 5.0} {dict create class out_pad error $e}]]
+} -result 0
 
 puts "check_kit: classes, offsets and lookups"
 
 test check_kit-class-1 {arc classes} -body {
-    list [::gopad::check::kit::arc_class PAD OUT combinational] \
-        [::gopad::check::kit::arc_class PAD OE_N three_state_enable] \
-        [::gopad::check::kit::arc_class PAD OE_N three_state_disable] \
-        [::gopad::check::kit::arc_class IN PAD combinational]
+    list [::gopad::compare::arc_class PAD OUT combinational] \
+        [::gopad::compare::arc_class PAD OE_N three_state_enable] \
+        [::gopad::compare::arc_class PAD OE_N three_state_disable] \
+        [::gopad::compare::arc_class IN PAD combinational]
 } -result {out_pad enable disable pad_in}
 
+test check_kit-class-2 {each class names one arc of the Liberty writer, and an arc no class names has none} -body {
+    list [lmap class {out_pad enable disable} {::gopad::compare::class_arc $class}] \
+        [catch {::gopad::compare::class_arc pad_in} message] $message
+} -result {{out_pad oe_pad_enable oe_pad_disable} 1 {kit comparison class 'pad_in' has no arc of the Liberty writer (classes: out_pad, enable, disable)}}
+
+test check_kit-class-3 {the pins must match as well as the timing type} -body {
+    list [catch {::gopad::compare::arc_class PAD OUT three_state_enable} message] $message \
+        [::gopad::compare::arc_class IN OE_N combinational]
+} -result {1 {arc OUT to PAD three_state_enable is of no class: its pins spell class out_pad, whose timing type is combinational} oe_n_in}
+
 test check_kit-offset-1 {the offset is the kit fixture's PAD capacitance} -body {
-    ::gopad::check::kit::offset [::gopad::check::read_liberty $::check_test::kit] PAD
+    ::gopad::compare::offset [::gopad::check::read_liberty $::check_test::kit] PAD
 } -result 1.117215
 
 test check_kit-offset-2 {the offset follows the kit's capacitive_load_unit} -body {
-    format %.6f [::gopad::check::kit::offset [::check_test::library {} 1117.215 1.0 0.001] PAD]
+    format %.6f [::gopad::compare::offset [::check_test::library {} 1117.215 1.0 0.001] PAD]
 } -result 1.117215
 
 test check_kit-offset-3 {a pad pin without capacitance is an error} -body {
     set kit [::check_test::library {}]
     dict set kit pads PAD
-    ::gopad::check::kit::offset $kit PAD
+    ::gopad::compare::offset $kit PAD
 } -returnCodes error -match glob -result {*pad pin PAD has no capacitance*}
 
 # Kit with a 2 by 2 table whose corners all differ, PAD capacitance 1 pF
@@ -138,7 +149,7 @@ set kit_small [::check_test::library [list $kit_arc] 1.0]
 test check_kit-compare-1 {our point is read at load plus offset, off the grid in both axes} -body {
     # At 0.51 ns and 5 + 1 pF the kit reads 0.5 * (1.0 + 0.4 * 2.0) + 0.5 * (2.0 + 0.4 * 5.0) = 2.9
     set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}}]]]
-    set result [::gopad::check::kit::compare $ours $kit_small]
+    set result [::gopad::compare::timing $ours $kit_small]
     list [dict get $result errors] [format %.6f [dict get [lindex [dict get $result points] 0] kit]] \
         [format %.6f [expr {abs([dict get [lindex [dict get $result points] 0] error])}]]
 } -result {{} 2.900000 0.000000}
@@ -147,7 +158,7 @@ test check_kit-compare-2 {without the offset the same point would read another v
     set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}}]]]
     set kit $kit_small
     dict set kit pins PAD capacitance 1e-12
-    set result [::gopad::check::kit::compare $ours $kit]
+    set result [::gopad::compare::timing $ours $kit]
     expr {abs([dict get [lindex [dict get $result points] 0] error]) > 1.0}
 } -result 1
 
@@ -156,20 +167,20 @@ test check_kit-compare-2b {our index is the external load: our pad pin's own cap
     set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}}]] 0.5]
     dict set ours pins PAD rise_capacitance 0.4
     dict set ours pins PAD fall_capacitance 0.6
-    set result [::gopad::check::kit::compare $ours $kit_small]
+    set result [::gopad::compare::timing $ours $kit_small]
     list [dict get $result errors] [format %.6f [dict get [lindex [dict get $result points] 0] kit_load]] \
         [format %.6f [expr {abs([dict get [lindex [dict get $result points] 0] error])}]]
 } -result {{} 6.000000 0.000000}
 
 test check_kit-compare-3 {index_1 below the kit's first point is an error, not a clamp} -body {
     set ours [::check_test::library [list [::check_test::arc {0.005} {5.0} {{2.9}}]]]
-    set result [::gopad::check::kit::compare $ours $kit_small]
+    set result [::gopad::compare::timing $ours $kit_small]
     list [llength [dict get $result points]] [dict get $result errors]
 } -match glob -result {0 {*index_1 0.005 ns is below the kit's first point 0.01 ns*}}
 
 test check_kit-compare-4 {a load past the kit's last point is an error} -body {
     set ours [::check_test::library [list [::check_test::arc {0.51} {11.5} {{2.9}}]]]
-    dict get [::gopad::check::kit::compare $ours $kit_small] errors
+    dict get [::gopad::compare::timing $ours $kit_small] errors
 } -match glob -result {*index_2 12.5 pF is above the kit's last point 12 pF*}
 
 test check_kit-compare-5 {the last interval in both axes} -body {
@@ -177,32 +188,32 @@ test check_kit-compare-5 {the last interval in both axes} -body {
     set kit3 [::check_test::library [list $kit_arc3] 1.0]
     # At 0.76 ns and 8 + 1 pF: rows 4.0 + 0.5 * 1.0 = 4.5 and 5.0 + 0.5 * 4.0 = 7.0, then 5.75
     set ours [::check_test::library [list [::check_test::arc {0.76} {8.0} {{5.75}}]]]
-    set result [::gopad::check::kit::compare $ours $kit3]
+    set result [::gopad::compare::timing $ours $kit3]
     list [dict get $result errors] [format %.6f [dict get [lindex [dict get $result points] 0] kit]]
 } -result {{} 5.750000}
 
 test check_kit-compare-6 {an arc with no kit match fails} -body {
     set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}} combinational \
         {!OE_N & DM[2] & !DM[1] & !DM[0] & !SLOW}]]]
-    dict get [::gopad::check::kit::compare $ours $kit_small] errors
+    dict get [::gopad::compare::timing $ours $kit_small] errors
 } -match glob -result {*the kit has no arc with this related_pin and timing_type whose when our when refines*}
 
 test check_kit-compare-6b {a when that adds a term to the kit's own matches the kit's arc} -body {
     set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}} combinational \
         {!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW & !INP_DIS}]]]
-    dict get [::gopad::check::kit::compare $ours $kit_small] errors
+    dict get [::gopad::compare::timing $ours $kit_small] errors
 } -result {}
 
 test check_kit-compare-7 {a table with its axes swapped is refused} -body {
     set ours [::check_test::library [list [::check_test::arc {0.51} {5.0} {{2.9}}]]]
     dict set ours templates delay_template {total_output_net_capacitance input_net_transition}
-    ::gopad::check::kit::compare $ours $kit_small
+    ::gopad::compare::timing $ours $kit_small
 } -returnCodes error -match glob -result {*has axes*expected input_net_transition then total_output_net_capacitance*}
 
 test check_kit-compare-8 {units are taken from each file} -body {
     # Ours in ps and fF: 510 ps, 5000 fF, 2900 ps
     set ours [::check_test::library [list [::check_test::arc {510} {5000} {{2900}}]] "" 0.001 0.001]
-    set result [::gopad::check::kit::compare $ours $kit_small]
+    set result [::gopad::compare::timing $ours $kit_small]
     list [dict get $result errors] [format %.6f [expr {abs([dict get [lindex [dict get $result points] 0] error])}]]
 } -result {{} 0.000000}
 
@@ -317,12 +328,12 @@ test check_kit-run-11 {ours written in ps and fF reads the same} -body {
 puts "check_kit: netlist and bound"
 
 test check_kit-netlist-1 {each netlist word names its limits key} -body {
-    list [::gopad::check::kit::limit_key extracted] [::gopad::check::kit::limit_key plain]
+    list [::gopad::compare::limit_key extracted] [::gopad::compare::limit_key plain]
 } -result {reference_extracted_pct reference_plain_pct}
 
 test check_kit-netlist-2 {another word or none is refused, naming the allowed words} -body {
     lmap word {nokit {} Extracted} {
-        catch {::gopad::check::kit::limit_key $word} message
+        catch {::gopad::compare::limit_key $word} message
         set message
     }
 } -result {{netlist 'nokit' is neither extracted nor plain} {netlist '' is neither extracted nor plain} {netlist 'Extracted' is neither extracted nor plain}}
@@ -384,7 +395,7 @@ puts "check_kit: pin capacitance table"
 
 # Rows of the case pair: ours in pF, the other side in fF
 proc case_capacitances {} {
-    ::gopad::check::kit::capacitances \
+    ::gopad::compare::capacitances \
         [::gopad::check::read_liberty [file join $::check_test::cases kit_cap_ours_pf.lib]] \
         [::gopad::check::read_liberty [file join $::check_test::cases kit_cap_kit_ff.lib]]
 }
@@ -423,7 +434,7 @@ test check_kit-cap-5 {a pin of ours without capacitance is not listed} -body {
 } -result -1
 
 test check_kit-cap-6 {ours in fF against a kit in pF} -body {
-    set result [::gopad::check::kit::capacitances \
+    set result [::gopad::compare::capacitances \
         [::gopad::check::read_liberty [file join $::check_test::cases cap_ff.lib]] \
         [::gopad::check::read_liberty [file join $::check_test::cases cap_pf.lib]]]
     list [dict get $result count] [format %.6f [dict get $result median]] \

@@ -6,7 +6,6 @@ namespace eval ::gopad::check::arcs {
 }
 
 source [file join [file dirname [info script]] common.tcl]
-source [file join [file dirname [info script]] kit.tcl]
 package require json
 
 # What the notes of signoff's arcs check name as not simulated
@@ -138,7 +137,7 @@ proc ::gopad::check::arcs::trigger_edges {library arc} {
 #   judged: "delay|slew RELATED-PIN@WHEN edge" keys from the report. A disable is never judged.
 proc ::gopad::check::arcs::unjudged {library judged} {
     set out [dict create]
-    foreach arc [::gopad::check::kit::arcs $library] {
+    foreach arc [::gopad::compare::arcs $library] {
         set type [dict get $arc timing_type]
         set name "[dict get $arc related_pin]-[dict get $arc pin]@[string map {" " "" ( "" ) ""} [dict get $arc when]]"
         foreach edge {rise fall} {
@@ -160,7 +159,7 @@ proc ::gopad::check::arcs::compare {library rows noted {only {}}} {
     variable bound_ns
     set results {}
     set problems {}
-    set arcs [::gopad::check::kit::arcs $library]
+    set arcs [::gopad::compare::arcs $library]
     foreach triple $noted {
         lassign $triple related related_edge pin
         if {$related_edge eq "*"} {
@@ -206,7 +205,7 @@ proc ::gopad::check::arcs::compare {library rows noted {only {}}} {
                         lappend problems "$related to $pin $type has no $table table"
                         continue
                     }
-                    set t [::gopad::check::kit::table $library [dict get $tables $table] "$related to $pin $type $table"]
+                    set t [::gopad::compare::table $library [dict get $tables $table] "$related to $pin $type $table"]
                     foreach key {slew_ns load_pf} {
                         if {![string is double -strict [dict get $row $key]]} {
                             error "direct row at line [dict get $row line]: $key is not a number"

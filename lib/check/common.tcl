@@ -4,10 +4,11 @@ namespace eval ::gopad::check {
     variable root [file dirname $libdir]
 }
 
-# Load the strict readers and the Liberty reader, not the writer
+# Load the strict readers, the Liberty reader and the kit comparison, not the writer
 source [file join $::gopad::check::libdir read.tcl]
 source [file join $::gopad::check::libdir table.tcl]
 source [file join $::gopad::check::libdir kit.tcl]
+source [file join $::gopad::check::libdir compare.tcl]
 
 # Parse command-line options, each taking one value
 proc ::gopad::check::options {argv known} {
@@ -32,64 +33,14 @@ proc ::gopad::check::limit {file key} {
     return [::gopad::read::limit $file $key]
 }
 
-# Median of a list of numbers
+# Median of a list of numbers, as the kit comparison takes it
 proc ::gopad::check::median {values} {
-    set n [llength $values]
-    if {$n == 0} {
-        error "median of no values"
-    }
-    set sorted [lsort -real $values]
-    set mid [expr {$n / 2}]
-    if {$n % 2} {
-        return [lindex $sorted $mid]
-    }
-    return [expr {([lindex $sorted $mid-1] + [lindex $sorted $mid]) / 2.0}]
+    return [::gopad::compare::median $values]
 }
 
-# Position of the greatest value
-#
-# Ties keep the first, so the pick does not depend on sort stability.
+# Position of the greatest value; ties keep the first
 proc ::gopad::check::greatest {values} {
-    if {[llength $values] == 0} {
-        error "greatest of no values"
-    }
-    set best 0
-    set i 0
-    foreach value $values {
-        if {$value > [lindex $values $best]} {
-            set best $i
-        }
-        incr i
-    }
-    return $best
-}
-
-# Time unit to ns
-proc ::gopad::check::time_scale {unit} {
-    set scales {s 1e9 ms 1e6 us 1e3 ns 1.0 ps 1e-3 fs 1e-6}
-    set unit [string trim $unit "\" \t"]
-    if {![regexp {^([0-9.eE+-]+)\s*([a-zA-Z]+)$} $unit -> number suffix]
-            || ![string is double -strict $number]
-            || ![dict exists $scales [string tolower $suffix]]} {
-        error "time_unit '$unit' cannot be read"
-    }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
-}
-
-# Capacitive load unit to pF
-#
-# Liberty writes the unit as a pair, for example (1, "pf") or (1, "ff").
-proc ::gopad::check::cap_scale {pair} {
-    set scales {ff 1e-3 pf 1.0}
-    if {[llength $pair] != 2} {
-        error "capacitive_load_unit '$pair' is not a pair of a number and ff or pf"
-    }
-    lassign $pair number suffix
-    set suffix [string tolower [string trim $suffix "\" \t"]]
-    if {![string is double -strict $number] || $number <= 0 || ![dict exists $scales $suffix]} {
-        error "capacitive_load_unit '$pair' is not a pair of a number and ff or pf"
-    }
-    return [expr {$number * [dict get $scales $suffix]}]
+    return [::gopad::compare::greatest $values]
 }
 
 # Read a tab-separated result table
@@ -128,67 +79,7 @@ proc ::gopad::check::command {main argv} {
     return $status
 }
 
-# Read a Liberty file for the checks
-#
-# Parsing is the kit module's; units are read here from the file's own header
-# and never through the writer's conversion. Returns a dict: file, cell,
-# time_unit and capacitive_load_unit as written, time_ns and cap_pf (one file
-# unit in ns and pF), templates (name -> variables), pads (pins marked is_pad)
-# and pins as ::gopad::kit::liberty_pins gives them, values in file units.
+# Read a Liberty file for the checks, as the kit comparison reads it
 proc ::gopad::check::read_liberty {file} {
-    if {![file exists $file]} {
-        error "Liberty file $file does not exist"
-    }
-    set library [::gopad::kit::read_liberty $file]
-    if {[dict get $library type] ne "library"} {
-        error "$file: the top group is [dict get $library type], not library"
-    }
-
-    # Units of the file
-    set time_unit [::gopad::kit::liberty_attribute $library time_unit {}]
-    if {$time_unit eq ""} {
-        error "$file has no time_unit in its library group"
-    }
-    set load_units [::gopad::kit::liberty_complex $library capacitive_load_unit]
-    if {[llength $load_units] != 1} {
-        error "$file needs one capacitive_load_unit in its library group, found [llength $load_units]"
-    }
-    set load_unit [lindex $load_units 0]
-
-    # Template axes
-    set templates [dict create]
-    foreach template [::gopad::kit::liberty_groups $library lu_table_template] {
-        set variables {}
-        foreach key {variable_1 variable_2 variable_3} {
-            set value [::gopad::kit::liberty_attribute $template $key {}]
-            if {$value ne ""} {
-                lappend variables $value
-            }
-        }
-        dict set templates [lindex [dict get $template args] 0] $variables
-    }
-
-    # The one cell and its pad pins
-    set cells [::gopad::kit::liberty_groups $library cell]
-    if {[llength $cells] != 1} {
-        error "$file holds [llength $cells] cells, the checks read files of exactly one"
-    }
-    set cell [lindex $cells 0]
-    set name [lindex [dict get $cell args] 0]
-    set pads {}
-    set groups [::gopad::kit::liberty_groups $cell pin]
-    foreach bus [::gopad::kit::liberty_groups $cell bus] {
-        lappend groups {*}[::gopad::kit::liberty_groups $bus pin]
-    }
-    foreach group $groups {
-        if {[::gopad::kit::liberty_attribute $group is_pad false] eq "true"} {
-            lappend pads {*}[dict get $group args]
-        }
-    }
-
-    return [dict create file $file library [lindex [dict get $library args] 0] cell $name \
-        time_unit $time_unit capacitive_load_unit $load_unit \
-        time_ns [time_scale $time_unit] cap_pf [cap_scale $load_unit] \
-        templates $templates pads $pads \
-        pins [::gopad::kit::liberty_pins $file $name]]
+    return [::gopad::compare::read_liberty $file]
 }
