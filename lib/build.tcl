@@ -865,7 +865,8 @@ proc ::gopad::build::liberty {padname cornername} {
         file delete -force $out
         puts "liberty: $name not written"
     } else {
-        ::gopad::liberty::write $pad $corner [dir results $padname $cornername] $out -leave_out $parts
+        set leave [expr {[llength $parts] ? [list -leave_out $parts] : {}}]
+        ::gopad::liberty::write $pad $corner [dir results $padname $cornername] $out {*}$leave
         puts "liberty: $out"
     }
     return 0.0

@@ -18,7 +18,7 @@ namespace eval ::gopad::liberty {
         arc related_pin timing_type timing_sense edge drive slew_ns load_pf delay_ns
         transition_ns run
     }
-    variable delay_numbers {drive slew_ns load_pf delay_ns transition_ns}
+    variable delay_numbers {slew_ns load_pf delay_ns transition_ns}
     variable capacitance_columns {
         pin edge case method swing_v charge_pc capacitance_pf settle_ns later_pc run
     }
@@ -32,49 +32,9 @@ namespace eval ::gopad::liberty {
 
 }
 
-# Read a result table strictly: every column present, every number a number
+# Read a result table through the strict reader: every column present, every number a number
 proc ::gopad::liberty::read_tsv {file columns numbers} {
-    if {![file exists $file]} {
-        error "result table $file is missing"
-    }
-    set f [open $file r]
-    set lines [split [read $f] \n]
-    close $f
-    set header [split [lindex $lines 0] \t]
-    if {[string trim [lindex $lines 0]] eq ""} {
-        error "$file: the header line is empty"
-    }
-    foreach column $columns {
-        if {$column ni $header} {
-            error "$file: column $column is missing (header: [join $header {, }])"
-        }
-    }
-    set rows {}
-    set lineno 1
-    foreach line [lrange $lines 1 end] {
-        incr lineno
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $header]} {
-            error "$file:$lineno: [llength $fields] fields for [llength $header] columns"
-        }
-        set row [dict create line $lineno]
-        foreach column $header field $fields {
-            dict set row $column $field
-        }
-        foreach column $numbers {
-            if {![string is double -strict [dict get $row $column]]} {
-                error "$file:$lineno: $column is '[dict get $row $column]', not a number"
-            }
-        }
-        lappend rows $row
-    }
-    if {[llength $rows] == 0} {
-        error "$file holds no rows"
-    }
-    return $rows
+    return [::gopad::read::tsv $file -columns $columns -numbers $numbers]
 }
 
 # Liberty number
@@ -120,9 +80,8 @@ proc ::gopad::liberty::macro_area {cell lef} {
     if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]} {
         error "LEF $lef: MACRO $cell has no SIZE"
     }
-    if {![string is double -strict $width] || ![string is double -strict $height]} {
-        error "LEF $lef: MACRO $cell SIZE '$width BY $height' is not two numbers"
-    }
+    set width [::gopad::read::number $width "LEF $lef: MACRO $cell SIZE width" -positive]
+    set height [::gopad::read::number $height "LEF $lef: MACRO $cell SIZE height" -positive]
     return [expr {$width * $height}]
 }
 
@@ -137,8 +96,8 @@ proc ::gopad::liberty::corner {pad corner resultsdir} {
         if {![dict exists $corner $key]} {
             error "corner $name has no $key"
         }
-        if {$key ne "process" && ![string is double -strict [dict get $corner $key]]} {
-            error "corner $name: $key is '[dict get $corner $key]', not a number"
+        if {$key ne "process"} {
+            ::gopad::read::number [dict get $corner $key] "corner $name: $key"
         }
     }
 
@@ -162,19 +121,10 @@ proc ::gopad::liberty::corner {pad corner resultsdir} {
     return $corner
 }
 
-# Options of write
+# Options of write, through the one option parser
 proc ::gopad::liberty::options {arguments} {
-    set options [dict create -leave_out {} -header {} -lef {}]
-    if {[llength $arguments] % 2} {
-        error "options come in pairs: [join $arguments]"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option $key (use [join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-    }
-    return $options
+    set given [::gopad::read::options $arguments {leave_out header lef}]
+    return [dict merge {leave_out {} header {} lef {}} $given]
 }
 
 # Check the leave-out names: corner, ARC, ARC/TABLE or capacitance/PIN
@@ -295,10 +245,7 @@ proc ::gopad::liberty::delay_tables {pad file leave_out} {
         if {$edge ni {rise fall}} {
             error "$where: edge is '$edge', not rise or fall"
         }
-        set drive [dict get $row drive]
-        if {![string is integer -strict $drive]} {
-            error "$where: drive is '$drive', not a whole number"
-        }
+        set drive [::gopad::read::number [dict get $row drive] "$where: drive" -integer -nonnegative]
         set load [number [dict get $row load_pf]]
         if {[dict exists $points $arc $edge $drive $load]} {
             error "$where: arc $arc $edge drive $drive load $load pF is given twice\
@@ -661,7 +608,7 @@ proc ::gopad::liberty::emit_cell {textVar pad area capacitances capacitive load 
 # delay.tsv and capacitance.tsv. Returns the file written, or "" when the corner is left out.
 proc ::gopad::liberty::write {pad corner resultsdir outfile args} {
     set options [options $args]
-    set leave_out [dict get $options -leave_out]
+    set leave_out [dict get $options leave_out]
     leave_out_names $pad $leave_out
     set cell [dict get $pad cell]
     set corner [corner $pad $corner $resultsdir]
@@ -679,8 +626,8 @@ proc ::gopad::liberty::write {pad corner resultsdir outfile args} {
     }
 
     # Header of the kit Liberty at the nearest corner
-    if {[dict get $options -header] ne ""} {
-        set kitfile [dict get $options -header]
+    if {[dict get $options header] ne ""} {
+        set kitfile [dict get $options header]
         set kitnote "given with -header"
     } else {
         set kit [::gopad::kit::liberty_for $pad $corner]
@@ -693,7 +640,7 @@ proc ::gopad::liberty::write {pad corner resultsdir outfile args} {
     set header [::gopad::kit::header $kitfile]
     set time [dict get $header time_unit]
     set load [dict get $header capacitive_load_unit]
-    set lef [dict get $options -lef]
+    set lef [dict get $options lef]
     if {$lef eq ""} {
         set lef [::gopad::kit::path io_lef]
     }

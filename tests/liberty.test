@@ -441,13 +441,13 @@ test liberty-5.1 {missing delay.tsv} -body {
     set dir [results no_delay]
     file delete [file join $dir delay.tsv]
     ::gopad::liberty::write $pad $c25 $dir [file join $work no_delay x.lib]
-} -returnCodes error -match glob -result {result table *no_delay/tt_025C_1v80_3v30/delay.tsv is missing}
+} -returnCodes error -match glob -result {result table *no_delay/tt_025C_1v80_3v30/delay.tsv does not exist}
 
 test liberty-5.2 {missing capacitance.tsv} -body {
     set dir [results no_capacitance]
     file delete [file join $dir capacitance.tsv]
     ::gopad::liberty::write $pad $c25 $dir [file join $work no_capacitance x.lib]
-} -returnCodes error -match glob -result {result table *capacitance.tsv is missing}
+} -returnCodes error -match glob -result {result table *capacitance.tsv does not exist}
 
 test liberty-5.3 {missing column} -body {
     set dir [results no_column]
@@ -455,7 +455,7 @@ test liberty-5.3 {missing column} -body {
         list [join [lreplace [split $line \t] 7 7] \t]
     }}}
     ::gopad::liberty::write $pad $c25 $dir [file join $work no_column x.lib]
-} -returnCodes error -match glob -result {*delay.tsv: column load_pf is missing*}
+} -returnCodes error -match glob -result {*delay.tsv has no column 'load_pf' (header: *)}
 
 test liberty-5.4 {a delay that is not a number} -body {
     set dir [results not_number]
@@ -463,7 +463,7 @@ test liberty-5.4 {a delay that is not a number} -body {
         expr {$n == 5 ? [list [join [lreplace [split $line \t] 8 8 failed] \t]] : [list $line]}
     }}}
     ::gopad::liberty::write $pad $c25 $dir [file join $work not_number x.lib]
-} -returnCodes error -match glob -result {*delay.tsv:6: delay_ns is 'failed', not a number}
+} -returnCodes error -match glob -result {*delay.tsv line 6 column delay_ns: 'failed' is not a plain decimal number}
 
 test liberty-5.5 {a point of the grid missing} -body {
     set dir [results missing_point]
@@ -591,7 +591,74 @@ test liberty-5.17 {a row with a field missing} -body {
         expr {$n == 2 ? [list [join [lrange [split $line \t] 0 end-1] \t]] : [list $line]}
     }}}
     ::gopad::liberty::write $pad $c25 $dir [file join $work short_row x.lib]
-} -returnCodes error -match glob -result {*delay.tsv:3: 10 fields for 11 columns}
+} -returnCodes error -match glob -result {*delay.tsv line 3 has 10 fields, the header has 11}
+
+# Replace one field of a line of delay.tsv
+proc set_field {dir line column value} {
+    edit [file join $dir delay.tsv] [list apply {{line column value n text} {
+        expr {$n == $line ? [list [join [lreplace [split $text \t] $column $column $value] \t]] : [list $text]}
+    }} $line $column $value]
+}
+
+foreach {id column value message} {
+    5.18 8 NaN       {*delay.tsv line 6 column delay_ns: 'NaN' is not a plain decimal number}
+    5.19 8 0x1       {*delay.tsv line 6 column delay_ns: '0x1' is not a plain decimal number}
+    5.20 8 { 1.25}   {*delay.tsv line 6 column delay_ns: ' 1.25' is not a plain decimal number}
+    5.21 7 1e999     {*delay.tsv line 6 column load_pf: '1e999' overflows to infinity}
+    5.22 5 1.5       {*delay.tsv:6: drive: '1.5' is not a whole number}
+    5.23 5 -1        {*delay.tsv:6: drive: '-1' must not be negative}
+} {
+    test liberty-$id "a field of [list $value] fails" -body {
+        set dir [results field_[string map {. _} $id]]
+        set_field $dir 5 $column $value
+        ::gopad::liberty::write $pad $c25 $dir [file join $work field x.lib]
+    } -returnCodes error -match glob -result $message
+}
+
+test liberty-5.24 {a drive of 01 reads as drive 1} -body {
+    set dir [results drive_01]
+    set_field $dir 5 5 01
+    ::gopad::liberty::write $pad $c25 $dir [file join $work drive_01 x.lib]
+    # The comment names the results folder, which differs
+    set texts [lmap file [list [file join $work drive_01 x.lib] $written] {
+        regsub -line {^\s*comment : .*$} [::tcltest::viewFile $file] {}
+    }]
+    expr {[lindex $texts 0] eq [lindex $texts 1]}
+} -output "liberty: wrote *\n" -match glob -result 1
+
+test liberty-5.25 {a delay table whose last line was cut short fails} -body {
+    set dir [results cut]
+    set f [open [file join $dir delay.tsv] r]
+    set text [read $f]
+    close $f
+    set f [open [file join $dir delay.tsv] w]
+    puts -nonewline $f [string range $text 0 end-3]
+    close $f
+    ::gopad::liberty::write $pad $c25 $dir [file join $work cut x.lib]
+} -returnCodes error -match glob -result {*delay.tsv line *: the last line has no newline, the result table was cut short}
+
+puts "liberty: options of the writer"
+
+foreach {id arguments message} {
+    7.1 {-leave_out}                        {option '-leave_out' needs a value}
+    7.2 {-leave_out {}}                     {option '-leave_out' needs a value, it was given an empty one}
+    7.3 {-leave_out out_pad -leave_out oe_pad_enable} {option '-leave_out' is given twice}
+    7.4 {-leaveout out_pad}                 {unknown option '-leaveout' (options: --header, --leave-out, --lef)}
+    7.5 {out_pad}                           {unexpected argument 'out_pad' (options: --header, --leave-out, --lef)}
+} {
+    test liberty-$id "write refuses [list $arguments]" -body {
+        ::gopad::liberty::write $pad $c25 $good [file join $work options x.lib] {*}$arguments
+    } -returnCodes error -result $message
+}
+
+test liberty-7.6 {a LEF SIZE that is not a plain number fails} -body {
+    set lef [file join $work options hex.lef]
+    file mkdir [file dirname $lef]
+    set f [open $lef w]
+    puts $f [string map {12.500 0x0C} [::tcltest::viewFile [file join $cases small.lef]]]
+    close $f
+    ::gopad::liberty::write $pad $c25 $good [file join $work options x.lib] -lef $lef
+} -returnCodes error -match glob -result {LEF *hex.lef: MACRO sky130_fd_io__top_gpiov2 SIZE width: '0x0C' is not a plain decimal number}
 
 puts "liberty: OpenSTA and Yosys on a written file"
 
