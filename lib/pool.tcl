@@ -9,16 +9,12 @@ namespace eval ::gopad::pool {
 # Worker count
 proc ::gopad::pool::workers {} {
     if {[info exists ::env(GOPAD_JOBS)]} {
-        set n $::env(GOPAD_JOBS)
-        if {![string is integer -strict $n] || $n < 1} {
-            error "GOPAD_JOBS must be a whole number of at least 1, not '$n'"
-        }
-        return $n
+        return [::gopad::read::number $::env(GOPAD_JOBS) GOPAD_JOBS -integer -positive]
     }
-    if {[catch {exec nproc} n] || ![string is integer -strict $n]} {
+    if {[catch {exec nproc} n]} {
         error "cannot count the cores (nproc failed: $n); set GOPAD_JOBS"
     }
-    return $n
+    return [::gopad::read::number $n "the core count that nproc printed" -integer -positive]
 }
 
 # Prepare a run folder

@@ -49,10 +49,28 @@ test pool-1.2 {a failed run fails the step and names its folder} -body {
 } -returnCodes error -match glob -result {pool test: 1 run(s) failed:
 broken in */bad/broken: *} -output {*}
 
-test pool-1.3 {a bad worker count is an error} -body {
-    set ::env(GOPAD_JOBS) none
-    ::gopad::pool::workers
-} -returnCodes error -result {GOPAD_JOBS must be a whole number of at least 1, not 'none'}
+foreach {id value message} {
+    1.3   none   {GOPAD_JOBS: 'none' is not a plain decimal number}
+    1.3.1 0      {GOPAD_JOBS: '0' must be greater than zero}
+    1.3.2 -2     {GOPAD_JOBS: '-2' must be greater than zero}
+    1.3.3 2.5    {GOPAD_JOBS: '2.5' is not a whole number}
+    1.3.4 0x3    {GOPAD_JOBS: '0x3' is not a plain decimal number}
+    1.3.5 { 3}   {GOPAD_JOBS: ' 3' is not a plain decimal number}
+    1.3.6 {}     {GOPAD_JOBS: a number is expected, the field is empty}
+    1.3.7 1e400  {GOPAD_JOBS: '1e400' overflows to infinity}
+} {
+    test pool-$id "a worker count of [list $value] is an error" -body {
+        set ::env(GOPAD_JOBS) $value
+        ::gopad::pool::workers
+    } -returnCodes error -result $message
+}
+
+test pool-1.3.8 {a worker count is read as decimal, so 010 is ten and 3.0 is three} -body {
+    lmap value {010 3.0 3} {
+        set ::env(GOPAD_JOBS) $value
+        ::gopad::pool::workers
+    }
+} -result {10 3 3}
 
 test pool-1.4 {the longest job starts first} -body {
     set ::env(GOPAD_JOBS) 1
