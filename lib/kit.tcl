@@ -1,20 +1,34 @@
 # Kit paths and Liberty header
 namespace eval ::gopad::kit {
     namespace export path
+    variable defaults {PDK_ROOT /opt/pdk PDK sky130A}
+}
+
+# Kit location of the environment, or its default as .ci/run sets it, an empty value included
+proc ::gopad::kit::setting {name} {
+    variable defaults
+    if {![dict exists $defaults $name]} {
+        error "no kit setting '$name' (settings: [join [dict keys $defaults] {, }])"
+    }
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return [dict get $defaults $name]
+}
+
+# Put the kit location into the environment, so that every tool started later finds the kit
+#   The kit's sky130A.magicrc looks for its technology file under $HOME/.ciel when PDK_ROOT is
+#   unset, so Magic started without it stops before the extraction.
+proc ::gopad::kit::environment {} {
+    variable defaults
+    foreach name [dict keys $defaults] {
+        set ::env($name) [setting $name]
+    }
 }
 
 # Kit root
 proc ::gopad::kit::root {} {
-    # Default as .ci/run does, an empty value included
-    set base /opt/pdk
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        set base $::env(PDK_ROOT)
-    }
-    set pdk sky130A
-    if {[info exists ::env(PDK)] && $::env(PDK) ne ""} {
-        set pdk $::env(PDK)
-    }
-    set dir [file join $base $pdk]
+    set dir [file join [setting PDK_ROOT] [setting PDK]]
     if {![file isdirectory $dir]} {
         error "kit folder $dir does not exist"
     }

@@ -578,16 +578,20 @@ proc ::gopad::netlist::run_tool {dir log args} {
     return [::gopad::pool::core_seconds [file join $dir times.txt]]
 }
 
+# Run a Magic script in a folder with the kit's sky130A.magicrc, its output into a log
+#   Returns Magic's core-seconds.
+proc ::gopad::netlist::magic {dir log script} {
+    return [run_tool $dir $log magic -dnull -noconsole -rcfile [::gopad::kit::path magicrc] $script]
+}
+
 # Step 1: Magic extracts the layout with capacitance
 proc ::gopad::netlist::extract {cell work} {
     file delete -force $work
     file mkdir $work
-    set script [file join $::gopad::libdir netlist extract.tcl]
-    set rc [::gopad::kit::path magicrc]
     set ::env(GOPAD_CELL) $cell
     set ::env(GOPAD_WORK) $work
     try {
-        set core [run_tool $work magic.log magic -dnull -noconsole -rcfile $rc $script]
+        set core [magic $work magic.log [file join $::gopad::libdir netlist extract.tcl]]
     } finally {
         unset ::env(GOPAD_CELL) ::env(GOPAD_WORK)
     }

@@ -47,5 +47,29 @@ test kit-1.4 {a given PDK_ROOT is used} -setup keep_env -cleanup restore_env -bo
     expr {[::gopad::kit::root] eq [file join $scratch sky130A]}
 } -result 1
 
+puts "kit: the kit location put into the environment for the tools"
+
+test kit-2.1 {unset and empty settings get their defaults} -setup keep_env -cleanup restore_env -body {
+    set ::env(PDK) ""
+    ::gopad::kit::environment
+    list $::env(PDK_ROOT) $::env(PDK)
+} -result {/opt/pdk sky130A}
+
+test kit-2.2 {given settings are kept} -setup keep_env -cleanup restore_env -body {
+    set ::env(PDK_ROOT) $scratch
+    set ::env(PDK) nokit
+    ::gopad::kit::environment
+    list [expr {$::env(PDK_ROOT) eq $scratch}] $::env(PDK)
+} -result {1 nokit}
+
+test kit-2.3 {a child process sees the settings} -setup keep_env -cleanup restore_env -body {
+    ::gopad::kit::environment
+    exec sh -c {echo "$PDK_ROOT $PDK"}
+} -result {/opt/pdk sky130A}
+
+test kit-2.4 {an unknown setting is an error} -body {
+    ::gopad::kit::setting MAGTYPE
+} -returnCodes error -result {no kit setting 'MAGTYPE' (settings: PDK_ROOT, PDK)}
+
 file delete -force $scratch
 cleanupTests
