@@ -624,16 +624,14 @@ proc ::gopad::build::costs {gridname} {
             lappend jobs [job $padname $cornername costs costs_${form}_$points $d form $form points $points]
         }
     }
-    set saved [expr {[info exists ::env(GOPAD_JOBS)] ? $::env(GOPAD_JOBS) : ""}]
+    # Run all six decks at once, whatever GOPAD_JOBS says, so that each pair shares one load
+    set saved [array get ::env GOPAD_JOBS]
     set ::env(GOPAD_JOBS) [llength $jobs]
     try {
         set runs [dict get [::gopad::pool::run "costs $padname $cornername" $jobs] runs]
     } finally {
-        if {$saved eq ""} {
-            unset ::env(GOPAD_JOBS)
-        } else {
-            set ::env(GOPAD_JOBS) $saved
-        }
+        unset -nocomplain ::env(GOPAD_JOBS)
+        array set ::env $saved
     }
     set core [dict create]
     foreach job $jobs {
@@ -652,11 +650,13 @@ proc ::gopad::build::costs {gridname} {
         {netlist drive_pf load_pf one_point_s two_points_s transient_s setup_s runs} $rows
 }
 
-# Every step of a grid, with the decks of every pad, corner and step in one pool
+# Settings of a build, each checked against what exists before anything starts
 #   options: corners (some of the grid's Liberty corners), pins (capacitance of these core pins
 #   only), decks (liberty: only the capacitance decks whose values the Liberty holds) and reuse
-#   (extraction: no new Magic run)
-proc ::gopad::build::all {gridname only {options {}}} {
+#   (extraction: no new Magic run). An option of a step that the build leaves out is refused,
+#   because it would be ignored. Returns a dict: grid (with the corners given), want (the
+#   steps), pins, decks and reuse.
+proc ::gopad::build::plan {gridname only {options {}}} {
     variable steps
     set grid [grid $gridname]
     foreach key [dict keys $options] {
@@ -664,10 +664,28 @@ proc ::gopad::build::all {gridname only {options {}}} {
             error "unknown build option '$key'"
         }
     }
+
+    # Steps
+    foreach step $only {
+        if {$step ni $steps} {
+            error "unknown step '$step' (steps: [join $steps {, }])"
+        }
+    }
+    repeated steps $only
+    set want [expr {[llength $only] ? $only : $steps}]
+
+    # Values of each option
     set pins [expr {[dict exists $options pins] ? [dict get $options pins] : {}}]
     set decks [expr {[dict exists $options decks] ? [dict get $options decks] : "all"}]
+    set reuse [expr {[dict exists $options reuse] ? [dict get $options reuse] : {}}]
     if {$decks ni {all liberty}} {
         error "--decks takes all or liberty, not '$decks'"
+    }
+    if {$reuse ni {{} extraction}} {
+        error "--reuse takes extraction, not '$reuse'"
+    }
+    if {[dict exists $options pins] && [dict exists $options decks]} {
+        error "--pins runs the switching deck of its pins alone, so it takes no --decks"
     }
     if {[dict exists $options corners]} {
         foreach name [dict get $options corners] {
@@ -675,20 +693,56 @@ proc ::gopad::build::all {gridname only {options {}}} {
                 error "corner $name is not a Liberty corner of grid $gridname ([join [dict get $grid corners] {, }])"
             }
         }
+        repeated corners [dict get $options corners]
+        set liberty_steps {delay capacitance direct timestep merge liberty}
+        if {![llength [lmap step $want {expr {$step in $liberty_steps ? $step : [continue]}}]]} {
+            error "--corners picks the Liberty corners, at which none of the steps [join $want {, }] is built"
+        }
         dict set grid corners [dict get $options corners]
     }
-    foreach step $only {
-        if {$step ni $steps} {
-            error "unknown step '$step' (steps: [join $steps {, }])"
+    foreach padname [dict get $grid pads] {
+        set core [::gopad::bench::capacitance_pins [::gopad::pads::load $padname] core]
+        foreach pin $pins {
+            if {$pin ni $core} {
+                error "--pins: $pin is not a core pin of $padname (core pins: [join $core {, }])"
+            }
         }
     }
-    set want [expr {[llength $only] ? $only : $steps}]
+    repeated pins $pins
+
+    # Options of the steps given
+    foreach {key step} {pins capacitance decks capacitance reuse netlist} {
+        if {[dict exists $options $key] && $step ni $want} {
+            error "--$key applies to the $step step, which this build leaves out (steps: [join $want {, }])"
+        }
+    }
+    return [dict create grid $grid want $want pins $pins decks $decks reuse $reuse]
+}
+
+# Refuse a value given twice in a list option
+proc ::gopad::build::repeated {name values} {
+    set seen {}
+    foreach value $values {
+        if {$value in $seen} {
+            error "--$name names $value twice"
+        }
+        lappend seen $value
+    }
+}
+
+# Every step of a grid, with the decks of every pad, corner and step in one pool
+#   options: as for plan
+proc ::gopad::build::all {gridname only {options {}}} {
+    set plan [plan $gridname $only $options]
+    foreach key {grid want pins decks reuse} {
+        set $key [dict get $plan $key]
+    }
     set drives [dict get $grid drive_pf]
     set loads [dict get $grid load_pf]
     set t0 [clock milliseconds]
     set total 0.0
     if {"netlist" in $want} {
-        set core [netlists $grid [expr {[dict exists $options reuse] ? [dict get $options reuse] : {}}]]
+        set core [netlists $grid $reuse]
         set total $core
         puts [format "step netlist: %.1f core-seconds, %.1f s wall" $core [expr {([clock milliseconds] - $t0) / 1000.0}]]
     }

@@ -159,9 +159,9 @@ test build-1.5.3.2 {decks takes all or liberty} -body {
     ::gopad::build::all two capacitance {decks some}
 } -returnCodes error -result {--decks takes all or liberty, not 'some'}
 
-test build-1.5.4 {a pin that no core set holds is an error} -body {
+test build-1.5.4 {a pin that no core set holds is an error naming the core pins} -body {
     ::gopad::build::all two capacitance {pins {PAD}}
-} -returnCodes error -result {--pins: PAD is not a core pin of gpiov2}
+} -returnCodes error -result {--pins: PAD is not a core pin of gpiov2 (core pins: OUT, OE_N, DM[2], DM[1], DM[0], SLOW, INP_DIS, IB_MODE_SEL, VTRIP_SEL, HLD_OVR, ANALOG_EN, ANALOG_SEL, ANALOG_POL, ENABLE_VDDIO, HLD_H_N, ENABLE_H, ENABLE_INP_H, ENABLE_VDDA_H, ENABLE_VSWITCH_H)}
 
 test build-1.5.5 {a corner that the grid does not build is an error} -body {
     ::gopad::build::all two capacitance {corners tt_125C_1v80_3v30}
@@ -174,6 +174,51 @@ test build-1.5.6 {an unknown build option is an error} -body {
 test build-1.6 {an unknown step is an error before anything runs} -body {
     list [catch {build {delay nonsense}} message] $message $::calls
 } -result {1 {unknown step 'nonsense' (steps: netlist, delay, capacitance, direct, timestep, merge, liberty, map, unseen)} {}}
+
+puts "build: settings refused before anything starts"
+
+foreach {id steps options message} {
+    7.1 liberty {pins OUT}
+        {--pins applies to the capacitance step, which this build leaves out (steps: liberty)}
+    7.2 liberty {pins NOPE}
+        {--pins: NOPE is not a core pin of gpiov2 (core pins: OUT, OE_N, *)}
+    7.3 {delay liberty} {decks liberty}
+        {--decks applies to the capacitance step, which this build leaves out (steps: delay, liberty)}
+    7.4 delay {reuse extraction}
+        {--reuse applies to the netlist step, which this build leaves out (steps: delay)}
+    7.5 netlist {reuse magic}
+        {--reuse takes extraction, not 'magic'}
+    7.6 capacitance {pins OUT decks liberty}
+        {--pins runs the switching deck of its pins alone, so it takes no --decks}
+    7.7 {map unseen} {corners tt_150C_1v80_3v30}
+        {--corners picks the Liberty corners, at which none of the steps map, unseen is built}
+    7.8 {delay delay} {}
+        {--steps names delay twice}
+    7.9 capacitance {pins {OUT OE_N OUT}}
+        {--pins names OUT twice}
+    7.10 delay {corners {tt_150C_1v80_3v30 tt_150C_1v80_3v30}}
+        {--corners names tt_150C_1v80_3v30 twice}
+    7.11 delay {corners tt_n40C_1v80_3v30}
+        {corner tt_n40C_1v80_3v30 is not a Liberty corner of grid two (tt_025C_1v80_3v30, tt_150C_1v80_3v30)}
+} {
+    test build-$id "refused: steps [list $steps] options [list $options]" -body {
+        set ::calls {}
+        list [catch {::gopad::build::all two $steps $options} message] $message $::calls
+    } -match glob -result [list 1 $message {}]
+}
+
+test build-7.12 {settings that hold: the plan of a build} -body {
+    set plan [::gopad::build::plan two {netlist capacitance liberty} {pins {OE_N OUT} corners tt_150C_1v80_3v30 reuse extraction}]
+    list [dict get $plan want] [dict get $plan pins] [dict get $plan decks] [dict get $plan reuse] [dict get $plan grid corners]
+} -result {{netlist capacitance liberty} {OE_N OUT} all extraction tt_150C_1v80_3v30}
+
+test build-7.13 {every step when none is named, so every option has its step} -body {
+    dict get [::gopad::build::plan two {} {pins OUT reuse extraction corners tt_025C_1v80_3v30}] want
+} -result {netlist delay capacitance direct timestep merge liberty map unseen}
+
+test build-7.14 {an unknown grid names the grids} -body {
+    ::gopad::build::plan nokit {}
+} -returnCodes error -result {unknown grid 'nokit' (known: ci, full, two)}
 
 puts "build: direct capacitance deck made from its characterisation run"
 
