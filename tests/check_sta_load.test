@@ -64,4 +64,29 @@ test sta_load-2.2 {each edge is read at the port load less PAD's own capacitance
     list $code [regexp {\| rise \| delay \| 3\.80000 \| 3\.70000 \| \+2\.703% \|} $text]
 } -output * -match glob -result {0 1}
 
+foreach {id value message} {
+    3.1 0x0C  {option --load: '0x0C' is not a plain decimal number}
+    3.2 12pF  {option --load: '12pF' is not a plain decimal number}
+    3.3 0     {option --load: '0' must be greater than zero}
+    3.4 NaN   {option --load: 'NaN' is not a plain decimal number}
+} {
+    test sta_load-$id "a load of [list $value] fails before any file is read" -body {
+        ::gopad::check::sta_load::main [list --liberty nokit.lib --delay nokit.tsv --load $value --report nokit.md]
+    } -returnCodes error -result $message
+}
+
+test sta_load-3.5 {a delay table whose load is not a plain number fails} -body {
+    set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_sta_load_[pid]]
+    file mkdir $work
+    set delay [file join $work delay.tsv]
+    set f [open $delay w]
+    puts $f "arc\tedge\tdrive\tslew_ns\tload_pf\tdelay_ns\ttransition_ns"
+    puts $f "out_pad\trise\t0\t0.5\t0x0C\t3.7\t1.7"
+    close $f
+    set lib [file join $root tests cases check sta_pad_linear.lib]
+    set code [catch {::gopad::check::sta_load::main [list --liberty $lib --delay $delay --load 12 --report [file join $work report.md]]} message]
+    file delete -force $work
+    list $code $message
+} -match glob -result {1 {*delay.tsv line 2 column load_pf: '0x0C' is not a plain decimal number}}
+
 cleanupTests

@@ -73,9 +73,10 @@ proc ::gopad::check::sta_load::main {argv} {
     variable bound_pct
     set opts [::gopad::check::options $argv {liberty delay load report}]
     ::gopad::check::require $opts {liberty delay load report}
-    set load [dict get $opts load]
+    set load [::gopad::read::number [dict get $opts load] "option --load" -positive]
     set library [::gopad::check::read_liberty [dict get $opts liberty]]
-    set rows [::gopad::check::read_tsv [dict get $opts delay] {arc edge drive slew_ns load_pf delay_ns transition_ns}]
+    set rows [::gopad::check::read_tsv [dict get $opts delay] {arc edge drive slew_ns load_pf delay_ns transition_ns} \
+        -numbers {slew_ns load_pf delay_ns transition_ns}]
     # Input transitions of the first drive, in the Liberty's time unit
     set slews [dict create]
     foreach row $rows {
@@ -85,7 +86,7 @@ proc ::gopad::check::sta_load::main {argv} {
     }
     foreach edge {rise fall} {
         if {![dict exists $slews $edge]} {
-            error "[dict get $opts delay] has no out_pad $edge row of drive 0 at $load pF"
+            error "[dict get $opts delay] has no out_pad $edge row of drive 0 at [::gopad::check::num $load] pF"
         }
     }
     # OpenSTA adds PAD's own capacitance of the edge to the port's load, while the tables
@@ -111,7 +112,7 @@ proc ::gopad::check::sta_load::main {argv} {
         [dict get $slews rise] [dict get $slews fall] [file join [file dirname [dict get $opts report]] sta_load_whole]]
     set plain [judge $whole $rows $load [dict get $library time_ns]]
     set lines [list "# OpenSTA at a characterised point" "" \
-        "OpenSTA reads [dict get $opts liberty] with the first drive's transitions on OUT. It adds PAD's own capacitance to the load of the PAD port, as it does for every pin on a net, while the tables index the external load. So each edge is read with $load pF less PAD's capacitance of the edge ([format %.4g [dict get $owns rise]] pF rising, [format %.4g [dict get $owns fall]] pF falling) on the port. Its OUT to PAD delay and transition must match the ngspice point of [dict get $opts delay] within $bound_pct%." "" \
+        "OpenSTA reads [dict get $opts liberty] with the first drive's transitions on OUT. It adds PAD's own capacitance to the load of the PAD port, as it does for every pin on a net, while the tables index the external load. So each edge is read with [::gopad::check::num $load] pF less PAD's capacitance of the edge ([format %.4g [dict get $owns rise]] pF rising, [format %.4g [dict get $owns fall]] pF falling) on the port. Its OUT to PAD delay and transition must match the ngspice point of [dict get $opts delay] within $bound_pct%." "" \
         "| edge | quantity | OpenSTA (ns) | ngspice (ns) | error | result |" "|---|---|---|---|---|---|"]
     set misses 0
     foreach r $results {
@@ -119,7 +120,7 @@ proc ::gopad::check::sta_load::main {argv} {
         lappend lines [format "| %s | %s | %.5f | %.5f | %+.3f%% | %s |" [dict get $r edge] [dict get $r kind] \
             [dict get $r sta] [dict get $r spice] [dict get $r error_pct] [expr {[dict get $r ok] ? "pass" : "MISS"}]]
     }
-    lappend lines "" "With the whole $load pF on the PAD port, OpenSTA reads the tables PAD's capacitance heavy. These figures are reported, not judged:" "" \
+    lappend lines "" "With the whole [::gopad::check::num $load] pF on the PAD port, OpenSTA reads the tables PAD's capacitance heavy. These figures are reported, not judged:" "" \
         "| edge | quantity | OpenSTA (ns) | ngspice (ns) | error |" "|---|---|---|---|---|"
     foreach r $plain {
         lappend lines [format "| %s | %s | %.5f | %.5f | %+.3f%% |" [dict get $r edge] [dict get $r kind] \
