@@ -109,6 +109,20 @@ foreach {id arguments command} {
     } -result $command
 }
 
+# The command lines that the Makefile and the fault builds of signoff/gopad.toml give
+foreach {id arguments command} {
+    2.11 {build --grid ci --steps capacitance,direct,timestep,merge,map,unseen}
+         {::gopad::build::all ci {capacitance direct timestep merge map unseen} {}}
+    2.12 {build --steps liberty}
+         {::gopad::build::all ci liberty {}}
+    2.13 {build --grid ci --steps netlist,capacitance,liberty --reuse extraction --corners tt_025C_1v80_3v30 --pins OUT}
+         {::gopad::build::all ci {netlist capacitance liberty} {reuse extraction corners tt_025C_1v80_3v30 pins OUT}}
+} {
+    test cli-$id "gopad [list $arguments] parses" -body {
+        ::gopad::cli::parse $arguments
+    } -result $command
+}
+
 test cli-2.10 {netlist builds the ci grid's netlists} -body {
     lassign [::gopad::cli::parse netlist] command grid
     list $command [dict get $grid pads]
