@@ -128,10 +128,9 @@ proc ::gopad::bench::stretch {corner} {
     return [dict get $corner stretch]
 }
 
-# Control lines measuring one point of the delay bench
-proc ::gopad::bench::delay_point {k times vpin vpad th} {
-    dict with times {}
-    set window [expr {$e5 - $e4}]
+# Pin transition, delay and PAD transition of one edge
+#   An edge with no PAD edge (a disable) gets the pin transition only.
+proc ::gopad::bench::edge_lines {name pin pinedge padedge start th vpin vpad} {
     set mid [expr {[dict get $th delay_pct] / 100.0}]
     set lo [expr {[dict get $th slew_lower_pct] / 100.0}]
     set hi [expr {[dict get $th slew_upper_pct] / 100.0}]
@@ -141,37 +140,54 @@ proc ::gopad::bench::delay_point {k times vpin vpad th} {
     set qm [expr {$mid * $vpad}]
     set ql [expr {$lo * $vpad}]
     set qh [expr {$hi * $vpad}]
+    set td [ns [expr {$start - 0.5}]]
     set lines {}
-    # Pin transition, delay and PAD transition of one edge
-    set edge {{name pin pinedge padedge start} {
-        upvar 1 lines lines pm pm pl pl ph ph qm qm ql ql qh qh k k
-        set td [ns [expr {$start - 0.5}]]
-        if {$pinedge eq "rise"} {
-            lappend lines "meas tran s_${name}_$k trig v($pin) val=$pl rise=1 td=$td targ v($pin) val=$ph rise=1 td=$td"
-        } else {
-            lappend lines "meas tran s_${name}_$k trig v($pin) val=$ph fall=1 td=$td targ v($pin) val=$pl fall=1 td=$td"
-        }
-        if {$padedge eq ""} return
-        lappend lines "meas tran d_${name}_$k trig v($pin) val=$pm $pinedge=1 td=$td targ v(pad) val=$qm $padedge=1 td=$td"
-        if {$padedge eq "rise"} {
-            lappend lines "meas tran t_${name}_$k trig v(pad) val=$ql rise=1 td=$td targ v(pad) val=$qh rise=1 td=$td"
-        } else {
-            lappend lines "meas tran t_${name}_$k trig v(pad) val=$qh fall=1 td=$td targ v(pad) val=$ql fall=1 td=$td"
-        }
-    } ::gopad::bench}
-    apply $edge en_rise oe_n fall rise $e1
-    apply $edge out_fall out fall fall $e2
-    apply $edge out_rise out rise rise $e3
-    apply $edge en_fall oe_n fall fall $e6
+    if {$pinedge eq "rise"} {
+        lappend lines "meas tran s_$name trig v($pin) val=$pl rise=1 td=$td targ v($pin) val=$ph rise=1 td=$td"
+    } else {
+        lappend lines "meas tran s_$name trig v($pin) val=$ph fall=1 td=$td targ v($pin) val=$pl fall=1 td=$td"
+    }
+    if {$padedge eq ""} {
+        return $lines
+    }
+    lappend lines "meas tran d_$name trig v($pin) val=$pm $pinedge=1 td=$td targ v(pad) val=$qm $padedge=1 td=$td"
+    if {$padedge eq "rise"} {
+        lappend lines "meas tran t_$name trig v(pad) val=$ql rise=1 td=$td targ v(pad) val=$qh rise=1 td=$td"
+    } else {
+        lappend lines "meas tran t_$name trig v(pad) val=$qh fall=1 td=$td targ v(pad) val=$ql fall=1 td=$td"
+    }
+    return $lines
+}
+
+# Disable delay of one edge: from the OE_N crossing until the driver's rail current falls to
+# 10% of its value before the edge
+#   level: PAD's level before the edge, high (the VDDIO current falls) or low (the VSSIO current)
+proc ::gopad::bench::disable_lines {name level start th vpin} {
+    set source [dict get {high v_vddio low v_vssio} $level]
+    set sense [dict get {high rise low fall} $level]
+    set pm [expr {[dict get $th delay_pct] / 100.0 * $vpin}]
+    set td [ns [expr {$start - 0.5}]]
+    set at [ns [expr {$start - 0.1}]]
+    return [list "meas tran i_$name find i($source) at=$at" "let th_$name = 0.1 * i_$name" \
+        "meas tran d_$name trig v(oe_n) val=$pm rise=1 td=$td targ i($source) val=\$&th_$name $sense=1 td=$td"]
+}
+
+# Control lines measuring one point of the delay bench
+proc ::gopad::bench::delay_point {k times vpin vpad th} {
+    dict with times {}
+    set window [expr {$e5 - $e4}]
+    set pm [expr {[dict get $th delay_pct] / 100.0 * $vpin}]
+    set lines {}
+    foreach {name pin pinedge padedge start} [list en_rise oe_n fall rise $e1 out_fall out fall fall $e2 \
+            out_rise out rise rise $e3 en_fall oe_n fall fall $e6] {
+        lappend lines {*}[edge_lines ${name}_$k $pin $pinedge $padedge $start $th $vpin $vpad]
+    }
     # Disable: from the OE_N crossing until the driver's rail current falls to 10% of its value before the edge
-    foreach {name start source} [list dis_high $e4 v_vddio dis_low $e7 v_vssio] {
-        apply $edge $name oe_n rise "" $start
+    foreach {name level start} [list dis_high high $e4 dis_low low $e7] {
+        lappend lines {*}[edge_lines ${name}_$k oe_n rise "" $start $th $vpin $vpad]
+        lappend lines {*}[disable_lines ${name}_$k $level $start $th $vpin]
         set td [ns [expr {$start - 0.5}]]
         set at [ns [expr {$start - 0.1}]]
-        lappend lines "meas tran i_${name}_$k find i($source) at=$at"
-        lappend lines "let th_${name}_$k = 0.1 * i_${name}_$k"
-        set sense [expr {$source eq "v_vddio" ? "rise" : "fall"}]
-        lappend lines "meas tran d_${name}_$k trig v(oe_n) val=$pm rise=1 td=$td targ i($source) val=\$&th_${name}_$k $sense=1 td=$td"
         # PAD before the edge and at the end of the window, to show that the pull moves it
         lappend lines "meas tran tc_${name}_$k when v(oe_n)=$pm rise=1 td=$td"
         lappend lines "meas tran vb_${name}_$k find v(pad) at=$at"
@@ -231,6 +247,18 @@ proc ::gopad::bench::delay_names {k} {
     return $names
 }
 
+# Corners of the time grid after a disable edge, as time-value pairs in ns
+#   Corners every 10 ps from the OE_N edge until the driver has let go: the rail current drops
+#   in a few tenths of a nanosecond, faster than the 100 ps step can follow (corners from 1.1 ns
+#   on left the disable delay 2% off a 10 ps step).
+proc ::gopad::bench::grid_corners {start} {
+    set corners {}
+    for {set i 1} {$i <= 290} {incr i} {
+        lappend corners [expr {$start + 0.01 * $i}] [expr {$i % 2 ? 1e-3 : 0}]
+    }
+    return $corners
+}
+
 # Sources of the delay bench: pin edges from 0 to high, pull and precharge controls, time grid
 proc ::gopad::bench::delay_waves {times high} {
     dict with times {}
@@ -242,15 +270,7 @@ proc ::gopad::bench::delay_waves {times high} {
         [expr {$e4 - $lead + 0.01}] 1 [expr {$e5 + 0.2}] 1 [expr {$e5 + 0.21}] 0]
     set up [list 0 0 [expr {$e7 - $lead}] 0 [expr {$e7 - $lead + 0.01}] 1]
     set pre [list 0 0 [expr {$e5 + 0.5}] 0 [expr {$e5 + 0.51}] 1 [expr {$e5 + 2.5}] 1 [expr {$e5 + 2.51}] 0]
-    # Corners every 10 ps from the OE_N edge until the driver has let go: the rail
-    # current drops in a few tenths of a nanosecond, faster than the 100 ps step can
-    # follow (corners from 1.1 ns on left the disable delay 2% off a 10 ps step)
-    set grid [list 0 0]
-    foreach start [list $e4 $e7] {
-        for {set i 1} {$i <= 290} {incr i} {
-            lappend grid [expr {$start + 0.01 * $i}] [expr {$i % 2 ? 1e-3 : 0}]
-        }
-    }
+    set grid [list 0 0 {*}[grid_corners $e4] {*}[grid_corners $e7]]
     return [dict create PWL_OUT $out PWL_OE $oe PWL_DOWN $down PWL_UP $up PWL_PRE $pre PWL_GRID $grid]
 }
 
@@ -437,6 +457,185 @@ proc ::gopad::bench::release_rows {dir load_pf drives values times vpad pull_ohm
 proc ::gopad::bench::disable_edge {level} {
     # Set from OpenSTA's reading of three_state_disable tables
     return [dict get {high fall low rise} $level]
+}
+
+# Edges of the edge bench, each one transient from its own operating point
+#   pin and its edge, PAD's edge (none for a disable), OUT and OE_N before and after the edge
+#   (0 or 1), PAD's level before the edge, and the pull: the rail it pulls to, and whether it
+#   holds through the edge (a disable) or lets go before it (an enable)
+proc ::gopad::bench::edges {} {
+    return {
+        out_rise {pin out pinedge rise padedge rise out {0 1} oe {0 0} level low pull {}}
+        out_fall {pin out pinedge fall padedge fall out {1 0} oe {0 0} level high pull {}}
+        en_rise {pin oe_n pinedge fall padedge rise out {1 1} oe {1 0} level low pull {down release}}
+        en_fall {pin oe_n pinedge fall padedge fall out {0 0} oe {1 0} level high pull {up release}}
+        dis_high {pin oe_n pinedge rise padedge {} out {1 1} oe {0 1} level high pull {down hold}}
+        dis_low {pin oe_n pinedge rise padedge {} out {0 0} oe {0 1} level low pull {up hold}}
+    }
+}
+
+# Event times of the edge bench in ns: the edge, the enable pull's release, the end of each transient
+#   The edge and the release sit at other times than the delay bench's first edge and its pull,
+#   so that not even its first edge is repeated step for step.
+proc ::gopad::bench::edge_times {load_pf} {
+    set edge 2.0
+    return [dict create edge $edge release [expr {$edge - 1.0}] stop [expr {$edge + 8.0 + 0.5 * $load_pf}]]
+}
+
+# Sources of one edge of the edge bench: pin edges from 0 to high, pull controls, time grid
+proc ::gopad::bench::edge_waves {name times high} {
+    set e [dict get [edges] $name]
+    dict with times {}
+    set waves [dict create]
+    foreach {field pin} {PWL_OUT out PWL_OE oe} {
+        lassign [dict get $e $pin] before after
+        set a [expr {$before * $high}]
+        set b [expr {$after * $high}]
+        dict set waves $field [list 0 $a $edge $a [expr {$edge + 0.01}] $b]
+    }
+    lassign [dict get $e pull] rail how
+    foreach {field side} {PWL_DOWN down PWL_UP up} {
+        if {$side ne $rail} {
+            dict set waves $field [list 0 0 $stop 0]
+        } elseif {$how eq "hold"} {
+            dict set waves $field [list 0 1 $stop 1]
+        } else {
+            dict set waves $field [list 0 1 $release 1 [expr {$release + 0.01}] 0]
+        }
+    }
+    # The disable edges get the delay bench's corners, so that both step through them alike
+    if {[dict get $e padedge] eq ""} {
+        dict set waves PWL_GRID [list 0 0 {*}[grid_corners $edge] $stop 0]
+    } else {
+        dict set waves PWL_GRID [list 0 0 $stop 0]
+    }
+    return $waves
+}
+
+# Measure names of one edge of the edge bench
+proc ::gopad::bench::edge_names {name} {
+    if {[dict get [edges] $name padedge] eq ""} {
+        set names [list s_$name i_$name d_$name]
+    } else {
+        set names [list s_$name d_$name t_$name]
+    }
+    # PAD at the operating point, 0.6 ns and 0.1 ns before the edge
+    lappend names p0_$name pb_$name pe_$name
+    return $names
+}
+
+# Edge deck for one load and drive, looping over the edges with alter
+proc ::gopad::bench::edge_deck {pad corner load_pf drive_pf th netlists} {
+    set times [edge_times $load_pf]
+    set edge [dict get $times edge]
+    set stop [dict get $times stop]
+    set vpin [dict get $corner vccd]
+    set vpad [dict get $corner vddio]
+    set sources {PWL_OUT vin_out PWL_OE vin_oe PWL_DOWN vctl_down PWL_UP vctl_up PWL_GRID vgrid}
+    set lines {}
+    set names {}
+    set first {}
+    foreach name [dict keys [edges]] {
+        set e [dict get [edges] $name]
+        set waves [edge_waves $name $times $vpin]
+        if {$first eq ""} {
+            set first $waves
+        }
+        lappend lines "* edge $name: [dict get $e pin] [dict get $e pinedge], PAD [dict get $e level] before it"
+        dict for {field source} $sources {
+            lappend lines "alter @$source\[pwl\] = \[ [pwl [dict get $waves $field]] \]"
+        }
+        lappend lines "tran ${::gopad::step_ps}p [ns $stop]"
+        lappend lines {*}[edge_lines $name [dict get $e pin] [dict get $e pinedge] [dict get $e padedge] \
+            $edge $th $vpin $vpad]
+        if {[dict get $e padedge] eq ""} {
+            lappend lines {*}[disable_lines $name [dict get $e level] $edge $th $vpin]
+        }
+        lappend lines "meas tran p0_$name find v(pad) at=0" \
+            "meas tran pb_$name find v(pad) at=[ns [expr {$edge - 0.6}]]" \
+            "meas tran pe_$name find v(pad) at=[ns [expr {$edge - 0.1}]]"
+        foreach measure [edge_names $name] {
+            lappend lines "echo \"$measure = \$&$measure\" >> measures.txt"
+            lappend names $measure
+        }
+    }
+    set deck [fill edge.sp [dict merge [output_fields $pad $corner $load_pf $th $netlists $first] [dict create \
+        DRIVE_PF [format %g $drive_pf] DRIVE [format %gp $drive_pf] VDDIO $vpad EDGES [join $lines \n]]]]
+    set cost [expr {$stop * [dict size [edges]]}]
+    return [dict create deck $deck names $names cost $cost]
+}
+
+# Check that PAD lay at its rail before each edge of the edge bench
+#   Every transient starts from its own operating point, so PAD settles by construction; this
+#   catches an operating point that went astray. PAD must lie within 1% of VDDIO of its rail
+#   from the operating point to 0.1 ns before the edge. Before a disable the driver holds PAD
+#   against the pull, a few percent off its rail, so there PAD must instead stay within 0.5% of
+#   VDDIO of its level at the operating point.
+proc ::gopad::bench::edge_settle_check {dir values vpad} {
+    foreach name [dict keys [edges]] {
+        set e [dict get [edges] $name]
+        set level [dict get $e level]
+        set p0 [dict get $values p0_$name]
+        foreach reading {p0 pb pe} {
+            set v [dict get $values ${reading}_$name]
+            set at [dict get {p0 "at the operating point" pb "0.6 ns before the edge" pe "0.1 ns before the edge"} $reading]
+            if {[dict get $e padedge] eq ""} {
+                set off [expr {abs($v - $p0)}]
+                if {$off > 0.005 * $vpad} {
+                    error "run $dir: PAD is at [format %.4g $v] V $at of $name, [format %.4g $off] V from its\
+                        operating point of [format %.4g $p0] V, more than 0.5% of VDDIO"
+                }
+                continue
+            }
+            set off [expr {$level eq "low" ? abs($v) : abs($vpad - $v)}]
+            if {$off > 0.01 * $vpad} {
+                error "run $dir: PAD is at [format %.4g $v] V $at of $name, not within 1.0% of its $level rail"
+            }
+        }
+    }
+}
+
+# Delay rows of one edge run, in the delay bench's columns with times in ns
+proc ::gopad::bench::edge_rows {dir load_pf drive values vpad pull_ohm} {
+    edge_settle_check $dir $values $vpad
+    # The driver must hold PAD against the pull before a disable edge
+    set pull [expr {$vpad / $pull_ohm}]
+    set i_high [dict get $values i_dis_high]
+    set i_low [dict get $values i_dis_low]
+    if {!($i_high < -0.5 * $pull)} {
+        error "run $dir: VDDIO current before the disable edge is $i_high A, not a driver holding PAD high against [format %.3g $pull] A"
+    }
+    if {!($i_low > 0.5 * $pull)} {
+        error "run $dir: VSSIO current before the disable edge is $i_low A, not a driver holding PAD low against [format %.3g $pull] A"
+    }
+    set arcs {
+        out_rise {out_pad OUT combinational positive_unate rise}
+        out_fall {out_pad OUT combinational positive_unate fall}
+        en_rise {oe_pad_enable OE_N three_state_enable negative_unate rise}
+        en_fall {oe_pad_enable OE_N three_state_enable negative_unate fall}
+        dis_high {oe_pad_disable OE_N three_state_disable positive_unate high}
+        dis_low {oe_pad_disable OE_N three_state_disable positive_unate low}
+    }
+    set rows {}
+    dict for {name arc} $arcs {
+        lassign $arc arcname pin type sense edge
+        set transition 0
+        if {[string match dis_* $name]} {
+            set edge [disable_edge $edge]
+        } else {
+            set transition [dict get $values t_$name]
+        }
+        set slew [dict get $values s_$name]
+        set delay [dict get $values d_$name]
+        foreach value [list $slew $delay $transition] {
+            if {$value < 0} {
+                error "run $dir: negative time $value in $arcname $edge"
+            }
+        }
+        lappend rows [list $arcname $pin $type $sense $edge $drive [format %.6g [expr {$slew * 1e9}]] $load_pf \
+            [format %.6g [expr {$delay * 1e9}]] [format %.6g [expr {$transition * 1e9}]] $dir]
+    }
+    return $rows
 }
 
 # Charge meter of a net: the current of its sense source into a 1 pF capacitor

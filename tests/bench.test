@@ -373,4 +373,120 @@ test bench-5.5 {the driver's hold against the pull is judged at the point's own 
         [catch {::gopad::bench::map_rows run $corner150 12 $points $values 1000.0} message] $message
 } -result {0 6 {10 0 12 out_pad rise} 1 {run run drive 1: VDDIO current before the disable edge is -1.6e-3 A, not a driver holding PAD high against 0.0033 A}}
 
+puts "bench: edge deck"
+
+# Measures of one edge run, in seconds, amperes and volts, with PAD at its rail before every edge
+#   and a driver that holds PAD against the pull before each disable, unless the arguments say otherwise
+proc edge_values {args} {
+    set values [dict create]
+    dict for {name e} [::gopad::bench::edges] {
+        foreach measure [::gopad::bench::edge_names $name] {
+            dict set values $measure 1e-9
+        }
+        set level [dict get {out_rise 0 out_fall 3.3 en_rise 0 en_fall 3.3 dis_high 3.15 dis_low 0.05} $name]
+        foreach reading {p0 pb pe} {
+            dict set values ${reading}_$name $level
+        }
+    }
+    dict set values i_dis_high -3.15e-3
+    dict set values i_dis_low 3.25e-3
+    return [dict merge $values $args]
+}
+
+set c25 [::gopad::build::corner tt_025C_1v80_3v30]
+set edgedeck [::gopad::bench::edge_deck $pad $c25 25 0.37 $th $netlists]
+set edgetext [dict get $edgedeck deck]
+
+test bench-6.1 {the edge deck: a title line, the models, then one transient an edge, none with uic} -body {
+    set lines [split $edgetext \n]
+    list [string match {\* gopad edge bench sky130_fd_io__top_gpiov2 tt_025C_1v80_3v30 load 25 pF drive 0.37 pF} [lindex $lines 0]] \
+        [string match {.lib * tt} [lindex $lines 1]] [llength [lines_of $edgetext tran]] [regexp -nocase {uic} $edgetext] \
+        [llength [lines_of $edgetext "alter @"]] [lsort -unique [lmap line [lines_of $edgetext tran] {lindex $line 1}]]
+} -result {1 1 6 0 30 100p}
+
+test bench-6.2 {each transient sets all five sources with alter before it runs} -body {
+    set found {}
+    set sources {}
+    foreach line [split $edgetext \n] {
+        if {[regexp {^alter @(\w+)\[pwl\]} $line -> source]} {
+            lappend sources $source
+        } elseif {[string match tran* $line]} {
+            lappend found [lsort $sources]
+            set sources {}
+        }
+    }
+    lsort -unique $found
+} -result {{vctl_down vctl_up vgrid vin_oe vin_out}}
+
+test bench-6.3 {the edge deck drives OUT and OE_N with buf_4 and the drive capacitor, into the load and the kit's pull} -body {
+    list [lines_of $edgetext cslew] [lines_of $edgetext cload] [lines_of $edgetext xdrv_out] \
+        [regexp {ron=1000.0 } $edgetext] [llength [lines_of $edgetext spre]]
+} -result {{{cslew_out out 0 0.37p} {cslew_oe oe_n 0 0.37p}} {{cload pad 0 25p}} {{xdrv_out in_out vssd vssd vccd vccd out sky130_fd_sc_hd__buf_4}} 1 0}
+
+test bench-6.4 {an enable starts from the pull to the opposite rail, which lets go 1 ns before the edge} -body {
+    set times [::gopad::bench::edge_times 25]
+    set rise [::gopad::bench::edge_waves en_rise $times 1.8]
+    set fall [::gopad::bench::edge_waves en_fall $times 1.8]
+    list [dict get $rise PWL_OUT] [dict get $rise PWL_OE] [dict get $rise PWL_DOWN] [dict get $rise PWL_UP] \
+        [dict get $fall PWL_OUT] [dict get $fall PWL_DOWN] [dict get $fall PWL_UP]
+} -result {{0 1.8 2.0 1.8 2.01 1.8} {0 1.8 2.0 1.8 2.01 0.0} {0 1 1.0 1 1.01 0} {0 0 22.5 0} {0 0.0 2.0 0.0 2.01 0.0} {0 0 22.5 0} {0 1 1.0 1 1.01 0}}
+
+test bench-6.5 {a disable holds the pull to the opposite rail through the edge, and only a disable gets the time grid} -body {
+    set times [::gopad::bench::edge_times 25]
+    set high [::gopad::bench::edge_waves dis_high $times 1.8]
+    set low [::gopad::bench::edge_waves dis_low $times 1.8]
+    set corners [lmap name [dict keys [::gopad::bench::edges]] {
+        expr {[llength [dict get [::gopad::bench::edge_waves $name $times 1.8] PWL_GRID]] / 2}
+    }]
+    list [dict get $high PWL_OE] [dict get $high PWL_DOWN] [dict get $high PWL_UP] [dict get $low PWL_UP] $corners \
+        [lrange [dict get $high PWL_GRID] 2 5]
+} -result {{0 0.0 2.0 0.0 2.01 1.8} {0 1 22.5 1} {0 0 22.5 0} {0 1 22.5 1} {2 2 2 2 292 292} {2.01 0.001 2.02 0}}
+
+test bench-6.6 {the edge deck measures each edge with the delay bench's own lines and thresholds} -body {
+    set delay [dict get [::gopad::bench::delay_deck $pad $c25 25 {0.37} $th $netlists] deck]
+    set ours [lindex [lines_of $edgetext "meas tran d_out_fall "] 0]
+    set theirs [lindex [lines_of $delay "meas tran d_out_fall_0 "] 0]
+    set strip {line {regsub -all {td=[0-9.]+n} [regsub {_0 } $line { }] td}}
+    list [expr {[apply $strip $ours] eq [apply $strip $theirs]}] \
+        [lines_of $edgetext "meas tran d_dis_low "] [llength [dict get $edgedeck names]]
+} -result {1 {{meas tran d_dis_low trig v(oe_n) val=0.9 rise=1 td=1.50000n targ i(v_vssio) val=$&th_dis_low fall=1 td=1.50000n}} 36}
+
+test bench-6.7 {edge rows: every arc and edge in ns, the disables in the table of the PAD level left behind} -body {
+    set values [edge_values d_dis_high 2.7e-9 d_dis_low 3.0e-9 t_out_rise 2.9e-9]
+    lmap row [::gopad::bench::edge_rows run 25 0.37 $values 3.3 1000] {lrange $row 0 9}
+} -result {{out_pad OUT combinational positive_unate rise 0.37 1 25 1 2.9} {out_pad OUT combinational positive_unate fall 0.37 1 25 1 1} {oe_pad_enable OE_N three_state_enable negative_unate rise 0.37 1 25 1 1} {oe_pad_enable OE_N three_state_enable negative_unate fall 0.37 1 25 1 1} {oe_pad_disable OE_N three_state_disable positive_unate fall 0.37 1 25 2.7 0} {oe_pad_disable OE_N three_state_disable positive_unate rise 0.37 1 25 3 0}}
+
+test bench-6.8 {PAD just inside 1% of its rail from the operating point to the edge passes} -body {
+    llength [::gopad::bench::edge_rows run 25 0.37 [edge_values p0_out_rise 0.0329 pe_en_rise 0.0329 \
+        pb_out_fall 3.2671 p0_en_fall 3.2671] 3.3 1000]
+} -result 6
+
+test bench-6.9 {PAD just past 1% of its low rail at the operating point fails, naming the run} -body {
+    ::gopad::bench::edge_rows build/runs/x 25 0.37 [edge_values p0_out_rise 0.0331] 3.3 1000
+} -returnCodes error -result {run build/runs/x: PAD is at 0.0331 V at the operating point of out_rise, not within 1.0% of its low rail}
+
+test bench-6.10 {PAD just past 1% of its high rail before the edge fails, and the other sense too} -body {
+    list [catch {::gopad::bench::edge_rows run 25 0.37 [edge_values pe_en_fall 3.2669] 3.3 1000} a] $a \
+        [catch {::gopad::bench::edge_rows run 25 0.37 [edge_values pb_out_rise -0.0331] 3.3 1000} b] $b
+} -result {1 {run run: PAD is at 3.267 V 0.1 ns before the edge of en_fall, not within 1.0% of its high rail} 1 {run run: PAD is at -0.0331 V 0.6 ns before the edge of out_rise, not within 1.0% of its low rail}}
+
+test bench-6.11 {PAD moving off its operating point before a disable just past 0.5% of VDDIO fails, either way; just inside passes} -body {
+    list [catch {::gopad::bench::edge_rows run 25 0.37 [edge_values pe_dis_high 3.1334] 3.3 1000} a] $a \
+        [catch {::gopad::bench::edge_rows run 25 0.37 [edge_values pb_dis_low 0.0667] 3.3 1000}] \
+        [llength [::gopad::bench::edge_rows run 25 0.37 [edge_values pe_dis_high 3.1336 pb_dis_low 0.0664] 3.3 1000]]
+} -result {1 {run run: PAD is at 3.133 V 0.1 ns before the edge of dis_high, 0.0166 V from its operating point of 3.15 V, more than 0.5% of VDDIO} 1 6}
+
+test bench-6.12 {a driver that does not hold PAD against the pull before a disable fails} -body {
+    list [catch {::gopad::bench::edge_rows run 25 0.37 [edge_values i_dis_high -1.6e-3] 3.3 1000} a] $a \
+        [catch {::gopad::bench::edge_rows run 25 0.37 [edge_values i_dis_low -3.2e-3] 3.3 1000} b] $b
+} -result {1 {run run: VDDIO current before the disable edge is -1.6e-3 A, not a driver holding PAD high against 0.0033 A} 1 {run run: VSSIO current before the disable edge is -3.2e-3 A, not a driver holding PAD low against 0.0033 A}}
+
+test bench-6.13 {a negative time in an edge run fails} -body {
+    ::gopad::bench::edge_rows run 25 0.37 [edge_values d_en_fall -1e-10] 3.3 1000
+} -returnCodes error -result {run run: negative time -1e-10 in oe_pad_enable fall}
+
+test bench-6.14 {a measure missing from an edge run fails} -body {
+    ::gopad::bench::edge_rows run 25 0.37 [dict remove [edge_values] t_out_fall] 3.3 1000
+} -returnCodes error -match glob -result {*t_out_fall*}
+
 cleanupTests
