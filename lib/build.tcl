@@ -344,20 +344,31 @@ proc ::gopad::build::capacitance_collect {padname cornername jobs {pins {}} {dec
     write_tsv [dir results $padname $cornername clamps.tsv] {pin net method clamp_v before_v run} $clamps
 }
 
-# Step: direct runs of the delay bench at a grid point and a point between grid points
+# Points of the direct runs: the middle drive and load of the grid, and a point between grid
+# points in the last interval of both axes
+#   Returns a list of point name, drive in pF and load in pF.
+proc ::gopad::build::direct_points {drives loads} {
+    foreach {axis values} [list drive $drives load $loads] {
+        if {[llength $values] < 3} {
+            error "the direct runs need three or more $axis values on the grid, not '$values'"
+        }
+    }
+    set between_drive [format %g [expr {([lindex $drives end-1] + [lindex $drives end]) / 2.0}]]
+    set between_load [format %g [expr {([lindex $loads end-1] + [lindex $loads end]) / 2.0}]]
+    return [list grid [lindex $drives 1] [lindex $loads 1] between $between_drive $between_load]
+}
+
+# Step: direct runs on the edge bench, at a grid point and a point between grid points
+#   The edge bench runs each edge from its own operating point, so its grid point shares no
+#   edge sequence or spacing with the delay deck of the same load and drive.
 proc ::gopad::build::direct_jobs {padname cornername drives loads} {
     set pad [::gopad::pads::load $padname]
     set corner [corner $cornername]
     set th [thresholds $pad $corner]
     set nl [netlist_files $pad]
-    # Grid point: middle drive and load; between: halfway in both axes
-    set gd [lindex $drives 1]
-    set gl [lindex $loads 1]
-    set bd [expr {([lindex $drives 1] + [lindex $drives 2]) / 2.0}]
-    set bl [expr {([lindex $loads 1] + [lindex $loads 2]) / 2.0}]
     set jobs {}
-    foreach {point drive load} [list grid $gd $gl between $bd $bl] {
-        set d [::gopad::bench::delay_deck $pad $corner $load [list $drive] $th $nl]
+    foreach {point drive load} [direct_points $drives $loads] {
+        set d [::gopad::bench::edge_deck $pad $corner $load $drive $th $nl]
         lappend jobs [job $padname $cornername direct direct_$point $d load $load drive $drive point $point]
     }
     return $jobs
@@ -371,13 +382,13 @@ proc ::gopad::build::direct_collect {padname cornername jobs} {
     set rows {}
     foreach job $jobs {
         set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
-        foreach row [::gopad::bench::delay_rows [dict get $job dir] [dict get $job load] [list [dict get $job drive]] \
+        foreach row [::gopad::bench::edge_rows [dict get $job dir] [dict get $job load] [dict get $job drive] \
                 $values [dict get $corner vddio] [dict get $th pull_ohm]] {
             lappend rows [linsert $row end-1 [dict get $job point]]
         }
     }
     write_tsv [dir results $padname $cornername direct.tsv] \
-        {arc related_pin timing_type timing_sense edge drive slew_ns load_pf delay_ns transition_ns point run} $rows
+        {arc related_pin timing_type timing_sense edge drive_pf slew_ns load_pf delay_ns transition_ns point run} $rows
 }
 
 # Step: one delay point again with a 10 ps step, against the characterisation step

@@ -98,6 +98,19 @@ test build-1.3 {a subset of steps puts only those steps' decks into the pool} -b
 } -result {{gpiov2/tt_025C_1v80_3v30/direct_between gpiov2/tt_025C_1v80_3v30/direct_grid gpiov2/tt_150C_1v80_3v30/direct_between gpiov2/tt_150C_1v80_3v30/direct_grid} direct} \
     -match glob -output *
 
+test build-1.3b {the direct runs sit at the middle grid point and in the last interval of drive and load, on the edge bench} -body {
+    set found {}
+    foreach job [::gopad::build::direct_jobs gpiov2 tt_150C_1v80_3v30 {0 0.24 0.53} {5 12 20 30}] {
+        lappend found [file tail [dict get $job name]] [dict get $job point] [dict get $job drive] [dict get $job load] \
+            [lindex [split [dict get $job deck] \n] 0]
+    }
+    list [::gopad::build::direct_points {0 0.24 0.50} {5 12 20 30}] $found
+} -result {{grid 0.24 12 between 0.37 25} {direct_grid grid 0.24 12 {* gopad edge bench sky130_fd_io__top_gpiov2 tt_150C_1v80_3v30 load 12 pF drive 0.24 pF} direct_between between 0.385 25 {* gopad edge bench sky130_fd_io__top_gpiov2 tt_150C_1v80_3v30 load 25 pF drive 0.385 pF}}}
+
+test build-1.3c {a grid axis of fewer than three values has no direct points} -body {
+    ::gopad::build::direct_points {0 0.24} {5 12 30}
+} -returnCodes error -result {the direct runs need three or more drive values on the grid, not '0 0.24'}
+
 test build-1.4 {each direct capacitance deck waits for its own set's characterisation run} -body {
     build capacitance
     set found {}
