@@ -1,18 +1,24 @@
 # Arcs that signoff does not simulate, against direct runs
 namespace eval ::gopad::check::arcs {
-    # Bound: 5% or 2 ps, whichever is larger
-    variable bound_pct 5.0
-    variable bound_ns 0.002
+    variable columns {arc related_pin timing_type edge slew_ns load_pf delay_ns transition_ns point}
+    variable numbers {slew_ns load_pf delay_ns transition_ns}
+    variable points {grid between}
+    variable kinds {delay slew}
 }
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] kit.tcl]
+if {![llength [info commands ::gopad::read::number]]} {
+    source [file join $::gopad::check::libdir read.tcl]
+}
 package require json
 
-# What the notes of signoff's arcs check name as not simulated
+# What signoff's arcs check judged and what its notes name as not simulated
 #   Returns a dict: arcs (list of {related edge pin}), types (timing types), pins (capacitance
-#   pins named), more (1 when a note hides some names behind "and N more").
+#   pins named), more (1 when a note hides some names behind "and N more"), judged (items that
+#   passed, as {corner kind arc edge point}) and failed (items that did not pass, as {name status}).
 proc ::gopad::check::arcs::noted {report_file} {
+    variable kinds
     if {![file exists $report_file]} {
         error "signoff report $report_file does not exist; run signoff first"
     }
@@ -22,29 +28,50 @@ proc ::gopad::check::arcs::noted {report_file} {
     if {[catch {::json::json2dict $text} report]} {
         error "$report_file cannot be read as JSON: $report"
     }
-    if {![dict exists $report checks arcs]} {
+    if {[catch {dict exists $report checks arcs} found] || !$found} {
         error "$report_file has no arcs check, so nothing says which arcs signoff left out"
     }
     set check [dict get $report checks arcs]
-    if {[dict get $check status] eq "error"} {
+    if {[catch {dict get $check status} status]} {
+        error "$report_file: signoff's arcs check has no status"
+    }
+    if {$status eq "error"} {
         error "$report_file: signoff's arcs check did not run to its end (status error)"
     }
     set notes [expr {[dict exists $check notes] ? [dict get $check notes] : {}}]
-    set result [dict create arcs {} types {} pins {} more 0 judged {}]
-    # Tables that signoff's items judge: RELATED-PIN@WHEN/edge, for delay or slew
+    set result [dict create arcs {} types {} pins {} more 0 judged {} failed {}]
+
+    # Tables that signoff's items judge: CELL/CORNER/KIND/RELATED-PIN@WHEN/EDGE, then /between
+    set n 0
     foreach item [expr {[dict exists $check items] ? [dict get $check items] : {}}] {
-        set parts [split [dict get $item name] /]
-        set at [lsearch -regexp $parts {^(delay|slew)$}]
-        if {$at < 0 || [llength $parts] < $at + 3} continue
-        set kind [lindex $parts $at]
-        set arc [lindex $parts $at+1]
-        set edge [lindex $parts $at+2]
-        if {$edge ni {rise fall}} continue
-        set key "$kind $arc $edge"
-        if {$key ni [dict get $result judged]} {
-            dict lappend result judged $key
+        incr n
+        foreach key {name status} {
+            if {[catch {dict exists $item $key} found] || !$found} {
+                error "$report_file: item $n of the arcs check has no $key"
+            }
+        }
+        set name [dict get $item name]
+        set parts [split $name /]
+        set at [lsearch -regexp $parts "^([join $kinds |])\$"]
+        if {$at < 0} continue
+        if {$at < 1 || [llength $parts] < $at + 3 || [llength $parts] > $at + 4} {
+            error "$report_file: cannot read the corner, arc and edge of item '$name'"
+        }
+        lassign [lrange $parts $at-1 end] corner kind arc edge point
+        if {$edge ni {rise fall}} {
+            error "$report_file: item '$name' names the edge '$edge', not rise or fall"
+        }
+        if {$point eq ""} {
+            set point grid
+        }
+        # Only an item that passed judges its table, and only at its own corner
+        if {[dict get $item status] eq "pass"} {
+            dict lappend result judged [list $corner $kind $arc $edge $point]
+        } else {
+            dict lappend result failed [list $name [dict get $item status]]
         }
     }
+
     foreach note $notes {
         if {![regexp -nocase {not simulated} $note]} continue
         set more [regexp {and (\d+) more} $note]
@@ -134,15 +161,31 @@ proc ::gopad::check::arcs::trigger_edges {library arc} {
     }
 }
 
-# Edges of a library's arcs that signoff's items do not judge: "RELATED PIN TYPE" -> edges
-#   judged: "delay|slew RELATED-PIN@WHEN edge" keys from the report. A disable is never judged.
-proc ::gopad::check::arcs::unjudged {library judged} {
+# Name of an arc in signoff's items: RELATED-PIN@WHEN, the condition without blanks or parentheses
+proc ::gopad::check::arcs::item_arc {arc} {
+    return "[dict get $arc related_pin]-[dict get $arc pin]@[string map {" " "" ( "" ) ""} [dict get $arc when]]"
+}
+
+# Edges of a library's arcs that signoff's items do not judge at a corner: "RELATED PIN TYPE" -> edges
+#   judged: {corner kind arc edge point} of the items that passed. An edge counts as judged only
+#   when its delay and its slew passed at the grid point and at the point between. A disable is
+#   never judged.
+proc ::gopad::check::arcs::unjudged {library corner judged} {
+    variable kinds
+    variable points
     set out [dict create]
     foreach arc [::gopad::check::kit::arcs $library] {
         set type [dict get $arc timing_type]
-        set name "[dict get $arc related_pin]-[dict get $arc pin]@[string map {" " "" ( "" ) ""} [dict get $arc when]]"
+        set name [item_arc $arc]
         foreach edge {rise fall} {
-            set seen [expr {"delay $name $edge" in $judged && "slew $name $edge" in $judged}]
+            set seen 1
+            foreach kind $kinds {
+                foreach point $points {
+                    if {[list $corner $kind $name $edge $point] ni $judged} {
+                        set seen 0
+                    }
+                }
+            }
             if {$type eq "three_state_disable" || !$seen} {
                 dict lappend out "[dict get $arc related_pin] [dict get $arc pin] $type" $edge
             }
@@ -151,80 +194,153 @@ proc ::gopad::check::arcs::unjudged {library judged} {
     return $out
 }
 
-# Compare direct rows of the noted arcs with a library's tables
-#   library: as ::gopad::check::read_liberty gives it; rows: dicts of direct.tsv
-#   Returns a dict: results (one dict a value compared) and problems.
-#   only: when not empty, a dict "RELATED PIN TYPE" -> edges that limits the arcs and edges compared
-proc ::gopad::check::arcs::compare {library rows noted {only {}}} {
-    variable bound_pct
-    variable bound_ns
-    set results {}
+# Arcs and edges of a library that noted triples name: "RELATED PIN TYPE" -> edges
+#   noted: {related edge pin} triples, or {* * TYPE} for every arc of a timing type.
+#   Returns a dict: targets and problems.
+proc ::gopad::check::arcs::targets {library noted} {
+    set targets [dict create]
     set problems {}
     set arcs [::gopad::check::kit::arcs $library]
     foreach triple $noted {
         lassign $triple related related_edge pin
-        if {$related_edge eq "*"} {
-            # Every arc of a timing type: the type stands where the edge stood
-            set mine [lmap arc $arcs {
+        set mine {}
+        foreach arc $arcs {
+            if {$related_edge eq "*"} {
                 if {[dict get $arc timing_type] ne $pin} continue
-                set arc
-            }]
-        } else {
-        set mine [lmap arc $arcs {
-            if {[dict get $arc related_pin] ne $related || [dict get $arc pin] ne $pin} continue
-            if {$related_edge ni [trigger_edges $library $arc]} continue
-            set arc
-        }]
+            } else {
+                if {[dict get $arc related_pin] ne $related || [dict get $arc pin] ne $pin} continue
+                if {$related_edge ni [trigger_edges $library $arc]} continue
+            }
+            lappend mine $arc
         }
-        if {$related_edge eq "*"} {
-            if {![llength $mine]} continue
-        } elseif {![llength $mine]} {
+        if {![llength $mine] && $related_edge ne "*"} {
             lappend problems "signoff notes $related $related_edge to $pin, which [dict get $library file] does not hold"
-            continue
         }
         foreach arc $mine {
-            set type [dict get $arc timing_type]
-            set related [dict get $arc related_pin]
-            set pin [dict get $arc pin]
-            set key "$related $pin $type"
-            if {[dict size $only] && ![dict exists $only $key]} continue
-            set direct [lmap row $rows {
-                if {[dict get $row related_pin] ne $related || [dict get $row timing_type] ne $type} continue
-                if {[dict size $only] && [dict get $row edge] ni [dict get $only $key]} continue
-                set row
-            }]
-            set kinds [lsort -unique [lmap row $direct {dict get $row point}]]
-            if {$kinds ne {between grid}} {
-                lappend problems "$related to $pin $type: direct runs cover [expr {[llength $kinds] ? [join $kinds { and }] : "no point"}], not a grid point and a point between"
-                continue
-            }
-            set tables [dict get $arc tables]
-            foreach row $direct {
-                set edge [dict get $row edge]
+            dict set targets "[dict get $arc related_pin] [dict get $arc pin] [dict get $arc timing_type]" {rise fall}
+        }
+    }
+    return [dict create targets $targets problems $problems]
+}
+
+# Join two target dicts, edge by edge
+proc ::gopad::check::arcs::join_targets {a b} {
+    dict for {key edges} $b {
+        set have [expr {[dict exists $a $key] ? [dict get $a $key] : {}}]
+        dict set a $key [lsort -unique [concat $have $edges]]
+    }
+    return $a
+}
+
+# Direct rows of one corner, every number through the strict reader
+#   Returns a list of dicts as ::gopad::check::read_tsv gives them, numbers converted.
+proc ::gopad::check::arcs::direct_rows {file} {
+    variable columns
+    variable numbers
+    variable points
+    set rows {}
+    foreach row [::gopad::check::read_tsv $file $columns] {
+        set where "$file line [dict get $row line]"
+        foreach column $numbers {
+            dict set row $column [::gopad::read::number [dict get $row $column] "$where column $column"]
+        }
+        if {[dict get $row edge] ni {rise fall}} {
+            error "$where column edge: '[dict get $row edge]' is not rise or fall"
+        }
+        if {[dict get $row point] ni $points} {
+            error "$where column point: '[dict get $row point]' is not [join $points { or }]"
+        }
+        dict set row file $file
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        error "$file holds no direct row"
+    }
+    return $rows
+}
+
+# Every number of a Liberty table through the strict reader, as the kit reader gave its text
+proc ::gopad::check::arcs::strict_table {table where} {
+    if {[dict exists $table scalar]} {
+        dict set table value [::gopad::read::number [dict get $table value] "$where value"]
+        return $table
+    }
+    foreach key {index_1 index_2} {
+        set i 0
+        dict set table $key [lmap x [dict get $table $key] {
+            incr i
+            ::gopad::read::number $x "$where $key entry $i"
+        }]
+    }
+    set r 0
+    dict set table values [lmap row [dict get $table values] {
+        incr r
+        set c 0
+        lmap x $row {
+            incr c
+            ::gopad::read::number $x "$where values row $r entry $c"
+        }
+    }]
+    return $table
+}
+
+# Compare direct rows with a library's tables
+#   library: as ::gopad::check::read_liberty gives it; rows: as direct_rows gives them;
+#   targets: "RELATED PIN TYPE" -> edges; limits: arc_error_pct and arc_error_ps.
+#   Every edge of a target needs one grid row and one row between grid points.
+#   Returns a dict: results (one dict a value compared) and problems.
+proc ::gopad::check::arcs::compare {library rows targets limits} {
+    variable points
+    set pct [dict get $limits arc_error_pct]
+    set floor_ns [expr {[dict get $limits arc_error_ps] / 1000.0}]
+    set results {}
+    set problems {}
+    set arcs [::gopad::check::kit::arcs $library]
+    dict for {key edges} $targets {
+        lassign $key related pin type
+        set mine [lmap arc $arcs {
+            expr {[dict get $arc related_pin] eq $related && [dict get $arc pin] eq $pin
+                && [dict get $arc timing_type] eq $type ? $arc : [continue]}
+        }]
+        if {[llength $mine] != 1} {
+            lappend problems "$related to $pin $type: [dict get $library file] holds [llength $mine] such arcs, the direct rows name one"
+            continue
+        }
+        set arc [lindex $mine 0]
+        set tables [dict get $arc tables]
+        foreach edge $edges {
+            set name "$related to $pin $type $edge"
+            foreach point $points {
+                set found [lmap row $rows {
+                    expr {[dict get $row related_pin] eq $related && [dict get $row timing_type] eq $type
+                        && [dict get $row edge] eq $edge && [dict get $row point] eq $point ? $row : [continue]}
+                }]
+                if {[llength $found] == 0} {
+                    lappend problems "$name: no direct row at the $point point"
+                    continue
+                }
+                if {[llength $found] > 1} {
+                    lappend problems "$name: [llength $found] direct rows at the $point point (lines [join [lmap row $found {dict get $row line}] {, }])"
+                    continue
+                }
+                set row [lindex $found 0]
                 foreach {table column} [list cell_$edge delay_ns ${edge}_transition transition_ns] {
                     if {![dict exists $tables $table]} {
                         lappend problems "$related to $pin $type has no $table table"
                         continue
                     }
-                    set t [::gopad::check::kit::table $library [dict get $tables $table] "$related to $pin $type $table"]
-                    foreach key {slew_ns load_pf} {
-                        if {![string is double -strict [dict get $row $key]]} {
-                            error "direct row at line [dict get $row line]: $key is not a number"
-                        }
-                    }
+                    set where "[dict get $arc where] $table"
+                    set t [::gopad::check::kit::table $library [strict_table [dict get $tables $table] $where] $where]
                     if {[dict exists $t scalar]} {
                         set ours [dict get $t scalar]
                     } else {
                         set ours [::gopad::table::lookup $t [dict get $row slew_ns] [dict get $row load_pf]]
                     }
                     set spice [dict get $row $column]
-                    if {![string is double -strict $spice]} {
-                        error "direct row at line [dict get $row line]: $column is not a number"
-                    }
-                    set bound [expr {max($bound_pct / 100.0 * abs($spice), $bound_ns)}]
+                    set bound [expr {max($pct / 100.0 * abs($spice), $floor_ns)}]
                     set error [expr {$ours - $spice}]
-                    lappend results [dict create arc "$related to $pin $type" table $table \
-                        point [dict get $row point] slew [dict get $row slew_ns] load [dict get $row load_pf] \
+                    lappend results [dict create arc "$related to $pin $type" table $table edge $edge \
+                        point $point slew [dict get $row slew_ns] load [dict get $row load_pf] \
                         liberty $ours direct $spice error $error bound $bound ok [expr {abs($error) <= $bound}]]
                 }
             }
@@ -233,18 +349,37 @@ proc ::gopad::check::arcs::compare {library rows noted {only {}}} {
     return [dict create results $results problems $problems]
 }
 
+# A time in ns as ps to a tenth, with no negative zero
+proc ::gopad::check::arcs::ps {ns} {
+    return [expr {round(10000.0 * $ns) / 10.0}]
+}
+
+# Position of the result with the largest error against its bound
+proc ::gopad::check::arcs::worst {results} {
+    return [::gopad::check::greatest [lmap r $results {expr {abs([dict get $r error]) / [dict get $r bound]}}]]
+}
+
 # Command line
 proc ::gopad::check::arcs::main {argv} {
-    set opts [::gopad::check::options $argv {report results liberty out arcs}]
+    set opts [::gopad::check::options $argv {report results liberty out arcs limits}]
     ::gopad::check::require $opts {results liberty out}
     if {[dict exists $opts report] == [dict exists $opts arcs]} {
         error "give either --report (what signoff notes) or --arcs (a list of {related edge pin})"
     }
+    set limits_file [file join $::gopad::check::root signoff gopad.limits.toml]
+    if {[dict exists $opts limits]} {
+        set limits_file [dict get $opts limits]
+    }
+    set limits [dict create]
+    foreach key {arc_error_pct arc_error_ps} {
+        dict set limits $key [::gopad::check::limit $limits_file $key]
+    }
+    set bound "[::gopad::check::num [dict get $limits arc_error_pct]]% or [::gopad::check::num [dict get $limits arc_error_ps]] ps"
     if {[dict exists $opts report]} {
         set noted [noted [dict get $opts report]]
         set source "signoff's arcs check in [dict get $opts report]"
     } else {
-        set noted [dict create arcs [dict get $opts arcs] types {} pins {} more 0]
+        set noted [dict create arcs [dict get $opts arcs] types {} pins {} more 0 judged {} failed {}]
         foreach triple [dict get $noted arcs] {
             if {[llength $triple] != 3 || [lindex $triple 1] ni {rise fall}} {
                 error "--arcs wants {related edge pin} triples, not '$triple'"
@@ -264,18 +399,20 @@ proc ::gopad::check::arcs::main {argv} {
     }
     set lines [list "# What signoff does not simulate" ""]
     if {![llength $triples] && ![llength $pins]} {
-        lappend lines "$source names nothing that signoff does not simulate, so no direct run is compared." ""
+        lappend lines "$source names nothing that signoff does not simulate." ""
     }
     if {[llength $pins]} {
         lappend lines "$source names the capacitance of [join $pins {, }][expr {[dict get $noted more] ? " and more" : ""}] as not simulated. Every capacitive pin of the Liberty must have direct runs, which the capacitance check (make check-capacitance) judges." ""
     }
     if {[llength $triples]} {
-        lappend lines "Arcs and timing types from $source: [join [lmap t $triples {expr {[lindex $t 1] eq "*" ? "every [lindex $t 2] arc" : [format "%s %s to %s" {*}$t]}}] {, }]." "" \
-            "| arc | table | point | transition (ns) | load (pF) | Liberty (ns) | direct (ns) | error (ps) | bound (ps) | result |" \
-            "|---|---|---|---|---|---|---|---|---|---|"
+        lappend lines "Arcs and timing types from $source: [join [lmap t $triples {expr {[lindex $t 1] eq "*" ? "every [lindex $t 2] arc" : [format "%s %s to %s" {*}$t]}}] {, }]." ""
+    }
+    foreach item [dict get $noted failed] {
+        lappend lines "signoff's item [lindex $item 0] has status [lindex $item 1], so it judges nothing and direct runs stand in." ""
     }
     set misses 0
     set problems {}
+    set results {}
     foreach file $files {
         set library [::gopad::check::read_liberty $file]
         set parts [split [string map {__ \x01} [dict get $library library]] \x01]
@@ -287,37 +424,50 @@ proc ::gopad::check::arcs::main {argv} {
             set crows [::gopad::check::read_tsv [file join [dict get $opts results] $corner capacitance.tsv] {pin edge case method}]
             lappend problems {*}[capacitance_gaps $library $crows $pins]
         }
-        set direct [file join [dict get $opts results] $corner direct.tsv]
-        set rows [::gopad::check::read_tsv $direct {arc related_pin timing_type edge slew_ns load_pf delay_ns transition_ns point}]
-        set result [compare $library $rows $triples]
-        # Arcs and edges that no item of signoff's judges, whether or not a note names them
+        set rows [direct_rows [file join [dict get $opts results] $corner direct.tsv]]
+        set found [targets $library $triples]
+        lappend problems {*}[dict get $found problems]
+        set wanted [dict get $found targets]
+        # Arcs and edges that no passed item of signoff's judges at this corner, whether or not a note names them
         if {[dict exists $opts report]} {
-            set rest [unjudged $library [dict get $noted judged]]
+            set rest [unjudged $library $corner [dict get $noted judged]]
             if {[dict size $rest]} {
-                set more [compare $library $rows {{* * combinational} {* * three_state_enable} {* * three_state_disable}} $rest]
-                dict lappend result results {*}[dict get $more results]
-                dict lappend result problems {*}[dict get $more problems]
-                lappend lines "" "signoff's items do not judge: [join [lmap {k e} $rest {format "%s (%s)" $k [join $e { and }]}] {, }]; direct runs stand in." ""
-                if {![llength $triples]} {
-                    lappend lines "| arc | table | point | transition (ns) | load (pF) | Liberty (ns) | direct (ns) | error (ps) | bound (ps) | result |" \
-                        "|---|---|---|---|---|---|---|---|---|---|"
-                }
+                lappend lines "At $corner signoff's items do not judge: [join [lmap {k e} $rest {format "%s (%s)" $k [join $e { and }]}] {, }]; direct runs stand in." ""
             }
+            set wanted [join_targets $wanted $rest]
         }
-        lappend problems {*}[dict get $result problems]
+        set result [compare $library $rows $wanted $limits]
+        lappend problems {*}[lmap p [dict get $result problems] {format "%s: %s" $corner $p}]
         foreach r [dict get $result results] {
-            if {![dict get $r ok]} { incr misses }
-            lappend lines [format "| %s | %s | %s | %.4g | %.4g | %.4f | %.4f | %+.1f | %.1f | %s |" \
-                [dict get $r arc] [dict get $r table] [dict get $r point] [dict get $r slew] [dict get $r load] \
-                [dict get $r liberty] [dict get $r direct] [expr {1000 * [dict get $r error]}] \
-                [expr {1000 * [dict get $r bound]}] [expr {[dict get $r ok] ? "pass" : "MISS"}]]
+            lappend results [dict set r corner $corner]
         }
+    }
+    if {[llength $results]} {
+        lappend lines "| corner | arc | table | point | transition (ns) | load (pF) | Liberty (ns) | direct (ns) | error (ps) | bound (ps) | result |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|"
+    }
+    foreach r $results {
+        if {![dict get $r ok]} {
+            incr misses
+        }
+        lappend lines [format "| %s | %s | %s | %s | %.4g | %.4g | %.4f | %.4f | %+.1f | %.1f | %s |" \
+            [dict get $r corner] [dict get $r arc] [dict get $r table] [dict get $r point] [dict get $r slew] \
+            [dict get $r load] [dict get $r liberty] [dict get $r direct] [ps [dict get $r error]] \
+            [ps [dict get $r bound]] [expr {[dict get $r ok] ? "pass" : "MISS"}]]
+    }
+    if {[llength $results]} {
+        set r [lindex $results [worst $results]]
+        set share [expr {[dict get $r direct] == 0 ? "" :
+            [format " (%+.2f%%)" [expr {round(10000.0 * [dict get $r error] / [dict get $r direct]) / 100.0}]]}]
+        lappend lines "" [format "Worst value: %s, %s %s at the %s point, error %+.1f ps%s, %.2f of its bound." \
+            [dict get $r corner] [dict get $r arc] [dict get $r table] [dict get $r point] \
+            [ps [dict get $r error]] $share [expr {abs([dict get $r error]) / [dict get $r bound]}]]
     }
     foreach problem $problems {
         lappend lines "" "Not covered: $problem"
     }
     set fail [expr {$misses > 0 || [llength $problems] > 0}]
-    lappend lines "" "$misses value(s) miss the bound of 5% or 2 ps." "" "Result: [expr {$fail ? "FAIL" : "pass"}]"
+    lappend lines "" "$misses of [llength $results] value(s) miss the bound of $bound." "" "Result: [expr {$fail ? "FAIL" : "pass"}]"
     set text "[join $lines \n]\n"
     ::gopad::check::write_file [dict get $opts out] $text
     puts -nonewline $text
