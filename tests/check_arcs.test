@@ -377,7 +377,7 @@ test check_arcs-5.10 {a point that is neither grid nor between fails} -body {
 
 test check_arcs-5.11 {a missing direct table fails} -body {
     ::gopad::check::arcs::direct_rows [file join $scratch none.tsv]
-} -returnCodes error -match glob -result {result table * does not exist}
+} -returnCodes error -match glob -result {direct table * does not exist}
 
 test check_arcs-5.12 {a row cut short fails} -body {
     set file [write_direct [file join $scratch short.tsv] $exact]
@@ -389,7 +389,18 @@ test check_arcs-5.12 {a row cut short fails} -body {
 
 test check_arcs-5.13 {a table of a header only fails} -body {
     ::gopad::check::arcs::direct_rows [write_direct [file join $scratch header.tsv] {}]
-} -returnCodes error -match glob -result {*header.tsv holds no direct row}
+} -returnCodes error -match glob -result {*header.tsv holds a header and no rows}
+
+test check_arcs-5.14 {a table whose last line was cut short fails} -body {
+    set file [write_direct [file join $scratch cut.tsv] $exact]
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    set f [open $file w]
+    puts -nonewline $f [string range $text 0 end-3]
+    close $f
+    ::gopad::check::arcs::direct_rows $file
+} -returnCodes error -match glob -result {*cut.tsv line 13: the last line has no newline*}
 
 puts "check_arcs: command line"
 

@@ -12,22 +12,7 @@ if {![info exists ::gopad::root]} {
 }
 
 source [file join $::gopad::bench_gap::project lib check common.tcl]
-if {![llength [info commands ::gopad::read::number]]} {
-    source [file join $::gopad::bench_gap::project lib read.tcl]
-}
 source [file join $::gopad::bench_gap::project corners.tcl]
-
-# Rows of a result table, the named columns through the strict reader
-proc ::gopad::bench_gap::rows {file columns numbers} {
-    set rows {}
-    foreach row [::gopad::check::read_tsv $file $columns] {
-        foreach column $numbers {
-            dict set row $column [::gopad::read::number [dict get $row $column] "$file line [dict get $row line] column $column"]
-        }
-        lappend rows $row
-    }
-    return $rows
-}
 
 # Gap of every arc, edge and quantity of one corner: the delay bench less the edge bench at the
 # edge bench's grid point, in ps and in % of the edge bench
@@ -108,8 +93,10 @@ proc ::gopad::bench_gap::main {argv} {
     set rows {}
     foreach corner [dict get $grid corners] {
         set folder [file join [dict get $opts results] $corner]
-        set delay [rows [file join $folder delay.tsv] $delay_columns {drive slew_ns load_pf delay_ns transition_ns}]
-        set direct [rows [file join $folder direct.tsv] $direct_columns {drive_pf slew_ns load_pf delay_ns transition_ns}]
+        set delay [::gopad::check::read_tsv [file join $folder delay.tsv] $delay_columns \
+            -numbers {drive slew_ns load_pf delay_ns transition_ns}]
+        set direct [::gopad::check::read_tsv [file join $folder direct.tsv] $direct_columns \
+            -numbers {drive_pf slew_ns load_pf delay_ns transition_ns}]
         lappend rows {*}[compare $corner $delay $direct [dict get $grid drive_pf]]
     }
     set text [join $columns \t]\n

@@ -8,9 +8,6 @@ namespace eval ::gopad::check::arcs {
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] kit.tcl]
-if {![llength [info commands ::gopad::read::number]]} {
-    source [file join $::gopad::check::libdir read.tcl]
-}
 package require json
 
 # What signoff's arcs check judged and what its notes name as not simulated
@@ -238,23 +235,15 @@ proc ::gopad::check::arcs::direct_rows {file} {
     variable columns
     variable numbers
     variable points
-    set rows {}
-    foreach row [::gopad::check::read_tsv $file $columns] {
+    set rows [::gopad::check::read_tsv $file $columns -numbers $numbers -what "direct table"]
+    foreach row $rows {
         set where "$file line [dict get $row line]"
-        foreach column $numbers {
-            dict set row $column [::gopad::read::number [dict get $row $column] "$where column $column"]
-        }
         if {[dict get $row edge] ni {rise fall}} {
             error "$where column edge: '[dict get $row edge]' is not rise or fall"
         }
         if {[dict get $row point] ni $points} {
             error "$where column point: '[dict get $row point]' is not [join $points { or }]"
         }
-        dict set row file $file
-        lappend rows $row
-    }
-    if {![llength $rows]} {
-        error "$file holds no direct row"
     }
     return $rows
 }
