@@ -21,7 +21,7 @@ PDK_ROOT := $(or $(PDK_ROOT),/opt/pdk)
 PDK := $(or $(PDK),sky130A)
 export PDK_ROOT PDK
 
-.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load check-unseen check-map-timestep check-map-bench check-arcs check-pending signoff clean
+.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load check-unseen check-map-timestep check-map-bench check-arcs check-pending bench-gap signoff clean
 
 # The CI sample, in the order the README gives
 check:
@@ -108,6 +108,10 @@ check-map-bench:
 
 check-arcs:
 	$(TCLSH) lib/check/arcs.tcl --report build/signoff/gopad/report.json --results $(RESULTS) --liberty build/liberty --out build/report/arcs.md
+
+# The delay bench against the edge bench at the direct runs' grid point, for the CI report
+bench-gap:
+	$(TCLSH) tools/bench_gap.tcl --grid ci --results $(RESULTS) --out build/report/bench_gap.tsv
 
 # The disable tables of the full Liberty, written before any part is left out, against direct runs
 check-disable:
