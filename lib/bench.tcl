@@ -597,6 +597,11 @@ proc ::gopad::bench::edge_settle_check {dir values vpad} {
 
 # Delay rows of one edge run, in the delay bench's columns with times in ns
 proc ::gopad::bench::edge_rows {dir load_pf drive values vpad pull_ohm} {
+    foreach name [dict keys [edges]] {
+        foreach measure [edge_names $name] {
+            dict set values $measure [::gopad::read::number [dict get $values $measure] "run $dir measure $measure"]
+        }
+    }
     edge_settle_check $dir $values $vpad
     # The driver must hold PAD against the pull before a disable edge
     set pull [expr {$vpad / $pull_ohm}]

@@ -479,7 +479,7 @@ test bench-6.11 {PAD moving off its operating point before a disable just past 0
 test bench-6.12 {a driver that does not hold PAD against the pull before a disable fails} -body {
     list [catch {::gopad::bench::edge_rows run 25 0.37 [edge_values i_dis_high -1.6e-3] 3.3 1000} a] $a \
         [catch {::gopad::bench::edge_rows run 25 0.37 [edge_values i_dis_low -3.2e-3] 3.3 1000} b] $b
-} -result {1 {run run: VDDIO current before the disable edge is -1.6e-3 A, not a driver holding PAD high against 0.0033 A} 1 {run run: VSSIO current before the disable edge is -3.2e-3 A, not a driver holding PAD low against 0.0033 A}}
+} -result {1 {run run: VDDIO current before the disable edge is -0.0016 A, not a driver holding PAD high against 0.0033 A} 1 {run run: VSSIO current before the disable edge is -0.0032 A, not a driver holding PAD low against 0.0033 A}}
 
 test bench-6.13 {a negative time in an edge run fails} -body {
     ::gopad::bench::edge_rows run 25 0.37 [edge_values d_en_fall -1e-10] 3.3 1000
@@ -488,5 +488,10 @@ test bench-6.13 {a negative time in an edge run fails} -body {
 test bench-6.14 {a measure missing from an edge run fails} -body {
     ::gopad::bench::edge_rows run 25 0.37 [dict remove [edge_values] t_out_fall] 3.3 1000
 } -returnCodes error -match glob -result {*t_out_fall*}
+
+test bench-6.15 {a measure that is not a finite number fails, naming the run and the measure} -body {
+    list [catch {::gopad::bench::edge_rows build/runs/x 25 0.37 [edge_values pe_dis_low NaN] 3.3 1000} a] $a \
+        [catch {::gopad::bench::edge_rows build/runs/x 25 0.37 [edge_values d_out_rise Inf] 3.3 1000} b] $b
+} -match glob -result {1 {run build/runs/x measure pe_dis_low: *} 1 {run build/runs/x measure d_out_rise: *}}
 
 cleanupTests
