@@ -25,71 +25,68 @@ proc ::gopad::table::make {args} {
     return $table
 }
 
-# Check that an axis is made of numbers that strictly increase
+# Check that an axis is made of numbers that strictly increase; returns them read
 proc ::gopad::table::check_axis {name axis} {
     if {[llength $axis] == 0} {
         error "$name is empty"
     }
-    set previous {}
+    set read {}
+    set k -1
     foreach x $axis {
-        if {![string is double -strict $x]} {
-            error "$name holds '$x', which is not a number"
+        set x [::gopad::read::number $x "$name point [incr k]"]
+        if {[llength $read] && $x <= [lindex $read end]} {
+            error "$name does not increase: [lindex $axis $k-1] is followed by [lindex $axis $k] (index $axis)"
         }
-        if {$previous ne "" && $x <= $previous} {
-            error "$name does not increase: $previous is followed by $x (index $axis)"
-        }
-        set previous $x
+        lappend read $x
     }
+    return $read
 }
 
 # Check a table: axes increasing, one number a point
+#
+# Returns the table with every number read by the strict reader, so that a
+# lookup never reads a field such as 010 the way expr would.
 proc ::gopad::table::check {table} {
     foreach key {index_1 values} {
         if {![dict exists $table $key]} {
             error "table has no $key"
         }
     }
-    set index_1 [dict get $table index_1]
     set values [dict get $table values]
-    check_axis index_1 $index_1
+    set index_1 [check_axis index_1 [dict get $table index_1]]
     set rows [llength $index_1]
     if {![dict exists $table index_2]} {
         if {[llength $values] != $rows} {
             error "table has [llength $values] values for $rows index_1 points"
         }
-        foreach v $values {
-            if {![string is double -strict $v]} {
-                error "table value '$v' is not a number"
-            }
-        }
-        return
+        set k -1
+        set read [lmap v $values {::gopad::read::number $v "table value [incr k]"}]
+        return [dict replace $table index_1 $index_1 values $read]
     }
-    set index_2 [dict get $table index_2]
-    check_axis index_2 $index_2
+    set index_2 [check_axis index_2 [dict get $table index_2]]
     set columns [llength $index_2]
     if {[llength $values] != $rows} {
         error "table has [llength $values] rows of values for $rows index_1 points"
     }
+    set read {}
     set r 0
     foreach row $values {
         if {[llength $row] != $columns} {
             error "table row $r has [llength $row] values for $columns index_2 points"
         }
-        foreach v $row {
-            if {![string is double -strict $v]} {
-                error "table value '$v' in row $r is not a number"
-            }
-        }
+        set c -1
+        lappend read [lmap v $row {
+            ::gopad::read::number $v "table row $r column [incr c]"
+        }]
         incr r
     }
+    return [dict replace $table index_1 $index_1 index_2 $index_2 values $read]
 }
 
 # Interval of an axis that holds x: {i fraction}, fraction 0 at axis(i), 1 at axis(i+1)
 proc ::gopad::table::locate {name axis x extrapolate asked} {
     variable tolerance
-    if {![string is double -strict $x]} {
-        error "$name value '$x' is not a number ($asked)"
-    }
+    set x [::gopad::read::number $x "$name value ($asked)"]
     set n [llength $axis]
     set low [lindex $axis 0]
     set high [lindex $axis end]
@@ -134,7 +131,7 @@ proc ::gopad::table::lookup {table args} {
             lappend point $arg
         }
     }
-    check $table
+    set table [check $table]
     set two [dict exists $table index_2]
     if {[llength $point] != ($two ? 2 : 1)} {
         error "a [expr {$two ? 2 : 1}]-D table needs [expr {$two ? 2 : 1}] values to look up, got '$point'"
