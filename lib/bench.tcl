@@ -99,12 +99,16 @@ proc ::gopad::bench::delay_times {load_pf {stretch {1.0 1.0}}} {
     if {[llength $stretch] != 2} {
         error "the delay bench's stretch is '$stretch', not two factors"
     }
-    lassign $stretch spread hold
-    foreach factor $stretch {
-        if {![string is double -strict $factor] || $factor < 1.0} {
+    set factors [lmap factor $stretch which {first second} {
+        if {[catch {::gopad::read::number $factor "the $which factor"} factor]} {
+            error "the delay bench's stretch is '$stretch', not two factors of at least 1 ($factor)"
+        }
+        if {$factor < 1.0} {
             error "the delay bench's stretch is '$stretch', not two factors of at least 1"
         }
-    }
+        set factor
+    }]
+    lassign $factors spread hold
     set half [expr {$spread * (6.0 + 0.45 * $load_pf)}]
     set held [expr {$hold * (6.0 + 0.45 * $load_pf)}]
     set lead [expr {$hold * (1.0 + 0.15 * $load_pf)}]
@@ -763,13 +767,26 @@ proc ::gopad::bench::read_wrdata {file} {
     if {![file exists $file]} {
         error "waveform file $file is missing; run the step that writes it"
     }
-    set f [open $file r]
     set rows {}
-    while {[gets $f line] >= 0} {
-        if {[llength $line] < 2 || ![string is double -strict [lindex $line 0]]} continue
-        lappend rows $line
+    set lineno 0
+    set width 0
+    foreach line [split [string range [::gopad::read::text $file "waveform file"] 0 end-1] \n] {
+        incr lineno
+        set fields [regexp -all -inline {\S+} $line]
+        if {$width == 0} {
+            set width [llength $fields]
+            if {$width < 2} {
+                error "$file line $lineno has [llength $fields] field(s), a waveform needs time and a vector"
+            }
+        }
+        if {[llength $fields] != $width} {
+            error "$file line $lineno has [llength $fields] fields, line 1 has $width"
+        }
+        set column 0
+        lappend rows [lmap field $fields {
+            ::gopad::read::number $field "$file line $lineno column [incr column]"
+        }]
     }
-    close $f
     return $rows
 }
 

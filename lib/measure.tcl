@@ -7,27 +7,22 @@ proc ::gopad::measure::read_run {dir names} {
     if {![file exists $file]} {
         error "run $dir wrote no measures.txt (see [file join $dir deck.log])"
     }
-    set f [open $file r]
     set values [dict create]
     set lineno 0
-    while {[gets $f line] >= 0} {
+    foreach line [split [string range [::gopad::read::text $file "measures file"] 0 end-1] \n] {
         incr lineno
         if {[string trim $line] eq ""} continue
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$} $line -> name value]} {
-            close $f
             error "run $dir: measures.txt line $lineno cannot be read: '$line'"
         }
-        if {![string is double -strict $value]} {
-            close $f
-            error "run $dir: measure $name is not a number ('$value'), so it failed"
+        if {[catch {::gopad::read::number $value "measures.txt line $lineno column value"} number]} {
+            error "run $dir: measure $name failed: $number"
         }
         if {[dict exists $values $name]} {
-            close $f
             error "run $dir: measure $name is written twice"
         }
-        dict set values $name $value
+        dict set values $name $number
     }
-    close $f
     set missing {}
     foreach name $names {
         if {![dict exists $values $name]} {

@@ -138,7 +138,13 @@ test bench-2.5.7 {a stretch spreads every spacing by its first factor, and the d
 test bench-2.5.8 {a stretch factor below 1, or other than two factors, is an error} -body {
     list [catch {::gopad::bench::delay_times 10 {0.9 1.3}} m] $m [catch {::gopad::bench::delay_times 10 1.3} m] $m \
         [catch {::gopad::bench::delay_times 10 {1.0 x}} m] $m
-} -result {1 {the delay bench's stretch is '0.9 1.3', not two factors of at least 1} 1 {the delay bench's stretch is '1.3', not two factors} 1 {the delay bench's stretch is '1.0 x', not two factors of at least 1}}
+} -result {1 {the delay bench's stretch is '0.9 1.3', not two factors of at least 1} 1 {the delay bench's stretch is '1.3', not two factors} 1 {the delay bench's stretch is '1.0 x', not two factors of at least 1 (the second factor: 'x' is not a plain decimal number)}}
+
+test bench-2.5.9 {a stretch factor of Inf, NaN or hexadecimal is an error, and 010 is ten} -body {
+    list [catch {::gopad::bench::delay_times 10 {Inf 1.3}} m] $m [catch {::gopad::bench::delay_times 10 {1.0 NaN}} m] $m \
+        [catch {::gopad::bench::delay_times 10 {0x2 1.3}} m] $m \
+        [format %.4g [expr {[dict get [::gopad::bench::delay_times 10 {010 1.0}] e2] - 1.0}]]
+} -result {1 {the delay bench's stretch is 'Inf 1.3', not two factors of at least 1 (the first factor: 'Inf' is not a plain decimal number)} 1 {the delay bench's stretch is '1.0 NaN', not two factors of at least 1 (the second factor: 'NaN' is not a plain decimal number)} 1 {the delay bench's stretch is '0x2 1.3', not two factors of at least 1 (the first factor: '0x2' is not a plain decimal number)} 105}
 
 test bench-2.6 {PAD is free from the OE_N crossing plus the disable delay to the reading} -body {
     set times [::gopad::bench::delay_times 5]
@@ -327,6 +333,36 @@ test bench-4.2 {a missing edge file is an error} -body {
 test bench-4.3 {an edge that does not rise is an error} -body {
     ::gopad::bench::waveform [file join $cases linear_edge.txt] 2.1e-9 2.9e-9 0.2 0.8
 } -returnCodes error -match glob -result {*does not rise}
+
+# Waveform file of the given text in a scratch folder
+proc wrdata_file {name text} {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_bench_[pid]]
+    file mkdir $dir
+    set f [open [file join $dir $name] w]
+    puts -nonewline $f $text
+    close $f
+    return [file join $dir $name]
+}
+
+test bench-4.4 {every field of a waveform file is read as a number} -body {
+    ::gopad::bench::read_wrdata [wrdata_file good.txt " 0.0e+00  1.0e+00 \n 1.0e-12  1.5e+00 \n"]
+} -result {{0.0 1.0} {1e-12 1.5}}
+
+test bench-4.5 {a waveform field of NaN, Inf or hexadecimal names its file, line and column} -body {
+    lmap {name text} {nan.txt " 0.0 1.0\n 1e-12 nan\n" inf.txt " 0.0 1.0\n Inf 1.0\n" hex.txt " 0x0 1.0\n"} {
+        catch {::gopad::bench::read_wrdata [wrdata_file $name $text]} message
+        file tail $message
+    }
+} -result {{nan.txt line 2 column 2: 'nan' is not a plain decimal number} {inf.txt line 2 column 1: 'Inf' is not a plain decimal number} {hex.txt line 1 column 1: '0x0' is not a plain decimal number}}
+
+test bench-4.6 {a waveform file cut short, a line of another width and a text line are errors} -body {
+    lmap {name text} {cut.txt " 0.0 1.0\n 1e-12 1.5" short.txt " 0.0 1.0\n 1e-12\n" header.txt "time v(out)\n 0.0 1.0\n"} {
+        catch {::gopad::bench::read_wrdata [wrdata_file $name $text]} message
+        file tail $message
+    }
+} -result {{cut.txt line 2: the last line has no newline, the waveform file was cut short} {short.txt line 2 has 1 fields, line 1 has 2} {header.txt line 1 column 1: 'time' is not a plain decimal number}}
+
+file delete -force [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_bench_[pid]]
 
 puts "bench: map deck"
 
