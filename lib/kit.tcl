@@ -315,6 +315,27 @@ proc ::gopad::kit::liberty_attribute {group name args} {
            [dict get $group line] has no $name"
 }
 
+# Value and line of the first simple attribute of that name, or an empty list
+proc ::gopad::kit::liberty_attribute_line {group name} {
+    foreach {key value line} [dict get $group attributes] {
+        if {$key eq $name} {
+            return [list $value $line]
+        }
+    }
+    return {}
+}
+
+# Argument lists and lines of every complex attribute of that name: {args line ...}
+proc ::gopad::kit::liberty_complex_lines {group name} {
+    set found {}
+    foreach {key arguments line} [dict get $group complex] {
+        if {$key eq $name} {
+            lappend found $arguments $line
+        }
+    }
+    return $found
+}
+
 # Argument lists of every complex attribute of that name
 proc ::gopad::kit::liberty_complex {group name} {
     set found {}
@@ -372,12 +393,15 @@ proc ::gopad::kit::header {file} {
         slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
         slew_derate_from_library three_state_pullup_res three_state_pulldn_res
     } {
-        set value [liberty_attribute $library $name {}]
-        if {$value eq ""} {
+        set found [liberty_attribute_line $library $name]
+        if {![llength $found]} {
             error "$file: the library header has no $name"
         }
-        if {![string is double -strict $value]} {
-            error "$file: $name is '$value', not a number"
+        lassign $found value line
+        set value [::gopad::read::number $value "$file line $line: $name"]
+        # Keep a whole number whole, because the writer copies the pull resistors as the kit writes them
+        if {$value == floor($value) && abs($value) < 1e15} {
+            set value [expr {entier($value)}]
         }
         dict set header $name $value
     }
@@ -499,19 +523,16 @@ proc ::gopad::kit::liberty_for {pad corner} {
 }
 
 # Numbers of a Liberty table argument list such as {"1, 2, 3" "4, 5, 6"}
+#   where names the file, line and attribute; each number is counted from 1 in the message
 proc ::gopad::kit::liberty_numbers {text where} {
-    set numbers {}
-    foreach item [regexp -all -inline {[^\s,]+} $text] {
-        if {![string is double -strict $item]} {
-            error "$where: '$item' is not a number"
-        }
-        lappend numbers $item
-    }
-    return $numbers
+    set k 0
+    return [lmap item [regexp -all -inline {[^\s,]+} $text] {
+        ::gopad::read::number $item "$where number [incr k]"
+    }]
 }
 
-# Templates of a library: name -> dict of index_1, index_2 as declared
-proc ::gopad::kit::liberty_templates {library} {
+# Templates of a library: name -> dict of index_1, index_2 as declared, each read as numbers
+proc ::gopad::kit::liberty_templates {library file} {
     set templates [dict create]
     foreach child [dict get $library groups] {
         if {[dict get $child type] ni {lu_table_template power_lut_template}} {
@@ -519,9 +540,11 @@ proc ::gopad::kit::liberty_templates {library} {
         }
         set entry [dict create]
         foreach key {index_1 index_2} {
-            set found [liberty_complex $child $key]
+            set found [liberty_complex_lines $child $key]
             if {[llength $found]} {
-                dict set entry $key [lindex $found 0 0]
+                set line [lindex $found 1]
+                dict set entry $key [liberty_numbers [lindex $found 0 0] \
+                    "$file line $line: $key of template [lindex [dict get $child args] 0]"]
             }
         }
         dict set templates [lindex [dict get $child args] 0] $entry
@@ -530,38 +553,41 @@ proc ::gopad::kit::liberty_templates {library} {
 }
 
 # One table group as a table dict (see table.tcl), or {scalar 1 value V}
-proc ::gopad::kit::liberty_table {group templates where} {
+#   file names the Liberty for the messages of its numbers, where the pin and timing group
+proc ::gopad::kit::liberty_table {group templates file where} {
     set template [lindex [dict get $group args] 0]
+    set type [dict get $group type]
     set where "$where [dict get $group type] at line [dict get $group line]"
-    set values [liberty_complex $group values]
-    if {[llength $values] != 1} {
-        error "$where: needs one values attribute, found [llength $values]"
+    set values [liberty_complex_lines $group values]
+    if {[llength $values] != 2} {
+        error "$where: needs one values attribute, found [expr {[llength $values] / 2}]"
     }
-    set rows [lindex $values 0]
+    lassign $values rows line
+    set at "$file line $line: $type values"
     set index [dict create]
     foreach key {index_1 index_2} {
-        set found [liberty_complex $group $key]
+        set found [liberty_complex_lines $group $key]
         if {[llength $found]} {
-            dict set index $key [liberty_numbers [lindex $found 0 0] "$where $key"]
+            dict set index $key [liberty_numbers [lindex $found 0 0] "$file line [lindex $found 1]: $type $key"]
         } elseif {[dict exists $templates $template $key]} {
-            dict set index $key [liberty_numbers [dict get $templates $template $key] \
-                                     "$where $key of template $template"]
+            dict set index $key [dict get $templates $template $key]
         }
     }
     if {![dict exists $index index_1]} {
-        set numbers [liberty_numbers [join $rows ,] "$where values"]
+        set numbers [liberty_numbers [join $rows ,] $at]
         if {$template ne "scalar" || [llength $numbers] != 1} {
             error "$where: a table without index_1 must be a scalar of one value"
         }
         return [dict create scalar 1 value [lindex $numbers 0] template $template]
     }
     if {![dict exists $index index_2]} {
-        set numbers [liberty_numbers [join $rows ,] "$where values"]
+        set numbers [liberty_numbers [join $rows ,] $at]
         set table [dict create index_1 [dict get $index index_1] values $numbers]
     } else {
         set matrix {}
+        set r 0
         foreach row $rows {
-            lappend matrix [liberty_numbers $row "$where values"]
+            lappend matrix [liberty_numbers $row "$at row [incr r]"]
         }
         set table [dict create index_1 [dict get $index index_1] \
                        index_2 [dict get $index index_2] values $matrix]
@@ -582,7 +608,7 @@ proc ::gopad::kit::liberty_pins {file cellname} {
         error "$file: cell $cellname is defined [llength $cells] times, expected once"
     }
     set cell [lindex $cells 0]
-    set templates [liberty_templates $library]
+    set templates [liberty_templates $library $file]
     set pins [dict create]
 
     # Pins at cell level and inside buses, bus attributes passed down
@@ -619,8 +645,11 @@ proc ::gopad::kit::liberty_pins {file cellname} {
             }
         }
         foreach key {capacitance rise_capacitance fall_capacitance} {
-            if {[dict exists $entry $key] && ![string is double -strict [dict get $entry $key]]} {
-                error "$file: pin [dict get $group args] $key is '[dict get $entry $key]', not a number"
+            set found [liberty_attribute_line $group $key]
+            if {[llength $found]} {
+                lassign $found value line
+                dict set entry $key [::gopad::read::number $value \
+                    "$file line $line: pin [dict get $group args] $key" -nonnegative]
             }
         }
         set timings {}
@@ -633,7 +662,7 @@ proc ::gopad::kit::liberty_pins {file cellname} {
             foreach table [dict get $timing groups] {
                 set type [dict get $table type]
                 set where "$file: pin [dict get $group args] timing at line [dict get $timing line]"
-                dict set tables $type [liberty_table $table $templates $where]
+                dict set tables $type [liberty_table $table $templates $file $where]
             }
             dict set arc tables $tables
             dict set arc line [dict get $timing line]

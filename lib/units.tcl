@@ -24,8 +24,8 @@ proc ::gopad::units::parse {unit} {
     if {$number eq ""} {
         set number 1
     }
-    if {![string is double -strict $number] || $number <= 0} {
-        error "unit '$unit' has a bad multiplier '$number'"
+    if {[catch {::gopad::read::number $number "unit '$unit'" -positive} number]} {
+        error "unit '$unit' has a bad multiplier ($number)"
     }
     foreach {prefix exponent} $prefixes {
         set base [string range $name [string length $prefix] end]
@@ -40,8 +40,8 @@ proc ::gopad::units::parse {unit} {
 
 # Convert a value between two units of one quantity
 proc ::gopad::units::convert {value from to} {
-    if {![string is double -strict $value]} {
-        error "cannot convert '$value' from $from to $to: not a number"
+    if {[catch {::gopad::read::number $value "value"} value]} {
+        error "cannot convert from $from to $to: $value"
     }
     set source [parse $from]
     set target [parse $to]
@@ -69,8 +69,8 @@ proc ::gopad::units::from_liberty {attribute value} {
                 error "capacitive_load_unit needs a number and a unit, got '$value'"
             }
             lassign $value number name
-            if {![string is double -strict $number]} {
-                error "capacitive_load_unit has a bad number '$number'"
+            if {[catch {::gopad::read::number $number "capacitive_load_unit" -positive} number]} {
+                error "capacitive_load_unit has a bad number ($number)"
             }
             set unit "[format %g $number]$name"
             set expected capacitance

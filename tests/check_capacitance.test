@@ -508,7 +508,7 @@ test check_capacitance-input-9 {a garbled Liberty fails} -body {
 test check_capacitance-input-10 {a Liberty capacitance that is not a number fails} -body {
     lassign [run_cap [cap_liberty {OUT {rise_capacitance 3O fall_capacitance 30}} ff] \
         [cap_direct {OUT rise switching 0.030 OUT fall switching 0.030}]] status output
-    list $status [regexp {rise_capacitance is '3O', not a number} $output]
+    list $status [regexp {line \d+: pin OUT rise_capacitance: '3O' is not a plain decimal number} $output]
 } -result {2 1}
 
 test check_capacitance-input-11 {a Liberty without capacitive_load_unit fails} -body {

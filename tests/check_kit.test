@@ -520,12 +520,26 @@ test check_kit-input-3 {a table row one value short fails} -body {
     list $status [regexp {row 0 has 4 values for 5 index_2 points} $output]
 } -result {2 1}
 
+test check_kit-input-4.1 {a cell_rise value of Inf, 0x5, NaN or 1e400 fails and names the file and line} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    set text [::tcltest::viewFile $ours]
+    set at [string first "cell_rise (" $text]
+    set at [string first "values (\"" $text $at]
+    set line [expr {[regexp -all \n [string range $text 0 $at]] + 1}]
+    lmap value {Inf 0x5 NaN 1e400} {
+        set garbled [string replace $text $at [expr {[string first , $text $at] - 1}] "values (\"$value"]
+        set file [::check_test::write garbled.lib $garbled]
+        lassign [run_kit $file] status output
+        list $status [string match "*$file line $line: cell_rise values row 1 number 1: '$value' *" $output]
+    }
+} -result {{2 1} {2 1} {2 1} {2 1}}
+
 test check_kit-input-4 {a value that is not a number fails} -body {
     set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
     set text [::tcltest::viewFile $ours]
     regsub {values \("[^,]*, } $text {values ("1.2.3, } text
     lassign [run_kit [::check_test::write garbled.lib $text]] status output
-    list $status [regexp {'1.2.3' is not a number} $output]
+    list $status [regexp {line \d+: cell_rise values row 1 number 1: '1.2.3' is not a plain decimal number} $output]
 } -result {2 1}
 
 test check_kit-input-5 {an unclosed group fails} -body {

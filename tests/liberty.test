@@ -111,11 +111,32 @@ puts "liberty: kit Liberty reading"
 
 test liberty-1.1 {header of the kit cut} -body {
     ::gopad::kit::header $fixture
-} -result {time_unit 1ns voltage_unit 1V pulling_resistance_unit 1kohm capacitive_load_unit 1pf input_threshold_pct_rise 50.000000 input_threshold_pct_fall 50.000000 output_threshold_pct_rise 50.000000 output_threshold_pct_fall 50.000000 slew_lower_threshold_pct_rise 20.000000 slew_lower_threshold_pct_fall 20.000000 slew_upper_threshold_pct_rise 80.000000 slew_upper_threshold_pct_fall 80.000000 slew_derate_from_library 1.000000 three_state_pullup_res 1 three_state_pulldn_res 1}
+} -result {time_unit 1ns voltage_unit 1V pulling_resistance_unit 1kohm capacitive_load_unit 1pf input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50 output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1 three_state_pullup_res 1 three_state_pulldn_res 1}
 
 test liberty-1.2 {header with an item missing} -body {
     ::gopad::kit::header [file join $cases header_missing.lib]
 } -returnCodes error -match glob -result {*header_missing.lib: the library header has no slew_derate_from_library}
+
+test liberty-1.2.1 {a header threshold or pull of NaN, Inf or hexadecimal names its file and line} -body {
+    set text [::tcltest::viewFile $fixture]
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_header_[pid]]
+    file mkdir $dir
+    set i 0
+    set result [lmap {from to} {
+        {input_threshold_pct_rise : 50.000000;} {input_threshold_pct_rise : NaN;}
+        {three_state_pullup_res : "1";} {three_state_pullup_res : "Inf";}
+        {slew_derate_from_library : 1.000000;} {slew_derate_from_library : 0x1;}
+    } {
+        set file [file join $dir header[incr i].lib]
+        set f [open $file w]
+        puts -nonewline $f [string map [list $from $to] $text]
+        close $f
+        catch {::gopad::kit::header $file} message
+        file tail $message
+    }]
+    file delete -force $dir
+    set result
+} -result {{header1.lib line 49: input_threshold_pct_rise: 'NaN' is not a plain decimal number} {header2.lib line 58: three_state_pullup_res: 'Inf' is not a plain decimal number} {header3.lib line 57: slew_derate_from_library: '0x1' is not a plain decimal number}}
 
 test liberty-1.3 {PAD of the kit cut} -body {
     set pins [::gopad::kit::liberty_pins $fixture $cell]
@@ -131,14 +152,14 @@ test liberty-1.4 {OUT to PAD table of the kit cut} -body {
     list [dict get $timing when] [dict get $timing sdf_cond] \
         [lindex [dict get $table index_1] end] [lindex [dict get $table index_2] 0] \
         [lindex [dict get $table values] 0 0] [lindex [dict get $table values] end end]
-} -result {{(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )} {OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0} 1.5 1.12721 3.0909335 40.5838070}
+} -result {{(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )} {OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0} 1.5 1.12721 3.0909335 40.583807}
 
 test liberty-1.5 {disable of the kit cut has scalar transitions} -body {
     set pins [::gopad::kit::liberty_pins $fixture $cell]
     set timing [timing_of $pins PAD OE_N three_state_disable]
     list [dict get $timing timing_sense] [dict get $timing tables rise_transition] \
         [lindex [dict get $timing tables cell_fall values] 0 0]
-} -result {positive_unate {scalar 1 value 0.0000000 template scalar} 2.2784232}
+} -result {positive_unate {scalar 1 value 0.0 template scalar} 2.2784232}
 
 test liberty-1.6 {a kit table read at a point} -body {
     set pins [::gopad::kit::liberty_pins $fixture $cell]
@@ -309,7 +330,7 @@ test liberty-3.8 {disable tables: delays by edge, scalar zero transitions} -body
         [all_near [dict get $timing tables cell_fall values] [dict get $fall delay]] \
         [all_near [dict get $timing tables cell_rise index_1] [dict get $rise index_1]] \
         [dict get $timing tables rise_transition value] [dict get $timing tables fall_transition value]
-} -result {1 1 1 0 0}
+} -result {1 1 1 0.0 0.0}
 
 test liberty-3.9 {corner values of a written table all differ} -body {
     set pins [::gopad::kit::liberty_pins $written $cell]

@@ -65,7 +65,14 @@ test units-2.3 {quantities differ} -body {
 
 test units-2.4 {value not a number} -body {
     ::gopad::units::convert abc ns ps
-} -returnCodes error -match glob -result {cannot convert 'abc' from ns to ps: not a number}
+} -returnCodes error -result {cannot convert from ns to ps: value: 'abc' is not a plain decimal number}
+
+test units-2.4.1 {a value of NaN, Inf or hexadecimal, or a multiplier of Inf} -body {
+    lmap {value from} {NaN ns Inf ns 0x10 ns 1 Infns 1 1e400ns} {
+        catch {::gopad::units::convert $value $from ps} message
+        set message
+    }
+} -result {{cannot convert from ns to ps: value: 'NaN' is not a plain decimal number} {cannot convert from ns to ps: value: 'Inf' is not a plain decimal number} {cannot convert from ns to ps: value: '0x10' is not a plain decimal number} {unknown unit 'Infns'} {unit '1e400ns' has a bad multiplier (unit '1e400ns': '1e400' overflows to infinity)}}
 
 test units-2.5 {zero multiplier} -body {
     ::gopad::units::convert 1 0ns ps
@@ -100,7 +107,7 @@ test units-3.6 {capacitive_load_unit without its unit} -body {
 
 test units-3.7 {capacitive_load_unit with a bad number} -body {
     ::gopad::units::from_liberty capacitive_load_unit {one pf}
-} -returnCodes error -match glob -result {*bad number 'one'}
+} -returnCodes error -result {capacitive_load_unit has a bad number (capacitive_load_unit: 'one' is not a plain decimal number)}
 
 test units-3.8 {unknown header attribute} -body {
     ::gopad::units::from_liberty area_unit 1um

@@ -69,7 +69,7 @@ proc ::gopad::check::time_scale {unit} {
     set scales {s 1e9 ms 1e6 us 1e3 ns 1.0 ps 1e-3 fs 1e-6}
     set unit [string trim $unit "\" \t"]
     if {![regexp {^([0-9.eE+-]+)\s*([a-zA-Z]+)$} $unit -> number suffix]
-            || ![string is double -strict $number]
+            || [catch {::gopad::read::number $number time_unit -positive} number]
             || ![dict exists $scales [string tolower $suffix]]} {
         error "time_unit '$unit' cannot be read"
     }
@@ -86,7 +86,8 @@ proc ::gopad::check::cap_scale {pair} {
     }
     lassign $pair number suffix
     set suffix [string tolower [string trim $suffix "\" \t"]]
-    if {![string is double -strict $number] || $number <= 0 || ![dict exists $scales $suffix]} {
+    if {[catch {::gopad::read::number $number capacitive_load_unit -positive} number]
+            || ![dict exists $scales $suffix]} {
         error "capacitive_load_unit '$pair' is not a pair of a number and ff or pf"
     }
     return [expr {$number * [dict get $scales $suffix]}]
