@@ -402,23 +402,24 @@ test capacitance_report-input-7 {a capacitance that is not a number fails with i
     set dir [tree]
     edit [results $dir $cold capacitance.tsv] {replace 3 0.004731 0.0047x1}
     load $dir $cold
-} -match glob -result "error: */capacitance.tsv line 3: capacitance_pf '0.0047x1' is not a number"
+} -match glob -result "error: */capacitance.tsv line 3 column capacitance_pf: '0.0047x1' is not a plain decimal number"
 
-test capacitance_report-input-8 {NaN, hexadecimal and a padded number fail} -body {
+test capacitance_report-input-8 {NaN, hexadecimal, a padded number and an overflow fail} -body {
     set results {}
-    foreach {name at from to} {clamps.tsv 2 1.7995 NaN miller.tsv 2 2.04969 0x10 capacitance.tsv 2 0.00483 { 0.00483}} {
+    foreach {name at from to} {clamps.tsv 2 1.7995 NaN miller.tsv 2 2.04969 0x10 capacitance.tsv 2 0.00483 { 0.00483}
+            capacitance.tsv 2 0.00483 1e400} {
         set dir [tree]
         edit [results $dir $cold $name] [list replace $at $from $to]
-        lappend results [regexp "$name line $at: .* is not a number" [load $dir $cold]]
+        lappend results [regexp "$name line $at column \\w+: '$to' (is not a plain decimal number|overflows to infinity)" [load $dir $cold]]
     }
     set results
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test capacitance_report-input-9 {a capacitance of zero fails} -body {
     set dir [tree]
     edit [results $dir $cold capacitance.tsv] {replace 4 0.005 0}
     load $dir $cold
-} -match glob -result "error: */capacitance.tsv line 4: capacitance_pf '0' is not a positive number"
+} -match glob -result "error: */capacitance.tsv line 4 column capacitance_pf: '0' must be greater than zero"
 
 test capacitance_report-input-10 {a row with a field too few fails with its line} -body {
     set dir [tree]

@@ -31,20 +31,10 @@ proc ::gopad::capacitance_report::table {file columns args} {
     return [::gopad::check::read_tsv $file $columns {*}$args]
 }
 
-# One number of a row
-#
-# A plain decimal number only: Tcl's own test also takes hexadecimal, NaN,
-# Inf and padded text.
+# One number of a row, by the project's strict reader
 proc ::gopad::capacitance_report::number {file row column {kind any}} {
-    set value [dict get $row $column]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-            || abs(double($value)) > 1e300} {
-        error "$file line [dict get $row line]: $column '$value' is not a number"
-    }
-    if {$kind eq "positive" && $value <= 0} {
-        error "$file line [dict get $row line]: $column '$value' is not a positive number"
-    }
-    return [expr {double($value)}]
+    set flags [expr {$kind eq "positive" ? "-positive" : ""}]
+    return [::gopad::read::number [dict get $row $column] "$file line [dict get $row line] column $column" {*}$flags]
 }
 
 # Cases of a pin, the Liberty's first

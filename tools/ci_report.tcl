@@ -40,17 +40,23 @@ if {[dict exists $report checks arcs items]} {
         "| item | Liberty (ps) | ngspice (ps) | error |" "|---|---|---|---|"
     foreach item [dict get $report checks arcs items] {
         if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} continue
-        set table [dict get $item table_ps]
-        # signoff gives one ngspice value for each side state it ran; take the farthest
+        set where "build/signoff/gopad/report.json, arcs item [dict get $item name]"
+        set table [report_number [dict get $item table_ps] "$where, table_ps"]
+        set name [join [lrange [split [dict get $item name] /] 1 end] /]
+        # signoff gives one ngspice value for each side state it ran, 0 where it measured none; take the farthest
         set spice {}
+        set k 0
         foreach value [dict get $item ngspice_ps] {
-            if {![string is double -strict $value] || $value == 0} continue
+            set value [report_number $value "$where, ngspice_ps value [incr k]"]
+            if {$value == 0} continue
             if {$spice eq "" || abs($table - $value) > abs($table - $spice)} {
                 set spice $value
             }
         }
-        if {![string is double -strict $table] || $spice eq ""} continue
-        set name [join [lrange [split [dict get $item name] /] 1 end] /]
+        if {$spice eq ""} {
+            lappend lines [format "| %s | %.1f | none of %d is above 0 | |" $name $table $k]
+            continue
+        }
         lappend lines [format "| %s | %.1f | %.1f | %+.2f%% |" $name $table $spice [expr {100.0 * ($table - $spice) / $spice}]]
     }
     lappend lines ""
@@ -102,7 +108,7 @@ foreach pattern {capacitance_*.md three_state_*.md disable.md timestep_*.md merg
 
 # Core-seconds of the build's steps, from its pool
 set steps [dict create]
-foreach job [rows build/results/jobs_ci.tsv] {
+foreach job [rows build/results/jobs_ci.tsv {core_s}] {
     set key [list [dict get $job step] [dict get $job corner]]
     set before [expr {[dict exists $steps $key] ? [dict get $steps $key] : 0.0}]
     dict set steps $key [expr {$before + [dict get $job core_s]}]
@@ -116,26 +122,29 @@ lappend lines ""
 
 # Core-seconds
 lappend lines "## Core time" "" "| step | core-seconds | wall seconds |" "|---|---|---|"
+set lineno 0
 foreach line [split [string trimright [slurp build/report/core_seconds.tsv] \n] \n] {
+    incr lineno
     lassign [split $line \t] step core seconds status
+    foreach value [list $core $seconds] column {2 3} {
+        report_number $value "build/report/core_seconds.tsv line $lineno column $column" -nonnegative
+    }
     lappend lines "| $step | $core | $seconds |"
 }
 
 # Wall time, core time and busy cores of the whole make check
-set totals [lindex [rows build/report/check_total.tsv] 0]
-foreach key {wall_s core_s cores busy_cores budget_min} {
-    if {![dict exists $totals $key] || ![string is double -strict [dict get $totals $key]]} {
-        puts stderr "ci_report: build/report/check_total.tsv has no number for $key"
-        exit 1
-    }
+set totals [rows build/report/check_total.tsv {wall_s core_s cores busy_cores budget_min}]
+if {[llength $totals] != 1} {
+    report_fail "build/report/check_total.tsv holds [llength $totals] rows, not one"
 }
+set totals [lindex $totals 0]
 set wall [dict get $totals wall_s]
 set budget [dict get $totals budget_min]
-lappend lines "" [format "make check took %.1f minutes of wall time against a budget of %s, and used %.1f core-minutes on %s cores, %.1f busy cores on average." \
+lappend lines "" [format "make check took %.1f minutes of wall time against a budget of %g, and used %.1f core-minutes on %g cores, %.1f busy cores on average." \
     [expr {$wall / 60.0}] $budget [expr {[dict get $totals core_s] / 60.0}] [dict get $totals cores] \
     [dict get $totals busy_cores]]
 if {$wall > 60.0 * $budget} {
-    lappend lines "" "make check was over its $budget minute wall budget."
+    lappend lines "" [format "make check was over its %g minute wall budget." $budget]
 }
 lappend lines ""
 

@@ -42,18 +42,19 @@ lappend lines "## Grid" "" "| axis | values | nominal |" "|---|---|---|" \
     "The map file `$mapfile` has [dict size [dict get $map values]] points and the columns [join [lmap c [dict get $map columns] {format `%s` $c}] {, }]." ""
 
 # Cost
-set costs [rows [file join $results map_costs.tsv]]
-set jobs [rows build/results/jobs_ci.tsv]
+set costs [rows [file join $results map_costs.tsv] {points load_pf core_s core_s_a_point}]
+set jobs [rows build/results/jobs_ci.tsv {core_s}]
 lappend lines "## Cost" "" \
     "Each grid deck holds the VCCD points of one load and VDDIO droop, so its set-up is paid once for three points. The core-seconds a point below share that set-up out. Each unseen point is a deck of its own. In make check every map deck runs in the second build pool, one fewer at a time than the machine has cores, beside signoff and the rest of that pool, so its time includes that load on the machine." "" \
     "| run | kind | points | load (pF) | core-s | core-s a point |" "|---|---|---|---|---|---|"
 set grid_core 0.0
 set grid_points 0
 foreach row $costs {
-    lappend lines "| [dict get $row run] | [dict get $row kind] | [dict get $row points] | [dict get $row load_pf] | [dict get $row core_s] | [dict get $row core_s_a_point] |"
+    lappend lines [format "| %s | %s | %g | %g | %.1f | %.1f |" [dict get $row run] [dict get $row kind] [dict get $row points] \
+        [dict get $row load_pf] [dict get $row core_s] [dict get $row core_s_a_point]]
     if {[dict get $row kind] eq "grid"} {
         set grid_core [expr {$grid_core + [dict get $row core_s]}]
-        incr grid_points [dict get $row points]
+        incr grid_points [expr {entier([dict get $row points])}]
     }
 }
 set pool 0.0
@@ -67,8 +68,8 @@ foreach job $jobs {
 lappend lines "" [format "A map point cost %.1f core-seconds on average over the %d grid points, set-up included. The map and unseen steps took %.0f of the build pools' %.0f core-seconds (%.0f%%)." \
     [expr {$grid_core / $grid_points}] $grid_points $share $pool [expr {100.0 * $share / $pool}]]
 if {[file exists build/report/check_total.tsv]} {
-    set total [lindex [rows build/report/check_total.tsv] 0]
-    lappend lines [format "The whole of make check took %.1f minutes of wall time and %.1f core-minutes on %s cores, so the map and unseen steps were %.0f%% of its core-minutes." \
+    set total [lindex [rows build/report/check_total.tsv {wall_s core_s cores}] 0]
+    lappend lines [format "The whole of make check took %.1f minutes of wall time and %.1f core-minutes on %g cores, so the map and unseen steps were %.0f%% of its core-minutes." \
         [expr {[dict get $total wall_s] / 60.0}] [expr {[dict get $total core_s] / 60.0}] [dict get $total cores] \
         [expr {100.0 * $share / [dict get $total core_s]}]]
 }
