@@ -2,6 +2,9 @@
 TCLSH ?= tclsh
 TIMED := tools/timed
 CELL := sky130_fd_io__top_gpiov2
+PAD := gpiov2
+# Grid of corners.tcl that make check builds, for the checks that must see each of its rows
+GRID := ci
 CORNERS := tt_025C_1v80_3v30 tt_150C_1v80_3v30
 # Corners with a kit Liberty to compare with, and the corner of the one-point checks
 KIT_CORNERS := tt_025C_1v80_3v30
@@ -69,7 +72,7 @@ check-capacitance:
 
 check-three-state:
 	@for c in $(CORNERS); do \
-	  $(TCLSH) lib/check/three_state.tcl --release $(RESULTS)/$$c/release.tsv --report build/report/three_state_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/three_state.tcl --release $(RESULTS)/$$c/release.tsv --grid $(GRID) --report build/report/three_state_$$c.md || exit 1; \
 	done
 
 check-timestep:

@@ -32,6 +32,58 @@ proc ::gopad::check::limit {file key} {
     return [::gopad::read::limit $file $key]
 }
 
+# Grid of corners.tcl by name
+proc ::gopad::check::grid {name} {
+    variable root
+    if {![info exists ::gopad::grids]} {
+        source [file join $root corners.tcl]
+    }
+    if {![dict exists $::gopad::grids $name]} {
+        error "unknown grid '$name' (corners.tcl has [join [dict keys $::gopad::grids] {, }])"
+    }
+    return [dict get $::gopad::grids $name]
+}
+
+# Pad description by short name (pads/NAME.tcl) or by the path of its file
+proc ::gopad::check::pad {name} {
+    variable root
+    if {[file extension $name] eq ".tcl"} {
+        set file $name
+    } else {
+        set file [file join $root pads $name.tcl]
+    }
+    set short [file rootname [file tail $file]]
+    if {![file exists $file]} {
+        error "no pad description '$name' ($file does not exist)"
+    }
+    namespace eval ::gopad::pads {}
+    source $file
+    if {![info exists ::gopad::pads::$short]} {
+        error "pad description $file sets no ::gopad::pads::$short"
+    }
+    return [set ::gopad::pads::$short]
+}
+
+# Output arcs of a pad and their edges, as the delay bench measures them: {arc edge ...}
+#
+# A data pin gives OUT to PAD, an enable pin the enable and the disable of
+# OE_N to PAD, each on both edges.
+proc ::gopad::check::output_arcs {pad} {
+    set classes {data {out_pad} enable {oe_pad_enable oe_pad_disable}}
+    set arcs {}
+    dict for {pin info} [dict get $pad pins] {
+        set class [dict get $info class]
+        if {![dict exists $classes $class]} continue
+        foreach arc [dict get $classes $class] {
+            lappend arcs $arc rise $arc fall
+        }
+    }
+    if {![llength $arcs]} {
+        error "pad [dict get $pad cell] has no data or enable pin, so no output arc"
+    }
+    return $arcs
+}
+
 # Median of a list of numbers
 proc ::gopad::check::median {values} {
     set n [llength $values]
