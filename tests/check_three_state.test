@@ -99,11 +99,11 @@ test three_state-3.2 {a full table passes the completeness test} -body {
 test three_state-3.3 {one edge of two at a point left out fails and names it} -body {
     set rows [::gopad::check::three_state::judge [lreplace [full_rows $ci] 3 3]]
     ::gopad::check::three_state::complete $rows $ci ci
-} -returnCodes error -result {1 of the 24 disable edges of grid ci have no row: level low, drive 1, 5 pF}
+} -returnCodes error -result {1 of the 24 rows of grid ci's disable edges (levels high and low, drives 0 to 2, loads 5, 12, 20, 30 pF) is missing: level low, drive 1, load_pf 5}
 
 test three_state-3.4 {a release table of one row fails} -body {
     ::gopad::check::three_state::complete [::gopad::check::three_state::judge [lrange [full_rows $ci] 0 0]] $ci ci
-} -returnCodes error -match glob -result {23 of the 24 disable edges of grid ci have no row: level low, drive 0, 5 pF; *}
+} -returnCodes error -match glob -result {23 of the 24 rows of grid ci's disable edges * are missing: level low, drive 0, load_pf 5; level high, drive 1, load_pf 5; *}
 
 test three_state-3.5 {a repeated edge fails and names both lines, 12 and 12.0 pF alike} -body {
     set rows [full_rows $ci]
@@ -111,7 +111,7 @@ test three_state-3.5 {a repeated edge fails and names both lines, 12 and 12.0 pF
     dict set copy line 26
     dict set copy load_pf 12.0
     ::gopad::check::three_state::complete [::gopad::check::three_state::judge [linsert $rows end $copy]] $ci ci
-} -returnCodes error -result {line 26 repeats the edge of line 8 (level high, drive 0, 12 pF)}
+} -returnCodes error -result {line 26 repeats the row of line 8 (level high, drive 0, load_pf 12)}
 
 test three_state-3.6 {an edge at a load or drive the grid does not hold fails} -body {
     set a [full_rows $ci]
@@ -122,7 +122,7 @@ test three_state-3.6 {an edge at a load or drive the grid does not hold fails} -
         catch {::gopad::check::three_state::complete [::gopad::check::three_state::judge $rows] $ci ci} message
         set message
     }
-} -result {{line 2: level high, drive 0, 13 pF is no disable edge of grid ci (drives 0 to 2, loads 5, 12, 20, 30 pF, levels high and low)} {line 2: level high, drive 3, 5 pF is no disable edge of grid ci (drives 0 to 2, loads 5, 12, 20, 30 pF, levels high and low)}}
+} -result {{line 2: level high, drive 0, load_pf 13 is no row of grid ci's disable edges (levels high and low, drives 0 to 2, loads 5, 12, 20, 30 pF)} {line 2: level high, drive 3, load_pf 5 is no row of grid ci's disable edges (levels high and low, drives 0 to 2, loads 5, 12, 20, 30 pF)}}
 
 puts "three_state: command line"
 
@@ -158,7 +158,7 @@ test three_state-2.5 {a table cut inside its last field, a repeated row and a mi
     list [run_release [write_release cut.tsv $rows 1] --grid ci] \
         [run_release [write_release twice.tsv [linsert $rows 1 [dict replace [lindex $rows 0] line 3]]] --grid ci] \
         [run_release [write_release short.tsv [lrange $rows 0 end-1]] --grid ci]
-} -result {{2 {three_state check: error: cut.tsv line 25: the last line has no newline, the result table was cut short}} {2 {three_state check: error: twice.tsv: line 3 repeats the edge of line 2 (level high, drive 0, 5 pF)}} {2 {three_state check: error: short.tsv: 1 of the 24 disable edges of grid ci have no row: level low, drive 2, 30 pF}}}
+} -result {{2 {three_state check: error: cut.tsv line 25: the last line has no newline, the result table was cut short}} {2 {three_state check: error: twice.tsv: line 3 repeats the row of line 2 (level high, drive 0, load_pf 5)}} {2 {three_state check: error: short.tsv: 1 of the 24 rows of grid ci's disable edges (levels high and low, drives 0 to 2, loads 5, 12, 20, 30 pF) is missing: level low, drive 2, load_pf 30}}}
 
 test three_state-2.6 {a pull of Inf in the file fails with its file, line and column} -body {
     set rows [full_rows $ci]

@@ -84,6 +84,44 @@ proc ::gopad::check::output_arcs {pad} {
     return $arcs
 }
 
+# Key of a row in words: "arc out_pad, edge rise, load_pf 12"
+proc ::gopad::check::describe {columns key} {
+    return [join [lmap column $columns value $key {
+        format "%s %s" $column [expr {[::gopad::read::is_number $value] ? [num $value 10] : $value}]
+    }] ", "]
+}
+
+# Demand exactly one row for each wanted key, and no other row
+#
+# rows are dicts with their line; columns names the key columns; wanted is a
+# list of keys, one value a column, each number read as the rows' numbers are
+# read; what says what the wanted rows are, for the messages.
+proc ::gopad::check::complete {rows columns wanted what} {
+    set want [dict create]
+    foreach key $wanted {
+        dict set want $key 1
+    }
+    set seen [dict create]
+    foreach row $rows {
+        set key [lmap column $columns {dict get $row $column}]
+        set line [dict get $row line]
+        if {[dict exists $seen $key]} {
+            error "line $line repeats the row of line [dict get $seen $key] ([describe $columns $key])"
+        }
+        if {![dict exists $want $key]} {
+            error "line $line: [describe $columns $key] is no row of $what"
+        }
+        dict set seen $key $line
+    }
+    set missing [lmap key $wanted {
+        if {[dict exists $seen $key]} continue
+        describe $columns $key
+    }]
+    if {[llength $missing]} {
+        error "[llength $missing] of the [llength $wanted] rows of $what [expr {[llength $missing] == 1 ? "is" : "are"}] missing: [join $missing {; }]"
+    }
+}
+
 # Median of a list of numbers
 proc ::gopad::check::median {values} {
     set n [llength $values]

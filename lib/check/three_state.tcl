@@ -41,32 +41,9 @@ proc ::gopad::check::three_state::expected {grid} {
 # Demand exactly one row for each disable edge of the grid
 #   rows: rows with their numbers read; gridname names the grid in messages
 proc ::gopad::check::three_state::complete {rows grid gridname} {
-    set wanted [dict create]
-    foreach {level drive load} [expected $grid] {
-        dict set wanted [list $level $drive $load] 1
-    }
-    set seen [dict create]
-    foreach row $rows {
-        set key [list [dict get $row level] [dict get $row drive] [dict get $row load_pf]]
-        set line [dict get $row line]
-        if {[dict exists $seen $key]} {
-            error "line $line repeats the edge of line [dict get $seen $key] (level [lindex $key 0], drive [lindex $key 1], [::gopad::check::num [lindex $key 2]] pF)"
-        }
-        if {![dict exists $wanted $key]} {
-            error "line $line: level [lindex $key 0], drive [lindex $key 1], [::gopad::check::num [lindex $key 2]] pF is no disable edge of grid $gridname (drives 0 to [expr {[llength [dict get $grid drive_pf]] - 1}], loads [join [dict get $grid load_pf] {, }] pF, levels high and low)"
-        }
-        dict set seen $key $line
-    }
-    set missing {}
-    dict for {key -} $wanted {
-        if {![dict exists $seen $key]} {
-            lassign $key level drive load
-            lappend missing "level $level, drive $drive, [::gopad::check::num $load] pF"
-        }
-    }
-    if {[llength $missing]} {
-        error "[llength $missing] of the [dict size $wanted] disable edges of grid $gridname have no row: [join $missing {; }]"
-    }
+    set wanted [lmap {level drive load} [expected $grid] {list $level $drive $load}]
+    ::gopad::check::complete $rows {level drive load_pf} $wanted "grid $gridname's disable edges\
+        (levels high and low, drives 0 to [expr {[llength [dict get $grid drive_pf]] - 1}], loads [join [dict get $grid load_pf] {, }] pF)"
 }
 
 # Judge each disable edge: PAD moves toward the pulled rail once the driver lets go
