@@ -77,13 +77,13 @@ check-three-state:
 
 check-timestep:
 	@for c in $(POINT_CORNER); do \
-	  $(TCLSH) lib/check/timestep.tcl --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/timestep.tsv --report build/report/timestep_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/timestep.tcl --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/timestep.tsv --grid $(GRID) --pad $(PAD) --report build/report/timestep_$$c.md || exit 1; \
 	done
 
 # The merged extracted netlist against the unmerged one at one delay point
 check-merge:
 	@for c in $(POINT_CORNER); do \
-	  $(TCLSH) lib/check/timestep.tcl --against unmerged --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/merge.tsv --report build/report/merge_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/timestep.tcl --against unmerged --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/merge.tsv --grid $(GRID) --pad $(PAD) --report build/report/merge_$$c.md || exit 1; \
 	done
 
 check-sta-load:
@@ -100,7 +100,7 @@ check-unseen:
 # One map point against the same point at a 10 ps step
 check-map-timestep:
 	@for c in $(MAP_CORNERS); do \
-	  $(TCLSH) lib/check/timestep.tcl --against map --delay $(RESULTS)/$$c/map.tsv --timestep $(RESULTS)/$$c/map_timestep.tsv --report build/report/map_timestep_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/timestep.tcl --against map --delay $(RESULTS)/$$c/map.tsv --timestep $(RESULTS)/$$c/map_timestep.tsv --grid $(GRID) --pad $(PAD) --report build/report/map_timestep_$$c.md || exit 1; \
 	done
 
 # The map file at its nominal point against the delay bench at the same load

@@ -118,7 +118,11 @@ proc ::gopad::check::complete {rows columns wanted what} {
         describe $columns $key
     }]
     if {[llength $missing]} {
-        error "[llength $missing] of the [llength $wanted] rows of $what [expr {[llength $missing] == 1 ? "is" : "are"}] missing: [join $missing {; }]"
+        set listed [lrange $missing 0 5]
+        if {[llength $missing] > 6} {
+            lappend listed "and [expr {[llength $missing] - 6}] more"
+        }
+        error "[llength $missing] of the [llength $wanted] rows of $what [expr {[llength $missing] == 1 ? "is" : "are"}] missing: [join $listed {; }]"
     }
 }
 
