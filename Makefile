@@ -94,7 +94,7 @@ check-sta-load:
 # The map at points that no grid holds, against their own transients
 check-unseen:
 	@for c in $(MAP_CORNERS); do \
-	  $(TCLSH) lib/check/unseen.tcl --map build/map/$(CELL)__$$c.map --direct $(RESULTS)/$$c/unseen.tsv --report build/report/unseen_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/unseen.tcl --map build/map/$(CELL)__$$c.map --direct $(RESULTS)/$$c/unseen.tsv --grid $(GRID) --report build/report/unseen_$$c.md || exit 1; \
 	done
 
 # One map point against the same point at a 10 ps step
@@ -106,7 +106,7 @@ check-map-timestep:
 # The map file at its nominal point against the delay bench at the same load
 check-map-bench:
 	@for c in $(MAP_CORNERS); do \
-	  $(TCLSH) lib/check/unseen.tcl --against delay_bench --map build/map/$(CELL)__$$c.map --direct $(RESULTS)/$$c/map_delay_bench.tsv --report build/report/map_bench_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/unseen.tcl --against delay_bench --map build/map/$(CELL)__$$c.map --direct $(RESULTS)/$$c/map_delay_bench.tsv --grid $(GRID) --report build/report/map_bench_$$c.md || exit 1; \
 	done
 
 check-arcs:

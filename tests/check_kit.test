@@ -225,6 +225,16 @@ proc run_kit {ours {limit 25} {netlist plain}} {
     return [list $status $output $text [csv_lines $csv] [csv_lines "[file rootname $report]_capacitance.csv"]]
 }
 
+test check_kit-limits-1 {a reference_extracted_pct of Inf or 0x64 fails, never a bound of inf% or 100%} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    lmap value {Inf 0x64} {
+        set report [::check_test::path kit.md]
+        lassign [::check_test::run kit --liberty $ours --kit $::check_test::kit --report $report \
+            --limits [::check_test::limits 25 $value] --netlist extracted] status output
+        list $status [regexp "reference_extracted_pct: '$value' is not a plain decimal number" $output] [file exists $report]
+    }
+} -result {{2 1 0} {2 1 0}}
+
 test check_kit-run-1 {our grid equal to the kit's passes with no error, offset stated} -body {
     set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
     lassign [run_kit $ours] status output text rows

@@ -9,6 +9,7 @@ set cases [file join $root tests cases unseen]
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_unseen_[pid]]
 set map [::gopad::map::read [file join $cases gpiov2.map]]
 set limits {arc_error_pct 5.0 arc_error_ps 2.0}
+set grid_options [list --grid small --corners [file join $cases corners.tcl]]
 
 # The map with every value times factor
 proc scaled {map factor} {
@@ -78,7 +79,7 @@ proc write_rows {name rows} {
 # Run main in this interpreter: {status last-line}
 proc run_main {args} {
     set report [file join $::scratch report.md]
-    set status [::gopad::check::unseen::main [list {*}$args --report $report]]
+    set status [::gopad::check::unseen::main [list {*}$args {*}$::grid_options --report $report]]
     set f [open $report r]
     set text [read $f]
     close $f
@@ -184,7 +185,7 @@ test unseen-3.3 {a missing column} -body {
 
 test unseen-3.4 {a value that is not a number} -body {
     garbled non_number.tsv
-} -result {1 {non_number.tsv: line 4: delay_ns 'fast' is not a number}}
+} -result {1 {non_number.tsv: line 4 column delay_ns: 'fast' is not a plain decimal number}}
 
 test unseen-3.5 {a repeated point, arc and edge} -body {
     garbled repeated.tsv
@@ -256,7 +257,7 @@ puts "unseen: report"
 test unseen-4.1 {a table that passes, with a 4% value above the interpolation share} -body {
     set report [file join $scratch report.md]
     set code [::gopad::check::unseen::main [list --map [file join $cases gpiov2.map] \
-        --direct [file join $cases direct_pass.tsv] --report $report]]
+        --direct [file join $cases direct_pass.tsv] --report $report {*}$grid_options]]
     set f [open $report r]
     set text [read $f]
     close $f
@@ -270,7 +271,7 @@ test unseen-4.2 {worst delay and worst transition, each with its point, and a sh
     set file [write_rows within.tsv [concat [rows_at $map u1 $u1 {{oe_pad_enable fall transition_ns} {relative -2.9}}] \
         [rows_at $map u2 {6 -7 20} {{oe_pad_disable rise delay_ns} {relative 1.5}}]]]
     set report [file join $scratch report.md]
-    set code [::gopad::check::unseen::main [list --map [file join $cases gpiov2.map] --direct $file --report $report]]
+    set code [::gopad::check::unseen::main [list --map [file join $cases gpiov2.map] --direct $file --report $report {*}$grid_options]]
     set f [open $report r]
     set text [read $f]
     close $f
@@ -287,7 +288,8 @@ proc command {direct args} {
     set report [file join $::scratch unseen_tt.md]
     set status 0
     if {[catch {exec [info nameofexecutable] [file join $::root lib check unseen.tcl] \
-            --map [file join $::cases gpiov2.map] --direct [file join $::cases $direct] --report $report {*}$args 2>@1} output options]} {
+            --map [file join $::cases gpiov2.map] --direct [file join $::cases $direct] --report $report \
+            {*}$::grid_options {*}$args 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] 2]
     }
     set last ""
@@ -326,6 +328,87 @@ test unseen-3.18 {a point without one of its rows, while another point has it} -
     set rows [lmap row $rows {dict set row line [incr n]}]
     ::gopad::check::unseen::compare $map $rows $limits
 } -returnCodes error -result {point u2 (line 9) has no oe_pad_disable fall row}
+
+puts "unseen: the limits, read strictly"
+
+test unseen-7.1 {a limit of Inf, 0x64, 0 or a padded number fails, never a bound of inf% or 100%} -body {
+    file mkdir $scratch
+    set i 0
+    set result [lmap {key value} {arc_error_pct Inf arc_error_pct 0x64 arc_error_ps 0 arc_error_pct {" 5"}} {
+        set file [file join $scratch limits[incr i].toml]
+        set f [open $file w]
+        puts $f "\[limits\]"
+        foreach {k v} {arc_error_pct 5 arc_error_ps 2} {
+            if {$k eq $key} {
+                set v $value
+            }
+            puts $f "$k = $v"
+        }
+        close $f
+        set code [catch {run_main --map [file join $cases gpiov2.map] --direct [file join $cases direct_pass.tsv] \
+            --limits $file} message]
+        list $code [string map [list "$scratch/" ""] $message]
+    }]
+    file delete -force $scratch
+    set result
+} -result {{1 {limits file limits1.toml line 2: arc_error_pct: 'Inf' is not a plain decimal number}} {1 {limits file limits2.toml line 2: arc_error_pct: '0x64' is not a plain decimal number}} {1 {limits file limits3.toml line 3: arc_error_ps: '0' must be greater than zero}} {1 {limits file limits4.toml line 2: arc_error_pct: '" 5"' is not a plain decimal number}}}
+
+puts "unseen: the map and the points of the grid"
+
+test unseen-8.1 {the grid's points: its unseen points, or the middle load at nominal supply} -body {
+    set ci [::gopad::check::grid ci]
+    list [::gopad::check::unseen::grid_points $ci unseen] [::gopad::check::unseen::grid_points $ci delay_bench]
+} -result {{u1 {6.5 4.0 15.0} u2 {-6.0 7.5 8.0} u3 {3.0 -7.0 22.0} u4 {-3.5 -2.5 9.5}} {delay_bench {0.0 0.0 12.0}}}
+
+test unseen-8.2 {a map cut after 18 points, at the boundary of a VDDIO plane, fails on its axes} -body {
+    file mkdir $scratch
+    set lines [split [::tcltest::viewFile [file join $cases gpiov2.map]] \n]
+    set f [open [file join $scratch cut.map] w]
+    puts $f [join [lrange $lines 0 18] \n]
+    close $f
+    set code [catch {run_main --map [file join $scratch cut.map] --direct [file join $cases direct_pass.tsv]} message]
+    file delete -force $scratch
+    list $code [string map [list "$scratch/" ""] $message]
+} -result {1 {the map cut.map has vddio_droop_pct -10, 0, and grid small's map has -10, 0, 10}}
+
+test unseen-8.3 {the same cut map read alone is a valid smaller grid, which is why the check needs the grid} -body {
+    set lines [split [::tcltest::viewFile [file join $cases gpiov2.map]] \n]
+    set cut [::gopad::map::parse "[join [lrange $lines 0 18] \n]\n" cut.map]
+    lmap axis $::gopad::map::axes {llength [dict get $cut axis $axis]}
+} -result {2 3 3}
+
+test unseen-8.4 {a grid point without its rows fails} -body {
+    set file [write_rows u1.tsv [rows_at $map u1 $u1]]
+    set code [catch {run_main --map [file join $cases gpiov2.map] --direct $file} message]
+    file delete -force $scratch
+    list $code [string map [list "$scratch/" ""] $message]
+} -result {1 {u1.tsv: grid small's point u2 (vddio_droop_pct 6, vccd_droop_pct -7, load_pf 20) has no row}}
+
+test unseen-8.5 {a point that the grid does not hold, or holds elsewhere, fails} -body {
+    set extra [write_rows extra.tsv [concat [rows_at $map u1 $u1] [rows_at $map u2 {6 -7 20}] [rows_at $map u3 {3 4 25}]]]
+    set moved [write_rows moved.tsv [concat [rows_at $map u1 {-4 3 8.5}] [rows_at $map u2 {6 -7 20}]]]
+    set result [lmap file [list $extra $moved] {
+        catch {run_main --map [file join $cases gpiov2.map] --direct $file} message
+        string map [list "$scratch/" ""] $message
+    }]
+    file delete -force $scratch
+    set result
+} -result {{extra.tsv: line 14: point u3 is no point of grid small (its points: u1, u2)} {moved.tsv: line 2: point u1 has load_pf 8.5, grid small places it at 8}}
+
+test unseen-8.6 {the delay bench's point must be the grid's middle load at nominal supply} -body {
+    set file [write_rows bench.tsv [rows_at $map delay_bench {0 0 5}]]
+    set code [catch {run_main --map [file join $cases gpiov2.map] --direct $file --against delay_bench} message]
+    file delete -force $scratch
+    list $code [string map [list "$scratch/" ""] $message]
+} -result {1 {bench.tsv: line 2: point delay_bench has load_pf 5, grid small places it at 12}}
+
+test unseen-8.7 {no grid or an unknown grid fails} -body {
+    set a [catch {::gopad::check::unseen::main [list --map [file join $cases gpiov2.map] --direct [file join $cases direct_pass.tsv] \
+        --report [file join $scratch r.md]]} m1]
+    set b [catch {::gopad::check::unseen::main [list --map [file join $cases gpiov2.map] --direct [file join $cases direct_pass.tsv] \
+        --report [file join $scratch r.md] --grid nokit]} m2]
+    list $a $m1 $b $m2
+} -result {1 {missing option(s): --grid} 1 {unknown grid 'nokit' (corners.tcl has ci, full)}}
 
 puts "unseen: the delay bench at a grid point"
 

@@ -32,16 +32,28 @@ proc ::gopad::check::limit {file key} {
     return [::gopad::read::limit $file $key]
 }
 
-# Grid of corners.tcl by name
-proc ::gopad::check::grid {name} {
+# Grid by name, from corners.tcl or from another file of its form
+#
+# The file is read in an interpreter of its own, so that a second file of
+# grids leaves the project's own untouched.
+proc ::gopad::check::grid {name {file {}}} {
     variable root
-    if {![info exists ::gopad::grids]} {
-        source [file join $root corners.tcl]
+    if {$file eq ""} {
+        set file [file join $root corners.tcl]
     }
-    if {![dict exists $::gopad::grids $name]} {
-        error "unknown grid '$name' (corners.tcl has [join [dict keys $::gopad::grids] {, }])"
+    if {![file exists $file]} {
+        error "file of grids $file does not exist"
     }
-    return [dict get $::gopad::grids $name]
+    set reader [interp create]
+    set status [catch {$reader eval [list namespace eval ::gopad {}] \; [list source $file] \; {set ::gopad::grids}} grids]
+    interp delete $reader
+    if {$status} {
+        error "$file cannot be read: $grids"
+    }
+    if {![dict exists $grids $name]} {
+        error "unknown grid '$name' ([file tail $file] has [join [dict keys $grids] {, }])"
+    }
+    return [dict get $grids $name]
 }
 
 # Pad description by short name (pads/NAME.tcl) or by the path of its file

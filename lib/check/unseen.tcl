@@ -18,6 +18,16 @@ namespace eval ::gopad::check::unseen {
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] .. map.tcl]
 
+# Direct rows with their supplies, load and times read by the strict reader
+proc ::gopad::check::unseen::numbers {rows} {
+    return [lmap row $rows {
+        foreach column {vddio_droop_pct vccd_droop_pct load_pf delay_ns transition_ns} {
+            dict set row $column [::gopad::read::number [dict get $row $column] "line [dict get $row line] column $column"]
+        }
+        set row
+    }]
+}
+
 # Check the direct rows and group them by point
 #   Returns a dict: point -> {line, vddio_droop_pct, vccd_droop_pct, load_pf}
 proc ::gopad::check::unseen::points {rows} {
@@ -28,16 +38,11 @@ proc ::gopad::check::unseen::points {rows} {
     }
     set points [dict create]
     set seen [dict create]
-    foreach row $rows {
+    foreach row [numbers $rows] {
         set line [dict get $row line]
         set name [dict get $row point]
         if {$name eq ""} {
             error "line $line: the point has no name"
-        }
-        foreach column {vddio_droop_pct vccd_droop_pct load_pf delay_ns transition_ns} {
-            if {![::gopad::map::is_number [dict get $row $column]]} {
-                error "line $line: $column '[dict get $row $column]' is not a number"
-            }
         }
         set arc [dict get $row arc]
         set edge [dict get $row edge]
@@ -116,11 +121,73 @@ proc ::gopad::check::unseen::points {rows} {
     return $points
 }
 
+# Points that the grid holds for a comparison: name -> {vddio_droop_pct vccd_droop_pct load_pf}
+#   unseen: the grid's unseen points; delay_bench: the middle load at nominal supply, as the
+#   build runs the delay bench beside the map
+proc ::gopad::check::unseen::grid_points {grid against} {
+    if {![dict exists $grid map]} {
+        error "the grid has no map"
+    }
+    set map [dict get $grid map]
+    if {$against eq "delay_bench"} {
+        set loads [dict get $map load_pf]
+        set load [lindex $loads [expr {[llength $loads] / 2}]]
+        return [dict create delay_bench [list 0.0 0.0 [::gopad::read::number $load "grid load_pf"]]]
+    }
+    set points [dict create]
+    dict for {name point} [dict get $map unseen] {
+        dict set points $name [lmap axis $::gopad::map::axes {
+            ::gopad::read::number [dict get $point $axis] "grid unseen point $name $axis"
+        }]
+    }
+    return $points
+}
+
+# Demand that the map's axes are exactly the grid's
+proc ::gopad::check::unseen::grid_axes {map grid gridname} {
+    foreach axis $::gopad::map::axes {
+        set want [lmap value [dict get $grid map $axis] {::gopad::read::number $value "grid $gridname $axis"}]
+        set have [dict get $map axis $axis]
+        set same [expr {[llength $want] == [llength $have]}]
+        foreach a $want b $have {
+            if {$same && abs($a - $b) > $::gopad::table::tolerance * max(abs($a), abs($b))} {
+                set same 0
+            }
+        }
+        if {!$same} {
+            error "the map [dict get $map where] has $axis [join [lmap x $have {::gopad::check::num $x 10}] {, }],\
+                and grid $gridname's map has [join [lmap x $want {::gopad::check::num $x 10}] {, }]"
+        }
+    }
+}
+
+# Demand that the direct rows hold exactly the grid's points, each where the grid places it
+proc ::gopad::check::unseen::grid_rows {points wanted gridname} {
+    dict for {name place} $wanted {
+        if {![dict exists $points $name]} {
+            error "grid $gridname's point $name ([join [lmap axis $::gopad::map::axes x $place {format "%s %s" $axis [::gopad::check::num $x 10]}] {, }]) has no row"
+        }
+        set point [dict get $points $name]
+        foreach axis $::gopad::map::axes x $place {
+            set y [dict get $point $axis]
+            if {abs($x - $y) > $::gopad::table::tolerance * max(abs($x), abs($y))} {
+                error "line [dict get $point line]: point $name has $axis [::gopad::check::num $y 10], grid $gridname places it at [::gopad::check::num $x 10]"
+            }
+        }
+    }
+    dict for {name point} $points {
+        if {![dict exists $wanted $name]} {
+            error "line [dict get $point line]: point $name is no point of grid $gridname (its points: [join [dict keys $wanted] {, }])"
+        }
+    }
+}
+
 # Compare the map with the direct runs
 #   limits is a dict of arc_error_pct and arc_error_ps. Returns a list of
 #   dicts: point, vddio_droop_pct, vccd_droop_pct, load_pf, arc, edge, kind,
 #   map, direct, error_ps, error_pct, allowed_ps, ratio, ok.
 proc ::gopad::check::unseen::compare {map rows limits {grid refuse}} {
+    set rows [numbers $rows]
     set points [points $rows]
     set where [dict get $map where]
     set pct [dict get $limits arc_error_pct]
@@ -212,8 +279,8 @@ proc ::gopad::check::unseen::main {argv} {
     variable columns
     variable interpolation_pct
     variable kinds
-    set opts [::gopad::check::options $argv {map direct report limits against}]
-    ::gopad::check::require $opts {map direct report}
+    set opts [::gopad::check::options $argv {map direct report limits against grid corners}]
+    ::gopad::check::require $opts {map direct report grid}
     set against [expr {[dict exists $opts against] ? [dict get $opts against] : "unseen"}]
     if {![dict exists $kinds $against]} {
         error "--against must be [join [dict keys $kinds] { or }], not '$against'"
@@ -232,18 +299,25 @@ proc ::gopad::check::unseen::main {argv} {
             dict set limits $key [::gopad::check::limit $limits_file $key]
         }
     }
+    set gridname [dict get $opts grid]
+    set grid [::gopad::check::grid $gridname [expr {[dict exists $opts corners] ? [dict get $opts corners] : ""}]]
+    set wanted [grid_points $grid $against]
     set map [::gopad::map::read [dict get $opts map]]
+    grid_axes $map $grid $gridname
     set direct [dict get $opts direct]
     set rows [::gopad::check::read_tsv $direct $columns]
-    if {[catch {compare $map $rows $limits [dict get $kind grid]} results]} {
-        error "$direct: $results"
+    if {[catch {
+        set results [compare $map $rows $limits [dict get $kind grid]]
+        grid_rows [points $rows] $wanted $gridname
+    } message]} {
+        error "$direct: $message"
     }
 
     # Table of every value
     set pct [dict get $limits arc_error_pct]
     set ps [dict get $limits arc_error_ps]
     set lines [list "# [dict get $kind title]" "" \
-        "Each delay and transition of [dict get $opts map], looked up at the points of $direct, against the run of the same point. A value passes within [::gopad::check::num $pct]% of the run's value or [::gopad::check::num $ps] ps, whichever is larger." "" \
+        "Each delay and transition of [dict get $opts map], looked up at the points of $direct, against the run of the same point. The map's axes are grid $gridname's, and the points are [join [dict keys $wanted] {, }], each with every edge of every arc. A value passes within [::gopad::check::num $pct]% of the run's value or [::gopad::check::num $ps] ps, whichever is larger." "" \
         "| point | VDDIO droop (%) | VCCD droop (%) | load (pF) | arc | edge | quantity | map (ns) | direct (ns) | error (ps) | error (%) | result |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     set misses 0
