@@ -67,7 +67,7 @@ check-kit:
 check-capacitance:
 	@for c in $(CORNERS); do \
 	  $(TCLSH) lib/check/capacitance.tcl --liberty build/liberty/$(CELL)__$$c.lib \
-	    --direct $(RESULTS)/$$c/capacitance.tsv --report build/report/capacitance_$$c.md || exit 1; \
+	    --direct $(RESULTS)/$$c/capacitance.tsv --pad $(PAD) --report build/report/capacitance_$$c.md || exit 1; \
 	done
 
 check-three-state:

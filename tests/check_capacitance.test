@@ -89,8 +89,53 @@ proc cap_direct {rows {drop {}}} {
     return [cap_table $table]
 }
 
+# Pad description of the pins that a case's Liberty and result table hold
+#
+# Most cases here judge a few pins, and the check takes its pin set from a pad
+# description, so each run gets one of exactly those pins unless it names its
+# own. A pin with Liberty values or rows of case switching or buffer_on is
+# capacitive (PAD of class pad, the others of class data); a pin seen only in
+# other rows, such as the PAD buffer_off pairs that cap_direct adds, is of
+# class analog, which no capacitance bench measures.
+proc case_pad {liberty direct} {
+    set capacitive {}
+    set others {}
+    if {![catch {::gopad::check::read_liberty $liberty} library]} {
+        dict for {pin attributes} [dict get $library pins] {
+            if {[dict exists $attributes rise_capacitance] || [dict exists $attributes fall_capacitance]} {
+                lappend capacitive $pin
+            }
+        }
+    }
+    if {[file exists $direct]} {
+        foreach line [lrange [split [string trim [::tcltest::viewFile $direct]] \n] 1 end] {
+            lassign [split $line \t] pin edge case
+            if {$case in {switching buffer_on}} {
+                lappend capacitive $pin
+            } else {
+                lappend others $pin
+            }
+        }
+    }
+    set file [::check_test::path pad.tcl]
+    set name [file rootname [file tail $file]]
+    set lines [list "set ::gopad::pads::$name \{" "    cell sky130_fd_io__top_gpiov2" "    pins \{"]
+    foreach pin [lsort -unique [concat $capacitive $others]] {
+        set class [expr {$pin ni $capacitive ? "analog" : $pin eq "PAD" ? "pad" : "data"}]
+        lappend lines "        [list $pin] \{class $class\}"
+    }
+    lappend lines "    \}" "\}"
+    set f [open $file w]
+    puts $f [join $lines \n]
+    close $f
+    return $file
+}
+
 # Run the check: {status output report}
 proc run_cap {liberty direct args} {
+    if {"--pad" ni $args} {
+        lappend args --pad [case_pad $liberty $direct]
+    }
     set report [::check_test::path capacitance.md]
     lassign [::check_test::run capacitance --liberty $liberty --direct $direct --report $report {*}$args] \
         status output
@@ -407,12 +452,12 @@ test check_capacitance-cases-6 {a core pin without held rows fails} -body {
         [cap_direct {OUT rise switching 0.030 OUT fall switching 0.030
                      SLOW rise switching 0.005 SLOW fall switching 0.005} {{SLOW * held *}}]] status output text
     list $status [errors_of $text] [regexp {Result: FAIL} $text]
-} -result {1 {{- pin SLOW rise, case held: no rows, though the pin has rows of case switching} {- pin SLOW fall, case held: no rows, though the pin has rows of case switching}} 1}
+} -result {1 {{- pin SLOW rise, case held: no rows in the result table} {- pin SLOW fall, case held: no rows in the result table}} 1}
 
 test check_capacitance-cases-7 {PAD without buffer_off rows fails} -body {
     lassign [reported_run {} {{PAD * buffer_off *}}] status output text
     list $status [errors_of $text]
-} -result {1 {{- pin PAD rise, case buffer_off: no rows, though the pin has rows of case buffer_on} {- pin PAD fall, case buffer_off: no rows, though the pin has rows of case buffer_on} {- the result table holds no buffer_off pair of gate and direct rows}}}
+} -result {1 {{- pin PAD rise, case buffer_off: no rows in the result table} {- pin PAD fall, case buffer_off: no rows in the result table} {- the result table holds no buffer_off pair of gate and direct rows}}}
 
 test check_capacitance-cases-8 {a result table without any held rows fails} -body {
     # PAD alone, so that no core pin asks for held rows and the file's own count is the only error
@@ -467,8 +512,8 @@ test check_capacitance-input-4 {a direct or gate value that is not a number fail
     lassign [run_cap [file join $cases cap_pf.lib] [cap_direct {OUT rise switching 0.03x}]] one first
     lassign [run_cap [file join $cases cap_pf.lib] [cap_direct {OUT rise switching 0.030 OUT rise held {0.02O 0.020}}]] \
         two second
-    list $one [regexp {line 2: capacitance_pf '0.03x' is not a positive number} $first] \
-        $two [regexp {line 3: capacitance_pf '0.02O' is not a positive number} $second]
+    list $one [regexp {line 2 column capacitance_pf: '0.03x' is not a plain decimal number} $first] \
+        $two [regexp {line 3 column capacitance_pf: '0.02O' is not a plain decimal number} $second]
 } -result {2 1 2 1}
 
 test check_capacitance-input-5 {a result table without the capacitance column fails} -body {
@@ -532,13 +577,106 @@ test check_capacitance-input-13 {a pin with one edge, or with capacitance alone,
 } -result {2 1 2 1}
 
 test check_capacitance-input-14 {a missing option fails} -body {
-    ::check_test::run capacitance --liberty x.lib --report r.md
+    ::check_test::run capacitance --liberty x.lib --report r.md --pad gpiov2
 } -result {2 {capacitance check: error: missing option(s): --direct}}
 
 test check_capacitance-input-15 {an unknown option fails} -body {
     lassign [::check_test::run capacitance --liberty x.lib --direct y.tsv --report r.md --bound 5] status output
     list $status [regexp {unknown option '--bound'} $output]
 } -result {2 1}
+
+test check_capacitance-input-16 {a capacitance of Inf, 1e400, a padded number, 0 or -0.005 fails with its line} -body {
+    lmap value {Inf 1e400 {0.00518 } 0 -0.005} {
+        lassign [run_cap [file join $cases cap_pf.lib] [cap_direct [list OUT rise switching $value]]] status output
+        list $status [regsub {error: \S+/[0-9]+_} [lindex [split [string trim $output] \n] end] {error: 000_}]
+    }
+} -result {{2 {capacitance check: error: 000_capacitance.tsv line 2 column capacitance_pf: 'Inf' is not a plain decimal number}} {2 {capacitance check: error: 000_capacitance.tsv line 2 column capacitance_pf: '1e400' overflows to infinity}} {2 {capacitance check: error: 000_capacitance.tsv line 2 column capacitance_pf: '0.00518 ' is not a plain decimal number}} {2 {capacitance check: error: 000_capacitance.tsv line 2 column capacitance_pf: '0' must be greater than zero}} {2 {capacitance check: error: 000_capacitance.tsv line 2 column capacitance_pf: '-0.005' must be greater than zero}}}
+
+test check_capacitance-input-17 {a Liberty capacitance of Inf or 0x5 fails with its file and line} -body {
+    lmap value {Inf 0x5} {
+        lassign [run_cap [cap_liberty [list OUT [list rise_capacitance $value fall_capacitance 30]] ff] \
+            [cap_direct {OUT rise switching 0.030 OUT fall switching 0.030}]] status output
+        list $status [regsub {error: \S+/[0-9]+_} [lindex [split [string trim $output] \n] end] {error: 000_}]
+    }
+} -result {{2 {capacitance check: error: 000_cap.lib line 7: pin OUT rise_capacitance: 'Inf' is not a plain decimal number}} {2 {capacitance check: error: 000_cap.lib line 7: pin OUT rise_capacitance: '0x5' is not a plain decimal number}}}
+
+puts "check_capacitance: every capacitive pin of the pad description"
+
+set gpiov2 [::gopad::check::pad gpiov2]
+
+# Liberty and result table of every capacitive pin of gpiov2 but those in leave, each passing
+proc whole_pad {leave} {
+    set pins [::gopad::check::capacitance::pad_pins $::gpiov2]
+    set liberty {}
+    set rows {}
+    foreach pin [dict get $pins core] {
+        if {$pin in $leave} continue
+        lappend liberty $pin {rise_capacitance 30 fall_capacitance 30}
+        lappend rows $pin rise switching 0.030 $pin fall switching 0.030
+    }
+    foreach pin [dict get $pins pad] {
+        if {$pin in $leave} continue
+        lappend liberty $pin {rise_capacitance 1100 fall_capacitance 1100}
+        lappend rows $pin rise buffer_on 1.1 $pin fall buffer_on 1.1
+    }
+    return [list [cap_liberty $liberty ff] [cap_direct $rows]]
+}
+
+# Result table of every capacitive pin of gpiov2 but the rows of one pin
+proc whole_pad_without_rows {pin} {
+    lassign [whole_pad {}] - direct
+    set lines [split [string trim [::tcltest::viewFile $direct]] \n]
+    set kept [lsearch -all -inline -not -glob $lines "$pin\t*"]
+    return [::check_test::write capacitance.tsv "[join $kept \n]\n"]
+}
+
+test check_capacitance-pad-1 {gpiov2 has 19 core pins and PAD} -body {
+    set pins [::gopad::check::capacitance::pad_pins $gpiov2]
+    list [llength [dict get $pins core]] [dict get $pins pad] [join [lrange [dict get $pins core] 0 2]]
+} -result {19 PAD {OUT OE_N DM[2]}}
+
+test check_capacitance-pad-2 {every pin of gpiov2 in the Liberty and the table passes} -body {
+    lassign [run_cap {*}[whole_pad {}] --pad gpiov2] status output text
+    list $status [regexp {0 of 40 Liberty values miss the bound.} $text] [regexp {0 of 40 reported values miss the bound.} $text]
+} -result {0 1 1}
+
+test check_capacitance-pad-3 {a core pin missing from both the Liberty and the table fails} -body {
+    lassign [run_cap {*}[whole_pad {VTRIP_SEL}] --pad gpiov2] status output text
+    list $status [errors_of $text] [regexp {Result: FAIL} $text]
+} -result {1 {{- pin VTRIP_SEL rise, case switching: no rows in the result table} {- pin VTRIP_SEL fall, case switching: no rows in the result table} {- pin VTRIP_SEL rise, case held: no rows in the result table} {- pin VTRIP_SEL fall, case held: no rows in the result table} {- pin VTRIP_SEL of the pad has no rise_capacitance and fall_capacitance in the Liberty, and it is not listed as left out}} 1}
+
+test check_capacitance-pad-4 {PAD missing from both fails, and a left-out pin still needs its rows} -body {
+    lassign [run_cap {*}[whole_pad {PAD}] --pad gpiov2] status output text
+    lassign [whole_pad {SLOW}] liberty
+    lassign [whole_pad {}] - direct
+    lassign [run_cap $liberty $direct --pad gpiov2 --left_out SLOW] left
+    lassign [run_cap $liberty [whole_pad_without_rows SLOW] --pad gpiov2 --left_out SLOW] gone - gone_text
+    list $status [lrange [errors_of $text] 0 1] $left $gone [llength [errors_of $gone_text]]
+} -result {1 {{- pin PAD rise, case buffer_on: no rows in the result table} {- pin PAD fall, case buffer_on: no rows in the result table}} 0 1 4}
+
+test check_capacitance-pad-5 {a pin that the pad description does not hold fails} -body {
+    lassign [whole_pad {}] liberty
+    set rows {}
+    foreach pin [dict get [::gopad::check::capacitance::pad_pins $gpiov2] core] {
+        lappend rows $pin rise switching 0.030 $pin fall switching 0.030
+    }
+    lappend rows PAD rise buffer_on 1.1 PAD fall buffer_on 1.1 NOKIT rise switching 0.030 NOKIT fall switching 0.030
+    lassign [run_cap $liberty [cap_direct $rows] --pad gpiov2] status output text
+    list $status [lsearch -all -inline [errors_of $text] {*NOKIT is no pin*}]
+} -result {1 {{- pin NOKIT is no pin of the pad description of sky130_fd_io__top_gpiov2}}}
+
+test check_capacitance-pad-6 {a Liberty of another cell than the pad description's fails} -body {
+    lassign [whole_pad {}] liberty direct
+    set other [::check_test::write other.lib [string map {sky130_fd_io__top_gpiov2 sky130_fd_io__top_nokit} [::tcltest::viewFile $liberty]]]
+    lassign [run_cap $other $direct --pad gpiov2] status output
+    list $status [regexp {holds cell sky130_fd_io__top_nokit, the pad description gpiov2 is of sky130_fd_io__top_gpiov2} $output]
+} -result {2 1}
+
+test check_capacitance-pad-7 {no pad description or an unknown one fails} -body {
+    lassign [whole_pad {}] liberty direct
+    list [lindex [::check_test::run capacitance --liberty $liberty --direct $direct --report [::check_test::path r.md]] 1] \
+        [lindex [::check_test::run capacitance --liberty $liberty --direct $direct --report [::check_test::path r.md] --pad nokit] 1]
+} -match glob -result {{capacitance check: error: missing option(s): --pad} {capacitance check: error: no pad description 'nokit' (*/pads/nokit.tcl does not exist)}}
 
 ::check_test::cleanup
 cleanupTests

@@ -9,6 +9,7 @@ namespace eval ::gopad::check::capacitance {
 }
 
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] .. bench.tcl]
 
 # Liberty pin capacitances in pF
 #
@@ -34,12 +35,9 @@ proc ::gopad::check::capacitance::liberty_values {library} {
         if {[llength $present] == 1} {
             error "$file: pin $pin has $present but not the other edge"
         }
+        # The Liberty reader has read each value strictly, with its file and line
         foreach edge {rise fall} {
-            set value [dict get $attributes ${edge}_capacitance]
-            if {![string is double -strict $value] || $value < 0} {
-                error "$file: pin $pin ${edge}_capacitance '$value' is not a number of at least 0"
-            }
-            dict set result $pin $edge [expr {$value * $scale}]
+            dict set result $pin $edge [expr {[dict get $attributes ${edge}_capacitance] * $scale}]
         }
     }
     return $result
@@ -61,7 +59,7 @@ proc ::gopad::check::capacitance::table_values {file} {
         set edge [dict get $row edge]
         set case [dict get $row case]
         set method [dict get $row method]
-        set value [dict get $row capacitance_pf]
+        set value [::gopad::read::number [dict get $row capacitance_pf] "$file line $line column capacitance_pf" -positive]
         if {$edge ni {rise fall}} {
             error "$file line $line: edge '$edge' is neither rise nor fall"
         }
@@ -70,9 +68,6 @@ proc ::gopad::check::capacitance::table_values {file} {
         }
         if {$method ni {gate direct}} {
             error "$file line $line: method '$method' is neither gate nor direct"
-        }
-        if {![string is double -strict $value] || $value <= 0} {
-            error "$file line $line: capacitance_pf '$value' is not a positive number"
         }
         if {[dict exists $result $pin $case $method $edge]} {
             error "$file line $line: a second $method row for $pin $edge, case $case\
@@ -128,16 +123,53 @@ proc ::gopad::check::capacitance::liberty_references {table} {
     return [list $result $ambiguous $errors]
 }
 
+# Capacitive pins of a pad description: {core {PIN ...} pad {PIN ...}}
+#   The bench's own rule picks them: core pins are driven by a gate, PAD is measured alone.
+proc ::gopad::check::capacitance::pad_pins {pad} {
+    return [list core [::gopad::bench::capacitance_pins $pad core] pad [::gopad::bench::capacitance_pins $pad pad]]
+}
+
+# Rows that every pin of a set must have, by case: {case {method ...} ...}
+proc ::gopad::check::capacitance::needed {set} {
+    return [dict get {core {switching direct held {gate direct}} pad {buffer_on direct buffer_off {gate direct}}} $set]
+}
+
 # Compare the Liberty and the reported cases with the direct runs
 #
-# Returns a dict: rows (pin, edge, liberty, direct, run, error_pct,
-# error_pf, bound_pf, ratio, pass), reported (pin, edge, case, gate, direct
-# and the same judgement), errors (messages) and left_out (pins).
-proc ::gopad::check::capacitance::compare {liberty table left_out} {
+# pad is the pad description, whose capacitive pins must each be in the
+# Liberty and have every row that the check reads. Returns a dict: rows (pin,
+# edge, liberty, direct, run, error_pct, error_pf, bound_pf, ratio, pass),
+# reported (pin, edge, case, gate, direct and the same judgement), errors
+# (messages) and left_out (pins).
+proc ::gopad::check::capacitance::compare {liberty table left_out pad} {
     variable cases
     lassign [liberty_references $table] direct ambiguous errors
     set rows {}
     set reported {}
+
+    # Every capacitive pin of the pad, in the Liberty and with every row the check reads
+    #   A lone gate or direct row, and a Liberty value without its direct row, are named below
+    set known [dict keys [dict get $pad pins]]
+    dict for {set pins} [pad_pins $pad] {
+        foreach pin $pins {
+            foreach {case methods} [needed $set] {
+                foreach edge {rise fall} {
+                    set have [lmap method $methods {dict exists $table $pin $case $method $edge}]
+                    if {1 in $have} continue
+                    if {$case in {switching buffer_on} && [dict exists $liberty $pin]} continue
+                    lappend errors "pin $pin $edge, case $case: no rows in the result table"
+                }
+            }
+            if {![dict exists $liberty $pin] && $pin ni $left_out} {
+                lappend errors "pin $pin of the pad has no rise_capacitance and fall_capacitance in the Liberty, and it is not listed as left out"
+            }
+        }
+    }
+    foreach pin [lsort -unique [concat [dict keys $liberty] [dict keys $table]]] {
+        if {$pin ni $known} {
+            lappend errors "pin $pin is no pin of the pad description of [dict get $pad cell]"
+        }
+    }
 
     # Liberty against the direct runs
     foreach pin $left_out {
@@ -184,9 +216,6 @@ proc ::gopad::check::capacitance::compare {liberty table left_out} {
                 } elseif {$reference} {
                     lappend errors "pin $pin $edge, case $case: the direct row (line\
                         [dict get $table $pin $case direct $edge line]) has no gate row"
-                } elseif {[dict exists $table $pin $primary]} {
-                    # Report a missing case once for both methods
-                    lappend errors "pin $pin $edge, case $case: no rows, though the pin has rows of case $primary"
                 }
             }
         }
@@ -286,8 +315,9 @@ proc ::gopad::check::capacitance::report {result liberty_file direct_file} {
 
 # Command
 proc ::gopad::check::capacitance::main {argv} {
-    set opts [::gopad::check::options $argv {liberty direct report left_out}]
-    ::gopad::check::require $opts {liberty direct report}
+    set opts [::gopad::check::options $argv {liberty direct report left_out pad}]
+    ::gopad::check::require $opts {liberty direct report pad}
+    set pad [::gopad::check::pad [dict get $opts pad]]
     set left_out {}
     if {[dict exists $opts left_out]} {
         foreach name [split [dict get $opts left_out] ", "] {
@@ -303,10 +333,13 @@ proc ::gopad::check::capacitance::main {argv} {
 
     puts "capacitance check: reading [dict get $opts liberty]"
     set library [::gopad::check::read_liberty [dict get $opts liberty]]
+    if {[dict get $library cell] ne [dict get $pad cell]} {
+        error "[dict get $opts liberty] holds cell [dict get $library cell], the pad description [dict get $opts pad] is of [dict get $pad cell]"
+    }
     set liberty [liberty_values $library]
     puts "capacitance check: reading [dict get $opts direct]"
     set table [table_values [dict get $opts direct]]
-    set result [compare $liberty $table $left_out]
+    set result [compare $liberty $table $left_out $pad]
     lassign [report $result [dict get $opts liberty] [dict get $opts direct]] pass text
     ::gopad::check::write_file [dict get $opts report] $text
     puts -nonewline $text
