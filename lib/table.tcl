@@ -2,6 +2,8 @@
 namespace eval ::gopad::table {
     # Relative tolerance on axis bounds, as a fraction of the axis magnitude
     variable tolerance 1e-9
+    # Tables already checked, by their text: the checked table
+    variable checked [dict create]
 }
 
 # Build and check a table
@@ -131,7 +133,15 @@ proc ::gopad::table::lookup {table args} {
             lappend point $arg
         }
     }
-    set table [check $table]
+    # Check each table once, as the checks look one table up many times
+    variable checked
+    if {![dict exists $checked $table]} {
+        if {[dict size $checked] >= 1000} {
+            set checked [dict create]
+        }
+        dict set checked $table [check $table]
+    }
+    set table [dict get $checked $table]
     set two [dict exists $table index_2]
     if {[llength $point] != ($two ? 2 : 1)} {
         error "a [expr {$two ? 2 : 1}]-D table needs [expr {$two ? 2 : 1}] values to look up, got '$point'"

@@ -34,7 +34,7 @@ foreach patch [all_patches] {
     } -result 1
 }
 
-foreach patch [fault_patches] {
+foreach patch [all_patches] {
     test faults-3.[file rootname [file tail $patch]] "$patch applies to a copy of the sources" -body {
         set copy [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_faults_[pid]]
         file delete -force $copy
