@@ -26,7 +26,7 @@ proc cap_table {rows} {
     foreach row $rows {
         lassign $row pin edge case method value
         set swing [expr {$pin eq "PAD" ? 3.3 : 1.8}]
-        set charge [expr {[string is double -strict $value] ? $value * $swing : 0.054}]
+        set charge [expr {[::gopad::read::is_number $value] ? $value * $swing : 0.054}]
         lappend lines [join [list $pin $edge $case $method $swing $charge $value 2.0 0 0.12 runs/${case}_$method] \t]
     }
     return [::check_test::write capacitance.tsv [join $lines \n]\n]

@@ -123,6 +123,10 @@ test pending-3.3 {an empty list, a list of comments only, a list cut short and a
     }
 } -result {{pending list empty is empty} {pending list comments holds no row} {cut line 2: the last line has no newline, the pending list was cut short} {nul line 2 holds a NUL byte, the pending list is not text}}
 
+test pending-3.4 {a key given twice fails and names both lines} -body {
+    ::gopad::check::pending::rows [write twice "plan:ring   not built yet\nplan:sdf   not built yet\nplan:ring   again\n"]
+} -returnCodes error -match glob -result {*twice line 3 repeats the key plan:ring of line 1}
+
 puts "pending: parts left out of the Liberty"
 
 test pending-4.1 {each part left out has its row, and each row its part} -body {

@@ -50,7 +50,8 @@ proc ::gopad::check::capacitance::liberty_values {library} {
 # that is not a positive number, or a second row for one pin, edge, case and
 # method is an error.
 proc ::gopad::check::capacitance::table_values {file} {
-    set rows [::gopad::check::read_tsv $file {pin edge case method capacitance_pf run}]
+    set rows [::gopad::check::read_tsv $file {pin edge case method capacitance_pf run} \
+        -numbers {swing_v charge_pc settle_ns later_pc transition_ns}]
     set result [dict create]
     set direct 0
     foreach row $rows {

@@ -56,12 +56,13 @@ source [file join [file dirname [info script]] common.tcl]
 # Rows of a pending file: line, key and reason
 #
 # The file must be text that ends in a newline; an empty, binary or cut file
-# fails, and so does a row with a key and no reason.
+# fails, and so does a row with a key and no reason or a key given twice.
 proc ::gopad::check::pending::rows {file} {
     if {![file exists $file]} {
         error "pending list $file is missing"
     }
     set rows {}
+    set keys [dict create]
     set n 0
     foreach line [split [string range [::gopad::read::text $file "pending list"] 0 end-1] \n] {
         incr n
@@ -72,6 +73,10 @@ proc ::gopad::check::pending::rows {file} {
         if {[llength [split $key :]] < 2} {
             error "$file line $n: key '$key' is not NAME:CHECK or NAME:CHECK:ITEM"
         }
+        if {[dict exists $keys $key]} {
+            error "$file line $n repeats the key $key of line [dict get $keys $key]"
+        }
+        dict set keys $key $n
         lappend rows [list $n $key [string trim $reason]]
     }
     if {![llength $rows]} {
