@@ -41,6 +41,10 @@ test timestep-1.5 {NaN, Inf, hexadecimal, a padded number, a zero delay and a di
     }
 } -result {{line 2 column delay_ns: 'NaN' is not a plain decimal number} {line 2 column transition_ns: 'Inf' is not a plain decimal number} {line 2 column load_pf: '0x10' is not a plain decimal number} {line 2 column delay_ns: ' 1.0' is not a plain decimal number} {line 2 column delay_ns: '0' must be greater than zero} {line 2: the oe_pad_disable rise transition is 0.1, a disable has a transition of exactly 0}}
 
+test timestep-1.5.1 {an input slew that is no number fails, though it is not compared} -body {
+    ::gopad::check::timestep::compare [list [dict replace [row out_pad rise 1.0] slew_ns NaN]] [list [row out_pad rise 1.0]]
+} -returnCodes error -result {line 2 column slew_ns: 'NaN' is not a plain decimal number}
+
 test timestep-1.6 {a point from the characterisation run itself is no second simulation} -body {
     set a [dict replace [row out_pad rise 1.0] run runs/delay_12pF]
     ::gopad::check::timestep::compare [list $a] [list $a]

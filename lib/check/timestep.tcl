@@ -17,7 +17,7 @@ namespace eval ::gopad::check::timestep {
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Read the numbers of rows: the numeric keys and the two times
+# Read the numbers of rows: the numeric keys, the two times and any input slew
 #   A delay must be positive; a transition is exactly 0 for a disable and positive otherwise.
 proc ::gopad::check::timestep::numbers {rows keys} {
     return [lmap row $rows {
@@ -36,6 +36,11 @@ proc ::gopad::check::timestep::numbers {rows keys} {
             set transition [::gopad::read::number [dict get $row transition_ns] "line $line column transition_ns" -positive]
         }
         dict set row transition_ns $transition
+
+        # Read the input slew too where the table has one, though it is not compared
+        if {[dict exists $row slew_ns]} {
+            dict set row slew_ns [::gopad::read::number [dict get $row slew_ns] "line $line column slew_ns" -nonnegative]
+        }
         set row
     }]
 }
