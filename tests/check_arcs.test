@@ -344,7 +344,7 @@ test check_arcs-4.9 {the worst pick takes the largest error against its bound, i
 test check_arcs-4.10 {a number in a Liberty table that is not finite fails, naming the table} -body {
     set bad [::gopad::check::read_liberty [made_liberty $c25 {1.38914 Inf}]]
     ::gopad::check::arcs::compare $bad [read_back $exact] $disable $limits
-} -returnCodes error -match glob -result {*cell_rise values row 2 entry 2*}
+} -returnCodes error -match glob -result {*cell_rise values row 2 number 2: 'Inf' is not a plain decimal number}
 
 test check_arcs-4.11 {a library with two arcs of the same pins and type is a problem} -body {
     set twice [dict create file made_up.lib pins {}]

@@ -236,6 +236,16 @@ proc run_kit {ours {limit 25} {netlist plain}} {
     return [list $status $output $text [csv_lines $csv] [csv_lines "[file rootname $report]_capacitance.csv"]]
 }
 
+test check_kit-limits-1 {a reference_extracted_pct of Inf or 0x64 fails, never a bound of inf% or 100%} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    lmap value {Inf 0x64} {
+        set report [::check_test::path kit.md]
+        lassign [::check_test::run kit --liberty $ours --kit $::check_test::kit --report $report \
+            --limits [::check_test::limits 25 $value] --netlist extracted] status output
+        list $status [regexp "reference_extracted_pct: '$value' is not a plain decimal number" $output] [file exists $report]
+    }
+} -result {{2 1 0} {2 1 0}}
+
 test check_kit-run-1 {our grid equal to the kit's passes with no error, offset stated} -body {
     set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
     lassign [run_kit $ours] status output text rows
@@ -531,12 +541,26 @@ test check_kit-input-3 {a table row one value short fails} -body {
     list $status [regexp {row 0 has 4 values for 5 index_2 points} $output]
 } -result {2 1}
 
+test check_kit-input-4.1 {a cell_rise value of Inf, 0x5, NaN or 1e400 fails and names the file and line} -body {
+    set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
+    set text [::tcltest::viewFile $ours]
+    set at [string first "cell_rise (" $text]
+    set at [string first "values (\"" $text $at]
+    set line [expr {[regexp -all \n [string range $text 0 $at]] + 1}]
+    lmap value {Inf 0x5 NaN 1e400} {
+        set garbled [string replace $text $at [expr {[string first , $text $at] - 1}] "values (\"$value"]
+        set file [::check_test::write garbled.lib $garbled]
+        lassign [run_kit $file] status output
+        list $status [string match "*$file line $line: cell_rise values row 1 number 1: '$value' *" $output]
+    }
+} -result {{2 1} {2 1} {2 1} {2 1}}
+
 test check_kit-input-4 {a value that is not a number fails} -body {
     set ours [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]
     set text [::tcltest::viewFile $ours]
     regsub {values \("[^,]*, } $text {values ("1.2.3, } text
     lassign [run_kit [::check_test::write garbled.lib $text]] status output
-    list $status [regexp {'1.2.3' is not a number} $output]
+    list $status [regexp {line \d+: cell_rise values row 1 number 1: '1.2.3' is not a plain decimal number} $output]
 } -result {2 1}
 
 test check_kit-input-5 {an unclosed group fails} -body {

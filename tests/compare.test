@@ -109,7 +109,7 @@ test compare-3.8 {a missing or garbled Liberty fails} -body {
     set text [::tcltest::viewFile [ours 0.0 0.0 0.0]]
     regsub {values \("[^,]*, } $text {values ("1.2.3, } text
     list [catch {::gopad::build::kit_misses [::check_test::path none.lib]} one] $one \
-        [catch {::gopad::build::kit_misses [::check_test::write garbled.lib $text]} two] [regexp {'1.2.3' is not a number} $two]
+        [catch {::gopad::build::kit_misses [::check_test::write garbled.lib $text]} two] [regexp {'1.2.3' is not a plain decimal number} $two]
 } -match glob -result {1 {Liberty file *none.lib does not exist} 1 1}
 
 ::check_test::cleanup

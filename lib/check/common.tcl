@@ -33,6 +33,112 @@ proc ::gopad::check::limit {file key} {
     return [::gopad::read::limit $file $key]
 }
 
+# Grid by name, from corners.tcl or from another file of its form
+#
+# The file is read in an interpreter of its own, so that a second file of
+# grids leaves the project's own untouched.
+proc ::gopad::check::grid {name {file {}}} {
+    variable root
+    if {$file eq ""} {
+        set file [file join $root corners.tcl]
+    }
+    if {![file exists $file]} {
+        error "file of grids $file does not exist"
+    }
+    set reader [interp create]
+    set status [catch {$reader eval [list namespace eval ::gopad {}] \; [list source $file] \; {set ::gopad::grids}} grids]
+    interp delete $reader
+    if {$status} {
+        error "$file cannot be read: $grids"
+    }
+    if {![dict exists $grids $name]} {
+        error "unknown grid '$name' ([file tail $file] has [join [dict keys $grids] {, }])"
+    }
+    return [dict get $grids $name]
+}
+
+# Pad description by short name (pads/NAME.tcl) or by the path of its file
+proc ::gopad::check::pad {name} {
+    variable root
+    if {[file extension $name] eq ".tcl"} {
+        set file $name
+    } else {
+        set file [file join $root pads $name.tcl]
+    }
+    set short [file rootname [file tail $file]]
+    if {![file exists $file]} {
+        error "no pad description '$name' ($file does not exist)"
+    }
+    namespace eval ::gopad::pads {}
+    source $file
+    if {![info exists ::gopad::pads::$short]} {
+        error "pad description $file sets no ::gopad::pads::$short"
+    }
+    return [set ::gopad::pads::$short]
+}
+
+# Output arcs of a pad and their edges, as the delay bench measures them: {arc edge ...}
+#
+# A data pin gives OUT to PAD, an enable pin the enable and the disable of
+# OE_N to PAD, each on both edges.
+proc ::gopad::check::output_arcs {pad} {
+    set classes {data {out_pad} enable {oe_pad_enable oe_pad_disable}}
+    set arcs {}
+    dict for {pin info} [dict get $pad pins] {
+        set class [dict get $info class]
+        if {![dict exists $classes $class]} continue
+        foreach arc [dict get $classes $class] {
+            lappend arcs $arc rise $arc fall
+        }
+    }
+    if {![llength $arcs]} {
+        error "pad [dict get $pad cell] has no data or enable pin, so no output arc"
+    }
+    return $arcs
+}
+
+# Key of a row in words: "arc out_pad, edge rise, load_pf 12"
+proc ::gopad::check::describe {columns key} {
+    return [join [lmap column $columns value $key {
+        format "%s %s" $column [expr {[::gopad::read::is_number $value] ? [num $value 10] : $value}]
+    }] ", "]
+}
+
+# Demand exactly one row for each wanted key, and no other row
+#
+# rows are dicts with their line; columns names the key columns; wanted is a
+# list of keys, one value a column, each number read as the rows' numbers are
+# read; what says what the wanted rows are, for the messages.
+proc ::gopad::check::complete {rows columns wanted what} {
+    set want [dict create]
+    foreach key $wanted {
+        dict set want $key 1
+    }
+    set seen [dict create]
+    foreach row $rows {
+        set key [lmap column $columns {dict get $row $column}]
+        set line [dict get $row line]
+        if {[dict exists $seen $key]} {
+            error "line $line repeats the row of line [dict get $seen $key] ([describe $columns $key])"
+        }
+        if {![dict exists $want $key]} {
+            error "line $line: [describe $columns $key] is no row of $what"
+        }
+        dict set seen $key $line
+    }
+    set missing [lmap key $wanted {
+        if {[dict exists $seen $key]} continue
+        describe $columns $key
+    }]
+    if {[llength $missing]} {
+        set listed [lrange $missing 0 5]
+        if {[llength $missing] > 6} {
+            lappend listed "and [expr {[llength $missing] - 6}] more"
+        }
+        error "[llength $missing] of the [llength $wanted] rows of $what [expr {[llength $missing] == 1 ? "is" : "are"}] missing: [join $listed {; }]"
+    }
+}
+
 # Median of a list of numbers, as the kit comparison takes it
 proc ::gopad::check::median {values} {
     return [::gopad::compare::median $values]
