@@ -676,6 +676,10 @@ proc ::gopad::kit::liberty_pins {file cellname} {
             foreach table [dict get $timing groups] {
                 set type [dict get $table type]
                 set where "$file: pin [dict get $group args] timing at line [dict get $timing line]"
+                # A second table of one name would silently replace the first
+                if {[dict exists $tables $type]} {
+                    error "$file line [dict get $table line]: pin [dict get $group args] timing at line [dict get $timing line] holds a second $type table"
+                }
                 dict set tables $type [liberty_table $table $templates $file $where]
             }
             dict set arc tables $tables

@@ -196,6 +196,10 @@ test check_arcs-1.6 {a report that is not JSON fails} -body {
     ::gopad::check::arcs::noted [file join $cases report_garbled.json]
 } -returnCodes error -match glob -result {*cannot be read as JSON*}
 
+test check_arcs-1.6b {a report that repeats an item fails} -body {
+    ::gopad::check::arcs::noted [file join $cases report_repeat.json]
+} -returnCodes error -match glob -result {*item 2 of the arcs check repeats item 1 (cell_a/corner_b/delay/OUT-PAD@!OE_N/fall)}
+
 test check_arcs-1.7 {a missing report fails} -body {
     ::gopad::check::arcs::noted [file join $cases none.json]
 } -returnCodes error -match glob -result {*does not exist; run signoff first}

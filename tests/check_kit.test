@@ -593,6 +593,25 @@ test check_kit-input-7 {a missing limits file fails} -body {
     list $status [regexp {none.toml does not exist} $output]
 } -result {2 1}
 
+test check_kit-input-8b {an arc without its cell_rise table fails} -body {
+    set text [::tcltest::viewFile [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]]
+    regexp -indices {cell_rise\s*\([^)]*\)\s*\{[^\}]*\}} $text span
+    set ours [::check_test::write ours_cut.lib [string replace $text {*}$span ""]]
+    lassign [::check_test::run kit --liberty $ours --kit $::check_test::kit \
+        --report [::check_test::path kit.md] --netlist plain --limits [::check_test::limits 25]] status output
+    list $status [regexp {timing at line [0-9]+ has no cell_rise table} $output]
+} -result {2 1}
+
+test check_kit-input-8c {a timing group with a second cell_rise table fails} -body {
+    set text [::tcltest::viewFile [::check_test::liberty ours.lib [::check_test::grid_arcs {::check_test::constant 0.0}]]]
+    regexp -indices {cell_rise\s*\([^)]*\)\s*\{[^\}]*\}} $text span
+    set table [string range $text {*}$span]
+    set ours [::check_test::write ours_twice.lib [string replace $text {*}$span "$table\n$table"]]
+    lassign [::check_test::run kit --liberty $ours --kit $::check_test::kit \
+        --report [::check_test::path kit.md] --netlist plain --limits [::check_test::limits 25]] status output
+    list $status [regexp {holds a second cell_rise table} $output]
+} -result {2 1}
+
 test check_kit-input-8 {a Liberty with no timing arcs fails} -body {
     lassign [run_kit [::check_test::liberty ours.lib {}]] status output text
     list $status [regexp {holds no timing arcs} $text]

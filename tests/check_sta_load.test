@@ -89,4 +89,29 @@ test sta_load-3.5 {a delay table whose load is not a plain number fails} -body {
     list $code $message
 } -match glob -result {1 {*delay.tsv line 2 column load_pf: '0x0C' is not a plain decimal number}}
 
+# Run the check on a delay table of the given rows, returning its status and message
+proc sta_rows {rows} {
+    set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_sta_rows_[pid]]
+    file mkdir $work
+    set delay [file join $work delay.tsv]
+    set f [open $delay w]
+    puts $f "arc\tedge\tdrive\tslew_ns\tload_pf\tdelay_ns\ttransition_ns"
+    foreach row $rows {
+        puts $f [join $row \t]
+    }
+    close $f
+    set lib [file join $::root tests cases check sta_pad_linear.lib]
+    set status [catch {::gopad::check::sta_load::main [list --liberty $lib --delay $delay --load 12 --report [file join $work report.md]]} message]
+    file delete -force $work
+    return [list $status $message]
+}
+
+test sta_load-3.1 {a repeated row of the delay table fails} -body {
+    sta_rows {{out_pad rise 0 0.5 12 3.7 1.7} {out_pad fall 0 0.5 12 4.7 2.7} {out_pad rise 0 0.5 12 3.7 1.7}}
+} -match glob -result {1 {*delay.tsv line 4 repeats the row of line 2 (arc=out_pad, edge=rise, drive=0.0, load_pf=12.0)}}
+
+test sta_load-3.2 {a drive of NaN fails} -body {
+    sta_rows {{out_pad rise NaN 0.5 12 3.7 1.7} {out_pad fall 0 0.5 12 4.7 2.7}}
+} -match glob -result {1 {*delay.tsv line 2 column drive: 'NaN' is not a plain decimal number}}
+
 cleanupTests

@@ -249,21 +249,21 @@ proc ::probe::targets {} {
         kit [list [list liberty liberty $lc] [list limits limits limits.toml]] \
             {lib/check/kit.tcl --liberty {liberty} --report {OUT} --netlist extracted --limits {limits}} \
         capacitance [list [list direct tsv $r/$cold/capacitance.tsv] [list liberty liberty $lc]] \
-            {lib/check/capacitance.tcl --liberty {liberty} --direct {direct} --report {OUT}} \
+            {lib/check/capacitance.tcl --liberty {liberty} --direct {direct} --pad gpiov2 --report {OUT}} \
         three_state [list [list release tsv $r/$hot/release.tsv]] \
-            {lib/check/three_state.tcl --release {release} --report {OUT}} \
+            {lib/check/three_state.tcl --release {release} --grid ci --report {OUT}} \
         timestep [list [list delay tsv $r/$cold/delay.tsv] [list timestep tsv $r/$cold/timestep.tsv]] \
-            {lib/check/timestep.tcl --delay {delay} --timestep {timestep} --report {OUT}} \
+            {lib/check/timestep.tcl --delay {delay} --timestep {timestep} --grid ci --pad gpiov2 --report {OUT}} \
         merge [list [list timestep tsv $r/$cold/merge.tsv]] \
-            {lib/check/timestep.tcl --against unmerged --delay build/results/gpiov2/tt_025C_1v80_3v30/delay.tsv --timestep {timestep} --report {OUT}} \
+            {lib/check/timestep.tcl --against unmerged --delay build/results/gpiov2/tt_025C_1v80_3v30/delay.tsv --timestep {timestep} --grid ci --pad gpiov2 --report {OUT}} \
         sta_load [list [list delay tsv $r/$hot/delay.tsv] [list liberty liberty $lh]] \
             {lib/check/sta_load.tcl --liberty {liberty} --delay {delay} --load 12 --report {OUT}} \
         unseen [list [list map map map/${cell}__$hot.map] [list direct tsv $r/$hot/unseen.tsv] [list limits limits limits.toml]] \
-            {lib/check/unseen.tcl --map {map} --direct {direct} --report {OUT} --limits {limits}} \
+            {lib/check/unseen.tcl --map {map} --direct {direct} --grid ci --report {OUT} --limits {limits}} \
         map_timestep [list [list timestep tsv $r/$hot/map_timestep.tsv] [list delay tsv $r/$hot/map.tsv]] \
-            {lib/check/timestep.tcl --against map --delay {delay} --timestep {timestep} --report {OUT}} \
+            {lib/check/timestep.tcl --against map --delay {delay} --timestep {timestep} --grid ci --pad gpiov2 --report {OUT}} \
         map_bench [list [list direct tsv $r/$hot/map_delay_bench.tsv]] \
-            {lib/check/unseen.tcl --against delay_bench --map build/map/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map --direct {direct} --report {OUT}} \
+            {lib/check/unseen.tcl --against delay_bench --map build/map/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map --direct {direct} --grid ci --report {OUT}} \
         arcs [list [list report json signoff/gopad/report.json] [list direct tsv $r/$hot/direct.tsv] [list liberty liberty $lh]] \
             {lib/check/arcs.tcl --report {report} --results build/results/gpiov2 --liberty build/liberty --out {OUT}} \
         disable [list [list direct tsv $r/$cold/direct.tsv] [list release tsv $r/$cold/release.tsv]] \

@@ -39,6 +39,7 @@ proc ::gopad::check::arcs::noted {report_file} {
 
     # Tables that signoff's items judge: CELL/CORNER/KIND/RELATED-PIN@WHEN/EDGE, then /between
     set n 0
+    set names [dict create]
     foreach item [expr {[dict exists $check items] ? [dict get $check items] : {}}] {
         incr n
         foreach key {name status} {
@@ -47,6 +48,10 @@ proc ::gopad::check::arcs::noted {report_file} {
             }
         }
         set name [dict get $item name]
+        if {[dict exists $names $name]} {
+            error "$report_file: item $n of the arcs check repeats item [dict get $names $name] ($name)"
+        }
+        dict set names $name $n
         set parts [split $name /]
         set at [lsearch -regexp $parts "^([join $kinds |])\$"]
         if {$at < 0} continue

@@ -172,6 +172,14 @@ proc ::gopad::check::kit::main {argv} {
     }
     puts "kit check: reading $kit_file"
     set kit [::gopad::compare::read_liberty $kit_file]
+    # Every arc of ours carries a delay and a transition table of each edge
+    foreach arc [::gopad::compare::arcs $ours] {
+        foreach table [dict keys $::gopad::compare::tables] {
+            if {![dict exists $arc tables $table]} {
+                error "[dict get $arc where] has no $table table"
+            }
+        }
+    }
     set result [::gopad::compare::timing $ours $kit]
     set summary [::gopad::compare::summarise $result]
     set pass [verdict $result $summary $limit]

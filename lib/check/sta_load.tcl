@@ -50,7 +50,7 @@ proc ::gopad::check::sta_load::judge {sta rows load_pf time_ns} {
     foreach edge {rise fall} {
         set match [lmap row $rows {
             if {[dict get $row arc] ne "out_pad" || [dict get $row edge] ne $edge
-                || [dict get $row drive] ne "0" || [dict get $row load_pf] != $load_pf} continue
+                || [dict get $row drive] != 0 || [dict get $row load_pf] != $load_pf} continue
             set row
         }]
         if {[llength $match] != 1} {
@@ -76,11 +76,11 @@ proc ::gopad::check::sta_load::main {argv} {
     set load [::gopad::read::number [dict get $opts load] "option --load" -positive]
     set library [::gopad::check::read_liberty [dict get $opts liberty]]
     set rows [::gopad::check::read_tsv [dict get $opts delay] {arc edge drive slew_ns load_pf delay_ns transition_ns} \
-        -numbers {slew_ns load_pf delay_ns transition_ns}]
+        -numbers {drive slew_ns load_pf delay_ns transition_ns} -key {arc edge drive load_pf}]
     # Input transitions of the first drive, in the Liberty's time unit
     set slews [dict create]
     foreach row $rows {
-        if {[dict get $row arc] eq "out_pad" && [dict get $row drive] eq "0" && [dict get $row load_pf] == $load} {
+        if {[dict get $row arc] eq "out_pad" && [dict get $row drive] == 0 && [dict get $row load_pf] == $load} {
             dict set slews [dict get $row edge] [expr {[dict get $row slew_ns] / [dict get $library time_ns]}]
         }
     }

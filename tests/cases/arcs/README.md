@@ -19,3 +19,4 @@ Written for `tests/check_arcs.test`. The report files stand in for signoff's `re
 | `report_no_status.json` | an item without a status |
 | `report_no_edge.json` | a delay item whose name stops after the arc |
 | `report_bad_edge.json` | a slew item whose edge is neither rise nor fall |
+| `report_repeat.json` | one delay item twice, failed the first time and passed the second |
