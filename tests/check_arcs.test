@@ -298,12 +298,12 @@ test check_arcs-4.4 {an edge with no row at all fails at both points} -body {
     dict get $result problems
 } -result {{OUT to PAD combinational fall: no direct row at the grid point} {OUT to PAD combinational fall: no direct row at the between point}}
 
-test check_arcs-4.5 {a point given twice is a problem} -body {
+test check_arcs-4.5 {a point given twice fails when the direct table is read} -body {
     set rows [concat $exact [lrange [lmap row $exact {
         expr {[dict get $row timing_type] eq "three_state_disable" && [dict get $row edge] eq "rise" ? $row : [continue]}
     }] 0 0]]
     dict get [::gopad::check::arcs::compare $library [read_back $rows] $disable $limits] problems
-} -match glob -result {{OE_N to PAD three_state_disable rise: 2 direct rows at the grid point (lines *, *)}}
+} -returnCodes error -match glob -result {*direct_*.tsv line * repeats the row of line * (arc=oe_pad_disable, related_pin=OE_N, timing_type=three_state_disable, edge=rise, point=grid)}
 
 # The disable's cell_rise at the grid point is 1.38914 ns, so the bound there is 5%
 set grid 1.38914

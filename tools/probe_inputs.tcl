@@ -189,14 +189,14 @@ proc ::probe::spoil_json {text how} {
 }
 
 # Spoil a limits file: the arc_error_pct line
-proc ::probe::spoil_limits {text how} {
+proc ::probe::spoil_limits {text how {key arc_error_pct}} {
     set lines [split [string trimright $text \n] \n]
-    set i [lsearch -regexp $lines {^\s*arc_error_pct\s*=}]
+    set i [lsearch -regexp $lines "^\\s*$key\\s*="]
     regexp {=\s*(\S+)} [lindex $lines $i] -> value
     switch -- $how {
         nan - inf - big - hex - blank {
             set token [token $how "\" $value\"" {nan nan inf inf big 1e400 hex 0x64}]
-            lset lines $i "arc_error_pct = $token"
+            lset lines $i "$key = $token"
         }
         cut     { return [string range $text 0 end-2] }
         missing { set lines [lreplace $lines $i $i] }
@@ -211,8 +211,8 @@ proc ::probe::spoil_pending {text how} {
     set lines [split [string trimright $text \n] \n]
     switch -- $how {
         cut     { return [string range $text 0 [expr {[string length $text] - 20}]] }
-        missing { return "[join [lrange $lines 1 end] \n]\n" }
-        repeat  { return "[join [concat $lines [list [lindex $lines 0]]] \n]\n" }
+        missing { return "[join [lreplace $lines 2 2] \n]\n" }
+        repeat  { return "[join [concat $lines [list [lindex $lines 2]]] \n]\n" }
         empty   { return "" }
         nul     { return "[string range $text 0 40]\0[string range $text 41 end]" }
     }
@@ -246,7 +246,7 @@ proc ::probe::targets {} {
     set lc liberty/${cell}__$cold.lib
     set lh liberty/${cell}__$hot.lib
     return [list \
-        kit [list [list liberty liberty $lc] [list limits limits limits.toml]] \
+        kit [list [list liberty liberty $lc] [list limits limits:reference_extracted_pct limits.toml]] \
             {lib/check/kit.tcl --liberty {liberty} --report {OUT} --netlist extracted --limits {limits}} \
         capacitance [list [list direct tsv $r/$cold/capacitance.tsv] [list liberty liberty $lc]] \
             {lib/check/capacitance.tcl --liberty {liberty} --direct {direct} --pad gpiov2 --report {OUT}} \
@@ -266,7 +266,7 @@ proc ::probe::targets {} {
             {lib/check/unseen.tcl --against delay_bench --map build/map/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map --direct {direct} --grid ci --report {OUT}} \
         arcs [list [list report json signoff/gopad/report.json] [list direct tsv $r/$hot/direct.tsv] [list liberty liberty $lh]] \
             {lib/check/arcs.tcl --report {report} --results build/results/gpiov2 --liberty build/liberty --out {OUT}} \
-        disable [list [list direct tsv $r/$cold/direct.tsv] [list release tsv $r/$cold/release.tsv]] \
+        disable [list [list direct tsv $r/$cold/direct.tsv]] \
             {lib/check/arcs.tcl --arcs {{OE_N rise PAD}} --results build/results/gpiov2 --liberty build/liberty/full --out {OUT}} \
         pending [list [list pending pending pending]] \
             {lib/check/pending.tcl {pending}} \
@@ -321,7 +321,7 @@ proc ::probe::run {dir command} {
         set status [catch {exec tclsh gopad {*}$words 2>@1} output options]
     } elseif {$program eq "-c"} {
         set script [file join $dir probe_script.tcl]
-        spit $script "[lindex $words 0]\n"
+        spit $script "if {\[catch {[lindex $words 0]} message\]} {puts stderr \$message; exit 2}\n"
         set status [catch {exec tclsh $script 2>@1} output options]
     } else {
         set status [catch {exec tclsh $program {*}$words 2>@1} output options]
@@ -348,7 +348,9 @@ proc ::probe::sort_outcome {status output file} {
             return unclear
         }
     }
-    if {[string first [file tail $file] $output] < 0} {
+    # A clear error names the spoiled file, or the row that is missing or repeated
+    if {[string first [file tail $file] $output] < 0
+            && ![regexp {missing|repeats|is given twice|has no |holds no |no [a-z ]*row|rows at} $output]} {
         return unclear
     }
     return clear
@@ -382,10 +384,12 @@ proc ::probe::main {argv} {
         }
         foreach input $inputs {
             lassign $input key kind path
+            lassign [split $kind :] kind key
             foreach how [dict get $spoils $kind] {
                 scratch $build $dir
                 set file [file join $dir build $path]
-                if {[catch {spoil_$kind [slurp $file] $how} text]} {
+                set extra [expr {$key eq "" ? {} : [list $key]}]
+                if {[catch {spoil_$kind [slurp $file] $how {*}$extra} text]} {
                     dict incr counts "not applied"
                     lappend rows [list $name $path $how - "not applied" $text]
                     continue

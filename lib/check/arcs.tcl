@@ -239,7 +239,7 @@ proc ::gopad::check::arcs::direct_rows {file} {
     variable columns
     variable numbers
     variable points
-    set rows [::gopad::check::read_tsv $file $columns -numbers $numbers -what "direct table"]
+    set rows [::gopad::check::read_tsv $file $columns -numbers $numbers -key {arc related_pin timing_type edge point} -what "direct table"]
     foreach row $rows {
         set where "$file line [dict get $row line]"
         if {[dict get $row edge] ni {rise fall}} {
