@@ -3,6 +3,14 @@ namespace eval ::gopad::bench {
     # Rails that follow each droop axis of the map: VDDIO_Q moves with VDDIO and VCCHIB with
     # VCCD, as on a ring that feeds each pair from one supply; VDDA and VSWITCH stay at nominal
     variable droop_rails {VDDIO vddio VDDIO_Q vddio VCCD vccd VCCHIB vccd}
+
+    # PAD's window ends at the last time its charge is this share of the edge's charge away from
+    # the charge at the end of the slot, and that charge must have moved by less than the same
+    # share over the slot's last pad_hold_ns
+    variable pad_share 0.001
+    variable pad_hold_ns 1.0
+    # Time left in PAD's slot after the slower of its two ramps
+    variable pad_margin_ns 5.0
 }
 
 # Fill a deck template
@@ -510,11 +518,30 @@ proc ::gopad::bench::clamp_lines {pin nets ports t1 t3} {
 #   pad (OE_N = 1, input buffer on) or pad_off (OE_N = 1, INP_DIS = 1)
 #   method: gate (core pins by buf_4, others by PWL) or direct (ideal PWL of the given 20-80% transitions)
 #   opts: ports and pins, the clamp ports of the held netlist in order and each pin's nets (held
-#   set only); only, the pins to pulse (default: every pin of the set)
+#   set only); only, the pins to pulse (default: every pin of the set); pad_slews, the 20-80%
+#   transitions in ns of PAD's rising and falling ramps (pad sets, gate method); slot, the slot
+#   of each edge in ns (the direct run takes its characterisation run's)
 proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {opts {}}} {
-    set slot 4.0
+    variable pad_share
+    variable pad_hold_ns
     set start 1.0
     set case [capacitance_case $set]
+    set padset [expr {$case in {buffer_on buffer_off}}]
+    set lo [expr {[dict get $th slew_lower_pct] / 100.0}]
+    set hi [expr {[dict get $th slew_upper_pct] / 100.0}]
+    if {$padset && $method eq "gate"} {
+        if {![dict exists $opts pad_slews]} {
+            error "capacitance set $set needs the PAD transitions of the delay tables (pad_slews)"
+        }
+        set padslews [dict get $opts pad_slews]
+    }
+    if {[dict exists $opts slot]} {
+        set slot [dict get $opts slot]
+    } elseif {$padset && $method eq "gate"} {
+        set slot [pad_slot $padslews $lo $hi]
+    } else {
+        set slot 4.0
+    }
     set pins [capacitance_pins $pad $set]
     if {[dict exists $opts only]} {
         set pins [lmap pin $pins {expr {$pin in [dict get $opts only] ? $pin : [continue]}}]
@@ -539,8 +566,6 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {
         set cell [dict get $netlists held_cell]
         lappend sources ".model swclamp sw vt=0.5 vh=0.1 ron=1 roff=1e12"
     }
-    set lo [expr {[dict get $th slew_lower_pct] / 100.0}]
-    set hi [expr {[dict get $th slew_upper_pct] / 100.0}]
     set k 0
     foreach pin $pins {
         set info [dict get $pad pins $pin]
@@ -587,6 +612,12 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {
                 }
             }
             set ideal "vin_$net $net 0 pwl([pwl $points])"
+        } elseif {$padset && $pin eq "PAD"} {
+            # Ramps as slow as the delay tables' own PAD edges, so that the charge behind
+            # resistance arrives within the window as it does on a board
+            set up [expr {[dict get $padslews $first] / ($hi - $lo)}]
+            set down [expr {[dict get $padslews $second] / ($hi - $lo)}]
+            set ideal "vin_$net $net 0 pwl([pwl [list 0 $v0 $t1 $v0 [expr {$t1 + $up}] $v1 $t2 $v1 [expr {$t2 + $down}] $v0]])"
         } else {
             # Straight ramps of 0.1 ns for pins that no kit gate drives
             set full [expr {0.1 / ($hi - $lo)}]
@@ -607,26 +638,37 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {
             set b [ns [expr {$to - 0.05}]]
             lappend measures "meas tran vb_$name find v($net) at=$a"
             lappend measures "meas tran va_$name find v($net) at=$b"
+            lappend measures "meas tran qa_$name find qd_$net at=$a"
+            lappend measures "meas tran qb_$name find qd_$net at=$b"
             # The direct run integrates over the window of the characterisation run
             if {$method eq "direct"} {
                 if {![dict exists $slews $pin,$edge,settle]} {
                     error "no characterisation window for $pin $edge; run the gate method first"
                 }
                 lappend measures "let ts_$name = [expr {($from + [dict get $slews $pin,$edge,settle]) * 1e-9}]"
+            } elseif {$padset} {
+                # End PAD's window where its charge last lay a share of the edge's charge short of the slot's end
+                lappend measures "let qt_$name = qb_$name - $pad_share * (qb_$name - qa_$name)"
+                lappend measures "meas tran ts_$name when qd_$net=\$&qt_$name cross=last from=$a to=$b"
             } else {
                 lappend measures "meas tran ts_$name when v($net)=$level $edge=last from=$a to=$b"
             }
-            lappend measures "meas tran qa_$name find qd_$net at=$a"
             lappend measures "meas tran qs_$name find qd_$net at=\$&ts_$name"
-            lappend measures "meas tran qb_$name find qd_$net at=$b"
             lappend measures "let q_$name = (qs_$name - qa_$name) * 1e-12"
             lappend measures "let ql_$name = (qb_$name - qs_$name) * 1e-12"
+            set kept {vb va ts q ql s}
+            if {$padset} {
+                # Charge over the slot's last part, which shows whether PAD had settled
+                lappend measures "meas tran qh_$name find qd_$net at=[ns [expr {$to - 0.05 - $pad_hold_ns}]]"
+                lappend measures "let qe_$name = (qb_$name - qh_$name) * 1e-12"
+                lappend kept qe
+            }
             if {$edge eq "rise"} {
                 lappend measures "meas tran s_$name trig v($net) val=[expr {$lo * $volts}] rise=1 td=$a targ v($net) val=[expr {$hi * $volts}] rise=1 td=$a"
             } else {
                 lappend measures "meas tran s_$name trig v($net) val=[expr {$hi * $volts}] fall=1 td=$a targ v($net) val=[expr {$lo * $volts}] fall=1 td=$a"
             }
-            foreach m {vb va ts q ql s} {
+            foreach m $kept {
                 lappend measures "echo \"${m}_$name = \$&${m}_$name\" >> measures.txt"
                 lappend names ${m}_$name
             }
@@ -663,6 +705,157 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {
         case $case clamps $clamps]
 }
 
+# Slot of PAD's edges in ns: the slower ramp and a margin for the charge to settle, in whole ns
+proc ::gopad::bench::pad_slot {slews lo hi} {
+    variable pad_margin_ns
+    foreach edge {rise fall} {
+        if {![dict exists $slews $edge] || !([dict get $slews $edge] > 0)} {
+            error "PAD's $edge transition is not given as a positive time ('$slews')"
+        }
+    }
+    set ramp [expr {max([dict get $slews rise], [dict get $slews fall]) / ($hi - $lo)}]
+    return [expr {ceil($ramp + $pad_margin_ns)}]
+}
+
+# PAD's rising and falling transitions in ns from delay rows, at one drive and load of OUT to PAD
+#   rows: dicts with arc, edge, drive, load_pf and transition_ns, each a number where it should be
+proc ::gopad::bench::pad_slews {rows drive load where} {
+    set found [dict create]
+    foreach row $rows {
+        if {[dict get $row arc] ne "out_pad" || [dict get $row drive] != $drive
+                || abs([dict get $row load_pf] - $load) > 1e-9 * $load} continue
+        set edge [dict get $row edge]
+        if {$edge ni {rise fall}} {
+            error "$where: OUT to PAD has an edge '$edge', not rise or fall"
+        }
+        if {[dict exists $found $edge]} {
+            error "$where: OUT to PAD $edge at drive $drive and [format %g $load] pF is given twice"
+        }
+        set value [dict get $row transition_ns]
+        if {!($value > 0)} {
+            error "$where: OUT to PAD $edge transition at drive $drive and [format %g $load] pF is $value ns, not a positive time"
+        }
+        dict set found $edge $value
+    }
+    foreach edge {rise fall} {
+        if {![dict exists $found $edge]} {
+            error "$where holds no OUT to PAD $edge transition at drive $drive and [format %g $load] pF"
+        }
+    }
+    return [dict create rise [dict get $found rise] fall [dict get $found fall]]
+}
+
+# DC biases of the small-signal PAD deck: the swing from 0 to VDDIO in equal steps
+#   A step of 0.1 V at 3.3 V gave an average within 0.1% of a 0.01 V step over 0 to 2.7 V,
+#   the input threshold's narrow peak at 1.28 V included.
+proc ::gopad::bench::pad_ac_biases {vddio {steps 33}} {
+    set biases {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        lappend biases [format %.6g [expr {$k * $vddio / $steps}]]
+    }
+    return $biases
+}
+
+# Frequencies of each AC point: the lowest two lie where PAD's capacitance is flat, the third shows its fall
+proc ::gopad::bench::pad_ac_frequencies {} {
+    return {1e6 1e7 1e8}
+}
+
+# Small-signal PAD deck: the capacitance at DC biases across the swing, driver off, buffer on then off
+#   The capacitance is the imaginary part of the source current over 2 pi f, one AC sweep a bias.
+proc ::gopad::bench::pad_ac_deck {pad corner netlists} {
+    set vddio [rail_voltage $pad $corner VDDIO]
+    set biases [pad_ac_biases $vddio]
+    set inp [dict get $pad pins INP_DIS]
+    set off [rail_voltage $pad $corner [dict get $inp rail]]
+    set dutpad $pad
+    dict set dutpad pins OE_N value 1
+    set lines {}
+    set names {}
+    foreach {case level} [list buffer_on 0 buffer_off $off] {
+        lappend lines "* $case: INP_DIS at $level V" "alter v_inp_dis dc = $level"
+        set k 0
+        foreach bias $biases {
+            set point [pad_ac_point ${case}_$k $bias [expr {$case eq "buffer_on" && $k == 0}]]
+            lappend lines {*}[dict get $point lines]
+            lappend names {*}[dict get $point names]
+            incr k
+        }
+    }
+    set deck [fill pad_ac.sp [dict create \
+        CELL [dict get $pad cell] CORNER [dict get $corner name] \
+        MODELS [::gopad::kit::path models] PROCESS [dict get $corner process] \
+        PAD_NETLIST [dict get $netlists pad] TEMP [dict get $corner temp] RAILS [rails $pad $corner] \
+        SOURCES [join [list "v_pad pad 0 dc 0 ac 1" "v_inp_dis inp_dis 0 0"] \n] \
+        DUT [dut $dutpad {PAD INP_DIS}] POINTS [join $lines \n]]]
+    # Priced by its measured cost: 82 core-s for 68 points, each an operating point and an AC sweep
+    return [dict create deck $deck names $names biases $biases cost [expr {1.2 * 2 * [llength $biases]}]]
+}
+
+# Control lines of one small-signal point: PAD at a bias, one AC sweep, the capacitance at each frequency
+#   frequencies: also write the frequencies of the sweep, to show which the columns hold
+proc ::gopad::bench::pad_ac_point {name bias {frequencies 0}} {
+    set lines [list "alter v_pad dc = $bias" "ac dec 1 [lindex [pad_ac_frequencies] 0] [lindex [pad_ac_frequencies] end]"]
+    set names {}
+    lappend lines "let c_$name = -imag(i(v_pad)) / (2 * pi * real(frequency))"
+    foreach f {1 10 100} i {0 1 2} {
+        lappend lines "let c${f}_$name = c_$name\[$i\]" "echo \"c${f}_$name = \$&c${f}_$name\" >> measures.txt"
+        lappend names c${f}_$name
+        if {$frequencies} {
+            lappend lines "let f$f = real(frequency\[$i\])" "echo \"f$f = \$&f$f\" >> measures.txt"
+            lappend names f$f
+        }
+    }
+    # Free the sweep's plot, since a deck holds dozens of them
+    lappend lines "destroy all"
+    return [dict create lines $lines names $names]
+}
+
+# Rows of the small-signal PAD run: corner, case, bias and the capacitance in pF at each frequency
+#   The swing average at 10 MHz must lie within flat_pct of the one at 1 MHz, or the frequency
+#   is not low enough for the capacitance to be flat, and the run stops.
+proc ::gopad::bench::pad_ac_rows {dir cornername biases values {flat_pct 0.5}} {
+    foreach f {1 10 100} expected [pad_ac_frequencies] {
+        if {abs([dict get $values f$f] - $expected) > 1e-6 * $expected} {
+            error "run $dir: the AC column of $f MHz was run at [dict get $values f$f] Hz"
+        }
+    }
+    set rows {}
+    foreach case {buffer_on buffer_off} {
+        set k 0
+        set columns {1 {} 10 {} 100 {}}
+        foreach bias $biases {
+            set row [list $cornername $case $bias]
+            foreach f {1 10 100} {
+                set c [dict get $values c${f}_${case}_$k]
+                if {!($c > 0)} {
+                    error "run $dir: PAD's small-signal capacitance at $bias V and $f MHz, $case, is $c F, not positive"
+                }
+                lappend row [format %.6g [expr {$c * 1e12}]]
+                dict lappend columns $f $c
+            }
+            lappend rows [lappend row $dir]
+            incr k
+        }
+        set low [swing_average $biases [dict get $columns 1]]
+        set used [swing_average $biases [dict get $columns 10]]
+        if {abs($used - $low) > $flat_pct / 100.0 * $low} {
+            error "run $dir: PAD's $case capacitance averages [format %.5g [expr {$used * 1e12}]] pF at 10 MHz and\
+                [format %.5g [expr {$low * 1e12}]] pF at 1 MHz, more than $flat_pct% apart, so 10 MHz is not in its flat region"
+        }
+    }
+    return $rows
+}
+
+# Average of a capacitance over a swing, by the trapezoidal rule over its biases
+proc ::gopad::bench::swing_average {biases values} {
+    set sum 0.0
+    foreach a [lrange $biases 0 end-1] b [lrange $biases 1 end] ca [lrange $values 0 end-1] cb [lrange $values 1 end] {
+        set sum [expr {$sum + ($b - $a) * ($ca + $cb) / 2.0}]
+    }
+    return [expr {$sum / ([lindex $biases end] - [lindex $biases 0])}]
+}
+
 # Edge shapes of a characterisation run, for the direct run's sources
 proc ::gopad::bench::capacitance_shapes {dir pins edges slot lo hi} {
     set rows [read_wrdata [file join $dir pins.txt]]
@@ -687,6 +880,8 @@ proc ::gopad::bench::capacitance_shapes {dir pins edges slot lo hi} {
 
 # Capacitance rows of one run
 proc ::gopad::bench::capacitance_rows {dir case method edges values} {
+    variable pad_share
+    variable pad_hold_ns
     set rows {}
     dict for {name info} $edges {
         lassign $info pin edge from
@@ -695,6 +890,14 @@ proc ::gopad::bench::capacitance_rows {dir case method edges values} {
         set sign [expr {$edge eq "rise" ? 1 : -1}]
         if {$sign * $swing <= 0 || $sign * $q <= 0} {
             error "run $dir: pin $pin $edge edge has swing $swing V and charge $q C, not of the edge's sense"
+        }
+        if {$case in {buffer_on buffer_off}} {
+            set tail [dict get $values qe_$name]
+            if {abs($tail) > $pad_share * abs($q)} {
+                error "run $dir: PAD's charge moved by [format %.4g [expr {abs($tail) * 1e12}]] pC over the last\
+                    [format %g $pad_hold_ns] ns of its $edge slot, more than [format %g [expr {100 * $pad_share}]]%\
+                    of the edge's [format %.4g [expr {abs($q) * 1e12}]] pC, so it had not settled by the end of the transient"
+            }
         }
         set cap [expr {$q / $swing}]
         set settle [expr {[dict get $values ts_$name] * 1e9 - $from}]

@@ -230,34 +230,109 @@ proc ::gopad::build::capacitance_netlists {padname set} {
     return $nl
 }
 
+# Drive and load of the delay tables whose PAD transitions set PAD's edges in the capacitance
+# bench, the middle of each axis, and the delay job of that load
+proc ::gopad::build::pad_edge_point {padname cornername drives loads} {
+    set drive [expr {([llength $drives] - 1) / 2}]
+    set load [lindex $loads [expr {([llength $loads] - 1) / 2}]]
+    return [dict create drive $drive drive_pf [lindex $drives $drive] load $load job $padname/$cornername/delay_${load}pF]
+}
+
+# PAD's transitions from the delay table that an earlier build wrote
+proc ::gopad::build::pad_slews_table {padname cornername point} {
+    set file [dir results $padname $cornername delay.tsv]
+    if {![file exists $file]} {
+        error "$file is missing, and PAD's capacitance edges take its OUT to PAD transitions; run the delay step first"
+    }
+    set rows [::gopad::read::tsv $file -columns {arc edge} -numbers {drive load_pf transition_ns} -what "delay table"]
+    return [::gopad::bench::pad_slews $rows [dict get $point drive] [dict get $point load] $file]
+}
+
+# PAD's transitions from the delay run of the same pool
+proc ::gopad::build::pad_slews_run {padname cornername point needed} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set dir [dict get $needed [dict get $point job] dir]
+    set k [dict get $point drive]
+    set values [::gopad::measure::read_run $dir [::gopad::bench::delay_names $k]]
+    set rows {}
+    foreach row [::gopad::bench::delay_rows $dir [dict get $point load] [list [dict get $point drive_pf]] $values \
+            [dict get $corner vddio] [dict get $th pull_ohm] $k] {
+        lassign $row arc pin type sense edge drive slew load delay transition
+        lappend rows [dict create arc $arc edge $edge drive $drive load_pf $load transition_ns $transition]
+    }
+    return [::gopad::bench::pad_slews $rows $k [dict get $point load] "run $dir"]
+}
+
+# Characterisation deck of a capacitance set
+#   The pad sets ramp PAD with the delay tables' own PAD transitions, given as slews.
+proc ::gopad::build::capacitance_gate {padname cornername set pins slews} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner $cornername]
+    set th [thresholds $pad $corner]
+    set nl [capacitance_netlists $padname $set]
+    set opts [expr {$set eq "held" ? [first_stage $padname] : {}}]
+    if {[llength $pins]} {
+        foreach pin $pins {
+            if {$pin ni [::gopad::bench::capacitance_pins $pad $set]} {
+                error "--pins: $pin is not a core pin of $padname"
+            }
+        }
+        dict set opts only $pins
+    }
+    if {$slews ne ""} {
+        dict set opts pad_slews $slews
+    }
+    return [::gopad::bench::capacitance_deck $pad $corner $set gate {} $th $nl $opts]
+}
+
+# Characterisation deck of a pad set, made once the delay run of its PAD edges has ended
+proc ::gopad::build::capacitance_pad_gate {padname cornername set point needed} {
+    variable made
+    set slews [pad_slews_run $padname $cornername $point $needed]
+    set d [capacitance_gate $padname $cornername $set {} $slews]
+    dict set made $padname/$cornername/capacitance_${set}_gate [dict create names [dict get $d names] \
+        edges [dict get $d edges] pins [dict get $d pins] slot [dict get $d slot] clamps [dict get $d clamps]]
+    puts "capacitance: $padname $cornername $set ramps PAD in [dict get $slews rise] ns rising and\
+        [dict get $slews fall] ns falling, the transitions of [dict get $point job]"
+    return [dict get $d deck]
+}
+
 # Step: capacitance, characterisation runs then direct runs at their transitions
 #   Each set's direct deck waits for that set's characterisation run and is made from it. With
 #   pins given, only their switching characterisation deck runs, for a quick Liberty value. With
 #   decks "liberty", only the characterisation decks whose values the Liberty holds run.
-proc ::gopad::build::capacitance_jobs {padname cornername {pins {}} {decks all}} {
+#   point: the delay point of PAD's edges (pad_edge_point); inpool, whether its delay job is in
+#   the same pool, so that the pad sets wait for it, or else PAD's edges come from delay.tsv
+proc ::gopad::build::capacitance_jobs {padname cornername point inpool {pins {}} {decks all}} {
     set pad [::gopad::pads::load $padname]
     set corner [corner $cornername]
-    set th [thresholds $pad $corner]
     set jobs {}
     set sets [expr {[llength $pins] ? {core} : $decks eq "liberty" ? {core pad} : {core held pad pad_off}}]
+    set slews {}
+    if {!$inpool && "pad" in $sets} {
+        set slews [pad_slews_table $padname $cornername $point]
+    }
     foreach set $sets {
-        set nl [capacitance_netlists $padname $set]
-        set opts [expr {$set eq "held" ? [first_stage $padname] : {}}]
-        if {[llength $pins]} {
-            foreach pin $pins {
-                if {$pin ni [::gopad::bench::capacitance_pins $pad $set]} {
-                    error "--pins: $pin is not a core pin of $padname"
-                }
-            }
-            dict set opts only $pins
-        }
-        set d [::gopad::bench::capacitance_deck $pad $corner $set gate {} $th $nl $opts]
+        set padset [expr {$set in {pad pad_off}}]
         set run capacitance_${set}_gate
         if {[llength $pins]} {
             append run _[join [lmap pin $pins {::gopad::bench::node $pin}] _]
         }
-        set gate [job $padname $cornername capacitance $run $d method gate case [dict get $d case] \
-            edges [dict get $d edges] pins [dict get $d pins] slot [dict get $d slot] clamps [dict get $d clamps]]
+        if {$padset && $inpool} {
+            # Price a deck that waits for its PAD edges as one of 3 ns edges, about the delay
+            # tables' PAD transitions at the middle load; the price only orders the pool
+            set d [capacitance_gate $padname $cornername $set {} {rise 3.0 fall 3.0}]
+            set gate [dict create name $padname/$cornername/$run dir [dir runs $padname $cornername $run] \
+                step capacitance pad $padname corner $cornername method gate case [dict get $d case] \
+                cost [dict get $d cost] needs [list [dict get $point job]] \
+                make [list ::gopad::build::capacitance_pad_gate $padname $cornername $set $point]]
+        } else {
+            set d [capacitance_gate $padname $cornername $set $pins [expr {$padset ? $slews : {}}]]
+            set gate [job $padname $cornername capacitance $run $d method gate case [dict get $d case] \
+                edges [dict get $d edges] pins [dict get $d pins] slot [dict get $d slot] clamps [dict get $d clamps]]
+        }
         lappend jobs $gate
         if {[llength $pins] || $decks eq "liberty"} continue
         # Price the direct deck as its characterisation deck, which pulses the same pins in the same slots
@@ -265,7 +340,13 @@ proc ::gopad::build::capacitance_jobs {padname cornername {pins {}} {decks all}}
         lappend jobs [dict create name $padname/$cornername/$run dir [dir runs $padname $cornername $run] \
             step capacitance pad $padname corner $cornername method direct case [dict get $d case] \
             cost [dict get $d cost] needs [list [dict get $gate name]] \
-            make [list ::gopad::build::capacitance_direct $padname $cornername $set [dict remove $gate deck]]]
+            make [list ::gopad::build::capacitance_direct $padname $cornername $set [dict remove $gate deck make needs]]]
+    }
+
+    # Second method for PAD: its small-signal capacitance across the swing
+    if {![llength $pins] && $decks ne "liberty"} {
+        set d [::gopad::bench::pad_ac_deck $pad $corner [netlist_files $pad]]
+        lappend jobs [job $padname $cornername capacitance pad_ac $d method ac case ac biases [dict get $d biases]]
     }
     return $jobs
 }
@@ -278,6 +359,11 @@ proc ::gopad::build::capacitance_direct {padname cornername set gate needed} {
     set th [thresholds $pad $corner]
     set nl [capacitance_netlists $padname $set]
     set opts [expr {$set eq "held" ? [first_stage $padname] : {}}]
+    # A characterisation deck made in the pool left its edges and slot with its maker
+    if {[dict exists $made [dict get $gate name]]} {
+        set gate [dict merge $gate [dict get $made [dict get $gate name]]]
+    }
+    dict set opts slot [dict get $gate slot]
     set dir [dict get $needed [dict get $gate name] dir]
     set values [::gopad::measure::read_run $dir [dict get $gate names]]
     set slews [::gopad::bench::capacitance_shapes $dir [dict get $gate pins] [dict get $gate edges] \
@@ -303,7 +389,7 @@ proc ::gopad::build::capacitance_collect {padname cornername jobs {pins {}} {dec
     foreach method {gate direct} {
         foreach job $jobs {
             if {[dict get $job method] ne $method} continue
-            if {$method eq "direct"} {
+            if {[dict exists $made [dict get $job name]]} {
                 set job [dict merge $job [dict get $made [dict get $job name]]]
             }
             set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
@@ -334,11 +420,19 @@ proc ::gopad::build::capacitance_collect {padname cornername jobs {pins {}} {dec
     write_tsv $file $columns $rows
     if {$decks eq "liberty"} {
         # Remove the tables of an earlier run, which the rows just written no longer match
-        file delete [dir results $padname $cornername miller.tsv] [dir results $padname $cornername clamps.tsv]
-        puts "capacitance: only the decks that the Liberty reads at $cornername; the held, buffer-off and direct rows\
-            and the Miller and clamp tables come with the whole capacitance step"
+        file delete [dir results $padname $cornername miller.tsv] [dir results $padname $cornername clamps.tsv] \
+            [dir results $padname $cornername pad_ac.tsv]
+        puts "capacitance: only the decks that the Liberty reads at $cornername; the held, buffer-off and direct rows,\
+            the Miller and clamp tables and PAD's small-signal table come with the whole capacitance step"
         return
     }
+    set ac {}
+    foreach job $jobs {
+        if {[dict get $job method] ne "ac"} continue
+        set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
+        lappend ac {*}[::gopad::bench::pad_ac_rows [dict get $job dir] $cornername [dict get $job biases] $values]
+    }
+    write_tsv [dir results $padname $cornername pad_ac.tsv] {corner case bias_v c_1mhz_pf c_10mhz_pf c_100mhz_pf run} $ac
     write_tsv [dir results $padname $cornername miller.tsv] \
         {pin edge method switching_pf held_pf miller_pf miller_pct} [::gopad::bench::miller_rows $rows]
     write_tsv [dir results $padname $cornername clamps.tsv] {pin net method clamp_v before_v run} $clamps
@@ -703,7 +797,10 @@ proc ::gopad::build::all {gridname only {options {}}} {
                 if {$step in {timestep merge} && $cornername ne [lindex [dict get $grid corners] 0]} continue
                 switch -- $step {
                     delay { lappend jobs {*}[delay_jobs $padname $cornername $drives $loads] }
-                    capacitance { lappend jobs {*}[capacitance_jobs $padname $cornername $pins $decks] }
+                    capacitance {
+                        set point [pad_edge_point $padname $cornername $drives $loads]
+                        lappend jobs {*}[capacitance_jobs $padname $cornername $point [expr {"delay" in $want}] $pins $decks]
+                    }
                     direct { lappend jobs {*}[direct_jobs $padname $cornername $drives $loads] }
                     timestep { lappend jobs {*}[timestep_jobs $padname $cornername $drives $loads] }
                     merge { lappend jobs {*}[merge_jobs $padname $cornername $drives $loads] }

@@ -282,12 +282,13 @@ test bench-3.15 {the switching deck has no clamp, no operating point and the pla
 } -result {0 0 1}
 
 test bench-3.16 {the buffer-off deck holds OE_N and INP_DIS high and pulses PAD alone} -body {
-    set d [::gopad::bench::capacitance_deck $pad $c25 pad_off gate {} $th $nl]
+    set opts {pad_slews {rise 2 fall 2}}
+    set d [::gopad::bench::capacitance_deck $pad $c25 pad_off gate {} $th $nl $opts]
     set words [lrange [lsearch -inline [split [dict get $d deck] \n] {xdut *}] 1 end-1]
     set ports [dict get $pad ports]
     list [dict get $d pins] [dict get $d case] [lindex $words [lsearch -exact $ports OE_N]] \
         [lindex $words [lsearch -exact $ports INP_DIS]] \
-        [lindex [lsearch -inline [split [dict get [::gopad::bench::capacitance_deck $pad $c25 pad gate {} $th $nl] deck] \n] {xdut *}] [expr {1 + [lsearch -exact $ports INP_DIS]}]]
+        [lindex [lsearch -inline [split [dict get [::gopad::bench::capacitance_deck $pad $c25 pad gate {} $th $nl $opts] deck] \n] {xdut *}] [expr {1 + [lsearch -exact $ports INP_DIS]}]]
 } -result {PAD buffer_off vcchib vccd vssd}
 
 test bench-3.17 {only the named pins are pulsed} -body {
@@ -309,6 +310,224 @@ test bench-3.19 {a clamp that meets its net just past the limit stops the run, a
 test bench-3.20 {a clamp row without its measures is an error} -body {
     ::gopad::bench::clamp_rows run {{OUT n1 out_0}} {cv_out_0 1.8} 0.018
 } -returnCodes error -result {run run: no measure fb_out_0 for the clamp of OUT's net n1}
+
+puts "bench: PAD's edges and charge window"
+
+test bench-3.21 {PAD ramps at the given transitions, rising and falling, in a slot that holds the slower one} -body {
+    set d [::gopad::bench::capacitance_deck $pad $c25 pad gate {} $th $nl {pad_slews {rise 1.8 fall 2.4}}]
+    set source [lsearch -inline [split [dict get $d deck] \n] {vin_pad *}]
+    # 1.8 / 0.6 = 3 ns rising, 2.4 / 0.6 = 4 ns falling; the slot is ceil(4 + 5) = 9 ns
+    list [dict get $d slot] $source [dict get $d cost]
+} -result {9.0 {vin_pad pad 0 pwl(0.00000n 0 1.00000n 0 4.00000n 3.3 10.00000n 3.3 14.00000n 0)} 20.0}
+
+test bench-3.22 {the slot follows the slower edge, whichever it is} -body {
+    list [::gopad::bench::pad_slot {rise 3.0 fall 1.2} 0.2 0.8] [::gopad::bench::pad_slot {rise 1.2 fall 3.0} 0.2 0.8] \
+        [::gopad::bench::pad_slot {rise 3.0 fall 3.0} 0.2 0.8]
+} -result {10.0 10.0 10.0}
+
+test bench-3.23 {a pad set without PAD's transitions, or with a transition that is no positive time, is an error} -body {
+    list [catch {::gopad::bench::capacitance_deck $pad $c25 pad gate {} $th $nl} a] $a \
+        [catch {::gopad::bench::pad_slot {rise 0 fall 2} 0.2 0.8} b] $b \
+        [catch {::gopad::bench::pad_slot {rise 2} 0.2 0.8} c] $c
+} -result {1 {capacitance set pad needs the PAD transitions of the delay tables (pad_slews)} 1 {PAD's rise transition is not given as a positive time ('rise 0 fall 2')} 1 {PAD's fall transition is not given as a positive time ('rise 2')}}
+
+test bench-3.24 {PAD's window ends on its charge, and the charge over the slot's last 1 ns is kept} -body {
+    set deck [dict get [::gopad::bench::capacitance_deck $pad $c25 pad gate {} $th $nl {pad_slews {rise 1.8 fall 2.4}}] deck]
+    list [lindex [regexp -inline -line {^meas tran ts_pad_rise .*$} $deck] 0] \
+        [lindex [regexp -inline -line {^let qt_pad_fall .*$} $deck] 0] \
+        [lindex [regexp -inline -line {^meas tran qh_pad_rise .*$} $deck] 0] \
+        [regexp -line {^echo "qe_pad_fall = \$&qe_pad_fall" >> measures.txt$} $deck]
+} -result {{meas tran ts_pad_rise when qd_pad=$&qt_pad_rise cross=last from=1.00000n to=9.95000n} {let qt_pad_fall = qb_pad_fall - 0.001 * (qb_pad_fall - qa_pad_fall)} {meas tran qh_pad_rise find qd_pad at=8.95000n} 1}
+
+test bench-3.25 {the direct PAD deck takes the slot it is given and integrates over the characterisation window} -body {
+    set slews {PAD,rise 1.8 PAD,fall 2.4 PAD,rise,settle 4.2 PAD,fall,settle 5.1
+        PAD,rise,offset 0 PAD,fall,offset 0
+        PAD,rise,shape {{0 0} {0.5 0.3} {1.0 0.6} {1.6667 1}} PAD,fall,shape {{0 0} {0.5 0.3} {1.0 0.6} {1.6667 1}}}
+    set d [::gopad::bench::capacitance_deck $pad $c25 pad direct $slews $th $nl {slot 9.0}]
+    set deck [dict get $d deck]
+    list [dict get $d slot] [lindex [regexp -inline -line {^let ts_pad_fall .*$} $deck] 0] \
+        [regexp -line {^meas tran qh_pad_fall find qd_pad at=17\.95000n$} $deck]
+} -result {9.0 {let ts_pad_fall = 1.51e-8} 1}
+
+# PAD rows of made-up measures: charge in the window q, after it ql, over the slot's last 1 ns qe
+proc pad_values {q ql qe} {
+    dict create vb_pad_rise 0 va_pad_rise 3.3 ts_pad_rise 5.2e-9 q_pad_rise $q ql_pad_rise $ql \
+        qe_pad_rise $qe s_pad_rise 1.8e-9
+}
+
+test bench-3.26 {PAD's row gives the charge in the window over the swing and the later charge apart} -body {
+    lrange [lindex [::gopad::bench::capacitance_rows run buffer_on gate {pad_rise {PAD rise 1.0}} \
+        [pad_values 6.6e-12 6.6e-15 1e-18]] 0] 0 9
+} -result {PAD rise buffer_on gate 3.3 6.6 2 4.2 0.0066 1.8}
+
+test bench-3.27 {PAD still moving just past 0.1% of its charge over the slot's last 1 ns stops the run, either sign} -body {
+    set edges {pad_rise {PAD rise 1.0}}
+    list [catch {::gopad::bench::capacitance_rows run buffer_on gate $edges [pad_values 6.6e-12 1e-14 6.61e-15]} m] $m \
+        [catch {::gopad::bench::capacitance_rows run buffer_off direct $edges [pad_values 6.6e-12 1e-14 -6.61e-15]}] \
+        [llength [::gopad::bench::capacitance_rows run buffer_on gate $edges [pad_values 6.6e-12 1e-14 6.59e-15]]] \
+        [llength [::gopad::bench::capacitance_rows run buffer_off gate $edges [pad_values 6.6e-12 1e-14 -6.59e-15]]]
+} -result {1 {run run: PAD's charge moved by 0.00661 pC over the last 1 ns of its rise slot, more than 0.1% of the edge's 6.6 pC, so it had not settled by the end of the transient} 1 1 1}
+
+test bench-3.28 {a PAD row without the charge over the slot's end is an error} -body {
+    ::gopad::bench::capacitance_rows run buffer_on gate {pad_rise {PAD rise 1.0}} \
+        [dict remove [pad_values 6.6e-12 0 0] qe_pad_rise]
+} -returnCodes error -match glob -result {*qe_pad_rise*}
+
+# PAD deck of the bench around a made-up PAD: the deck's own sources, meter and control block
+# with a capacitor on PAD and a second one behind a resistor
+proc pad_rc_deck {c1 r c2 slews} {
+    set d [::gopad::bench::capacitance_deck $::pad $::c25 pad gate {} $::th $::nl [list pad_slews $slews]]
+    set lines [split [dict get $d deck] \n]
+    set kept [list "* PAD's window on a capacitor and a second one behind a resistor" ".option klu method=gear"]
+    foreach line $lines {
+        if {[regexp {^(vqref|vin_pad|fq_pad|cq_pad|rq_pad|iq_pad) } $line]} {
+            lappend kept $line
+        }
+    }
+    lappend kept "c1 pad 0 $c1" "r2 pad mid $r" "c2 mid 0 $c2"
+    set from [lsearch -exact $lines .control]
+    lappend kept {*}[lsearch -all -inline -not [lrange $lines $from end] {* no clamps*}]
+    return [dict merge $d [dict create deck [join $kept \n]]]
+}
+
+# Run a deck in a scratch folder and return the rows of its PAD edges
+proc pad_rc_rows {d} {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_pad_rc_[pid]]
+    set ::env(GOPAD_JOBS) 1
+    try {
+        ::gopad::pool::run "pad window" [list [dict create name pad dir $dir deck [dict get $d deck] cost 1]]
+        set values [::gopad::measure::read_run $dir [dict get $d names]]
+        return [::gopad::bench::capacitance_rows $dir buffer_on gate [dict get $d edges] $values]
+    } finally {
+        file delete -force $dir
+    }
+}
+
+test bench-3.29 {PAD's window holds the charge behind 0.2 ns, 1.6 + 0.4 pF over 3.3 V, both edges} -body {
+    set rows [pad_rc_rows [pad_rc_deck 1.6p 500 0.4p {rise 1.8 fall 2.4}]]
+    # Hand calculation: Q = (1.6 + 0.4) pF * 3.3 V = 6.6 pC each edge, within 0.2%; the later charge
+    # is the 0.1% of the slot's charge that the window leaves out
+    lmap row $rows {
+        lassign $row pin edge case method swing charge cap settle later
+        puts "bench-3.29: $row"
+        list $edge [expr {abs($cap - 2.0) < 0.004}] [expr {abs(abs($later) - 0.001 * ($charge + abs($later))) < 1e-4 * $charge}] \
+            [expr {$settle > 3.0}]
+    }
+} -output * -match glob -result {{rise 1 1 1} {fall 1 1 1}}
+
+test bench-3.30 {charge behind 5 ns has not settled by the end of PAD's slot and stops the run, naming its folder} -body {
+    pad_rc_rows [pad_rc_deck 1.6p 12.5k 0.4p {rise 1.8 fall 2.4}]
+} -output * -returnCodes error -match glob -result {run */gopad_pad_rc_* PAD's charge moved by * pC over the last 1 ns of its * slot, more than 0.1% *}
+
+puts "bench: PAD's transitions from the delay tables"
+
+# Delay rows of OUT to PAD at two drives and two loads, each transition a different number
+proc delay_dicts {} {
+    set rows {}
+    foreach drive {0 1} {
+        foreach load {5 12} {
+            foreach edge {rise fall} {
+                lappend rows [dict create arc out_pad edge $edge drive $drive load_pf $load \
+                    transition_ns [expr {$drive + $load / 10.0 + ($edge eq "fall" ? 0.5 : 0)}]]
+                lappend rows [dict create arc oe_pad_enable edge $edge drive $drive load_pf $load transition_ns 9]
+            }
+        }
+    }
+    return $rows
+}
+
+test bench-3.31 {the transitions of OUT to PAD at the given drive and load, rising and falling} -body {
+    list [::gopad::bench::pad_slews [delay_dicts] 1 12 d.tsv] [::gopad::bench::pad_slews [delay_dicts] 0 5 d.tsv]
+} -result {{rise 2.2 fall 2.7} {rise 0.5 fall 1.0}}
+
+test bench-3.32 {a missing edge, a repeated edge or a transition that is not positive is an error} -body {
+    set rows [delay_dicts]
+    set one [lsearch -all -inline -not -regexp $rows {arc out_pad edge fall drive 1 load_pf 12 }]
+    set two [concat $rows [lrange $rows 0 0]]
+    set zero [lmap row $rows {expr {[dict get $row drive] == 1 && [dict get $row load_pf] == 12 && [dict get $row arc] eq "out_pad" ? [dict replace $row transition_ns 0.0] : $row}}]
+    list [catch {::gopad::bench::pad_slews $one 1 12 d.tsv} a] $a [catch {::gopad::bench::pad_slews $two 0 5 d.tsv} b] $b \
+        [catch {::gopad::bench::pad_slews $zero 1 12 d.tsv} c] $c [catch {::gopad::bench::pad_slews $rows 1 20 d.tsv} e] $e
+} -result {1 {d.tsv holds no OUT to PAD fall transition at drive 1 and 12 pF} 1 {d.tsv: OUT to PAD rise at drive 0 and 5 pF is given twice} 1 {d.tsv: OUT to PAD rise transition at drive 1 and 12 pF is 0.0 ns, not a positive time} 1 {d.tsv holds no OUT to PAD rise transition at drive 1 and 20 pF}}
+
+puts "bench: PAD's small-signal deck"
+
+test bench-3.33 {the small-signal deck holds 34 biases from 0 to VDDIO for each case, driver off and INP_DIS on its own source} -body {
+    set d [::gopad::bench::pad_ac_deck $pad $c25 $nl]
+    set deck [split [dict get $d deck] \n]
+    set words [lrange [lsearch -inline $deck {xdut *}] 1 end-1]
+    set ports [dict get $pad ports]
+    list [llength [dict get $d biases]] [lrange [dict get $d biases] 0 2] [lindex [dict get $d biases] end] \
+        [lsearch -all -inline $deck {alter v_inp_dis *}] [llength [lsearch -all $deck {alter v_pad dc = *}]] \
+        [lindex $words [lsearch -exact $ports OE_N]] [lindex $words [lsearch -exact $ports INP_DIS]] \
+        [lindex $words [lsearch -exact $ports PAD]] [llength [dict get $d names]] [lsearch -inline $deck {ac dec *}] \
+        [lindex $deck 0]
+} -result {34 {0 0.1 0.2} 3.3 {{alter v_inp_dis dc = 0} {alter v_inp_dis dc = 1.8}} 68 vcchib inp_dis pad 207 {ac dec 1 1e6 1e8} {* gopad small-signal PAD capacitance sky130_fd_io__top_gpiov2 tt_025C_1v80_3v30}}
+
+test bench-3.34 {the small-signal lines read a 2 pF capacitor as 2 pF, with a 1 Mohm leak beside it} -body {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_ac_[pid]]
+    set a [::gopad::bench::pad_ac_point buffer_on_0 0 1]
+    set b [::gopad::bench::pad_ac_point buffer_on_1 1.5]
+    set deck [join [list "* small-signal capacitance against a hand calculation" \
+        "v_pad pad 0 dc 0 ac 1" "c1 pad 0 2p" "r1 pad 0 1meg" ".control" {*}[dict get $a lines] {*}[dict get $b lines] \
+        ".endc" ".end"] \n]
+    set ::env(GOPAD_JOBS) 1
+    ::gopad::pool::run "small signal" [list [dict create name ac dir $dir deck $deck cost 1]]
+    set values [::gopad::measure::read_run $dir [concat [dict get $a names] [dict get $b names]]]
+    file delete -force $dir
+    # Hand calculation: Im(I) / (2 pi f V) = C = 2 pF at every frequency and bias, within 0.01%
+    list [lmap name [concat [dict get $a names] [dict get $b names]] {
+        if {[string match f* $name]} continue
+        expr {abs([dict get $values $name] - 2e-12) < 2e-16}
+    }] [expr {[dict get $values f1] == 1e6}] [expr {[dict get $values f10] == 1e7}] [expr {[dict get $values f100] == 1e8}]
+} -output * -match glob -result {{1 1 1 1 1 1} 1 1 1}
+
+# Values of a small-signal run: each case's capacitance at each bias and frequency
+proc ac_values {biases on off {f10 1e7}} {
+    set values [dict create f1 1e6 f10 $f10 f100 1e8]
+    foreach case {buffer_on buffer_off} per [list $on $off] {
+        set k 0
+        foreach bias $biases {
+            lassign [{*}$per $bias] c1 c10 c100
+            dict set values c1_${case}_$k $c1
+            dict set values c10_${case}_$k $c10
+            dict set values c100_${case}_$k $c100
+            incr k
+        }
+    }
+    return $values
+}
+
+# Capacitance flat in bias, with the 10 MHz value a share below the 1 MHz one
+proc flat {c share bias} {
+    list $c [expr {$c * (1 - $share)}] [expr {$c * 0.99}]
+}
+
+test bench-3.35 {the small-signal rows give each case's capacitance in pF at each bias and frequency} -body {
+    set rows [::gopad::bench::pad_ac_rows run tt_025C_1v80_3v30 {0 1.65 3.3} \
+        [ac_values {0 1.65 3.3} {flat 2e-12 0.001} {flat 1.9e-12 0}]]
+    list [llength $rows] [lindex $rows 0] [lindex $rows end]
+} -result {6 {tt_025C_1v80_3v30 buffer_on 0 2 1.998 1.98 run} {tt_025C_1v80_3v30 buffer_off 3.3 1.9 1.9 1.881 run}}
+
+test bench-3.36 {10 MHz just past 0.5% of the 1 MHz average stops the run, in either case; just inside passes} -body {
+    set biases {0 1.65 3.3}
+    list [catch {::gopad::bench::pad_ac_rows run c $biases [ac_values $biases {flat 2e-12 0.0051} {flat 2e-12 0}]} m] $m \
+        [catch {::gopad::bench::pad_ac_rows run c $biases [ac_values $biases {flat 2e-12 0} {flat 2e-12 -0.0051}]} n] $n \
+        [llength [::gopad::bench::pad_ac_rows run c $biases [ac_values $biases {flat 2e-12 0.0049} {flat 2e-12 -0.0049}]]]
+} -result {1 {run run: PAD's buffer_on capacitance averages 1.9898 pF at 10 MHz and 2 pF at 1 MHz, more than 0.5% apart, so 10 MHz is not in its flat region} 1 {run run: PAD's buffer_off capacitance averages 2.0102 pF at 10 MHz and 2 pF at 1 MHz, more than 0.5% apart, so 10 MHz is not in its flat region} 6}
+
+test bench-3.37 {a capacitance that is not positive, or a sweep at other frequencies, is an error} -body {
+    set biases {0 1.65 3.3}
+    set values [ac_values $biases {flat 2e-12 0} {flat 2e-12 0}]
+    list [catch {::gopad::bench::pad_ac_rows run c $biases [dict replace $values c10_buffer_off_1 -2e-12]} a] $a \
+        [catch {::gopad::bench::pad_ac_rows run c $biases [ac_values $biases {flat 2e-12 0} {flat 2e-12 0} 2e7]} b] $b
+} -result {1 {run run: PAD's small-signal capacitance at 1.65 V and 10 MHz, buffer_off, is -2e-12 F, not positive} 1 {run run: the AC column of 10 MHz was run at 2e7 Hz}}
+
+test bench-3.38 {the swing average is the trapezoidal rule, exact for a capacitance linear in bias} -body {
+    set biases [::gopad::bench::pad_ac_biases 3.3]
+    set values [lmap v $biases {expr {1.9e-12 + 0.04e-12 * $v}}]
+    # Hand calculation: 1.9 + 0.04 * 1.65 = 1.966 pF
+    format %.6f [expr {[::gopad::bench::swing_average $biases $values] * 1e12}]
+} -result 1.966000
 
 puts "bench: driver waveform"
 

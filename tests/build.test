@@ -66,6 +66,25 @@ proc fake_netlist {} {
     set ::gopad::build::stages [dict create]
 }
 fake_netlist
+
+# Delay tables of both corners from an earlier build: OUT to PAD at the middle drive and 12 pF
+# rises in 1.8 ns and falls in 2.4 ns, every other point in 1 ns
+proc fake_delay {} {
+    foreach cornername [dict get $::gopad::grids two corners] {
+        set rows {}
+        foreach drive {0 1 2} {
+            foreach load {5 12 20 30} {
+                foreach edge {rise fall} {
+                    set transition [expr {$drive == 1 && $load == 12 ? ($edge eq "rise" ? 1.8 : 2.4) : 1.0}]
+                    lappend rows [list out_pad OUT combinational positive_unate $edge $drive 0.2 $load 5.0 $transition runs/delay_${load}pF]
+                }
+            }
+        }
+        ::gopad::build::write_tsv [::gopad::build::dir results gpiov2 $cornername delay.tsv] \
+            {arc related_pin timing_type timing_sense edge drive slew_ns load_pf delay_ns transition_ns run} $rows
+    }
+}
+fake_delay
 stand_in ::gopad::build::liberty {padname cornername} {
     lappend ::calls [list liberty $padname $cornername]
 }
@@ -88,9 +107,9 @@ test build-1.2 {every deck of every step and corner goes into one pool, the coll
     set calls [build {delay capacitance direct timestep liberty}]
     set names [lmap job $::jobs {dict get $job name}]
     list [lindex $calls 0] [llength [lsort -unique $names]] [lmap call [lrange $calls 1 end] {lindex $call 0}]
-} -result {{pool {build two} 29} 29 {delay capacitance direct timestep liberty delay capacitance direct liberty}} \
+} -result {{pool {build two} 31} 31 {delay capacitance direct timestep liberty delay capacitance direct liberty}} \
     -match glob \
-    -output "*step delay gpiov2 tt_025C_1v80_3v30: 6.0 core-seconds in 4 run(s)*step timestep gpiov2 tt_025C_1v80_3v30: 1.5 core-seconds in 1 run(s)*step capacitance gpiov2 tt_150C_1v80_3v30: 12.0 core-seconds in 8 run(s)*build two: 43.5 core-seconds in all*"
+    -output "*step delay gpiov2 tt_025C_1v80_3v30: 6.0 core-seconds in 4 run(s)*step timestep gpiov2 tt_025C_1v80_3v30: 1.5 core-seconds in 1 run(s)*step capacitance gpiov2 tt_150C_1v80_3v30: 13.5 core-seconds in 9 run(s)*build two: 46.5 core-seconds in all*"
 
 test build-1.3 {a subset of steps puts only those steps' decks into the pool} -body {
     build direct
@@ -108,8 +127,56 @@ test build-1.4 {each direct capacitance deck waits for its own set's characteris
             [dict exists $job make] [file join {*}[lrange [file split [dict get $job dir]] end-4 end]]
     }
     set found
-} -result {capacitance_core_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_core_gate capacitance_core_direct capacitance_core_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_core_direct capacitance_held_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_held_gate capacitance_held_direct capacitance_held_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_held_direct capacitance_pad_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_gate capacitance_pad_direct capacitance_pad_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_direct capacitance_pad_off_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_off_gate capacitance_pad_off_direct capacitance_pad_off_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_off_direct} \
+} -result {capacitance_core_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_core_gate capacitance_core_direct capacitance_core_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_core_direct capacitance_held_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_held_gate capacitance_held_direct capacitance_held_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_held_direct capacitance_pad_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_gate capacitance_pad_direct capacitance_pad_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_direct capacitance_pad_off_gate {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_off_gate capacitance_pad_off_direct capacitance_pad_off_gate 1 build/runs/gpiov2/tt_025C_1v80_3v30/capacitance_pad_off_direct pad_ac {} 0 build/runs/gpiov2/tt_025C_1v80_3v30/pad_ac} \
     -match glob -output *
+
+test build-1.4.1 {with the delay step in the pool, each pad set's characterisation deck waits for the delay deck of the middle load} -body {
+    build {delay capacitance}
+    set found {}
+    foreach job $::jobs {
+        if {![string match gpiov2/tt_150C_1v80_3v30/*pad* [dict get $job name]]} continue
+        set needs [expr {[dict exists $job needs] ? [dict get $job needs] : {}}]
+        lappend found [list [file tail [dict get $job name]] [lmap need $needs {file tail $need}] [dict exists $job make]]
+    }
+    set found
+} -result {{capacitance_pad_gate delay_12pF 1} {capacitance_pad_direct capacitance_pad_gate 1} {capacitance_pad_off_gate delay_12pF 1} {capacitance_pad_off_direct capacitance_pad_off_gate 1} {pad_ac {} 0}} \
+    -match glob -output *
+
+test build-1.4.2 {without the delay step, the pad sets ramp PAD with the transitions of delay.tsv at the middle drive and load} -body {
+    build capacitance
+    set found {}
+    foreach job $::jobs {
+        if {![string match gpiov2/tt_025C_1v80_3v30/capacitance_pad*_gate [dict get $job name]]} continue
+        lappend found [lsearch -inline [split [dict get $job deck] \n] {vin_pad *}] [dict get $job slot]
+    }
+    set found
+} -result {{vin_pad pad 0 pwl(0.00000n 0 1.00000n 0 4.00000n 3.3 10.00000n 3.3 14.00000n 0)} 9.0 {vin_pad pad 0 pwl(0.00000n 0 1.00000n 0 4.00000n 3.3 10.00000n 3.3 14.00000n 0)} 9.0} \
+    -match glob -output *
+
+test build-1.4.3 {without the delay step or its table, the capacitance step stops naming the table} -body {
+    file delete [::gopad::build::dir results gpiov2 tt_150C_1v80_3v30 delay.tsv]
+    try {
+        build capacitance
+    } finally {
+        fake_delay
+    }
+} -returnCodes error -match glob -result {*/results/gpiov2/tt_150C_1v80_3v30/delay.tsv is missing, and PAD's capacitance edges take its OUT to PAD transitions; run the delay step first} \
+    -output *
+
+test build-1.4.4 {a garbled transition in delay.tsv stops the step naming the line} -body {
+    set file [::gopad::build::dir results gpiov2 tt_025C_1v80_3v30 delay.tsv]
+    set f [open $file]
+    set text [read $f]
+    close $f
+    set f [open $file w]
+    puts -nonewline $f [string map {"\t1.8\truns" "\t1.8x\truns"} $text]
+    close $f
+    try {
+        build capacitance
+    } finally {
+        fake_delay
+    }
+} -returnCodes error -match glob -result {*delay.tsv line 12 column transition_ns: '1.8x' is not a plain decimal number} -output *
 
 test build-1.5 {a direct capacitance deck costs as much as its characterisation deck} -body {
     build capacitance
@@ -177,28 +244,29 @@ test build-1.6 {an unknown step is an error before anything runs} -body {
 
 puts "build: direct capacitance deck made from its characterisation run"
 
-# A made-up PAD characterisation run: 0.2 ns ramps of 3.3 V at 1 ns and 5 ns, sampled every 10 ps
+# A made-up PAD characterisation run in 9 ns slots: 0.2 ns ramps of 3.3 V at 1 ns and 10 ns, sampled every 10 ps
 proc pad_gate_run {dir} {
     file mkdir $dir
     set f [open [file join $dir pins.txt] w]
-    for {set k 0} {$k <= 900} {incr k} {
+    for {set k 0} {$k <= 1900} {incr k} {
         set t [expr {$k * 0.01}]
-        set v [expr {$t < 1.0 ? 0 : $t < 1.2 ? 16.5 * ($t - 1.0) : $t < 5.0 ? 3.3 : $t < 5.2 ? 3.3 - 16.5 * ($t - 5.0) : 0}]
+        set v [expr {$t < 1.0 ? 0 : $t < 1.2 ? 16.5 * ($t - 1.0) : $t < 10.0 ? 3.3 : $t < 10.2 ? 3.3 - 16.5 * ($t - 10.0) : 0}]
         puts $f [format "%.6e %.6e" [expr {$t * 1e-9}] $v]
     }
     close $f
     set f [open [file join $dir measures.txt] w]
-    foreach {edge before after charge settle} {rise 0 3.3 1e-11 1.5e-9 fall 3.3 0 -1e-11 5.5e-9} {
-        foreach {name value} [list vb $before va $after ts $settle q $charge ql 0 s 1.2e-10] {
+    foreach {edge before after charge settle} {rise 0 3.3 1e-11 1.5e-9 fall 3.3 0 -1e-11 10.5e-9} {
+        foreach {name value} [list vb $before va $after ts $settle q $charge ql 0 s 1.2e-10 qe 0] {
             puts $f "${name}_pad_$edge = $value"
         }
     }
     close $f
 }
 
-# The PAD direct job of the tt corner
+# The PAD direct job of the tt corner, its PAD edges from delay.tsv
 proc pad_direct_job {} {
-    foreach job [::gopad::build::capacitance_jobs gpiov2 tt_025C_1v80_3v30] {
+    set point [::gopad::build::pad_edge_point gpiov2 tt_025C_1v80_3v30 {0 0.24 0.53} {5 12 20 30}]
+    foreach job [::gopad::build::capacitance_jobs gpiov2 tt_025C_1v80_3v30 $point 0] {
         if {[string match */capacitance_pad_direct [dict get $job name]]} {
             return $job
         }
@@ -213,9 +281,48 @@ test build-2.1 {the direct deck replays the edges of the run it needs, from that
     set made [dict get $::gopad::build::made [dict get $job name]]
     # The ramp starts at 0.2% of its swing and passes half way at 1.1 ns
     list [regexp {\nvin_pad pad 0 pwl\(0\.00000n 0 1\.00040n 0 [^)]* 1\.10000n 1\.65 } $deck] \
-        [regexp {\nlet ts_pad_rise = 1\.50*[0-9]?e-9\n} $deck] \
+        [regexp {\nlet ts_pad_rise = 1\.50*[0-9]?e-9\n} $deck] [regexp {\nlet ts_pad_fall = 1\.050*[0-9]?e-8\n} $deck] \
         [llength [dict get $made names]] [dict keys [dict get $made edges]]
-} -result {1 1 12 {pad_rise pad_fall}}
+} -result {1 1 1 14 {pad_rise pad_fall}}
+
+# A made-up delay run at the middle drive: OUT to PAD rises in 1.8 ns and falls in 2.4 ns, PAD
+# settled before every edge and held by the driver before each disable edge
+proc delay_run {dir k} {
+    file mkdir $dir
+    set f [open [file join $dir measures.txt] w]
+    foreach name [::gopad::bench::delay_names $k] {
+        set value 1e-9
+        switch -glob -- $name {
+            t_out_rise_* { set value 1.8e-9 }
+            t_out_fall_* { set value 2.4e-9 }
+            i_dis_high_* { set value -3.2e-3 }
+            i_dis_low_* { set value 3.2e-3 }
+            g_out_fall_* - g_en_fall_* - g_pull_high_* { set value 3.3 }
+        }
+        puts $f "$name = $value"
+    }
+    close $f
+}
+
+test build-2.3 {a pad set made in the pool ramps PAD with the transitions of the delay run it waits for} -body {
+    set point [::gopad::build::pad_edge_point gpiov2 tt_150C_1v80_3v30 {0 0.24 0.53} {5 12 20 30}]
+    set job [lsearch -inline -index 1 [lmap job [::gopad::build::capacitance_jobs gpiov2 tt_150C_1v80_3v30 $point 1] {
+        list $job [file tail [dict get $job name]]}] capacitance_pad_off_gate]
+    set job [lindex $job 0]
+    delay_run [file join $scratch delay] 1
+    set deck [{*}[dict get $job make] [dict create [dict get $point job] [dict create status ok dir [file join $scratch delay]]]]
+    set made [dict get $::gopad::build::made [dict get $job name]]
+    list $point [lsearch -inline [split $deck \n] {vin_pad *}] [dict get $made slot] [dict keys [dict get $made edges]]
+} -result {{drive 1 drive_pf 0.24 load 12 job gpiov2/tt_150C_1v80_3v30/delay_12pF} {vin_pad pad 0 pwl(0.00000n 0 1.00000n 0 4.00000n 3.3 10.00000n 3.3 14.00000n 0)} 9.0 {pad_rise pad_fall}} \
+    -match glob -output {*ramps PAD in 1.8 ns rising and 2.4 ns falling*}
+
+test build-2.4 {a delay run without the middle drive's measures fails the pad set's deck maker naming its folder} -body {
+    set point [::gopad::build::pad_edge_point gpiov2 tt_150C_1v80_3v30 {0 0.24 0.53} {5 12 20 30}]
+    set job [lindex [lsearch -inline -index 1 [lmap job [::gopad::build::capacitance_jobs gpiov2 tt_150C_1v80_3v30 $point 1] {
+        list $job [file tail [dict get $job name]]}] capacitance_pad_gate] 0]
+    delay_run [file join $scratch delay0] 0
+    {*}[dict get $job make] [dict create [dict get $point job] [dict create status ok dir [file join $scratch delay0]]]
+} -returnCodes error -match glob -result {run */delay0: measure(s) missing or failed: s_en_rise_1*}
 
 test build-2.2 {a needed run without measures fails the deck maker naming its folder} -body {
     set job [pad_direct_job]
