@@ -61,10 +61,13 @@ check-kit:
 	  $(TCLSH) lib/check/kit.tcl --liberty build/liberty/$(CELL)__$$c.lib --report build/report/kit_$$c.md --netlist extracted || exit 1; \
 	done
 
+# Pin capacitance against direct runs, and PAD's against its small-signal value
 check-capacitance:
 	@for c in $(CORNERS); do \
 	  $(TCLSH) lib/check/capacitance.tcl --liberty build/liberty/$(CELL)__$$c.lib \
 	    --direct $(RESULTS)/$$c/capacitance.tsv --report build/report/capacitance_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/pad_ac.tcl --liberty build/liberty/$(CELL)__$$c.lib --capacitance $(RESULTS)/$$c/capacitance.tsv \
+	    --ac $(RESULTS)/$$c/pad_ac.tsv --report build/report/pad_ac_$$c.md || exit 1; \
 	done
 
 check-three-state:
