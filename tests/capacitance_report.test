@@ -260,6 +260,24 @@ test capacitance_report-table-4 {PAD with the buffer on and off and the differen
     regexp -inline -line {^\| tt_025C_1v80_3v30 \| rise \|.*$} $text
 } -result {{| tt_025C_1v80_3v30 | rise | 1641.970 | +0.12 | 1630.040 | +0.31 | -11.930 |}}
 
+test capacitance_report-table-4.1 {PAD's transient values against the small-signal average of each corner and case} -body {
+    set text [report_text [tree]]
+    list [regexp -inline -line {^\| tt_025C_1v80_3v30 \| buffer_on \| fall \|.*$} $text] \
+        [regexp -inline -line {^\| tt_150C_1v80_3v30 \| buffer_off \| rise \|.*$} $text] \
+        [regexp -inline -line {^\| tt_025C_1v80_3v30 \| buffer_on \| 34 \|.*$} $text]
+} -result {{{| tt_025C_1v80_3v30 | buffer_on | fall | 0.5 | 1656.510 | 1.2 | 10.00 | 1650.000 | +0.39 |}} {{| tt_150C_1v80_3v30 | buffer_off | rise | 0.5 | 1680.610 | 1.2 | 10.00 | 1685.000 | -0.26 |}} {{| tt_025C_1v80_3v30 | buffer_on | 34 | 1651.650 | 1650.000 | 1633.500 | 1600.000 | 1700.000 |}}}
+
+test capacitance_report-table-4.2 {PAD's transient value and its window follow the transient table} -body {
+    set dir [tree]
+    edit [results $dir $hot capacitance.tsv] {apply {{n line} {
+        if {[string match "PAD\trise\tbuffer_on\tgate\t*" $line]} {
+            set line [string map {"\t1.69292\t1.2\t0.01\t0.5\t" "\t1.7\t4.25\t0.0071\t2.93\t"} $line]
+        }
+        list $line
+    }}}
+    regexp -inline -line {^\| tt_150C_1v80_3v30 \| buffer_on \| rise \|.*$} [report_text $dir]
+} -result {{| tt_150C_1v80_3v30 | buffer_on | rise | 2.93 | 1700.000 | 4.25 | 7.10 | 1700.000 | +0.00 |}}
+
 test capacitance_report-table-5 {clamped nets per pin and the largest difference} -body {
     set text [report_text [tree]]
     list [regexp -inline -line {^\| DM\[2\] \| 3 \|.*$} $text] \
@@ -431,6 +449,21 @@ test capacitance_report-input-11 {a pin without the direct row of its Liberty ca
     edit [results $dir $cold capacitance.tsv] {drop "OE_N\tfall\tswitching\tdirect\t*"}
     load $dir $cold
 } -match glob -result "error: */capacitance.tsv: pin OE_N fall switching (the Liberty's case) has a gate row (line 14) but no direct row"
+
+test capacitance_report-input-12.1 {a missing small-signal table of PAD fails} -body {
+    set dir [tree]
+    file delete [results $dir $hot pad_ac.tsv]
+    load $dir $hot
+} -match glob -result "error: result table */build/results/gpiov2/tt_150C_1v80_3v30/pad_ac.tsv does not exist"
+
+test capacitance_report-input-12.2 {a small-signal table of the other corner, or with a bias missing, fails} -body {
+    set dir [tree]
+    file copy -force [results $dir $cold pad_ac.tsv] [results $dir $hot pad_ac.tsv]
+    set other [load $dir $hot]
+    set dir [tree]
+    edit [results $dir $cold pad_ac.tsv] {drop "*\tbuffer_off\t1.2\t*"}
+    list $other [load $dir $cold]
+} -match glob -result "{error: */pad_ac.tsv line 2 is of corner 'tt_025C_1v80_3v30', not tt_150C_1v80_3v30} {error: */pad_ac.tsv: case buffer_off has 33 biases, and bias 2 is 0.1 V where*}"
 
 test capacitance_report-input-12 {PAD without the gate row of buffer_on fails} -body {
     set dir [tree]

@@ -81,8 +81,8 @@ test check_pad_ac-case-1 {the case passes, with every case and edge against its 
     list $status \
         [regexp -line {^\| buffer_on \| 34 \| 2002\.000 \| 2000\.000 \| 1980\.000 \| 1950\.000 \| 2050\.000 \|$} $text] \
         [regexp -line {^\| buffer_on \| rise \| 2030\.000 \| 0\.0067 \| 2000\.000 \| \+30\.000 \| \+1\.50% \| 60\.000 \| pass \|$} $text] \
-        [regexp -line {^\| buffer_on \| fall \| 2020\.000 \| -0\.0067 \| 2000\.000 \| \+20\.000 \| \+1\.00% \| 60\.000 \| pass \|$} $text] \
-        [regexp -all -line {^\| buffer_off \| (rise|fall) \| 2000\.000 \| -?0\.0066 \| 1980\.000 \|.*\| pass \|$} $text] \
+        [regexp -line {^\| buffer_on \| fall \| 2020\.000 \| 0\.0067 \| 2000\.000 \| \+20\.000 \| \+1\.00% \| 60\.000 \| pass \|$} $text] \
+        [regexp -all -line {^\| buffer_off \| (rise|fall) \| 2000\.000 \| 0\.0066 \| 1980\.000 \|.*\| pass \|$} $text] \
         [regexp {Result: pass} $text]
 } -result {0 1 1 1 2 1}
 
@@ -198,7 +198,7 @@ test check_pad_ac-input-7 {a table of another corner fails, and so does a Libert
         [ac_tsv 2.0 1.98 {} tt_150C_1v80_3v30]] one first
     lassign [run_pad [pad_lib {rise_capacitance 2.03 fall_capacitance 2.02} pf gopad_pad] \
         [file join $cases pad_ac_capacitance.tsv] [file join $cases pad_ac.tsv]] two second
-    list $one [regexp {line 2 is of corner 'tt_150C_1v80_3v30', and the Liberty is of tt_025C_1v80_3v30} $first] \
+    list $one [regexp {line 2 is of corner 'tt_150C_1v80_3v30', not tt_025C_1v80_3v30} $first] \
         $two [regexp {library name 'gopad_pad' is not sky130_fd_io__top_gpiov2__CORNER} $second]
 } -result {2 1 2 1}
 

@@ -22,6 +22,7 @@ if {![info exists ::gopad::root]} {
 }
 
 source [file join $::gopad::capacitance_report::project lib check capacitance.tcl]
+source [file join $::gopad::capacitance_report::project lib check pad_ac.tcl]
 source [file join $::gopad::capacitance_report::project pads gpiov2.tcl]
 source [file join $::gopad::capacitance_report::project corners.tcl]
 source [file join $::gopad::capacitance_report::project tools report_files.tcl]
@@ -256,10 +257,16 @@ proc ::gopad::capacitance_report::load_corner {root corner core} {
     set caps [read_capacitance $capfile $core]
     set miller [read_miller [file join $results miller.tsv] $core $caps $capfile]
     set clamps [read_clamps [file join $results clamps.tsv] $core]
+
+    # PAD's transient rows and its small-signal averages, read as the PAD check reads them
+    set pad [::gopad::check::pad_ac::transient $capfile]
+    set swing [::gopad::check::pad_ac::swing $capfile $pad]
+    set ac [::gopad::check::pad_ac::ac_table [file join $results pad_ac.tsv] $corner $swing]
+
     set liberty [file join $root build liberty ${cell}__$corner.lib]
     set comment [liberty_comment $liberty]
     return [dict create name $corner results $results liberty $liberty caps $caps \
-        miller $miller clamps $clamps comment $comment extrapolation [extrapolation $comment]]
+        miller $miller clamps $clamps pad $pad ac $ac comment $comment extrapolation [extrapolation $comment]]
 }
 
 # Direct-run error in %: positive when the gate run is above the direct run
@@ -444,6 +451,36 @@ proc ::gopad::capacitance_report::report {corners pins run png} {
                                   - [dict get $corner caps PAD buffer_on $edge gate value]}]
             lappend cells [format %+.3f [expr {$difference * 1e3}]]
             lappend lines "| [join $cells { | }] |"
+        }
+    }
+    lappend lines ""
+
+    # PAD against the small-signal method
+    set used $::gopad::check::pad_ac::used
+    set frequencies $::gopad::check::pad_ac::frequencies
+    lappend lines "### PAD against the small-signal method" "" \
+        "PAD's edge in the transient runs is a ramp as slow as the delay tables' own PAD transition at the middle drive and load (OUT to PAD rise_transition for the rising edge, fall_transition for the falling edge), and its window ends when PAD's charge has settled: the last time the charge lay 0.1% of the edge's charge short of its value at the end of the edge's slot. The later charge is what still arrives after the window, until the end of the slot. The second method is the small-signal capacitance of the same netlist, from an AC analysis at each of [dict get [lindex $corners 0] ac buffer_on points] DC biases from 0 V to VDDIO with the driver off, averaged over the swing. It is taken at $used MHz, where the capacitance is flat, and its averages at [join [lmap f $frequencies {expr {$f == $used ? [continue] : "$f MHz"}}] { and }] are given to show that. The difference is (transient - small-signal) / small-signal, and `lib/check/pad_ac.tcl` holds it to the capacitance bound." "" \
+        "| corner | case | edge | edge transition (ns) | transient (fF) | window (ns) | later charge (fC) | small-signal at $used MHz (fF) | difference (%) |" \
+        "|---|---|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        foreach case {buffer_on buffer_off} {
+            set reference [dict get $corner ac $case average $used]
+            foreach edge {rise fall} {
+                set row [dict get $corner pad $case $edge]
+                lappend lines "| [dict get $corner name] | $case | $edge | [format %.4g [dict get $row transition]] |\
+                    [ff [dict get $row value]] | [format %.4g [dict get $row settle]] |\
+                    [format %.2f [expr {[dict get $row later] * 1e3}]] | [ff $reference] |\
+                    [pct [error_pct [dict get $row value] $reference]] |"
+            }
+        }
+    }
+    lappend lines "" "| corner | case | biases | [join [lmap f $frequencies {format "%d MHz (fF)" $f}] { | }] | lowest at $used MHz (fF) | highest at $used MHz (fF) |" \
+        "|---|---|---[string repeat {|---} [llength $frequencies]]|---|---|"
+    foreach corner $corners {
+        dict for {case info} [dict get $corner ac] {
+            lappend lines "| [dict get $corner name] | $case | [dict get $info points] |\
+                [join [lmap f $frequencies {ff [dict get $info average $f]}] { | }] |\
+                [ff [dict get $info low]] | [ff [dict get $info high]] |"
         }
     }
     lappend lines ""

@@ -44,12 +44,12 @@ proc ::gopad::check::pad_ac::liberty_pad {library} {
 
 # PAD's transient rows of the capacitance table, gate method
 #
-# Returns case -> edge -> {value PF swing V later PC settle NS line N}. Every
-# case and edge must be there once.
+# Returns case -> edge -> {value PF swing V later PC settle NS transition NS
+# line N}. Every case and edge must be there once.
 proc ::gopad::check::pad_ac::transient {file} {
     variable cases
     set rows [::gopad::check::read_tsv $file {pin edge case method} \
-        -numbers {swing_v capacitance_pf settle_ns later_pc}]
+        -numbers {swing_v capacitance_pf settle_ns later_pc transition_ns}]
     set result [dict create]
     foreach row $rows {
         if {[dict get $row pin] ne "PAD" || [dict get $row method] ne "gate"} continue
@@ -71,7 +71,8 @@ proc ::gopad::check::pad_ac::transient {file} {
             }
         }
         dict set result $case $edge [dict create value [dict get $row capacitance_pf] \
-            swing [dict get $row swing_v] later [dict get $row later_pc] settle [dict get $row settle_ns] line $line]
+            swing [dict get $row swing_v] later [dict get $row later_pc] settle [dict get $row settle_ns] \
+            transition [dict get $row transition_ns] line $line]
     }
     foreach case $cases {
         foreach edge {rise fall} {
@@ -124,7 +125,7 @@ proc ::gopad::check::pad_ac::ac_table {file corner swing} {
     foreach row $rows {
         set line [dict get $row line]
         if {[dict get $row corner] ne $corner} {
-            error "$file line $line is of corner '[dict get $row corner]', and the Liberty is of $corner"
+            error "$file line $line is of corner '[dict get $row corner]', not $corner"
         }
         set case [dict get $row case]
         if {$case ni $cases} {
