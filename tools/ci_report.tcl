@@ -86,7 +86,7 @@ foreach file [lsort [glob -nocomplain build/report/left_out_*.tsv]] {
 lappend lines ""
 
 # Capacitance and three-state checks: their summary lines
-foreach pattern {capacitance_*.md three_state_*.md disable.md timestep_*.md merge_*.md sta_load_*.md
+foreach pattern {capacitance_*.md pad_ac_*.md three_state_*.md disable.md timestep_*.md merge_*.md sta_load_*.md
         unseen_*.md map_timestep_*.md map_bench_*.md arcs.md} {
     foreach file [lsort [glob -nocomplain build/report/$pattern]] {
         lappend lines "## [file rootname [file tail $file]]" ""
