@@ -2,6 +2,9 @@
 TCLSH ?= tclsh
 TIMED := tools/timed
 CELL := sky130_fd_io__top_gpiov2
+PAD := gpiov2
+# Grid of corners.tcl that make check builds, for the checks that must see each of its rows
+GRID := ci
 CORNERS := tt_025C_1v80_3v30 tt_150C_1v80_3v30
 # Corners with a kit Liberty to compare with, and the corner of the one-point checks
 KIT_CORNERS := tt_025C_1v80_3v30
@@ -21,7 +24,7 @@ PDK_ROOT := $(or $(PDK_ROOT),/opt/pdk)
 PDK := $(or $(PDK),sky130A)
 export PDK_ROOT PDK
 
-.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load check-unseen check-map-timestep check-map-bench check-arcs check-pending signoff clean
+.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load check-unseen check-map-timestep check-map-bench check-arcs check-pending bench-gap signoff clean
 
 # The CI sample, in the order the README gives
 check:
@@ -65,25 +68,25 @@ check-kit:
 check-capacitance:
 	@for c in $(CORNERS); do \
 	  $(TCLSH) lib/check/capacitance.tcl --liberty build/liberty/$(CELL)__$$c.lib \
-	    --direct $(RESULTS)/$$c/capacitance.tsv --report build/report/capacitance_$$c.md || exit 1; \
+	    --direct $(RESULTS)/$$c/capacitance.tsv --pad $(PAD) --report build/report/capacitance_$$c.md || exit 1; \
 	  $(TCLSH) lib/check/pad_ac.tcl --liberty build/liberty/$(CELL)__$$c.lib --capacitance $(RESULTS)/$$c/capacitance.tsv \
 	    --ac $(RESULTS)/$$c/pad_ac.tsv --report build/report/pad_ac_$$c.md || exit 1; \
 	done
 
 check-three-state:
 	@for c in $(CORNERS); do \
-	  $(TCLSH) lib/check/three_state.tcl --release $(RESULTS)/$$c/release.tsv --report build/report/three_state_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/three_state.tcl --release $(RESULTS)/$$c/release.tsv --grid $(GRID) --report build/report/three_state_$$c.md || exit 1; \
 	done
 
 check-timestep:
 	@for c in $(POINT_CORNER); do \
-	  $(TCLSH) lib/check/timestep.tcl --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/timestep.tsv --report build/report/timestep_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/timestep.tcl --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/timestep.tsv --grid $(GRID) --pad $(PAD) --report build/report/timestep_$$c.md || exit 1; \
 	done
 
 # The merged extracted netlist against the unmerged one at one delay point
 check-merge:
 	@for c in $(POINT_CORNER); do \
-	  $(TCLSH) lib/check/timestep.tcl --against unmerged --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/merge.tsv --report build/report/merge_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/timestep.tcl --against unmerged --delay $(RESULTS)/$$c/delay.tsv --timestep $(RESULTS)/$$c/merge.tsv --grid $(GRID) --pad $(PAD) --report build/report/merge_$$c.md || exit 1; \
 	done
 
 check-sta-load:
@@ -94,23 +97,27 @@ check-sta-load:
 # The map at points that no grid holds, against their own transients
 check-unseen:
 	@for c in $(MAP_CORNERS); do \
-	  $(TCLSH) lib/check/unseen.tcl --map build/map/$(CELL)__$$c.map --direct $(RESULTS)/$$c/unseen.tsv --report build/report/unseen_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/unseen.tcl --map build/map/$(CELL)__$$c.map --direct $(RESULTS)/$$c/unseen.tsv --grid $(GRID) --report build/report/unseen_$$c.md || exit 1; \
 	done
 
 # One map point against the same point at a 10 ps step
 check-map-timestep:
 	@for c in $(MAP_CORNERS); do \
-	  $(TCLSH) lib/check/timestep.tcl --against map --delay $(RESULTS)/$$c/map.tsv --timestep $(RESULTS)/$$c/map_timestep.tsv --report build/report/map_timestep_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/timestep.tcl --against map --delay $(RESULTS)/$$c/map.tsv --timestep $(RESULTS)/$$c/map_timestep.tsv --grid $(GRID) --pad $(PAD) --report build/report/map_timestep_$$c.md || exit 1; \
 	done
 
 # The map file at its nominal point against the delay bench at the same load
 check-map-bench:
 	@for c in $(MAP_CORNERS); do \
-	  $(TCLSH) lib/check/unseen.tcl --against delay_bench --map build/map/$(CELL)__$$c.map --direct $(RESULTS)/$$c/map_delay_bench.tsv --report build/report/map_bench_$$c.md || exit 1; \
+	  $(TCLSH) lib/check/unseen.tcl --against delay_bench --map build/map/$(CELL)__$$c.map --direct $(RESULTS)/$$c/map_delay_bench.tsv --grid $(GRID) --report build/report/map_bench_$$c.md || exit 1; \
 	done
 
 check-arcs:
 	$(TCLSH) lib/check/arcs.tcl --report build/signoff/gopad/report.json --results $(RESULTS) --liberty build/liberty --out build/report/arcs.md
+
+# The delay bench against the edge bench at the direct runs' grid point, for the CI report
+bench-gap:
+	$(TCLSH) tools/bench_gap.tcl --grid ci --results $(RESULTS) --out build/report/bench_gap.tsv
 
 # The disable tables of the full Liberty, written before any part is left out, against direct runs
 check-disable:

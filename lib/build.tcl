@@ -438,20 +438,31 @@ proc ::gopad::build::capacitance_collect {padname cornername jobs {pins {}} {dec
     write_tsv [dir results $padname $cornername clamps.tsv] {pin net method clamp_v before_v run} $clamps
 }
 
-# Step: direct runs of the delay bench at a grid point and a point between grid points
+# Points of the direct runs: the middle drive and load of the grid, and a point between grid
+# points in the last interval of both axes
+#   Returns a list of point name, drive in pF and load in pF.
+proc ::gopad::build::direct_points {drives loads} {
+    foreach {axis values} [list drive $drives load $loads] {
+        if {[llength $values] < 3} {
+            error "the direct runs need three or more $axis values on the grid, not '$values'"
+        }
+    }
+    set between_drive [format %g [expr {([lindex $drives end-1] + [lindex $drives end]) / 2.0}]]
+    set between_load [format %g [expr {([lindex $loads end-1] + [lindex $loads end]) / 2.0}]]
+    return [list grid [lindex $drives 1] [lindex $loads 1] between $between_drive $between_load]
+}
+
+# Step: direct runs on the edge bench, at a grid point and a point between grid points
+#   The edge bench runs each edge from its own operating point, so its grid point shares no
+#   edge sequence or spacing with the delay deck of the same load and drive.
 proc ::gopad::build::direct_jobs {padname cornername drives loads} {
     set pad [::gopad::pads::load $padname]
     set corner [corner $cornername]
     set th [thresholds $pad $corner]
     set nl [netlist_files $pad]
-    # Grid point: middle drive and load; between: halfway in both axes
-    set gd [lindex $drives 1]
-    set gl [lindex $loads 1]
-    set bd [expr {([lindex $drives 1] + [lindex $drives 2]) / 2.0}]
-    set bl [expr {([lindex $loads 1] + [lindex $loads 2]) / 2.0}]
     set jobs {}
-    foreach {point drive load} [list grid $gd $gl between $bd $bl] {
-        set d [::gopad::bench::delay_deck $pad $corner $load [list $drive] $th $nl]
+    foreach {point drive load} [direct_points $drives $loads] {
+        set d [::gopad::bench::edge_deck $pad $corner $load $drive $th $nl]
         lappend jobs [job $padname $cornername direct direct_$point $d load $load drive $drive point $point]
     }
     return $jobs
@@ -465,13 +476,13 @@ proc ::gopad::build::direct_collect {padname cornername jobs} {
     set rows {}
     foreach job $jobs {
         set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
-        foreach row [::gopad::bench::delay_rows [dict get $job dir] [dict get $job load] [list [dict get $job drive]] \
+        foreach row [::gopad::bench::edge_rows [dict get $job dir] [dict get $job load] [dict get $job drive] \
                 $values [dict get $corner vddio] [dict get $th pull_ohm]] {
             lappend rows [linsert $row end-1 [dict get $job point]]
         }
     }
     write_tsv [dir results $padname $cornername direct.tsv] \
-        {arc related_pin timing_type timing_sense edge drive slew_ns load_pf delay_ns transition_ns point run} $rows
+        {arc related_pin timing_type timing_sense edge drive_pf slew_ns load_pf delay_ns transition_ns point run} $rows
 }
 
 # Step: one delay point again with a 10 ps step, against the characterisation step
@@ -718,16 +729,14 @@ proc ::gopad::build::costs {gridname} {
             lappend jobs [job $padname $cornername costs costs_${form}_$points $d form $form points $points]
         }
     }
-    set saved [expr {[info exists ::env(GOPAD_JOBS)] ? $::env(GOPAD_JOBS) : ""}]
+    # Run all six decks at once, whatever GOPAD_JOBS says, so that each pair shares one load
+    set saved [array get ::env GOPAD_JOBS]
     set ::env(GOPAD_JOBS) [llength $jobs]
     try {
         set runs [dict get [::gopad::pool::run "costs $padname $cornername" $jobs] runs]
     } finally {
-        if {$saved eq ""} {
-            unset ::env(GOPAD_JOBS)
-        } else {
-            set ::env(GOPAD_JOBS) $saved
-        }
+        unset -nocomplain ::env(GOPAD_JOBS)
+        array set ::env $saved
     }
     set core [dict create]
     foreach job $jobs {
@@ -746,11 +755,13 @@ proc ::gopad::build::costs {gridname} {
         {netlist drive_pf load_pf one_point_s two_points_s transient_s setup_s runs} $rows
 }
 
-# Every step of a grid, with the decks of every pad, corner and step in one pool
+# Settings of a build, each checked against what exists before anything starts
 #   options: corners (some of the grid's Liberty corners), pins (capacitance of these core pins
 #   only), decks (liberty: only the capacitance decks whose values the Liberty holds) and reuse
-#   (extraction: no new Magic run)
-proc ::gopad::build::all {gridname only {options {}}} {
+#   (extraction: no new Magic run). An option of a step that the build leaves out is refused,
+#   because it would be ignored. Returns a dict: grid (with the corners given), want (the
+#   steps), pins, decks and reuse.
+proc ::gopad::build::plan {gridname only {options {}}} {
     variable steps
     set grid [grid $gridname]
     foreach key [dict keys $options] {
@@ -758,10 +769,28 @@ proc ::gopad::build::all {gridname only {options {}}} {
             error "unknown build option '$key'"
         }
     }
+
+    # Steps
+    foreach step $only {
+        if {$step ni $steps} {
+            error "unknown step '$step' (steps: [join $steps {, }])"
+        }
+    }
+    repeated steps $only
+    set want [expr {[llength $only] ? $only : $steps}]
+
+    # Values of each option
     set pins [expr {[dict exists $options pins] ? [dict get $options pins] : {}}]
     set decks [expr {[dict exists $options decks] ? [dict get $options decks] : "all"}]
+    set reuse [expr {[dict exists $options reuse] ? [dict get $options reuse] : {}}]
     if {$decks ni {all liberty}} {
         error "--decks takes all or liberty, not '$decks'"
+    }
+    if {$reuse ni {{} extraction}} {
+        error "--reuse takes extraction, not '$reuse'"
+    }
+    if {[dict exists $options pins] && [dict exists $options decks]} {
+        error "--pins runs the switching deck of its pins alone, so it takes no --decks"
     }
     if {[dict exists $options corners]} {
         foreach name [dict get $options corners] {
@@ -769,20 +798,56 @@ proc ::gopad::build::all {gridname only {options {}}} {
                 error "corner $name is not a Liberty corner of grid $gridname ([join [dict get $grid corners] {, }])"
             }
         }
+        repeated corners [dict get $options corners]
+        set liberty_steps {delay capacitance direct timestep merge liberty}
+        if {![llength [lmap step $want {expr {$step in $liberty_steps ? $step : [continue]}}]]} {
+            error "--corners picks the Liberty corners, at which none of the steps [join $want {, }] is built"
+        }
         dict set grid corners [dict get $options corners]
     }
-    foreach step $only {
-        if {$step ni $steps} {
-            error "unknown step '$step' (steps: [join $steps {, }])"
+    foreach padname [dict get $grid pads] {
+        set core [::gopad::bench::capacitance_pins [::gopad::pads::load $padname] core]
+        foreach pin $pins {
+            if {$pin ni $core} {
+                error "--pins: $pin is not a core pin of $padname (core pins: [join $core {, }])"
+            }
         }
     }
-    set want [expr {[llength $only] ? $only : $steps}]
+    repeated pins $pins
+
+    # Options of the steps given
+    foreach {key step} {pins capacitance decks capacitance reuse netlist} {
+        if {[dict exists $options $key] && $step ni $want} {
+            error "--$key applies to the $step step, which this build leaves out (steps: [join $want {, }])"
+        }
+    }
+    return [dict create grid $grid want $want pins $pins decks $decks reuse $reuse]
+}
+
+# Refuse a value given twice in a list option
+proc ::gopad::build::repeated {name values} {
+    set seen {}
+    foreach value $values {
+        if {$value in $seen} {
+            error "--$name names $value twice"
+        }
+        lappend seen $value
+    }
+}
+
+# Every step of a grid, with the decks of every pad, corner and step in one pool
+#   options: as for plan
+proc ::gopad::build::all {gridname only {options {}}} {
+    set plan [plan $gridname $only $options]
+    foreach key {grid want pins decks reuse} {
+        set $key [dict get $plan $key]
+    }
     set drives [dict get $grid drive_pf]
     set loads [dict get $grid load_pf]
     set t0 [clock milliseconds]
     set total 0.0
     if {"netlist" in $want} {
-        set core [netlists $grid [expr {[dict exists $options reuse] ? [dict get $options reuse] : {}}]]
+        set core [netlists $grid $reuse]
         set total $core
         puts [format "step netlist: %.1f core-seconds, %.1f s wall" $core [expr {([clock milliseconds] - $t0) / 1000.0}]]
     }
@@ -902,34 +967,23 @@ proc ::gopad::build::all {gridname only {options {}}} {
         $gridname $total $wall [expr {$total / $wall}]]
 }
 
-# Arc of the Liberty writer for each class of the kit check
-proc ::gopad::build::class_arc {class} {
-    set arcs {out_pad out_pad enable oe_pad_enable disable oe_pad_disable}
-    if {![dict exists $arcs $class]} {
-        error "kit check class '$class' has no arc of the Liberty writer"
-    }
-    return [dict get $arcs $class]
-}
-
 # Parts of a full Liberty whose kit median misses the specification's bound
 #   Returns a list of {part median_pct} with part an arc name or "corner".
 proc ::gopad::build::kit_misses {file} {
-    if {![namespace exists ::gopad::check::kit]} {
-        source [file join $::gopad::libdir check kit.tcl]
-    }
-    set limit [::gopad::check::limit [file join $::gopad::root signoff gopad.limits.toml] [::gopad::check::kit::limit_key extracted]]
-    set ours [::gopad::check::read_liberty $file]
-    set kit [::gopad::check::read_liberty [::gopad::check::kit::kit_file $ours]]
-    set result [::gopad::check::kit::compare $ours $kit]
+    set limit [::gopad::read::limit [file join $::gopad::root signoff gopad.limits.toml] \
+        [::gopad::compare::limit_key extracted]]
+    set ours [::gopad::compare::read_liberty $file]
+    set kit [::gopad::compare::read_liberty [::gopad::compare::kit_file $ours]]
+    set result [::gopad::compare::timing $ours $kit]
     if {[llength [dict get $result errors]]} {
         error "kit comparison of $file: [join [dict get $result errors] {; }]"
     }
-    set summary [::gopad::check::kit::summarise $result $limit]
+    set summary [::gopad::compare::summarise $result]
     set misses {}
     set kept {}
     dict for {class info} [dict get $summary classes] {
         if {[dict get $info median] > $limit} {
-            lappend misses [list [class_arc $class] [format %.2f [dict get $info median]]]
+            lappend misses [list [::gopad::compare::class_arc $class] [format %.2f [dict get $info median]]]
         } else {
             foreach point [dict get $result points] {
                 if {[dict get $point class] eq $class} {
@@ -941,8 +995,8 @@ proc ::gopad::build::kit_misses {file} {
     # The corner goes too when what is left still misses
     if {![llength $kept]} {
         lappend misses [list corner [format %.2f [dict get $summary median]]]
-    } elseif {[::gopad::check::median $kept] > $limit} {
-        lappend misses [list corner [format %.2f [::gopad::check::median $kept]]]
+    } elseif {[::gopad::compare::median $kept] > $limit} {
+        lappend misses [list corner [format %.2f [::gopad::compare::median $kept]]]
     }
     return [list $misses $limit]
 }
@@ -973,7 +1027,8 @@ proc ::gopad::build::liberty {padname cornername} {
         file delete -force $out
         puts "liberty: $name not written"
     } else {
-        ::gopad::liberty::write $pad $corner [dir results $padname $cornername] $out -leave_out $parts
+        set leave [expr {[llength $parts] ? [list -leave_out $parts] : {}}]
+        ::gopad::liberty::write $pad $corner [dir results $padname $cornername] $out {*}$leave
         puts "liberty: $out"
     }
     return 0.0

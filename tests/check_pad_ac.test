@@ -225,7 +225,7 @@ test check_pad_ac-input-10 {a Liberty PAD with one edge, or without PAD, fails} 
 test check_pad_ac-input-11 {a garbled Liberty value fails} -body {
     lassign [run_pad [pad_lib {rise_capacitance 2.O3 fall_capacitance 2.02}] [file join $cases pad_ac_capacitance.tsv] \
         [file join $cases pad_ac.tsv]] status output
-    list $status [regexp {pin PAD rise_capacitance is '2.O3', not a number} $output]
+    list $status [regexp {line 7: pin PAD rise_capacitance: '2.O3' is not a plain decimal number} $output]
 } -result {2 1}
 
 test check_pad_ac-input-12 {a transient table without a PAD edge of either case fails} -body {

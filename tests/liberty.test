@@ -111,11 +111,32 @@ puts "liberty: kit Liberty reading"
 
 test liberty-1.1 {header of the kit cut} -body {
     ::gopad::kit::header $fixture
-} -result {time_unit 1ns voltage_unit 1V pulling_resistance_unit 1kohm capacitive_load_unit 1pf input_threshold_pct_rise 50.000000 input_threshold_pct_fall 50.000000 output_threshold_pct_rise 50.000000 output_threshold_pct_fall 50.000000 slew_lower_threshold_pct_rise 20.000000 slew_lower_threshold_pct_fall 20.000000 slew_upper_threshold_pct_rise 80.000000 slew_upper_threshold_pct_fall 80.000000 slew_derate_from_library 1.000000 three_state_pullup_res 1 three_state_pulldn_res 1}
+} -result {time_unit 1ns voltage_unit 1V pulling_resistance_unit 1kohm capacitive_load_unit 1pf input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50 output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1 three_state_pullup_res 1 three_state_pulldn_res 1}
 
 test liberty-1.2 {header with an item missing} -body {
     ::gopad::kit::header [file join $cases header_missing.lib]
 } -returnCodes error -match glob -result {*header_missing.lib: the library header has no slew_derate_from_library}
+
+test liberty-1.2.1 {a header threshold or pull of NaN, Inf or hexadecimal names its file and line} -body {
+    set text [::tcltest::viewFile $fixture]
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_header_[pid]]
+    file mkdir $dir
+    set i 0
+    set result [lmap {from to} {
+        {input_threshold_pct_rise : 50.000000;} {input_threshold_pct_rise : NaN;}
+        {three_state_pullup_res : "1";} {three_state_pullup_res : "Inf";}
+        {slew_derate_from_library : 1.000000;} {slew_derate_from_library : 0x1;}
+    } {
+        set file [file join $dir header[incr i].lib]
+        set f [open $file w]
+        puts -nonewline $f [string map [list $from $to] $text]
+        close $f
+        catch {::gopad::kit::header $file} message
+        file tail $message
+    }]
+    file delete -force $dir
+    set result
+} -result {{header1.lib line 49: input_threshold_pct_rise: 'NaN' is not a plain decimal number} {header2.lib line 58: three_state_pullup_res: 'Inf' is not a plain decimal number} {header3.lib line 57: slew_derate_from_library: '0x1' is not a plain decimal number}}
 
 test liberty-1.3 {PAD of the kit cut} -body {
     set pins [::gopad::kit::liberty_pins $fixture $cell]
@@ -131,14 +152,14 @@ test liberty-1.4 {OUT to PAD table of the kit cut} -body {
     list [dict get $timing when] [dict get $timing sdf_cond] \
         [lindex [dict get $table index_1] end] [lindex [dict get $table index_2] 0] \
         [lindex [dict get $table values] 0 0] [lindex [dict get $table values] end end]
-} -result {{(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )} {OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0} 1.5 1.12721 3.0909335 40.5838070}
+} -result {{(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )} {OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0} 1.5 1.12721 3.0909335 40.583807}
 
 test liberty-1.5 {disable of the kit cut has scalar transitions} -body {
     set pins [::gopad::kit::liberty_pins $fixture $cell]
     set timing [timing_of $pins PAD OE_N three_state_disable]
     list [dict get $timing timing_sense] [dict get $timing tables rise_transition] \
         [lindex [dict get $timing tables cell_fall values] 0 0]
-} -result {positive_unate {scalar 1 value 0.0000000 template scalar} 2.2784232}
+} -result {positive_unate {scalar 1 value 0.0 template scalar} 2.2784232}
 
 test liberty-1.6 {a kit table read at a point} -body {
     set pins [::gopad::kit::liberty_pins $fixture $cell]
@@ -309,7 +330,7 @@ test liberty-3.8 {disable tables: delays by edge, scalar zero transitions} -body
         [all_near [dict get $timing tables cell_fall values] [dict get $fall delay]] \
         [all_near [dict get $timing tables cell_rise index_1] [dict get $rise index_1]] \
         [dict get $timing tables rise_transition value] [dict get $timing tables fall_transition value]
-} -result {1 1 1 0 0}
+} -result {1 1 1 0.0 0.0}
 
 test liberty-3.9 {corner values of a written table all differ} -body {
     set pins [::gopad::kit::liberty_pins $written $cell]
@@ -441,13 +462,13 @@ test liberty-5.1 {missing delay.tsv} -body {
     set dir [results no_delay]
     file delete [file join $dir delay.tsv]
     ::gopad::liberty::write $pad $c25 $dir [file join $work no_delay x.lib]
-} -returnCodes error -match glob -result {result table *no_delay/tt_025C_1v80_3v30/delay.tsv is missing}
+} -returnCodes error -match glob -result {result table *no_delay/tt_025C_1v80_3v30/delay.tsv does not exist}
 
 test liberty-5.2 {missing capacitance.tsv} -body {
     set dir [results no_capacitance]
     file delete [file join $dir capacitance.tsv]
     ::gopad::liberty::write $pad $c25 $dir [file join $work no_capacitance x.lib]
-} -returnCodes error -match glob -result {result table *capacitance.tsv is missing}
+} -returnCodes error -match glob -result {result table *capacitance.tsv does not exist}
 
 test liberty-5.3 {missing column} -body {
     set dir [results no_column]
@@ -455,7 +476,7 @@ test liberty-5.3 {missing column} -body {
         list [join [lreplace [split $line \t] 7 7] \t]
     }}}
     ::gopad::liberty::write $pad $c25 $dir [file join $work no_column x.lib]
-} -returnCodes error -match glob -result {*delay.tsv: column load_pf is missing*}
+} -returnCodes error -match glob -result {*delay.tsv has no column 'load_pf' (header: *)}
 
 test liberty-5.4 {a delay that is not a number} -body {
     set dir [results not_number]
@@ -463,7 +484,7 @@ test liberty-5.4 {a delay that is not a number} -body {
         expr {$n == 5 ? [list [join [lreplace [split $line \t] 8 8 failed] \t]] : [list $line]}
     }}}
     ::gopad::liberty::write $pad $c25 $dir [file join $work not_number x.lib]
-} -returnCodes error -match glob -result {*delay.tsv:6: delay_ns is 'failed', not a number}
+} -returnCodes error -match glob -result {*delay.tsv line 6 column delay_ns: 'failed' is not a plain decimal number}
 
 test liberty-5.5 {a point of the grid missing} -body {
     set dir [results missing_point]
@@ -591,7 +612,74 @@ test liberty-5.17 {a row with a field missing} -body {
         expr {$n == 2 ? [list [join [lrange [split $line \t] 0 end-1] \t]] : [list $line]}
     }}}
     ::gopad::liberty::write $pad $c25 $dir [file join $work short_row x.lib]
-} -returnCodes error -match glob -result {*delay.tsv:3: 10 fields for 11 columns}
+} -returnCodes error -match glob -result {*delay.tsv line 3 has 10 fields, the header has 11}
+
+# Replace one field of a line of delay.tsv
+proc set_field {dir line column value} {
+    edit [file join $dir delay.tsv] [list apply {{line column value n text} {
+        expr {$n == $line ? [list [join [lreplace [split $text \t] $column $column $value] \t]] : [list $text]}
+    }} $line $column $value]
+}
+
+foreach {id column value message} {
+    5.18 8 NaN       {*delay.tsv line 6 column delay_ns: 'NaN' is not a plain decimal number}
+    5.19 8 0x1       {*delay.tsv line 6 column delay_ns: '0x1' is not a plain decimal number}
+    5.20 8 { 1.25}   {*delay.tsv line 6 column delay_ns: ' 1.25' is not a plain decimal number}
+    5.21 7 1e999     {*delay.tsv line 6 column load_pf: '1e999' overflows to infinity}
+    5.22 5 1.5       {*delay.tsv:6: drive: '1.5' is not a whole number}
+    5.23 5 -1        {*delay.tsv:6: drive: '-1' must not be negative}
+} {
+    test liberty-$id "a field of [list $value] fails" -body {
+        set dir [results field_[string map {. _} $id]]
+        set_field $dir 5 $column $value
+        ::gopad::liberty::write $pad $c25 $dir [file join $work field x.lib]
+    } -returnCodes error -match glob -result $message
+}
+
+test liberty-5.24 {a drive of 01 reads as drive 1} -body {
+    set dir [results drive_01]
+    set_field $dir 5 5 01
+    ::gopad::liberty::write $pad $c25 $dir [file join $work drive_01 x.lib]
+    # The comment names the results folder, which differs
+    set texts [lmap file [list [file join $work drive_01 x.lib] $written] {
+        regsub -line {^\s*comment : .*$} [::tcltest::viewFile $file] {}
+    }]
+    expr {[lindex $texts 0] eq [lindex $texts 1]}
+} -output "liberty: wrote *\n" -match glob -result 1
+
+test liberty-5.25 {a delay table whose last line was cut short fails} -body {
+    set dir [results cut]
+    set f [open [file join $dir delay.tsv] r]
+    set text [read $f]
+    close $f
+    set f [open [file join $dir delay.tsv] w]
+    puts -nonewline $f [string range $text 0 end-3]
+    close $f
+    ::gopad::liberty::write $pad $c25 $dir [file join $work cut x.lib]
+} -returnCodes error -match glob -result {*delay.tsv line *: the last line has no newline, the result table was cut short}
+
+puts "liberty: options of the writer"
+
+foreach {id arguments message} {
+    7.1 {-leave_out}                        {option '-leave_out' needs a value}
+    7.2 {-leave_out {}}                     {option '-leave_out' needs a value, it was given an empty one}
+    7.3 {-leave_out out_pad -leave_out oe_pad_enable} {option '-leave_out' is given twice}
+    7.4 {-leaveout out_pad}                 {unknown option '-leaveout' (options: --header, --leave-out, --lef)}
+    7.5 {out_pad}                           {unexpected argument 'out_pad' (options: --header, --leave-out, --lef)}
+} {
+    test liberty-$id "write refuses [list $arguments]" -body {
+        ::gopad::liberty::write $pad $c25 $good [file join $work options x.lib] {*}$arguments
+    } -returnCodes error -result $message
+}
+
+test liberty-7.6 {a LEF SIZE that is not a plain number fails} -body {
+    set lef [file join $work options hex.lef]
+    file mkdir [file dirname $lef]
+    set f [open $lef w]
+    puts $f [string map {12.500 0x0C} [::tcltest::viewFile [file join $cases small.lef]]]
+    close $f
+    ::gopad::liberty::write $pad $c25 $good [file join $work options x.lib] -lef $lef
+} -returnCodes error -match glob -result {LEF *hex.lef: MACRO sky130_fd_io__top_gpiov2 SIZE width: '0x0C' is not a plain decimal number}
 
 puts "liberty: OpenSTA and Yosys on a written file"
 

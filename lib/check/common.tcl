@@ -4,10 +4,11 @@ namespace eval ::gopad::check {
     variable root [file dirname $libdir]
 }
 
-# Load the strict readers and the Liberty reader, not the writer
+# Load the strict readers, the Liberty reader and the kit comparison, not the writer
 source [file join $::gopad::check::libdir read.tcl]
 source [file join $::gopad::check::libdir table.tcl]
 source [file join $::gopad::check::libdir kit.tcl]
+source [file join $::gopad::check::libdir compare.tcl]
 
 # Parse command-line options, each taking one value
 proc ::gopad::check::options {argv known} {
@@ -32,64 +33,120 @@ proc ::gopad::check::limit {file key} {
     return [::gopad::read::limit $file $key]
 }
 
-# Median of a list of numbers
-proc ::gopad::check::median {values} {
-    set n [llength $values]
-    if {$n == 0} {
-        error "median of no values"
+# Grid by name, from corners.tcl or from another file of its form
+#
+# The file is read in an interpreter of its own, so that a second file of
+# grids leaves the project's own untouched.
+proc ::gopad::check::grid {name {file {}}} {
+    variable root
+    if {$file eq ""} {
+        set file [file join $root corners.tcl]
     }
-    set sorted [lsort -real $values]
-    set mid [expr {$n / 2}]
-    if {$n % 2} {
-        return [lindex $sorted $mid]
+    if {![file exists $file]} {
+        error "file of grids $file does not exist"
     }
-    return [expr {([lindex $sorted $mid-1] + [lindex $sorted $mid]) / 2.0}]
+    set reader [interp create]
+    set status [catch {$reader eval [list namespace eval ::gopad {}] \; [list source $file] \; {set ::gopad::grids}} grids]
+    interp delete $reader
+    if {$status} {
+        error "$file cannot be read: $grids"
+    }
+    if {![dict exists $grids $name]} {
+        error "unknown grid '$name' ([file tail $file] has [join [dict keys $grids] {, }])"
+    }
+    return [dict get $grids $name]
 }
 
-# Position of the greatest value
-#
-# Ties keep the first, so the pick does not depend on sort stability.
-proc ::gopad::check::greatest {values} {
-    if {[llength $values] == 0} {
-        error "greatest of no values"
+# Pad description by short name (pads/NAME.tcl) or by the path of its file
+proc ::gopad::check::pad {name} {
+    variable root
+    if {[file extension $name] eq ".tcl"} {
+        set file $name
+    } else {
+        set file [file join $root pads $name.tcl]
     }
-    set best 0
-    set i 0
-    foreach value $values {
-        if {$value > [lindex $values $best]} {
-            set best $i
+    set short [file rootname [file tail $file]]
+    if {![file exists $file]} {
+        error "no pad description '$name' ($file does not exist)"
+    }
+    namespace eval ::gopad::pads {}
+    source $file
+    if {![info exists ::gopad::pads::$short]} {
+        error "pad description $file sets no ::gopad::pads::$short"
+    }
+    return [set ::gopad::pads::$short]
+}
+
+# Output arcs of a pad and their edges, as the delay bench measures them: {arc edge ...}
+#
+# A data pin gives OUT to PAD, an enable pin the enable and the disable of
+# OE_N to PAD, each on both edges.
+proc ::gopad::check::output_arcs {pad} {
+    set classes {data {out_pad} enable {oe_pad_enable oe_pad_disable}}
+    set arcs {}
+    dict for {pin info} [dict get $pad pins] {
+        set class [dict get $info class]
+        if {![dict exists $classes $class]} continue
+        foreach arc [dict get $classes $class] {
+            lappend arcs $arc rise $arc fall
         }
-        incr i
     }
-    return $best
+    if {![llength $arcs]} {
+        error "pad [dict get $pad cell] has no data or enable pin, so no output arc"
+    }
+    return $arcs
 }
 
-# Time unit to ns
-proc ::gopad::check::time_scale {unit} {
-    set scales {s 1e9 ms 1e6 us 1e3 ns 1.0 ps 1e-3 fs 1e-6}
-    set unit [string trim $unit "\" \t"]
-    if {![regexp {^([0-9.eE+-]+)\s*([a-zA-Z]+)$} $unit -> number suffix]
-            || ![string is double -strict $number]
-            || ![dict exists $scales [string tolower $suffix]]} {
-        error "time_unit '$unit' cannot be read"
-    }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+# Key of a row in words: "arc out_pad, edge rise, load_pf 12"
+proc ::gopad::check::describe {columns key} {
+    return [join [lmap column $columns value $key {
+        format "%s %s" $column [expr {[::gopad::read::is_number $value] ? [num $value 10] : $value}]
+    }] ", "]
 }
 
-# Capacitive load unit to pF
+# Demand exactly one row for each wanted key, and no other row
 #
-# Liberty writes the unit as a pair, for example (1, "pf") or (1, "ff").
-proc ::gopad::check::cap_scale {pair} {
-    set scales {ff 1e-3 pf 1.0}
-    if {[llength $pair] != 2} {
-        error "capacitive_load_unit '$pair' is not a pair of a number and ff or pf"
+# rows are dicts with their line; columns names the key columns; wanted is a
+# list of keys, one value a column, each number read as the rows' numbers are
+# read; what says what the wanted rows are, for the messages.
+proc ::gopad::check::complete {rows columns wanted what} {
+    set want [dict create]
+    foreach key $wanted {
+        dict set want $key 1
     }
-    lassign $pair number suffix
-    set suffix [string tolower [string trim $suffix "\" \t"]]
-    if {![string is double -strict $number] || $number <= 0 || ![dict exists $scales $suffix]} {
-        error "capacitive_load_unit '$pair' is not a pair of a number and ff or pf"
+    set seen [dict create]
+    foreach row $rows {
+        set key [lmap column $columns {dict get $row $column}]
+        set line [dict get $row line]
+        if {[dict exists $seen $key]} {
+            error "line $line repeats the row of line [dict get $seen $key] ([describe $columns $key])"
+        }
+        if {![dict exists $want $key]} {
+            error "line $line: [describe $columns $key] is no row of $what"
+        }
+        dict set seen $key $line
     }
-    return [expr {$number * [dict get $scales $suffix]}]
+    set missing [lmap key $wanted {
+        if {[dict exists $seen $key]} continue
+        describe $columns $key
+    }]
+    if {[llength $missing]} {
+        set listed [lrange $missing 0 5]
+        if {[llength $missing] > 6} {
+            lappend listed "and [expr {[llength $missing] - 6}] more"
+        }
+        error "[llength $missing] of the [llength $wanted] rows of $what [expr {[llength $missing] == 1 ? "is" : "are"}] missing: [join $listed {; }]"
+    }
+}
+
+# Median of a list of numbers, as the kit comparison takes it
+proc ::gopad::check::median {values} {
+    return [::gopad::compare::median $values]
+}
+
+# Position of the greatest value; ties keep the first
+proc ::gopad::check::greatest {values} {
+    return [::gopad::compare::greatest $values]
 }
 
 # Read a tab-separated result table
@@ -128,67 +185,7 @@ proc ::gopad::check::command {main argv} {
     return $status
 }
 
-# Read a Liberty file for the checks
-#
-# Parsing is the kit module's; units are read here from the file's own header
-# and never through the writer's conversion. Returns a dict: file, cell,
-# time_unit and capacitive_load_unit as written, time_ns and cap_pf (one file
-# unit in ns and pF), templates (name -> variables), pads (pins marked is_pad)
-# and pins as ::gopad::kit::liberty_pins gives them, values in file units.
+# Read a Liberty file for the checks, as the kit comparison reads it
 proc ::gopad::check::read_liberty {file} {
-    if {![file exists $file]} {
-        error "Liberty file $file does not exist"
-    }
-    set library [::gopad::kit::read_liberty $file]
-    if {[dict get $library type] ne "library"} {
-        error "$file: the top group is [dict get $library type], not library"
-    }
-
-    # Units of the file
-    set time_unit [::gopad::kit::liberty_attribute $library time_unit {}]
-    if {$time_unit eq ""} {
-        error "$file has no time_unit in its library group"
-    }
-    set load_units [::gopad::kit::liberty_complex $library capacitive_load_unit]
-    if {[llength $load_units] != 1} {
-        error "$file needs one capacitive_load_unit in its library group, found [llength $load_units]"
-    }
-    set load_unit [lindex $load_units 0]
-
-    # Template axes
-    set templates [dict create]
-    foreach template [::gopad::kit::liberty_groups $library lu_table_template] {
-        set variables {}
-        foreach key {variable_1 variable_2 variable_3} {
-            set value [::gopad::kit::liberty_attribute $template $key {}]
-            if {$value ne ""} {
-                lappend variables $value
-            }
-        }
-        dict set templates [lindex [dict get $template args] 0] $variables
-    }
-
-    # The one cell and its pad pins
-    set cells [::gopad::kit::liberty_groups $library cell]
-    if {[llength $cells] != 1} {
-        error "$file holds [llength $cells] cells, the checks read files of exactly one"
-    }
-    set cell [lindex $cells 0]
-    set name [lindex [dict get $cell args] 0]
-    set pads {}
-    set groups [::gopad::kit::liberty_groups $cell pin]
-    foreach bus [::gopad::kit::liberty_groups $cell bus] {
-        lappend groups {*}[::gopad::kit::liberty_groups $bus pin]
-    }
-    foreach group $groups {
-        if {[::gopad::kit::liberty_attribute $group is_pad false] eq "true"} {
-            lappend pads {*}[dict get $group args]
-        }
-    }
-
-    return [dict create file $file library [lindex [dict get $library args] 0] cell $name \
-        time_unit $time_unit capacitive_load_unit $load_unit \
-        time_ns [time_scale $time_unit] cap_pf [cap_scale $load_unit] \
-        templates $templates pads $pads \
-        pins [::gopad::kit::liberty_pins $file $name]]
+    return [::gopad::compare::read_liberty $file]
 }
