@@ -14,9 +14,9 @@ proc fault_patches {} {
 
 puts "faults: each listed patch says what it is and applies to the sources as they stand"
 
-test faults-1.1 {the configuration lists both fault patches} -body {
+test faults-1.1 {the configuration lists every fault patch} -body {
     lsort [fault_patches]
-} -result {tests/faults/out_gate_length.patch tests/faults/pf_as_ff.patch}
+} -result {tests/faults/index_2_first_interval.patch tests/faults/out_gate_length.patch tests/faults/pf_as_ff.patch}
 
 # Every patch in tests/faults, listed or not
 proc all_patches {} {
