@@ -250,6 +250,8 @@ proc ::probe::targets {} {
             {lib/check/kit.tcl --liberty {liberty} --report {OUT} --netlist extracted --limits {limits}} \
         capacitance [list [list direct tsv $r/$cold/capacitance.tsv] [list liberty liberty $lc]] \
             {lib/check/capacitance.tcl --liberty {liberty} --direct {direct} --pad gpiov2 --report {OUT}} \
+        pad_ac [list [list ac tsv $r/$cold/pad_ac.tsv] [list capacitance tsv $r/$cold/capacitance.tsv]] \
+            {lib/check/pad_ac.tcl --liberty build/liberty/sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30.lib --capacitance {capacitance} --ac {ac} --report {OUT}} \
         three_state [list [list release tsv $r/$hot/release.tsv]] \
             {lib/check/three_state.tcl --release {release} --grid ci --report {OUT}} \
         timestep [list [list delay tsv $r/$cold/delay.tsv] [list timestep tsv $r/$cold/timestep.tsv]] \
