@@ -214,6 +214,26 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
        point within 0.5%.
      - ``make check-merge`` in every CI run, and ``tests/netlist.test`` for
        the merge.
+   * - R22
+     - The strict number test of the map took ``010``, which Tcl 8.6
+       arithmetic reads as octal 8, so a load of ``010`` read as 8 pF; ``08``
+       gave a raw Tcl message, ``1e-400`` read as 0.0 and a limits line of
+       ``010`` read as 8. Elsewhere ``string is double`` let NaN, Inf,
+       hexadecimal and padded fields through.
+     - high
+     - One reader, ``lib/read.tcl``, reads every number of a result table,
+       map, measure file, Liberty value, limits file and numeric option. It
+       keeps a plain decimal pattern, converts with ``scan %g`` (``010`` is
+       10), refuses a value that overflows to infinity and a non-zero value
+       that underflows to zero, and names the file, line and column. Its
+       table reader refuses a last line cut short, a row of the wrong
+       length, a repeated key, a missing or repeated column and NUL bytes,
+       and one option parser serves ``./gopad`` and every check.
+     - ``tests/read.test`` (``010``, ``08``, ``0b101``, ``0o17``,
+       ``1e-400``, ``1e400``, NaN, Inf, blanks, cut and repeated rows);
+       ``tests/map.test`` (map-6.1 to 6.9); ``tests/cli.test``;
+       ``tools/probe_inputs.tcl``, whose counts on the CI build are given
+       below under B15.
 
 Cases of the second review
 --------------------------
@@ -475,3 +495,150 @@ that showed it.
      - The committed Liberty samples are compared within the ``rebuilt``
        check's 1%, which holds that difference.
      - signoff's ``rebuilt`` check in every CI run.
+
+Findings of the input repair
+----------------------------
+
+These came from a probe of the checks with bad inputs against main at
+e818a04 (254 attempts against ``./gopad``, the map and the eight checks), and
+from the runs of the repair that followed. Each names the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B15
+     - Checks passed on numbers that are not: a limit of ``Inf`` printed a
+       bound of inf% and passed, ``0x64`` was read as 100%, a ``cell_rise``
+       of ``Inf`` or ``0x5`` passed the kit check, a capacitance row of
+       ``Inf``, ``1e400`` or ``"0.00518 "`` passed, and 32 of the 254
+       attempts ended in a raw Tcl message with no file or line.
+     - high
+     - The one reader of R22, in every check, reader and report tool.
+     - ``tests/read.test`` and the input tests of each check;
+       ``tools/probe_inputs.tcl`` (counts under B27).
+   * - B16
+     - Checks passed with rows missing: the time-step check with 1 of its
+       6 rows, a repeated row, a cut last field or the same file on both
+       sides; the three-state check with 1 of its 2 rows and a pull of
+       ``Inf``, 0 or -1000 ohm; the arcs check without the fall "between"
+       row; the capacitance check with a core pin missing from both files;
+       the unseen check with a map cut at a plane of its grid.
+     - high
+     - Each check takes the set of rows it must see from the grid
+       (``--grid``) and the pad description (``--pad``), and
+       ``check::complete`` fails on a missing, repeated or unknown row. The
+       unseen check wants the map's axes to be exactly the grid's.
+     - ``tests/check_timestep.test``, ``check_three_state.test``,
+       ``check_arcs.test``, ``check_capacitance.test``,
+       ``check_unseen.test``.
+   * - B17
+     - The arcs check keyed signoff's items by kind, arc and edge only, so
+       tt_025C items of OUT fall, one failed and one skipped, marked OUT
+       fall as judged at tt_150C too.
+     - high
+     - An item counts only at its own corner and only when it passed, at
+       the grid point and the point between; an edge that signoff ran and
+       did not pass goes to the direct runs. A repeated item fails.
+     - ``tests/check_arcs.test`` with ``tests/cases/arcs/report_corner.json``
+       and ``report_repeat.json``.
+   * - B18
+     - The pending check passed an empty file, a cut file, 5 of its 22 rows
+       and a file holding NUL bytes. A ``tool:`` row skipped the test for a
+       waived accuracy gate, its stand-in was found as a substring of the
+       Makefile (a comment served), and a left-out median of NaN passed.
+     - high
+     - The waived-gate test reads every row. A ``tool:`` row names a make
+       target, which must be one that ``make check`` runs, found by reading
+       the Makefile's rules. A table of the design's parts, each with the
+       rule that tells whether it is built, demands a row for every part
+       not built and refuses a ``plan:`` row for a part that is.
+     - ``tests/pending.test``.
+   * - B19
+     - ``./gopad costs --grid full`` started its runs, ``./gopad netlist
+       extra`` started Magic, a repeated option took its last value, and
+       ``./gopad build --steps liberty --pins NOPE`` exited 0.
+     - medium
+     - One option parser; every option and value is checked against the
+       grid, the steps and the pad description before a tool starts, and a
+       bad command line exits with status 2.
+     - ``tests/cli.test``, which runs each bad command line with stand-in
+       tools first on the PATH and fails if one of them starts.
+   * - B20
+     - ``tests/table.test`` built its tables from a bilinear function, so a
+       lookup that always took index_2's first interval passed all 29 of its
+       cases.
+     - high
+     - The test table fits no plane and its corner values all differ; every
+       case is worked by hand, off the grid in both axes, in the last
+       interval of each axis and in index_2's second interval.
+     - ``tests/table.test``; the fault ``index_2_first_interval``
+       (``tests/faults/index_2_first_interval.patch``), which must fail eight
+       of its cases in ``tests/faults.test`` and in signoff's ``faults``
+       check.
+   * - B21
+     - The grid point of the direct runs was the characterisation deck
+       again, at the same load, drive, step and netlist, so its error was
+       zero by construction, and no direct point lay in the last interval
+       of an axis.
+     - high
+     - The direct runs are a second bench (``decks/edge.sp``): one edge a
+       transient, each from its own operating point with PAD at its rail,
+       at the grid point (0.24 pF drive, 12 pF) and at a point in the last
+       interval of both axes (0.37 pF, 25 pF), for every arc and edge at
+       both corners.
+     - ``make check-arcs`` and ``make check-disable``;
+       ``tests/bench.test`` for the edge deck; ``make bench-gap`` for the
+       table in ``reports/ci.md``.
+   * - B22
+     - Figures in the README and in this file cited "a side run" or "local
+       runs" without naming the run, and one (every unseen delay within
+       0.97%) differed from the CI run of 143fa41, which gave 1.04%.
+     - low
+     - Every figure names the run that made it, or was removed.
+     - Reading of both files in this change.
+   * - B23
+     - On a fresh clone with nothing in the environment but ``PATH`` and
+       ``HOME``, ``./gopad run`` stopped within a second: the kit's
+       ``sky130A.magicrc`` looked for its technology file under
+       ``$HOME/.ciel/``, because ``./gopad`` kept its ``PDK_ROOT`` default to
+       itself. The Makefile exported it, so ``make check`` hid the fault.
+     - high
+     - ``./gopad`` puts its ``PDK_ROOT`` and ``PDK`` defaults into its own
+       environment at start-up, so every tool it starts inherits them.
+     - ``tests/cli.test`` (cli-3.1 starts the netlist step's Magic with
+       ``PDK_ROOT`` unset; cli-3.2 shows the same call fail without the
+       start-up).
+   * - B24
+     - PAD's capacitance deck drove PAD with a 0.1 ns ramp and integrated
+       until PAD settled 0.165 ns later, so the charge behind PAD's wiring
+       resistance was left out: the Liberty held 1.646 pF rising at 25 C
+       against about 2.03 pF with the later charge. The direct run replayed
+       the same edge and window and agreed within 0.2%.
+     - high
+     - PAD is driven with an edge as slow as the delay tables' own OUT to
+       PAD transition at the middle drive and load, and the window ends
+       when the charge has settled within 0.1% of the edge's charge. A
+       second method on the same netlist, the small-signal capacitance at
+       10 MHz averaged over 34 DC biases across the swing
+       (``decks/pad_ac.sp``), must agree within the specification's 3% or
+       0.5 fF.
+     - ``lib/check/pad_ac.tcl`` in ``make check-capacitance`` at both
+       corners; ``tests/check_pad_ac.test``.
+   * - B25
+     - ``lib/build.tcl`` sourced ``lib/check/kit.tcl`` for the Liberty
+       step's kit gate and read the limits file itself, and its
+       ``class_arc`` was the inverse of the check's ``arc_class``.
+     - medium
+     - The kit comparison is a module of ``lib/`` (``lib/compare.tcl``)
+       that the kit gate and ``lib/check/kit.tcl`` both call; the gate reads
+       its bound through the one limits reader.
+     - ``tests/compare.test``, which also fails if a file of ``lib/``
+       sources or calls check code. The Liberty written from the results of
+       the CI run of e818a04 was byte for byte the same before and after
+       the move.

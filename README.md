@@ -10,14 +10,18 @@ On a fresh machine, run these from the project's root, as root or with the Debia
 
 | command | what it does | what it writes |
 |---|---|---|
-| `./gopad run` | builds the default sample: netlists, delay and capacitance benches, direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30 and tt_150C_1v80_3v30, and the map of gpiov2 at tt_150C_1v80_3v30 with its unseen points | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/`, `build/map/` |
+| `./gopad run` | builds the default sample: netlists, delay and capacitance benches, the edge bench's direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30 and tt_150C_1v80_3v30, and the map of gpiov2 at tt_150C_1v80_3v30 with its unseen points | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/`, `build/map/` |
 | `make check` | runs the tests, the build, OpenSTA and Yosys on the written Liberty, the project's accuracy checks, `signoff run signoff/gopad.toml` and the pending-list check, and prints the core-seconds of every step, then its wall time against the budget of 45 minutes, its core-minutes, the number of cores and the average number of busy cores | `build/report/`, `build/signoff/gopad/` |
 
 `make check` builds in two parts, because signoff reads only the Liberty and runs its simulations one after another. The first part builds the netlist, the delay decks and the capacitance decks whose values the Liberty holds (`--decks liberty`), and writes the Liberty at both corners. signoff then runs beside the second part, which runs every capacitance deck again with the held, buffer-off and direct ones, the direct and time-step runs, the merge check's run, the map and its unseen points, and leaves signoff one core. A deck run twice gives the same values, because every run is single-threaded with a fixed seed.
 
-Both commands find the kit in `$PDK_ROOT/$PDK`. When `PDK_ROOT` is unset they use /opt/pdk, and `PDK` defaults to sky130A, as `.ci/run` does.
+Both commands find the kit in `$PDK_ROOT/$PDK`. When `PDK_ROOT` is unset they use /opt/pdk, and `PDK` defaults to sky130A, as `.ci/run` does. `./gopad` puts both values into its own environment before it starts anything, so Magic, netgen and ngspice find the kit's set-up files with nothing in the environment but `PATH` and `HOME`. Without that, the kit's `sky130A.magicrc` looks for its technology file under `$HOME/.ciel/` and the netlist step stops.
 
 `tclsh tests/all.tcl` runs the unit tests alone and ends with the line `N passed, N failed`. `GOPAD_JOBS` sets the number of ngspice processes that run at once (the default is the number of cores). Each process is single-threaded. Every deck of every pad, corner and step goes into one pool, longest first, and a direct capacitance deck waits only for the characterisation run it is made from. `./gopad build --steps a,b` runs only the named steps, and `--steps liberty` alone starts no ngspice. `--corners a,b` narrows the grid's Liberty corners, `--pins OUT` reruns only the switching characterisation deck of the named core pins and keeps every other capacitance row, and `--reuse extraction` makes the netlist step take Magic's netlists and netgen's verdict already in `build/netlist/extract/` instead of extracting again. The time-step and merge runs are one point each, at the grid's first corner. `./gopad costs` runs one and two delay points on each netlist form side by side and writes the per-transient core-seconds to `build/results/gpiov2/tt_025C_1v80_3v30/costs.tsv`.
+
+Every command checks its whole command line before it starts a tool. An unknown, extra, repeated or empty option, a step, corner or pin that the grid and the pad description do not hold, and an option that the chosen steps would ignore (`--pins` without the capacitance step, for example) print the reason and the usage and exit with status 2. A step that fails exits with status 1.
+
+Every number that GOPAD reads, from a result table, a map, a measure file, a Liberty file, the limits file or the command line, goes through one reader (`lib/read.tcl`). It takes plain decimal text only, so NaN, Inf, hexadecimal and padded fields fail, `010` reads as ten, and a value that overflows to infinity or a non-zero value that underflows to zero fails. Its table reader refuses a file cut inside its last line, a row of the wrong length, a repeated row and a missing column, and names the file, line and column. `tclsh tools/probe_inputs.tcl` runs every check and reader on a copy of a finished build with one input spoiled at a time, and counts clear errors, unclear errors and silent passes.
 
 ## Tools
 
@@ -53,13 +57,14 @@ The kit's continuous models have no bin for `sky130_fd_pr__esd_nfet_g5v0d10v5` b
 |---|---|---|
 | delay | `decks/delay.sp` | OUT to PAD (both edges), OE_N to PAD three-state enable (both levels) and disable (both levels), at 3 pin transitions and 4 loads (5, 12, 20 and 30 pF); one deck per load loops over the drive settings with `alter` |
 | capacitance | `decks/capacitance.sp` | rise and fall capacitance of every input pin with its first stage switching and held, and of PAD with the driver disabled and the input buffer on and off |
-| direct | `decks/delay.sp` | the delay bench at one grid point and one point between grid points, for the arcs that signoff does not simulate |
+| capacitance, PAD small-signal | `decks/pad_ac.sp` | PAD's small-signal capacitance at 1, 10 and 100 MHz, at 34 DC biases across the swing, input buffer on and off |
+| edge (direct runs) | `decks/edge.sp` | every arc and edge, one edge a transient from its own operating point, at the grid point (0.24 pF drive, 12 pF) and at a point in the last interval of both axes (0.37 pF, 25 pF) |
 
 OUT and OE_N are driven by sky130_fd_sc_hd__buf_4, powered from the pad's own VCCD node, with a capacitor between the gate and the pin that sets the pin transition. buf_4 pulls up about 2.5 times slower than it pulls down, so the rising pin transitions of the CI grid (0, 0.24 and 0.50 pF) reach 1.40 ns (OE_N) and 1.44 ns (OUT), and the falling ones 0.57 ns and 0.59 ns. A falling OUT or OE_N edge slower than that lies outside the tables. The largest capacitor keeps the rising transition inside the kit's last index point of 1.5 ns, which the kit check will not read beyond.
 
 Delay is measured at 50% of each pin's own rail and transition between 20% and 80%, as the kit's Liberty header of the pad states. One transient of the delay bench holds six PAD edges, two pulls and a precharge in turn, so PAD must have settled before each of them. The bench reads PAD before every edge and before each pull comes on, and stops the run unless PAD lies within 1% of VDDIO of its rail there, and moved less than 0.5% of VDDIO in the last 0.5 ns before each disable edge. PAD settles more slowly when hot, so each corner in `corners.tcl` gives two stretch factors: the first spreads every spacing between edges, and the second the two spacings that end in a disable edge and the lead of their pulls. tt_025C_1v80_3v30 takes 1.0 and 1.3, and tt_150C_1v80_3v30 1.5 and 2.0. The map and the unseen points use the same bench and the same check. A three-state disable is measured with the header's 1 kohm pull to the opposite rail, from the OE_N crossing until the driver's rail current has fallen to 10% of its value before the edge. That current falls within a few tenths of a nanosecond, so the delay deck holds a source with a corner every 10 ps around each disable edge; the time step check compares one point with a deck run at a 10 ps step throughout.
 
-Pin capacitance is the charge into the pin, from the start of the edge until the pin has settled within 1% of its final value, divided by the swing. The charge is read from a charge meter in the deck (a current-controlled current source into a 1 pF capacitor), because the `integ` measure of a 100 ps step was 1 to 3% off on a plain 5 fF capacitor. The direct run drives each pin from an ideal source that replays the shape and transition of the characterisation run's edge, and integrates over the same window. A straight ramp of the same 20-80% transition was tried first and differed by up to 6% on OUT and OE_N falling, because a buf_4 edge ends in a slower tail than a ramp and the pad's first stage takes Miller charge during that tail. The Liberty holds each core pin's capacitance with its first stage free to switch. The held case clamps the output nets of the first stage that the pin drives, found from the netlist as every diffusion terminal, other than a rail, of every device whose gate is on the pin's net (`lib/stage.tcl`). Both diffusion terminals are taken, because Magic writes drain and source in either order. ngspice cannot tie a source to a node inside a subcircuit, so the held decks instantiate `build/netlist/CELL.held.sp`, the same netlist with those nets appended to its ports. Each net is clamped through a switch that closes only over its pin's two edges, to a source set by `alter` to the net's operating-point value. The Miller part is the switching value less the held value (`build/results/PAD/CORNER/miller.tsv`), and `build/netlist/CELL.first_stage.tsv` lists each pin's nets. PAD is measured with OE_N = 1, once with the input buffer on and once with INP_DIS = 1. The Liberty keeps the buffer-on value, because a three-state or bidirectional pin has its capacitance measured with the driver off. Every case has its own direct run. `tclsh tools/capacitance_report.tcl reports/capacitance.md` writes the capacitance report and its histogram plot from what `make check` leaves in `build/`.
+Pin capacitance is the charge into the pin, from the start of the edge until the pin has settled within 1% of its final value, divided by the swing. The charge is read from a charge meter in the deck (a current-controlled current source into a 1 pF capacitor), because the `integ` measure on the deck's 100 ps step did not read a plain capacitor exactly. The direct run drives each pin from an ideal source that replays the shape and transition of the characterisation run's edge, and integrates over the same window. A straight ramp of the same 20-80% transition is not used, because a buf_4 edge ends in a slower tail than a ramp and the pad's first stage takes Miller charge during that tail (design review B4). The Liberty holds each core pin's capacitance with its first stage free to switch. The held case clamps the output nets of the first stage that the pin drives, found from the netlist as every diffusion terminal, other than a rail, of every device whose gate is on the pin's net (`lib/stage.tcl`). Both diffusion terminals are taken, because Magic writes drain and source in either order. ngspice cannot tie a source to a node inside a subcircuit, so the held decks instantiate `build/netlist/CELL.held.sp`, the same netlist with those nets appended to its ports. Each net is clamped through a switch that closes only over its pin's two edges, to a source set by `alter` to the net's operating-point value. The Miller part is the switching value less the held value (`build/results/PAD/CORNER/miller.tsv`), and `build/netlist/CELL.first_stage.tsv` lists each pin's nets. PAD is measured with OE_N = 1, once with the input buffer on and once with INP_DIS = 1. The Liberty keeps the buffer-on value, because a three-state or bidirectional pin has its capacitance measured with the driver off. Part of PAD's capacitance sits behind the resistance of its wiring and ESD, so a fast edge leaves it out. PAD is therefore ramped with the delay tables' own OUT to PAD transition of the same edge at the middle drive and load (read from the corner's delay results, so the PAD deck waits for the 12 pF delay deck), and its window ends at the last time the charge lay 0.1% of the edge's charge short of its final value. The run stops if the charge still moved by more than that over the last 1 ns of its slot. PAD is also measured a second way, as the small-signal capacitance at 10 MHz averaged over 34 DC biases from 0 to VDDIO (`decks/pad_ac.sp`, written to `pad_ac.tsv`), and `lib/check/pad_ac.tcl` holds the Liberty's PAD value and the buffer-off value to that average within 3% or 0.5 fF. The step stops if the 10 MHz and 1 MHz averages differ by more than 0.5%, because the average must come from the flat part of the frequency response. Every case has its own direct run. `tclsh tools/capacitance_report.tcl reports/capacitance.md` writes the capacitance report and its histogram plot from what `make check` leaves in `build/`.
 
 Every deck integrates with Gear's method, as signoff's own decks do, because the replayed edges of the direct capacitance run and the dense time corners around the disable edges stalled the trapezoidal step.
 
@@ -89,8 +94,9 @@ PAD to IN and PAD to IN_H are not in the map yet, because their arcs are not bui
 | check | bound | code |
 |---|---|---|
 | Liberty delay and slew against fresh ngspice runs | 5% or 2 ps | `signoff run`, check arcs |
-| arcs and edges that signoff notes as not simulated, or that none of its items judges | 5% or 2 ps, at a grid point and a point between | `lib/check/arcs.tcl` |
-| pin capacitance against direct runs, the Liberty's values and the held and buffer-off cases at both corners | 3% or 0.5 fF | `lib/check/capacitance.tcl` |
+| arcs and edges that signoff notes as not simulated, or that none of its items judges at that corner with a pass, against the edge bench | 5% or 2 ps, at the grid point and the point in the last interval, each arc, edge and corner | `lib/check/arcs.tcl` |
+| pin capacitance against direct runs, the Liberty's values and the held and buffer-off cases at both corners, every pin of the pad description | 3% or 0.5 fF | `lib/check/capacitance.tcl` |
+| PAD's capacitance, Liberty value and buffer off, against its small-signal average over the swing | 3% or 0.5 fF | `lib/check/pad_ac.tcl` |
 | median of delays and slews against the kit's Liberty, per arc class and per corner | 10%, the specification's bound for extracted netlists | `lib/check/kit.tcl` |
 | pin capacitance against the kit's Liberty | reported, no bound | `lib/check/kit.tcl` |
 | the merged netlist against the unmerged one, every delay and transition of one point | 0.5% | `lib/check/timestep.tcl --against unmerged` (`make check-merge`) |
@@ -100,9 +106,12 @@ PAD to IN and PAD to IN_H are not in the map yet, because their arcs are not bui
 | OpenSTA's OUT to PAD delay and transition at a characterised point, read with the port load less PAD's own capacitance | 0.5% | `lib/check/sta_load.tcl` |
 | every map delay and transition at 4 points that no grid value holds, against their own transients (`make check-unseen`) | 5% or 2 ps | `lib/check/unseen.tcl` |
 | one map point with the map's step against a 10 ps step (`make check-map-timestep`) | 1% | `lib/check/timestep.tcl --against map` |
-| the map file at its nominal point against the delay bench at the same load, whose pins buf_4 drives straight from a PWL source (`make check-map-bench`) | 0.5% | `lib/check/unseen.tcl --against delay_bench` |
+| the map file at its nominal point against the delay bench's deck of drive 0 at the same load (`make check-map-bench`); both decks are the same circuit, so this checks the map file's writing and lookup, not the bench | 0.5% | `lib/check/unseen.tcl --against delay_bench` |
+| `signoff/pending`: no row waives an accuracy gate, a `tool:` row's stand-in is a make target that `make check` runs, and every part of the design that is not built has its row | none may miss | `lib/check/pending.tcl` (`make check-pending`) |
 
-signoff's arcs check judges only the arcs that its input sequences show. With the short `vectors` sequence of `signoff/gopad.toml` its items cover the falling OUT to PAD edge; `lib/check/arcs.tcl` compares every other edge of the written Liberty with the direct runs.
+signoff's arcs check judges only the arcs that its input sequences show. With the short `vectors` sequence of `signoff/gopad.toml` its items cover the falling OUT to PAD edge; `lib/check/arcs.tcl` compares every other edge of the written Liberty with the edge bench. An item counts only at its own corner, and only when its delay and slew passed at both points; any other edge, the falling OUT edge of a corner that signoff did not pass included, is compared with the edge bench instead.
+
+Each check knows the rows it must see from the grid (`--grid ci`) and the pad description (`--pad gpiov2`): every core pin and PAD for capacitance, every arc, edge and corner for the arcs, time-step, merge and three-state checks, and every point and unseen point of the map. A missing, repeated or unknown row fails the check and is named.
 
 The three-state release check stands in for signoff's own judgement of PAD in its high-impedance state, which signoff makes through a pull too weak for the pad's own capacitance (see `signoff/pending`).
 
