@@ -1,19 +1,29 @@
 # Corners and grids
 namespace eval ::gopad {}
 
-# Corner: process, temperature, core and I/O supply, kit corner of the same process, and the
+# Corner: process, temperature, core and I/O supply, kit corner of the same process, the
 # stretch of the delay bench's spacings (every spacing between edges, and the spacings before
-# its disable edges with the lead of their pulls)
+# its disable edges with the lead of their pulls), and the least spacing before a disable edge
 #   PAD settles more slowly when hot. At 150 C the unstretched spacings left PAD up to 7.9% of
 #   VDDIO off its rail before the OUT edges, and a stretch of 1.5 before the disable edges left
 #   it 1.38% off when a pull came on (5 pF). At 25 C only the spacings before the disable edges
 #   needed stretching. Each pair is the least tried at 5 and 30 pF with which PAD settled
 #   before every edge and pull.
+#   The gates of the driver's segments settle for far longer than PAD does: at 150 C the
+#   stretched spacing of 22.8 ns (12 pF) left the driver's drop under the pull 54% above its
+#   operating point's and the disable delays 3% to 7% short of the edge bench's. settle_ns
+#   does not scale with the load, because the tail does not. Delay decks of one drive
+#   (0.24 pF) at 5, 12 and 30 pF, each against an edge deck of the same drive and load, tried
+#   30, 50, 75, 100 and 150 ns at 25 C and 125, 150, 175, 200 and 250 ns at 150 C (probe runs
+#   of the settle branch). The least with which both disable delays agreed within 0.5% at every
+#   load were 100 ns at 25 C (worst -0.33%, 75 ns gave -0.83%) and 175 ns at 150 C (worst
+#   -0.43%, 150 ns gave -0.72%). No run was made at -40 C or 125 C, which take the value of the
+#   CI corner nearest them, and the delay bench stops a run whose driver had not settled.
 set ::gopad::corners {
-    tt_n40C_1v80_3v30 {process tt temp -40 vccd 1.8 vddio 3.3 kit {} stretch {1.0 1.3}}
-    tt_025C_1v80_3v30 {process tt temp 25  vccd 1.8 vddio 3.3 kit tt_tt_025C_1v80_3v30 stretch {1.0 1.3}}
-    tt_125C_1v80_3v30 {process tt temp 125 vccd 1.8 vddio 3.3 kit {} stretch {1.5 2.0}}
-    tt_150C_1v80_3v30 {process tt temp 150 vccd 1.8 vddio 3.3 kit {} stretch {1.5 2.0}}
+    tt_n40C_1v80_3v30 {process tt temp -40 vccd 1.8 vddio 3.3 kit {} stretch {1.0 1.3} settle_ns 100}
+    tt_025C_1v80_3v30 {process tt temp 25  vccd 1.8 vddio 3.3 kit tt_tt_025C_1v80_3v30 stretch {1.0 1.3} settle_ns 100}
+    tt_125C_1v80_3v30 {process tt temp 125 vccd 1.8 vddio 3.3 kit {} stretch {1.5 2.0} settle_ns 175}
+    tt_150C_1v80_3v30 {process tt temp 150 vccd 1.8 vddio 3.3 kit {} stretch {1.5 2.0} settle_ns 175}
 }
 
 # Grids: capacitor between the driving gate and the pin, external PAD load, and the map

@@ -95,7 +95,9 @@ proc ::gopad::bench::pwl {pairs} {
 #   the two spacings that end in a disable edge and the lead, so that PAD settles after the
 #   edge before until its pull comes on, and again under the pull. delay_rows stops a run in
 #   which PAD had not settled.
-proc ::gopad::bench::delay_times {load_pf {stretch {1.0 1.0}}} {
+#   The gates of the driver's segments settle after an edge with a tail of tens of ns that does
+#   not depend on the load, so each spacing that ends in a disable edge is at least settle_ns.
+proc ::gopad::bench::delay_times {load_pf {stretch {1.0 1.0}} {settle_ns 0}} {
     if {[llength $stretch] != 2} {
         error "the delay bench's stretch is '$stretch', not two factors"
     }
@@ -105,8 +107,11 @@ proc ::gopad::bench::delay_times {load_pf {stretch {1.0 1.0}}} {
             error "the delay bench's stretch is '$stretch', not two factors of at least 1"
         }
     }
+    if {![string is double -strict $settle_ns] || $settle_ns < 0} {
+        error "the delay bench's least spacing before a disable edge is '$settle_ns', not a time of 0 ns or more"
+    }
     set half [expr {$spread * (6.0 + 0.45 * $load_pf)}]
-    set held [expr {$hold * (6.0 + 0.45 * $load_pf)}]
+    set held [expr {max($hold * (6.0 + 0.45 * $load_pf), $settle_ns)}]
     set lead [expr {$hold * (1.0 + 0.15 * $load_pf)}]
     set window 5.0
     set e1 1.0
@@ -126,6 +131,19 @@ proc ::gopad::bench::stretch {corner} {
         error "corner [dict get $corner name] gives no stretch of the delay bench's spacing"
     }
     return [dict get $corner stretch]
+}
+
+# Least spacing before a disable edge at a corner, in ns
+proc ::gopad::bench::settle_ns {corner} {
+    if {![dict exists $corner settle_ns]} {
+        error "corner [dict get $corner name] gives no least spacing before a disable edge (settle_ns)"
+    }
+    return [dict get $corner settle_ns]
+}
+
+# Event times of the delay bench at a corner and load
+proc ::gopad::bench::corner_times {corner load_pf} {
+    return [delay_times $load_pf [stretch $corner] [settle_ns $corner]]
 }
 
 # Pin transition, delay and PAD transition of one edge
@@ -299,7 +317,7 @@ proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps 
     if {$step_ps eq ""} {
         set step_ps $::gopad::step_ps
     }
-    set times [delay_times $load_pf [stretch $corner]]
+    set times [corner_times $corner $load_pf]
     dict with times {}
     set vpin [dict get $corner vccd]
     set vpad [dict get $corner vddio]
@@ -388,7 +406,7 @@ proc ::gopad::bench::map_deck {pad corner load_pf points th netlists {step_ps {}
     if {![llength $points]} {
         error "map deck at $load_pf pF holds no point"
     }
-    set times [delay_times $load_pf [stretch $corner]]
+    set times [corner_times $corner $load_pf]
     set waves [delay_waves $times 1]
     set lines {}
     set names {}

@@ -171,7 +171,7 @@ proc ::gopad::build::delay_collect {padname cornername drives jobs} {
         lappend rows {*}[::gopad::bench::delay_rows [dict get $job dir] [dict get $job load] $drives $values \
             [dict get $corner vddio] [dict get $th pull_ohm]]
         lappend release {*}[::gopad::bench::release_rows [dict get $job dir] [dict get $job load] $drives $values \
-            [::gopad::bench::delay_times [dict get $job load] [::gopad::bench::stretch $corner]] \
+            [::gopad::bench::corner_times $corner [dict get $job load]] \
             [dict get $corner vddio] [dict get $th pull_ohm]]
     }
     write_tsv [dir results $padname $cornername delay.tsv] \
@@ -946,7 +946,7 @@ proc ::gopad::build::waveform {} {
     set pad [::gopad::pads::load $padname]
     set th [thresholds $pad [corner $cornername]]
     set run [dir runs $padname $cornername delay_${load}pF]
-    set times [::gopad::bench::delay_times $load [::gopad::bench::stretch [corner $cornername]]]
+    set times [::gopad::bench::corner_times [corner $cornername] $load]
     set from [expr {([dict get $times e3] - 0.5) * 1e-9}]
     set to [expr {([dict get $times e4] - 1.5) * 1e-9}]
     set pairs [::gopad::bench::waveform [file join $run edge_out.txt] $from $to \
