@@ -3,6 +3,9 @@ namespace eval ::gopad::bench {
     # Rails that follow each droop axis of the map: VDDIO_Q moves with VDDIO and VCCHIB with
     # VCCD, as on a ring that feeds each pair from one supply; VDDA and VSWITCH stay at nominal
     variable droop_rails {VDDIO vddio VDDIO_Q vddio VCCD vccd VCCHIB vccd}
+    # Largest distance in % of the driver's rail current and drop before a disable edge from
+    # their values at the operating point of the same state
+    variable hold_pct 1.5
 }
 
 # Fill a deck template
@@ -250,6 +253,92 @@ proc ::gopad::bench::settle_check {dir k values vpad} {
     }
 }
 
+# States that the disable edges start from: OUT, OE_N, the pulls and the precharge (0 or 1),
+# and the rail source whose current the disable measures
+proc ::gopad::bench::hold_states {} {
+    return {
+        dis_high {PWL_OUT 1 PWL_OE 0 PWL_DOWN 1 PWL_UP 0 PWL_PRE 0 source v_vddio}
+        dis_low {PWL_OUT 0 PWL_OE 0 PWL_DOWN 0 PWL_UP 1 PWL_PRE 0 source v_vssio}
+    }
+}
+
+# Control lines of one point that find the driver's rail current and PAD at the operating point
+# of each state a disable edge starts from, then give the sources their waves again
+#   sources: the source of each wave; high: the value of a pin source's 1
+#   Each value is written while its operating point is the current plot, because a later
+#   transient hides the vectors of the operating point.
+proc ::gopad::bench::hold_lines {k sources waves high stop} {
+    set lines {}
+    dict for {name state} [hold_states] {
+        dict for {field source} $sources {
+            set level [dict get $state $field]
+            if {$field in {PWL_OUT PWL_OE}} {
+                set level [expr {$level * $high}]
+            }
+            lappend lines "alter @$source\[pwl\] = \[ [pwl [list 0 $level $stop $level]] \]"
+        }
+        lappend lines "op" "let oi_${name}_$k = i([dict get $state source])" "let ov_${name}_$k = v(pad)"
+        foreach measure [list oi_${name}_$k ov_${name}_$k] {
+            lappend lines "echo \"$measure = \$&$measure\" >> measures.txt"
+        }
+    }
+    dict for {field source} $sources {
+        lappend lines "alter @$source\[pwl\] = \[ [pwl [dict get $waves $field]] \]"
+    }
+    return $lines
+}
+
+# Measure names of the operating points of one point
+proc ::gopad::bench::hold_names {k} {
+    set names {}
+    foreach name [dict keys [hold_states]] {
+        lappend names oi_${name}_$k ov_${name}_$k
+    }
+    return $names
+}
+
+# Check that the driver had settled before each disable edge of one point
+#   The driver's rail current and its drop (PAD's distance from its own rail) 0.1 ns before the
+#   edge must lie within hold_pct of their values at the operating point of the same state. A
+#   driver whose segment gates still settle holds PAD with a larger drop, and a pre-driver node
+#   that still settles adds current to the rail that the disable measure reads. In the probe
+#   runs that chose settle_ns, every reading within 1.5% came with disable delays within 0.54%
+#   of the edge bench's, and every spacing that left them 0.58% off or more gave a drop 1.95%
+#   off or more.
+proc ::gopad::bench::hold_check {dir k values vpad} {
+    variable hold_pct
+    dict for {name state} [hold_states] {
+        set rail [string toupper [string range [dict get $state source] 2 end]]
+        set read {}
+        foreach measure {i vb oi ov} {
+            set key ${measure}_${name}_$k
+            if {![dict exists $values $key]} {
+                error "run $dir point $k: no measure $key for the check that the driver had settled"
+            }
+            dict set read $measure [::gopad::read::number [dict get $values $key] "run $dir measure $key"]
+        }
+        dict with read {}
+        if {$name eq "dis_high"} {
+            set drop [expr {$vpad - $vb}]
+            set held [expr {$vpad - $ov}]
+        } else {
+            set drop $vb
+            set held $ov
+        }
+        foreach {what now settled unit scale} [list "$rail current" $i $oi mA 1e3 "drop of PAD from its rail" $drop $held mV 1e3] {
+            if {$settled == 0} {
+                error "run $dir point $k: the $what at the operating point before [string map {_ " "} $name] is 0, so nothing can be judged against it"
+            }
+            set off [expr {100.0 * abs($now - $settled) / abs($settled)}]
+            if {$off > $hold_pct} {
+                error "run $dir point $k: the driver's $what 0.1 ns before [string map {_ " "} $name] is\
+                    [format %.4g [expr {$scale * $now}]] $unit, [format %.3g $off]% off its [format %.4g [expr {$scale * $settled}]] $unit\
+                    at the operating point, more than $hold_pct%; the driver had not settled (see settle_ns in corners.tcl)"
+            }
+        }
+    }
+}
+
 # Measure names of one delay point
 proc ::gopad::bench::delay_names {k} {
     set names {}
@@ -328,6 +417,9 @@ proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps 
     foreach drive $drives {
         lappend points "* drive $k: [format %g $drive] pF"
         lappend points "alter cslew_out [format %gp $drive]" "alter cslew_oe [format %gp $drive]"
+        lappend points {*}[hold_lines $k {PWL_OUT vin_out PWL_OE vin_oe PWL_DOWN vctl_down PWL_UP vctl_up \
+            PWL_PRE vctl_pre} $waves $vpin $stop]
+        lappend names {*}[hold_names $k]
         lappend points "tran ${step_ps}p [ns $stop]"
         lappend points {*}[delay_point $k $times $vpin $vpad $th]
         # Keep the OUT edge of the middle drive for signoff's driver waveform
@@ -354,6 +446,7 @@ proc ::gopad::bench::delay_rows {dir load_pf drives values vpad pull_ohm {first 
         lassign $v sr_en dr_en tr_en sf_out df_out tf_out sr_out dr_out tr_out sf_en df_en tf_en \
             s_dh i_dh d_dh tc_dh vb_dh ve_dh s_dl i_dl d_dl tc_dl vb_dl ve_dl
         settle_check $dir $k $values $vpad
+        hold_check $dir $k $values $vpad
         # The driver must hold PAD against the pull before a disable edge
         set pull [expr {$vpad / $pull_ohm}]
         if {!($i_dh < -0.5 * $pull)} {
@@ -422,6 +515,9 @@ proc ::gopad::bench::map_deck {pad corner load_pf points th netlists {step_ps {}
             lappend lines "alter v_[node $rail] dc = [format %.9g [set $axis]]"
         }
         lappend lines "alter vpullup dc = [format %.9g $vddio]"
+        lappend lines {*}[hold_lines $k {PWL_OUT vctl_out PWL_OE vctl_oe PWL_DOWN vctl_down PWL_UP vctl_up \
+            PWL_PRE vctl_pre} $waves 1 [dict get $times stop]]
+        lappend names {*}[hold_names $k]
         lappend lines "tran ${step_ps}p [ns [dict get $times stop]]"
         lappend lines {*}[delay_point $k $times $vccd $vddio $th]
         foreach name [delay_names $k] {

@@ -27,8 +27,15 @@ proc point_values {k args} {
         dict set values ${name}_$k $value
     }
     foreach name {dis_high dis_low} {
-        if {[dict exists $args g_$name]} continue
-        dict set values g_${name}_$k [dict get $values vb_${name}_$k]
+        if {![dict exists $args g_$name]} {
+            dict set values g_${name}_$k [dict get $values vb_${name}_$k]
+        }
+        # The operating point of the state before the edge, as the driver holds it
+        foreach {op now} {oi i ov vb} {
+            if {![dict exists $args ${op}_$name]} {
+                dict set values ${op}_${name}_$k [dict get $values ${now}_${name}_$k]
+            }
+        }
     }
     return $values
 }
@@ -155,6 +162,91 @@ test bench-2.7 {a driver that lets go after the window is an error} -body {
         tc_dis_low [expr {([dict get $times e7] + 0.3) * 1e-9}] d_dis_low 1.5e-9]
     ::gopad::bench::release_rows run 5 {0} $values $times 3.3 1000
 } -returnCodes error -match glob -result {*lets PAD go only after the window of the high disable edge}
+
+puts "bench: driver settled before each disable edge"
+
+# Values of one point whose driver holds PAD at 3.15 V high and 0.05 V low against the pull, with
+#   the same at the operating points, changed by the arguments
+proc held_values {args} {
+    return [point_values 0 i_dis_high -3.15e-3 oi_dis_high -3.15e-3 vb_dis_high 3.15 ov_dis_high 3.15 \
+        i_dis_low 3.25e-3 oi_dis_low 3.25e-3 vb_dis_low 0.05 ov_dis_low 0.05 {*}$args]
+}
+
+# Whether delay_rows passes the values, else its message
+proc held_verdict {values {vpad 3.3}} {
+    if {[catch {::gopad::bench::delay_rows run 12 {0} $values $vpad 1000} message]} {
+        return $message
+    }
+    return pass
+}
+
+test bench-2.8.1 {a drop of PAD from its high rail just inside 1.5% of the operating point's passes, larger or smaller} -body {
+    # The operating point's drop is 150 mV, so 1.5% is 2.25 mV
+    list [held_verdict [held_values vb_dis_high 3.14776 g_dis_high 3.14776]] \
+        [held_verdict [held_values vb_dis_high 3.15224 g_dis_high 3.15224]]
+} -result {pass pass}
+
+test bench-2.8.2 {a drop of PAD from its high rail just past 1.5% of the operating point's fails, larger or smaller} -body {
+    list [held_verdict [held_values vb_dis_high 3.14774 g_dis_high 3.14774]] \
+        [held_verdict [held_values vb_dis_high 3.15226 g_dis_high 3.15226]]
+} -result {{run run point 0: the driver's drop of PAD from its rail 0.1 ns before dis high is 152.3 mV, 1.51% off its 150 mV at the operating point, more than 1.5%; the driver had not settled (see settle_ns in corners.tcl)} {run run point 0: the driver's drop of PAD from its rail 0.1 ns before dis high is 147.7 mV, 1.51% off its 150 mV at the operating point, more than 1.5%; the driver had not settled (see settle_ns in corners.tcl)}}
+
+test bench-2.8.3 {a drop of PAD from its low rail just past 1.5% fails in both senses, and just inside passes} -body {
+    list [held_verdict [held_values vb_dis_low 0.050755 g_dis_low 0.050755]] \
+        [held_verdict [held_values vb_dis_low 0.049245 g_dis_low 0.049245]] \
+        [held_verdict [held_values vb_dis_low 0.050745 g_dis_low 0.050745]] \
+        [held_verdict [held_values vb_dis_low 0.049255 g_dis_low 0.049255]]
+} -match glob -result {{run run point 0: the driver's drop of PAD from its rail 0.1 ns before dis low is 50.76 mV, 1.51% off its 50 mV *} {run run point 0: the driver's drop of PAD from its rail 0.1 ns before dis low is 49.2? mV, 1.51% off *} pass pass}
+
+test bench-2.8.4 {a rail current just past 1.5% of the operating point's fails, larger or smaller, each rail; just inside passes} -body {
+    list [held_verdict [held_values i_dis_high -3.197565e-3]] [held_verdict [held_values i_dis_high -3.102435e-3]] \
+        [held_verdict [held_values i_dis_low 3.299075e-3]] [held_verdict [held_values i_dis_low 3.200925e-3]] \
+        [held_verdict [held_values i_dis_high -3.196935e-3 i_dis_low 3.201575e-3]] \
+        [held_verdict [held_values i_dis_high -3.103065e-3 i_dis_low 3.298425e-3]]
+} -result {{run run point 0: the driver's VDDIO current 0.1 ns before dis high is -3.198 mA, 1.51% off its -3.15 mA at the operating point, more than 1.5%; the driver had not settled (see settle_ns in corners.tcl)} {run run point 0: the driver's VDDIO current 0.1 ns before dis high is -3.102 mA, 1.51% off its -3.15 mA at the operating point, more than 1.5%; the driver had not settled (see settle_ns in corners.tcl)} {run run point 0: the driver's VSSIO current 0.1 ns before dis low is 3.299 mA, 1.51% off its 3.25 mA at the operating point, more than 1.5%; the driver had not settled (see settle_ns in corners.tcl)} {run run point 0: the driver's VSSIO current 0.1 ns before dis low is 3.201 mA, 1.51% off its 3.25 mA at the operating point, more than 1.5%; the driver had not settled (see settle_ns in corners.tcl)} pass pass}
+
+test bench-2.8.5 {the old spacing's readings at 150 C and 12 pF fail before the high disable edge, on the current and on the drop} -body {
+    # PAD and the VDDIO current 0.1 ns before the edge, and the operating point, of the 12 pF probe run with the old spacing
+    list [held_verdict [held_values vb_dis_high 3.07152 g_dis_high 3.07152 ov_dis_high 3.1517 i_dis_high -3.09449e-3 \
+        oi_dis_high -3.15196e-3]] \
+        [held_verdict [held_values vb_dis_high 3.07152 g_dis_high 3.07152 ov_dis_high 3.1517]]
+} -match glob -result {{run run point 0: the driver's VDDIO current 0.1 ns before dis high is -3.094 mA, 1.82% off its -3.152 mA*} {run run point 0: the driver's drop of PAD from its rail 0.1 ns before dis high is 228.5 mV, 54.1% off its 148.3 mV*}}
+
+test bench-2.8.6 {a map point judges the high drop against its own drooped VDDIO} -body {
+    # 2.97 V less 2.82 V is the operating point's 150 mV; against 3.3 V the drop would be 480 mV
+    set values [held_values vb_dis_high 2.82 g_dis_high 2.82 ov_dis_high 2.82 g_out_fall 2.97 g_en_fall 2.97 g_pull_high 2.97]
+    list [held_verdict $values 2.97] [string match {*drop of PAD*} [held_verdict [held_values vb_dis_high 2.82 g_dis_high 2.82 \
+        ov_dis_high 2.80 g_out_fall 2.97 g_en_fall 2.97 g_pull_high 2.97] 2.97]]
+} -result {pass 1}
+
+test bench-2.8.7 {a missing, garbled or zero operating-point reading fails, naming the run and the measure} -body {
+    set values [held_values]
+    set missing [dict remove $values ov_dis_low_0]
+    list [held_verdict $missing] [held_verdict [dict replace $values oi_dis_high_0 NaN]] \
+        [held_verdict [dict replace $values i_dis_low_0 0x1]] [held_verdict [dict replace $values oi_dis_low_0 0]]
+} -result {{run run point 0: no measure ov_dis_low_0 for the check that the driver had settled} {run run measure oi_dis_high_0: 'NaN' is not a plain decimal number} {run run measure i_dis_low_0: '0x1' is not a plain decimal number} {run run point 0: the VSSIO current at the operating point before dis low is 0, so nothing can be judged against it}}
+
+test bench-2.9.1 {each spacing that ends in a disable edge is the load-scaled spacing or the least spacing, whichever is longer} -body {
+    set short [::gopad::bench::delay_times 12 {1.5 2.0} 10]
+    set long [::gopad::bench::delay_times 12 {1.5 2.0} 175]
+    lmap t [list $short $long] {
+        lmap v [list [expr {[dict get $t e3] - [dict get $t e2]}] [expr {[dict get $t e4] - [dict get $t e3]}] \
+            [expr {[dict get $t e7] - [dict get $t e6]}] [dict get $t lead] [expr {[dict get $t e5] - [dict get $t e4]}] \
+            [expr {[dict get $t stop] - [dict get $t e7]}]] {format %.4g $v}
+    }
+} -result {{17.1 22.8 22.8 5.6 5 5} {17.1 175 175 5.6 5 5}}
+
+test bench-2.9.2 {a least spacing that is negative or not a number is an error} -body {
+    list [catch {::gopad::bench::delay_times 12 {1.0 1.0} -1} m] $m [catch {::gopad::bench::delay_times 12 {1.0 1.0} x} m] $m
+} -result {1 {the delay bench's least spacing before a disable edge is '-1', not a time of 0 ns or more} 1 {the delay bench's least spacing before a disable edge is 'x', not a time of 0 ns or more}}
+
+test bench-2.9.3 {every corner gives a least spacing before a disable edge, and a corner without one is an error} -body {
+    set given [lmap name [dict keys $::gopad::corners] {
+        ::gopad::bench::settle_ns [::gopad::build::corner $name]
+    }]
+    set bare [dict remove [::gopad::build::corner tt_150C_1v80_3v30] settle_ns]
+    list [llength $given] [catch {::gopad::bench::corner_times $bare 12} m] $m
+} -result {4 1 {corner tt_150C_1v80_3v30 gives no least spacing before a disable edge (settle_ns)}}
 
 puts "bench: capacitance rows"
 
@@ -341,7 +433,7 @@ set netlists [dict create pad pad.sp driver buf_4.sp driver_cell sky130_fd_sc_hd
 
 test bench-5.1 {a map point droops VDDIO with VDDIO_Q and VCCD with VCCHIB, and leaves VDDA and VSWITCH} -body {
     set d [::gopad::bench::map_deck $pad $corner150 12 [list {vddio_droop_pct 10 vccd_droop_pct -10}] $th $netlists]
-    lines_of [dict get $d deck] alter
+    lines_of [dict get $d deck] "alter v"
 } -result {{alter v_vddio dc = 2.97} {alter v_vddio_q dc = 2.97} {alter v_vccd dc = 1.98} {alter v_vcchib dc = 1.98} {alter vpullup dc = 2.97}}
 
 test bench-5.2 {thresholds follow the drooped rail of each pin: PAD at half of 2.97 V, OUT at half of 1.98 V} -body {
@@ -356,7 +448,7 @@ test bench-5.3 {the map's pins are driven by buf_4 alone from the VCCD node, wit
     set deck [dict get $d deck]
     list [llength [lines_of $deck cslew]] [lines_of $deck bin_out] [llength [lines_of $deck tran]] \
         [llength [dict get $d names]] [lindex [dict get $d names] end]
-} -result {0 {{bin_out in_out 0 v = v(ctl_out) * v(vccd)}} 2 64 g_dis_low_1}
+} -result {0 {{bin_out in_out 0 v = v(ctl_out) * v(vccd)}} 2 72 g_dis_low_1}
 
 test bench-5.4 {a map deck with no point, or a droop that leaves no supply, is an error} -body {
     list [catch {::gopad::bench::map_deck $pad $corner150 5 {} $th $netlists} a] $a \
@@ -372,6 +464,30 @@ test bench-5.5 {the driver's hold against the pull is judged at the point's own 
         [lrange [lindex $rows 0] 0 4] \
         [catch {::gopad::bench::map_rows run $corner150 12 $points $values 1000.0} message] $message
 } -result {0 6 {10 0 12 out_pad rise} 1 {run run drive 1: VDDIO current before the disable edge is -1.6e-3 A, not a driver holding PAD high against 0.0033 A}}
+
+test bench-5.6 {before each transient the map deck finds the rail current and PAD at the operating point of each disable's state, after the droop, then restores every wave} -body {
+    set d [::gopad::bench::map_deck $pad $corner150 12 [list {vddio_droop_pct 10 vccd_droop_pct -10}] $th $netlists]
+    set lines [split [dict get $d deck] \n]
+    set op [lsearch -all -exact $lines op]
+    set tran [lsearch -glob $lines tran*]
+    set droop [lsearch -exact $lines {alter vpullup dc = 2.97}]
+    # Each source's last alter before the transient must give it the wave of its instance line
+    set restored 1
+    foreach {source field} {vctl_out ctl_out vctl_oe ctl_oe vctl_down ctl_down vctl_up ctl_up vctl_pre ctl_pre} {
+        set wave [lindex [regexp -inline "^$source $field 0 pwl\\((.*)\\)\$" [lsearch -inline -glob $lines "$source *"]] 1]
+        set last [lindex [lsearch -all -inline -glob [lrange $lines 0 $tran] "alter @$source\\\[pwl\\\]*"] end]
+        if {$last ne "alter @$source\[pwl\] = \[ $wave \]"} { set restored 0 }
+    }
+    list [llength $op] [expr {$droop < [lindex $op 0] && [lindex $op end] < $tran}] \
+        [lrange $lines [expr {[lindex $op 0] - 5}] [expr {[lindex $op 0] + 2}]] \
+        [lindex $lines [expr {[lindex $op 1] + 1}]] $restored [lrange [dict get $d names] 0 3]
+} -result {2 1 {{alter @vctl_out[pwl] = [ 0.00000n 1 398.70000n 1 ]} {alter @vctl_oe[pwl] = [ 0.00000n 0 398.70000n 0 ]} {alter @vctl_down[pwl] = [ 0.00000n 1 398.70000n 1 ]} {alter @vctl_up[pwl] = [ 0.00000n 0 398.70000n 0 ]} {alter @vctl_pre[pwl] = [ 0.00000n 0 398.70000n 0 ]} op {let oi_dis_high_0 = i(v_vddio)} {let ov_dis_high_0 = v(pad)}} {let oi_dis_low_0 = i(v_vssio)} 1 {oi_dis_high_0 ov_dis_high_0 oi_dis_low_0 ov_dis_low_0}}
+
+test bench-5.7 {the delay deck holds OUT at VCCD in the high state's operating point, once a drive} -body {
+    set d [::gopad::bench::delay_deck $pad $corner150 12 {0 0.24} $th $netlists]
+    set text [dict get $d deck]
+    list [llength [lines_of $text op]] [lindex [lines_of $text "alter @vin_out"] 0] [lindex [lines_of $text "alter @vin_oe"] 0]
+} -result {4 {alter @vin_out[pwl] = [ 0.00000n 1.8 398.70000n 1.8 ]} {alter @vin_oe[pwl] = [ 0.00000n 0 398.70000n 0 ]}}
 
 puts "bench: edge deck"
 

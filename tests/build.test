@@ -339,6 +339,8 @@ proc map_run {job} {
             }
             puts $f "$name = $value"
         }
+        # The driver settled: its operating point holds what the transient held before each disable
+        puts $f "oi_dis_high_$k = -3e-3\noi_dis_low_$k = 3e-3\nov_dis_high_$k = $base\nov_dis_low_$k = $base"
         incr k
     }
     close $f
