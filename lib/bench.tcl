@@ -11,6 +11,10 @@ namespace eval ::gopad::bench {
     variable pad_hold_ns 1.0
     # Time left in PAD's slot after the slower of its two ramps
     variable pad_margin_ns 5.0
+
+    # Largest distance in % of the driver's rail current and drop before a disable edge from
+    # their values at the operating point of the same state
+    variable hold_pct 1.5
 }
 
 # Fill a deck template
@@ -103,7 +107,9 @@ proc ::gopad::bench::pwl {pairs} {
 #   the two spacings that end in a disable edge and the lead, so that PAD settles after the
 #   edge before until its pull comes on, and again under the pull. delay_rows stops a run in
 #   which PAD had not settled.
-proc ::gopad::bench::delay_times {load_pf {stretch {1.0 1.0}}} {
+#   The gates of the driver's segments settle after an edge with a tail of tens of ns that does
+#   not depend on the load, so each spacing that ends in a disable edge is at least settle_ns.
+proc ::gopad::bench::delay_times {load_pf {stretch {1.0 1.0}} {settle_ns 0}} {
     if {[llength $stretch] != 2} {
         error "the delay bench's stretch is '$stretch', not two factors"
     }
@@ -117,8 +123,12 @@ proc ::gopad::bench::delay_times {load_pf {stretch {1.0 1.0}}} {
         set factor
     }]
     lassign $factors spread hold
+    if {[catch {::gopad::read::number $settle_ns "settle_ns" -nonnegative} value]} {
+        error "the delay bench's least spacing before a disable edge is '$settle_ns', not a time of 0 ns or more"
+    }
+    set settle_ns $value
     set half [expr {$spread * (6.0 + 0.45 * $load_pf)}]
-    set held [expr {$hold * (6.0 + 0.45 * $load_pf)}]
+    set held [expr {max($hold * (6.0 + 0.45 * $load_pf), $settle_ns)}]
     set lead [expr {$hold * (1.0 + 0.15 * $load_pf)}]
     set window 5.0
     set e1 1.0
@@ -138,6 +148,19 @@ proc ::gopad::bench::stretch {corner} {
         error "corner [dict get $corner name] gives no stretch of the delay bench's spacing"
     }
     return [dict get $corner stretch]
+}
+
+# Least spacing before a disable edge at a corner, in ns
+proc ::gopad::bench::settle_ns {corner} {
+    if {![dict exists $corner settle_ns]} {
+        error "corner [dict get $corner name] gives no least spacing before a disable edge (settle_ns)"
+    }
+    return [dict get $corner settle_ns]
+}
+
+# Event times of the delay bench at a corner and load
+proc ::gopad::bench::corner_times {corner load_pf} {
+    return [delay_times $load_pf [stretch $corner] [settle_ns $corner]]
 }
 
 # Pin transition, delay and PAD transition of one edge
@@ -244,6 +267,92 @@ proc ::gopad::bench::settle_check {dir k values vpad} {
     }
 }
 
+# States that the disable edges start from: OUT, OE_N, the pulls and the precharge (0 or 1),
+# and the rail source whose current the disable measures
+proc ::gopad::bench::hold_states {} {
+    return {
+        dis_high {PWL_OUT 1 PWL_OE 0 PWL_DOWN 1 PWL_UP 0 PWL_PRE 0 source v_vddio}
+        dis_low {PWL_OUT 0 PWL_OE 0 PWL_DOWN 0 PWL_UP 1 PWL_PRE 0 source v_vssio}
+    }
+}
+
+# Control lines of one point that find the driver's rail current and PAD at the operating point
+# of each state a disable edge starts from, then give the sources their waves again
+#   sources: the source of each wave; high: the value of a pin source's 1
+#   Each value is written while its operating point is the current plot, because a later
+#   transient hides the vectors of the operating point.
+proc ::gopad::bench::hold_lines {k sources waves high stop} {
+    set lines {}
+    dict for {name state} [hold_states] {
+        dict for {field source} $sources {
+            set level [dict get $state $field]
+            if {$field in {PWL_OUT PWL_OE}} {
+                set level [expr {$level * $high}]
+            }
+            lappend lines "alter @$source\[pwl\] = \[ [pwl [list 0 $level $stop $level]] \]"
+        }
+        lappend lines "op" "let oi_${name}_$k = i([dict get $state source])" "let ov_${name}_$k = v(pad)"
+        foreach measure [list oi_${name}_$k ov_${name}_$k] {
+            lappend lines "echo \"$measure = \$&$measure\" >> measures.txt"
+        }
+    }
+    dict for {field source} $sources {
+        lappend lines "alter @$source\[pwl\] = \[ [pwl [dict get $waves $field]] \]"
+    }
+    return $lines
+}
+
+# Measure names of the operating points of one point
+proc ::gopad::bench::hold_names {k} {
+    set names {}
+    foreach name [dict keys [hold_states]] {
+        lappend names oi_${name}_$k ov_${name}_$k
+    }
+    return $names
+}
+
+# Check that the driver had settled before each disable edge of one point
+#   The driver's rail current and its drop (PAD's distance from its own rail) 0.1 ns before the
+#   edge must lie within hold_pct of their values at the operating point of the same state. A
+#   driver whose segment gates still settle holds PAD with a larger drop, and a pre-driver node
+#   that still settles adds current to the rail that the disable measure reads. In the probe
+#   runs that chose settle_ns, every reading within 1.5% came with disable delays within 0.54%
+#   of the edge bench's, and every spacing that left them 0.58% off or more gave a drop 1.95%
+#   off or more.
+proc ::gopad::bench::hold_check {dir k values vpad} {
+    variable hold_pct
+    dict for {name state} [hold_states] {
+        set rail [string toupper [string range [dict get $state source] 2 end]]
+        set read {}
+        foreach measure {i vb oi ov} {
+            set key ${measure}_${name}_$k
+            if {![dict exists $values $key]} {
+                error "run $dir point $k: no measure $key for the check that the driver had settled"
+            }
+            dict set read $measure [::gopad::read::number [dict get $values $key] "run $dir measure $key"]
+        }
+        dict with read {}
+        if {$name eq "dis_high"} {
+            set drop [expr {$vpad - $vb}]
+            set held [expr {$vpad - $ov}]
+        } else {
+            set drop $vb
+            set held $ov
+        }
+        foreach {what now settled unit scale} [list "$rail current" $i $oi mA 1e3 "drop of PAD from its rail" $drop $held mV 1e3] {
+            if {$settled == 0} {
+                error "run $dir point $k: the $what at the operating point before [string map {_ " "} $name] is 0, so nothing can be judged against it"
+            }
+            set off [expr {100.0 * abs($now - $settled) / abs($settled)}]
+            if {$off > $hold_pct} {
+                error "run $dir point $k: the driver's $what 0.1 ns before [string map {_ " "} $name] is\
+                    [format %.4g [expr {$scale * $now}]] $unit, [format %.3g $off]% off its [format %.4g [expr {$scale * $settled}]] $unit\
+                    at the operating point, more than $hold_pct%; the driver had not settled (see settle_ns in corners.tcl)"
+            }
+        }
+    }
+}
+
 # Measure names of one delay point
 proc ::gopad::bench::delay_names {k} {
     set names {}
@@ -311,7 +420,7 @@ proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps 
     if {$step_ps eq ""} {
         set step_ps $::gopad::step_ps
     }
-    set times [delay_times $load_pf [stretch $corner]]
+    set times [corner_times $corner $load_pf]
     dict with times {}
     set vpin [dict get $corner vccd]
     set vpad [dict get $corner vddio]
@@ -322,6 +431,9 @@ proc ::gopad::bench::delay_deck {pad corner load_pf drives th netlists {step_ps 
     foreach drive $drives {
         lappend points "* drive $k: [format %g $drive] pF"
         lappend points "alter cslew_out [format %gp $drive]" "alter cslew_oe [format %gp $drive]"
+        lappend points {*}[hold_lines $k {PWL_OUT vin_out PWL_OE vin_oe PWL_DOWN vctl_down PWL_UP vctl_up \
+            PWL_PRE vctl_pre} $waves $vpin $stop]
+        lappend names {*}[hold_names $k]
         lappend points "tran ${step_ps}p [ns $stop]"
         lappend points {*}[delay_point $k $times $vpin $vpad $th]
         # Keep the OUT edge of the middle drive for signoff's driver waveform
@@ -348,6 +460,7 @@ proc ::gopad::bench::delay_rows {dir load_pf drives values vpad pull_ohm {first 
         lassign $v sr_en dr_en tr_en sf_out df_out tf_out sr_out dr_out tr_out sf_en df_en tf_en \
             s_dh i_dh d_dh tc_dh vb_dh ve_dh s_dl i_dl d_dl tc_dl vb_dl ve_dl
         settle_check $dir $k $values $vpad
+        hold_check $dir $k $values $vpad
         # The driver must hold PAD against the pull before a disable edge
         set pull [expr {$vpad / $pull_ohm}]
         if {!($i_dh < -0.5 * $pull)} {
@@ -400,7 +513,7 @@ proc ::gopad::bench::map_deck {pad corner load_pf points th netlists {step_ps {}
     if {![llength $points]} {
         error "map deck at $load_pf pF holds no point"
     }
-    set times [delay_times $load_pf [stretch $corner]]
+    set times [corner_times $corner $load_pf]
     set waves [delay_waves $times 1]
     set lines {}
     set names {}
@@ -416,6 +529,9 @@ proc ::gopad::bench::map_deck {pad corner load_pf points th netlists {step_ps {}
             lappend lines "alter v_[node $rail] dc = [format %.9g [set $axis]]"
         }
         lappend lines "alter vpullup dc = [format %.9g $vddio]"
+        lappend lines {*}[hold_lines $k {PWL_OUT vctl_out PWL_OE vctl_oe PWL_DOWN vctl_down PWL_UP vctl_up \
+            PWL_PRE vctl_pre} $waves 1 [dict get $times stop]]
+        lappend names {*}[hold_names $k]
         lappend lines "tran ${step_ps}p [ns [dict get $times stop]]"
         lappend lines {*}[delay_point $k $times $vccd $vddio $th]
         foreach name [delay_names $k] {

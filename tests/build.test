@@ -359,6 +359,8 @@ proc delay_run {dir k} {
         }
         puts $f "$name = $value"
     }
+    # The operating point of each disable's state, as the driver holds it before the edge
+    puts $f "oi_dis_high_$k = -3.2e-3\nov_dis_high_$k = 1e-9\noi_dis_low_$k = 3.2e-3\nov_dis_low_$k = 1e-9"
     close $f
 }
 
@@ -446,6 +448,8 @@ proc map_run {job} {
             }
             puts $f "$name = $value"
         }
+        # The driver settled: its operating point holds what the transient held before each disable
+        puts $f "oi_dis_high_$k = -3e-3\noi_dis_low_$k = 3e-3\nov_dis_high_$k = $base\nov_dis_low_$k = $base"
         incr k
     }
     close $f

@@ -132,6 +132,11 @@ test timestep-4.2 {the arcs and edges are those that the delay bench writes} -bo
     foreach {name level} [::gopad::bench::settle_levels] {
         dict set values g_${name}_0 [dict get {low 0.0 high 3.3 steady 1e-9} $level]
     }
+    # The driver holds each disable's state as at its operating point
+    foreach name {dis_high dis_low} {
+        dict set values oi_${name}_0 [dict get $values i_${name}_0]
+        dict set values ov_${name}_0 [dict get $values vb_${name}_0]
+    }
     set written [lmap row [::gopad::bench::delay_rows run 12 {0} $values 3.3 1000] {lrange $row 0 4}]
     list [lsort [lmap r $written {list [lindex $r 0] [lindex $r 4]}]] \
         [lsort [lmap {arc edge} [::gopad::check::output_arcs $gpiov2] {list $arc $edge}]]
