@@ -10,10 +10,12 @@
 {RAILS}
 
 * OUT and OE_N driven by buf_4 with its own edge, input and supply from the pad's VCCD node
+* Each input is its control wave times VCCD, a gain that each point sets with alter; a behavioural
+* source reading v(vccd) made the operating point of an enabled driver fail gmin stepping.
 vctl_out ctl_out 0 pwl({PWL_OUT})
 vctl_oe ctl_oe 0 pwl({PWL_OE})
-bin_out in_out 0 v = v(ctl_out) * v(vccd)
-bin_oe in_oe 0 v = v(ctl_oe) * v(vccd)
+ein_out in_out 0 ctl_out 0 {VCCD}
+ein_oe in_oe 0 ctl_oe 0 {VCCD}
 xdrv_out in_out vssd vssd vccd vccd out {DRIVER}
 xdrv_oe in_oe vssd vssd vccd vccd oe_n {DRIVER}
 

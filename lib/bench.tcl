@@ -515,6 +515,9 @@ proc ::gopad::bench::map_deck {pad corner load_pf points th netlists {step_ps {}
             lappend lines "alter v_[node $rail] dc = [format %.9g [set $axis]]"
         }
         lappend lines "alter vpullup dc = [format %.9g $vddio]"
+        foreach source {ein_out ein_oe} {
+            lappend lines "alter $source gain = [format %.9g $vccd]"
+        }
         lappend lines {*}[hold_lines $k {PWL_OUT vctl_out PWL_OE vctl_oe PWL_DOWN vctl_down PWL_UP vctl_up \
             PWL_PRE vctl_pre} $waves 1 [dict get $times stop]]
         lappend names {*}[hold_names $k]
@@ -527,7 +530,7 @@ proc ::gopad::bench::map_deck {pad corner load_pf points th netlists {step_ps {}
         incr k
     }
     set deck [fill map.sp [dict merge [output_fields $pad $corner $load_pf $th $netlists $waves] [dict create \
-        VDDIO [dict get $corner vddio] POINTS [join $lines \n]]]]
+        VDDIO [dict get $corner vddio] VCCD [dict get $corner vccd] POINTS [join $lines \n]]]]
     return [dict create deck $deck names $names cost [expr {[dict get $times stop] * [llength $points] * [step_weight $step_ps]}]]
 }
 

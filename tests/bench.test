@@ -443,12 +443,12 @@ test bench-5.2 {thresholds follow the drooped rail of each pin: PAD at half of 2
     list [format %.9g $pin] [format %.9g $padlevel]
 } -result {0.99 1.485}
 
-test bench-5.3 {the map's pins are driven by buf_4 alone from the VCCD node, with no slew capacitor} -body {
+test bench-5.3 {the map's pins are driven by buf_4 alone from the VCCD node, with no slew capacitor, its input following each point's VCCD} -body {
     set d [::gopad::bench::map_deck $pad $corner150 5 [list {vddio_droop_pct 0 vccd_droop_pct 0} {vddio_droop_pct 0 vccd_droop_pct 10}] $th $netlists]
     set deck [dict get $d deck]
-    list [llength [lines_of $deck cslew]] [lines_of $deck bin_out] [llength [lines_of $deck tran]] \
+    list [llength [lines_of $deck cslew]] [lines_of $deck ein_out] [lines_of $deck "alter ein"] [llength [lines_of $deck tran]] \
         [llength [dict get $d names]] [lindex [dict get $d names] end]
-} -result {0 {{bin_out in_out 0 v = v(ctl_out) * v(vccd)}} 2 72 g_dis_low_1}
+} -result {0 {{ein_out in_out 0 ctl_out 0 1.8}} {{alter ein_out gain = 1.8} {alter ein_oe gain = 1.8} {alter ein_out gain = 1.62} {alter ein_oe gain = 1.62}} 2 72 g_dis_low_1}
 
 test bench-5.4 {a map deck with no point, or a droop that leaves no supply, is an error} -body {
     list [catch {::gopad::bench::map_deck $pad $corner150 5 {} $th $netlists} a] $a \
