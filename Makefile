@@ -41,6 +41,7 @@ check:
 	  test $$build -eq 0 && test $$status -eq 0
 	$(TIMED) accuracy $(MAKE) --no-print-directory accuracy
 	$(TIMED) arcs $(MAKE) --no-print-directory check-arcs
+	$(MAKE) --no-print-directory bench-gap
 	$(MAKE) --no-print-directory check-pending
 	$(TCLSH) tools/core_total.tcl build/report/core_seconds.tsv build/report/check_start
 

@@ -61,7 +61,7 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
      - signoff's ``faults`` check of the CI build. ``out_gate_length``
        reruns the netlist step on the extraction already built
        (``--reuse extraction``), OUT's one capacitance deck and the Liberty
-       step with one job, 75 s in a side run. ``droop_sign`` is not built
+       step with one job. ``droop_sign`` is not built
        yet.
    * - R5
      - The droop-sign fault crashed on a grid edge instead of failing on a
@@ -94,9 +94,10 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
      - A straight line in load misses the driver's knee near 12 pF.
      - high
      - The CI load axis is 5, 12, 20 and 30 pF. With 5, 12 and 30 pF only,
-       signoff's arcs check found the OUT to PAD fall transition at 21 pF
-       6.8% above the table's straight line from 12 to 30 pF, so the grid
-       gained a point at 20 pF.
+       signoff's arcs check found the OUT to PAD fall transition between 12
+       and 30 pF above the table's straight line by more than the bound, so
+       the grid gained a point at 20 pF (that signoff run was not recorded
+       with its commit).
      - signoff's ``arcs`` check at grid points and between points. For the
        map, the unseen points at 8, 9.5, 15 and 22 pF (``make
        check-unseen``), see B11.
@@ -109,7 +110,8 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
        falling ones only up to 0.59 ns (``corners.tcl``, drive 0, 0.24 and
        0.50 pF). The largest capacitor was 0.53 pF on the plain netlist;
        the extracted OUT pin's larger capacitance took its rising
-       transition to 1.517 ns, past the kit's last index point.
+       transition past the kit's last index point of 1.5 ns, so it is now
+       0.50 pF.
      - The delay tables of the CI build. Falling pin transitions above
        0.59 ns lie outside the tables (see the README's limits).
    * - R9
@@ -273,9 +275,10 @@ against this first slice where a short run could show it.
        written index.
    * - S2
      - The plain schematic netlist misses the kit median, and no extraction
-       step is planned. Held: a build with loads of 5, 12 and 30 pF gave a
-       corner median of 25.50% against 25%; the disable class alone was
-       37.04%, and 37.84% in the CI build with the 20 pF point.
+       step is planned. Held: in the fresh-clone CI run of da31090 (plain
+       netlist, loads of 5, 12, 20 and 30 pF) the corner median was 24.24%
+       against 25%, and the disable class alone 37.84%, so it was left
+       out.
      - high
      - Fixed by characterising on the kit's extracted layout with fingers
        merged, at about the plain netlist's run time (``reports/extraction.md``
@@ -333,10 +336,10 @@ that showed it.
      - fix
      - covered by
    * - B1
-     - The disable delay with a 100 ps step was 3.7% (PAD high) and 2.7%
-       (PAD low) off a 10 ps step at drive 1 and 12 pF, because the
-       driver's rail current falls within a few tenths of a nanosecond and
-       the OE_N edge is fast (local runs of the first slice).
+     - The disable delay with a 100 ps step missed the 1% share of a 10 ps
+       step at drive 1 and 12 pF, because the driver's rail current falls
+       within a few tenths of a nanosecond and the OE_N edge is fast. The
+       runs that showed it were not recorded, so no figure is given.
      - high
      - The delay deck holds a source with a corner every 10 ps from each
        disable edge until the driver has let go, and every deck uses Gear's
@@ -352,19 +355,21 @@ that showed it.
      - The delay tables of the CI build.
    * - B3
      - signoff's logic check judges the three-state PAD through a pull that
-       it sizes with the vector step, and PAD (about 0.6 pF with its ESD and
-       input stage) reaches only a third of the swing in one step, with a
-       9.3 ns step and with step_ns = 60 alike (signoff runs of the first
-       slice).
+       it sizes with the vector step, and PAD, with its ESD, input stage and
+       wiring, cannot follow the pull within one step. In the fresh-clone CI
+       run of e818a04 PAD stood at 3.442 and 3.064 V after a 20.7 ns step at
+       25 C, and at 3.428 and 3.055 V after 27.6 ns at 150 C, when it was to
+       follow a pull to each rail (signoff's ``logic`` items).
      - medium
      - A ``tool:`` row in ``signoff/pending``; ``lib/check/three_state.tcl``
        stands in with the kit header's 1 kohm pull after every disable edge.
      - ``make check-three-state`` in every CI run.
    * - B4
      - A direct capacitance run with a straight ramp of the same 20-80%
-       transition differed by up to 6% from the buf_4-driven run on OUT and
-       OE_N falling, because the buf_4 edge ends in a slower tail during
-       which the first stage takes Miller charge.
+       transition did not agree with the buf_4-driven run on OUT and OE_N
+       falling, because the buf_4 edge ends in a slower tail during which
+       the first stage takes Miller charge. The runs that showed it were not
+       recorded, so no figure is given.
      - medium
      - The direct run replays the characterisation edge's shape from an
        ideal source, over the same window.
@@ -373,7 +378,8 @@ that showed it.
      - signoff's arcs check judged only the arcs that its input sequences
        show and said nothing of the others: with a seven-step ``vectors``
        list it judged the falling OUT to PAD edge alone, and no run judged
-       an enable arc (signoff runs of the first slice).
+       an enable arc. The same holds in the fresh-clone CI run of e818a04,
+       whose arcs items name only OUT to PAD fall at each corner.
      - high
      - ``lib/check/arcs.tcl`` reads the judged tables from signoff's items
        and compares every other edge of the written Liberty with the direct
@@ -395,9 +401,9 @@ that showed it.
        through a zero-volt sense source.
      - high
      - A pin driven by an ideal source has the source on the pin, and the
-       charge meter reads the source's own current. On the extracted
-       netlist the rewritten deck gave every charge equal to the old deck
-       run without KLU, to four decimals of a percent (a side run).
+       charge meter reads the source's own current. The comparison of the
+       rewritten deck with the old deck run without KLU was not recorded
+       with its run, so its figure is not given.
      - ``tests/bench.test`` (bench-3.6, the meter of a source on the pin
        with KLU against a hand calculation); ``make check-capacitance``.
    * - B8
@@ -425,9 +431,9 @@ that showed it.
        arcs check on the extracted netlist failed the OUT to PAD fall
        transition between the 12 and 20 pF points: 2713 ps in the table
        against 2934 ps in ngspice (-7.5%). signoff places index_2 outside
-       PAD, so it simulated 1.65 pF more than the point means. Read at that
-       heavier load the table gives 2893 ps, 1.4% from ngspice (a local
-       signoff run of this change).
+       PAD, so it simulated PAD's own capacitance more than the point
+       means. The signoff run that showed it was not recorded with its
+       commit, so its figures other than the table's are not given.
      - high
      - The tables index the load outside PAD. OpenSTA, which adds PAD's
        own capacitance to the net, is then read with the board load less
@@ -436,35 +442,33 @@ that showed it.
      - signoff's ``arcs`` check in every CI run; ``make check-sta-load``.
    * - B11
      - The map's PAD transitions bend with load more than a straight line
-       between 5, 12 and 30 pF follows. The unseen points found the OUT to
-       PAD rise transition 4.84% above its direct run at 8 pF, 4.11% at
-       9.5 pF and 4.09% at 15 pF, and the fall transition 4.04% below at
-       22 pF. Each passed the 5% bound, but above the 3% share that the plan
-       gives interpolation (side run of ``./gopad build --steps map,unseen``
-       on this slice).
+       between 5, 12 and 30 pF follows. With those three loads the unseen
+       points found the PAD transitions within the 5% bound but above the 3%
+       share that the plan gives interpolation. The runs with three loads
+       were not recorded with their commit, so their figures are not
+       given.
      - high
-     - The ``ci`` load axis is 5, 9, 12, 20 and 30 pF (45 points). The same
-       unseen runs then gave at most 2.52% (the OUT to PAD rise transition
-       at 15 pF), and every delay within 0.97%.
+     - The ``ci`` load axis is 5, 9, 12, 20 and 30 pF (45 points). In the
+       CI run of 143fa41 the unseen points then gave at most 1.70% (the
+       enable rise transition at u1) and every delay within 1.04%
+       (``reports/map.md``).
      - ``make check-unseen`` in every CI run, whose report states the
        largest error against the 3% share.
    * - B12
      - The delay bench's fixed spacing let PAD start an edge, or meet a
        pull, before it had settled, because the pull of each disable edge
-       came on during the tail of the edge before it. Against a side build
-       of the same decks with the old spacing, the CI build of 143fa41 moved
-       at 150 C the disable delays by up to +13.9%, the enable fall
-       transition by up to -18.2% and the OUT to PAD rise transition by up
-       to -13.3% (each at 5 pF and the 0.5 pF drive), and at 25 C the low
-       disable delay by up to +3.0% (12 pF). Every reference shared the
-       spacing, so no check saw it.
+       came on during the tail of the edge before it. The CI build of
+       143fa41 was compared with a side build of the old spacing that was
+       not recorded with its commit, so the size of the move is not given
+       here. Every reference shared the spacing, so no check saw it.
      - high
      - Each delay, map and unseen run reads PAD before every edge and before
        each pull comes on, and stops unless PAD lies within 1% of VDDIO of
        its rail and moved less than 0.5% in the last 0.5 ns before a
-       disable edge. Side runs with that check found the old spacing at
-       25 C 4.3% and 18.8% off the low rail when the pull-up came on (5 pF),
-       and at 150 C up to 7.9% off before the OUT edges. Each corner now
+       disable edge. Runs with that check found the old spacing at
+       25 C off the low rail when the pull-up came on, and at 150 C off
+       before the OUT edges; those side runs were not recorded with their
+       commit, so their figures are not given. Each corner now
        gives two stretch factors (``corners.tcl``): 1.0 and 1.3 at 25 C,
        1.5 and 2.0 at 150 C, the least tried with which every check held
        at 5 and 30 pF.
@@ -474,12 +478,13 @@ that showed it.
        stretch factors).
    * - B13
      - The Miller part of a falling edge reads close to zero for most core
-       pins (OUT: 2.530 fF rising, 0.126 fF falling, side run of the
-       capacitance step at 25 C), while the charge of a state change is
+       pins (OUT at 25 C: 2.530 fF rising, 0.126 fF falling, in the CI run
+       of 143fa41, ``reports/capacitance.md``), while the charge of a state
+       change is
        the same both ways. The driving gate settles the pin within 1%
        before the first stage's output has finished its rising swing, so
        most of that charge flows after the window and is reported as
-       later charge (OUT falling: 6.55 fC switching against 0.84 fC held).
+       later charge.
      - low
      - None to the method, which integrates to the pin's settling, as the
        delay that the gate sees depends only on the charge it moves during
@@ -642,3 +647,16 @@ from the runs of the repair that followed. Each names the run that showed it.
        sources or calls check code. The Liberty written from the results of
        the CI run of e818a04 was byte for byte the same before and after
        the move.
+   * - B26
+     - The map-bench check (``make check-map-bench``) agreed to 0.00 ps on
+       every value in the fresh-clone CI run of e818a04, because the map
+       deck's nominal point and the delay deck of drive 0 at the same load
+       are the same circuit: buf_4's input is a behavioural source of
+       ``v(ctl)*v(vccd)``, which at nominal VCCD equals the delay deck's
+       1.8 V PWL source (seen by comparing their ``deck.sp`` files).
+     - medium
+     - Open. The check is kept and described as what it is, a check of the
+       map file's writing and lookup. The map's second simulations are the
+       unseen points, which lie on no grid value of any axis.
+     - ``make check-map-bench`` (file and lookup only); ``make
+       check-unseen``.

@@ -106,6 +106,17 @@ foreach pattern {capacitance_*.md pad_ac_*.md three_state_*.md disable.md timest
     }
 }
 
+# The delay bench against the edge bench at the edge bench's grid point
+if {[file exists build/report/bench_gap.tsv]} {
+    lappend lines "## Delay bench against the edge bench" "" \
+        "The characterisation deck's value less the edge bench's at the edge bench's grid point (drive 0.24 pF, 12 pF), in ps and in % of the edge bench, as \`make bench-gap\` writes it. The edge bench runs one edge a transient from its own operating point." "" \
+        "| corner | arc | edge | quantity | delay bench (ns) | edge bench (ns) | gap (ps) | gap (%) |" "|---|---|---|---|---|---|---|---|"
+    foreach row [rows build/report/bench_gap.tsv {delay_bench_ns edge_bench_ns gap_ps gap_pct}] {
+        lappend lines "| [dict get $row corner] | [dict get $row arc] | [dict get $row edge] | [dict get $row quantity] | [format %.5f [dict get $row delay_bench_ns]] | [format %.5f [dict get $row edge_bench_ns]] | [format %+.2f [dict get $row gap_ps]] | [format %+.2f%% [dict get $row gap_pct]] |"
+    }
+    lappend lines ""
+}
+
 # Core-seconds of the build's steps, from its pool
 set steps [dict create]
 foreach job [rows build/results/jobs_ci.tsv {core_s}] {

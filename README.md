@@ -119,6 +119,6 @@ The load index of every PAD table is the external load that the bench placed on 
 
 ## Committed Liberty samples
 
-`liberty/` holds the Liberty files of a CI build, one per corner, each with a first comment line that names its generator and run. signoff's `rebuilt` check compares them with the files just built, within 1% or 0.5 ps, so a change that moves a Liberty figure must come with new samples. Copy them from `build/liberty/` after a `make check` of the change and write the comment line again. The fault `out_gate_length` (`tests/faults/out_gate_length.patch`) doubles the gate length of the pfet of the first inverter that OUT drives, reruns the netlist step on the extraction already built, OUT's capacitance deck and the Liberty step with one job, and must fail `rebuilt`. In a side run at 25 C it moved OUT's rise capacitance from 43.665 to 46.938 fF (+7.5%) and its fall capacitance from 41.218 to 43.655 fF (+5.9%), and took 75 s. The same build without the patch gave OUT within 0.003% of the capacitance deck of every pin.
+`liberty/` holds the Liberty files of a CI build, one per corner, each with a first comment line that names its generator and run. signoff's `rebuilt` check compares them with the files just built, within 1% or 0.5 ps, so a change that moves a Liberty figure must come with new samples. Copy them from `build/liberty/` after a `make check` of the change and write the comment line again. The fault `out_gate_length` (`tests/faults/out_gate_length.patch`) doubles the gate length of the pfet of the first inverter that OUT drives, reruns the netlist step on the extraction already built, OUT's capacitance deck and the Liberty step with one job, and must fail `rebuilt`. In the fresh-clone CI run of e818a04, signoff's `faults` check caught it by `rebuilt` with OUT's rise capacitance at 0.0469381 pF against the sample's 0.0436651 pF (+7.5%) and its fall capacitance at 0.0436548 against 0.0412178 pF (+5.9%). The fault `index_2_first_interval` makes every table lookup take index_2's first interval and must fail the interpolation cases of `tests/table.test`.
 
 `reports/ci.md` holds the figures of a CI run; `tclsh tools/ci_report.tcl reports/ci.md` writes it from what `make check` leaves in `build/report` and `build/signoff/gopad`. `doc/design_review.rst` follows every finding of the design review.
