@@ -651,9 +651,9 @@ from the runs of the repair that followed. Each names the run that showed it.
      - The map-bench check (``make check-map-bench``) agreed to 0.00 ps on
        every value in the fresh-clone CI run of e818a04, because the map
        deck's nominal point and the delay deck of drive 0 at the same load
-       are the same circuit: buf_4's input is a behavioural source of
-       ``v(ctl)*v(vccd)``, which at nominal VCCD equals the delay deck's
-       1.8 V PWL source (seen by comparing their ``deck.sp`` files).
+       are the same circuit: buf_4's input is its control wave times VCCD,
+       which at nominal VCCD equals the delay deck's 1.8 V PWL source (seen
+       by comparing their ``deck.sp`` files).
      - medium
      - Open. The check is kept and described as what it is, a check of the
        map file's writing and lookup. The map's second simulations are the

@@ -1,4 +1,4 @@
-/* Committed sample, generated: ./gopad build --grid ci --steps netlist,delay,capacitance,liberty --decks liberty (the first build of make check) wrote it from the sources of commit 4dcadf5 in a fresh clone on 8 cores, 2026-12-21. signoff's rebuilt check compares build/liberty/sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30.lib with it. */
+/* Committed sample, generated: ./gopad build --grid ci --steps netlist,delay,capacitance,liberty --decks liberty (the first build of make check) wrote it from the sources of commit 1266285 in a fresh clone on 8 cores, 2026-12-21. signoff's rebuilt check compares build/liberty/sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30.lib with it. */
 library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
   comment : "Written by gopad liberty from the results in build/results/gpiov2/tt_025C_1v80_3v30. Units and thresholds from the header of sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib (kit corner tt_tt_025C_1v80_3v30).";
   define (three_state_pullup_res, library, string);
@@ -171,17 +171,17 @@ library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.01166265;
+      capacitance : 0.01166275;
       rise_capacitance : 0.0117552;
-      fall_capacitance : 0.0115701;
+      fall_capacitance : 0.0115703;
     }
     pin ("ENABLE_VDDA_H") {
       direction : input;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
-      capacitance : 0.03962985;
-      rise_capacitance : 0.0397021;
-      fall_capacitance : 0.0395576;
+      capacitance : 0.03962955;
+      rise_capacitance : 0.0397018;
+      fall_capacitance : 0.0395573;
     }
     pin ("ENABLE_VDDIO") {
       direction : input;
@@ -195,8 +195,8 @@ library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
       direction : input;
       related_power_pin : VSWITCH;
       related_ground_pin : VSSA;
-      capacitance : 0.03308075;
-      rise_capacitance : 0.0330948;
+      capacitance : 0.03308095;
+      rise_capacitance : 0.0330952;
       fall_capacitance : 0.0330667;
     }
     pin ("HLD_H_N") {
@@ -211,17 +211,17 @@ library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.007528665;
-      rise_capacitance : 0.007685;
+      capacitance : 0.007528695;
+      rise_capacitance : 0.00768506;
       fall_capacitance : 0.00737233;
     }
     pin ("IB_MODE_SEL") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.005356785;
+      capacitance : 0.00535679;
       rise_capacitance : 0.00542451;
-      fall_capacitance : 0.00528906;
+      fall_capacitance : 0.00528907;
     }
     pin ("IN") {
       direction : output;
@@ -263,9 +263,9 @@ library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 1.65451;
-      rise_capacitance : 1.64617;
-      fall_capacitance : 1.66285;
+      capacitance : 2.023835;
+      rise_capacitance : 2.02854;
+      fall_capacitance : 2.01913;
       is_pad : true;
       function : "OUT";
       three_state : "OE_N";
@@ -327,16 +327,16 @@ library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
         cell_fall (gopad_delay_3x4) {
           index_1 ("0.0596187, 0.30693, 0.572637");
           index_2 ("5, 12, 20, 30");
-          values ("4.83676, 5.64834, 6.48561, 7.41361", \
-            "4.9842, 5.79563, 6.63296, 7.56105", \
-            "5.11855, 5.93008, 6.7674, 7.69608");
+          values ("4.83781, 5.64933, 6.48648, 7.41441", \
+            "4.98517, 5.7966, 6.6338, 7.56185", \
+            "5.1196, 5.93107, 6.76827, 7.69687");
         }
         fall_transition (gopad_delay_3x4) {
           index_1 ("0.0596187, 0.30693, 0.572637");
           index_2 ("5, 12, 20, 30");
-          values ("1.464, 2.27938, 3.16339, 3.83232", \
-            "1.46307, 2.27841, 3.16311, 3.83228", \
-            "1.46394, 2.27943, 3.16356, 3.83247");
+          values ("1.46458, 2.27952, 3.16356, 3.83247", \
+            "1.4636, 2.27861, 3.16329, 3.83245", \
+            "1.46461, 2.27958, 3.16374, 3.83262");
         }
       }
       timing () {
@@ -346,21 +346,21 @@ library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
         when : "DM[2] & DM[1] & !DM[0] & !SLOW & !INP_DIS";
         sdf_cond : "DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0 & INP_DIS==1'b0";
         cell_rise (gopad_delay_3x4) {
-          index_1 ("0.0818952, 0.7196242, 1.40027");
+          index_1 ("0.0818955, 0.719613, 1.400348");
           index_2 ("5, 12, 20, 30");
-          values ("2.33057, 2.2554, 2.27393, 2.29316", \
-            "2.48219, 2.41285, 2.42624, 2.44565", \
-            "2.51184, 2.46662, 2.48907, 2.50141");
+          values ("2.54417, 2.3408, 2.31475, 2.30329", \
+            "2.61244, 2.48564, 2.46366, 2.45269", \
+            "2.66871, 2.53581, 2.53595, 2.52546");
         }
         rise_transition (scalar) {
           values ("0");
         }
         cell_fall (gopad_delay_3x4) {
-          index_1 ("0.08189555, 0.7196185, 1.400315");
+          index_1 ("0.08189545, 0.7196095, 1.400355");
           index_2 ("5, 12, 20, 30");
-          values ("2.18949, 2.04007, 2.00908, 2.00169", \
-            "2.34225, 2.19277, 2.16196, 2.15458", \
-            "2.37269, 2.25082, 2.21852, 2.21106");
+          values ("2.2669, 2.12776, 2.09578, 2.0803", \
+            "2.42142, 2.28065, 2.24866, 2.23316", \
+            "2.45878, 2.34406, 2.31476, 2.30112");
         }
         fall_transition (scalar) {
           values ("0");

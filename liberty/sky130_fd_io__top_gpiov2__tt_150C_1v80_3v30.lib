@@ -1,4 +1,4 @@
-/* Committed sample, generated: ./gopad build --grid ci --steps netlist,delay,capacitance,liberty --decks liberty (the first build of make check) wrote it from the sources of commit 4dcadf5 in a fresh clone on 8 cores, 2026-12-21. signoff's rebuilt check compares build/liberty/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.lib with it. */
+/* Committed sample, generated: ./gopad build --grid ci --steps netlist,delay,capacitance,liberty --decks liberty (the first build of make check) wrote it from the sources of commit 1266285 in a fresh clone on 8 cores, 2026-12-21. signoff's rebuilt check compares build/liberty/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.lib with it. */
 library ("sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30") {
   comment : "Written by gopad liberty from the results in build/results/gpiov2/tt_150C_1v80_3v30. Units and thresholds from the header of sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib (kit corner tt_tt_025C_1v80_3v30, the nearest shipped one). Model extrapolation: 150 C lies outside -40 to 100 C, the temperatures of the kit's Liberty files of sky130_fd_io__top_gpiov2.";
   define (three_state_pullup_res, library, string);
@@ -211,9 +211,9 @@ library ("sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.00763706;
+      capacitance : 0.00763703;
       rise_capacitance : 0.00775417;
-      fall_capacitance : 0.00751995;
+      fall_capacitance : 0.00751989;
     }
     pin ("IB_MODE_SEL") {
       direction : input;
@@ -263,9 +263,9 @@ library ("sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 1.63492;
-      rise_capacitance : 1.62557;
-      fall_capacitance : 1.64427;
+      capacitance : 2.038335;
+      rise_capacitance : 2.04115;
+      fall_capacitance : 2.03552;
       is_pad : true;
       function : "OUT";
       three_state : "OE_N";
@@ -325,18 +325,18 @@ library ("sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30") {
             "2.46542, 2.97006, 4.0914, 5.73418");
         }
         cell_fall (gopad_delay_3x4) {
-          index_1 ("0.0645095, 0.3639218, 0.689521");
+          index_1 ("0.06450955, 0.363922, 0.689521");
           index_2 ("5, 12, 20, 30");
-          values ("6.02096, 7.09472, 8.17028, 9.38358", \
-            "6.16118, 7.23493, 8.31068, 9.52339", \
-            "6.27679, 7.35052, 8.42673, 9.63946");
+          values ("6.02481, 7.09833, 8.17258, 9.37768", \
+            "6.16501, 7.23856, 8.31293, 9.51767", \
+            "6.28086, 7.35432, 8.42911, 9.63372");
         }
         fall_transition (gopad_delay_3x4) {
-          index_1 ("0.0645095, 0.3639218, 0.689521");
+          index_1 ("0.06450955, 0.363922, 0.689521");
           index_2 ("5, 12, 20, 30");
-          values ("1.98308, 3.06575, 4.11882, 5.00663", \
-            "1.98194, 3.06571, 4.11871, 5.0067", \
-            "1.98189, 3.06567, 4.11862, 5.00674");
+          values ("1.98499, 3.06632, 4.11851, 5.00411", \
+            "1.9838, 3.06628, 4.11839, 5.00416", \
+            "1.98488, 3.06625, 4.11854, 5.00419");
         }
       }
       timing () {
@@ -346,21 +346,21 @@ library ("sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30") {
         when : "DM[2] & DM[1] & !DM[0] & !SLOW & !INP_DIS";
         sdf_cond : "DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0 & INP_DIS==1'b0";
         cell_rise (gopad_delay_3x4) {
-          index_1 ("0.07760398, 0.6484375, 1.26103");
+          index_1 ("0.07760498, 0.6484625, 1.26111");
           index_2 ("5, 12, 20, 30");
-          values ("2.89337, 2.80438, 2.82027, 2.81032", \
-            "2.98187, 2.92271, 2.94009, 2.93539", \
-            "3.04588, 2.97781, 2.99547, 2.99407");
+          values ("3.11488, 2.8978, 2.85899, 2.84183", \
+            "3.22438, 3.01236, 2.9749, 2.96742", \
+            "3.27792, 3.06278, 3.03943, 3.02393");
         }
         rise_transition (scalar) {
           values ("0");
         }
         cell_fall (gopad_delay_3x4) {
-          index_1 ("0.07760365, 0.6484505, 1.261073");
+          index_1 ("0.07760402, 0.648464, 1.26111");
           index_2 ("5, 12, 20, 30");
-          values ("2.55715, 2.38268, 2.35272, 2.35048", \
-            "2.67747, 2.51438, 2.48321, 2.4817", \
-            "2.71381, 2.55043, 2.52493, 2.52344");
+          values ("2.75975, 2.58046, 2.53707, 2.51579", \
+            "2.87078, 2.70214, 2.66201, 2.6424", \
+            "2.92768, 2.75868, 2.71654, 2.69786");
         }
         fall_transition (scalar) {
           values ("0");
