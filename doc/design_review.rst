@@ -660,3 +660,31 @@ from the runs of the repair that followed. Each names the run that showed it.
        unseen points, which lie on no grid value of any axis.
      - ``make check-map-bench`` (file and lookup only); ``make
        check-unseen``.
+   * - B28
+     - The edge bench found the delay bench's disable delays short at its
+       grid point (drive 0.24 pF, 12 pF): -3.10% and -4.07% at 25 C, and
+       -3.08% and -7.35% at 150 C for PAD low and high before the edge, so
+       ``make check-arcs`` failed at 150 C (side run of ``./gopad build
+       --steps direct`` at 06b5875 against the delay results of the CI run
+       of e818a04). The gates of two segments of the output driver
+       (``pu_h_n[2]``, ``pu_h_n[3]`` and ``pd_h[2]``, ``pd_h[3]`` of
+       sky130_fd_io__gpio_odrvrv2) settle with a time constant near 50 ns
+       at 150 C, so 22.8 ns after the edge before it the driver's rail
+       current and PAD's level under the pull were not yet those of the
+       settled state, and the 10% threshold of the disable moved. The
+       settle rule of B12 (0.5% of VDDIO in 0.5 ns) cannot see such a
+       tail.
+     - high
+     - Each corner gives a least spacing before a disable edge
+       (``settle_ns``): 100 ns at 25 C and 175 ns at 150 C, the least of
+       30, 50, 75, 100 and 150 ns and of 125, 150, 175, 200 and 250 ns with
+       which both disable delays agreed with the edge bench within 0.5% at
+       5, 12 and 30 pF (side runs at c61bcbf). Before each disable edge the
+       delay and map decks compare the driver's rail current and PAD's drop
+       from its rail with an ``op`` of the same state, and stop the run
+       beyond 1.5%; the old spacing at 150 C stops on it (side run at
+       051b01e: the VDDIO current 2.01% off at 5 pF).
+     - ``bench::hold_check`` in every delay, map and unseen run;
+       ``tests/bench.test`` (bench-2.8.1 to 2.9.3, 5.6, 5.7); ``make
+       check-arcs`` and ``make check-disable``; the bench gap in
+       ``reports/ci.md``.
