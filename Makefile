@@ -10,11 +10,12 @@ CORNERS := tt_025C_1v80_3v30 tt_150C_1v80_3v30
 KIT_CORNERS := tt_025C_1v80_3v30
 POINT_CORNER := tt_025C_1v80_3v30
 MAP_CORNERS := tt_150C_1v80_3v30
-# signoff reads the Liberty only, so the first build makes just what the Liberty holds, and the
-# second, beside signoff, every other deck; signoff runs its simulations one after another, so
-# the second build leaves it one core
+# The first build makes the Liberty and every capacitance deck, because signoff's fault copies
+# run the capacitance check and rebuild OUT's capacitance on what is built when signoff starts;
+# the second, beside signoff, every other deck. signoff runs its simulations one after another,
+# so the second build leaves it one core
 LIBERTY_STEPS := netlist,delay,capacitance,liberty
-OTHER_STEPS := capacitance,direct,timestep,merge,map,unseen
+OTHER_STEPS := direct,timestep,merge,map,unseen
 MAP_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
 LIBERTY = $(wildcard build/liberty/*.lib)
 RESULTS := build/results/gpiov2
@@ -32,7 +33,7 @@ check:
 	tools/setup
 	rm -f build/report/core_seconds.tsv build/results/jobs_ci.tsv
 	$(TIMED) test $(MAKE) --no-print-directory test
-	$(TIMED) liberty ./gopad build --grid ci --steps $(LIBERTY_STEPS) --decks liberty
+	$(TIMED) liberty ./gopad build --grid ci --steps $(LIBERTY_STEPS)
 	$(TIMED) read $(MAKE) --no-print-directory read synth
 	@echo "signoff runs beside the second build on its own core; its output follows when both have ended"
 	@( $(TIMED) signoff $(MAKE) --no-print-directory signoff > build/report/signoff_run.log 2>&1 ) & signoff=$$!; \

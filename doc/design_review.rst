@@ -660,6 +660,30 @@ from the runs of the repair that followed. Each names the run that showed it.
        unseen points, which lie on no grid value of any axis.
      - ``make check-map-bench`` (file and lookup only); ``make
        check-unseen``.
+   * - B27
+     - ``tools/probe_inputs.tcl`` (NaN, Inf, ``1e400``, hexadecimal,
+       blanks, a cut row, a missing row, a repeated row and an empty file,
+       against 16 checks and readers) found, on the build of the CI run of
+       e818a04 with the repair half done, a second ``cell_rise`` table in
+       one timing group read without a word, an arc with no ``cell_rise``
+       table passing the kit check, a repeated signoff item, a repeated
+       direct row and a NaN in a column no check read (``drive`` of the
+       OpenSTA load check's delay table, ``drive_pf`` of the direct table).
+     - medium
+     - The Liberty reader refuses a second table of one name in a timing
+       group, the kit check wants every delay and transition table of each
+       arc, and the arcs, OpenSTA load and PAD small-signal checks read
+       their tables whole, with their keys.
+     - ``tests/check_kit.test`` (input-8b, 8c), ``check_arcs.test``
+       (1.6b, 4.5), ``check_sta_load.test`` (3.1, 3.2),
+       ``check_pad_ac.test`` (input-12b). On the build of the CI run of
+       1266285 the probe gave 224 clear errors, no unclear one and 10
+       silent passes, each of a row or field that the check does not read
+       (a delay table of the Liberty for the capacitance check, a PAD
+       direct row for the small-signal check, a 30 pF row for the OpenSTA
+       load check, the cell name and a capacitance item of signoff's
+       report for the arcs check, a blank in the whitespace-separated
+       measure file, and a direct row for the Liberty step).
    * - B28
      - The edge bench found the delay bench's disable delays short at its
        grid point (drive 0.24 pF, 12 pF): -3.10% and -4.07% at 25 C, and

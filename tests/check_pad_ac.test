@@ -237,6 +237,14 @@ test check_pad_ac-input-12 {a transient table without a PAD edge of either case 
         $two [regexp {has no gate row of PAD rise, case buffer_on} $second]
 } -result {2 1 2 1}
 
+test check_pad_ac-input-12b {a repeated row of the transient table fails, even of another pin} -body {
+    set text [::tcltest::viewFile [pad_tsv 2.03 2.02 2.0 2.0]]
+    set rows [split [string trimright $text \n] \n]
+    set repeated [::check_test::write capacitance.tsv "[join [concat $rows [list [lindex $rows 1]]] \n]\n"]
+    lassign [run_pad [file join $cases pad_ac.lib] $repeated [file join $cases pad_ac.tsv]] status output
+    list $status [regexp {line 6 repeats the row of line 2 \(pin=PAD, edge=rise, case=buffer_on, method=gate\)} $output]
+} -result {2 1}
+
 test check_pad_ac-input-13 {a PAD row whose swing differs from the others fails} -body {
     set text [string map {"PAD\tfall\tbuffer_off\tgate\t3.3\t" "PAD\tfall\tbuffer_off\tgate\t3.2\t"} \
         [::tcltest::viewFile [file join $cases pad_ac_capacitance.tsv]]]

@@ -124,7 +124,7 @@ foreach job [rows build/results/jobs_ci.tsv {core_s}] {
     set before [expr {[dict exists $steps $key] ? [dict get $steps $key] : 0.0}]
     dict set steps $key [expr {$before + [dict get $job core_s]}]
 }
-lappend lines "## Build steps" "" "The ngspice decks of make check's two build pools, by step and corner. The first pool runs the decks whose values the Liberty holds, and the second, beside signoff, every capacitance deck again with the rest of the build. A job that both pools ran is listed with the second pool's time. The netlist step runs before the first pool." "" \
+lappend lines "## Build steps" "" "The ngspice decks of make check's two build pools, by step and corner. The first pool runs the delay decks and every capacitance deck, and the second, beside signoff, the rest of the build. The netlist step runs before the first pool." "" \
     "| step | corner | core-seconds | core-minutes |" "|---|---|---|---|"
 dict for {key core} $steps {
     lappend lines [format "| %s | %s | %.1f | %.1f |" {*}$key $core [expr {$core / 60.0}]]

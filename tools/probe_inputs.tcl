@@ -352,7 +352,7 @@ proc ::probe::sort_outcome {status output file} {
     }
     # A clear error names the spoiled file, or the row that is missing or repeated
     if {[string first [file tail $file] $output] < 0
-            && ![regexp {missing|repeats|is given twice|has no |holds no |no [a-z ]*row|rows at} $output]} {
+            && ![regexp {missing|repeats|twice|has no |holds no |no [a-z ]*row|rows at} $output]} {
         return unclear
     }
     return clear

@@ -1,7 +1,7 @@
 # Arcs that signoff does not simulate, against direct runs
 namespace eval ::gopad::check::arcs {
-    variable columns {arc related_pin timing_type edge slew_ns load_pf delay_ns transition_ns point}
-    variable numbers {slew_ns load_pf delay_ns transition_ns}
+    variable columns {arc related_pin timing_type edge drive_pf slew_ns load_pf delay_ns transition_ns point}
+    variable numbers {drive_pf slew_ns load_pf delay_ns transition_ns}
     variable points {grid between}
     variable kinds {delay slew}
 }

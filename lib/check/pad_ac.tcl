@@ -49,7 +49,7 @@ proc ::gopad::check::pad_ac::liberty_pad {library} {
 proc ::gopad::check::pad_ac::transient {file} {
     variable cases
     set rows [::gopad::check::read_tsv $file {pin edge case method} \
-        -numbers {swing_v capacitance_pf settle_ns later_pc transition_ns}]
+        -numbers {swing_v capacitance_pf settle_ns later_pc transition_ns} -key {pin edge case method}]
     set result [dict create]
     foreach row $rows {
         if {[dict get $row pin] ne "PAD" || [dict get $row method] ne "gate"} continue

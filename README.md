@@ -13,7 +13,7 @@ On a fresh machine, run these from the project's root, as root or with the Debia
 | `./gopad run` | builds the default sample: netlists, delay and capacitance benches, the edge bench's direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30 and tt_150C_1v80_3v30, and the map of gpiov2 at tt_150C_1v80_3v30 with its unseen points | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/`, `build/map/` |
 | `make check` | runs the tests, the build, OpenSTA and Yosys on the written Liberty, the project's accuracy checks, `signoff run signoff/gopad.toml` and the pending-list check, and prints the core-seconds of every step, then its wall time against the budget of 45 minutes, its core-minutes, the number of cores and the average number of busy cores | `build/report/`, `build/signoff/gopad/` |
 
-`make check` builds in two parts, because signoff reads only the Liberty and runs its simulations one after another. The first part builds the netlist, the delay decks and the capacitance decks whose values the Liberty holds (`--decks liberty`), and writes the Liberty at both corners. signoff then runs beside the second part, which runs every capacitance deck again with the held, buffer-off and direct ones, the direct and time-step runs, the merge check's run, the map and its unseen points, and leaves signoff one core. A deck run twice gives the same values, because every run is single-threaded with a fixed seed.
+`make check` builds in two parts, because signoff reads only the Liberty and runs its simulations one after another. The first part builds the netlist, the delay decks and every capacitance deck (switching, held, buffer-off, direct and PAD's small-signal deck), and writes the Liberty at both corners. signoff's fault copies run the capacitance check and rebuild OUT's capacitance on what is built when signoff starts, so every capacitance result must exist by then. signoff then runs beside the second part, which runs the edge bench's direct runs, the time-step runs, the merge check's run, the map and its unseen points, and leaves signoff one core. `--decks liberty` still builds only the capacitance decks whose values the Liberty holds.
 
 Both commands find the kit in `$PDK_ROOT/$PDK`. When `PDK_ROOT` is unset they use /opt/pdk, and `PDK` defaults to sky130A, as `.ci/run` does. `./gopad` puts both values into its own environment before it starts anything, so Magic, netgen and ngspice find the kit's set-up files with nothing in the environment but `PATH` and `HOME`. Without that, the kit's `sky130A.magicrc` looks for its technology file under `$HOME/.ciel/` and the netlist step stops.
 

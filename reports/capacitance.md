@@ -1,6 +1,6 @@
 # Pin capacitance
 
-Written by tools/capacitance_report.tcl from the run of make check at commit 143fa41 on 8 cores, 2026-12-21. Every table and the figure below come from that run.
+Written by tools/capacitance_report.tcl from the run of make check at commit 1266285 on 8 cores, 2026-12-21. Every table and the figure below come from that run.
 
 Every core-side pin of sky130_fd_io__top_gpiov2 (classes data, enable, mode and mode_h) is measured at tt_025C_1v80_3v30 and tt_150C_1v80_3v30. A pin's capacitance is the charge it takes over a rising or a falling edge, divided by the swing. Each pin is measured in two cases. In the switching case the stages after the pin are free to switch, and this is the value that the Liberty holds as rise_capacitance and fall_capacitance. In the held case the output nets of the first stage that the pin drives are clamped at the voltage they had before the edge. The Miller part is the switching value less the held value.
 
@@ -42,8 +42,8 @@ Rise and fall are the gate runs of the switching case, as the Liberty holds them
 | HLD_H_N | mode_h | 6.068 | 6.097 | 5.851 | 5.838 | 0.217 | 3.58 | 0.259 | 4.25 | +0.33 | +0.68 |
 | ENABLE_H | mode_h | 18.907 | 17.518 | 17.769 | 17.730 | 1.138 | 6.02 | -0.211 | -1.21 | +0.09 | +0.22 |
 | ENABLE_INP_H | mode_h | 11.755 | 11.570 | 12.422 | 12.388 | -0.667 | -5.67 | -0.818 | -7.07 | -0.12 | -0.23 |
-| ENABLE_VDDA_H | mode_h | 39.702 | 39.558 | 39.557 | 39.545 | 0.145 | 0.37 | 0.013 | 0.03 | +0.01 | +0.08 |
-| ENABLE_VSWITCH_H | mode_h | 33.095 | 33.067 | 32.879 | 32.870 | 0.216 | 0.65 | 0.197 | 0.59 | +0.04 | +0.26 |
+| ENABLE_VDDA_H | mode_h | 39.702 | 39.557 | 39.557 | 39.545 | 0.145 | 0.37 | 0.013 | 0.03 | +0.01 | +0.08 |
+| ENABLE_VSWITCH_H | mode_h | 33.095 | 33.067 | 32.879 | 32.870 | 0.216 | 0.65 | 0.197 | 0.60 | +0.05 | +0.26 |
 
 ### tt_150C_1v80_3v30
 
@@ -75,10 +75,32 @@ PAD with its driver disabled, from the gate runs with the input buffer on and of
 
 | corner | edge | buffer on (fF) | error (%) | buffer off (fF) | error (%) | off less on (fF) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | rise | 1646.170 | -0.05 | 1643.930 | -0.07 | -2.240 |
-| tt_025C_1v80_3v30 | fall | 1662.850 | -0.18 | 1661.310 | -0.19 | -1.540 |
-| tt_150C_1v80_3v30 | rise | 1625.570 | -0.07 | 1623.000 | -0.07 | -2.570 |
-| tt_150C_1v80_3v30 | fall | 1644.270 | -0.13 | 1642.100 | -0.17 | -2.170 |
+| tt_025C_1v80_3v30 | rise | 2028.540 | +0.00 | 2004.280 | +0.00 | -24.260 |
+| tt_025C_1v80_3v30 | fall | 2019.130 | -0.00 | 1976.350 | +0.00 | -42.780 |
+| tt_150C_1v80_3v30 | rise | 2041.150 | +0.00 | 2001.190 | +0.00 | -39.960 |
+| tt_150C_1v80_3v30 | fall | 2035.520 | -0.00 | 1992.740 | +0.00 | -42.780 |
+
+### PAD against the small-signal method
+
+PAD's edge in the transient runs is a ramp as slow as the delay tables' own PAD transition at the middle drive and load (OUT to PAD rise_transition for the rising edge, fall_transition for the falling edge), and its window ends when PAD's charge has settled: the last time the charge lay 0.1% of the edge's charge short of its value at the end of the edge's slot. The later charge is what still arrives after the window, until the end of the slot. The second method is the small-signal capacitance of the same netlist, from an AC analysis at each of 34 DC biases from 0 V to VDDIO with the driver off, averaged over the swing. It is taken at 10 MHz, where the capacitance is flat, and its averages at 1 MHz and 100 MHz are given to show that. The difference is (transient - small-signal) / small-signal, and `lib/check/pad_ac.tcl` holds it to the capacitance bound.
+
+| corner | case | edge | edge transition (ns) | transient (fF) | window (ns) | later charge (fC) | small-signal at 10 MHz (fF) | difference (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80_3v30 | buffer_on | rise | 1.82 | 2028.540 | 4.172 | 6.70 | 1994.331 | +1.72 |
+| tt_025C_1v80_3v30 | buffer_on | fall | 2.272 | 2019.130 | 4.957 | 6.67 | 1994.331 | +1.24 |
+| tt_025C_1v80_3v30 | buffer_off | rise | 1.82 | 2004.280 | 4.17 | 6.62 | 1980.691 | +1.19 |
+| tt_025C_1v80_3v30 | buffer_off | fall | 2.272 | 1976.350 | 4.955 | 6.53 | 1980.691 | -0.22 |
+| tt_150C_1v80_3v30 | buffer_on | rise | 2.939 | 2041.150 | 6.122 | 6.74 | 2013.678 | +1.36 |
+| tt_150C_1v80_3v30 | buffer_on | fall | 3.056 | 2035.520 | 6.55 | 6.72 | 2013.678 | +1.08 |
+| tt_150C_1v80_3v30 | buffer_off | rise | 2.939 | 2001.190 | 6.135 | 6.61 | 1998.051 | +0.16 |
+| tt_150C_1v80_3v30 | buffer_off | fall | 3.056 | 1992.740 | 6.951 | 6.58 | 1998.051 | -0.27 |
+
+| corner | case | biases | 1 MHz (fF) | 10 MHz (fF) | 100 MHz (fF) | lowest at 10 MHz (fF) | highest at 10 MHz (fF) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80_3v30 | buffer_on | 34 | 1996.174 | 1994.331 | 1980.246 | 1926.510 | 2158.580 |
+| tt_025C_1v80_3v30 | buffer_off | 34 | 1983.502 | 1980.691 | 1965.898 | 1905.380 | 2074.570 |
+| tt_150C_1v80_3v30 | buffer_on | 34 | 2016.158 | 2013.678 | 1994.625 | 1956.390 | 2203.770 |
+| tt_150C_1v80_3v30 | buffer_off | 34 | 2001.496 | 1998.051 | 1978.387 | 1935.400 | 2203.380 |
 
 ## Direct-run errors
 
@@ -88,12 +110,12 @@ The largest direct-run error of each corner and case, by magnitude, and the numb
 |---|---|---|---|---|---|---|
 | tt_025C_1v80_3v30 | switching | 38 | +0.71 | IB_MODE_SEL | fall | 0 |
 | tt_025C_1v80_3v30 | held | 38 | +0.75 | DM[0] | fall | 0 |
-| tt_025C_1v80_3v30 | buffer_on | 2 | -0.18 | PAD | fall | 0 |
-| tt_025C_1v80_3v30 | buffer_off | 2 | -0.19 | PAD | fall | 0 |
+| tt_025C_1v80_3v30 | buffer_on | 2 | -0.00 | PAD | fall | 0 |
+| tt_025C_1v80_3v30 | buffer_off | 2 | +0.00 | PAD | rise | 0 |
 | tt_150C_1v80_3v30 | switching | 38 | +1.11 | DM[1] | rise | 0 |
 | tt_150C_1v80_3v30 | held | 38 | +0.54 | ANALOG_SEL | rise | 0 |
-| tt_150C_1v80_3v30 | buffer_on | 2 | -0.13 | PAD | fall | 0 |
-| tt_150C_1v80_3v30 | buffer_off | 2 | -0.17 | PAD | fall | 0 |
+| tt_150C_1v80_3v30 | buffer_on | 2 | -0.00 | PAD | fall | 0 |
+| tt_150C_1v80_3v30 | buffer_off | 2 | +0.00 | PAD | rise | 0 |
 
 ## Clamps
 
@@ -163,8 +185,8 @@ Direct-run errors of the Liberty's values (the switching case of the core-side p
 | -2.0 to -1.5 | 0 | 0 | 0 | 0 |
 | -1.5 to -1.0 | 0 | 0 | 0 | 0 |
 | -1.0 to -0.5 | 0 | 0 | 0 | 0 |
-| -0.5 to 0.0 | 2 | 2 | 16 | 4 |
-| 0.0 to 0.5 | 2 | 2 | 41 | 0 |
+| -0.5 to 0.0 | 2 | 2 | 16 | 2 |
+| 0.0 to 0.5 | 2 | 2 | 41 | 2 |
 | 0.5 to 1.0 | 0 | 0 | 10 | 0 |
 | 1.0 to 1.5 | 0 | 0 | 1 | 0 |
 | 1.5 to 2.0 | 0 | 0 | 0 | 0 |

@@ -1,24 +1,26 @@
 # CI report
 
-Written by tools/ci_report.tcl from the run of make check at commit 143fa41 on 8 cores, 2026-12-21. Every figure below comes from that run.
+Written by tools/ci_report.tcl from the run of make check at commit 1266285 on 8 cores, 2026-12-21. Every figure below comes from that run.
+
+That run was a fresh-clone `.ci/run` made while a second build ran beside it, so its wall times are about twice those of a run alone. It stopped after signoff. `rebuilt` failed because the committed Liberty samples were still those of 4dcadf5 (they were then replaced by this run's). `faults` failed because the second build, which then ran the held and direct capacitance decks, had not finished when signoff made its fault copies, so the capacitance check and OUT's capacitance rebuild found no direct and held rows. `make check` now runs every capacitance deck in its first build. The accuracy checks, the arcs check and `make bench-gap` were then run by hand in the same tree, on the same build.
 
 ## Sign-off
 
 signoff's last line:
 
-    SIGNOFF OPEN gopad (not signed off): 5 passed; open: logic; not applicable: reference, spec, goals
+    SIGNOFF FAIL gopad (not signed off): 3 passed; failed: rebuilt, faults; open: logic; not applicable: reference, spec, goals
 
 | check | status | seconds |
 |---|---|---|
 | lock | pass | 0.0 |
-| logic | open | 161.2 |
-| liberty | pass | 2.6 |
-| arcs | pass | 1024.0 |
-| reference | n/a | 1.5 |
+| logic | open | 380.1 |
+| liberty | pass | 4.7 |
+| arcs | pass | 1909.7 |
+| reference | n/a | 2.4 |
 | spec | n/a | 0.0 |
-| rebuilt | pass | 0.4 |
+| rebuilt | fail | 0.2 |
 | goals | n/a | 0.0 |
-| faults | pass | 58.5 |
+| faults | error | 89.3 |
 
 sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30 is flagged in its Liberty: Model extrapolation: 150 C lies outside -40 to 100 C, the temperatures of the kit's Liberty files of sky130_fd_io__top_gpiov2.
 
@@ -26,14 +28,14 @@ sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30 is flagged in its Liberty: Model ext
 
 | item | Liberty (ps) | ngspice (ps) | error |
 |---|---|---|---|
-| tt_025C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 7132.3 | 7121.6 | +0.15% |
+| tt_025C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 7132.3 | 7121.7 | +0.15% |
 | tt_025C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 3819.3 | 3821.5 | -0.06% |
 | tt_025C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 5855.0 | 5863.9 | -0.15% |
-| tt_025C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 2712.8 | 2755.1 | -1.54% |
+| tt_025C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 2712.8 | 2755.1 | -1.53% |
 | tt_150C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 9053.7 | 9070.5 | -0.18% |
 | tt_150C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 4972.6 | 4971.2 | +0.03% |
 | tt_150C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 8420.9 | 8466.3 | -0.54% |
-| tt_150C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 4539.4 | 4579.6 | -0.88% |
+| tt_150C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 4539.4 | 4579.4 | -0.87% |
 
 ## Netlist
 
@@ -41,10 +43,10 @@ The extracted netlist of each pad as the netlist step wrote it (transistor insta
 
 | cell | what | transistors | fingers | count |
 |---|---|---|---|---|
-| sky130_fd_io__top_gpiov2 | raw | 1799 | 1799 | 18328 |
+| sky130_fd_io__top_gpiov2 | raw | 1799 | 1799 | 18329 |
 | sky130_fd_io__top_gpiov2 | unmerged | 1799 | 1799 | 10789 |
 | sky130_fd_io__top_gpiov2 | merged | 961 | 1799 | 10789 |
-| sky130_fd_io__top_gpiov2 | zero_capacitor |  |  | 7377 |
+| sky130_fd_io__top_gpiov2 | zero_capacitor |  |  | 7378 |
 | sky130_fd_io__top_gpiov2 | floating_metal |  |  | 156 |
 | sky130_fd_io__top_gpiov2 | tapless_well |  |  | 1 |
 | sky130_fd_io__top_gpiov2 | mesh_capacitor |  |  | 41 |
@@ -60,9 +62,9 @@ Devices that the netlist step replaced, as `./gopad report-netlist` prints them:
 | class | points | median abs error | worst error | worst at | ours | kit |
 |---|---|---|---|---|---|---|
 | out_pad | 48 | 7.08% | +23.42% | OUT to PAD combinational fall_transition at 0.07358 ns, 30 pF (kit read at 31.11722 pF) | 3.819 ns | 3.094 ns |
-| enable | 48 | 6.76% | +23.21% | OE_N to PAD three_state_enable fall_transition at 0.3069 ns, 30 pF (kit read at 31.11722 pF) | 3.832 ns | 3.11 ns |
-| disable | 24 | 4.37% | -13.20% | OE_N to PAD three_state_disable cell_fall at 0.0819 ns, 30 pF (kit read at 31.11722 pF) | 2.002 ns | 2.306 ns |
-The median abs error of all 120 delays and slews is 6.76%, against the specification's reference_extracted_pct of 10%.
+| enable | 48 | 6.77% | +23.21% | OE_N to PAD three_state_enable fall_transition at 0.3069 ns, 30 pF (kit read at 31.11722 pF) | 3.832 ns | 3.11 ns |
+| disable | 24 | 3.46% | -9.79% | OE_N to PAD three_state_disable cell_fall at 0.0819 ns, 30 pF (kit read at 31.11722 pF) | 2.08 ns | 2.306 ns |
+The median abs error of all 120 delays and slews is 6.88%, against the specification's reference_extracted_pct of 10%.
 | pin | edge | ours (fF) | kit (fF) | kit attribute | error |
 |---|---|---|---|---|---|
 | ANALOG_EN | rise | 42.837 | 33.150 | rise_capacitance | +29.22% |
@@ -82,7 +84,7 @@ The median abs error of all 120 delays and slews is 6.76%, against the specifica
 | ENABLE_INP_H | rise | 11.755 | 12.603 | rise_capacitance | -6.73% |
 | ENABLE_INP_H | fall | 11.570 | 12.006 | fall_capacitance | -3.63% |
 | ENABLE_VDDA_H | rise | 39.702 | 33.093 | rise_capacitance | +19.97% |
-| ENABLE_VDDA_H | fall | 39.558 | 32.927 | fall_capacitance | +20.14% |
+| ENABLE_VDDA_H | fall | 39.557 | 32.927 | fall_capacitance | +20.14% |
 | ENABLE_VDDIO | rise | 63.615 | 52.525 | rise_capacitance | +21.11% |
 | ENABLE_VDDIO | fall | 63.140 | 51.413 | fall_capacitance | +22.81% |
 | ENABLE_VSWITCH_H | rise | 33.095 | 28.245 | rise_capacitance | +17.17% |
@@ -99,8 +101,8 @@ The median abs error of all 120 delays and slews is 6.76%, against the specifica
 | OE_N | fall | 27.179 | 24.019 | fall_capacitance | +13.16% |
 | OUT | rise | 43.665 | 37.418 | rise_capacitance | +16.70% |
 | OUT | fall | 41.218 | 36.167 | fall_capacitance | +13.97% |
-| PAD | rise | 1646.170 | 1117.215 | capacitance (the kit's one value for both edges) | +47.35% |
-| PAD | fall | 1662.850 | 1117.215 | capacitance (the kit's one value for both edges) | +48.84% |
+| PAD | rise | 2028.540 | 1117.215 | capacitance (the kit's one value for both edges) | +81.57% |
+| PAD | fall | 2019.130 | 1117.215 | capacitance (the kit's one value for both edges) | +80.73% |
 | SLOW | rise | 17.731 | 14.241 | rise_capacitance | +24.51% |
 | SLOW | fall | 17.197 | 13.990 | fall_capacitance | +22.92% |
 | VTRIP_SEL | rise | 7.492 | 6.908 | rise_capacitance | +8.46% |
@@ -129,6 +131,18 @@ The worst reported value is ANALOG_SEL rise held: gate 27.164 fF against direct 
 0 of 40 reported values miss the bound.
 Result: pass
 
+## pad_ac_tt_025C_1v80_3v30
+
+The worst value is PAD rise buffer_on: 2028.540 fF against 1994.331 fF, 0.57 times its bound.
+0 of 4 values miss the bound.
+Result: pass
+
+## pad_ac_tt_150C_1v80_3v30
+
+The worst value is PAD rise buffer_on: 2041.150 fF against 2013.678 fF, 0.45 times its bound.
+0 of 4 values miss the bound.
+Result: pass
+
 ## three_state_tt_025C_1v80_3v30
 
 0 of 24 edges miss.
@@ -141,7 +155,8 @@ Result: pass
 
 ## disable
 
-0 value(s) miss the bound of 5% or 2 ps.
+Worst value: tt_025C_1v80_3v30, OE_N to PAD three_state_disable cell_fall at the between point, error -13.8 ps (-0.60%), 0.12 of its bound.
+0 of 16 value(s) miss the bound of 5% or 2 ps.
 Result: pass
 
 ## timestep_tt_025C_1v80_3v30
@@ -167,7 +182,7 @@ Result: pass
 ## unseen_tt_150C_1v80_3v30
 
 Worst value: point u1, oe_pad_enable rise transition_ns, error +56.52 ps (+1.70%), 0.34 of the allowed 166.01 ps.
-Worst delay: point u2, oe_pad_disable fall delay_ns, error +24.59 ps (+1.04%), 0.21 of the allowed 118.50 ps.
+Worst delay: point u2, oe_pad_disable rise delay_ns, error +29.93 ps (+1.04%), 0.21 of the allowed 144.13 ps.
 Worst transition: point u1, oe_pad_enable rise transition_ns, error +56.52 ps (+1.70%), 0.34 of the allowed 166.01 ps.
 The largest error is 1.70%, within the 3% share of the bound that interpolation may take. This share is reported only and does not change the result.
 0 of 40 values miss.
@@ -188,8 +203,48 @@ Result: pass
 
 ## arcs
 
-0 value(s) miss the bound of 5% or 2 ps.
+Worst value: tt_025C_1v80_3v30, OE_N to PAD three_state_enable fall_transition at the between point, error -43.6 ps (-1.23%), 0.25 of its bound.
+0 of 40 value(s) miss the bound of 5% or 2 ps.
 Result: pass
+
+## Delay bench against the edge bench
+
+The characterisation deck's value less the edge bench's at the edge bench's grid point (drive 0.24 pF, 12 pF), in ps and in % of the edge bench, as `make bench-gap` writes it. The edge bench runs one edge a transient from its own operating point.
+
+| corner | arc | edge | quantity | delay bench (ns) | edge bench (ns) | gap (ps) | gap (%) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80_3v30 | out_pad | rise | slew | 0.75912 | 0.75911 | +0.02 | +0.00% |
+| tt_025C_1v80_3v30 | out_pad | rise | delay | 5.13493 | 5.14929 | -14.36 | -0.28% |
+| tt_025C_1v80_3v30 | out_pad | rise | transition | 1.82037 | 1.82153 | -1.16 | -0.06% |
+| tt_025C_1v80_3v30 | out_pad | fall | slew | 0.32233 | 0.32234 | -0.01 | +0.00% |
+| tt_025C_1v80_3v30 | out_pad | fall | delay | 5.50279 | 5.51498 | -12.19 | -0.22% |
+| tt_025C_1v80_3v30 | out_pad | fall | transition | 2.27161 | 2.26917 | +2.44 | +0.11% |
+| tt_025C_1v80_3v30 | oe_pad_enable | rise | slew | 0.30693 | 0.30693 | +0.00 | +0.00% |
+| tt_025C_1v80_3v30 | oe_pad_enable | rise | delay | 5.22000 | 5.22000 | +0.00 | +0.00% |
+| tt_025C_1v80_3v30 | oe_pad_enable | rise | transition | 1.84614 | 1.84614 | +0.00 | +0.00% |
+| tt_025C_1v80_3v30 | oe_pad_enable | fall | slew | 0.30693 | 0.30693 | +0.00 | +0.00% |
+| tt_025C_1v80_3v30 | oe_pad_enable | fall | delay | 5.79660 | 5.85188 | -55.28 | -0.94% |
+| tt_025C_1v80_3v30 | oe_pad_enable | fall | transition | 2.27861 | 2.28683 | -8.22 | -0.36% |
+| tt_025C_1v80_3v30 | oe_pad_disable | rise | slew | 0.71962 | 0.71959 | +0.02 | +0.00% |
+| tt_025C_1v80_3v30 | oe_pad_disable | rise | delay | 2.48564 | 2.49005 | -4.41 | -0.18% |
+| tt_025C_1v80_3v30 | oe_pad_disable | fall | slew | 0.71961 | 0.71959 | +0.01 | +0.00% |
+| tt_025C_1v80_3v30 | oe_pad_disable | fall | delay | 2.28065 | 2.28592 | -5.27 | -0.23% |
+| tt_150C_1v80_3v30 | out_pad | rise | slew | 0.68605 | 0.68606 | -0.01 | +0.00% |
+| tt_150C_1v80_3v30 | out_pad | rise | delay | 6.70454 | 6.70758 | -3.04 | -0.05% |
+| tt_150C_1v80_3v30 | out_pad | rise | transition | 2.93898 | 2.92882 | +10.16 | +0.35% |
+| tt_150C_1v80_3v30 | out_pad | fall | slew | 0.38027 | 0.38029 | -0.02 | +0.00% |
+| tt_150C_1v80_3v30 | out_pad | fall | delay | 6.84116 | 6.86553 | -24.37 | -0.35% |
+| tt_150C_1v80_3v30 | out_pad | fall | transition | 3.05578 | 3.04867 | +7.11 | +0.23% |
+| tt_150C_1v80_3v30 | oe_pad_enable | rise | slew | 0.36392 | 0.36392 | +0.00 | +0.00% |
+| tt_150C_1v80_3v30 | oe_pad_enable | rise | delay | 6.80308 | 6.80308 | +0.00 | +0.00% |
+| tt_150C_1v80_3v30 | oe_pad_enable | rise | transition | 2.97058 | 2.97058 | +0.00 | +0.00% |
+| tt_150C_1v80_3v30 | oe_pad_enable | fall | slew | 0.36392 | 0.36392 | +0.00 | +0.00% |
+| tt_150C_1v80_3v30 | oe_pad_enable | fall | delay | 7.23856 | 7.28873 | -50.17 | -0.69% |
+| tt_150C_1v80_3v30 | oe_pad_enable | fall | transition | 3.06628 | 3.07369 | -7.41 | -0.24% |
+| tt_150C_1v80_3v30 | oe_pad_disable | rise | slew | 0.64846 | 0.64846 | +0.00 | +0.00% |
+| tt_150C_1v80_3v30 | oe_pad_disable | rise | delay | 3.01236 | 3.01548 | -3.12 | -0.10% |
+| tt_150C_1v80_3v30 | oe_pad_disable | fall | slew | 0.64847 | 0.64846 | +0.00 | +0.00% |
+| tt_150C_1v80_3v30 | oe_pad_disable | fall | delay | 2.70214 | 2.71383 | -11.69 | -0.43% |
 
 ## Build steps
 
@@ -197,27 +252,27 @@ The ngspice decks of make check's two build pools, by step and corner. The first
 
 | step | corner | core-seconds | core-minutes |
 |---|---|---|---|
-| capacitance | tt_025C_1v80_3v30 | 454.3 | 7.6 |
-| direct | tt_025C_1v80_3v30 | 171.0 | 2.9 |
-| timestep | tt_025C_1v80_3v30 | 163.5 | 2.7 |
-| merge | tt_025C_1v80_3v30 | 172.5 | 2.9 |
-| capacitance | tt_150C_1v80_3v30 | 451.0 | 7.5 |
-| direct | tt_150C_1v80_3v30 | 191.4 | 3.2 |
-| map | tt_150C_1v80_3v30 | 3788.9 | 63.1 |
-| unseen | tt_150C_1v80_3v30 | 366.2 | 6.1 |
-| delay | tt_025C_1v80_3v30 | 997.1 | 16.6 |
-| delay | tt_150C_1v80_3v30 | 1046.9 | 17.4 |
+| capacitance | tt_025C_1v80_3v30 | 746.8 | 12.4 |
+| direct | tt_025C_1v80_3v30 | 242.1 | 4.0 |
+| timestep | tt_025C_1v80_3v30 | 475.7 | 7.9 |
+| merge | tt_025C_1v80_3v30 | 284.6 | 4.7 |
+| capacitance | tt_150C_1v80_3v30 | 681.4 | 11.4 |
+| direct | tt_150C_1v80_3v30 | 214.1 | 3.6 |
+| map | tt_150C_1v80_3v30 | 7643.8 | 127.4 |
+| unseen | tt_150C_1v80_3v30 | 688.6 | 11.5 |
+| delay | tt_025C_1v80_3v30 | 1326.7 | 22.1 |
+| delay | tt_150C_1v80_3v30 | 1607.7 | 26.8 |
 
 ## Core time
 
 | step | core-seconds | wall seconds |
 |---|---|---|
-| test | 7.0 | 8.4 |
-| liberty | 2449.2 | 477.5 |
-| read | 0.2 | 0.2 |
-| build | 5761.3 | 965.3 |
-| signoff | 1884.5 | 1083.3 |
-| accuracy | 0.7 | 0.7 |
-| arcs | 0.1 | 0.1 |
+| test | 21.1 | 38.0 |
+| liberty | 3409.2 | 1452.4 |
+| read | 0.2 | 0.4 |
+| signoff | 2439.8 | 2000.6 |
+| build | 10981.9 | 2363.3 |
 
-make check took 26.2 minutes of wall time against a budget of 45, and used 168.4 core-minutes on 8 cores, 6.4 busy cores on average.
+make check took 67.4 minutes of wall time against a budget of 45, and used 280.9 core-minutes on 8 cores, 4.2 busy cores on average.
+
+make check was over its 45 minute wall budget.
