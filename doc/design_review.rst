@@ -255,20 +255,17 @@ against this first slice where a short run could show it.
    * - S1
      - The PAD tables index the external load while PAD also carries its
        own capacitance, so an STA tool reads the tables at a load too high
-       by that capacitance. Held: OpenSTA 3.1.0 on the CI Liberty with
-       5 pF on PAD looked the tables up at 5.4242 pF (rise) and 5.4545 pF
-       (fall), and gave 2.8733 ns and 2.9824 ns delays and 0.9555 ns and
-       1.0865 ns transitions, against 2.8406, 2.9403, 0.9261 and 1.0275 ns
-       in the table at 5 pF. The fall transition is 5.7% high.
+       by that capacitance. Held: in the CI run of 1266285, OpenSTA with
+       the whole 12 pF on PAD read the fall transition 9.8% and the fall
+       delay 3.9% high at 25 C (``make check-sta-load``).
      - high
      - Open, a ``tool:`` row in ``signoff/pending``. The first slice put
        PAD's own capacitance into each PAD table's index_2. On the extracted
-       netlist PAD holds 1.65 pF, and signoff, which places index_2 outside
-       PAD, found the OUT to PAD fall transition 7.5% off between the 12
-       and 20 pF points (see B10). The tables now index the load outside
-       PAD, as the plan states, and OpenSTA must be given the board load
-       less PAD's capacitance; with the whole board load it reads the fall
-       transition 8.1% high at 12 pF.
+       netlist PAD holds about 2.03 pF (CI run of 1266285), and signoff,
+       which places index_2 outside PAD, found the OUT to PAD fall
+       transition off between the 12 and 20 pF points (see B10). The
+       tables now index the load outside PAD, as the plan states, and
+       OpenSTA must be given the board load less PAD's capacitance.
      - ``lib/check/sta_load.tcl`` (``make check-sta-load``), which reads
        OpenSTA at the board load less PAD's capacitance and reports the
        whole-load figures, and its tests; ``tests/liberty.test`` for the
@@ -429,11 +426,11 @@ that showed it.
    * - B10
      - With PAD's own capacitance in each PAD table's load index, signoff's
        arcs check on the extracted netlist failed the OUT to PAD fall
-       transition between the 12 and 20 pF points: 2713 ps in the table
-       against 2934 ps in ngspice (-7.5%). signoff places index_2 outside
-       PAD, so it simulated PAD's own capacitance more than the point
-       means. The signoff run that showed it was not recorded with its
-       commit, so its figures other than the table's are not given.
+       transition between the 12 and 20 pF points, by more than the
+       bound. signoff places index_2 outside PAD, so it simulated PAD's own
+       capacitance more than the point means. The signoff run that showed
+       it was not recorded with its commit, so its figures are not
+       given.
      - high
      - The tables index the load outside PAD. OpenSTA, which adds PAD's
        own capacitance to the net, is then read with the board load less

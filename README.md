@@ -60,7 +60,7 @@ The kit's continuous models have no bin for `sky130_fd_pr__esd_nfet_g5v0d10v5` b
 | capacitance, PAD small-signal | `decks/pad_ac.sp` | PAD's small-signal capacitance at 1, 10 and 100 MHz, at 34 DC biases across the swing, input buffer on and off |
 | edge (direct runs) | `decks/edge.sp` | every arc and edge, one edge a transient from its own operating point, at the grid point (0.24 pF drive, 12 pF) and at a point in the last interval of both axes (0.37 pF, 25 pF) |
 
-OUT and OE_N are driven by sky130_fd_sc_hd__buf_4, powered from the pad's own VCCD node, with a capacitor between the gate and the pin that sets the pin transition. buf_4 pulls up about 2.5 times slower than it pulls down, so the rising pin transitions of the CI grid (0, 0.24 and 0.50 pF) reach 1.40 ns (OE_N) and 1.44 ns (OUT), and the falling ones 0.57 ns and 0.59 ns. A falling OUT or OE_N edge slower than that lies outside the tables. The largest capacitor keeps the rising transition inside the kit's last index point of 1.5 ns, which the kit check will not read beyond.
+OUT and OE_N are driven by sky130_fd_sc_hd__buf_4, powered from the pad's own VCCD node, with a capacitor between the gate and the pin that sets the pin transition. buf_4 pulls up about 2.5 times slower than it pulls down, so the rising pin transitions of the CI grid (0, 0.24 and 0.50 pF) reach about 1.4 ns and the falling ones only about 0.6 ns (the delay tables of the CI run of 1266285 give the exact values). A falling OUT or OE_N edge slower than that lies outside the tables. The largest capacitor keeps the rising transition inside the kit's last index point of 1.5 ns, which the kit check will not read beyond.
 
 Delay is measured at 50% of each pin's own rail and transition between 20% and 80%, as the kit's Liberty header of the pad states. One transient of the delay bench holds six PAD edges, two pulls and a precharge in turn, so PAD must have settled before each of them. The bench reads PAD before every edge and before each pull comes on, and stops the run unless PAD lies within 1% of VDDIO of its rail there, and moved less than 0.5% of VDDIO in the last 0.5 ns before each disable edge. PAD settles more slowly when hot, so each corner in `corners.tcl` gives two stretch factors: the first spreads every spacing between edges, and the second the two spacings that end in a disable edge and the lead of their pulls. tt_025C_1v80_3v30 takes 1.0 and 1.3, and tt_150C_1v80_3v30 1.5 and 2.0. The gates of the output driver's segments settle far more slowly than PAD (a tail of tens of nanoseconds at 150 C that does not depend on the load), and a disable's delay depends on the driver's rail current before its edge. Each corner therefore also gives a least spacing before a disable edge (`settle_ns`): 100 ns at 25 C and 175 ns at 150 C, the least of the values tried with which the delay bench's disable delays agreed with the edge bench's within 0.5% at 5, 12 and 30 pF. Before each disable edge the bench also compares the driver's rail current and PAD's drop from its rail with their values at the operating point of the same state (found with an `op` in the same deck), and stops the run when either lies more than 1.5% away. The map and the unseen points use the same bench and the same checks. A three-state disable is measured with the header's 1 kohm pull to the opposite rail, from the OE_N crossing until the driver's rail current has fallen to 10% of its value before the edge. That current falls within a few tenths of a nanosecond, so the delay deck holds a source with a corner every 10 ps around each disable edge; the time step check compares one point with a deck run at a 10 ps step throughout.
 
@@ -79,7 +79,7 @@ The map gives the delay and transition of OUT to PAD (rise and fall) and of OE_N
 | PAD load (pF) | 5, 9, 12, 20, 30 | 1, 3, 6, 12, 25, 50, 100 |
 | corners | tt_150C_1v80_3v30 | tt_n40C, tt_025C, tt_125C and tt_150C, all at 1v80_3v30 |
 
-The `ci` load axis holds 9 and 20 pF besides the plan's 5, 12 and 30 pF. With three loads the unseen points found the PAD transitions up to 4.84% off the straight line between loads, above the 3% share of the 5% bound that interpolation may take, and with five loads the worst was 2.52% (side runs of this slice, recorded as B11 in the design review findings). `corners.tcl` lists the four unseen points of each grid, which lie on no grid value of any axis. `./gopad build --grid full` builds the full map at the four temperatures. It runs for several hours on 8 cores and is never part of CI.
+The `ci` load axis holds 9 and 20 pF besides the plan's 5, 12 and 30 pF. With three loads the unseen points found the PAD transitions off the straight line between loads by more than the 3% share of the 5% bound that interpolation may take (design review B11). With five loads the worst unseen value in the CI run of 1266285 was 1.70% (`reports/map.md`). `corners.tcl` lists the four unseen points of each grid, which lie on no grid value of any axis. `./gopad build --grid full` builds the full map at the four temperatures. It runs for several hours on 8 cores and is never part of CI.
 
 A map point is one transient of `decks/map.sp` that carries all six output edges, measured as the delay bench measures them. buf_4 drives OUT and OE_N with its own edge and no added capacitor, so the map has no slew axis (the Liberty tables hold the slew dependence at nominal supply). The gate and its input both come from the pad's drooped VCCD node. VDDIO_Q moves with VDDIO and VCCHIB with VCCD, while VDDA and VSWITCH stay at 3.3 V. Every threshold follows the drooped rail of its pin, so a PAD edge crosses at half of the drooped VDDIO. A map deck holds the three VCCD points of one load and one VDDIO droop and sets each point's supplies with `alter`, so its set-up is paid once.
 
@@ -115,7 +115,7 @@ Each check knows the rows it must see from the grid (`--grid ci`) and the pad de
 
 The three-state release check stands in for signoff's own judgement of PAD in its high-impedance state, which signoff makes through a pull too weak for the pad's own capacitance (see `signoff/pending`).
 
-The load index of every PAD table is the external load that the bench placed on PAD, which is also the load that signoff places when it simulates a table again. PAD's own capacitance (about 1.65 pF on the extracted netlist) is not in the index. OpenSTA adds the capacitance of every pin on a net to its load, the driving pad's own included, so in OpenSTA you must give `set_load` the board load less PAD's capacitance. With the whole board load OpenSTA reads the tables about 1.65 pF heavy, 8% on the fall transition at 12 pF (`signoff/pending` keeps this open). `lib/check/sta_load.tcl` reads the Liberty in OpenSTA with 12 pF less PAD's capacitance of each edge on the port and checks that it returns the ngspice delay and transition of that point, and reports what the whole 12 pF gives. The kit's own index includes the kit's PAD capacitance, so `lib/check/kit.tcl` reads the kit's tables at our load plus 1.117 pF. An arc class whose median misses the kit bound is left out of the written Liberty, and `signoff/pending` lists it with its measured error.
+The load index of every PAD table is the external load that the bench placed on PAD, which is also the load that signoff places when it simulates a table again. PAD's own capacitance (2.029 pF rising and 2.019 pF falling at 25 C in the Liberty of the CI run of 1266285) is not in the index. OpenSTA adds the capacitance of every pin on a net to its load, the driving pad's own included, so in OpenSTA you must give `set_load` the board load less PAD's capacitance. With the whole board load OpenSTA reads the tables about 2 pF heavy, 9.8% on the fall transition at 12 pF at 25 C in that run (`signoff/pending` keeps this open). `lib/check/sta_load.tcl` reads the Liberty in OpenSTA with 12 pF less PAD's capacitance of each edge on the port and checks that it returns the ngspice delay and transition of that point, and reports what the whole 12 pF gives. The kit's own index includes the kit's PAD capacitance, so `lib/check/kit.tcl` reads the kit's tables at our load plus 1.117 pF. An arc class whose median misses the kit bound is left out of the written Liberty, and `signoff/pending` lists it with its measured error.
 
 ## Committed Liberty samples
 
