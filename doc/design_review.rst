@@ -709,3 +709,18 @@ from the runs of the repair that followed. Each names the run that showed it.
        ``tests/bench.test`` (bench-2.8.1 to 2.9.3, 5.6, 5.7); ``make
        check-arcs`` and ``make check-disable``; the bench gap in
        ``reports/ci.md``.
+   * - B29
+     - signoff's fault copies ran on what was built when signoff started,
+       while the held and direct capacitance decks still ran in the second
+       build beside it. In the fresh-clone CI run of 1266285 ``faults``
+       passed 1 of its 3 items: ``pf_as_ff`` failed without its fault
+       ("capacitance.tsv has no direct rows") and the build of
+       ``out_gate_length`` stopped ("OUT rise (gate) has a switching row and
+       no held row").
+     - high
+     - ``make check``'s first build, which ends before signoff starts, runs
+       every capacitance deck (``LIBERTY_STEPS`` in the Makefile), and the
+       second build beside signoff runs only decks that no fault copy
+       reads.
+     - signoff's ``faults`` check of the fresh-clone CI run of ec61e4b, 3 of
+       3 items passed.
