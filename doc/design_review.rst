@@ -724,3 +724,27 @@ from the runs of the repair that followed. Each names the run that showed it.
        reads.
      - signoff's ``faults`` check of the fresh-clone CI run of ec61e4b, 3 of
        3 items passed.
+   * - B30
+     - The edge bench found the delay bench's enable fall delay -0.94% at
+       25 C and -0.69% at 150 C from its own at the grid point (drive 0.24
+       pF, 12 pF; the CI run of 1266285). The delay bench's enable fall
+       comes 8.5 ns after its disable edge, while the edge bench starts it
+       from an operating point. Delay decks of that point at 25 C with the
+       enable 100, 400 and 1500 ns after the disable (side runs of a copy of
+       45f6043) gave 5.80890, 5.81391 and 5.81914 ns against 5.79660 ns at
+       8.5 ns and the edge bench's 5.85188 ns, so the gap shrinks over
+       microseconds. At 400 ns the nodes inside the off transistor stacks
+       of the output latch (sky130_fd_io__com_cclat), the weak pull-down
+       and the strong pull-up pre-drivers still held the charge of the last
+       edge (for example 1.82 V against 0.03 V, and -0.17 V against 0.09 V,
+       at the operating point), because only leakage moves them.
+     - medium
+     - Open. Both states are real: the Liberty holds the enable of a pad
+       disabled a few ns before, the edge bench that of a pad disabled long
+       enough for leakage to settle its stacks. The gap is a fifth of the
+       bound and is reported, not removed. The ring's enable pattern will
+       show which state its spacing gives. The enable rise was not studied
+       after a disable, because the delay bench measures it from the
+       operating point.
+     - The bench gap in ``reports/ci.md``, written by ``make bench-gap`` on
+       every CI run.
