@@ -748,3 +748,17 @@ from the runs of the repair that followed. Each names the run that showed it.
        operating point.
      - The bench gap in ``reports/ci.md``, written by ``make bench-gap`` on
        every CI run.
+   * - B31
+     - ``signoff/pending`` had no row for the first index_1 point driven by
+       sky130_fd_sc_hd__buf_8 (R18), which is not built, and its ring row
+       described a four-pad ring where the plan has six pads in four
+       pattern decks (found by reading the list against the plan).
+     - low
+     - The parts table of ``lib/check/pending.tcl`` gains
+       ``plan:bench:first_point_buf_8``, built when the ``ci`` grid of
+       ``corners.tcl`` names a ``first_driver``, and the list gains its row.
+       The ring, SDF and droop_sign rows say what the plan builds. A project
+       file that the parts rules read (``lib/build.tcl``,
+       ``corners.tcl``) and that is missing now fails the check instead of
+       counting its parts as not built.
+     - ``tests/pending.test`` (5.1, 5.3, 5.9b) and ``make check-pending``.

@@ -396,10 +396,9 @@ proc ::gopad::bench::delay_waves {times high} {
 }
 
 # Price factor of a deck's time step, for the pool's order
-#   With the least spacing before the disable edges, the quiet spans before them cost ten times
-#   the steps at 10 ps: a one-point deck at a 10 ps step took up to 600 core-s against 343
-#   core-s for a three-point delay deck at the 100 ps step (150 C, 12 pF, side runs at
-#   051b01e), so a 10 ps deck must start with the longest.
+#   A one-point deck at a 10 ps step took up to 600 core-s, against 343 core-s for a
+#   three-point delay deck at the 100 ps step, about 114 a point (150 C, 12 pF, side runs at
+#   051b01e). At five times the price of its simulated time it starts with the longest decks.
 proc ::gopad::bench::step_weight {step_ps} {
     return [expr {$step_ps < $::gopad::step_ps ? 5.0 : 1.0}]
 }

@@ -28,7 +28,7 @@ proc write {name text} {
 proc tree {name} {
     set dir [file join $::scratch $name]
     file delete -force $dir
-    foreach part {Makefile signoff pads liberty lib/build.tcl} {
+    foreach part {Makefile signoff pads liberty lib/build.tcl corners.tcl} {
         file mkdir [file dirname [file join $dir $part]]
         file copy [file join $::root $part] [file join $dir $part]
     }
@@ -174,10 +174,10 @@ test pending-5.2 {the built parts of the project as it stands} -body {
     }
 } -result {plan:pad:sky130_fd_io__top_gpiov2 plan:corner:tt_025C_1v80_3v30 plan:corner:tt_150C_1v80_3v30 plan:fault:pf_as_ff plan:fault:out_gate_length}
 
-test pending-5.3 {a list of 5 of its 22 rows fails on every part left without one} -body {
+test pending-5.3 {a list of 5 of its 23 rows fails on every part left without one} -body {
     set problems [::gopad::check::pending::part_problems [lrange $own 0 4] $root]
     list [llength $problems] [lindex $problems 0] [lindex $problems end]
-} -result {15 {part plan:pad:sky130_fd_io__top_xres4v2 is not built (pad xres4v2 sky130_fd_io__top_xres4v2) and no row lists it} {part plan:sram is not built (macro sky130_sram) and no row lists it}}
+} -result {16 {part plan:pad:sky130_fd_io__top_xres4v2 is not built (pad xres4v2 sky130_fd_io__top_xres4v2) and no row lists it} {part plan:sram is not built (macro sky130_sram) and no row lists it}}
 
 test pending-5.4 {a plan row for a part that is built fails} -body {
     set rows [linsert $own end [list 23 plan:corner:tt_025C_1v80_3v30 "not built yet: kit corner"]]
@@ -194,7 +194,7 @@ test pending-5.6 {once the SDF and its check exist, the plan:sdf row fails} -bod
     write sdf/lib/sdf.tcl "# SDF writer\n"
     write sdf/lib/check/sdf.tcl "# SDF check\n"
     ::gopad::check::pending::part_problems $own $dir
-} -result {{line 14: plan:sdf names a part that is built (files lib/sdf.tcl lib/check/sdf.tcl)}}
+} -result {{line 15: plan:sdf names a part that is built (files lib/sdf.tcl lib/check/sdf.tcl)}}
 
 test pending-5.7 {a pad is built when its description exists and a configuration names its cell} -body {
     set dir [tree pad]
@@ -225,6 +225,27 @@ test pending-5.9 {a step of the build, an arc and a mode of a committed Liberty 
     write samples/liberty/extra.lib [string map {< \{ > \}} $text]
     list $before [lmap rule $rules {::gopad::check::pending::built $dir $rule}]
 } -result {{0 0 0} {1 1 1}}
+
+test pending-5.9b {a grid key of corners.tcl; a grid that corners.tcl lacks, or a file that cannot be read or is missing, fails} -body {
+    set dir [tree grid]
+    set rule {grid ci first_driver}
+    set before [::gopad::check::pending::built $dir $rule]
+    set f [open [file join $dir corners.tcl]]
+    set text [read $f]
+    close $f
+    write grid/corners.tcl [string map {"    ci \{\n" "    ci \{\n        first_driver sky130_fd_sc_hd__buf_8\n"} $text]
+    set after [::gopad::check::pending::built $dir $rule]
+    set missing [catch {::gopad::check::pending::built $dir {grid nokit first_driver}} message]
+    write grid/corners.tcl "set ::gopad::grids \{\n"
+    set garbled [catch {::gopad::check::pending::built $dir $rule} garbled_message]
+    file delete [file join $dir corners.tcl] [file join $dir lib build.tcl]
+    set gone [catch {::gopad::check::pending::built $dir $rule} gone_message]
+    set steps [catch {::gopad::check::pending::built $dir {step driver}} steps_message]
+    list $before $after $missing [string match {*has no grid nokit} $message] $garbled \
+        [string match {*cannot be read for its grids*} $garbled_message] $gone \
+        [string match {*corners.tcl is missing, so its grids cannot be read} $gone_message] $steps \
+        [string match {*build.tcl is missing, so its steps cannot be read} $steps_message]
+} -result {0 1 1 1 1 1 1 1 1 1}
 
 test pending-5.10 {a macro is built when a pad description is of its cell} -body {
     set dir [tree macro]

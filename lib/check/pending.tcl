@@ -20,6 +20,7 @@ namespace eval ::gopad::check::pending {
     #   arc FROM TO       a committed Liberty sample has a timing group of pin TO related to FROM
     #   mode PIN          a committed Liberty sample has a timing group whose when holds PIN at 1
     #   step NAME         the build has a step of that name
+    #   grid NAME KEY     grid NAME of corners.tcl has the key KEY
     #   files FILE ...    every file exists
     #   fault NAME        a signoff configuration has a [[fault]] of tests/faults/NAME.patch
     #   macro PREFIX      a pad description in pads/ is of a cell whose name starts with PREFIX
@@ -37,6 +38,7 @@ namespace eval ::gopad::check::pending {
         plan:mode:SLOW_1                        {mode SLOW}
         plan:bench:driver                       {step driver}
         plan:bench:simultaneous                 {step simultaneous}
+        plan:bench:first_point_buf_8            {grid ci first_driver}
         plan:map                                {step input_map}
         plan:share:driver_shape                 {files lib/check/driver_shape.tcl}
         plan:sdf                                {files lib/sdf.tcl lib/check/sdf.tcl}
@@ -230,19 +232,34 @@ proc ::gopad::check::pending::sample_arcs {root} {
     return $arcs
 }
 
-# Steps of the build, read from lib/build.tcl in an interpreter of its own
-proc ::gopad::check::pending::build_steps {root} {
-    set file [file join $root lib build.tcl]
+# Value of a variable that a project file sets, read in an interpreter of its own
+#   A missing file or one that does not source fails, because a part would then seem not built.
+proc ::gopad::check::pending::file_variable {root path variable what} {
+    set file [file join $root $path]
     if {![file exists $file]} {
-        return {}
+        error "$file is missing, so its $what cannot be read"
     }
     set reader [interp create]
-    set status [catch {$reader eval [list namespace eval ::gopad {}] \; [list source $file] \; {set ::gopad::build::steps}} steps]
+    set status [catch {$reader eval [list namespace eval ::gopad {}] \; [list source $file] \; [list set $variable]} value]
     interp delete $reader
     if {$status} {
-        error "$file cannot be read for its steps: $steps"
+        error "$file cannot be read for its $what: $value"
     }
-    return $steps
+    return $value
+}
+
+# Steps of the build
+proc ::gopad::check::pending::build_steps {root} {
+    return [file_variable $root lib/build.tcl ::gopad::build::steps steps]
+}
+
+# Keys of a grid of corners.tcl
+proc ::gopad::check::pending::grid_keys {root name} {
+    set grids [file_variable $root corners.tcl ::gopad::grids grids]
+    if {![dict exists $grids $name]} {
+        error "[file join $root corners.tcl] has no grid $name"
+    }
+    return [dict keys [dict get $grids $name]]
 }
 
 # Whether a part is built, by its rule
@@ -286,6 +303,10 @@ proc ::gopad::check::pending::built {root rule} {
         }
         step {
             return [expr {[lindex $args 0] in [build_steps $root]}]
+        }
+        grid {
+            lassign $args name key
+            return [expr {$key in [grid_keys $root $name]}]
         }
         files {
             foreach file $args {
