@@ -589,7 +589,8 @@ proc ::gopad::build::map_jobs {padname cornername spec} {
     return $jobs
 }
 
-# Value columns of the map file: delay and transition of each output edge, a disable's delay alone
+# Value columns of the map file: delay and transition of each output edge, a disable's delay alone,
+# and buf_4's own transition at the edge's input pin, which the slew term is taken against
 proc ::gopad::build::map_columns {} {
     set columns {}
     foreach {arc edge} {out_pad rise out_pad fall oe_pad_enable rise oe_pad_enable fall oe_pad_disable rise oe_pad_disable fall} {
@@ -597,6 +598,7 @@ proc ::gopad::build::map_columns {} {
         if {$arc ne "oe_pad_disable"} {
             lappend columns ${arc}_${edge}_transition_ns
         }
+        lappend columns ${arc}_${edge}_pin_transition_ns
     }
     return $columns
 }
@@ -652,11 +654,12 @@ proc ::gopad::build::map_collect {padname cornername spec jobs} {
     # One line a point, load fastest, then VCCD, then VDDIO
     set values [dict create]
     foreach row $rows {
-        lassign $row vddio vccd load arc edge delay transition
+        lassign $row vddio vccd load arc edge delay transition slew
         dict set values [list $vddio $vccd $load] ${arc}_${edge}_delay_ns $delay
         if {$arc ne "oe_pad_disable"} {
             dict set values [list $vddio $vccd $load] ${arc}_${edge}_transition_ns $transition
         }
+        dict set values [list $vddio $vccd $load] ${arc}_${edge}_pin_transition_ns $slew
     }
     set lines {}
     foreach vddio [dict get $spec vddio_droop_pct] {

@@ -442,6 +442,9 @@ proc map_run {job} {
                 set value -3e-3
             } elseif {[string match i_dis_low_* $name]} {
                 set value 3e-3
+            } elseif {[string match s_* $name]} {
+                # buf_4's own edge at the pin, apart from every delay
+                set value [expr {$base / 4.0}]
             } elseif {[regexp {^g_(out_fall|en_fall|pull_high)_} $name]} {
                 # PAD settled at the point's own VDDIO before these
                 set value [expr {3.3 * (1 - [dict get $point vddio_droop_pct] / 100.0)}]
@@ -468,8 +471,10 @@ test build-3.4 {map_collect writes the map with every point, load fastest, read 
     set lines [split [string trim [read $f]] \n]
     close $f
     list [llength $lines] [lrange [split [lindex $lines 1] \t] 0 3] [lrange [split [lindex $lines 2] \t] 0 2] \
-        [llength [dict get $map columns]] [format %.4f [dict get [::gopad::map::lookup $map 10 0 12] out_pad_fall_delay_ns]]
-} -result {9 {0 0 5 1.5} {0 0 12} 10 2.3000} -output {*map: * 8 points*} -match glob
+        [llength [dict get $map columns]] [format %.4f [dict get [::gopad::map::lookup $map 10 0 12] out_pad_fall_delay_ns]] \
+        [format %.4f [dict get [::gopad::map::lookup $map 10 0 12] out_pad_rise_pin_transition_ns]] \
+        [format %.4f [dict get [::gopad::map::lookup $map 10 0 12] oe_pad_disable_fall_pin_transition_ns]]
+} -result {9 {0 0 5 1.5} {0 0 12} 16 2.3000 0.5750 0.5750} -output {*map: * 8 points*} -match glob
 
 test build-3.5 {a map point that no run gave is an error naming it} -body {
     set spec [dict create corners {tt_150C_1v80_3v30} vddio_droop_pct {0 10} vccd_droop_pct {0 10} load_pf {5 12} unseen {}]
