@@ -50,6 +50,29 @@ set ::gopad::grids {
                 u4 {vddio_droop_pct -3.5 vccd_droop_pct -2.5 load_pf 9.5}
             }
         }
+        ring {
+            corner tt_150C_1v80_3v30
+            # Rail chains: each segment's resistance from the supply end, and the DC sink at the far
+            # end. The sinks set the static droops, about 1.2% a position on VDDIO and 1% on VCCD;
+            # small segments keep the droop of four pads switching together near 1%.
+            vddio {segment_ohm 0.1 sink_ma 385}
+            vccd {segment_ohm 0.1 sink_ma 180}
+            # Position along both rails from the supply end; a receiving pad sits on a driving pad's
+            # board net, and P3's pins are slowed by a capacitor to ground
+            pads {
+                P1 {role drive load_pf 7}
+                R1 {role receive net P2}
+                P2 {role drive load_pf 8}
+                P3 {role drive load_pf 16 drive_pf 0.3}
+                R2 {role receive net P4}
+                P4 {role drive load_pf 22}
+            }
+            patterns {single together staggered enable}
+            # About half of PAD's 20-80% transition near 12 pF in the map at nominal supply
+            stagger_ns 1.5
+            # Pad whose rail waveforms the single pattern keeps, for the check of the window average
+            rails_pad P4
+        }
     }
     full {
         pads {gpiov2}

@@ -1,6 +1,6 @@
 # Build steps
 namespace eval ::gopad::build {
-    variable steps {netlist delay capacitance direct timestep merge liberty map unseen}
+    variable steps {netlist delay capacitance direct timestep merge liberty map unseen ring}
     variable core [dict create]
     # First stage and held netlist of each pad, found once a build
     variable stages [dict create]
@@ -713,6 +713,87 @@ proc ::gopad::build::unseen_collect {padname cornername jobs} {
         {point vddio_droop_pct vccd_droop_pct load_pf arc edge delay_ns transition_ns run} $rows
 }
 
+# Liberty of the ring's corner, which the ring reads for PAD's capacitance, its index and the slew
+proc ::gopad::build::ring_liberty {pad ring} {
+    set file [dir liberty [dict get $pad cell]__[dict get $ring corner].lib]
+    if {![file exists $file]} {
+        error "the ring needs the Liberty of [dict get $ring corner], and $file does not exist; build the liberty step first"
+    }
+    set library [::gopad::compare::read_liberty $file]
+    if {![dict exists $library pins PAD capacitance]} {
+        error "$file gives PAD no capacitance, which the ring's loads need"
+    }
+    set pad_pf [expr {[::gopad::read::number [dict get $library pins PAD capacitance] "$file PAD capacitance" -positive] \
+        * [dict get $library cap_pf]}]
+    return [dict create file $file library $library pad_pf $pad_pf]
+}
+
+# Step: the pad ring, one deck a pattern, each started ahead of every other deck of its pool
+proc ::gopad::build::ring_jobs {padname ring} {
+    set pad [::gopad::pads::load $padname]
+    set corner [corner [dict get $ring corner]]
+    set th [thresholds $pad $corner]
+    set nl [netlist_files $pad]
+    set pad_pf [dict get [ring_liberty $pad $ring] pad_pf]
+    set jobs {}
+    foreach pattern [dict get $ring patterns] {
+        set d [::gopad::ring::deck $pad $ring $pattern $corner $th $nl $pad_pf]
+        lappend jobs [job $padname [dict get $ring corner] ring ring_$pattern $d pattern $pattern \
+            schedule [dict get $d schedule] loads [dict get $d loads] first 1]
+    }
+    return $jobs
+}
+
+# Ring results: ring.tsv, a supply file a pattern, ring.v and the cost of each deck
+proc ::gopad::build::ring_collect {padname ring jobs} {
+    set pad [::gopad::pads::load $padname]
+    set cell [dict get $pad cell]
+    set corner [corner [dict get $ring corner]]
+    set th [thresholds $pad $corner]
+    set liberty [ring_liberty $pad $ring]
+    set mapfile [dir map ${cell}__[dict get $ring corner].map]
+    if {![file exists $mapfile]} {
+        error "the ring's supply files need the map $mapfile, which does not exist; build the map step first"
+    }
+    set map [::gopad::map::read $mapfile]
+    set pads [dict get $ring pads]
+
+    # Rows of every pattern, in the ring's order
+    set rows {}
+    set statics [dict create]
+    set costs {}
+    foreach pattern [dict get $ring patterns] {
+        set job [lsearch -inline -index 1 [lmap job $jobs {list $job [dict get $job pattern]}] $pattern]
+        if {$job eq ""} {
+            error "the ring has no run of pattern $pattern"
+        }
+        set job [lindex $job 0]
+        set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
+        lappend rows {*}[::gopad::ring::rows $pattern [dict get $job dir] [dict get $job schedule] $pads \
+            $values [dict get $th pull_ohm]]
+        foreach {name info} $pads {
+            set id [string tolower $name]
+            dict set statics $pattern $name [list [dict get $values sv_$id] [dict get $values sc_$id]]
+        }
+        lappend costs [list $pattern [file tail [dict get $job dir]] [format %.1f [dict get $job wall]] [format %.1f [dict get $job core]]]
+    }
+    ::gopad::ring::index_check $rows [::gopad::ring::liberty_tables [dict get $liberty library]]
+
+    set folder [dir ring]
+    write_tsv [file join $folder ring.tsv] $::gopad::ring::columns $rows
+    write_tsv [file join $folder costs.tsv] {pattern run wall_s core_s} $costs
+    set loads [::gopad::ring::loads $pads [dict get $liberty pad_pf]]
+    foreach pattern [dict get $ring patterns] {
+        lassign [::gopad::ring::supplies $ring $pattern $rows [dict get $statics $pattern] $loads $map $corner $cell] voltages pins
+        ::gopad::supplies::write [file join $folder $pattern.supplies] $voltages $pins \
+            "Pad ring, pattern $pattern, [dict get $ring corner]: averages over each edge's window from [dict get $ring corner] runs of ./gopad build --steps ring; a static line did not switch"
+    }
+    set f [open [file join $folder ring.v] w]
+    puts -nonewline $f [::gopad::ring::verilog $ring $cell]
+    close $f
+    puts "ring: [file join $folder ring.tsv], [llength $rows] rows, [llength [dict get $ring patterns]] supply files"
+}
+
 # Per-transient cost of each netlist form, from decks of one and two points run side by side
 #   The second transient of a deck costs what the first does, so the difference of the two
 #   decks is one transient and the rest is the deck's set-up.
@@ -890,6 +971,13 @@ proc ::gopad::build::all {gridname only {options {}}} {
             }
         }
     }
+    set ringspec {}
+    if {"ring" in $want} {
+        set ringspec [::gopad::ring::spec $grid]
+        foreach padname [dict get $grid pads] {
+            lappend jobs {*}[ring_jobs $padname $ringspec]
+        }
+    }
     set runs [dict create]
     if {[llength $jobs]} {
         set runs [dict get [::gopad::pool::run "build $gridname" $jobs] runs]
@@ -963,6 +1051,23 @@ proc ::gopad::build::all {gridname only {options {}}} {
                         $core [llength $mine]]
                 }
             }
+        }
+    }
+    # Ring of each pad, after the map that its supply files read
+    if {$ringspec ne ""} {
+        foreach padname [dict get $grid pads] {
+            set mine [lmap job $jobs {
+                expr {[dict get $job step] eq "ring" && [dict get $job pad] eq $padname
+                    ? [dict merge $job [dict get $runs [dict get $job name]]] : [continue]}
+            }]
+            set core 0.0
+            foreach job $mine {
+                set core [expr {$core + [dict get $job core]}]
+            }
+            ring_collect $padname $ringspec $mine
+            set total [expr {$total + $core}]
+            puts [format "step ring %s %s: %.1f core-seconds in %d run(s)" $padname [dict get $ringspec corner] \
+                $core [llength $mine]]
         }
     }
     set wall [expr {max(([clock milliseconds] - $t0) / 1000.0, 0.001)}]

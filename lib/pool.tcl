@@ -233,7 +233,8 @@ proc ::gopad::pool::progress {label seen total core} {
 
 # Run every job, longest first among those whose needs have ended well, and fail on any failed run
 #   A job holds name, dir, cost and either deck (its text) or make (a command prefix called with a
-#   dict of each needed job's result, which returns the text); needs lists the jobs it waits for.
+#   dict of each needed job's result, which returns the text); needs lists the jobs it waits for,
+#   and first, when true, starts it ahead of every job without it.
 proc ::gopad::pool::run {label jobs} {
     variable running
     variable results
@@ -241,8 +242,11 @@ proc ::gopad::pool::run {label jobs} {
     set running [dict create]
     set results [dict create]
     set limit [workers]
-    # Sort once; lsort keeps the given order among equal costs
+    # Sort once, jobs marked first ahead of the rest; lsort keeps the given order among equals
     set pending [lsort -real -decreasing -index 1 [lmap job $jobs {list $job [dict get $job cost]}]]
+    set pending [lsort -integer -decreasing -index 2 [lmap pair $pending {
+        lappend pair [expr {[dict exists [lindex $pair 0] first] && [dict get [lindex $pair 0] first] ? 1 : 0}]
+    }]]
     set pending [lmap pair $pending {lindex $pair 0}]
     set total [llength $pending]
     set seen 0

@@ -218,6 +218,27 @@ test pool-2.9 {the longest ready job starts first, the greater cost given second
     started $folder
 } -result {r q p s} -match glob -output *
 
+test pool-2.9b {a job marked first starts ahead of a longer one, given first or second} -body {
+    set ::env(GOPAD_JOBS) 1
+    set result {}
+    foreach order {{r s} {s r}} {
+        set folder [file join $scratch marked_[join $order _]]
+        set jobs {}
+        foreach job [fake_jobs $folder {{r 10 {}} {s 1 {}}}] {
+            if {[dict get $job name] eq "s"} {
+                dict set job first 1
+            }
+            lappend jobs $job
+        }
+        if {$order eq {s r}} {
+            set jobs [lreverse $jobs]
+        }
+        ::gopad::pool::run "pool test" $jobs
+        lappend result [started $folder]
+    }
+    set result
+} -result {{s r} {s r}} -match glob -output *
+
 test pool-2.10 {a job with neither deck nor maker is an error} -body {
     ::gopad::pool::run "pool test" [list [dict create name a dir [file join $scratch none a] cost 1]]
 } -returnCodes error -result {job a must have exactly one of deck and make}
