@@ -7,6 +7,6 @@ namespace eval ::gopad {
     variable root [file dirname $libdir]
 }
 
-foreach module {read units table kit compare measure netlist stage pool bench liberty map build} {
+foreach module {read units table kit compare measure netlist stage pool bench liberty map supplies build} {
     source [file join $::gopad::libdir $module.tcl]
 }
