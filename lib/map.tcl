@@ -208,3 +208,74 @@ proc ::gopad::map::droop {nominal volts} {
 proc ::gopad::map::lookup_supply {map nominal_vddio nominal_vccd vddio_v vccd_v load_pf} {
     return [lookup $map [droop $nominal_vddio $vddio_v] [droop $nominal_vccd $vccd_v] $load_pf]
 }
+
+# Liberty table of a map arc and edge: related_pin, timing_type and table
+#
+# The map names a disable by PAD's edge away from the level it leaves, as
+# ::gopad::bench::disable_edge does (fall from PAD high), and the Liberty
+# writer puts each edge in the cell_ table of its name, which OpenSTA reads
+# as 1Z for a disable's cell_fall and 0Z for its cell_rise.
+proc ::gopad::map::liberty_table {arc edge} {
+    set arcs {
+        out_pad        {related_pin OUT  timing_type combinational}
+        oe_pad_enable  {related_pin OE_N timing_type three_state_enable}
+        oe_pad_disable {related_pin OE_N timing_type three_state_disable}
+    }
+    if {![dict exists $arcs $arc]} {
+        error "map arc '$arc' is not one of [join [dict keys $arcs] {, }]"
+    }
+    if {$edge ni {rise fall}} {
+        error "map edge '$edge' of $arc is neither rise nor fall"
+    }
+    return [dict merge [dict get $arcs $arc] [dict create table cell_$edge]]
+}
+
+# Input pin and its own edge that a map arc and edge is driven from
+#   An enable is OE_N falling, a disable OE_N rising.
+proc ::gopad::map::input_edge {arc edge} {
+    switch -- $arc {
+        out_pad { return [list OUT $edge] }
+        oe_pad_enable { return {OE_N fall} }
+        oe_pad_disable { return {OE_N rise} }
+    }
+    error "map arc '$arc' is not one of out_pad, oe_pad_enable, oe_pad_disable"
+}
+
+# Slew term of an output arc: the Liberty delay at a pin transition less the
+# delay at the map's own edge, both at the same load
+#
+# values are what lookup gives at the edge's droops and load, table the arc
+# and edge's Liberty delay table of the same corner at nominal supply, in ns
+# and pF. A transition of - is the map's own edge, so the term is exactly
+# zero and nothing is looked up. A transition or load outside the table's
+# index fails; the table is never extrapolated.
+proc ::gopad::map::slew_term {values table arc edge transition_ns load_pf} {
+    liberty_table $arc $edge
+    if {$transition_ns eq "-"} {
+        return 0.0
+    }
+    set pin [lindex [input_edge $arc $edge] 0]
+    set where "slew term of pin $pin, arc $arc, edge $edge"
+    set transition [::gopad::read::number $transition_ns "$where: transition" -positive]
+    set load [::gopad::read::number $load_pf "$where: PAD load" -nonnegative]
+    set column ${arc}_${edge}_pin_transition_ns
+    if {![dict exists $values $column]} {
+        error "$where: the map has no column $column, the edge that the term is taken against"
+    }
+    set own [dict get $values $column]
+
+    # Each value inside the table's own index
+    set table [::gopad::table::check $table]
+    foreach {axis value what unit} [list index_1 $transition transition ns index_1 $own "the map's own edge" ns \
+            index_2 $load "PAD load" pF] {
+        set points [dict get $table $axis]
+        set low [lindex $points 0]
+        set high [lindex $points end]
+        set slack [expr {$::gopad::table::tolerance * max(abs($low), abs($high))}]
+        if {$value < $low - $slack || $value > $high + $slack} {
+            error "$where: $what [format %.10g $value] $unit is outside the Liberty table's $axis\
+                ([format %.10g $low] to [format %.10g $high] $unit)"
+        }
+    }
+    return [expr {[::gopad::table::lookup $table $transition $load] - [::gopad::table::lookup $table $own $load]}]
+}

@@ -312,4 +312,119 @@ test map-6.9 {a map cut inside its last line fails} -body {
     list $result [string match "*line 28: the last line has no newline, the map file was cut short" $message]
 } -result {1 1}
 
+puts "map: the slew term"
+
+# Delay table whose corners all differ, and whose rows do not scale with the load
+set slew_table {
+    index_1 {0.1 0.3 0.7}
+    index_2 {5 12 30}
+    values {{5.0 6.0 8.5} {5.2 6.3 8.6} {5.9 6.6 9.4}}
+}
+
+# pin_transition.map gives buf_4's edge as 0.30 + 0.01b ns at VCCD droop b
+set edges [::gopad::map::read [file join $cases pin_transition.map]]
+
+test map-7.1 {at -10% VCCD droop the term is taken against the map's own edge there, 0.2 ns, not the nominal 0.3 ns} -body {
+    set values [::gopad::map::lookup $edges 0 -10 12]
+    # Table at 0.5 ns is halfway from 6.3 to 6.6, at 0.2 ns halfway from 6.0 to 6.3
+    set term [::gopad::map::slew_term $values $slew_table out_pad rise 0.5 12]
+    list [dict get $values out_pad_rise_pin_transition_ns] [near $term [expr {6.45 - 6.15}]] [near $term [expr {6.45 - 6.3}]]
+} -result {0.2 1 0}
+
+test map-7.2 {the map's own edge at -10% VCCD droop below the table's first point fails, naming it} -body {
+    set values [::gopad::map::lookup $edges 0 -10 12]
+    ::gopad::map::slew_term $values [dict replace $slew_table index_1 {0.25 0.3 0.7}] out_pad rise 0.5 12
+} -returnCodes error -result {slew term of pin OUT, arc out_pad, edge rise: the map's own edge 0.2 ns is outside the Liberty table's index_1 (0.25 to 0.7 ns)}
+
+test map-7.3 {a transition of - gives exactly zero and looks nothing up} -body {
+    # Neither the map's values nor the table are there to be read
+    set term [::gopad::map::slew_term {} {} oe_pad_disable fall - 12]
+    list $term [expr {$term == 0.0}] [string is double -strict $term]
+} -result {0.0 1 1}
+
+test map-7.4 {a transition past the last index point fails with the pin, arc, edge and value} -body {
+    ::gopad::map::slew_term [::gopad::map::lookup $edges 0 0 12] $slew_table out_pad rise 0.71 12
+} -returnCodes error -result {slew term of pin OUT, arc out_pad, edge rise: transition 0.71 ns is outside the Liberty table's index_1 (0.1 to 0.7 ns)}
+
+test map-7.5 {a load past the last index point fails; the table is not extrapolated} -body {
+    ::gopad::map::slew_term [::gopad::map::lookup $edges 0 0 30] $slew_table out_pad rise 0.5 30.5
+} -returnCodes error -result {slew term of pin OUT, arc out_pad, edge rise: PAD load 30.5 pF is outside the Liberty table's index_2 (5 to 30 pF)}
+
+test map-7.6 {off the grid in both axes, in the last interval of each, worked by hand} -body {
+    # At 20 pF, 4/9 of the way from 12 to 30: 65.9/9 ns at 0.3 ns and 70.6/9 ns at 0.7 ns.
+    # At 0.4 ns a quarter of the way between them, 67.075/9 ns; at the map's own
+    # edge, 0.35 ns at 5% VCCD droop, an eighth, 66.4875/9 ns.
+    set values [::gopad::map::lookup $edges 0 5 20]
+    set term [::gopad::map::slew_term $values $slew_table out_pad rise 0.4 20]
+    list [near [dict get $values out_pad_rise_pin_transition_ns] 0.35] [near $term [expr {0.5875 / 9}]]
+} -result {1 1}
+
+test map-7.7 {off the grid in the transition alone and in the load alone, in the first intervals} -body {
+    # At 12 pF: 0.2 ns is halfway from 6.0 to 6.3, against 6.3 at the own 0.3 ns.
+    # At 8.5 pF, halfway from 5 to 12: 0.7 ns gives 6.25, the own 0.3 ns 5.75.
+    list [near [::gopad::map::slew_term [::gopad::map::lookup $edges 0 0 12] $slew_table out_pad rise 0.2 12] -0.15] \
+        [near [::gopad::map::slew_term [::gopad::map::lookup $edges 0 0 8.5] $slew_table out_pad rise 0.7 8.5] 0.5]
+} -result {1 1}
+
+test map-7.8 {a map without the pin transition column of the edge fails} -body {
+    ::gopad::map::slew_term [::gopad::map::lookup $grid 0 0 12] $slew_table out_pad rise 0.4 12
+} -returnCodes error -result {slew term of pin OUT, arc out_pad, edge rise: the map has no column out_pad_rise_pin_transition_ns, the edge that the term is taken against}
+
+test map-7.9 {input pins and edges: OUT for data, OE_N falling for an enable and rising for a disable} -body {
+    lmap {arc edge} {out_pad rise out_pad fall oe_pad_enable rise oe_pad_enable fall oe_pad_disable rise oe_pad_disable fall} {
+        ::gopad::map::input_edge $arc $edge
+    }
+} -result {{OUT rise} {OUT fall} {OE_N fall} {OE_N fall} {OE_N rise} {OE_N rise}}
+
+test map-7.10 {an unknown arc or edge fails, even with a transition of -} -body {
+    list [catch {::gopad::map::slew_term {} {} oe_pad rise - 12} m1] $m1 \
+        [catch {::gopad::map::slew_term {} {} out_pad enable_rise - 12} m2] $m2
+} -result {1 {map arc 'oe_pad' is not one of out_pad, oe_pad_enable, oe_pad_disable} 1 {map edge 'enable_rise' of out_pad is neither rise nor fall}}
+
+puts "map: the Liberty table of each map arc and edge"
+
+# The map sample and the Liberty sample of the same corner share their nominal point: the
+# Liberty's first index_1 point is buf_4's own edge, and the map's point at zero droop is the
+# same deck. So each map edge must equal its own table there and not the other edge's.
+set sample_map [::gopad::map::read [file join $root map sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map]]
+set sample_lib [::gopad::compare::read_liberty [file join $root liberty sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.lib]]
+
+# Delay table of the Liberty sample by related pin, timing type and table name, in ns and pF
+proc sample_table {related timing_type name} {
+    set found {}
+    foreach arc [::gopad::compare::arcs $::sample_lib] {
+        if {[dict get $arc pin] eq "PAD" && [dict get $arc related_pin] eq $related && [dict get $arc timing_type] eq $timing_type} {
+            lappend found [::gopad::compare::table $::sample_lib [dict get $arc tables $name] $name]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the Liberty sample has [llength $found] $related $timing_type arcs"
+    }
+    return [lindex $found 0]
+}
+
+# Largest relative difference of a map edge from a table's first row, over the table's loads
+proc sample_gap {arc edge table} {
+    set gap 0.0
+    foreach load [dict get $table index_2] value [lindex [dict get $table values] 0] {
+        set map [dict get [::gopad::map::lookup $::sample_map 0 0 $load] ${arc}_${edge}_delay_ns]
+        set gap [expr {max($gap, abs($value - $map) / $map)}]
+    }
+    return $gap
+}
+
+test map-8.1 {each map arc and edge equals its own Liberty table at nominal supply, and the other edge's table misses by over 1%} -body {
+    lmap {arc edge} {out_pad rise out_pad fall oe_pad_enable rise oe_pad_enable fall oe_pad_disable rise oe_pad_disable fall} {
+        set spec [::gopad::map::liberty_table $arc $edge]
+        set other [expr {$edge eq "rise" ? "fall" : "rise"}]
+        set own [sample_table [dict get $spec related_pin] [dict get $spec timing_type] [dict get $spec table]]
+        set swapped [sample_table [dict get $spec related_pin] [dict get $spec timing_type] cell_$other]
+        list $arc $edge [dict get $spec table] [expr {[sample_gap $arc $edge $own] <= 1e-6}] [expr {[sample_gap $arc $edge $swapped] > 0.01}]
+    }
+} -result {{out_pad rise cell_rise 1 1} {out_pad fall cell_fall 1 1} {oe_pad_enable rise cell_rise 1 1} {oe_pad_enable fall cell_fall 1 1} {oe_pad_disable rise cell_rise 1 1} {oe_pad_disable fall cell_fall 1 1}}
+
+test map-8.2 {a disable from PAD high is the map's fall edge, as the benches name it} -body {
+    list [::gopad::bench::disable_edge high] [dict get [::gopad::map::liberty_table oe_pad_disable [::gopad::bench::disable_edge high]] table]
+} -result {fall cell_fall}
+
 cleanupTests

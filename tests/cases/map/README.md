@@ -6,6 +6,7 @@ Written for `tests/map.test`. Every number is made up and comes from no run.
 |---|---|
 | `grid.map` | A 3 by 3 by 3 map on VDDIO droop -10, 0, 10, VCCD droop -10, 0, 10 and load 5, 12, 30 pF. The delay is 1 + (a+10)²/100 + (b+10)²/50 + c²/100 + abc/1000 and the transition 0.5 + 0.013a + 0.021b + 0.031c + 0.0001abc, for VDDIO droop a, VCCD droop b and load c |
 | `small.map` | A good 2 by 2 by 2 map with one value column, the source of the garbled files below |
+| `pin_transition.map` | A 3 by 3 by 3 map on the axes of `grid.map` with the delay and buf_4's own transition of OUT rising. The delay is 5 + 0.01a + 0.02b + 0.1c and the transition 0.30 + 0.01b, so buf_4's edge is 0.2 ns at -10% VCCD droop and 0.4 ns at 10% |
 | `single_load.map` | A good map whose load axis holds 12 pF alone |
 | `missing_point.map` | `small.map` without the point at -10, 10, 30 |
 | `missing_last.map` | `small.map` without its last point |
