@@ -437,4 +437,19 @@ test unseen-6.3 {the command takes the delay bench's own bound and refuses an un
     list $a $b
 } -result {{1 {Result: FAIL}} {1 {--against must be unseen or delay_bench, not 'nokit'}}} -match glob -output *
 
+puts "unseen: the committed map sample"
+
+test unseen-9.1 {the map sample and its unseen rows pass on grid ci, the pin-transition columns named as not compared} -body {
+    set report [file join $scratch sample.md]
+    set status [::gopad::check::unseen::main [list --map [file join $root map sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map] \
+        --direct [file join $root map sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.unseen.tsv] --grid ci --report $report]]
+    set f [open $report]
+    set text [read $f]
+    close $f
+    list $status [regexp -inline -line {^The map's 6 columns of buf_4's own edge at the input pin .* are not compared.*$} $text] \
+        [lindex [split [string trim $text] \n] end]
+} -cleanup {
+    file delete -force $scratch
+} -match glob -result {0 {{The map's 6 columns of buf_4's own edge at the input pin (out_pad_rise_pin_transition_ns, * are not compared, because the direct rows carry no pin transition.}} {Result: pass}} -output *
+
 cleanupTests

@@ -194,7 +194,9 @@ proc ::gopad::check::unseen::compare {map rows limits {grid refuse}} {
     set ps [dict get $limits arc_error_ps]
 
     # Map columns that the rows need, and those that no row checks
-    set unchecked [dict get $map columns]
+    #   buf_4's own edge at the input pin is what the slew term is taken against, not a value of
+    #   the pad, and the direct rows carry none, so those columns are left out here
+    set unchecked [lsearch -all -inline -not -glob [dict get $map columns] *_pin_transition_ns]
     foreach row $rows {
         foreach kind [expr {[dict get $row arc] eq "oe_pad_disable" ? {delay_ns} : {delay_ns transition_ns}}] {
             set column "[dict get $row arc]_[dict get $row edge]_$kind"
@@ -345,6 +347,11 @@ proc ::gopad::check::unseen::main {argv} {
         set share [expr {$largest <= $interpolation_pct ? "within" : "above"}]
         lappend lines "" [format "The largest error is %.2f%%, %s the %s%% share of the bound that interpolation may take. This share is reported only and does not change the result." \
             $largest $share [::gopad::check::num $interpolation_pct]]
+    }
+
+    set edges [lsearch -all -inline -glob [dict get $map columns] *_pin_transition_ns]
+    if {[llength $edges]} {
+        lappend lines "" "The map's [llength $edges] columns of buf_4's own edge at the input pin ([join $edges {, }]) are not compared, because the direct rows carry no pin transition."
     }
 
     lappend lines "" "$misses of [llength $results] values miss." "" "Result: [expr {$misses ? "FAIL" : "pass"}]"
