@@ -10,6 +10,8 @@ CORNERS := tt_025C_1v80_3v30 tt_150C_1v80_3v30
 KIT_CORNERS := tt_025C_1v80_3v30
 POINT_CORNER := tt_025C_1v80_3v30
 MAP_CORNERS := tt_150C_1v80_3v30
+# Corner of the pad ring; the ring check refuses a Liberty of another corner than the ring's own
+RING_CORNER := tt_150C_1v80_3v30
 # The first build makes the Liberty and every capacitance deck, because signoff's fault copies
 # run the capacitance check and rebuild OUT's capacitance on what is built when signoff starts;
 # the second, beside signoff, every other deck. signoff runs its simulations one after another,
@@ -25,7 +27,7 @@ PDK_ROOT := $(or $(PDK_ROOT),/opt/pdk)
 PDK := $(or $(PDK),sky130A)
 export PDK_ROOT PDK
 
-.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load check-unseen check-map-timestep check-map-bench check-arcs check-pending bench-gap signoff clean
+.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load check-unseen check-map-timestep check-map-bench check-ring check-arcs check-pending bench-gap signoff clean
 
 # The CI sample, in the order the README gives
 check:
@@ -101,6 +103,12 @@ check-unseen:
 	@for c in $(MAP_CORNERS); do \
 	  $(TCLSH) lib/check/unseen.tcl --map build/map/$(CELL)__$$c.map --direct $(RESULTS)/$$c/unseen.tsv --grid $(GRID) --report build/report/unseen_$$c.md || exit 1; \
 	done
+
+# The pad ring's delays against the map at each pad's own averages, PAD load and input transition
+check-ring:
+	$(TCLSH) lib/check/ring.tcl --ring build/ring --map build/map/$(CELL)__$(RING_CORNER).map \
+	  --liberty build/liberty/$(CELL)__$(RING_CORNER).lib --grid $(GRID) --limits signoff/gopad.limits.toml \
+	  --report build/report/ring.md
 
 # One map point against the same point at a 10 ps step
 check-map-timestep:

@@ -42,7 +42,7 @@ proc with {index line} {
 
 puts "supplies: reading"
 
-test supplies-1.1 {a file of * lines only gives every arc and edge its instance's voltages (design review R19, case A)} -body {
+test supplies-1.1 {a file of * lines only gives every arc and edge its instance's voltages} -body {
     set supplies [::gopad::supplies::read [file join $cases star_only.supplies]]
     set result {}
     foreach instance {U1 U2} {
@@ -96,7 +96,7 @@ test supplies-1.6 {comments, blank lines and any spacing are allowed, and 010 re
 
 puts "supplies: a file that must fail"
 
-test supplies-2.1 {one arc's edge that no line covers (design review R19, case B)} -body {
+test supplies-2.1 {one arc's edge that no line covers} -body {
     catch {::gopad::supplies::read [file join $cases missing_arc.supplies]} message
     string map [list "$cases/" ""] $message
 } -result {missing_arc.supplies: no voltage line covers P1 (sky130_fd_io__top_gpiov2 of line 2) arc oe_pad edge disable_fall}

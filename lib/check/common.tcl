@@ -57,6 +57,27 @@ proc ::gopad::check::grid {name {file {}}} {
     return [dict get $grids $name]
 }
 
+# Corner by name, from corners.tcl or from another file of its form, with its name added
+proc ::gopad::check::corner {name {file {}}} {
+    variable root
+    if {$file eq ""} {
+        set file [file join $root corners.tcl]
+    }
+    if {![file exists $file]} {
+        error "file of corners $file does not exist"
+    }
+    set reader [interp create]
+    set status [catch {$reader eval [list namespace eval ::gopad {}] \; [list source $file] \; {set ::gopad::corners}} corners]
+    interp delete $reader
+    if {$status} {
+        error "$file cannot be read for its corners: $corners"
+    }
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name' ([file tail $file] has [join [dict keys $corners] {, }])"
+    }
+    return [dict merge [dict get $corners $name] [dict create name $name]]
+}
+
 # Pad description by short name (pads/NAME.tcl) or by the path of its file
 proc ::gopad::check::pad {name} {
     variable root
