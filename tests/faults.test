@@ -72,4 +72,74 @@ test faults-4.2 {with index_2_first_interval.patch, every case past index_2's fi
         [regexp -inline {Failed\s+\d+$} [string map {\t " "} $output]]
 } -result {{table-1.3 table-2.2 table-2.3 table-2.5 table-2.7 table-2.10 table-3.5 table-3.6} {{Failed 8}}}
 
+puts "faults: with droop_sign.patch, the unseen check and the ring check fail on a delay value"
+
+# Copy of lib, pads and corners.tcl with a patch applied, for running a check
+proc check_copy {patch} {
+    set copy [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_faults_check_[pid]]
+    file delete -force $copy
+    file mkdir $copy
+    foreach item {lib pads corners.tcl} {
+        file copy [file join $::root $item] [file join $copy $item]
+    }
+    if {$patch ne ""} {
+        exec patch -p1 -d $copy -i [file join $::root $patch] 2>@1
+    }
+    return $copy
+}
+
+# Run a check of a copy: {exit-status output}
+proc run_check {copy check args} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $copy lib check $check.tcl] {*}$args \
+            --limits [file join $::root signoff gopad.limits.toml] --report [file join $copy report.md] 2>@1} output details]} {
+        set status [lindex [dict get $details -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [list $status $output]
+}
+
+# The unseen check on the committed map sample and its unseen rows
+proc unseen_sample {patch} {
+    set copy [check_copy $patch]
+    set result [run_check $copy unseen --map [file join $::root map sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map] \
+        --direct [file join $::root map sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.unseen.tsv] --grid ci]
+    file delete -force $copy
+    return $result
+}
+
+test faults-5.1 {the unseen check passes on the map sample as the sources stand} -body {
+    lassign [unseen_sample ""] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result {0 {Result: pass}}
+
+test faults-5.2 {with droop_sign.patch the unseen check fails at u1 on a delay error near -7%, and no lookup leaves the grid} -body {
+    lassign [unseen_sample tests/faults/droop_sign.patch] status output
+    list $status [regexp -inline -line {^\| u1 \| 6.5 \| 4 \| 15 \| out_pad \| rise \| delay_ns \| .*$} $output] \
+        [regexp -nocase {outside|error:} $output] [lindex [split [string trim $output] \n] end]
+} -result {1 {{| u1 | 6.5 | 4 | 15 | out_pad | rise | delay_ns | 6.74518 | 7.25029 | -505.11 | -6.97% | MISS |}} 0 {Result: FAIL}}
+
+# The ring check on the committed ring case
+proc ring_case {patch} {
+    set copy [check_copy $patch]
+    set cases [file join $::root tests cases ring]
+    set result [run_check $copy ring --ring [file join $cases clean] --map [file join $cases gpiov2.map] \
+        --liberty [file join $::root liberty sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.lib] \
+        --grid small --corners [file join $cases corners.tcl]]
+    file delete -force $copy
+    return $result
+}
+
+test faults-5.3 {the ring check passes on its committed case as the sources stand} -body {
+    lassign [ring_case ""] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result {0 {Result: pass}}
+
+test faults-5.4 {with droop_sign.patch the ring check fails on delay values, and no lookup leaves the grid} -body {
+    lassign [ring_case tests/faults/droop_sign.patch] status output
+    list $status [regexp -inline -line {^\d+ of \d+ delays miss\.$} $output] \
+        [regexp -inline -line {^- MISS: P4, pattern single, out_pad rise: .*$} $output] \
+        [regexp -nocase {outside|error:} $output] [lindex [split [string trim $output] \n] end]
+} -result {1 {{48 of 48 delays miss.}} {{- MISS: P4, pattern single, out_pad rise: map 6.56893 ns, ring 8.71152 ns, error -2142.60 ps (-24.59%), 4.92 of the allowed 435.58 ps.}} 0 {Result: FAIL}}
+
 cleanupTests
