@@ -1,6 +1,6 @@
 # Map samples
 
-These files are the CI build of commit ec61e4b (`./gopad build --grid ci`, the second build of `make check`). The map was collected again from that build's own run folders after the map file gained the pin-transition columns, so it also holds buf_4's own transition at the input pin of each edge (`ARC_EDGE_pin_transition_ns`). No deck was run again for it.
+These files are the CI build of commit ec61e4b (`./gopad build --grid ci`, the second build of `make check`). The map was collected again from that build's own run folders after the map file gained the pin-transition columns, so it also holds buf_4's own transition at the input pin of each edge (`ARC_EDGE_pin_transition_ns`).
 
 | file | content |
 |---|---|
