@@ -7,4 +7,4 @@ These files are the CI build of commit ec61e4b (`./gopad build --grid ci`, the s
 | `sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map` | the output map of gpiov2 at tt_150C_1v80_3v30 on grid `ci`, as `build/map/` holds it |
 | `sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.unseen.tsv` | the same build's runs at the unseen points u1 to u4, as `build/results/gpiov2/tt_150C_1v80_3v30/unseen.tsv` holds them |
 
-The droop_sign fault runs the unseen check on these two files, so that its fault copy needs nothing that the second build makes.
+The unseen check reads these two files for the droop_sign fault, so that a fault copy needs nothing that the second build makes. It passes on them as the sources stand and fails with the fault's patch applied, as `tests/faults.test` shows.
