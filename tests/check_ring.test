@@ -387,7 +387,12 @@ test ring-5.2 {a receiving pad on no driving pad's net, an unknown role, pattern
         [described [string map {{rails_pad P1} {rails_pad R1}} $good]] [described [string map {{single enable} enable} $good]]
 } -result {{the ring of grid g: receiving pad R1 sits on net 'P9', which is no driving pad of the ring} {the ring of grid g: pad R1 has role 'sink', not drive or receive} {the ring of grid g: unknown pattern 'ramp' (patterns: single, together, staggered, enable)} {the ring of grid g: pad P1 has an unknown key 'pull_ohm' (keys: role, load_pf, drive_pf)} {the ring of grid g: rails_pad 'R1' is no driving pad of the ring} {the ring of grid g has no single pattern, whose rails the window average is checked on}}
 
-test ring-5.3 {a grid without a ring, and a ring at an unknown corner} -body {
+test ring-5.3 {a pad named twice} -body {
+    described [string map {{R1 {role receive net P1}} {R1 {role receive net P1}
+        R1 {role receive net P1}}} $good]
+} -result {the ring of grid g names a pad twice}
+
+test ring-5.4 {a grid without a ring, and a ring at an unknown corner} -body {
     list [catch {::gopad::check::ring::description small [file join $root tests cases unseen corners.tcl]} m] $m \
         [described [string map {tt_150C_1v80_3v30 nokit} $good]]
 } -result {1 {grid small has no ring} {unknown corner 'nokit' (corners.tcl has tt_150C_1v80_3v30)}}

@@ -90,6 +90,9 @@ proc ::gopad::check::ring::description {gridname {corners ""}} {
     if {[catch {dict size $list}] || ![dict size $list]} {
         error "$what: pads is not a list of pads and their descriptions"
     }
+    if {[dict size $list] * 2 != [llength $list]} {
+        error "$what names a pad twice"
+    }
     dict for {name text} $list {
         set spec [uncomment $text]
         if {[catch {dict get $spec role} role]} {
