@@ -17,7 +17,7 @@ RING_CORNER := tt_150C_1v80_3v30
 # the second, beside signoff, every other deck. signoff runs its simulations one after another,
 # so the second build leaves it one core
 LIBERTY_STEPS := netlist,delay,capacitance,liberty
-OTHER_STEPS := direct,timestep,merge,map,unseen
+OTHER_STEPS := direct,timestep,merge,map,unseen,ring
 MAP_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
 LIBERTY = $(wildcard build/liberty/*.lib)
 RESULTS := build/results/gpiov2
@@ -27,7 +27,7 @@ PDK_ROOT := $(or $(PDK_ROOT),/opt/pdk)
 PDK := $(or $(PDK),sky130A)
 export PDK_ROOT PDK
 
-.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load check-unseen check-map-timestep check-map-bench check-ring check-arcs check-pending bench-gap signoff clean
+.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load check-unseen check-map-timestep check-map-bench check-ring check-ring-fault check-arcs check-pending bench-gap signoff clean
 
 # The CI sample, in the order the README gives
 check:
@@ -61,7 +61,7 @@ synth:
 	@set -e; for lib in build/liberty/*.lib; do yosys -q -p "read_liberty -lib $$lib; script synth/map.ys"; done
 
 accuracy: check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load \
-	check-unseen check-map-timestep check-map-bench
+	check-unseen check-map-timestep check-map-bench check-ring check-ring-fault
 
 check-kit:
 	@for c in $(KIT_CORNERS); do \
@@ -109,6 +109,12 @@ check-ring:
 	$(TCLSH) lib/check/ring.tcl --ring build/ring --map build/map/$(CELL)__$(RING_CORNER).map \
 	  --liberty build/liberty/$(CELL)__$(RING_CORNER).lib --grid $(GRID) --limits signoff/gopad.limits.toml \
 	  --report build/report/ring.md
+
+# The ring check on the ring's own results with the droop sign reversed in a copy of lib/, which
+# must fail on a delay value
+check-ring-fault:
+	$(TCLSH) tools/ring_fault.tcl --patch tests/faults/droop_sign.patch --ring build/ring \
+	  --map build/map/$(CELL)__$(RING_CORNER).map --liberty build/liberty/$(CELL)__$(RING_CORNER).lib --grid $(GRID)
 
 # One map point against the same point at a 10 ps step
 check-map-timestep:

@@ -769,7 +769,9 @@ proc ::gopad::build::ring_collect {padname ring jobs} {
         }
         set job [lindex $job 0]
         set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
-        lappend rows {*}[::gopad::ring::rows $pattern [dict get $job dir] [dict get $job schedule] $pads \
+        # Name the run folder from the ring folder, as the ring check reads it
+        set run [file join .. {*}[lrange [file split [dict get $job dir]] [llength [file split [dir]]] end]]
+        lappend rows {*}[::gopad::ring::rows $pattern $run [dict get $job schedule] $pads \
             $values [dict get $th pull_ohm]]
         foreach {name info} $pads {
             set id [string tolower $name]

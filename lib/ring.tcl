@@ -19,7 +19,11 @@ proc ::gopad::ring::spec {grid} {
     if {![dict exists $grid ring]} {
         error "the grid has no ring"
     }
-    set ring [dict get $grid ring]
+    set ring [uncomment [dict get $grid ring]]
+    if {[catch {dict size $ring}]} {
+        error "the ring description is not a list of keys and values"
+    }
+    dict set ring pads [uncomment [dict get $ring pads]]
     foreach key {corner vddio vccd pads patterns stagger_ns rails_pad} {
         if {![dict exists $ring $key]} {
             error "the ring has no $key"
@@ -88,6 +92,11 @@ proc ::gopad::ring::spec {grid} {
     }
     dict set ring pads $pads
     return $ring
+}
+
+# A braced value without its comment lines, which would otherwise become words of the dict
+proc ::gopad::ring::uncomment {text} {
+    return [join [lmap line [split $text \n] {expr {[string match #* [string trim $line]] ? [continue] : $line}}] \n]
 }
 
 # Pads of a role, in rail order
@@ -766,15 +775,14 @@ proc ::gopad::ring::supplies {ring pattern rows static loads map corner cell} {
     # Input pins: the map's own edge, or a slowed pin's transition from the pattern where it switches
     set pins {}
     foreach {name info} $pads {
-        if {[dict get $info role] eq "drive"} {
-            foreach pin {OUT OE_N} {
-                foreach edge {rise fall} {
-                    set transition -
-                    if {[dict get $info drive_pf] > 0} {
-                        set transition [pin_transition $ring $rows $pattern $name $pin $edge]
-                    }
-                    lappend pins [dict create instance $name pin $pin edge $edge transition_ns $transition load_pf {}]
+        # A receiving pad's OUT and OE_N do not switch; its driver's arcs take the map's own edge
+        foreach pin {OUT OE_N} {
+            foreach edge {rise fall} {
+                set transition -
+                if {[dict get $info role] eq "drive" && [dict get $info drive_pf] > 0} {
+                    set transition [pin_transition $ring $rows $pattern $name $pin $edge]
                 }
+                lappend pins [dict create instance $name pin $pin edge $edge transition_ns $transition load_pf {}]
             }
         }
         # PAD: the driving pad's transition from the map at its own averages and the net's load

@@ -134,11 +134,11 @@ test ring-1.1 {the clean case passes, every prediction equal to the ring's delay
     set results [results]
     list [llength $results] [lsort -unique [lmap r $results {dict get $r ok}]] \
         [expr {[tcl::mathfunc::max {*}[lmap r $results {expr {abs([dict get $r error_ps])}}]] < 1e-6}]
-} -result {48 1 1}
+} -result {40 1 1}
 
 test ring-1.2 {the slew term: exactly 0 where the supply file gives -, the Liberty's difference where it gives P3's edge} -body {
     set results [results]
-    set keys {{single P1 out_pad rise} {enable P4 out_pad fall} {single P3 out_pad rise} {enable P3 oe_pad_disable fall}}
+    set keys {{single P1 out_pad rise} {single P4 out_pad fall} {single P3 out_pad rise} {enable P3 oe_pad_disable fall}}
     list [fields $results $keys transition] [lmap term [fields $results $keys term_ns] {expr {$term == 0.0 ? "zero" : ($term > 0.05 ? "over 50 ps" : $term)}}]
 } -result {{- - 0.62 0.45} {zero zero {over 50 ps} {over 50 ps}}}
 
@@ -159,7 +159,7 @@ test ring-1.4 {the report counts the static lines of each pattern and the receiv
         [regexp -inline -line {^The receiving pads' \d+ rows .*$} $output]
 } -cleanup {
     file delete -force $scratch
-} -result {{{| single | 44 |} single {| together | 44 |} together {| staggered | 44 |} staggered {| enable | 36 |} enable} {{The receiving pads' 36 rows of pad_in, pad_in_h and board_path are read and checked for order and sign, and not compared: this check reads no input map.}}}
+} -result {{{| single | 44 |} single {| together | 44 |} together {| staggered | 44 |} staggered {| enable | 44 |} enable} {{The receiving pads' 36 rows of pad_in, pad_in_h and board_path are read and checked for order and sign, and not compared: this check reads no input map.}}}
 
 puts "ring: bounds"
 
@@ -267,8 +267,8 @@ test ring-4.2 {a garbled ring.tsv} -body {
 } -result {2 {ring check: error: ring/ring.tsv line 6 column delay_ns: 'fast' is not a plain decimal number}}
 
 test ring-4.3 {a missing row} -body {
-    garbled {edit [file join $copy ring.tsv] "[lindex [split [viewFile [file join $clean ring.tsv]] \n] 84]\n" ""}
-} -match glob -result {2 {ring check: error: ring/ring.tsv: 1 of the 84 rows of the ring's patterns and pads is missing: pattern enable, pad P4, arc oe_pad_disable, edge fall}}
+    garbled {edit [file join $copy ring.tsv] "[lindex [split [viewFile [file join $clean ring.tsv]] \n] 76]\n" ""}
+} -match glob -result {2 {ring check: error: ring/ring.tsv: 1 of the 76 rows of the ring's patterns and pads is missing: pattern enable, pad P4, arc oe_pad_disable, edge fall}}
 
 test ring-4.4 {a repeated row and a row of an arc that the pad does not have} -body {
     set line [lindex [split [viewFile [file join $clean ring.tsv]] \n] 1]
@@ -279,10 +279,10 @@ test ring-4.4 {a repeated row and a row of an arc that the pad does not have} -b
 test ring-4.5 {a delay that is not positive, and a disable with a transition} -body {
     set lines [split [viewFile [file join $clean ring.tsv]] \n]
     set out [lindex $lines 1]
-    set disable [lindex $lines 83]
+    set disable [lindex $lines 75]
     list [garbled [list edit [file join $copy ring.tsv] $out [join [lreplace [split $out \t] 4 4 0] \t]]] \
         [garbled [list edit [file join $copy ring.tsv] $disable [join [lreplace [split $disable \t] 5 5 0.1] \t]]]
-} -result {{2 {ring check: error: ring/ring.tsv line 2: delay_ns 0.0 is not positive}} {2 {ring check: error: ring/ring.tsv line 84: a disable has a transition of exactly 0, not 0.1}}}
+} -result {{2 {ring check: error: ring/ring.tsv line 2: delay_ns 0.0 is not positive}} {2 {ring check: error: ring/ring.tsv line 76: a disable has a transition of exactly 0, not 0.1}}}
 
 test ring-4.6 {a missing supply file and a garbled one} -body {
     list [garbled {file delete [file join $copy together.supplies]}] \
@@ -438,7 +438,7 @@ test ring-7.3 {the check's coefficients fail with the reason when the ring's del
     set results [lmap r [results] {dict set r ring_ns 5.0}]
     set c [::gopad::check::ring::coefficients $results]
     list [dict get $c map] [dict get $c static]
-} -result {{ok 0 text {the ring's delays do not vary (48 values, all 5.0), so they have no coefficient}} {ok 0 text {the ring's delays do not vary (48 values, all 5.0), so they have no coefficient}}}
+} -result {{ok 0 text {the ring's delays do not vary (40 values, all 5.0), so they have no coefficient}} {ok 0 text {the ring's delays do not vary (40 values, all 5.0), so they have no coefficient}}}
 
 test ring-7.4 {the static predictions correlate less than the map's on the clean case} -body {
     set c [::gopad::check::ring::coefficients [results]]

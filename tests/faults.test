@@ -140,6 +140,41 @@ test faults-5.4 {with droop_sign.patch the ring check fails on delay values, and
     list $status [regexp -inline -line {^\d+ of \d+ delays miss\.$} $output] \
         [regexp -inline -line {^- MISS: P4, pattern single, out_pad rise: .*$} $output] \
         [regexp -nocase {outside|error:} $output] [lindex [split [string trim $output] \n] end]
-} -result {1 {{48 of 48 delays miss.}} {{- MISS: P4, pattern single, out_pad rise: map 6.56893 ns, ring 8.71152 ns, error -2142.60 ps (-24.59%), 4.92 of the allowed 435.58 ps.}} 0 {Result: FAIL}}
+} -result {1 {{40 of 40 delays miss.}} {{- MISS: P4, pattern single, out_pad rise: map 6.56893 ns, ring 8.71152 ns, error -2142.60 ps (-24.59%), 4.92 of the allowed 435.58 ps.}} 0 {Result: FAIL}}
+
+# The make target's tool on the committed ring case: {exit-status last-line}
+proc ring_fault {patch {ring {}}} {
+    set cases [file join $::root tests cases ring]
+    if {$ring eq ""} {
+        set ring [file join $cases clean]
+    }
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $::root tools ring_fault.tcl] --patch $patch \
+            --ring $ring --map [file join $cases gpiov2.map] \
+            --liberty [file join $::root liberty sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.lib] \
+            --grid small --corners [file join $cases corners.tcl] 2>@1} output details]} {
+        set status [lindex [dict get $details -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    set lines [split [string trim $output] \n]
+    return [list $status [lindex $lines end-1] [lindex $lines end]]
+}
+
+test faults-5.5 {make check-ring-fault's tool passes when the patched check fails on delay values} -body {
+    ring_fault [file join $root tests faults droop_sign.patch]
+} -result {0 {ring fault: caught, 40 of 40 delays miss.} {Result: pass}}
+
+test faults-5.6 {the tool fails when the patch leaves the check passing, and when the ring folder is missing} -body {
+    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gopad_ring_fault_test_[pid]]
+    file mkdir $scratch
+    # A patch that changes a comment only
+    set f [open [file join $scratch comment.patch] w]
+    puts $f "--- a/lib/map.tcl\n+++ b/lib/map.tcl\n@@ -1,2 +1,2 @@\n-# Supply-to-delay map\n+# Supply-to-delay map, copy\n namespace eval ::gopad::map \{"
+    close $f
+    set a [ring_fault [file join $scratch comment.patch]]
+    set b [ring_fault [file join $root tests faults droop_sign.patch] [file join $scratch nokit]]
+    file delete -force $scratch
+    list $a [lindex $b 0] [lindex $b end-1]
+} -match glob -result {{1 {ring fault: error: the ring check passed with the patch applied, so the fault was not caught} {Result: FAIL}} 1 {ring fault: error: --ring */nokit is no folder; build the ring step first}}
 
 cleanupTests

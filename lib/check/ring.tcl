@@ -7,7 +7,7 @@ namespace eval ::gopad::check::ring {
     # Rows of each role: the enable pattern switches OE_N, the others OUT
     variable arcs_of {
         edges  {drive {out_pad} receive {pad_in pad_in_h board_path}}
-        enable {drive {out_pad oe_pad_enable oe_pad_disable} receive {}}
+        enable {drive {oe_pad_enable oe_pad_disable} receive {}}
     }
 
     # Output arcs, each compared and reported as a class of its own

@@ -259,7 +259,7 @@ foreach pattern $patterns {
         # Rows of this pad in this pattern
         set switching {}
         if {$role eq "drive"} {
-            set arcs [expr {$pattern eq "enable" ? {out_pad oe_pad_enable oe_pad_disable} : {out_pad}}]
+            set arcs [expr {$pattern eq "enable" ? {oe_pad_enable oe_pad_disable} : {out_pad}}]
         } else {
             set arcs [expr {$pattern eq "enable" ? {} : {pad_in pad_in_h board_path}}]
         }
