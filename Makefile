@@ -10,13 +10,15 @@ CORNERS := tt_025C_1v80_3v30 tt_150C_1v80_3v30
 KIT_CORNERS := tt_025C_1v80_3v30
 POINT_CORNER := tt_025C_1v80_3v30
 MAP_CORNERS := tt_150C_1v80_3v30
+# Corners that make signoff runs, one configuration a corner, side by side
+SIGNOFF_CORNERS := tt_025C_1v80_3v30 tt_150C_1v80_3v30
 # The first build makes the Liberty and every capacitance deck, because signoff's fault copies
 # run the capacitance check and rebuild OUT's capacitance on what is built when signoff starts;
-# the second, beside signoff, every other deck. signoff runs its simulations one after another,
-# so the second build leaves it one core
+# the second, beside signoff, every other deck. Each signoff run simulates one thing after
+# another, so the second build leaves one core to each
 LIBERTY_STEPS := netlist,delay,capacitance,liberty
 OTHER_STEPS := direct,timestep,merge,map,unseen
-MAP_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
+MAP_JOBS := $(shell n=$$(nproc); s=$(words $(SIGNOFF_CORNERS)); echo $$(( n > s ? n - s : 1 )))
 LIBERTY = $(wildcard build/liberty/*.lib)
 RESULTS := build/results/gpiov2
 
@@ -125,9 +127,22 @@ bench-gap:
 check-disable:
 	$(TCLSH) lib/check/arcs.tcl --arcs "{OE_N rise PAD}" --results $(RESULTS) --liberty build/liberty/full --out build/report/disable.md
 
+# One run a corner, side by side, each with its own log; a run fails when its last line is
+# neither SIGNOFF PASS nor SIGNOFF OPEN
 signoff:
-	signoff run signoff/gopad.toml 2>&1 | tee build/report/signoff.log; \
-	  tail -n 1 build/report/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+	@test -n "$(strip $(SIGNOFF_CORNERS))" || { echo "SIGNOFF_CORNERS names no corner"; exit 1; }
+	@mkdir -p build/report; pids=""; \
+	for c in $(SIGNOFF_CORNERS); do \
+	  signoff run signoff/gopad.toml -D corner=$$c > build/report/signoff_$$c.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; set -- $(SIGNOFF_CORNERS); \
+	for pid in $$pids; do \
+	  wait $$pid; code=$$?; verdict=$$(tail -n 1 build/report/signoff_$$1.log); \
+	  echo "$$1: $$verdict (exit $$code, build/report/signoff_$$1.log)"; \
+	  echo "$$verdict" | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
+	  shift; \
+	done; \
+	exit $$status
 
 check-pending:
 	$(TCLSH) lib/check/pending.tcl signoff/pending --left-out "$(wildcard build/report/left_out_*.tsv)"

@@ -4,19 +4,32 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Patches that signoff/gopad.toml lists in its [[fault]] entries
-proc fault_patches {} {
-    set f [open [file join $::root signoff gopad.toml]]
-    set text [read $f]
-    close $f
-    return [lmap {all name} [regexp -all -inline -line {^patch = "([^"]+)"} $text] {set name}]
+source [file join $root lib check pending.tcl]
+
+# Patches of the [[fault]] entries that each CI run of signoff/gopad.toml reads: corner -> patches
+proc fault_runs {} {
+    set runs [dict create]
+    foreach run [::gopad::check::pending::runs $::root] {
+        lassign $run configuration vars files
+        if {$configuration ne "signoff/gopad.toml"} continue
+        set patches {}
+        foreach file $files {
+            set f [open [file join $::root $file]]
+            set text [read $f]
+            close $f
+            lappend patches {*}[lmap {all name} [regexp -all -inline -line {^patch = "([^"]+)"} $text] {set name}]
+        }
+        dict set runs [dict get $vars corner] $patches
+    }
+    return $runs
 }
 
 puts "faults: each listed patch says what it is and applies to the sources as they stand"
 
-test faults-1.1 {the configuration lists every fault patch} -body {
-    lsort [fault_patches]
-} -result {tests/faults/index_2_first_interval.patch tests/faults/out_gate_length.patch tests/faults/pf_as_ff.patch}
+test faults-1.1 {the configuration lists every fault patch, all in the 25 C run and none in the 150 C run} -body {
+    set runs [fault_runs]
+    list [dict keys $runs] [lsort [dict get $runs tt_025C_1v80_3v30]] [dict get $runs tt_150C_1v80_3v30]
+} -result {{tt_025C_1v80_3v30 tt_150C_1v80_3v30} {tests/faults/index_2_first_interval.patch tests/faults/out_gate_length.patch tests/faults/pf_as_ff.patch} {}}
 
 # Every patch in tests/faults, listed or not
 proc all_patches {} {

@@ -202,13 +202,116 @@ proc ::gopad::check::pending::toml {file} {
     return $tables
 }
 
-# Values of one key in every table of a name, over the signoff configurations that exist
+# Words of a plain variable that the Makefile sets
+#   Only a literal value is read: a value that names another variable fails rather than be guessed.
+proc ::gopad::check::pending::make_variable {root name} {
+    set file [file join $root Makefile]
+    if {![file exists $file]} {
+        error "$file is missing, so its $name cannot be read"
+    }
+    regsub -all {\\\n} [::gopad::read::text $file Makefile] " " text
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp "^$name\\s*(?::=|::=|=)\\s*(\[^#\]*?)\\s*(#.*)?\$" $line -> value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$file sets $name [llength $found] times, not once"
+    }
+    set value [lindex $found 0]
+    if {[string first \$ $value] >= 0} {
+        error "$file sets $name from another variable ($value), which is not read here"
+    }
+    set words [regexp -all -inline {\S+} $value]
+    if {![llength $words]} {
+        error "$file sets $name to nothing"
+    }
+    return $words
+}
+
+# Files that one run of a signoff configuration reads: the file and its includes, recursively
+#   vars: the values of the run's variables. An include that names a variable that vars does not
+#   set, or a file that does not exist, fails, because its parts would then seem not built.
+proc ::gopad::check::pending::config_files {root path vars {seen {}}} {
+    set file [file join $root $path]
+    if {![file exists $file]} {
+        error "signoff configuration $file does not exist"
+    }
+    lappend seen $path
+    set files [list $path]
+    foreach entry [toml $file] {
+        lassign $entry table keys
+        if {$table ne "" || ![dict exists $keys include]} continue
+        foreach pattern [dict get $keys include] {
+            set name $pattern
+            foreach {all variable} [regexp -all -inline {\$([A-Za-z_][A-Za-z0-9_]*)} $pattern] {
+                if {![dict exists $vars $variable]} {
+                    error "$file includes $pattern, and no value of $variable is given"
+                }
+                set name [string map [list $all [dict get $vars $variable]] $name]
+            }
+            set found [lsort [glob -nocomplain -directory $root $name]]
+            if {![llength $found]} {
+                error "$file includes $name, which does not exist"
+            }
+            foreach include $found {
+                set include [string range $include [string length $root]+1 end]
+                if {$include in $seen} {
+                    error "$file includes $include, which includes it again"
+                }
+                foreach next [config_files $root $include $vars $seen] {
+                    if {$next ni $files} {
+                        lappend files $next
+                    }
+                }
+            }
+        }
+    }
+    return $files
+}
+
+# Runs of the signoff configurations that exist: a list of {CONFIGURATION VARS FILES}
+#   gopad.toml runs once for each corner of the Makefile's SIGNOFF_CORNERS, with corner set to
+#   it (make signoff gives -D corner=CORNER), so its includes are expanded for every CI corner;
+#   gopad-release.toml runs once. Variables that a run does not set take their [vars] value.
+proc ::gopad::check::pending::runs {root} {
+    set runs {}
+    foreach {name settings} {gopad.toml {corner SIGNOFF_CORNERS} gopad-release.toml {}} {
+        set path [file join signoff $name]
+        if {![file exists [file join $root $path]]} continue
+        set defaults [dict create]
+        foreach entry [toml [file join $root $path]] {
+            lassign $entry table keys
+            if {$table eq "vars"} {
+                set defaults [dict merge $defaults $keys]
+            }
+        }
+        set bindings [list {}]
+        dict for {variable list} $settings {
+            set bindings [lmap value [make_variable $root $list] {dict create $variable $value}]
+        }
+        foreach binding $bindings {
+            set vars [dict merge $defaults $binding]
+            lappend runs [list $path $vars [config_files $root $path $vars]]
+        }
+    }
+    return $runs
+}
+
+# Values of one key in every table of a name, over the files that the runs of the configurations read
 proc ::gopad::check::pending::configured {root table key} {
+    set files {}
+    foreach run [runs $root] {
+        foreach file [lindex $run 2] {
+            if {$file ni $files} {
+                lappend files $file
+            }
+        }
+    }
     set values {}
-    foreach name {gopad.toml gopad-release.toml} {
-        set file [file join $root signoff $name]
-        if {![file exists $file]} continue
-        foreach entry [toml $file] {
+    foreach file $files {
+        foreach entry [toml [file join $root $file]] {
             lassign $entry found keys
             if {$found eq $table && [dict exists $keys $key]} {
                 lappend values {*}[dict get $keys $key]
