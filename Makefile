@@ -117,7 +117,8 @@ check-map-bench:
 	done
 
 check-arcs:
-	$(TCLSH) lib/check/arcs.tcl --report build/signoff/gopad/report.json --results $(RESULTS) --liberty build/liberty --out build/report/arcs.md
+	$(TCLSH) lib/check/arcs.tcl --reports "$(foreach c,$(SIGNOFF_CORNERS),$(c) build/signoff/gopad-$(c)/report.json)" \
+	  --results $(RESULTS) --liberty build/liberty --out build/report/arcs.md
 
 # The delay bench against the edge bench at the direct runs' grid point, for the CI report
 bench-gap:

@@ -141,6 +141,15 @@ proc both_corners {} {
     return $folder
 }
 
+# Liberty folder holding the given files
+proc made_folder {args} {
+    incr ::made
+    set folder [file join $::scratch folder_$::made]
+    file mkdir $folder
+    file copy {*}$args $folder
+    return $folder
+}
+
 # Run the command line; returns the exit status and the report's last lines
 proc run_main {args} {
     set out [file join $::scratch out_[incr ::made].md]
@@ -162,7 +171,7 @@ puts "check_arcs: reading signoff's notes and items"
 
 test check_arcs-1.1 {a note names a timing type not simulated} -body {
     ::gopad::check::arcs::noted [file join $cases report_disable.json]
-} -result {arcs {} types three_state_disable pins {} more 0 judged {} failed {}}
+} -result {arcs {} types three_state_disable pins {} more 0 judged {} failed {} elsewhere {}}
 
 test check_arcs-1.1b {a note names arcs by their edges} -body {
     dict get [::gopad::check::arcs::noted [file join $cases report_edges.json]] arcs
@@ -170,7 +179,7 @@ test check_arcs-1.1b {a note names arcs by their edges} -body {
 
 test check_arcs-1.1c {a note names pin capacitances and hides more} -body {
     ::gopad::check::arcs::noted [file join $cases report_caps.json]
-} -result {arcs {} types {} pins {ANALOG_EN {DM[2]}} more 1 judged {} failed {}}
+} -result {arcs {} types {} pins {ANALOG_EN {DM[2]}} more 1 judged {} failed {} elsewhere {}}
 
 test check_arcs-1.1d {an arcs check that ended in an error fails} -body {
     ::gopad::check::arcs::noted [file join $cases report_error.json]
@@ -178,7 +187,7 @@ test check_arcs-1.1d {an arcs check that ended in an error fails} -body {
 
 test check_arcs-1.2 {no such note names nothing} -body {
     ::gopad::check::arcs::noted [file join $cases report_none.json]
-} -result {arcs {} types {} pins {} more 0 judged {} failed {}}
+} -result {arcs {} types {} pins {} more 0 judged {} failed {} elsewhere {}}
 
 test check_arcs-1.3 {a note that hides arcs behind "more" fails} -body {
     ::gopad::check::arcs::noted [file join $cases report_more.json]
@@ -224,6 +233,22 @@ test check_arcs-1.11 {a delay item without its edge fails} -body {
 test check_arcs-1.12 {an item whose edge is neither rise nor fall fails} -body {
     ::gopad::check::arcs::noted [file join $cases report_bad_edge.json]
 } -returnCodes error -match glob -result {*names the edge 'up', not rise or fall}
+
+test check_arcs-1.13 {with the run's corner, items of another corner judge nothing and are set aside} -body {
+    set noted [::gopad::check::arcs::noted [file join $cases report_judged.json] $c25]
+    list [lsort -unique [lmap j [dict get $noted judged] {lindex $j 0}]] [llength [dict get $noted judged]] \
+        [lsort -unique [lmap e [dict get $noted elsewhere] {lindex $e 1}]] [llength [dict get $noted elsewhere]]
+} -result {tt_025C_1v80_3v30 4 tt_150C_1v80_3v30 4}
+
+test check_arcs-1.14 {the same report read for the other corner sets aside the first corner's items} -body {
+    set noted [::gopad::check::arcs::noted [file join $cases report_judged.json] $c150]
+    list [lsort -unique [lmap j [dict get $noted judged] {lindex $j 0}]] \
+        [lsort -unique [lmap e [dict get $noted elsewhere] {lindex $e 1}]]
+} -result {tt_150C_1v80_3v30 tt_025C_1v80_3v30}
+
+test check_arcs-1.15 {a missing report of a corner's run names the corner} -body {
+    ::gopad::check::arcs::noted [file join $cases none.json] $c150
+} -returnCodes error -match glob -result {signoff report *none.json of corner tt_150C_1v80_3v30 does not exist; run signoff first}
 
 puts "check_arcs: what signoff's items judge, corner by corner"
 
@@ -408,64 +433,115 @@ test check_arcs-5.14 {a table whose last line was cut short fails} -body {
 
 puts "check_arcs: command line"
 
-test check_arcs-6.1 {both --report and --arcs is an error} -body {
-    ::gopad::check::command ::gopad::check::arcs::main [list --report [file join $cases report_none.json] \
+# Reports of both corners' runs as --reports gives them
+proc reports {report25 report150} {
+    list --reports [list $::c25 [file join $::cases $report25] $::c150 [file join $::cases $report150]]
+}
+
+test check_arcs-6.1 {both --reports and --arcs is an error} -body {
+    ::gopad::check::command ::gopad::check::arcs::main [list {*}[reports report_none.json report_none.json] \
         --arcs {{OE_N rise PAD}} --results $scratch --liberty $scratch --out [file join $scratch o.md]]
-} -result 2 -errorOutput {*give either --report*} -match glob
+} -result 2 -errorOutput {*give either --reports*} -match glob
+
+test check_arcs-6.1b {--reports with an odd count, a corner given twice or an unbalanced list is an error} -body {
+    lmap value [list "$c25" "$c25 a.json $c25 b.json" "$c25 \"a.json"] {
+        catch {::gopad::check::arcs::report_files $value} message
+        set message
+    }
+} -result {{--reports wants CORNER REPORT pairs, not 'tt_025C_1v80_3v30'} {--reports gives corner tt_025C_1v80_3v30 twice} {--reports wants CORNER REPORT pairs, not 'tt_025C_1v80_3v30 "a.json'}}
+
+test check_arcs-6.1c {--report, the option of one report, is refused} -body {
+    run_main --report [file join $cases report_none.json] --results $scratch --liberty [both_corners]
+} -result {2 {}} -errorOutput {*unknown option '--report'*} -match glob
 
 test check_arcs-6.2 {an --arcs entry that is not a triple is an error} -body {
     ::gopad::check::command ::gopad::check::arcs::main [list --arcs {{OE_N PAD}} \
         --results $scratch --liberty $scratch --out [file join $scratch o.md]]
 } -result 2 -errorOutput {*wants {related edge pin} triples*} -match glob
 
-test check_arcs-6.3 {a report whose items judge nothing needs a direct table} -body {
-    run_main --report [file join $cases report_none.json] --results [file join $scratch nothing] --liberty [both_corners]
+test check_arcs-6.3 {reports whose items judge nothing need a direct table} -body {
+    run_main {*}[reports report_none.json report_none.json] --results [file join $scratch nothing] --liberty [both_corners]
 } -result {2 {}} -errorOutput {*direct.tsv does not exist*} -match glob
 
 test check_arcs-6.4 {a folder with no Liberty fails} -body {
     file mkdir [file join $scratch empty]
-    run_main --report [file join $cases report_none.json] --results $scratch --liberty [file join $scratch empty]
+    run_main {*}[reports report_none.json report_none.json] --results $scratch --liberty [file join $scratch empty]
 } -result {2 {}} -errorOutput {*no Liberty in*} -match glob
 
 test check_arcs-6.5 {failed and skipped items leave OUT fall to the direct runs at both corners, which pass} -body {
-    lassign [run_main --report [file join $cases report_corner.json] --results [results $exact $exact150] \
+    lassign [run_main {*}[reports report_corner.json report_disable.json] --results [results $exact $exact150] \
         --liberty [both_corners]] status text
     list $status [regexp -all -line {^\| tt_\d+C_1v80_3v30 \| OUT to PAD combinational \| cell_fall \|} $text] \
         [regexp {has status skipped} $text] [regexp {\n0 of 48 value\(s\) miss the bound of 5% or 2 ps\.\n\nResult: pass\n$} $text]
 } -result {0 4 1 1} -output * -match glob
 
-test check_arcs-6.6 {the 25 C items do not judge OUT fall at 150 C: a 150 C table without it fails} -body {
-    lassign [run_main --report [file join $cases report_corner.json] \
+test check_arcs-6.6 {150 C items in the 25 C run's report judge nothing: a 150 C table without OUT fall fails} -body {
+    lassign [run_main {*}[reports report_judged.json report_disable.json] \
         --results [results $exact [without $exact150 combinational fall *]] --liberty [both_corners]] status text
-    list $status [regexp {Not covered: tt_150C_1v80_3v30: OUT to PAD combinational fall: no direct row at the grid point} $text] \
-        [regexp {Result: FAIL\n$} $text]
-} -result {1 1 1} -output * -match glob
+    list $status [regexp {At tt_025C_1v80_3v30, signoff's arcs check in \S+ holds 4 item\(s\) of tt_150C_1v80_3v30, which judge nothing} $text] \
+        [regexp {Not covered: tt_150C_1v80_3v30: OUT to PAD combinational fall: no direct row at the grid point} $text] \
+        [regexp {Not covered: tt_025C_1v80_3v30} $text] [regexp {Result: FAIL\n$} $text]
+} -result {1 1 1 0 1} -output * -match glob
 
-test check_arcs-6.7 {passed items at both corners judge OUT fall, so the direct runs need not cover it} -body {
-    lassign [run_main --report [file join $cases report_judged.json] \
+test check_arcs-6.6b {25 C items in the 150 C run's report judge nothing: a 25 C table without OUT fall fails} -body {
+    lassign [run_main {*}[reports report_disable.json report_judged.json] \
+        --results [results [without $exact combinational fall *] $exact150] --liberty [both_corners]] status text
+    list $status [regexp {At tt_150C_1v80_3v30, signoff's arcs check in \S+ holds 4 item\(s\) of tt_025C_1v80_3v30, which judge nothing} $text] \
+        [regexp {Not covered: tt_025C_1v80_3v30: OUT to PAD combinational fall: no direct row at the grid point} $text] \
+        [regexp {Not covered: tt_150C_1v80_3v30} $text] [regexp {Result: FAIL\n$} $text]
+} -result {1 1 1 0 1} -output * -match glob
+
+test check_arcs-6.7 {passed items in each corner's own report judge OUT fall, so the direct runs need not cover it} -body {
+    lassign [run_main {*}[reports report_judged_025C.json report_judged_150C.json] \
         --results [results [without $exact combinational fall *] [without $exact150 combinational fall *]] \
         --liberty [both_corners]] status text
-    list $status [regexp {OUT to PAD combinational \| cell_fall} $text] [regexp {Result: pass\n$} $text]
-} -result {0 0 1} -output * -match glob
+    list $status [regexp {OUT to PAD combinational \| cell_fall} $text] [regexp {which judge nothing} $text] [regexp {Result: pass\n$} $text]
+} -result {0 0 0 1} -output * -match glob
+
+test check_arcs-6.7b {the same reports given to the wrong corners judge nothing, so OUT fall fails at both} -body {
+    lassign [run_main {*}[reports report_judged_150C.json report_judged_025C.json] \
+        --results [results [without $exact combinational fall *] [without $exact150 combinational fall *]] \
+        --liberty [both_corners]] status text
+    list $status [regexp -all {Not covered: tt_\d+C_1v80_3v30: OUT to PAD combinational fall: no direct row at the grid point} $text] \
+        [regexp -all {which judge nothing} $text]
+} -result {1 2 2} -output * -match glob
 
 test check_arcs-6.8 {a direct value past the bound at one corner fails the check and is the worst value} -body {
     set rows [with $exact150 combinational rise between delay_ns 4.0]
-    lassign [run_main --report [file join $cases report_judged.json] --results [results $exact $rows] \
+    lassign [run_main {*}[reports report_judged_025C.json report_judged_150C.json] --results [results $exact $rows] \
         --liberty [both_corners]] status text
     list $status [regexp {\| MISS \|} $text] [regexp {Worst value: tt_150C_1v80_3v30, OUT to PAD combinational cell_rise at the between point} $text] \
         [regexp {1 of 40 value\(s\) miss} $text]
 } -result {1 1 1 1} -output * -match glob
 
-test check_arcs-6.9 {a missing report fails} -body {
-    run_main --report [file join $cases none.json] --results [results $exact $exact150] --liberty [both_corners]
-} -result {2 {}} -errorOutput {*does not exist; run signoff first*} -match glob
+test check_arcs-6.9 {a missing report of one corner fails, naming the corner, whichever corner it is} -body {
+    set out {}
+    foreach pair [list [list none.json report_judged_150C.json] [list report_judged_025C.json none.json]] {
+        lappend out [run_main {*}[reports {*}$pair] --results [results $exact $exact150] --liberty [both_corners]]
+    }
+    set out
+} -result {{2 {}} {2 {}}} -errorOutput {*none.json of corner tt_025C_1v80_3v30 does not exist; run signoff first*none.json of corner tt_150C_1v80_3v30 does not exist; run signoff first*} -match glob
 
-test check_arcs-6.10 {a garbled report fails} -body {
-    run_main --report [file join $cases report_garbled.json] --results [results $exact $exact150] --liberty [both_corners]
-} -result {2 {}} -errorOutput {*cannot be read as JSON*} -match glob
+test check_arcs-6.9b {a corner of the Liberty that --reports does not give fails, naming it} -body {
+    run_main --reports [list $c25 [file join $cases report_judged_025C.json]] --results [results $exact $exact150] --liberty [both_corners]
+} -result {2 {}} -errorOutput {*no signoff report is given for corner tt_150C_1v80_3v30 of *} -match glob
+
+test check_arcs-6.9c {a report of a corner that no Liberty is of fails} -body {
+    run_main {*}[reports report_judged_025C.json report_judged_150C.json] --results [results $exact $exact150] --liberty [made_folder $lib25]
+} -result {2 {}} -errorOutput {*--reports gives a report of corner tt_150C_1v80_3v30, and no Liberty in * is of that corner*} -match glob
+
+test check_arcs-6.9d {two Liberty files of one corner fail} -body {
+    set folder [made_folder $lib25]
+    file copy $lib25 [file join $folder copy.lib]
+    run_main {*}[reports report_judged_025C.json report_judged_150C.json] --results [results $exact $exact150] --liberty $folder
+} -result {2 {}} -errorOutput {*are both of corner tt_025C_1v80_3v30*} -match glob
+
+test check_arcs-6.10 {a garbled report of one corner fails} -body {
+    run_main {*}[reports report_judged_025C.json report_garbled.json] --results [results $exact $exact150] --liberty [both_corners]
+} -result {2 {}} -errorOutput {*report_garbled.json cannot be read as JSON*} -match glob
 
 test check_arcs-6.11 {a grid delay of Inf in one corner's table fails the command} -body {
-    run_main --report [file join $cases report_judged.json] \
+    run_main {*}[reports report_judged_025C.json report_judged_150C.json] \
         --results [results $exact [with $exact150 three_state_disable fall grid delay_ns Inf]] --liberty [both_corners]
 } -result {2 {}} -errorOutput {*tt_150C_1v80_3v30/direct.tsv line * column delay_ns*} -match glob
 

@@ -266,8 +266,9 @@ proc ::probe::targets {} {
             {lib/check/timestep.tcl --against map --delay {delay} --timestep {timestep} --grid ci --pad gpiov2 --report {OUT}} \
         map_bench [list [list direct tsv $r/$hot/map_delay_bench.tsv]] \
             {lib/check/unseen.tcl --against delay_bench --map build/map/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map --direct {direct} --grid ci --report {OUT}} \
-        arcs [list [list report json signoff/gopad/report.json] [list direct tsv $r/$hot/direct.tsv] [list liberty liberty $lh]] \
-            {lib/check/arcs.tcl --report {report} --results build/results/gpiov2 --liberty build/liberty --out {OUT}} \
+        arcs [list [list report_cold json signoff/gopad-$cold/report.json] [list report_hot json signoff/gopad-$hot/report.json] \
+                [list direct tsv $r/$hot/direct.tsv] [list liberty liberty $lh]] \
+            {lib/check/arcs.tcl --reports {tt_025C_1v80_3v30 {report_cold} tt_150C_1v80_3v30 {report_hot}} --results build/results/gpiov2 --liberty build/liberty --out {OUT}} \
         disable [list [list direct tsv $r/$cold/direct.tsv]] \
             {lib/check/arcs.tcl --arcs {{OE_N rise PAD}} --results build/results/gpiov2 --liberty build/liberty/full --out {OUT}} \
         pending [list [list pending pending pending]] \

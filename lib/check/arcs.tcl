@@ -12,10 +12,15 @@ package require json
 # What signoff's arcs check judged and what its notes name as not simulated
 #   Returns a dict: arcs (list of {related edge pin}), types (timing types), pins (capacitance
 #   pins named), more (1 when a note hides some names behind "and N more"), judged (items that
-#   passed, as {corner kind arc edge point}) and failed (items that did not pass, as {name status}).
-proc ::gopad::check::arcs::noted {report_file} {
+#   passed, as {corner kind arc edge point}), failed (items that did not pass, as {name status})
+#   and elsewhere (items of another corner than the run's own, as {name corner}). With no corner
+#   every item counts; with one, an item of another corner is put in elsewhere and judges nothing.
+proc ::gopad::check::arcs::noted {report_file {run_corner {}}} {
     variable kinds
     if {![file exists $report_file]} {
+        if {$run_corner ne ""} {
+            error "signoff report $report_file of corner $run_corner does not exist; run signoff first"
+        }
         error "signoff report $report_file does not exist; run signoff first"
     }
     set f [open $report_file r]
@@ -35,7 +40,7 @@ proc ::gopad::check::arcs::noted {report_file} {
         error "$report_file: signoff's arcs check did not run to its end (status error)"
     }
     set notes [expr {[dict exists $check notes] ? [dict get $check notes] : {}}]
-    set result [dict create arcs {} types {} pins {} more 0 judged {} failed {}]
+    set result [dict create arcs {} types {} pins {} more 0 judged {} failed {} elsewhere {}]
 
     # Tables that signoff's items judge: CELL/CORNER/KIND/RELATED-PIN@WHEN/EDGE, then /between
     set n 0
@@ -64,6 +69,10 @@ proc ::gopad::check::arcs::noted {report_file} {
         }
         if {$point eq ""} {
             set point grid
+        }
+        if {$run_corner ne "" && $corner ne $run_corner} {
+            dict lappend result elsewhere [list $name $corner]
+            continue
         }
         # Only an item that passed judges its table, and only at its own corner
         if {[dict get $item status] eq "pass"} {
@@ -352,12 +361,27 @@ proc ::gopad::check::arcs::worst {results} {
     return [::gopad::check::greatest [lmap r $results {expr {abs([dict get $r error]) / [dict get $r bound]}}]]
 }
 
+# Reports of --reports: corner -> report, from CORNER REPORT pairs
+proc ::gopad::check::arcs::report_files {value} {
+    if {[catch {llength $value} n] || $n == 0 || $n % 2} {
+        error "--reports wants CORNER REPORT pairs, not '$value'"
+    }
+    set reports [dict create]
+    foreach {corner file} $value {
+        if {[dict exists $reports $corner]} {
+            error "--reports gives corner $corner twice"
+        }
+        dict set reports $corner $file
+    }
+    return $reports
+}
+
 # Command line
 proc ::gopad::check::arcs::main {argv} {
-    set opts [::gopad::check::options $argv {report results liberty out arcs limits}]
+    set opts [::gopad::read::options $argv {reports results liberty out arcs limits}]
     ::gopad::check::require $opts {results liberty out}
-    if {[dict exists $opts report] == [dict exists $opts arcs]} {
-        error "give either --report (what signoff notes) or --arcs (a list of {related edge pin})"
+    if {[dict exists $opts reports] == [dict exists $opts arcs]} {
+        error "give either --reports (CORNER REPORT pairs, the report of signoff's run of each corner) or --arcs (a list of {related edge pin})"
     }
     set limits_file [file join $::gopad::check::root signoff gopad.limits.toml]
     if {[dict exists $opts limits]} {
@@ -368,44 +392,22 @@ proc ::gopad::check::arcs::main {argv} {
         dict set limits $key [::gopad::check::limit $limits_file $key]
     }
     set bound "[::gopad::check::num [dict get $limits arc_error_pct]]% or [::gopad::check::num [dict get $limits arc_error_ps]] ps"
-    if {[dict exists $opts report]} {
-        set noted [noted [dict get $opts report]]
-        set source "signoff's arcs check in [dict get $opts report]"
-    } else {
-        set noted [dict create arcs [dict get $opts arcs] types {} pins {} more 0 judged {} failed {}]
-        foreach triple [dict get $noted arcs] {
+    if {[dict exists $opts arcs]} {
+        foreach triple [dict get $opts arcs] {
             if {[llength $triple] != 3 || [lindex $triple 1] ni {rise fall}} {
                 error "--arcs wants {related edge pin} triples, not '$triple'"
             }
         }
-        set source "the --arcs option"
+    } else {
+        set reports [report_files [dict get $opts reports]]
     }
-    # Timing types stand as triples with the edge "*"
-    set triples [dict get $noted arcs]
-    foreach type [dict get $noted types] {
-        lappend triples [list * * $type]
-    }
-    set pins [dict get $noted pins]
+
+    # Libraries by corner
     set files [lsort [glob -nocomplain -directory [dict get $opts liberty] *.lib]]
     if {![llength $files]} {
         error "no Liberty in [dict get $opts liberty]"
     }
-    set lines [list "# What signoff does not simulate" ""]
-    if {![llength $triples] && ![llength $pins]} {
-        lappend lines "$source names nothing that signoff does not simulate." ""
-    }
-    if {[llength $pins]} {
-        lappend lines "$source names the capacitance of [join $pins {, }][expr {[dict get $noted more] ? " and more" : ""}] as not simulated. Every capacitive pin of the Liberty must have direct runs, which the capacitance check (make check-capacitance) judges." ""
-    }
-    if {[llength $triples]} {
-        lappend lines "Arcs and timing types from $source: [join [lmap t $triples {expr {[lindex $t 1] eq "*" ? "every [lindex $t 2] arc" : [format "%s %s to %s" {*}$t]}}] {, }]." ""
-    }
-    foreach item [dict get $noted failed] {
-        lappend lines "signoff's item [lindex $item 0] has status [lindex $item 1], so it judges nothing and direct runs stand in." ""
-    }
-    set misses 0
-    set problems {}
-    set results {}
+    set libraries [dict create]
     foreach file $files {
         set library [::gopad::check::read_liberty $file]
         set parts [split [string map {__ \x01} [dict get $library library]] \x01]
@@ -413,6 +415,66 @@ proc ::gopad::check::arcs::main {argv} {
             error "$file: library [dict get $library library] does not name its corner as CELL__CORNER"
         }
         set corner [lindex $parts end]
+        if {[dict exists $libraries $corner]} {
+            error "$file and [dict get $libraries $corner file] are both of corner $corner"
+        }
+        dict set libraries $corner $library
+    }
+
+    # What signoff's run of each corner notes, or the --arcs list at every corner
+    set noted [dict create]
+    set sources [dict create]
+    if {[dict exists $opts reports]} {
+        dict for {corner file} $reports {
+            if {![dict exists $libraries $corner]} {
+                error "--reports gives a report of corner $corner, and no Liberty in [dict get $opts liberty] is of that corner"
+            }
+        }
+        dict for {corner library} $libraries {
+            if {![dict exists $reports $corner]} {
+                error "no signoff report is given for corner $corner of [dict get $library file] (--reports gives [join [dict keys $reports] {, }])"
+            }
+            dict set noted $corner [noted [dict get $reports $corner] $corner]
+            dict set sources $corner "signoff's arcs check in [dict get $reports $corner]"
+        }
+    } else {
+        dict for {corner library} $libraries {
+            dict set noted $corner [dict create arcs [dict get $opts arcs] types {} pins {} more 0 judged {} failed {} elsewhere {}]
+            dict set sources $corner "the --arcs option"
+        }
+    }
+
+    set lines [list "# What signoff does not simulate" ""]
+    set misses 0
+    set problems {}
+    set results {}
+    dict for {corner library} $libraries {
+        set note [dict get $noted $corner]
+        set source [dict get $sources $corner]
+
+        # Timing types stand as triples with the edge "*"
+        set triples [dict get $note arcs]
+        foreach type [dict get $note types] {
+            lappend triples [list * * $type]
+        }
+        set pins [dict get $note pins]
+        if {![llength $triples] && ![llength $pins]} {
+            lappend lines "At $corner, $source names nothing that signoff does not simulate." ""
+        }
+        if {[llength $pins]} {
+            lappend lines "At $corner, $source names the capacitance of [join $pins {, }][expr {[dict get $note more] ? " and more" : ""}] as not simulated. Every capacitive pin of the Liberty must have direct runs, which the capacitance check (make check-capacitance) judges." ""
+        }
+        if {[llength $triples]} {
+            lappend lines "At $corner, arcs and timing types from $source: [join [lmap t $triples {expr {[lindex $t 1] eq "*" ? "every [lindex $t 2] arc" : [format "%s %s to %s" {*}$t]}}] {, }]." ""
+        }
+        foreach item [dict get $note failed] {
+            lappend lines "signoff's item [lindex $item 0] has status [lindex $item 1], so it judges nothing and direct runs stand in." ""
+        }
+        set others [lsort -unique [lmap item [dict get $note elsewhere] {lindex $item 1}]]
+        if {[llength $others]} {
+            lappend lines "At $corner, $source holds [llength [dict get $note elsewhere]] item(s) of [join $others { and }], which judge nothing: an item counts only in the report of its own corner's run." ""
+        }
+
         if {[llength $pins]} {
             set crows [::gopad::check::read_tsv [file join [dict get $opts results] $corner capacitance.tsv] {pin edge case method}]
             lappend problems {*}[capacitance_gaps $library $crows $pins]
@@ -421,9 +483,9 @@ proc ::gopad::check::arcs::main {argv} {
         set found [targets $library $triples]
         lappend problems {*}[dict get $found problems]
         set wanted [dict get $found targets]
-        # Arcs and edges that no passed item of signoff's judges at this corner, whether or not a note names them
-        if {[dict exists $opts report]} {
-            set rest [unjudged $library $corner [dict get $noted judged]]
+        # Arcs and edges that no passed item of this corner's run judges, whether or not a note names them
+        if {[dict exists $opts reports]} {
+            set rest [unjudged $library $corner [dict get $note judged]]
             if {[dict size $rest]} {
                 lappend lines "At $corner signoff's items do not judge: [join [lmap {k e} $rest {format "%s (%s)" $k [join $e { and }]}] {, }]; direct runs stand in." ""
             }

@@ -16,6 +16,8 @@ Written for `tests/check_arcs.test`. The report files stand in for signoff's `re
 | `report_items.json` | an arcs check with items in the name form of signoff 1.6c (made-up figures) |
 | `report_corner.json` | items for OUT fall at tt_025C_1v80_3v30 only: the grid delay and the slew between passed, the grid slew failed and the delay between was skipped |
 | `report_judged.json` | the four items of OUT fall (delay and slew, grid and between) passed at both CI corners |
+| `report_judged_025C.json` | the four items of `report_judged.json` at tt_025C_1v80_3v30 only, as the 25 C run's report would hold them |
+| `report_judged_150C.json` | the four items of `report_judged.json` at tt_150C_1v80_3v30 only, as the 150 C run's report would hold them |
 | `report_no_status.json` | an item without a status |
 | `report_no_edge.json` | a delay item whose name stops after the arc |
 | `report_bad_edge.json` | a slew item whose edge is neither rise nor fall |
