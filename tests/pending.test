@@ -254,6 +254,85 @@ test pending-5.10 {a macro is built when a pad description is of its cell} -body
     list $before [::gopad::check::pending::built $dir {macro sky130_sram}]
 } -result {0 1}
 
+puts "pending: the configuration split a corner a run"
+
+# Text of a file of a tree
+proc slurp {file} {
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+test pending-7.1 {each CI corner's run reads gopad.toml, the locked limits and its own corner's part} -body {
+    lmap run [::gopad::check::pending::runs $root] {
+        lassign $run configuration vars files
+        list $configuration [dict get $vars corner] $files
+    }
+} -result {{signoff/gopad.toml tt_025C_1v80_3v30 {signoff/gopad.toml signoff/gopad.limits.toml signoff/gopad-tt_025C_1v80_3v30.toml}} {signoff/gopad.toml tt_150C_1v80_3v30 {signoff/gopad.toml signoff/gopad.limits.toml signoff/gopad-tt_150C_1v80_3v30.toml}}}
+
+test pending-7.2 {corners, cells and faults are read from the included parts} -body {
+    list [::gopad::check::pending::configured $root corner name] [::gopad::check::pending::configured $root library cells] \
+        [lsort [::gopad::check::pending::configured $root fault patch]]
+} -result {{tt_025C_1v80_3v30 tt_150C_1v80_3v30} sky130_fd_io__top_gpiov2 {tests/faults/index_2_first_interval.patch tests/faults/out_gate_length.patch tests/faults/pf_as_ff.patch}}
+
+test pending-7.3 {a corner whose part exists but that SIGNOFF_CORNERS leaves out is not built} -body {
+    set dir [tree narrow]
+    set text [slurp [file join $dir Makefile]]
+    write narrow/Makefile [regsub -line {^SIGNOFF_CORNERS := .*$} $text {SIGNOFF_CORNERS := tt_150C_1v80_3v30}]
+    list [::gopad::check::pending::built $dir {corner tt_025C_1v80_3v30}] [::gopad::check::pending::built $dir {corner tt_150C_1v80_3v30}] \
+        [::gopad::check::pending::built $dir {fault pf_as_ff}] [::gopad::check::pending::part_problems $own $dir]
+} -result {0 1 0 {{part plan:corner:tt_025C_1v80_3v30 is not built (corner tt_025C_1v80_3v30) and no row lists it} {part plan:fault:pf_as_ff is not built (fault pf_as_ff) and no row lists it} {part plan:fault:out_gate_length is not built (fault out_gate_length) and no row lists it}}}
+
+test pending-7.4 {a fault in a corner's part is built, whichever part holds it} -body {
+    set dir [tree moved]
+    set before [::gopad::check::pending::built $dir {fault droop_sign}]
+    set part [file join $dir signoff gopad-tt_150C_1v80_3v30.toml]
+    write moved/signoff/gopad-tt_150C_1v80_3v30.toml "[slurp $part]\n\[\[fault\]\]\npatch = \"tests/faults/droop_sign.patch\"\n"
+    list $before [::gopad::check::pending::built $dir {fault droop_sign}]
+} -result {0 1}
+
+test pending-7.5 {an include is followed in turn, and a file that includes itself fails} -body {
+    set dir [tree nested]
+    set part [file join $dir signoff gopad-tt_150C_1v80_3v30.toml]
+    write nested/signoff/gopad-tt_150C_1v80_3v30.toml "include = \"signoff/hot.toml\"\n[slurp $part]"
+    write nested/signoff/hot.toml "\[\[corner\]\]\nname = \"tt_125C_1v80_3v30\"\n"
+    set before [::gopad::check::pending::built $dir {corner tt_125C_1v80_3v30}]
+    write nested/signoff/hot.toml "include = \"signoff/gopad-\$corner.toml\"\n"
+    set loop [catch {::gopad::check::pending::built $dir {corner tt_125C_1v80_3v30}} message]
+    list $before $loop [string match {*hot.toml includes signoff/gopad-tt_150C_1v80_3v30.toml, which includes it again} $message]
+} -result {1 1 1}
+
+test pending-7.6 {an include of a missing part, or of a variable with no value, fails} -body {
+    set dir [tree broken]
+    file delete [file join $dir signoff gopad-tt_150C_1v80_3v30.toml]
+    set missing [catch {::gopad::check::pending::built $dir {corner tt_150C_1v80_3v30}} missing_message]
+    set dir [tree unset]
+    set text [slurp [file join $dir signoff gopad.toml]]
+    write unset/signoff/gopad.toml [string map {{gopad-$corner.toml} {gopad-$temperature.toml}} $text]
+    set unset [catch {::gopad::check::pending::built $dir {corner tt_150C_1v80_3v30}} unset_message]
+    list $missing [string match {*gopad.toml includes signoff/gopad-tt_150C_1v80_3v30.toml, which does not exist} $missing_message] \
+        $unset [string match {*gopad.toml includes signoff/gopad-$temperature.toml, and no value of temperature is given} $unset_message]
+} -result {1 1 1 1}
+
+test pending-7.7 {SIGNOFF_CORNERS missing, set twice, empty or from another variable fails} -body {
+    set dir [tree corners]
+    set text [slurp [file join $dir Makefile]]
+    lmap value [list "" "SIGNOFF_CORNERS := a\nSIGNOFF_CORNERS := b" "SIGNOFF_CORNERS :=" {SIGNOFF_CORNERS := $(CORNERS)}] {
+        write corners/Makefile [regsub -line {^SIGNOFF_CORNERS := .*$} $text $value]
+        catch {::gopad::check::pending::built $dir {corner tt_150C_1v80_3v30}} message
+        regsub {^.*/Makefile } $message ""
+    }
+} -result {{sets SIGNOFF_CORNERS 0 times, not once} {sets SIGNOFF_CORNERS 2 times, not once} {sets SIGNOFF_CORNERS to nothing} {sets SIGNOFF_CORNERS from another variable ($(CORNERS)), which is not read here}}
+
+test pending-7.8 {the [vars] value stands where a run does not set the variable} -body {
+    set dir [tree vars]
+    set text [slurp [file join $dir signoff gopad.toml]]
+    write vars/signoff/gopad.toml [string map {{"signoff/gopad-$corner.toml"]} {"signoff/gopad-$corner.toml", "signoff/$extra.toml"]} {corner = "tt_025C_1v80_3v30"} "corner = \"tt_025C_1v80_3v30\"\nextra = \"cold\""} $text]
+    write vars/signoff/cold.toml "\[\[corner\]\]\nname = \"tt_n40C_1v80_3v30\"\n"
+    ::gopad::check::pending::built $dir {corner tt_n40C_1v80_3v30}
+} -result 1
+
 puts "pending: the command"
 
 # Run the check as a command on a pending list: {status last-line}
