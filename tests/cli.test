@@ -109,7 +109,7 @@ foreach {id arguments command} {
     } -result $command
 }
 
-# The command lines that the Makefile and the fault builds of signoff/gopad.toml give
+# The command lines that the Makefile and the fault builds of signoff/gopad-tt_025C_1v80_3v30.toml give
 foreach {id arguments command} {
     2.11 {build --grid ci --steps capacitance,direct,timestep,merge,map,unseen}
          {::gopad::build::all ci {capacitance direct timestep merge map unseen} {}}

@@ -5,25 +5,39 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set out [lindex $argv 0]
 if {$out eq ""} {
-    puts stderr "usage: tclsh tools/ci_report.tcl reports/ci.md, after make check has left build/report and build/signoff/gopad"
+    puts stderr "usage: tclsh tools/ci_report.tcl reports/ci.md, after make check has left build/report and build/signoff/gopad-CORNER"
     exit 2
 }
 
 source [file join $root tools report_files.tcl]
+source [file join $root lib check pending.tcl]
 
 set commit [exec git rev-parse --short HEAD]
 set run "make check at commit $commit on [exec nproc] cores, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
-set report [json::json2dict [slurp build/signoff/gopad/report.json]]
 set lines [list "# CI report" "" \
     "Written by tools/ci_report.tcl from the run of $run. Every figure below comes from that run." ""]
 
-# Verdict
-set log [split [string trimright [slurp build/report/signoff.log] \n] \n]
-lappend lines "## Sign-off" "" "signoff's last line:" "" "    [lindex $log end]" "" \
-    "| check | status | seconds |" "|---|---|---|"
-dict for {name check} [dict get $report checks] {
-    set seconds [expr {[dict exists $check seconds] ? [dict get $check seconds] : ""}]
-    lappend lines "| $name | [dict get $check status] | $seconds |"
+# One signoff run a corner of the Makefile's SIGNOFF_CORNERS, each with its report and log
+if {[catch {::gopad::check::pending::make_variable $root SIGNOFF_CORNERS} corners]} {
+    report_fail $corners
+}
+set reports [dict create]
+foreach corner $corners {
+    dict set reports $corner [json::json2dict [slurp build/signoff/gopad-$corner/report.json]]
+}
+
+# Verdicts
+lappend lines "## Sign-off" "" "signoff runs once a corner, side by side. The last line of each run:" ""
+foreach corner $corners {
+    set log [split [string trimright [slurp build/report/signoff_$corner.log] \n] \n]
+    lappend lines "    [lindex $log end]"
+}
+lappend lines "" "| corner | check | status | seconds |" "|---|---|---|---|"
+dict for {corner report} $reports {
+    dict for {name check} [dict get $report checks] {
+        set seconds [expr {[dict exists $check seconds] ? [dict get $check seconds] : ""}]
+        lappend lines "| $corner | $name | [dict get $check status] | $seconds |"
+    }
 }
 lappend lines ""
 
@@ -34,13 +48,14 @@ foreach file [lsort [glob -nocomplain build/liberty/*.lib]] {
     }
 }
 
-# Every point that signoff's arcs check judged
-if {[dict exists $report checks arcs items]} {
-    lappend lines "## signoff's arcs check, every judged point" "" \
-        "| item | Liberty (ps) | ngspice (ps) | error |" "|---|---|---|---|"
+# Every point that signoff's arcs check judged, each from its own corner's run
+lappend lines "## signoff's arcs check, every judged point" "" \
+    "| item | Liberty (ps) | ngspice (ps) | error |" "|---|---|---|---|"
+dict for {corner report} $reports {
+    if {![dict exists $report checks arcs items]} continue
     foreach item [dict get $report checks arcs items] {
         if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} continue
-        set where "build/signoff/gopad/report.json, arcs item [dict get $item name]"
+        set where "build/signoff/gopad-$corner/report.json, arcs item [dict get $item name]"
         set table [report_number [dict get $item table_ps] "$where, table_ps"]
         set name [join [lrange [split [dict get $item name] /] 1 end] /]
         # signoff gives one ngspice value for each side state it ran, 0 where it measured none; take the farthest
@@ -59,8 +74,8 @@ if {[dict exists $report checks arcs items]} {
         }
         lappend lines [format "| %s | %.1f | %.1f | %+.2f%% |" $name $table $spice [expr {100.0 * ($table - $spice) / $spice}]]
     }
-    lappend lines ""
 }
+lappend lines ""
 
 # Extracted netlist and the devices replaced in it
 lappend lines "## Netlist" "" "The extracted netlist of each pad as the netlist step wrote it (transistor instances, fingers and capacitors by form; counts of what it removed):" "" \
