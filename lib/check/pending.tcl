@@ -14,6 +14,7 @@ namespace eval ::gopad::check::pending {
     variable signoff_gates {arcs reference}
 
     # Parts of the design, each with the rule that tells from the project tree whether it is built
+    # (a signoff configuration is read with its includes, as each of its runs reads it)
     #   pad NAME CELL     pads/NAME.tcl exists and a signoff configuration names CELL
     #   corner NAME       a signoff configuration has the corner
     #   shipped           a signoff configuration has a corner of a kit process other than tt
