@@ -37,7 +37,7 @@ check:
 	$(TIMED) test $(MAKE) --no-print-directory test
 	$(TIMED) liberty ./gopad build --grid ci --steps $(LIBERTY_STEPS)
 	$(TIMED) read $(MAKE) --no-print-directory read synth
-	@echo "signoff runs beside the second build on its own core; its output follows when both have ended"
+	@echo "signoff runs beside the second build, one run and one core a corner; its verdicts follow when both have ended"
 	@( $(TIMED) signoff $(MAKE) --no-print-directory signoff > build/report/signoff_run.log 2>&1 ) & signoff=$$!; \
 	  $(TIMED) build env GOPAD_JOBS=$(MAP_JOBS) ./gopad build --grid ci --steps $(OTHER_STEPS); build=$$?; \
 	  wait $$signoff; status=$$?; cat build/report/signoff_run.log; \
