@@ -16,11 +16,12 @@ RING_CORNER := tt_150C_1v80_3v30
 SIGNOFF_CORNERS := tt_025C_1v80_3v30 tt_150C_1v80_3v30
 # The first build makes the Liberty and every capacitance deck, because signoff's fault copies
 # run the capacitance check and rebuild OUT's capacitance on what is built when signoff starts;
-# the second, beside signoff, every other deck. Each signoff run simulates one thing after
-# another, so the second build leaves one core to each
+# the second, beside signoff, every other deck, the ring's first. The two signoff runs, one core
+# each, end well before the second build, so the second build takes a worker a core and shares
+# the cores with them while they run
 LIBERTY_STEPS := netlist,delay,capacitance,liberty
 OTHER_STEPS := direct,timestep,merge,map,unseen,ring
-MAP_JOBS := $(shell n=$$(nproc); s=$(words $(SIGNOFF_CORNERS)); echo $$(( n > s ? n - s : 1 )))
+MAP_JOBS := $(shell nproc)
 LIBERTY = $(wildcard build/liberty/*.lib)
 RESULTS := build/results/gpiov2
 

@@ -1,6 +1,10 @@
 # Supply-to-delay map
 namespace eval ::gopad::map {
     variable axes {vddio_droop_pct vccd_droop_pct load_pf}
+    # The map's own edge at nominal supply is the edge of the tables' first index_1 point, measured
+    # again in another deck: 0.118609 against 0.11861 ns for OUT rising in the CI build of
+    # ec61e4b. An own edge within this share of an index end is read at that end.
+    variable own_edge_share 1e-4
 }
 
 # Whether a field is a plain finite number, by the project's one reader
@@ -266,6 +270,12 @@ proc ::gopad::map::slew_term {values table arc edge transition_ns load_pf} {
 
     # Each value inside the table's own index
     set table [::gopad::table::check $table]
+    variable own_edge_share
+    foreach end [list [lindex [dict get $table index_1] 0] [lindex [dict get $table index_1] end]] {
+        if {abs($own - $end) <= $own_edge_share * abs($end)} {
+            set own $end
+        }
+    }
     foreach {axis value what unit} [list index_1 $transition transition ns index_1 $own "the map's own edge" ns \
             index_2 $load "PAD load" pF] {
         set points [dict get $table $axis]

@@ -353,13 +353,23 @@ proc ::gopad::ring::rails {ring corner} {
     return [join $lines \n]
 }
 
-# Thresholds of a pad as control-language variables, set from the operating point
+# A pad's static VCCD from the chain and its sink, for the swing of its drivers' inputs
+#   An operating point of the six pads costs about five minutes of one core, so the swing is
+#   worked out here rather than read from an op before the transient. The pads' own VCCD current
+#   is left out; it moves the node by well under a millivolt.
+proc ::gopad::ring::static_vccd {ring corner name} {
+    set position [dict get $ring pads $name position]
+    return [expr {[dict get $corner vccd] - $position * [dict get $ring vccd segment_ohm] * [dict get $ring vccd sink_ma] / 1000.0}]
+}
+
+# Thresholds of a pad as control-language variables, from the operating point at the start of the
+# transient
 proc ::gopad::ring::threshold_lines {pads th} {
     set lines {}
     foreach {name info} $pads {
         set id [string tolower $name]
         set n [nodes $pads $name]
-        lappend lines "let vio_$id = v([dict get $n vddio])" "let vcd_$id = v([dict get $n vccd])"
+        lappend lines "let vio_$id = v([dict get $n vddio])\[0\]" "let vcd_$id = v([dict get $n vccd])\[0\]"
         foreach {rail short} {vcd p vio q} {
             foreach {key pct} [list m [dict get $th delay_pct] l [dict get $th slew_lower_pct] h [dict get $th slew_upper_pct]] {
                 lappend lines "let k${short}${key}_$id = [expr {$pct / 100.0}] * ${rail}_$id" "set ${short}${key}_$id = \"\$&k${short}${key}_$id\""
@@ -525,7 +535,7 @@ proc ::gopad::ring::deck {pad ring pattern corner th netlists pad_pf} {
         set waves [waves $schedule $name $pattern]
         foreach {pin wave field} {out out PWL_OUT oe oe PWL_OE} {
             lappend drivers "vctl_${pin}_$id ctl_${pin}_$id 0 pwl([::gopad::bench::pwl [dict get $waves $field]])" \
-                "ein_${pin}_$id in_${pin}_$id 0 ctl_${pin}_$id 0 [format %.9g [dict get $corner vccd]]" \
+                "ein_${pin}_$id in_${pin}_$id 0 ctl_${pin}_$id 0 [format %.6g [static_vccd $ring $corner $name]]" \
                 "xdrv_${pin}_$id in_${pin}_$id 0 0 [dict get $n vccd] [dict get $n vccd] [dict get $n $pin] sky130_fd_sc_hd__buf_4"
             if {[dict get $info drive_pf] > 0} {
                 lappend drivers "cslew_${pin}_$id [dict get $n $pin] 0 [format %gp [dict get $info drive_pf]]"
@@ -542,26 +552,20 @@ proc ::gopad::ring::deck {pad ring pattern corner th netlists pad_pf} {
         }
     }
 
-    # Operating point: thresholds and the drivers' swing from each pad's own rails
+    # Transient, then thresholds from each pad's own rails at its operating point
     set saved {}
     foreach node $save {
         if {$node ni $saved} {
             lappend saved $node
         }
     }
-    set control [list "save [join [lmap node $saved {expr {[string match *#branch $node] ? $node : "v($node)"}}]]" op]
+    set control [list "save [join [lmap node $saved {expr {[string match *#branch $node] ? $node : "v($node)"}}]]"]
+    lappend control "tran [::gopad::bench::ns [expr {$::gopad::step_ps / 1000.0}]] [::gopad::bench::ns $stop]"
     lappend control {*}[threshold_lines $pads $th]
-    foreach name [drivers $pads] {
-        set id [string tolower $name]
-        foreach pin {out oe} {
-            lappend control "alter ein_${pin}_$id gain = \$&vcd_$id"
-        }
-    }
     set names {}
     foreach {name info} $pads {
         lappend names vio_[string tolower $name] vcd_[string tolower $name]
     }
-    lappend control "tran [::gopad::bench::ns [expr {$::gopad::step_ps / 1000.0}]] [::gopad::bench::ns $stop]"
 
     # Static averages over the quiet start, then every edge
     lassign $quiet q0 q1

@@ -253,7 +253,7 @@ test build-1.5.6 {an unknown build option is an error} -body {
 
 test build-1.6 {an unknown step is an error before anything runs} -body {
     list [catch {build {delay nonsense}} message] $message $::calls
-} -result {1 {unknown step 'nonsense' (steps: netlist, delay, capacitance, direct, timestep, merge, liberty, map, unseen)} {}}
+} -result {1 {unknown step 'nonsense' (steps: netlist, delay, capacitance, direct, timestep, merge, liberty, map, unseen, ring)} {}}
 
 puts "build: settings refused before anything starts"
 
@@ -294,7 +294,7 @@ test build-7.12 {settings that hold: the plan of a build} -body {
 
 test build-7.13 {every step when none is named, so every option has its step} -body {
     dict get [::gopad::build::plan two {} {pins OUT reuse extraction corners tt_025C_1v80_3v30}] want
-} -result {netlist delay capacitance direct timestep merge liberty map unseen}
+} -result {netlist delay capacitance direct timestep merge liberty map unseen ring}
 
 test build-7.14 {an unknown grid names the grids} -body {
     ::gopad::build::plan nokit {}

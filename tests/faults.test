@@ -29,7 +29,7 @@ puts "faults: each listed patch says what it is and applies to the sources as th
 test faults-1.1 {the configuration lists every fault patch, all in the 25 C run and none in the 150 C run} -body {
     set runs [fault_runs]
     list [dict keys $runs] [lsort [dict get $runs tt_025C_1v80_3v30]] [dict get $runs tt_150C_1v80_3v30]
-} -result {{tt_025C_1v80_3v30 tt_150C_1v80_3v30} {tests/faults/index_2_first_interval.patch tests/faults/out_gate_length.patch tests/faults/pf_as_ff.patch} {}}
+} -result {{tt_025C_1v80_3v30 tt_150C_1v80_3v30} {tests/faults/droop_sign.patch tests/faults/index_2_first_interval.patch tests/faults/out_gate_length.patch tests/faults/pf_as_ff.patch} {}}
 
 # Every patch in tests/faults, listed or not
 proc all_patches {} {

@@ -336,6 +336,15 @@ test map-7.2 {the map's own edge at -10% VCCD droop below the table's first poin
     ::gopad::map::slew_term $values [dict replace $slew_table index_1 {0.25 0.3 0.7}] out_pad rise 0.5 12
 } -returnCodes error -result {slew term of pin OUT, arc out_pad, edge rise: the map's own edge 0.2 ns is outside the Liberty table's index_1 (0.25 to 0.7 ns)}
 
+test map-7.2b {the map's own edge within 1e-4 of the first index point reads that point; 2e-4 below it fails} -body {
+    set values [::gopad::map::lookup $edges 0 -10 12]
+    set inside [dict replace $slew_table index_1 [list [expr {0.2 * (1 + 0.9e-4)}] 0.3 0.7]]
+    set outside [dict replace $slew_table index_1 [list [expr {0.2 * (1 + 2e-4)}] 0.3 0.7]]
+    # At the first point the table reads 6.0 at 12 pF, and halfway from 6.3 to 6.6 at 0.5 ns
+    list [near [::gopad::map::slew_term $values $inside out_pad rise 0.5 12] [expr {6.45 - 6.0}]] \
+        [catch {::gopad::map::slew_term $values $outside out_pad rise 0.5 12} message] [string match "*the map's own edge 0.2 ns is outside*" $message]
+} -result {1 1 1}
+
 test map-7.3 {a transition of - gives exactly zero and looks nothing up} -body {
     # Neither the map's values nor the table are there to be read
     set term [::gopad::map::slew_term {} {} oe_pad_disable fall - 12]

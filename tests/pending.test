@@ -28,7 +28,7 @@ proc write {name text} {
 proc tree {name} {
     set dir [file join $::scratch $name]
     file delete -force $dir
-    foreach part {Makefile signoff pads liberty lib/build.tcl corners.tcl} {
+    foreach part {Makefile signoff pads liberty lib/build.tcl corners.tcl lib/ring.tcl decks/ring.sp lib/check/ring.tcl} {
         file mkdir [file dirname [file join $dir $part]]
         file copy [file join $::root $part] [file join $dir $part]
     }
@@ -172,12 +172,12 @@ test pending-5.2 {the built parts of the project as it stands} -body {
         if {![::gopad::check::pending::built $root $rule]} continue
         set key
     }
-} -result {plan:pad:sky130_fd_io__top_gpiov2 plan:corner:tt_025C_1v80_3v30 plan:corner:tt_150C_1v80_3v30 plan:fault:pf_as_ff plan:fault:out_gate_length}
+} -result {plan:pad:sky130_fd_io__top_gpiov2 plan:corner:tt_025C_1v80_3v30 plan:corner:tt_150C_1v80_3v30 plan:ring plan:fault:pf_as_ff plan:fault:out_gate_length plan:fault:droop_sign}
 
-test pending-5.3 {a list of 5 of its 23 rows fails on every part left without one} -body {
+test pending-5.3 {a list of 5 of its 21 rows fails on every part left without one} -body {
     set problems [::gopad::check::pending::part_problems [lrange $own 0 4] $root]
     list [llength $problems] [lindex $problems 0] [lindex $problems end]
-} -result {16 {part plan:pad:sky130_fd_io__top_xres4v2 is not built (pad xres4v2 sky130_fd_io__top_xres4v2) and no row lists it} {part plan:sram is not built (macro sky130_sram) and no row lists it}}
+} -result {14 {part plan:pad:sky130_fd_io__top_xres4v2 is not built (pad xres4v2 sky130_fd_io__top_xres4v2) and no row lists it} {part plan:sram is not built (macro sky130_sram) and no row lists it}}
 
 test pending-5.4 {a plan row for a part that is built fails} -body {
     set rows [linsert $own end [list 23 plan:corner:tt_025C_1v80_3v30 "not built yet: kit corner"]]
@@ -209,9 +209,9 @@ test pending-5.7 {a pad is built when its description exists and a configuration
 
 test pending-5.8 {a corner, a shipped corner and a fault are built by the release configuration or the CI one} -body {
     set dir [tree release]
-    set rules {{corner tt_125C_1v80_3v30} {shipped} {fault droop_sign}}
+    set rules {{corner tt_125C_1v80_3v30} {shipped} {fault lost_edge}}
     set before [lmap rule $rules {::gopad::check::pending::built $dir $rule}]
-    write release/signoff/gopad-release.toml "\[\[corner\]\]\nname = \"tt_125C_1v80_3v30\"\n\n\[\[corner\]\]\nname = \"ss_100C_1v60_3v00\"\n\n\[\[fault\]\]\npatch = \"tests/faults/droop_sign.patch\"\n"
+    write release/signoff/gopad-release.toml "\[\[corner\]\]\nname = \"tt_125C_1v80_3v30\"\n\n\[\[corner\]\]\nname = \"ss_100C_1v60_3v00\"\n\n\[\[fault\]\]\npatch = \"tests/faults/lost_edge.patch\"\n"
     list $before [lmap rule $rules {::gopad::check::pending::built $dir $rule}] \
         [::gopad::check::pending::built $dir {files signoff/gopad-release.toml}]
 } -result {{0 0 0} {1 1 1} 1}
@@ -274,7 +274,7 @@ test pending-7.1 {each CI corner's run reads gopad.toml, the locked limits and i
 test pending-7.2 {corners, cells and faults are read from the included parts} -body {
     list [::gopad::check::pending::configured $root corner name] [::gopad::check::pending::configured $root library cells] \
         [lsort [::gopad::check::pending::configured $root fault patch]]
-} -result {{tt_025C_1v80_3v30 tt_150C_1v80_3v30} sky130_fd_io__top_gpiov2 {tests/faults/index_2_first_interval.patch tests/faults/out_gate_length.patch tests/faults/pf_as_ff.patch}}
+} -result {{tt_025C_1v80_3v30 tt_150C_1v80_3v30} sky130_fd_io__top_gpiov2 {tests/faults/droop_sign.patch tests/faults/index_2_first_interval.patch tests/faults/out_gate_length.patch tests/faults/pf_as_ff.patch}}
 
 test pending-7.3 {a corner whose part exists but that SIGNOFF_CORNERS leaves out is not built} -body {
     set dir [tree narrow]
@@ -282,14 +282,14 @@ test pending-7.3 {a corner whose part exists but that SIGNOFF_CORNERS leaves out
     write narrow/Makefile [regsub -line {^SIGNOFF_CORNERS := .*$} $text {SIGNOFF_CORNERS := tt_150C_1v80_3v30}]
     list [::gopad::check::pending::built $dir {corner tt_025C_1v80_3v30}] [::gopad::check::pending::built $dir {corner tt_150C_1v80_3v30}] \
         [::gopad::check::pending::built $dir {fault pf_as_ff}] [::gopad::check::pending::part_problems $own $dir]
-} -result {0 1 0 {{part plan:corner:tt_025C_1v80_3v30 is not built (corner tt_025C_1v80_3v30) and no row lists it} {part plan:fault:pf_as_ff is not built (fault pf_as_ff) and no row lists it} {part plan:fault:out_gate_length is not built (fault out_gate_length) and no row lists it}}}
+} -result {0 1 0 {{part plan:corner:tt_025C_1v80_3v30 is not built (corner tt_025C_1v80_3v30) and no row lists it} {part plan:fault:pf_as_ff is not built (fault pf_as_ff) and no row lists it} {part plan:fault:out_gate_length is not built (fault out_gate_length) and no row lists it} {part plan:fault:droop_sign is not built (fault droop_sign) and no row lists it}}}
 
 test pending-7.4 {a fault in a corner's part is built, whichever part holds it} -body {
     set dir [tree moved]
-    set before [::gopad::check::pending::built $dir {fault droop_sign}]
+    set before [::gopad::check::pending::built $dir {fault lost_edge}]
     set part [file join $dir signoff gopad-tt_150C_1v80_3v30.toml]
-    write moved/signoff/gopad-tt_150C_1v80_3v30.toml "[slurp $part]\n\[\[fault\]\]\npatch = \"tests/faults/droop_sign.patch\"\n"
-    list $before [::gopad::check::pending::built $dir {fault droop_sign}]
+    write moved/signoff/gopad-tt_150C_1v80_3v30.toml "[slurp $part]\n\[\[fault\]\]\npatch = \"tests/faults/lost_edge.patch\"\n"
+    list $before [::gopad::check::pending::built $dir {fault lost_edge}]
 } -result {0 1}
 
 test pending-7.5 {an include is followed in turn, and a file that includes itself fails} -body {

@@ -282,6 +282,30 @@ test ring-7.2 {a slowed pin takes the mean of its edges in the pattern, or the f
         [catch {::gopad::ring::pin_transition $ring $rows single P3 OUT fall} message] $message
 } -result {0.42 0.8 0.7 1 {ring pad P3: no pattern switches OUT fall, so its transition is not known}}
 
+test ring-7.2b {a supply file: every arc and edge of every pad, static where it does not switch, PAD's load and transition from the models} -body {
+    set map [::gopad::map::read [file join $root map sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map]]
+    set rows {
+        {single P2 out_pad rise 6 2.5 0.12 3.10 1.70 1 7 run1}
+        {single P3 out_pad rise 6 2.5 0.80 3.12 1.72 1 7 run1}
+        {single P3 out_pad fall 6 2.5 0.45 3.13 1.73 8 14 run1}
+        {enable P3 oe_pad_enable rise 6 2.5 0.40 3.1 1.7 1 7 run2}
+        {enable P3 oe_pad_disable rise 3 0 0.70 3.1 1.7 1 4 run2}
+    }
+    set static [dict create]
+    foreach {name info} $pads {
+        dict set static $name {3.2 1.75}
+    }
+    lassign [::gopad::ring::supplies $ring single $rows $static $loads $map $corner cell] voltages pins
+    set switching [lmap v $voltages {expr {[dict get $v static] ? [continue] : [lmap key {instance arc edge vddio_v vccd_v} {dict get $v $key}]}}]
+    set p3 [lmap p $pins {expr {[dict get $p instance] eq "P3" && [dict get $p pin] ne "PAD" ? [dict get $p transition_ns] : [continue]}}]
+    set r1 [lmap p $pins {expr {[dict get $p instance] eq "R1" && [dict get $p pin] eq "PAD" ? [list [dict get $p edge] [dict get $p load_pf]] : [continue]}}]
+    # R1's PAD rise: the map's P2 out_pad rise transition at P2's own averages and the net's load
+    set expected [dict get [::gopad::map::lookup_supply $map 3.3 1.8 3.10 1.70 10.0] out_pad_rise_transition_ns]
+    set r1rise [lindex [lmap p $pins {expr {[dict get $p instance] eq "R1" && [dict get $p pin] eq "PAD" && [dict get $p edge] eq "rise" ? [dict get $p transition_ns] : [continue]}}] 0]
+    list [llength $voltages] $switching $p3 $r1 [expr {abs($r1rise - $expected) < 1e-5}] \
+        [lsort -unique [lmap p $pins {expr {[dict get $p instance] eq "P1" && [dict get $p pin] ne "PAD" ? [dict get $p transition_ns] : [continue]}}]]
+} -result {60 {{P2 out_pad rise 3.10 1.70} {P3 out_pad rise 3.12 1.72} {P3 out_pad fall 3.13 1.73}} {0.8 0.45 0.7 0.4} {{rise 10} {fall 10}} 1 -}
+
 test ring-7.3 {the netlist holds every pad on its board net} -body {
     set text [::gopad::ring::verilog $ring sky130_fd_io__top_gpiov2]
     list [regexp -all -line {^  sky130_fd_io__top_gpiov2 } $text] [regexp -line {^  sky130_fd_io__top_gpiov2 R1 .*\.PAD\(pad_p2\)} $text] \
