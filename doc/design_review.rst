@@ -216,6 +216,60 @@ built yet says so, and its row in ``signoff/pending`` keeps it open.
        point within 0.5%.
      - ``make check-merge`` in every CI run, and ``tests/netlist.test`` for
        the merge.
+   * - R18
+     - The slew term read past the Liberty's index on a normal ring: P3
+       driven through the delay bench's largest capacitor, with its buf_4
+       on a drooped VCCD node, has an OUT edge past the last index_1 point,
+       and at a VCCD overvoltage buf_4's own edge lies below the first.
+     - high
+     - The map holds buf_4's own OUT and OE_N transition of every edge at
+       every point (``ARC_EDGE_pin_transition_ns``), and
+       ``::gopad::map::slew_term`` takes the term against that edge at the
+       same droop, exactly zero for a pin given as ``-``. P3 is driven
+       through 0.3 pF, near the middle of index_1. The ring step stops,
+       naming the pad and pin, on an input transition outside index_1.
+       Not built: the first index_1 point driven by
+       sky130_fd_sc_hd__buf_8 (``plan:bench:first_point_buf_8`` in
+       ``signoff/pending``), so a pad given a transition at a VCCD
+       overvoltage still fails its lookup.
+     - ``tests/map.test`` (map-7.1 at -10% VCCD droop, 7.2, 7.2b, 7.4,
+       8.1 for a swapped disable pair); ``tests/ring.test`` (ring-6.1,
+       6.2); ``make check-ring`` on P3 in every CI run.
+   * - R19
+     - A supply file with one transition a line could not describe a
+       gpiov2, and the ring's files left arcs without a voltage line.
+     - high
+     - ``lib/supplies.tcl`` reads voltage lines (per instance with ``*``,
+       or per arc and edge) apart from pin lines, and the ring writes a
+       voltage line for every arc and edge of every pad, the static
+       averages of the same transient where an arc does not switch, marked
+       ``# static``. Pin lines carry an edge column (B32).
+     - ``tests/supplies.test`` (a ``*``-only file, a file with one arc
+       missing); ``tests/ring.test`` (ring-7.2b); ``make check-ring``,
+       which reads every supply file of the CI ring.
+   * - R20
+     - Nothing compared the written SDF value by value, and OE_N never
+       switched in the ring.
+     - high
+     - The ring has an enable pattern whose enables and disables are
+       measured as the map measures them, and ``make check-ring`` compares
+       them with the map. Not built: the SDF writer and its read-back
+       check (``plan:sdf``).
+     - ``make check-ring`` on the enable pattern of every CI run.
+   * - R21
+     - The ring and the input map would have pushed CI past 45 minutes,
+       because the droop_sign fault needed them before signoff started.
+     - high
+     - The droop_sign fault runs the unseen check on a map sample and its
+       unseen rows committed in ``map/``, so its fault copy needs nothing
+       from the second build. The ring is one deck a pattern, each started
+       ahead of every other deck of the second build (a ``first`` mark in
+       ``lib/pool.tcl``) and saving only the nodes its measures read.
+       signoff runs one configuration a CI corner, side by side. The input
+       map is not built yet (``plan:map``).
+     - The wall time and core-seconds that ``make check`` prints;
+       ``tests/pool.test`` (pool-2.9b); ``tests/faults.test`` (faults-5.1
+       to 5.6).
    * - R22
      - The strict number test of the map took ``010``, which Tcl 8.6
        arithmetic reads as octal 8, so a load of ``010`` read as 8 pF; ``08``
@@ -762,3 +816,81 @@ from the runs of the repair that followed. Each names the run that showed it.
        ``corners.tcl``) and that is missing now fails the check instead of
        counting its parts as not built.
      - ``tests/pending.test`` (5.1, 5.3, 5.9b) and ``make check-pending``.
+   * - B32
+     - A supply file's pin line gave one transition a pin. OE_N's enables
+       read its falling edge and its disables its rising edge, and a pin
+       slowed by a capacitor rises and falls at different rates (P3's OUT
+       at 0.870 and 0.469 ns in the together pattern of the first ring
+       run, a side run of 4ef3ae2), so no one value served every arc.
+     - medium
+     - A pin line carries the pin's own edge (``rise``, ``fall`` or
+       ``*``) before its transition. An arc reads the edge that drives
+       it: OUT's for OUT to PAD, OE_N's fall for an enable and its rise
+       for a disable, PAD's for PAD to IN.
+     - ``tests/supplies.test``; ``tests/ring.test`` (ring-7.1, 7.2,
+       7.2b).
+   * - B33
+     - An operating point of the six-pad ring costs minutes of one core.
+       A deck with an ``op`` before a 0.5 ns transient (two operating
+       points) took 587 core-seconds in a probe of the decks of 0bd8579, and
+       the together pattern with that ``op`` 645 core-seconds.
+     - medium
+     - The decks run no ``op`` of their own. Thresholds come from each
+       pad's rails at the transient's first point, which is its operating
+       point, and the swing of each buf_4 input is the static VCCD of its
+       node from the chain and its sink, which the pads' own current moves
+       by well under a millivolt.
+     - ``tests/ring.test`` (ring-4.1 to 4.3) and the cost of each deck in
+       ``build/ring/costs.tsv`` of every CI run.
+   * - B34
+     - A six-pad deck holds about 3.8 GB of memory whether it saves every
+       node or only the 36 vectors that its measures read (3.7 to 3.9 GB
+       in the side run of 4ef3ae2), because the memory is the circuit, not
+       the waveforms. Four ring decks at once hold about 15 GB.
+     - medium
+     - Open. The decks save only what they read, as planned. A CI machine
+       with less than about 20 GB would have to run fewer ring decks at
+       once.
+     - The memory of the ring's decks is not measured by CI.
+   * - B35
+     - The enable pattern with the delay bench's whole sequence, OUT edges
+       included, needed 939 ns of transient for four interleaved pads,
+       because each pad's two OUT edges before its high disable need a
+       free window of twice their spacing.
+     - medium
+     - The enable pattern leaves out the OUT edges before the high
+       disable, which the single, together and staggered patterns cover.
+       The disable still comes the bench's 175 ns after the enable, and
+       the low enable 8.5 ns after the high disable, as in the map. The
+       transient is 455.5 ns.
+     - ``tests/ring.test`` (ring-3.4, 3.5).
+   * - B36
+     - The unseen check refused every map built after the map file gained
+       buf_4's own edge (``ARC_EDGE_pin_transition_ns``), because no
+       unseen row checked those columns.
+     - high
+     - The unseen check leaves those columns out and names them in its
+       report. Open: the unseen runs measure buf_4's edge but
+       ``build::unseen_collect`` does not keep it, so the map's own edges
+       are not compared at the unseen points.
+     - ``tests/check_unseen.test`` (unseen-9.1).
+   * - B37
+     - The slew term failed at zero VCCD droop: the map's own OUT edge at
+       nominal supply (0.118609 ns) lay below the Liberty's first index_1
+       point (0.11861 ns), the same buf_4 edge measured in another deck
+       (CI build of ec61e4b). The static prediction of P3 then stopped
+       the ring check.
+     - medium
+     - A map edge within 1e-4 of an index end is read at that end. A pad
+       given a transition at a VCCD overvoltage still fails its lookup
+       until the first index point is driven by buf_8 (R18).
+     - ``tests/map.test`` (map-7.2b).
+   * - B38
+     - A comment inside a grid of ``corners.tcl`` is read as words of the
+       grid's dict, so a comment of an odd number of words makes the grid
+       unreadable. The map's block has a comment whose words are read as
+       keys today.
+     - low
+     - The ring's readers drop comment lines of the ring block. Open for
+       the map block.
+     - ``tests/check_ring.test``.

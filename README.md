@@ -11,9 +11,9 @@ On a fresh machine, run these from the project's root, as root or with the Debia
 | command | what it does | what it writes |
 |---|---|---|
 | `./gopad run` | builds the default sample: netlists, delay and capacitance benches, the edge bench's direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30 and tt_150C_1v80_3v30, and the map of gpiov2 at tt_150C_1v80_3v30 with its unseen points | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/`, `build/map/` |
-| `make check` | runs the tests, the build, OpenSTA and Yosys on the written Liberty, the project's accuracy checks, `signoff run signoff/gopad.toml` and the pending-list check, and prints the core-seconds of every step, then its wall time against the budget of 45 minutes, its core-minutes, the number of cores and the average number of busy cores | `build/report/`, `build/signoff/gopad/` |
+| `make check` | runs the tests, the build, OpenSTA and Yosys on the written Liberty, the project's accuracy checks, `signoff run signoff/gopad.toml -D corner=CORNER` once for each CI corner and the pending-list check, and prints the core-seconds of every step, then its wall time against the budget of 45 minutes, its core-minutes, the number of cores and the average number of busy cores | `build/report/`, `build/ring/`, `build/signoff/gopad-CORNER/` |
 
-`make check` builds in two parts, because signoff reads only the Liberty and runs its simulations one after another. The first part builds the netlist, the delay decks and every capacitance deck (switching, held, buffer-off, direct and PAD's small-signal deck), and writes the Liberty at both corners. signoff's fault copies run the capacitance check and rebuild OUT's capacitance on what is built when signoff starts, so every capacitance result must exist by then. signoff then runs beside the second part, which runs the edge bench's direct runs, the time-step runs, the merge check's run, the map and its unseen points, and leaves signoff one core. `--decks liberty` still builds only the capacitance decks whose values the Liberty holds.
+`make check` builds in two parts, because signoff reads only the Liberty and runs its simulations one after another. The first part builds the netlist, the delay decks and every capacitance deck (switching, held, buffer-off, direct and PAD's small-signal deck), and writes the Liberty at both corners. signoff's fault copies run the capacitance check and rebuild OUT's capacitance on what is built when signoff starts, so every capacitance result must exist by then. signoff then runs, one configuration a corner, both side by side, beside the second part. The second part runs the pad ring's decks first, then the edge bench's direct runs, the time-step runs, the merge check's run, the map and its unseen points, with one worker a core, because both signoff runs end well before it. `--decks liberty` still builds only the capacitance decks whose values the Liberty holds.
 
 Both commands find the kit in `$PDK_ROOT/$PDK`. When `PDK_ROOT` is unset they use /opt/pdk, and `PDK` defaults to sky130A, as `.ci/run` does. `./gopad` puts both values into its own environment before it starts anything, so Magic, netgen and ngspice find the kit's set-up files with nothing in the environment but `PATH` and `HOME`. Without that, the kit's `sky130A.magicrc` looks for its technology file under `$HOME/.ciel/` and the netlist step stops.
 
@@ -38,7 +38,7 @@ Every number that GOPAD reads, from a result table, a map, a measure file, a Lib
 
 ### signoff
 
-`signoff run signoff/gopad.toml` re-simulates the written Liberty against ngspice and judges it by the limits in `signoff/gopad.limits.toml`, which is a locked copy of the specification's limits. Only its last line `SIGNOFF PASS` means the models are signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
+`signoff run signoff/gopad.toml -D corner=CORNER` re-simulates the written Liberty of one corner against ngspice and judges it by the limits in `signoff/gopad.limits.toml`, which is a locked copy of the specification's limits. `signoff/gopad.toml` includes the limits and the part of its corner, `signoff/gopad-CORNER.toml`, and names its run `gopad-CORNER`, so each run writes `build/signoff/gopad-CORNER/`. The 25 C part holds the deliberate test bugs (`[[fault]]`) and the committed Liberty samples (`[[rebuilt]]`), so each runs once. `make signoff` starts one run for each corner of `SIGNOFF_CORNERS`, side by side, prints each run's last line and fails when one is neither PASS nor OPEN. Only a last line `SIGNOFF PASS` means the models are signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
 
 ## Netlist
 
@@ -89,6 +89,49 @@ PAD to IN and PAD to IN_H are not in the map yet, because their arcs are not bui
 
 `tclsh tools/map_report.tcl reports/map.md` writes the map report and its plot from what `make check` leaves in `build/`.
 
+## Pad ring
+
+The ring is the map's own test. Six gpiov2 instances sit at tt_150C_1v80_3v30 along a VDDIO rail and a VCCD rail, each rail a chain of 0.1 ohm segments from its supply with a DC sink at the far end (385 mA on VDDIO, 180 mA on VCCD), so every pad sits at its own static voltage. VDDIO_Q follows the local VDDIO node and VCCHIB the local VCCD node, while VDDA and VSWITCH stay at 3.3 V. Each pad's VDDIO and VSSIO pins are fed through zero-volt sources that read its own rail current. The driving pads P1 to P4 each have their own buf_4 on OUT and on OE_N, powered from the local VCCD node, and their own board load. The receiving pads R1 and R2 sit on the board nets of P2 and P4 with OE_N = 1 and the input buffer on; each IN drives one buf_4 from the pad's VCCHIB node and each IN_H drives 5 fF. P3's OUT and OE_N carry a 0.3 pF capacitor, which puts its input transitions near the middle of the Liberty's index_1, so that the slew term is taken inside the tables. `corners.tcl` describes the ring under the `ci` grid.
+
+| pad | position | role | board load | static VDDIO droop | static VCCD droop |
+|---|---|---|---|---|---|
+| P1 | 1 | drives | 7 pF | 1.17% | 1% |
+| R1 | 2 | receives on P2's net | | 2.33% | 2% |
+| P2 | 3 | drives | 8 pF | 3.5% | 3% |
+| P3 | 4 | drives through 0.3 pF on OUT and OE_N | 16 pF | 4.67% | 4% |
+| R2 | 5 | receives on P4's net | | 5.83% | 5% |
+| P4 | 6 | drives | 22 pF | 7% | 6% |
+
+The static droops are those of the operating point of the ring's decks, which the chains set: each segment carries its rail's whole sink current, and the pads' own static currents move a node by less than a millivolt. A pad on a shared net sees the other pad's PAD as part of its load, so P2's and P4's external load is their board load plus R1's or R2's PAD capacitance from the Liberty (2.038 pF at 150 C in the Liberty of the CI build), and each receiving pad's load is its net's board load plus the driving pad's.
+
+`./gopad build --steps ring` simulates the whole ring in one deck a pattern, and the four decks run side by side, each started ahead of every other deck of its pool:
+
+| pattern | edges |
+|---|---|
+| single | each driving pad's OUT rising and then falling, one pad at a time |
+| together | all four OUT rising at once, then all four falling |
+| staggered | the four OUT 1.5 ns apart (about half of PAD's transition near 12 pF), both edges |
+| enable | each driving pad's OE_N edges as the delay bench makes them: the enable to PAD high from the 1 kohm pull-down, the disable from high under that pull 175 ns later, OUT low and the precharge while disabled, the enable to low 8.5 ns after the disable, and the disable from low under the pull-up 175 ns later |
+
+In the enable pattern each pad follows the delay bench's spacings and pulls at its own load, so its enables and disables are measured as the map measures them. The pads are interleaved: each later pad starts at the first time at which every one of its edges lies at least the longer of the two pads' OUT spacings from every edge of the pads before it. Before every edge the deck reads PAD and stops unless it lies within 1% of the pad's VDDIO of its rail, and before every disable it demands that PAD moved less than 0.5% over the last 0.5 ns, that the driver's rail current carries at least half the pull's, and that this current drifted by less than 1.5% over the last half of the pull's lead.
+
+For each pad, pattern and edge the deck measures the arc's delay, the 20-80% transition at its input pin, and the averages of VDDIO and VCCD at the pad's own rail pins over the window from the input crossing to the output crossing. Thresholds are taken against each pad's own rails at the operating point at the start of the transient. For the receiving pads it measures PAD to IN, PAD to IN_H and the board path from the driving pad's OUT crossing to the receiving pad's IN crossing. Each deck saves only the nodes that its measures read. The single pattern also writes the rail waveforms of P4 (`rails.txt` in its run folder), against which the ring check recomputes one window average.
+
+The step writes `build/ring/ring.tsv` (one row a pattern, pad, arc and edge), one supply file a pattern (`build/ring/PATTERN.supplies`), `build/ring/ring.v` (the six pads on their board nets) and `build/ring/costs.tsv`. It stops, naming the pad and pin, when a driving pad's measured input transition lies outside the Liberty's index_1. A supply file holds a voltage line for every arc and edge of every pad. An arc that switches in the pattern takes its window averages, and one that does not takes the pad's static averages over the first 4 ns of the same transient and is marked `# static`. Pin lines give each OUT and OE_N edge's transition (`-` for buf_4's own edge, P3's measured value otherwise) and each PAD edge's transition and external load. A PAD transition is the output map's transition of the pad that drives the net, at that pad's own averages and load, so every delay that the check predicts comes from the models and the averages alone.
+
+The supply file's pin lines carry an edge column that the plan's format did not have (design review B32):
+
+| line | columns |
+|---|---|
+| voltage | `v`, instance, cell, arc (`out_pad`, `oe_pad`, `pad_in`, `pad_in_h` or `*`), edge (`rise`, `fall`, `enable_rise`, `enable_fall`, `disable_rise`, `disable_fall` or `*`), VDDIO in V, VCCD in V |
+| pin | `p`, instance, pin (`OUT`, `OE_N` or `PAD`), the pin's own edge (`rise`, `fall` or `*`), 20-80% transition in ns or `-`, external PAD load in pF (PAD lines only) |
+
+`lib/supplies.tcl` reads and writes the format and refuses a missing column, a non-number, an unknown cell, pin, arc or edge, a repeated line, an arc or edge that no line covers and a PAD line without a load.
+
+`make check-ring` (`lib/check/ring.tcl`) predicts each driving pad's OUT to PAD rise and fall and OE_N enable and disable delay in every pattern from the map at the pad's own averages and its external load, plus the slew term: the Liberty table of the same corner at the pin's transition and load, less the table at the map's own buf_4 edge at the same droop and load. The term is exactly zero for a pin given as `-`. The map holds that edge at every point (`ARC_EDGE_pin_transition_ns`). The map's edge at nominal supply is the edge of the tables' first index_1 point measured again in another deck, so a map edge within 1e-4 of an index end is read at that end. The check fails when any prediction misses the ring's delay by more than 5% or 2 ps, whichever is larger, when a PAD load of the supply files is not the board load plus the Liberty's PAD capacitance of the other pads on the net, and when the window average that it recomputes from `rails.txt` differs from the deck's by more than 1% of the droop. It reports Pearson's coefficient (Equation 1 of the paper) of the map's predictions and of the static predictions at nominal supply against the ring, and a histogram of the error per arc class as a table and a gnuplot plot (`build/report/ring.md` and `ring_errors.png`). A set of delays that does not vary has no coefficient and fails the check. The receiving pads' rows are read and not compared, because their input map is not built yet.
+
+`make check-ring-fault` copies `lib/`, applies `tests/faults/droop_sign.patch`, which reverses the sign of both droops where the map is read, and runs the copy's ring check on the ring's own results. It passes only when that check fails on delay values with no lookup leaving the grid.
+
 ## Results and checks
 
 | check | bound | code |
@@ -106,10 +149,12 @@ PAD to IN and PAD to IN_H are not in the map yet, because their arcs are not bui
 | OpenSTA's OUT to PAD delay and transition at a characterised point, read with the port load less PAD's own capacitance | 0.5% | `lib/check/sta_load.tcl` |
 | every map delay and transition at 4 points that no grid value holds, against their own transients (`make check-unseen`) | 5% or 2 ps | `lib/check/unseen.tcl` |
 | one map point with the map's step against a 10 ps step (`make check-map-timestep`) | 1% | `lib/check/timestep.tcl --against map` |
+| every driving pad's output delay in every pattern of the pad ring, from the map at the pad's own averages, load and slew term, against the ring (`make check-ring`) | 5% or 2 ps | `lib/check/ring.tcl` |
+| the same check with the droop sign reversed in a copy of `lib/` (`make check-ring-fault`) | must fail on delay values | `tools/ring_fault.tcl` |
 | the map file at its nominal point against the delay bench's deck of drive 0 at the same load (`make check-map-bench`); both decks are the same circuit, so this checks the map file's writing and lookup, not the bench | 0.5% | `lib/check/unseen.tcl --against delay_bench` |
 | `signoff/pending`: no row waives an accuracy gate, a `tool:` row's stand-in is a make target that `make check` runs, and every part of the design that is not built has its row | none may miss | `lib/check/pending.tcl` (`make check-pending`) |
 
-signoff's arcs check judges only the arcs that its input sequences show. With the short `vectors` sequence of `signoff/gopad.toml` its items cover the falling OUT to PAD edge; `lib/check/arcs.tcl` compares every other edge of the written Liberty with the edge bench. An item counts only at its own corner, and only when its delay and slew passed at both points; any other edge, the falling OUT edge of a corner that signoff did not pass included, is compared with the edge bench instead.
+signoff's arcs check judges only the arcs that its input sequences show. With the short `vectors` sequence of `signoff/gopad.toml` its items cover the falling OUT to PAD edge; `lib/check/arcs.tcl` compares every other edge of the written Liberty with the edge bench. An item counts only from its own corner's run, and only when its delay and slew passed at both points; any other edge, the falling OUT edge of a corner that signoff did not pass included, is compared with the edge bench instead.
 
 Each check knows the rows it must see from the grid (`--grid ci`) and the pad description (`--pad gpiov2`): every core pin and PAD for capacitance, every arc, edge and corner for the arcs, time-step, merge and three-state checks, and every point and unseen point of the map. A missing, repeated or unknown row fails the check and is named.
 
@@ -121,4 +166,4 @@ The load index of every PAD table is the external load that the bench placed on 
 
 `liberty/` holds the Liberty files of a CI build, one per corner, each with a first comment line that names its generator and run. signoff's `rebuilt` check compares them with the files just built, within 1% or 0.5 ps, so a change that moves a Liberty figure must come with new samples. Copy them from `build/liberty/` after a `make check` of the change and write the comment line again. The fault `out_gate_length` (`tests/faults/out_gate_length.patch`) doubles the gate length of the pfet of the first inverter that OUT drives, reruns the netlist step on the extraction already built, OUT's capacitance deck and the Liberty step with one job, and must fail `rebuilt`. In the fresh-clone CI run of e818a04, signoff's `faults` check caught it by `rebuilt` with OUT's rise capacitance at 0.0469381 pF against the sample's 0.0436651 pF (+7.5%) and its fall capacitance at 0.0436548 against 0.0412178 pF (+5.9%). The fault `index_2_first_interval` makes every table lookup take index_2's first interval and must fail the interpolation cases of `tests/table.test`.
 
-`reports/ci.md` holds the figures of a CI run; `tclsh tools/ci_report.tcl reports/ci.md` writes it from what `make check` leaves in `build/report` and `build/signoff/gopad`. `doc/design_review.rst` follows every finding of the design review.
+`reports/ci.md` holds the figures of a CI run; `tclsh tools/ci_report.tcl reports/ci.md` writes it from what `make check` leaves in `build/report` and `build/signoff/gopad-CORNER`. `doc/design_review.rst` follows every finding of the design review.
