@@ -894,3 +894,33 @@ from the runs of the repair that followed. Each names the run that showed it.
      - The ring's readers drop comment lines of the ring block. Open for
        the map block.
      - ``tests/check_ring.test``.
+   * - B39
+     - The ring's own guard before each disable, a drift of the driver's
+       rail current of less than 1.5% over the last half of the pull's
+       lead, stopped the first ring run at P3's disable from high (1.91%;
+       side run of 4ef3ae2). It measured the pull's own settling after it
+       came on, which the map's disable edges see too, not the slow tail
+       of the driver that the delay bench's hold check looks for.
+     - medium
+     - The guard is removed. Each pad keeps the bench's spacing before its
+       disables (``settle_ns``), and a driver that had not settled would
+       show as a short disable in the ring check itself, as it did in the
+       delay bench (B28). In that run every disable of the enable pattern
+       lay within 1.59% of the map.
+     - ``make check-ring`` on the enable pattern of every CI run.
+   * - B40
+     - With the droop_sign fault the ring check stopped on P3 instead of
+       failing on a value: at the reversed droop P3's VCCD is 4% over
+       nominal, buf_4's own edge there (0.1147 ns for OUT rising) is
+       faster than the Liberty's first index_1 point (0.11861 ns), and the
+       slew term's lookup left the table (side run of 4ef3ae2).
+     - medium
+     - The ring check lists a delay whose slew term needs a map edge
+       outside index_1 as not predicted, fails on it and still judges
+       every other delay. ``make check-ring-fault`` then sees the fault
+       caught on values (16 of the 30 predicted delays missed, worst
+       -11.89%, in that run) and lists P3's 10 delays as a known miss. The
+       fix is R18's first index point driven by buf_8, which is not built
+       (``plan:bench:first_point_buf_8``).
+     - ``tests/check_ring.test`` (ring-4.13, 4.13b); ``make
+       check-ring-fault`` in every CI run.

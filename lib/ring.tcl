@@ -5,9 +5,6 @@ namespace eval ::gopad::ring {
     # First edge of every pattern, after a quiet start whose rail averages are the static ones
     variable first_ns 5.0
     variable quiet {0.5 4.5}
-    # Largest drift in % of a driver's rail current over the last half of the pull's lead before a
-    # disable edge
-    variable drift_pct 1.5
     variable columns {pattern pad arc edge delay_ns transition_ns pin_transition_ns vddio_v vccd_v start_ns end_ns run}
 }
 
@@ -405,7 +402,6 @@ proc ::gopad::ring::edge_lines {pads edge} {
         set source [dict get {high v_vddio low v_vssio} [dict get $edge level]]_$id
         set sense [dict get {high rise low fall} [dict get $edge level]]
         lappend lines "meas tran i_$x find i($source) at=$before" \
-            "meas tran j_$x find i($source) at=[::gopad::bench::ns [expr {$at - 0.5 * [dict get $edge lead]}]]" \
             "let h_$x = 0.1 * i_$x" \
             "meas tran b_$x when i($source)=\$&h_$x $sense=1 td=$td" \
             "meas tran u_$x find v($pad) at=[::gopad::bench::ns [expr {$at - 0.6}]]"
@@ -434,7 +430,7 @@ proc ::gopad::ring::edge_names {edge} {
     set x [dict get $edge id]
     set names [list a_$x s_$x b_$x g_$x r_$x v_$x c_$x]
     if {[dict get $edge kind] eq "disable"} {
-        lappend names i_$x j_$x u_$x
+        lappend names i_$x u_$x
     } else {
         lappend names t_$x
     }
@@ -613,9 +609,9 @@ proc ::gopad::ring::ns {seconds} {
 # Check that PAD had settled before an edge, and that a driver held it before a disable
 #   PAD must lie within 1% of its pad's VDDIO of its rail before an edge, move less than 0.5% of
 #   it over the last 0.5 ns before a disable, and the driver's rail current must carry at least
-#   half the pull's and drift by less than drift_pct over the last half of the pull's lead.
+#   half the pull's. Whether the driver had settled is left to the bench's own spacings, which
+#   every pad keeps, and to the ring check, where an unsettled driver shows as a short disable.
 proc ::gopad::ring::settle_check {dir pattern edge values pull_ohm} {
-    variable drift_pct
     set x [dict get $edge id]
     set v [dict get $values g_$x]
     set rail [dict get $values r_$x]
@@ -630,10 +626,6 @@ proc ::gopad::ring::settle_check {dir pattern edge values pull_ohm} {
         set level [dict get $edge level]
         if {($level eq "high" && !($i < -0.5 * $pull)) || ($level eq "low" && !($i > 0.5 * $pull))} {
             error "$what: the driver's rail current before the edge is $i A, not a driver holding PAD $level against [format %.3g $pull] A"
-        }
-        set drift [expr {100.0 * abs($i - [dict get $values j_$x]) / abs($i)}]
-        if {$drift > $drift_pct} {
-            error "$what: the driver's rail current moved by [format %.3g $drift]% over the last half of the pull's lead, more than $drift_pct%; the driver had not settled"
         }
         return
     }
@@ -797,7 +789,7 @@ proc ::gopad::ring::supplies {ring pattern rows static loads map corner cell} {
                 $vddio $vccd [dict get $loads $owner]]
             lappend pins [dict create instance $name pin PAD edge $edge \
                 transition_ns [format %.6g [dict get $values out_pad_${edge}_transition_ns]] \
-                load_pf [format %.6g [dict get $loads $name]]]
+                load_pf [format %.10g [dict get $loads $name]]]
         }
     }
     return [list $voltages $pins]

@@ -335,6 +335,19 @@ test ring-4.13 {a transition outside the Liberty's index fails, naming the pad, 
     garbled {edit [file join $copy single.supplies] "p P3 OUT rise 0.62" "p P3 OUT rise 1.4"}
 } -result {2 {ring check: error: P3 out_pad rise in pattern single (ring.tsv line 6): slew term of pin OUT, arc out_pad, edge rise: transition 1.4 ns is outside the Liberty table's index_1 (0.11861 to 1.29553 ns)}}
 
+test ring-4.13b {a map edge below the Liberty's first index point leaves the row not predicted, and every other row judged} -body {
+    # Move index_1 of the out_pad rise table just above the map's own edge at zero droop, which the
+    # static prediction of every pad given a transition reads
+    set key {out_pad rise}
+    set table [dict get $tables $key]
+    set own [dict get [::gopad::map::lookup $map 0 0 12] out_pad_rise_pin_transition_ns]
+    dict set table index_1 [lreplace [dict get $table index_1] 0 0 [expr {$own * 1.001}]]
+    set out [::gopad::check::ring::compare $ring $rows $files $map [dict replace $tables $key $table] $limits]
+    set not [lmap r $out {expr {[dict exists $r unpredicted] ? [list [dict get $r pattern] [dict get $r pad] [dict get $r arc] [dict get $r edge]] : [continue]}}]
+    set first [lindex [lmap r $out {expr {[dict exists $r unpredicted] ? [dict get $r unpredicted] : [continue]}}] 0]
+    list [llength $out] $not [string match "slew term of pin OUT, arc out_pad, edge rise: the map's own edge * ns is outside the Liberty table's index_1 *" $first]
+} -result {40 {{single P2 out_pad rise} {single P3 out_pad rise} {together P2 out_pad rise} {together P3 out_pad rise} {staggered P2 out_pad rise} {staggered P3 out_pad rise}} 1}
+
 test ring-4.14 {missing options, and a limits file without a key} -body {
     file mkdir $scratch
     set f [open [file join $scratch partial.toml] w]

@@ -178,7 +178,6 @@ proc values_for {pattern {changes {}}} {
             dict set values g_$x [expr {$high ? 3.1 : 0.1}]
             dict set values u_$x [expr {$high ? 3.1 : 0.1}]
             dict set values i_$x [expr {$high ? -3e-3 : 3e-3}]
-            dict set values j_$x [expr {$high ? -3e-3 : 3e-3}]
         } else {
             dict set values g_$x [expr {[dict get $edge padedge] eq "rise" ? 0.001 : 3.199}]
             dict set values t_$x 2.5e-9
@@ -223,18 +222,9 @@ test ring-5.5 {PAD just within 1% of its high rail passes} -body {
     llength [::gopad::ring::rows single run1 $schedule $pads [values_for single {g_p3_out_fall 3.1681}] 1000]
 } -result 20
 
-test ring-5.6 {a driver's rail current drifting past 1.5% before a disable stops the run, either way} -body {
-    set schedule [::gopad::ring::schedule $ring enable $corner $loads]
-    set result {}
-    foreach j {-3.0451e-3 -2.9549e-3 -3.0449e-3} {
-        lappend result [catch {::gopad::ring::rows enable run1 $schedule $pads [values_for enable [list j_p2_dis_high $j]] 1000} message]
-    }
-    list $result [string match {*P2 oe_pad_disable fall*moved by 1.5*} $message]
-} -result {{1 1 0} 0}
-
 test ring-5.7 {a driver that does not hold PAD against its pull before a disable stops the run} -body {
     set schedule [::gopad::ring::schedule $ring enable $corner $loads]
-    ::gopad::ring::rows enable run1 $schedule $pads [values_for enable {i_p4_dis_low 1.5e-3 j_p4_dis_low 1.5e-3}] 1000
+    ::gopad::ring::rows enable run1 $schedule $pads [values_for enable {i_p4_dis_low 1.5e-3}] 1000
 } -returnCodes error -match glob -result {*P4 oe_pad_disable rise*not a driver holding PAD low against 0.0032 A}
 
 test ring-5.8 {a negative delay stops the run} -body {

@@ -49,16 +49,25 @@ proc main {argv} {
     }
     file delete -force $copy
 
-    # Caught only on values: a miss count, exit 1, and no error or lookup outside a grid
-    set misses [regexp -inline -line {^\d+ of \d+ delays miss\.$} $output]
+    # Caught only on values: exit 1, at least one delay that misses, and no error, so no map lookup
+    # left the grid
     if {$status == 0} {
         error "the ring check passed with the patch applied, so the fault was not caught"
     }
-    if {$status != 1 || ![llength $misses] || [regexp -nocase -line {^.*(error:|outside).*$} $output line]} {
+    set misses [regexp -inline -line {^(\d+) of \d+ delays miss\.$} $output]
+    if {$status != 1 || ![llength $misses] || [lindex $misses 1] == 0 || [regexp -nocase -line {^.*error:.*$} $output]} {
         error "the patched ring check failed, but not on delay values (exit $status): [string trim [lindex [split [string trim $output] \n] end]]"
     }
     foreach line [lrange [regexp -all -inline -line {^- MISS: .*$} $output] 0 2] {
         puts "ring fault: $line"
+    }
+
+    # A slew term at the reversed droop's VCCD overvoltage leaves the Liberty's index: a listed miss
+    set unpredicted [regexp -all -inline -line {^- NOT PREDICTED: .*$} $output]
+    if {[llength $unpredicted]} {
+        puts "ring fault: listed miss: [llength $unpredicted] delays were not predicted, because the map's own edge at the\
+            reversed VCCD droop lies below the Liberty's first index_1 point, which buf_8 will drive\
+            (plan:bench:first_point_buf_8); the first: [string range [lindex $unpredicted 0] 2 end]"
     }
     puts "ring fault: caught, [lindex $misses 0]"
 }

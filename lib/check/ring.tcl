@@ -74,7 +74,7 @@ proc ::gopad::check::ring::description {gridname {corners ""}} {
         error "grid $gridname has no ring"
     }
     set what "the ring of grid $gridname"
-    set ring [keyed [dict get [uncomment $grid] ring] $what {corner vddio vccd pads patterns rails_pad}]
+    set ring [keyed [dict get [uncomment $grid] ring] $what {corner vddio vccd pads patterns rails_pad} {stagger_ns}]
     set corner [::gopad::check::corner [dict get $ring corner] $corners]
     foreach key {vddio vccd} {
         set rail [keyed [dict get $ring $key] "$what: $key" {segment_ohm sink_ma}]
@@ -400,7 +400,8 @@ proc ::gopad::check::ring::predict {ring supplies map tables pad arc edge nomina
 # dict of arc_error_pct and arc_error_ps. Returns a list of dicts: pattern,
 # pad, arc, edge, line, vddio_droop_pct, vccd_droop_pct, load_pf, transition,
 # term_ns, map_ns, static_ns, ring_ns, error_ps, error_pct, allowed_ps, ratio,
-# ok.
+# ok. A row whose slew term leaves the Liberty's index holds pattern, pad, arc,
+# edge, line, ok 0 and unpredicted, the reason.
 proc ::gopad::check::ring::compare {ring rows files map tables limits} {
     variable classes
     set pct [dict get $limits arc_error_pct]
@@ -411,11 +412,18 @@ proc ::gopad::check::ring::compare {ring rows files map tables limits} {
         if {$arc ni $classes} continue
         set supplies [dict get $files $pattern supplies]
         set at "$pad $arc $edge in pattern $pattern (ring.tsv line [dict get $row line])"
+        # Keep a row whose map edge leaves the Liberty's index as one that could not be predicted, so
+        # that every other row is still judged; any other failure stops the check
         if {[catch {
             set here [predict $ring $supplies $map $tables $pad $arc $edge 0]
             set static [predict $ring $supplies $map $tables $pad $arc $edge 1]
         } message]} {
-            error "$at: $message"
+            if {![string match "slew term of pin *: the map's own edge * is outside the Liberty table's index_1 *" $message]} {
+                error "$at: $message"
+            }
+            lappend results [dict create pattern $pattern pad $pad arc $arc edge $edge line [dict get $row line] \
+                ok 0 unpredicted $message]
+            continue
         }
         set ring_ns [dict get $row delay_ns]
         set error [expr {[dict get $here map_ns] - $ring_ns}]
@@ -714,11 +722,14 @@ proc ::gopad::check::ring::main {argv} {
 
     # Checks
     set results [compare $ring $rows $files $map [dict get $library tables] $limits]
+    set unpredicted [lmap r $results {expr {[dict exists $r unpredicted] ? $r : [continue]}}]
+    set results [lmap r $results {expr {[dict exists $r unpredicted] ? [continue] : $r}}]
     set loads [loads $ring $files [dict get $library pad_pf]]
     set window [rails $folder $ring $rows]
     set coefficients [coefficients $results]
 
     # Report
+    set failures {}
     set pct [dict get $limits arc_error_pct]
     set ps [dict get $limits arc_error_ps]
     set pads [dict get $ring pads]
@@ -772,6 +783,16 @@ proc ::gopad::check::ring::main {argv} {
             [expr {[dict get $r ok] ? "pass" : "MISS"}]]
     }
 
+    # Rows whose slew term left the Liberty's index
+    if {[llength $unpredicted]} {
+        lappend lines "" "## Not predicted" "" \
+            "The slew term of these delays needs the Liberty's table at the map's own input edge at the pad's droop, and that edge lies outside the table's index_1, so the map gives them no value. Each fails the check." ""
+        foreach r $unpredicted {
+            lappend lines "- NOT PREDICTED: [dict get $r pad], pattern [dict get $r pattern], [dict get $r arc] [dict get $r edge] (ring.tsv line [dict get $r line]): [dict get $r unpredicted]."
+        }
+        lappend failures "[llength $unpredicted] delays could not be predicted, because their slew term left the Liberty's index"
+    }
+
     # Worst of each class, and every miss
     lappend lines "" "## Worst delay of each arc class" ""
     foreach class $classes {
@@ -793,7 +814,6 @@ proc ::gopad::check::ring::main {argv} {
     lappend lines "" "## Correlation" "" \
         "Pearson's coefficient, Equation 1 of Full-Circuit SPICE Simulation Based Validation of Dynamic Delay Estimation (Section IV), over the [llength $results] compared delays, each prediction against the ring's delay. It is reported and has no bound." "" \
         "| pair | coefficient |" "|---|---|"
-    set failures {}
     foreach kind {map static} label {"map at each pad's averages against the ring" "map at zero droop (static) against the ring"} {
         set c [dict get $coefficients $kind]
         if {[dict get $c ok]} {

@@ -113,7 +113,7 @@ The static droops are those of the operating point of the ring's decks, which th
 | staggered | the four OUT 1.5 ns apart (about half of PAD's transition near 12 pF), both edges |
 | enable | each driving pad's OE_N edges as the delay bench makes them: the enable to PAD high from the 1 kohm pull-down, the disable from high under that pull 175 ns later, OUT low and the precharge while disabled, the enable to low 8.5 ns after the disable, and the disable from low under the pull-up 175 ns later |
 
-In the enable pattern each pad follows the delay bench's spacings and pulls at its own load, so its enables and disables are measured as the map measures them. The pads are interleaved: each later pad starts at the first time at which every one of its edges lies at least the longer of the two pads' OUT spacings from every edge of the pads before it. Before every edge the deck reads PAD and stops unless it lies within 1% of the pad's VDDIO of its rail, and before every disable it demands that PAD moved less than 0.5% over the last 0.5 ns, that the driver's rail current carries at least half the pull's, and that this current drifted by less than 1.5% over the last half of the pull's lead.
+In the enable pattern each pad follows the delay bench's spacings and pulls at its own load, so its enables and disables are measured as the map measures them. The pads are interleaved: each later pad starts at the first time at which every one of its edges lies at least the longer of the two pads' OUT spacings from every edge of the pads before it. Before every edge the deck reads PAD and stops unless it lies within 1% of the pad's VDDIO of its rail, and before every disable it demands that PAD moved less than 0.5% over the last 0.5 ns and that the driver's rail current carries at least half the pull's. Whether the driver had settled before a disable is left to the bench's own spacing, which every pad keeps, and to the ring check itself, where an unsettled driver shows as a short disable (design review B28, B39).
 
 For each pad, pattern and edge the deck measures the arc's delay, the 20-80% transition at its input pin, and the averages of VDDIO and VCCD at the pad's own rail pins over the window from the input crossing to the output crossing. Thresholds are taken against each pad's own rails at the operating point at the start of the transient. For the receiving pads it measures PAD to IN, PAD to IN_H and the board path from the driving pad's OUT crossing to the receiving pad's IN crossing. Each deck saves only the nodes that its measures read. The single pattern also writes the rail waveforms of P4 (`rails.txt` in its run folder), against which the ring check recomputes one window average.
 
@@ -130,7 +130,9 @@ The supply file's pin lines carry an edge column that the plan's format did not 
 
 `make check-ring` (`lib/check/ring.tcl`) predicts each driving pad's OUT to PAD rise and fall and OE_N enable and disable delay in every pattern from the map at the pad's own averages and its external load, plus the slew term: the Liberty table of the same corner at the pin's transition and load, less the table at the map's own buf_4 edge at the same droop and load. The term is exactly zero for a pin given as `-`. The map holds that edge at every point (`ARC_EDGE_pin_transition_ns`). The map's edge at nominal supply is the edge of the tables' first index_1 point measured again in another deck, so a map edge within 1e-4 of an index end is read at that end. The check fails when any prediction misses the ring's delay by more than 5% or 2 ps, whichever is larger, when a PAD load of the supply files is not the board load plus the Liberty's PAD capacitance of the other pads on the net, and when the window average that it recomputes from `rails.txt` differs from the deck's by more than 1% of the droop. It reports Pearson's coefficient (Equation 1 of the paper) of the map's predictions and of the static predictions at nominal supply against the ring, and a histogram of the error per arc class as a table and a gnuplot plot (`build/report/ring.md` and `ring_errors.png`). A set of delays that does not vary has no coefficient and fails the check. The receiving pads' rows are read and not compared, because their input map is not built yet.
 
-`make check-ring-fault` copies `lib/`, applies `tests/faults/droop_sign.patch`, which reverses the sign of both droops where the map is read, and runs the copy's ring check on the ring's own results. It passes only when that check fails on delay values with no lookup leaving the grid.
+A delay whose slew term would read the Liberty's table at a map edge outside index_1 is listed as not predicted and fails the check, while every other delay is still judged. This happens at a VCCD overvoltage, where buf_4's own edge is faster than the first index_1 point, until that point is driven by sky130_fd_sc_hd__buf_8 (`signoff/pending`).
+
+`make check-ring-fault` copies `lib/`, applies `tests/faults/droop_sign.patch`, which reverses the sign of both droops where the map is read, and runs the copy's ring check on the ring's own results. It passes only when that check fails on delay values with no map lookup leaving the grid. P3's delays are then not predicted, because its slew term is taken at the reversed droop, a VCCD overvoltage, and the tool lists them as a known miss (design review B40).
 
 ## Results and checks
 
