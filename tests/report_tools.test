@@ -81,5 +81,29 @@ test report_tools-2.3 {a missing table and a row cut short stop the report} -bod
     list [with_report_files {rows nokit.tsv}] [with_report_files {rows short.tsv {core_s}}]
 } -result {{1 {snippet: nokit.tsv is missing; run make check first}} {1 {snippet: short.tsv line 2 has 2 fields, the header has 3}}}
 
+puts "report_tools: ring_report"
+
+# Run ring_report.tcl in a copy of the tools under the scratch folder: {status last-line}
+proc ring_report {} {
+    set copy [file join $::scratch ring_root]
+    foreach part {tools/ring_report.tcl tools/report_files.tcl lib/read.tcl} {
+        file mkdir [file dirname [file join $copy $part]]
+        file copy -force [file join $::root $part] [file join $copy $part]
+    }
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $copy tools ring_report.tcl] reports/ring.md 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [list $status [lindex [split $output \n] end]]
+}
+
+test report_tools-3.1 {the ring report stops without the check's report, and on a report of another title} -body {
+    set a [ring_report]
+    file mkdir [file join $scratch ring_root build report]
+    write ring_root/build/report/ring.md "# Pin capacitance\n\ntext\n"
+    list $a [ring_report]
+} -result {{1 {ring_report: build/report/ring.md is missing; run make check first}} {1 {ring_report: build/report/ring.md does not begin with the ring check's title}}}
+
 file delete -force $scratch
 cleanupTests

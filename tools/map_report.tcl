@@ -45,7 +45,7 @@ lappend lines "## Grid" "" "| axis | values | nominal |" "|---|---|---|" \
 set costs [rows [file join $results map_costs.tsv] {points load_pf core_s core_s_a_point}]
 set jobs [rows build/results/jobs_ci.tsv {core_s}]
 lappend lines "## Cost" "" \
-    "Each grid deck holds the VCCD points of one load and VDDIO droop, so its set-up is paid once for three points. The core-seconds a point below share that set-up out. Each unseen point is a deck of its own. In make check every map deck runs in the second build pool, one fewer at a time than the machine has cores, beside signoff and the rest of that pool, so its time includes that load on the machine." "" \
+    "Each grid deck holds the VCCD points of one load and VDDIO droop, so its set-up is paid once for three points. The core-seconds a point below share that set-up out. Each unseen point is a deck of its own. In make check every map deck runs in the second build pool, a worker a core, beside signoff and the rest of that pool, so its time includes that load on the machine." "" \
     "| run | kind | points | load (pF) | core-s | core-s a point |" "|---|---|---|---|---|---|"
 set grid_core 0.0
 set grid_points 0

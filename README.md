@@ -132,6 +132,8 @@ The supply file's pin lines carry an edge column that the plan's format did not 
 
 A delay whose slew term would read the Liberty's table at a map edge outside index_1 is listed as not predicted and fails the check, while every other delay is still judged. This happens at a VCCD overvoltage, where buf_4's own edge is faster than the first index_1 point, until that point is driven by sky130_fd_sc_hd__buf_8 (`signoff/pending`).
 
+`tclsh tools/ring_report.tcl reports/ring.md` copies the ring check's report and its plot from what `make check` leaves in `build/report/`, with the run named under its title.
+
 `make check-ring-fault` copies `lib/`, applies `tests/faults/droop_sign.patch`, which reverses the sign of both droops where the map is read, and runs the copy's ring check on the ring's own results. It passes only when that check fails on delay values with no map lookup leaving the grid. P3's delays are then not predicted, because its slew term is taken at the reversed droop, a VCCD overvoltage, and the tool lists them as a known miss (design review B40).
 
 ## Results and checks
