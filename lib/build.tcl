@@ -729,15 +729,16 @@ proc ::gopad::build::ring_liberty {pad ring} {
 }
 
 # Step: the pad ring, one deck a pattern, each started ahead of every other deck of its pool
+#   The decks are made before the Liberty is written, so their spacings count each other pad on a
+#   net at the ring's allowance for PAD's capacitance; the supply files take the Liberty's value.
 proc ::gopad::build::ring_jobs {padname ring} {
     set pad [::gopad::pads::load $padname]
     set corner [corner [dict get $ring corner]]
     set th [thresholds $pad $corner]
     set nl [netlist_files $pad]
-    set pad_pf [dict get [ring_liberty $pad $ring] pad_pf]
     set jobs {}
     foreach pattern [dict get $ring patterns] {
-        set d [::gopad::ring::deck $pad $ring $pattern $corner $th $nl $pad_pf]
+        set d [::gopad::ring::deck $pad $ring $pattern $corner $th $nl $::gopad::ring::spacing_pad_pf]
         lappend jobs [job $padname [dict get $ring corner] ring ring_$pattern $d pattern $pattern \
             schedule [dict get $d schedule] loads [dict get $d loads] first 1]
     }
@@ -864,6 +865,14 @@ proc ::gopad::build::plan {gridname only {options {}}} {
     }
     repeated steps $only
     set want [expr {[llength $only] ? $only : $steps}]
+
+    # A grid without a ring builds none unless the ring step is named, which then fails
+    if {![llength $only] && ![dict exists $grid ring]} {
+        set want [lmap step $want {expr {$step eq "ring" ? [continue] : $step}}]
+        puts "build $gridname: the grid has no pad ring, so the ring step is left out"
+    } elseif {"ring" in $want && ![dict exists $grid ring]} {
+        error "grid $gridname has no pad ring, so the ring step cannot run"
+    }
 
     # Values of each option
     set pins [expr {[dict exists $options pins] ? [dict get $options pins] : {}}]

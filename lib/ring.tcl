@@ -6,6 +6,9 @@ namespace eval ::gopad::ring {
     variable first_ns 5.0
     variable quiet {0.5 4.5}
     variable columns {pattern pad arc edge delay_ns transition_ns pin_transition_ns vddio_v vccd_v start_ns end_ns run}
+    # PAD capacitance that the decks' spacings count for each other pad on a net, above the 2.038 pF
+    # of the 150 C Liberty of the CI build of ec61e4b, because the decks are made before the Liberty
+    variable spacing_pad_pf 2.5
 }
 
 # Ring description of a grid, with every field checked

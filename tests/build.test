@@ -292,9 +292,20 @@ test build-7.12 {settings that hold: the plan of a build} -body {
     list [dict get $plan want] [dict get $plan pins] [dict get $plan decks] [dict get $plan reuse] [dict get $plan grid corners]
 } -result {{netlist capacitance liberty} {OE_N OUT} all extraction tt_150C_1v80_3v30}
 
-test build-7.13 {every step when none is named, so every option has its step} -body {
+test build-7.13 {every step when none is named, so every option has its step, and no ring on a grid without one} -body {
     dict get [::gopad::build::plan two {} {pins OUT reuse extraction corners tt_025C_1v80_3v30}] want
-} -result {netlist delay capacitance direct timestep merge liberty map unseen ring}
+} -result {netlist delay capacitance direct timestep merge liberty map unseen} -output "build two: the grid has no pad ring, so the ring step is left out\n"
+
+test build-7.13b {the ring step named on a grid without a ring fails; the CI grid keeps it} -body {
+    list [catch {::gopad::build::plan two {ring} {}} message] $message [lindex [dict get [::gopad::build::plan ci {} {}] want] end]
+} -result {1 {grid two has no pad ring, so the ring step cannot run} ring}
+
+test build-7.13c {the ring's decks are made before any Liberty exists, each marked to start first} -body {
+    set ring [::gopad::ring::spec [dict get $::gopad::grids ci]]
+    set jobs [::gopad::build::ring_jobs gpiov2 $ring]
+    list [file exists [::gopad::build::dir liberty]] [lmap job $jobs {dict get $job pattern}] [lsort -unique [lmap job $jobs {dict get $job first}]] \
+        [dict get [lindex $jobs 0] loads P2]
+} -result {0 {single together staggered enable} 1 10.5}
 
 test build-7.14 {an unknown grid names the grids} -body {
     ::gopad::build::plan nokit {}

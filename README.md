@@ -10,7 +10,7 @@ On a fresh machine, run these from the project's root, as root or with the Debia
 
 | command | what it does | what it writes |
 |---|---|---|
-| `./gopad run` | builds the default sample: netlists, delay and capacitance benches, the edge bench's direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30 and tt_150C_1v80_3v30, and the map of gpiov2 at tt_150C_1v80_3v30 with its unseen points | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/`, `build/map/` |
+| `./gopad run` | builds the default sample: netlists, delay and capacitance benches, the edge bench's direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30 and tt_150C_1v80_3v30, the map of gpiov2 at tt_150C_1v80_3v30 with its unseen points, and the pad ring with its supply files | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/`, `build/map/`, `build/ring/` |
 | `make check` | runs the tests, the build, OpenSTA and Yosys on the written Liberty, the project's accuracy checks, `signoff run signoff/gopad.toml -D corner=CORNER` once for each CI corner and the pending-list check, and prints the core-seconds of every step, then its wall time against the budget of 45 minutes, its core-minutes, the number of cores and the average number of busy cores | `build/report/`, `build/ring/`, `build/signoff/gopad-CORNER/` |
 
 `make check` builds in two parts, because signoff reads only the Liberty and runs its simulations one after another. The first part builds the netlist, the delay decks and every capacitance deck (switching, held, buffer-off, direct and PAD's small-signal deck), and writes the Liberty at both corners. signoff's fault copies run the capacitance check and rebuild OUT's capacitance on what is built when signoff starts, so every capacitance result must exist by then. signoff then runs, one configuration a corner, both side by side, beside the second part. The second part runs the pad ring's decks first, then the edge bench's direct runs, the time-step runs, the merge check's run, the map and its unseen points, with one worker a core, because both signoff runs end well before it. `--decks liberty` still builds only the capacitance decks whose values the Liberty holds.
@@ -112,6 +112,8 @@ The static droops are those of the operating point of the ring's decks, which th
 | together | all four OUT rising at once, then all four falling |
 | staggered | the four OUT 1.5 ns apart (about half of PAD's transition near 12 pF), both edges |
 | enable | each driving pad's OE_N edges as the delay bench makes them: the enable to PAD high from the 1 kohm pull-down, the disable from high under that pull 175 ns later, OUT low and the precharge while disabled, the enable to low 8.5 ns after the disable, and the disable from low under the pull-up 175 ns later |
+
+The decks are made before the Liberty is written, so their spacings count each other pad on a net as 2.5 pF, above the Liberty's 2.038 pF. A grid without a ring (`full`) leaves the ring step out.
 
 In the enable pattern each pad follows the delay bench's spacings and pulls at its own load, so its enables and disables are measured as the map measures them. The pads are interleaved: each later pad starts at the first time at which every one of its edges lies at least the longer of the two pads' OUT spacings from every edge of the pads before it. Before every edge the deck reads PAD and stops unless it lies within 1% of the pad's VDDIO of its rail, and before every disable it demands that PAD moved less than 0.5% over the last 0.5 ns and that the driver's rail current carries at least half the pull's. Whether the driver had settled before a disable is left to the bench's own spacing, which every pad keeps, and to the ring check itself, where an unsettled driver shows as a short disable (design review B28, B39).
 
