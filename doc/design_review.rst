@@ -848,10 +848,14 @@ from the runs of the repair that followed. Each names the run that showed it.
        in the side run of 4ef3ae2), because the memory is the circuit, not
        the waveforms. Four ring decks at once hold about 15 GB.
      - medium
-     - Open. The decks save only what they read, as planned. A CI machine
-       with less than about 20 GB would have to run fewer ring decks at
-       once.
-     - The memory of the ring's decks is not measured by CI.
+     - The decks save only what they read, as planned, and the pool runs
+       at most four jobs marked heavy at once (``heavy_limit`` in
+       ``lib/pool.tcl``), which every ring deck is. In the CI run of
+       617e504, four ring decks beside the rest of the second build left
+       about 1 GB of 23 GB free. A machine with less memory needs a lower
+       limit.
+     - ``tests/pool.test`` (pool-2.9c). The memory of the decks is not
+       measured by CI.
    * - B35
      - The enable pattern with the delay bench's whole sequence, OUT edges
        included, needed 939 ns of transient for four interleaved pads,
@@ -862,8 +866,13 @@ from the runs of the repair that followed. Each names the run that showed it.
        disable, which the single, together and staggered patterns cover.
        The disable still comes the bench's 175 ns after the enable, and
        the low enable 8.5 ns after the high disable, as in the map. The
-       transient is 455.5 ns.
-     - ``tests/ring.test`` (ring-3.4, 3.5).
+       four pads' transient was 455.5 ns, and its deck alone took 2072 s
+       of wall time in the CI run of 617e504, where every other deck of
+       the second build had ended within about 22 minutes, so it set the
+       build's wall time (42.3 minutes in all). The pattern is now two
+       decks of two pads each (399 and 402.5 ns).
+     - ``tests/ring.test`` (ring-3.4 to 3.6); ``tests/build.test``
+       (build-7.13c).
    * - B36
      - The unseen check refused every map built after the map file gained
        buf_4's own edge (``ARC_EDGE_pin_transition_ns``), because no

@@ -738,9 +738,16 @@ proc ::gopad::build::ring_jobs {padname ring} {
     set nl [netlist_files $pad]
     set jobs {}
     foreach pattern [dict get $ring patterns] {
-        set d [::gopad::ring::deck $pad $ring $pattern $corner $th $nl $::gopad::ring::spacing_pad_pf]
-        lappend jobs [job $padname [dict get $ring corner] ring ring_$pattern $d pattern $pattern \
-            schedule [dict get $d schedule] loads [dict get $d loads] first 1]
+        set groups [::gopad::ring::deck_groups $ring $pattern]
+        set part 0
+        foreach group $groups {
+            incr part
+            set run [expr {[llength $groups] > 1 ? "ring_${pattern}_$part" : "ring_$pattern"}]
+            set switching [expr {[llength $groups] > 1 ? $group : {}}]
+            set d [::gopad::ring::deck $pad $ring $pattern $corner $th $nl $::gopad::ring::spacing_pad_pf $switching]
+            lappend jobs [job $padname [dict get $ring corner] ring $run $d pattern $pattern \
+                schedule [dict get $d schedule] loads [dict get $d loads] first 1 heavy 1]
+        }
     }
     return $jobs
 }
@@ -764,21 +771,25 @@ proc ::gopad::build::ring_collect {padname ring jobs} {
     set statics [dict create]
     set costs {}
     foreach pattern [dict get $ring patterns] {
-        set job [lsearch -inline -index 1 [lmap job $jobs {list $job [dict get $job pattern]}] $pattern]
-        if {$job eq ""} {
+        set mine [lmap job $jobs {expr {[dict get $job pattern] eq $pattern ? $job : [continue]}}]
+        if {![llength $mine]} {
             error "the ring has no run of pattern $pattern"
         }
-        set job [lindex $job 0]
-        set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
-        # Name the run folder from the ring folder, as the ring check reads it
-        set run [file join .. {*}[lrange [file split [dict get $job dir]] [llength [file split [dir]]] end]]
-        lappend rows {*}[::gopad::ring::rows $pattern $run [dict get $job schedule] $pads \
-            $values [dict get $th pull_ohm]]
-        foreach {name info} $pads {
-            set id [string tolower $name]
-            dict set statics $pattern $name [list [dict get $values sv_$id] [dict get $values sc_$id]]
+        foreach job $mine {
+            set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
+            # Name the run folder from the ring folder, as the ring check reads it
+            set run [file join .. {*}[lrange [file split [dict get $job dir]] [llength [file split [dir]]] end]]
+            lappend rows {*}[::gopad::ring::rows $pattern $run [dict get $job schedule] $pads \
+                $values [dict get $th pull_ohm]]
+            # Static averages from the pattern's first deck; every deck starts from the same state
+            if {![dict exists $statics $pattern]} {
+                foreach {name info} $pads {
+                    set id [string tolower $name]
+                    dict set statics $pattern $name [list [dict get $values sv_$id] [dict get $values sc_$id]]
+                }
+            }
+            lappend costs [list $pattern [file tail [dict get $job dir]] [format %.1f [dict get $job wall]] [format %.1f [dict get $job core]]]
         }
-        lappend costs [list $pattern [file tail [dict get $job dir]] [format %.1f [dict get $job wall]] [format %.1f [dict get $job core]]]
     }
     ::gopad::ring::index_check $rows [::gopad::ring::liberty_tables [dict get $liberty library]]
 

@@ -4,6 +4,9 @@ namespace eval ::gopad::pool {
     variable results [dict create]
     # Command that runs a folder's deck.sp; the pool tests put a shell stand-in here
     variable command {ngspice -b deck.sp}
+    # Most jobs marked heavy that run at once: a six-pad ring deck holds about 3.7 GB, and four
+    # of them beside a full second build left about 1 GB of 23 GB free in the CI run of 617e504
+    variable heavy_limit 4
 }
 
 # Worker count
@@ -231,13 +234,30 @@ proc ::gopad::pool::progress {label seen total core} {
     return [list $seen $core]
 }
 
+# Whether a job is marked heavy
+proc ::gopad::pool::heavy {job} {
+    return [expr {[dict exists $job heavy] && [dict get $job heavy]}]
+}
+
+# Heavy jobs running now
+proc ::gopad::pool::running_heavy {} {
+    variable running
+    set count 0
+    dict for {pipe job} $running {
+        incr count [heavy $job]
+    }
+    return $count
+}
+
 # Run every job, longest first among those whose needs have ended well, and fail on any failed run
 #   A job holds name, dir, cost and either deck (its text) or make (a command prefix called with a
 #   dict of each needed job's result, which returns the text); needs lists the jobs it waits for,
-#   and first, when true, starts it ahead of every job without it.
+#   first, when true, starts it ahead of every job without it, and heavy, when true, counts it
+#   against heavy_limit.
 proc ::gopad::pool::run {label jobs} {
     variable running
     variable results
+    variable heavy_limit
     check $jobs
     set running [dict create]
     set results [dict create]
@@ -270,7 +290,7 @@ proc ::gopad::pool::run {label jobs} {
                 # Never start a job behind a failed one
                 dict set results [dict get $job name] [dict create status "not started" \
                     why "it needs [join $broken {, }], which did not end well" wall 0.0 core 0.0 dir [dict get $job dir]]
-            } elseif {$ready && [dict size $running] < $limit} {
+            } elseif {$ready && [dict size $running] < $limit && !([heavy $job] && [running_heavy] >= $heavy_limit)} {
                 launch $job
             } else {
                 lappend waiting $job

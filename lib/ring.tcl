@@ -6,6 +6,10 @@ namespace eval ::gopad::ring {
     variable first_ns 5.0
     variable quiet {0.5 4.5}
     variable columns {pattern pad arc edge delay_ns transition_ns pin_transition_ns vddio_v vccd_v start_ns end_ns run}
+    # Driving pads whose OE_N switches in one deck of the enable pattern. Each pad's edges take
+    # 363.5 ns at 150 C, so the pattern is two decks of two pads each: one deck of four took
+    # 2072 s of wall time in the CI run of 617e504, where every other deck had ended within 22 min.
+    variable enable_pads 2
     # PAD capacitance that the decks' spacings count for each other pad on a net, above the 2.038 pF
     # of the 150 C Liberty of the CI build of ec61e4b, because the decks are made before the Liberty
     variable spacing_pad_pf 2.5
@@ -149,10 +153,19 @@ proc ::gopad::ring::nodes {pads name} {
 #   Returns a dict: stop, edges (a list of edge dicts) and, for the enable pattern, each
 #   driving pad's delay-bench times (times) shifted by its offset.
 #   Each edge: id, pad, arc, edge, pin (out or oe), pinedge, padedge, at (ns), level (disables).
-proc ::gopad::ring::schedule {ring pattern corner loads} {
+#   switching: the driving pads whose edges the deck holds, all of them when empty
+proc ::gopad::ring::schedule {ring pattern corner loads {switching {}}} {
     variable first_ns
     set pads [dict get $ring pads]
     set drivers [drivers $pads]
+    if {[llength $switching]} {
+        foreach name $switching {
+            if {$name ni $drivers} {
+                error "ring pad $name is not a driving pad, so it has no edges to switch"
+            }
+        }
+        set drivers [lmap name $drivers {expr {$name in $switching ? $name : [continue]}}]
+    }
     lassign [::gopad::bench::stretch $corner] spread
     set half [dict create]
     foreach name $drivers {
@@ -275,6 +288,10 @@ proc ::gopad::ring::oe_edge {name kind which at lead} {
 # Control waves of a driving pad in a pattern, as time-value pairs in ns
 proc ::gopad::ring::waves {schedule name pattern} {
     if {$pattern eq "enable"} {
+        # A pad that does not switch in this deck stays disabled with OUT high and PAD pulled low
+        if {![dict exists $schedule times $name]} {
+            return [dict create PWL_OUT {0 1} PWL_OE {0 1} PWL_DOWN {0 1} PWL_UP {0 0} PWL_PRE {0 0}]
+        }
         return [enable_waves [dict get $schedule times $name]]
     }
     # OUT from low, enabled, pulls off
@@ -502,12 +519,27 @@ proc ::gopad::ring::listens {pads schedule pattern} {
     return $result
 }
 
+# Driving pads of each deck of a pattern: the enable pattern in groups of enable_pads, every
+# other pattern in one deck
+proc ::gopad::ring::deck_groups {ring pattern} {
+    variable enable_pads
+    set drivers [drivers [dict get $ring pads]]
+    if {$pattern ne "enable"} {
+        return [list $drivers]
+    }
+    set groups {}
+    for {set i 0} {$i < [llength $drivers]} {incr i $enable_pads} {
+        lappend groups [lrange $drivers $i [expr {$i + $enable_pads - 1}]]
+    }
+    return $groups
+}
+
 # Deck of one pattern
-proc ::gopad::ring::deck {pad ring pattern corner th netlists pad_pf} {
+proc ::gopad::ring::deck {pad ring pattern corner th netlists pad_pf {switching {}}} {
     variable quiet
     set pads [dict get $ring pads]
     set loads [loads $pads $pad_pf]
-    set schedule [schedule $ring $pattern $corner $loads]
+    set schedule [schedule $ring $pattern $corner $loads $switching]
     set stop [dict get $schedule stop]
 
     # Pads, drivers and board
@@ -594,7 +626,7 @@ proc ::gopad::ring::deck {pad ring pattern corner th netlists pad_pf} {
     }
 
     set deck [::gopad::bench::fill ring.sp [dict create CELL [dict get $pad cell] CORNER [dict get $corner name] \
-        PATTERN $pattern MODELS [::gopad::kit::path models] PROCESS [dict get $corner process] \
+        PATTERN [expr {[llength $switching] ? "$pattern, pads [join $switching {, }]" : $pattern}] MODELS [::gopad::kit::path models] PROCESS [dict get $corner process] \
         PAD_NETLIST [dict get $netlists pad] DRIVER_NETLIST [dict get $netlists driver] TEMP [dict get $corner temp] \
         RAILS [rails $ring $corner] PADS [join $instances \n] DRIVERS [join $drivers \n] BOARD [join $board \n] \
         PULL_OHM [dict get $th pull_ohm] PWL_GRID [::gopad::bench::pwl [grid_wave $schedule]] \

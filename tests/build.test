@@ -300,12 +300,12 @@ test build-7.13b {the ring step named on a grid without a ring fails; the CI gri
     list [catch {::gopad::build::plan two {ring} {}} message] $message [lindex [dict get [::gopad::build::plan ci {} {}] want] end]
 } -result {1 {grid two has no pad ring, so the ring step cannot run} ring}
 
-test build-7.13c {the ring's decks are made before any Liberty exists, each marked to start first} -body {
+test build-7.13c {the ring's decks are made before any Liberty exists, the enable pattern over two, each marked first and heavy} -body {
     set ring [::gopad::ring::spec [dict get $::gopad::grids ci]]
     set jobs [::gopad::build::ring_jobs gpiov2 $ring]
-    list [file exists [::gopad::build::dir liberty]] [lmap job $jobs {dict get $job pattern}] [lsort -unique [lmap job $jobs {dict get $job first}]] \
-        [dict get [lindex $jobs 0] loads P2]
-} -result {0 {single together staggered enable} 1 10.5}
+    list [file exists [::gopad::build::dir liberty]] [lmap job $jobs {file tail [dict get $job dir]}] [lsort -unique [lmap job $jobs {dict get $job first}]] \
+        [lsort -unique [lmap job $jobs {dict get $job heavy}]] [dict get [lindex $jobs 0] loads P2]
+} -result {0 {ring_single ring_together ring_staggered ring_enable_1 ring_enable_2} 1 1 10.5}
 
 test build-7.14 {an unknown grid names the grids} -body {
     ::gopad::build::plan nokit {}

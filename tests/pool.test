@@ -239,6 +239,26 @@ test pool-2.9b {a job marked first starts ahead of a longer one, given first or 
     set result
 } -result {{s r} {s r}} -match glob -output *
 
+test pool-2.9c {no more heavy jobs run at once than the limit, while light jobs fill the other workers} -body {
+    set ::env(GOPAD_JOBS) 3
+    set saved $::gopad::pool::heavy_limit
+    set ::gopad::pool::heavy_limit 1
+    set folder [file join $scratch heavy]
+    set jobs {}
+    foreach job [fake_jobs $folder {{h1 10 {}} {h2 9 {}} {l1 1 {}} {l2 1 {}}}] {
+        if {[string match h* [dict get $job name]]} {
+            dict set job heavy 1
+        }
+        lappend jobs $job
+    }
+    ::gopad::pool::run "pool test" $jobs
+    set ::gopad::pool::heavy_limit $saved
+    # h2 starts only once h1 has ended, and the light jobs start beside h1
+    set events [lines [file join $folder events]]
+    list [expr {[lsearch $events "start h2"] > [lsearch $events "end h1"]}] \
+        [expr {[lsearch $events "start l1"] < [lsearch $events "end h1"]}] [llength $events]
+} -result {1 1 8} -match glob -output *
+
 test pool-2.10 {a job with neither deck nor maker is an error} -body {
     ::gopad::pool::run "pool test" [list [dict create name a dir [file join $scratch none a] cost 1]]
 } -returnCodes error -result {job a must have exactly one of deck and make}

@@ -123,6 +123,13 @@ test ring-3.5 {enable: the pulls and precharge keep the delay bench's order arou
         [format %.2f $lead] [lrange [dict get $waves PWL_DOWN] 2 5]
 } -result {5.00 175.00 8.50 5.00 {4.5 1 4.51 0}}
 
+test ring-3.6 {the enable pattern is two decks of two pads; a deck of P3 and P4 holds their edges only, and P1 stays disabled} -body {
+    set schedule [::gopad::ring::schedule $ring enable $corner $loads {P3 P4}]
+    list [::gopad::ring::deck_groups $ring enable] [::gopad::ring::deck_groups $ring single] \
+        [lsort -unique [lmap edge [dict get $schedule edges] {dict get $edge pad}]] [format %.2f [dict get $schedule stop]] \
+        [::gopad::ring::waves $schedule P1 enable] [catch {::gopad::ring::schedule $ring enable $corner $loads {R1}} message] $message
+} -result {{{P1 P2} {P3 P4}} {{P1 P2 P3 P4}} {P3 P4} 402.50 {PWL_OUT {0 1} PWL_OE {0 1} PWL_DOWN {0 1} PWL_UP {0 0} PWL_PRE {0 0}} 1 {ring pad R1 is not a driving pad, so it has no edges to switch}}
+
 puts "ring: the decks"
 
 test ring-4.1 {each deck holds six pads, a current source for every VDDIO and VSSIO pin, and P3's capacitors only} -body {

@@ -104,14 +104,14 @@ The ring is the map's own test. Six gpiov2 instances sit at tt_150C_1v80_3v30 al
 
 The static droops are those of the operating point of the ring's decks, which the chains set: each segment carries its rail's whole sink current, and the pads' own static currents move a node by less than a millivolt. A pad on a shared net sees the other pad's PAD as part of its load, so P2's and P4's external load is their board load plus R1's or R2's PAD capacitance from the Liberty (2.038 pF at 150 C in the Liberty of the CI build), and each receiving pad's load is its net's board load plus the driving pad's.
 
-`./gopad build --steps ring` simulates the whole ring in one deck a pattern, and the four decks run side by side, each started ahead of every other deck of its pool:
+`./gopad build --steps ring` simulates the whole ring in one deck a pattern, with the enable pattern split over two decks of two switching pads each, and the five decks run side by side, each started ahead of every other deck of its pool. A ring deck holds about 3.7 GB of memory, so the pool runs at most four of them at once (design review B34):
 
 | pattern | edges |
 |---|---|
 | single | each driving pad's OUT rising and then falling, one pad at a time |
 | together | all four OUT rising at once, then all four falling |
 | staggered | the four OUT 1.5 ns apart (about half of PAD's transition near 12 pF), both edges |
-| enable | each driving pad's OE_N edges as the delay bench makes them: the enable to PAD high from the 1 kohm pull-down, the disable from high under that pull 175 ns later, OUT low and the precharge while disabled, the enable to low 8.5 ns after the disable, and the disable from low under the pull-up 175 ns later |
+| enable (P1 and P2 in one deck, P3 and P4 in another) | each driving pad's OE_N edges as the delay bench makes them: the enable to PAD high from the 1 kohm pull-down, the disable from high under that pull 175 ns later, OUT low and the precharge while disabled, the enable to low 8.5 ns after the disable, and the disable from low under the pull-up 175 ns later |
 
 The decks are made before the Liberty is written, so their spacings count each other pad on a net as 2.5 pF, above the Liberty's 2.038 pF. A grid without a ring (`full`) leaves the ring step out.
 
