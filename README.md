@@ -79,7 +79,7 @@ The map gives the delay and transition of OUT to PAD (rise and fall) and of OE_N
 | PAD load (pF) | 5, 9, 12, 20, 30 | 1, 3, 6, 12, 25, 50, 100 |
 | corners | tt_150C_1v80_3v30 | tt_n40C, tt_025C, tt_125C and tt_150C, all at 1v80_3v30 |
 
-The `ci` load axis holds 9 and 20 pF besides the plan's 5, 12 and 30 pF. With three loads the unseen points found the PAD transitions off the straight line between loads by more than the 3% share of the 5% bound that interpolation may take (design review B11). With five loads the worst unseen value in the CI run of 1266285 was 1.70% (`reports/map.md`). `corners.tcl` lists the four unseen points of each grid, which lie on no grid value of any axis. `./gopad build --grid full` builds the full map at the four temperatures. It runs for several hours on 8 cores and is never part of CI.
+The `ci` load axis holds 9 and 20 pF besides the plan's 5, 12 and 30 pF. With three loads the unseen points found the PAD transitions off the straight line between loads by more than the 3% share of the 5% bound that interpolation may take (design review B11). With five loads the worst unseen value in the CI run of a01f9e8 was 1.70% (`reports/map.md`). `corners.tcl` lists the four unseen points of each grid, which lie on no grid value of any axis. `./gopad build --grid full` builds the full map at the four temperatures. It runs for several hours on 8 cores and is never part of CI.
 
 A map point is one transient of `decks/map.sp` that carries all six output edges, measured as the delay bench measures them. buf_4 drives OUT and OE_N with its own edge and no added capacitor, so the map has no slew axis (the Liberty tables hold the slew dependence at nominal supply). The gate and its input both come from the pad's drooped VCCD node. VDDIO_Q moves with VDDIO and VCCHIB with VCCD, while VDDA and VSWITCH stay at 3.3 V. Every threshold follows the drooped rail of its pin, so a PAD edge crosses at half of the drooped VDDIO. A map deck holds the three VCCD points of one load and one VDDIO droop and sets each point's supplies with `alter`, so its set-up is paid once.
 
@@ -102,7 +102,7 @@ The ring is the map's own test. Six gpiov2 instances sit at tt_150C_1v80_3v30 al
 | R2 | 5 | receives on P4's net | | 5.83% | 5% |
 | P4 | 6 | drives | 22 pF | 7% | 6% |
 
-The static droops are those of the operating point of the ring's decks, which the chains set: each segment carries its rail's whole sink current, and the pads' own static currents move a node by less than a millivolt. A pad on a shared net sees the other pad's PAD as part of its load, so P2's and P4's external load is their board load plus R1's or R2's PAD capacitance from the Liberty (2.038 pF at 150 C in the Liberty of the CI build), and each receiving pad's load is its net's board load plus the driving pad's.
+The static droops are those of the operating point of the ring's decks in the CI run of a01f9e8 (`reports/ring.md`), which the chains set: each segment carries its rail's whole sink current, and the pads' own static currents move a node by less than a millivolt. A pad on a shared net sees the other pad's PAD as part of its load, so P2's and P4's external load is their board load plus R1's or R2's PAD capacitance from the Liberty (2.038 pF at 150 C in the Liberty of the CI build), and each receiving pad's load is its net's board load plus the driving pad's.
 
 `./gopad build --steps ring` simulates the whole ring in one deck a pattern, with the enable pattern split over two decks of two switching pads each, and the five decks run side by side, each started ahead of every other deck of its pool. A ring deck holds about 3.7 GB of memory, so the pool runs at most four of them at once (design review B34):
 
@@ -134,9 +134,29 @@ The supply file's pin lines carry an edge column that the plan's format did not 
 
 A delay whose slew term would read the Liberty's table at a map edge outside index_1 is listed as not predicted and fails the check, while every other delay is still judged. This happens at a VCCD overvoltage, where buf_4's own edge is faster than the first index_1 point, until that point is driven by sky130_fd_sc_hd__buf_8 (`signoff/pending`).
 
+In the CI run of a01f9e8 (`reports/ring.md`) every one of the 40 compared delays lay within the bound, and the errors stayed small against the ring's own droops:
+
+| arc class | compared | worst error | where |
+|---|---|---|---|
+| OUT to PAD | 24 | +0.82% (+54.5 ps) | P2, together, fall |
+| OE_N enable | 8 | +0.54% (+35.4 ps) | P2, rise |
+| OE_N disable | 8 | +1.63% (+49.0 ps) | P1, from PAD low |
+
+Pearson's coefficient over those delays was 0.9999 for the map at each pad's averages and 0.9984 for the map at nominal supply (the static prediction). The ring's five decks cost 4820 core-seconds in that run:
+
+| deck | wall (s) | core-s |
+|---|---|---|
+| single | 946.2 | 782.4 |
+| together | 665.8 | 663.7 |
+| staggered | 858.2 | 700.9 |
+| enable, P1 and P2 | 1491.9 | 1320.9 |
+| enable, P3 and P4 | 1522.4 | 1352.4 |
+
+In the same run `make check` took 32.5 minutes of wall time and 221.7 core-minutes on 8 cores. Its second build took 1524.6 s, and the two signoff runs, side by side beside it, 802.7 s.
+
 `tclsh tools/ring_report.tcl reports/ring.md` copies the ring check's report and its plot from what `make check` leaves in `build/report/`, with the run named under its title.
 
-`make check-ring-fault` copies `lib/`, applies `tests/faults/droop_sign.patch`, which reverses the sign of both droops where the map is read, and runs the copy's ring check on the ring's own results. It passes only when that check fails on delay values with no map lookup leaving the grid. P3's delays are then not predicted, because its slew term is taken at the reversed droop, a VCCD overvoltage, and the tool lists them as a known miss (design review B40).
+`make check-ring-fault` copies `lib/`, applies `tests/faults/droop_sign.patch`, which reverses the sign of both droops where the map is read, and runs the copy's ring check on the ring's own results. It passes only when that check fails on delay values with no map lookup leaving the grid. In the CI run of a01f9e8, 16 of the 30 delays that it predicted missed (P4's OUT fall in the single pattern by -10.98%, for example), and signoff's faults check reported the unseen check caught at u1 with an out_pad rise delay of -6.97%. P3's delays are then not predicted, because its slew term is taken at the reversed droop, a VCCD overvoltage, and the tool lists them as a known miss (design review B40).
 
 ## Results and checks
 

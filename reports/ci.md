@@ -1,26 +1,34 @@
 # CI report
 
-Written by tools/ci_report.tcl from the run of make check at commit 1266285 on 8 cores, 2026-12-21. Every figure below comes from that run.
-
-That run was a fresh-clone `.ci/run` made while a second build ran beside it, so its wall times are about twice those of a run alone. It stopped after signoff. `rebuilt` failed because the committed Liberty samples were still those of 4dcadf5 (they were then replaced by this run's). `faults` failed because the second build, which then ran the held and direct capacitance decks, had not finished when signoff made its fault copies, so the capacitance check and OUT's capacitance rebuild found no direct and held rows. `make check` now runs every capacitance deck in its first build. The accuracy checks, the arcs check and `make bench-gap` were then run by hand in the same tree, on the same build.
+Written by tools/ci_report.tcl from the run of make check at commit a01f9e8 on 8 cores, 2026-12-21. Every figure below comes from that run.
 
 ## Sign-off
 
-signoff's last line:
+signoff runs once a corner, side by side. The last line of each run:
 
-    SIGNOFF FAIL gopad (not signed off): 3 passed; failed: rebuilt, faults; open: logic; not applicable: reference, spec, goals
+    SIGNOFF OPEN gopad-tt_025C_1v80_3v30 (not signed off): 5 passed; open: logic; not applicable: reference, spec, goals
+    SIGNOFF OPEN gopad-tt_150C_1v80_3v30 (not signed off): 3 passed; open: logic; not applicable: reference, spec, rebuilt, goals, faults
 
-| check | status | seconds |
-|---|---|---|
-| lock | pass | 0.0 |
-| logic | open | 380.1 |
-| liberty | pass | 4.7 |
-| arcs | pass | 1909.7 |
-| reference | n/a | 2.4 |
-| spec | n/a | 0.0 |
-| rebuilt | fail | 0.2 |
-| goals | n/a | 0.0 |
-| faults | error | 89.3 |
+| corner | check | status | seconds |
+|---|---|---|---|
+| tt_025C_1v80_3v30 | lock | pass | 0.0 |
+| tt_025C_1v80_3v30 | logic | open | 101.4 |
+| tt_025C_1v80_3v30 | liberty | pass | 1.2 |
+| tt_025C_1v80_3v30 | arcs | pass | 747.2 |
+| tt_025C_1v80_3v30 | reference | n/a | 0.5 |
+| tt_025C_1v80_3v30 | spec | n/a | 0.0 |
+| tt_025C_1v80_3v30 | rebuilt | pass | 0.0 |
+| tt_025C_1v80_3v30 | goals | n/a | 0.0 |
+| tt_025C_1v80_3v30 | faults | pass | 54.6 |
+| tt_150C_1v80_3v30 | lock | pass | 0.0 |
+| tt_150C_1v80_3v30 | logic | open | 112.7 |
+| tt_150C_1v80_3v30 | liberty | pass | 1.4 |
+| tt_150C_1v80_3v30 | arcs | pass | 725.5 |
+| tt_150C_1v80_3v30 | reference | n/a | 0.6 |
+| tt_150C_1v80_3v30 | spec | n/a | 0.0 |
+| tt_150C_1v80_3v30 | rebuilt | n/a | 0.0 |
+| tt_150C_1v80_3v30 | goals | n/a | 0.0 |
+| tt_150C_1v80_3v30 | faults | n/a | 0.0 |
 
 sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30 is flagged in its Liberty: Model extrapolation: 150 C lies outside -40 to 100 C, the temperatures of the kit's Liberty files of sky130_fd_io__top_gpiov2.
 
@@ -28,14 +36,14 @@ sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30 is flagged in its Liberty: Model ext
 
 | item | Liberty (ps) | ngspice (ps) | error |
 |---|---|---|---|
-| tt_025C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 7132.3 | 7121.7 | +0.15% |
+| tt_025C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 7132.3 | 7121.6 | +0.15% |
 | tt_025C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 3819.3 | 3821.5 | -0.06% |
 | tt_025C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 5855.0 | 5863.9 | -0.15% |
-| tt_025C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 2712.8 | 2755.1 | -1.53% |
+| tt_025C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 2712.8 | 2755.1 | -1.54% |
 | tt_150C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 9053.7 | 9070.5 | -0.18% |
 | tt_150C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 4972.6 | 4971.2 | +0.03% |
-| tt_150C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 8420.9 | 8466.3 | -0.54% |
-| tt_150C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 4539.4 | 4579.4 | -0.87% |
+| tt_150C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 8420.9 | 8466.2 | -0.54% |
+| tt_150C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 4539.4 | 4579.5 | -0.88% |
 
 ## Netlist
 
@@ -43,10 +51,10 @@ The extracted netlist of each pad as the netlist step wrote it (transistor insta
 
 | cell | what | transistors | fingers | count |
 |---|---|---|---|---|
-| sky130_fd_io__top_gpiov2 | raw | 1799 | 1799 | 18329 |
+| sky130_fd_io__top_gpiov2 | raw | 1799 | 1799 | 18328 |
 | sky130_fd_io__top_gpiov2 | unmerged | 1799 | 1799 | 10789 |
 | sky130_fd_io__top_gpiov2 | merged | 961 | 1799 | 10789 |
-| sky130_fd_io__top_gpiov2 | zero_capacitor |  |  | 7378 |
+| sky130_fd_io__top_gpiov2 | zero_capacitor |  |  | 7377 |
 | sky130_fd_io__top_gpiov2 | floating_metal |  |  | 156 |
 | sky130_fd_io__top_gpiov2 | tapless_well |  |  | 1 |
 | sky130_fd_io__top_gpiov2 | mesh_capacitor |  |  | 41 |
@@ -248,31 +256,32 @@ The characterisation deck's value less the edge bench's at the edge bench's grid
 
 ## Build steps
 
-The ngspice decks of make check's two build pools, by step and corner. The first pool runs the decks whose values the Liberty holds, and the second, beside signoff, every capacitance deck again with the rest of the build. A job that both pools ran is listed with the second pool's time. The netlist step runs before the first pool.
+The ngspice decks of make check's two build pools, by step and corner. The first pool runs the delay decks and every capacitance deck, and the second, beside signoff, the rest of the build. The netlist step runs before the first pool.
 
 | step | corner | core-seconds | core-minutes |
 |---|---|---|---|
-| capacitance | tt_025C_1v80_3v30 | 746.8 | 12.4 |
-| direct | tt_025C_1v80_3v30 | 242.1 | 4.0 |
-| timestep | tt_025C_1v80_3v30 | 475.7 | 7.9 |
-| merge | tt_025C_1v80_3v30 | 284.6 | 4.7 |
-| capacitance | tt_150C_1v80_3v30 | 681.4 | 11.4 |
-| direct | tt_150C_1v80_3v30 | 214.1 | 3.6 |
-| map | tt_150C_1v80_3v30 | 7643.8 | 127.4 |
-| unseen | tt_150C_1v80_3v30 | 688.6 | 11.5 |
-| delay | tt_025C_1v80_3v30 | 1326.7 | 22.1 |
-| delay | tt_150C_1v80_3v30 | 1607.7 | 26.8 |
+| direct | tt_025C_1v80_3v30 | 110.3 | 1.8 |
+| timestep | tt_025C_1v80_3v30 | 269.2 | 4.5 |
+| merge | tt_025C_1v80_3v30 | 141.0 | 2.4 |
+| direct | tt_150C_1v80_3v30 | 106.5 | 1.8 |
+| map | tt_150C_1v80_3v30 | 3854.9 | 64.2 |
+| unseen | tt_150C_1v80_3v30 | 321.1 | 5.4 |
+| ring | tt_150C_1v80_3v30 | 4820.3 | 80.3 |
+| delay | tt_025C_1v80_3v30 | 730.8 | 12.2 |
+| capacitance | tt_025C_1v80_3v30 | 336.8 | 5.6 |
+| delay | tt_150C_1v80_3v30 | 889.5 | 14.8 |
+| capacitance | tt_150C_1v80_3v30 | 328.7 | 5.5 |
 
 ## Core time
 
 | step | core-seconds | wall seconds |
 |---|---|---|
-| test | 21.1 | 38.0 |
-| liberty | 3409.2 | 1452.4 |
-| read | 0.2 | 0.4 |
-| signoff | 2439.8 | 2000.6 |
-| build | 10981.9 | 2363.3 |
+| test | 19.2 | 21.2 |
+| liberty | 2387.3 | 399.8 |
+| read | 0.2 | 0.2 |
+| signoff | 1271.1 | 802.7 |
+| build | 9624.2 | 1524.6 |
+| accuracy | 1.3 | 1.3 |
+| arcs | 0.1 | 0.1 |
 
-make check took 67.4 minutes of wall time against a budget of 45, and used 280.9 core-minutes on 8 cores, 4.2 busy cores on average.
-
-make check was over its 45 minute wall budget.
+make check took 32.5 minutes of wall time against a budget of 45, and used 221.7 core-minutes on 8 cores, 6.8 busy cores on average.

@@ -1,6 +1,6 @@
 # Supply-to-delay map
 
-Written by tools/map_report.tcl from the run of make check at commit 1266285 on 8 cores, 2026-12-21. Every figure below comes from that run.
+Written by tools/map_report.tcl from the run of make check at commit a01f9e8 on 8 cores, 2026-12-21. Every figure below comes from that run.
 
 The map holds the delay and transition of OUT to PAD and of OE_N to PAD (enable and disable, at both PAD levels) of sky130_fd_io__top_gpiov2 at tt_150C_1v80_3v30, with SLOW = 0. Each point is one transient with buf_4 driving OUT and OE_N on its own edge from the drooped VCCD node. VDDIO_Q moves with VDDIO and VCCHIB with VCCD. Droop is (nominal - V) / nominal, so a negative droop is an overvoltage.
 
@@ -12,34 +12,34 @@ The map holds the delay and transition of OUT to PAD and of OE_N to PAD (enable 
 | VCCD droop (%) | -10, 0, 10 | 1.8 V |
 | PAD load (pF) | 5, 9, 12, 20, 30 | external to PAD |
 
-The map file `build/map/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map` has 45 points and the columns `out_pad_rise_delay_ns`, `out_pad_rise_transition_ns`, `out_pad_fall_delay_ns`, `out_pad_fall_transition_ns`, `oe_pad_enable_rise_delay_ns`, `oe_pad_enable_rise_transition_ns`, `oe_pad_enable_fall_delay_ns`, `oe_pad_enable_fall_transition_ns`, `oe_pad_disable_rise_delay_ns`, `oe_pad_disable_fall_delay_ns`.
+The map file `build/map/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.map` has 45 points and the columns `out_pad_rise_delay_ns`, `out_pad_rise_transition_ns`, `out_pad_rise_pin_transition_ns`, `out_pad_fall_delay_ns`, `out_pad_fall_transition_ns`, `out_pad_fall_pin_transition_ns`, `oe_pad_enable_rise_delay_ns`, `oe_pad_enable_rise_transition_ns`, `oe_pad_enable_rise_pin_transition_ns`, `oe_pad_enable_fall_delay_ns`, `oe_pad_enable_fall_transition_ns`, `oe_pad_enable_fall_pin_transition_ns`, `oe_pad_disable_rise_delay_ns`, `oe_pad_disable_rise_pin_transition_ns`, `oe_pad_disable_fall_delay_ns`, `oe_pad_disable_fall_pin_transition_ns`.
 
 ## Cost
 
-Each grid deck holds the VCCD points of one load and VDDIO droop, so its set-up is paid once for three points. The core-seconds a point below share that set-up out. Each unseen point is a deck of its own. In make check every map deck runs in the second build pool, one fewer at a time than the machine has cores, beside signoff and the rest of that pool, so its time includes that load on the machine.
+Each grid deck holds the VCCD points of one load and VDDIO droop, so its set-up is paid once for three points. The core-seconds a point below share that set-up out. Each unseen point is a deck of its own. In make check every map deck runs in the second build pool, a worker a core, beside signoff and the rest of that pool, so its time includes that load on the machine.
 
 | run | kind | points | load (pF) | core-s | core-s a point |
 |---|---|---|---|---|---|
-| map_5pF_vddio-10 | grid | 3 | 5 | 457.0 | 152.3 |
-| map_5pF_vddio0 | grid | 3 | 5 | 442.9 | 147.7 |
-| map_5pF_vddio10 | grid | 3 | 5 | 442.9 | 147.6 |
-| map_9pF_vddio-10 | grid | 3 | 9 | 455.4 | 151.8 |
-| map_9pF_vddio0 | grid | 3 | 9 | 465.3 | 155.1 |
-| map_9pF_vddio10 | grid | 3 | 9 | 457.9 | 152.6 |
-| map_12pF_vddio-10 | grid | 3 | 12 | 431.1 | 143.7 |
-| map_12pF_vddio0 | grid | 3 | 12 | 458.6 | 152.9 |
-| map_12pF_vddio10 | grid | 3 | 12 | 463.3 | 154.4 |
-| map_20pF_vddio-10 | grid | 3 | 20 | 438.3 | 146.1 |
-| map_20pF_vddio0 | grid | 3 | 20 | 447.7 | 149.2 |
-| map_20pF_vddio10 | grid | 3 | 20 | 442.8 | 147.6 |
-| map_30pF_vddio-10 | grid | 3 | 30 | 452.6 | 150.9 |
-| map_30pF_vddio0 | grid | 3 | 30 | 447.3 | 149.1 |
-| map_30pF_vddio10 | grid | 3 | 30 | 454.7 | 151.6 |
-| map_timestep_10ps | timestep | 1 | 12 | 722.4 | 722.4 |
-| map_delay_bench | delay_bench | 1 | 12 | 163.6 | 163.6 |
+| map_5pF_vddio-10 | grid | 3 | 5 | 187.6 | 62.5 |
+| map_5pF_vddio0 | grid | 3 | 5 | 225.5 | 75.2 |
+| map_5pF_vddio10 | grid | 3 | 5 | 217.7 | 72.5 |
+| map_9pF_vddio-10 | grid | 3 | 9 | 243.8 | 81.3 |
+| map_9pF_vddio0 | grid | 3 | 9 | 219.3 | 73.1 |
+| map_9pF_vddio10 | grid | 3 | 9 | 229.7 | 76.6 |
+| map_12pF_vddio-10 | grid | 3 | 12 | 246.3 | 82.1 |
+| map_12pF_vddio0 | grid | 3 | 12 | 249.5 | 83.2 |
+| map_12pF_vddio10 | grid | 3 | 12 | 250.4 | 83.5 |
+| map_20pF_vddio-10 | grid | 3 | 20 | 222.4 | 74.1 |
+| map_20pF_vddio0 | grid | 3 | 20 | 227.6 | 75.9 |
+| map_20pF_vddio10 | grid | 3 | 20 | 227.5 | 75.8 |
+| map_30pF_vddio-10 | grid | 3 | 30 | 224.8 | 74.9 |
+| map_30pF_vddio0 | grid | 3 | 30 | 218.8 | 72.9 |
+| map_30pF_vddio10 | grid | 3 | 30 | 222.6 | 74.2 |
+| map_timestep_10ps | timestep | 1 | 12 | 360.1 | 360.1 |
+| map_delay_bench | delay_bench | 1 | 12 | 81.3 | 81.3 |
 
-A map point cost 150.2 core-seconds on average over the 45 grid points, set-up included. The map and unseen steps took 8332 of the build pools' 13912 core-seconds (60%).
-The whole of make check took 67.4 minutes of wall time and 280.9 core-minutes on 8 cores, so the map and unseen steps were 49% of its core-minutes.
+A map point cost 75.9 core-seconds on average over the 45 grid points, set-up included. The map and unseen steps took 4176 of the build pools' 11909 core-seconds (35%).
+The whole of make check took 32.5 minutes of wall time and 221.7 core-minutes on 8 cores, so the map and unseen steps were 31% of its core-minutes.
 
 ## Delay against VDDIO droop
 
@@ -120,6 +120,8 @@ Worst transition: point u1, oe_pad_enable rise transition_ns, error +56.52 ps (+
 
 The largest error is 1.70%, within the 3% share of the bound that interpolation may take. This share is reported only and does not change the result.
 
+The map's 6 columns of buf_4's own edge at the input pin (out_pad_rise_pin_transition_ns, out_pad_fall_pin_transition_ns, oe_pad_enable_rise_pin_transition_ns, oe_pad_enable_fall_pin_transition_ns, oe_pad_disable_rise_pin_transition_ns, oe_pad_disable_fall_pin_transition_ns) are not compared, because the direct rows carry no pin transition.
+
 0 of 40 values miss.
 
 Result: pass
@@ -169,6 +171,8 @@ Each delay and transition of build/map/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v
 Worst value: point delay_bench, out_pad rise delay_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 33.04 ps.
 Worst delay: point delay_bench, out_pad rise delay_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 33.04 ps.
 Worst transition: point delay_bench, out_pad rise transition_ns, error +0.00 ps (+0.00%), 0.00 of the allowed 14.70 ps.
+
+The map's 6 columns of buf_4's own edge at the input pin (out_pad_rise_pin_transition_ns, out_pad_fall_pin_transition_ns, oe_pad_enable_rise_pin_transition_ns, oe_pad_enable_fall_pin_transition_ns, oe_pad_disable_rise_pin_transition_ns, oe_pad_disable_fall_pin_transition_ns) are not compared, because the direct rows carry no pin transition.
 
 0 of 10 values miss.
 
