@@ -713,7 +713,7 @@ proc ::gopad::build::unseen_collect {padname cornername jobs} {
         {point vddio_droop_pct vccd_droop_pct load_pf arc edge delay_ns transition_ns run} $rows
 }
 
-# Liberty of the ring's corner, which the ring reads for PAD's capacitance, its index and the slew
+# Liberty of the ring's corner, which the ring's collection reads for PAD's capacitance and the index
 proc ::gopad::build::ring_liberty {pad ring} {
     set file [dir liberty [dict get $pad cell]__[dict get $ring corner].lib]
     if {![file exists $file]} {
@@ -883,6 +883,10 @@ proc ::gopad::build::plan {gridname only {options {}}} {
         puts "build $gridname: the grid has no pad ring, so the ring step is left out"
     } elseif {"ring" in $want && ![dict exists $grid ring]} {
         error "grid $gridname has no pad ring, so the ring step cannot run"
+    }
+    # One ring folder holds the ring of one pad
+    if {"ring" in $want && [llength [dict get $grid pads]] != 1} {
+        error "grid $gridname has the pads [join [dict get $grid pads] {, }], and the ring is built of one"
     }
 
     # Values of each option

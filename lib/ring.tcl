@@ -20,32 +20,33 @@ namespace eval ::gopad::ring {
 proc ::gopad::ring::spec {grid} {
     variable patterns
     variable roles
-    if {![dict exists $grid ring]} {
+    set grid [uncomment $grid]
+    if {[catch {dict exists $grid ring} found] || !$found} {
         error "the grid has no ring"
     }
-    set ring [uncomment [dict get $grid ring]]
-    if {[catch {dict size $ring}]} {
-        error "the ring description is not a list of keys and values"
-    }
-    dict set ring pads [uncomment [dict get $ring pads]]
-    foreach key {corner vddio vccd pads patterns stagger_ns rails_pad} {
-        if {![dict exists $ring $key]} {
-            error "the ring has no $key"
-        }
-    }
+    set ring [keyed [dict get $grid ring] "the ring" {corner vddio vccd pads patterns stagger_ns rails_pad}]
     foreach rail {vddio vccd} {
+        dict set ring $rail [keyed [dict get $ring $rail] "the ring's $rail rail" {segment_ohm sink_ma}]
         foreach key {segment_ohm sink_ma} {
-            if {![dict exists $ring $rail $key]} {
-                error "the ring's $rail rail has no $key"
-            }
             dict set ring $rail $key [::gopad::read::number [dict get $ring $rail $key] "ring $rail $key" -positive]
         }
     }
     dict set ring stagger_ns [::gopad::read::number [dict get $ring stagger_ns] "ring stagger_ns" -nonnegative]
+    dict set ring patterns [uncomment [dict get $ring patterns]]
+    if {![llength [dict get $ring patterns]]} {
+        error "the ring has no pattern"
+    }
     foreach pattern [dict get $ring patterns] {
         if {$pattern ni $patterns} {
             error "the ring's pattern '$pattern' is not one of [join $patterns {, }]"
         }
+        if {[llength [lsearch -all -exact [dict get $ring patterns] $pattern]] > 1} {
+            error "the ring names pattern $pattern twice"
+        }
+    }
+    dict set ring pads [uncomment [dict get $ring pads]]
+    if {[catch {dict size [dict get $ring pads]}] || [llength [dict get $ring pads]] == 0} {
+        error "the ring's pads are not a list of names and descriptions"
     }
 
     # Pads in rail order
@@ -61,22 +62,23 @@ proc ::gopad::ring::spec {grid} {
             error "ring pad $name is given twice"
         }
         lappend names $name
-        if {![dict exists $info role] || [dict get $info role] ni $roles} {
-            error "ring pad $name has no role of [join $roles { or }]"
+        set info [uncomment $info]
+        if {[catch {dict get $info role} role]} {
+            error "ring pad $name has no role"
         }
+        if {$role ni $roles} {
+            error "ring pad $name has role '$role', not [join $roles { or }]"
+        }
+        set info [keyed $info "ring pad $name" [dict get {drive {role load_pf} receive {role net}} $role] \
+            [dict get {drive {drive_pf} receive {}} $role]]
         dict set info position $position
         if {[dict get $info role] eq "drive"} {
-            if {![dict exists $info load_pf]} {
-                error "driving ring pad $name has no load_pf"
-            }
             dict set info load_pf [::gopad::read::number [dict get $info load_pf] "ring pad $name load_pf" -positive]
             set drive 0
             if {[dict exists $info drive_pf]} {
                 set drive [::gopad::read::number [dict get $info drive_pf] "ring pad $name drive_pf" -nonnegative]
             }
             dict set info drive_pf $drive
-        } elseif {![dict exists $info net]} {
-            error "receiving ring pad $name names no driving pad's net"
         }
         lappend pads $name $info
     }
@@ -96,6 +98,25 @@ proc ::gopad::ring::spec {grid} {
     }
     dict set ring pads $pads
     return $ring
+}
+
+# A description's dict, with every required key and no unknown one
+proc ::gopad::ring::keyed {text what required {optional {}}} {
+    set text [uncomment $text]
+    if {[catch {dict size $text}]} {
+        error "$what is not a list of keys and values"
+    }
+    foreach key $required {
+        if {![dict exists $text $key]} {
+            error "$what has no $key"
+        }
+    }
+    foreach key [dict keys $text] {
+        if {$key ni $required && $key ni $optional} {
+            error "$what has an unknown key '$key' (keys: [join [concat $required $optional] {, }])"
+        }
+    }
+    return $text
 }
 
 # A braced value without its comment lines, which would otherwise become words of the dict
@@ -709,13 +730,6 @@ proc ::gopad::ring::row {dir pattern pad arc edge start end transition pin vddio
         [format %.6g $vddio] [format %.6g $vccd] [ns $start] [ns $end] $dir]
 }
 
-# Liberty table of a ring arc and edge: related pin, timing type and table name
-proc ::gopad::ring::liberty_table {arc edge} {
-    set related [dict get {out_pad OUT oe_pad_enable OE_N oe_pad_disable OE_N} $arc]
-    set type [dict get {out_pad combinational oe_pad_enable three_state_enable oe_pad_disable three_state_disable} $arc]
-    return [list $related $type cell_$edge]
-}
-
 # Delay tables of the Liberty by related pin, timing type and table, in ns and pF
 proc ::gopad::ring::liberty_tables {library} {
     set tables [dict create]
@@ -735,7 +749,7 @@ proc ::gopad::ring::index_check {rows tables} {
     foreach row $rows {
         lassign $row pattern pad arc edge delay transition pin
         if {$arc ni {out_pad oe_pad_enable oe_pad_disable}} continue
-        set key [liberty_table $arc $edge]
+        set key [dict values [::gopad::map::liberty_table $arc $edge]]
         if {![dict exists $tables $key]} {
             error "the Liberty has no [lindex $key 2] table of [lindex $key 0] to PAD [lindex $key 1], which $pad's $arc $edge needs"
         }
@@ -749,57 +763,36 @@ proc ::gopad::ring::index_check {rows tables} {
     }
 }
 
-# Supply-file arc and edge of a ring arc and edge
-proc ::gopad::ring::supply_arc {arc edge} {
-    switch -- $arc {
-        oe_pad_enable { return [list oe_pad enable_$edge] }
-        oe_pad_disable { return [list oe_pad disable_$edge] }
-        default { return [list $arc $edge] }
-    }
-}
-
-# Every arc and edge of a gpiov2 in the supply file
-proc ::gopad::ring::supply_arcs {} {
-    return {out_pad rise out_pad fall oe_pad enable_rise oe_pad enable_fall oe_pad disable_rise oe_pad disable_fall
-        pad_in rise pad_in fall pad_in_h rise pad_in_h fall}
-}
-
-# Pin and its own edge that a ring arc and edge reads
-proc ::gopad::ring::input_pin {arc edge} {
-    switch -- $arc {
-        out_pad { return [list OUT $edge] }
-        oe_pad_enable { return {OE_N fall} }
-        oe_pad_disable { return {OE_N rise} }
-    }
-    return [list PAD $edge]
-}
-
 # Supply file lines of one pattern
 #   rows: every ring row of every pattern; static: pad -> {vddio vccd} of this pattern's quiet start
 proc ::gopad::ring::supplies {ring pattern rows static loads map corner cell} {
     set pads [dict get $ring pads]
     set mine [lmap row $rows {expr {[lindex $row 0] eq $pattern ? $row : [continue]}}]
+    if {![dict exists [::gopad::supplies::cells] $cell]} {
+        error "no pad description names the ring's cell $cell"
+    }
     set voltages {}
     set averages [dict create]
     foreach {name info} $pads {
-        foreach {arc edge} [supply_arcs] {
-            set found [lsearch -all -inline -index 1 $mine $name]
-            set hit {}
-            foreach row $found {
-                if {[supply_arc [lindex $row 2] [lindex $row 3]] eq [list $arc $edge]} {
-                    set hit $row
+        foreach arc [dict get [::gopad::supplies::cells] $cell] {
+            foreach edge [::gopad::supplies::edges $arc] {
+                set hit {}
+                foreach row [lsearch -all -inline -index 1 $mine $name] {
+                    if {[lindex $row 2] ne "board_path" && [::gopad::supplies::arc_of {*}[lrange $row 2 3]] eq [list $arc $edge]} {
+                        set hit $row
+                    }
                 }
+                if {$hit ne ""} {
+                    lassign [lrange $hit 7 8] vddio vccd
+                    set is_static 0
+                } else {
+                    lassign [dict get $static $name] vddio vccd
+                    set is_static 1
+                }
+                dict set averages $name $arc $edge [list $vddio $vccd]
+                lappend voltages [dict create instance $name cell $cell arc $arc edge $edge \
+                    vddio_v $vddio vccd_v $vccd static $is_static]
             }
-            if {$hit ne ""} {
-                lassign [lrange $hit 7 8] vddio vccd
-                set is_static 0
-            } else {
-                lassign [dict get $static $name] vddio vccd
-                set is_static 1
-            }
-            dict set averages $name $arc $edge [list $vddio $vccd]
-            lappend voltages [dict create instance $name cell $cell arc $arc edge $edge \
-                vddio_v $vddio vccd_v $vccd static $is_static]
         }
     }
 
@@ -838,7 +831,7 @@ proc ::gopad::ring::pin_transition {ring rows pattern name pin edge} {
         foreach row $rows {
             lassign $row p pad arc e delay transition value
             if {$p ne $candidate || $pad ne $name || $arc ni {out_pad oe_pad_enable oe_pad_disable}} continue
-            if {[input_pin $arc $e] eq [list $pin $edge]} {
+            if {[::gopad::supplies::reads {*}[::gopad::supplies::arc_of $arc $e]] eq [list $pin $edge]} {
                 lappend values $value
             }
         }

@@ -63,6 +63,20 @@ proc ::gopad::supplies::edges {arc} {
     return [dict keys [dict get $arcs $arc edges]]
 }
 
+# Voltage-line arc and edge of a map arc and edge
+#   A map names an OE_N arc by its kind and PAD's edge, a supply file by oe_pad and a kind's edge.
+proc ::gopad::supplies::arc_of {arc edge} {
+    if {$edge ni {rise fall}} {
+        error "edge '$edge' of $arc is neither rise nor fall"
+    }
+    switch -- $arc {
+        out_pad - pad_in - pad_in_h { return [list $arc $edge] }
+        oe_pad_enable { return [list oe_pad enable_$edge] }
+        oe_pad_disable { return [list oe_pad disable_$edge] }
+    }
+    error "arc '$arc' is none of out_pad, oe_pad_enable, oe_pad_disable, pad_in, pad_in_h"
+}
+
 # Pin and pin edge that an arc's edge reads
 proc ::gopad::supplies::reads {arc edge} {
     variable arcs

@@ -300,6 +300,14 @@ test build-7.13b {the ring step named on a grid without a ring fails; the CI gri
     list [catch {::gopad::build::plan two {ring} {}} message] $message [lindex [dict get [::gopad::build::plan ci {} {}] want] end]
 } -result {1 {grid two has no pad ring, so the ring step cannot run} ring}
 
+test build-7.13d {the ring step fails before anything starts on a grid of two pads} -body {
+    set saved $::gopad::grids
+    dict set ::gopad::grids ci pads {gpiov2 gpiov2b}
+    set code [catch {::gopad::build::plan ci {ring} {}} message]
+    set ::gopad::grids $saved
+    list $code $message
+} -result {1 {grid ci has the pads gpiov2, gpiov2b, and the ring is built of one}}
+
 test build-7.13c {the ring's decks are made before any Liberty exists, the enable pattern over two, each marked first and heavy} -body {
     set ring [::gopad::ring::spec [dict get $::gopad::grids ci]]
     set jobs [::gopad::build::ring_jobs gpiov2 $ring]

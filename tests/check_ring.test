@@ -387,6 +387,7 @@ set good {
         R1 {role receive net P1}
     }
     patterns {single enable}
+    stagger_ns 1.5
     rails_pad P1
 }
 
@@ -398,12 +399,12 @@ test ring-5.2 {a receiving pad on no driving pad's net, an unknown role, pattern
     list [described [string map {{net P1} {net P9}} $good]] [described [string map {{role receive} {role sink}} $good]] \
         [described [string map {{single enable} {single ramp}} $good]] [described [string map {{load_pf 8} {load_pf 8 pull_ohm 1000}} $good]] \
         [described [string map {{rails_pad P1} {rails_pad R1}} $good]] [described [string map {{single enable} enable} $good]]
-} -result {{the ring of grid g: receiving pad R1 sits on net 'P9', which is no driving pad of the ring} {the ring of grid g: pad R1 has role 'sink', not drive or receive} {the ring of grid g: unknown pattern 'ramp' (patterns: single, together, staggered, enable)} {the ring of grid g: pad P1 has an unknown key 'pull_ohm' (keys: role, load_pf, drive_pf)} {the ring of grid g: rails_pad 'R1' is no driving pad of the ring} {the ring of grid g has no single pattern, whose rails the window average is checked on}}
+} -result {{the ring of grid g: receiving ring pad R1 sits on the net of P9, which is no driving pad} {the ring of grid g: ring pad R1 has role 'sink', not drive or receive} {the ring of grid g: the ring's pattern 'ramp' is not one of single, together, staggered, enable} {the ring of grid g: ring pad P1 has an unknown key 'pull_ohm' (keys: role, load_pf, drive_pf)} {the ring of grid g: the ring's rails_pad R1 is not a driving pad} {the ring of grid g has no single pattern, whose rails the window average is checked on}}
 
 test ring-5.3 {a pad named twice} -body {
     described [string map {{R1 {role receive net P1}} {R1 {role receive net P1}
         R1 {role receive net P1}}} $good]
-} -result {the ring of grid g names a pad twice}
+} -result {the ring of grid g: ring pad R1 is given twice}
 
 test ring-5.4 {a grid without a ring, and a ring at an unknown corner} -body {
     list [catch {::gopad::check::ring::description small [file join $root tests cases unseen corners.tcl]} m] $m \

@@ -18,9 +18,18 @@ set netlists {pad /nowhere/pad.sp driver /nowhere/buf_4.sp}
 set pad_pf 2.0
 set loads [::gopad::ring::loads $pads $pad_pf]
 
+# The CI grid with its ring's comments left out, as a dict that a test can change
+proc ci_grid {} {
+    set grid [dict get $::gopad::grids ci]
+    set ring [::gopad::ring::uncomment [dict get $grid ring]]
+    dict set ring pads [::gopad::ring::uncomment [dict get $ring pads]]
+    dict set grid ring $ring
+    return $grid
+}
+
 # The CI ring with one field changed
 proc changed {path value} {
-    set grid [dict get $::gopad::grids ci]
+    set grid [ci_grid]
     dict set grid ring {*}$path $value
     return $grid
 }
@@ -33,7 +42,7 @@ test ring-1.1 {the CI ring reads, pads in rail order with positions} -body {
 } -result {{P1 R1 P2 P3 R2 P4} {1 2 3 4 5 6} {P1 P2 P3 P4} {R1 R2} R1}
 
 test ring-1.2 {a ring without a sink fails} -body {
-    set grid [dict get $::gopad::grids ci]
+    set grid [ci_grid]
     dict unset grid ring vddio sink_ma
     ::gopad::ring::spec $grid
 } -returnCodes error -result {the ring's vddio rail has no sink_ma}
@@ -54,11 +63,18 @@ test ring-1.6 {the pad whose rails are kept must drive} -body {
     ::gopad::ring::spec [changed rails_pad R1]
 } -returnCodes error -result {the ring's rails_pad R1 is not a driving pad}
 
+test ring-1.8 {an unknown key, a pattern named twice and a receiving pad with a load fail} -body {
+    set a [catch {::gopad::ring::spec [changed pull_ohm 1000]} m1]
+    set b [catch {::gopad::ring::spec [changed patterns {single single}]} m2]
+    set c [catch {::gopad::ring::spec [changed {pads R1} {role receive net P2 load_pf 3}]} m3]
+    list $a $m1 $b $m2 $c $m3
+} -result {1 {the ring has an unknown key 'pull_ohm' (keys: corner, vddio, vccd, pads, patterns, stagger_ns, rails_pad)} 1 {the ring names pattern single twice} 1 {ring pad R1 has an unknown key 'load_pf' (keys: role, net)}}
+
 test ring-1.7 {a driving pad with no load fails} -body {
-    set grid [dict get $::gopad::grids ci]
+    set grid [ci_grid]
     dict unset grid ring pads P3 load_pf
     ::gopad::ring::spec $grid
-} -returnCodes error -result {driving ring pad P3 has no load_pf}
+} -returnCodes error -result {ring pad P3 has no load_pf}
 
 puts "ring: loads and nodes"
 
@@ -261,11 +277,10 @@ test ring-6.2 {a transition below the first point stops the step; one inside, an
 
 puts "ring: supply files and the netlist"
 
-test ring-7.1 {each arc and edge of a supply file maps back from the ring's arcs} -body {
-    list [::gopad::ring::supply_arc oe_pad_disable fall] [::gopad::ring::supply_arc oe_pad_enable rise] \
-        [::gopad::ring::supply_arc out_pad rise] [::gopad::ring::input_pin oe_pad_disable fall] \
-        [::gopad::ring::input_pin oe_pad_enable rise] [::gopad::ring::input_pin pad_in fall]
-} -result {{oe_pad disable_fall} {oe_pad enable_rise} {out_pad rise} {OE_N rise} {OE_N fall} {PAD fall}}
+test ring-7.1 {each arc and edge of a supply file maps back from the ring's arcs, and reads its pin's own edge} -body {
+    set names [lmap {arc edge} {oe_pad_disable fall oe_pad_enable rise out_pad rise pad_in fall} {::gopad::supplies::arc_of $arc $edge}]
+    list $names [lmap name $names {::gopad::supplies::reads {*}$name}] [catch {::gopad::supplies::arc_of board_path rise}]
+} -result {{{oe_pad disable_fall} {oe_pad enable_rise} {out_pad rise} {pad_in fall}} {{OE_N rise} {OE_N fall} {OUT rise} {PAD fall}} 1}
 
 test ring-7.2 {a slowed pin takes the mean of its edges in the pattern, or the first pattern where it switches} -body {
     set rows {
@@ -292,7 +307,7 @@ test ring-7.2b {a supply file: every arc and edge of every pad, static where it 
     foreach {name info} $pads {
         dict set static $name {3.2 1.75}
     }
-    lassign [::gopad::ring::supplies $ring single $rows $static $loads $map $corner cell] voltages pins
+    lassign [::gopad::ring::supplies $ring single $rows $static $loads $map $corner sky130_fd_io__top_gpiov2] voltages pins
     set switching [lmap v $voltages {expr {[dict get $v static] ? [continue] : [lmap key {instance arc edge vddio_v vccd_v} {dict get $v $key}]}}]
     set p3 [lmap p $pins {expr {[dict get $p instance] eq "P3" && [dict get $p pin] ne "PAD" ? [dict get $p transition_ns] : [continue]}}]
     set r1 [lmap p $pins {expr {[dict get $p instance] eq "R1" && [dict get $p pin] eq "PAD" ? [list [dict get $p edge] [dict get $p load_pf]] : [continue]}}]

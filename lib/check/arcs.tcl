@@ -383,14 +383,7 @@ proc ::gopad::check::arcs::main {argv} {
     if {[dict exists $opts reports] == [dict exists $opts arcs]} {
         error "give either --reports (CORNER REPORT pairs, the report of signoff's run of each corner) or --arcs (a list of {related edge pin})"
     }
-    set limits_file [file join $::gopad::check::root signoff gopad.limits.toml]
-    if {[dict exists $opts limits]} {
-        set limits_file [dict get $opts limits]
-    }
-    set limits [dict create]
-    foreach key {arc_error_pct arc_error_ps} {
-        dict set limits $key [::gopad::check::limit $limits_file $key]
-    }
+    set limits [::gopad::check::arc_limits $opts]
     set bound "[::gopad::check::num [dict get $limits arc_error_pct]]% or [::gopad::check::num [dict get $limits arc_error_ps]] ps"
     if {[dict exists $opts arcs]} {
         foreach triple [dict get $opts arcs] {

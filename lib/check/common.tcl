@@ -33,24 +33,44 @@ proc ::gopad::check::limit {file key} {
     return [::gopad::read::limit $file $key]
 }
 
-# Grid by name, from corners.tcl or from another file of its form
+# The specification's arc bound, from --limits or the project's limits file
+proc ::gopad::check::arc_limits {opts} {
+    variable root
+    set file [file join $root signoff gopad.limits.toml]
+    if {[dict exists $opts limits]} {
+        set file [dict get $opts limits]
+    }
+    set limits [dict create]
+    foreach key {arc_error_pct arc_error_ps} {
+        dict set limits $key [limit $file $key]
+    }
+    return $limits
+}
+
+# A variable that a project file of Tcl sets, such as the grids of corners.tcl
 #
 # The file is read in an interpreter of its own, so that a second file of
 # grids leaves the project's own untouched.
+proc ::gopad::check::file_variable {file variable what} {
+    if {![file exists $file]} {
+        error "$file is missing, so its $what cannot be read"
+    }
+    set reader [interp create]
+    set status [catch {$reader eval [list namespace eval ::gopad {}] \; [list source $file] \; [list set $variable]} value]
+    interp delete $reader
+    if {$status} {
+        error "$file cannot be read for its $what: $value"
+    }
+    return $value
+}
+
+# Grid by name, from corners.tcl or from another file of its form
 proc ::gopad::check::grid {name {file {}}} {
     variable root
     if {$file eq ""} {
         set file [file join $root corners.tcl]
     }
-    if {![file exists $file]} {
-        error "file of grids $file does not exist"
-    }
-    set reader [interp create]
-    set status [catch {$reader eval [list namespace eval ::gopad {}] \; [list source $file] \; {set ::gopad::grids}} grids]
-    interp delete $reader
-    if {$status} {
-        error "$file cannot be read: $grids"
-    }
+    set grids [file_variable $file ::gopad::grids grids]
     if {![dict exists $grids $name]} {
         error "unknown grid '$name' ([file tail $file] has [join [dict keys $grids] {, }])"
     }
@@ -63,15 +83,7 @@ proc ::gopad::check::corner {name {file {}}} {
     if {$file eq ""} {
         set file [file join $root corners.tcl]
     }
-    if {![file exists $file]} {
-        error "file of corners $file does not exist"
-    }
-    set reader [interp create]
-    set status [catch {$reader eval [list namespace eval ::gopad {}] \; [list source $file] \; {set ::gopad::corners}} corners]
-    interp delete $reader
-    if {$status} {
-        error "$file cannot be read for its corners: $corners"
-    }
+    set corners [file_variable $file ::gopad::corners corners]
     if {![dict exists $corners $name]} {
         error "unknown corner '$name' ([file tail $file] has [join [dict keys $corners] {, }])"
     }

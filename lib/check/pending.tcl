@@ -339,17 +339,7 @@ proc ::gopad::check::pending::sample_arcs {root} {
 # Value of a variable that a project file sets, read in an interpreter of its own
 #   A missing file or one that does not source fails, because a part would then seem not built.
 proc ::gopad::check::pending::file_variable {root path variable what} {
-    set file [file join $root $path]
-    if {![file exists $file]} {
-        error "$file is missing, so its $what cannot be read"
-    }
-    set reader [interp create]
-    set status [catch {$reader eval [list namespace eval ::gopad {}] \; [list source $file] \; [list set $variable]} value]
-    interp delete $reader
-    if {$status} {
-        error "$file cannot be read for its $what: $value"
-    }
-    return $value
+    return [::gopad::check::file_variable [file join $root $path] $variable $what]
 }
 
 # Steps of the build

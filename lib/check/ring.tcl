@@ -2,7 +2,6 @@
 namespace eval ::gopad::check::ring {
     variable columns {pattern pad arc edge delay_ns transition_ns pin_transition_ns vddio_v vccd_v start_ns end_ns run}
     variable numbers {delay_ns transition_ns pin_transition_ns vddio_v vccd_v start_ns end_ns}
-    variable patterns {single together staggered enable}
 
     # Rows of each role: the enable pattern switches OE_N, the others OUT
     variable arcs_of {
@@ -32,120 +31,41 @@ namespace eval ::gopad::check::ring {
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] .. map.tcl]
 source [file join [file dirname [info script]] .. supplies.tcl]
+source [file join [file dirname [info script]] .. ring.tcl]
 
-# Text of a description without its comment lines
-#
-# A comment inside a braced value would otherwise become words of the dict.
-proc ::gopad::check::ring::uncomment {text} {
-    return [join [lmap line [split $text \n] {
-        if {[string index [string trimleft $line] 0] eq "#"} continue
-        set line
-    }] \n]
-}
-
-# Dict of a description's value, demanding its keys
-proc ::gopad::check::ring::keyed {text what required {optional {}}} {
-    set text [uncomment $text]
-    if {[catch {dict size $text}]} {
-        error "$what is not a list of keys and values"
-    }
-    foreach key $required {
-        if {![dict exists $text $key]} {
-            error "$what has no $key"
-        }
-    }
-    foreach key [dict keys $text] {
-        if {$key ni $required && $key ni $optional} {
-            error "$what has an unknown key '$key' (keys: [join [concat $required $optional] {, }])"
-        }
-    }
-    return $text
-}
-
-# Ring description of a grid, checked
+# Ring description of a grid, read by the ring step's own reader
 #
 # Returns a dict: grid, corner (the corner's own dict), rails (vddio and vccd,
 # each segment_ohm and sink_ma), pads (name -> position, role, load_pf,
 # drive_pf, net), patterns and rails_pad.
 proc ::gopad::check::ring::description {gridname {corners ""}} {
-    variable patterns
-    set grid [::gopad::check::grid $gridname $corners]
-    if {![dict exists [uncomment $grid] ring]} {
+    set grid [::gopad::ring::uncomment [::gopad::check::grid $gridname $corners]]
+    if {[catch {dict exists $grid ring} found] || !$found} {
         error "grid $gridname has no ring"
     }
     set what "the ring of grid $gridname"
-    set ring [keyed [dict get [uncomment $grid] ring] $what {corner vddio vccd pads patterns rails_pad} {stagger_ns}]
-    set corner [::gopad::check::corner [dict get $ring corner] $corners]
-    foreach key {vddio vccd} {
-        set rail [keyed [dict get $ring $key] "$what: $key" {segment_ohm sink_ma}]
-        dict set rails $key [dict create \
-            segment_ohm [::gopad::read::number [dict get $rail segment_ohm] "$what: $key segment_ohm" -positive] \
-            sink_ma [::gopad::read::number [dict get $rail sink_ma] "$what: $key sink_ma" -nonnegative]]
+    if {[catch {::gopad::ring::spec $grid} spec]} {
+        error "$what: $spec"
     }
+    set corner [::gopad::check::corner [dict get $spec corner] $corners]
+    set rails [dict create vddio [dict get $spec vddio] vccd [dict get $spec vccd]]
 
-    # Pads in their order along the rails
+    # Pads in their order along the rails, each with the net of its PAD
     set pads [dict create]
-    set position 0
-    set list [uncomment [dict get $ring pads]]
-    if {[catch {dict size $list}] || ![dict size $list]} {
-        error "$what: pads is not a list of pads and their descriptions"
-    }
-    if {[dict size $list] * 2 != [llength $list]} {
-        error "$what names a pad twice"
-    }
-    dict for {name text} $list {
-        set spec [uncomment $text]
-        if {[catch {dict get $spec role} role]} {
-            error "$what: pad $name has no role"
-        }
-        switch -- $role {
-            drive {
-                set spec [keyed $spec "$what: pad $name" {role load_pf} {drive_pf}]
-                set load [::gopad::read::number [dict get $spec load_pf] "$what: pad $name load_pf" -nonnegative]
-                set drive 0.0
-                if {[dict exists $spec drive_pf]} {
-                    set drive [::gopad::read::number [dict get $spec drive_pf] "$what: pad $name drive_pf" -nonnegative]
-                }
-                dict set pads $name [dict create position [incr position] role drive load_pf $load drive_pf $drive net $name]
-            }
-            receive {
-                set spec [keyed $spec "$what: pad $name" {role net}]
-                dict set pads $name [dict create position [incr position] role receive load_pf "" drive_pf "" net [dict get $spec net]]
-            }
-            default {
-                error "$what: pad $name has role '$role', not drive or receive"
-            }
+    foreach {name info} [dict get $spec pads] {
+        if {[dict get $info role] eq "drive"} {
+            dict set pads $name [dict create position [dict get $info position] role drive \
+                load_pf [dict get $info load_pf] drive_pf [dict get $info drive_pf] net $name]
+        } else {
+            dict set pads $name [dict create position [dict get $info position] role receive \
+                load_pf "" drive_pf "" net [dict get $info net]]
         }
     }
-    dict for {name pad} $pads {
-        if {[dict get $pad role] ne "receive"} continue
-        set net [dict get $pad net]
-        if {![dict exists $pads $net] || [dict get $pads $net role] ne "drive"} {
-            error "$what: receiving pad $name sits on net '$net', which is no driving pad of the ring"
-        }
-    }
-
-    # Patterns and the pad whose rails the single pattern saves
-    set list [uncomment [dict get $ring patterns]]
-    if {![llength $list]} {
-        error "$what has no pattern"
-    }
-    foreach pattern $list {
-        if {$pattern ni $patterns} {
-            error "$what: unknown pattern '$pattern' (patterns: [join $patterns {, }])"
-        }
-        if {[llength [lsearch -all -exact $list $pattern]] > 1} {
-            error "$what names pattern $pattern twice"
-        }
-    }
-    if {"single" ni $list} {
+    if {"single" ni [dict get $spec patterns]} {
         error "$what has no single pattern, whose rails the window average is checked on"
     }
-    set rails_pad [dict get $ring rails_pad]
-    if {![dict exists $pads $rails_pad] || [dict get $pads $rails_pad role] ne "drive"} {
-        error "$what: rails_pad '$rails_pad' is no driving pad of the ring"
-    }
-    return [dict create grid $gridname corner $corner rails $rails pads $pads patterns $list rails_pad $rails_pad]
+    return [dict create grid $gridname corner $corner rails $rails pads $pads patterns [dict get $spec patterns] \
+        rails_pad [dict get $spec rails_pad]]
 }
 
 # Rows that the ring must hold: {pattern pad arc edge} in order
@@ -209,13 +129,10 @@ proc ::gopad::check::ring::rows {file ring} {
 
 # Supply-file arc and edge of a ring arc and edge; empty for the board path
 proc ::gopad::check::ring::supply_arc {arc edge} {
-    switch -- $arc {
-        out_pad - pad_in - pad_in_h { return [list $arc $edge] }
-        oe_pad_enable { return [list oe_pad enable_$edge] }
-        oe_pad_disable { return [list oe_pad disable_$edge] }
-        board_path { return {} }
+    if {$arc eq "board_path"} {
+        return {}
     }
-    error "unknown ring arc '$arc'"
+    return [::gopad::supplies::arc_of $arc $edge]
 }
 
 # Liberty tables of the map's arcs and PAD's capacitance
@@ -699,14 +616,7 @@ proc ::gopad::check::ring::main {argv} {
     variable rails_floor
     set opts [::gopad::check::options $argv {ring map liberty grid limits report corners}]
     ::gopad::check::require $opts {ring map liberty grid report}
-    set limits_file [file join $::gopad::check::root signoff gopad.limits.toml]
-    if {[dict exists $opts limits]} {
-        set limits_file [dict get $opts limits]
-    }
-    set limits [dict create]
-    foreach key {arc_error_pct arc_error_ps} {
-        dict set limits $key [::gopad::check::limit $limits_file $key]
-    }
+    set limits [::gopad::check::arc_limits $opts]
     set gridname [dict get $opts grid]
     set ring [description $gridname [expr {[dict exists $opts corners] ? [dict get $opts corners] : ""}]]
     set corner [dict get $ring corner name]

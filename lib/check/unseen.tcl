@@ -288,18 +288,10 @@ proc ::gopad::check::unseen::main {argv} {
         error "--against must be [join [dict keys $kinds] { or }], not '$against'"
     }
     set kind [dict get $kinds $against]
-    set limits_file [file join $::gopad::check::root signoff gopad.limits.toml]
-    if {[dict exists $opts limits]} {
-        set limits_file [dict get $opts limits]
-    }
-    set limits [dict create]
     if {[dict exists $kind bound_pct]} {
-        dict set limits arc_error_pct [dict get $kind bound_pct]
-        dict set limits arc_error_ps [dict get $kind bound_ps]
+        set limits [dict create arc_error_pct [dict get $kind bound_pct] arc_error_ps [dict get $kind bound_ps]]
     } else {
-        foreach key {arc_error_pct arc_error_ps} {
-            dict set limits $key [::gopad::check::limit $limits_file $key]
-        }
+        set limits [::gopad::check::arc_limits $opts]
     }
     set gridname [dict get $opts grid]
     set grid [::gopad::check::grid $gridname [expr {[dict exists $opts corners] ? [dict get $opts corners] : ""}]]

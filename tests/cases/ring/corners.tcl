@@ -31,6 +31,7 @@ set ::gopad::grids {
                 P4 {role drive load_pf 22}
             }
             patterns {single together staggered enable}
+            stagger_ns 1.5
             rails_pad P4
         }
     }
@@ -50,6 +51,7 @@ set ::gopad::grids {
                 P4 {role drive load_pf 22}
             }
             patterns {single together staggered enable}
+            stagger_ns 1.5
             rails_pad P4
         }
     }
