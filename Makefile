@@ -20,7 +20,7 @@ SIGNOFF_CORNERS := tt_025C_1v80_3v30 tt_150C_1v80_3v30
 # each, end well before the second build, so the second build takes a worker a core and shares
 # the cores with them while they run
 LIBERTY_STEPS := netlist,delay,capacitance,liberty
-OTHER_STEPS := direct,timestep,merge,map,unseen,ring
+OTHER_STEPS := direct,timestep,merge,capacitance_step,map,unseen,ring
 MAP_JOBS := $(shell nproc)
 LIBERTY = $(wildcard build/liberty/*.lib)
 RESULTS := build/results/gpiov2
@@ -30,7 +30,7 @@ PDK_ROOT := $(or $(PDK_ROOT),/opt/pdk)
 PDK := $(or $(PDK),sky130A)
 export PDK_ROOT PDK
 
-.PHONY: check test build read synth accuracy check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load check-unseen check-map-timestep check-map-bench check-ring check-ring-fault check-arcs check-pending bench-gap signoff clean
+.PHONY: check test build read synth accuracy check-kit check-capacitance check-capacitance-step check-three-state check-disable check-timestep check-merge check-sta-load check-unseen check-map-timestep check-map-bench check-ring check-ring-fault check-arcs check-pending bench-gap signoff clean
 
 # The CI sample, in the order the README gives
 check:
@@ -63,7 +63,7 @@ read:
 synth:
 	@set -e; for lib in build/liberty/*.lib; do yosys -q -p "read_liberty -lib $$lib; script synth/map.ys"; done
 
-accuracy: check-kit check-capacitance check-three-state check-disable check-timestep check-merge check-sta-load \
+accuracy: check-kit check-capacitance check-capacitance-step check-three-state check-disable check-timestep check-merge check-sta-load \
 	check-unseen check-map-timestep check-map-bench check-ring check-ring-fault
 
 check-kit:
@@ -79,6 +79,13 @@ check-capacitance:
 	  $(TCLSH) lib/check/pad_ac.tcl --liberty build/liberty/$(CELL)__$$c.lib --capacitance $(RESULTS)/$$c/capacitance.tsv \
 	    --ac $(RESULTS)/$$c/pad_ac.tsv --report build/report/pad_ac_$$c.md || exit 1; \
 	done
+
+# Each Liberty capacitance against the same deck at a fine largest step
+check-capacitance-step:
+	@status=0; for c in $(CORNERS); do \
+	  $(TCLSH) lib/check/capacitance_step.tcl --capacitance $(RESULTS)/$$c/capacitance.tsv \
+	    --fine $(RESULTS)/$$c/capacitance_step.tsv --pad $(PAD) --report build/report/capacitance_step_$$c.md || status=1; \
+	done; exit $$status
 
 check-three-state:
 	@for c in $(CORNERS); do \

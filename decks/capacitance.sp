@@ -18,7 +18,7 @@
 
 .control
 {SETUP}
-tran {STEP} {STOP}
+tran {STEP} {STOP}{LIMIT}
 {MEASURES}
 .endc
 .end

@@ -847,7 +847,8 @@ proc ::gopad::bench::clamp_lines {pin nets ports t1 t3} {
 #   opts: ports and pins, the clamp ports of the held netlist in order and each pin's nets (held
 #   set only); only, the pins to pulse (default: every pin of the set); pad_slews, the 20-80%
 #   transitions in ns of PAD's rising and falling ramps (pad sets, gate method); slot, the slot
-#   of each edge in ns (the direct run takes its characterisation run's)
+#   of each edge in ns (the direct run takes its characterisation run's); max_step_ps, a largest
+#   step of the transient
 proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {opts {}}} {
     variable pad_share
     variable pad_hold_ns
@@ -1027,7 +1028,9 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {
         SOURCES [join $sources \n] DUT [dut $dutpad [lsort -unique [concat $driven PAD]] $extra $cell] \
         LOAD_LINE [expr {$case in {buffer_on buffer_off} ? "* PAD is driven by its own source" : "cload pad 0 5p"}] \
         SETUP [expr {[llength $setup] ? [join [concat op $setup] \n] : "* no clamps to set"}] \
-        STEP [set ::gopad::step_ps]p STOP [ns $stop] MEASURES [join [concat $meters $measures] \n]]]
+        STEP [set ::gopad::step_ps]p STOP [ns $stop] \
+        LIMIT [expr {[dict exists $opts max_step_ps] ? " 0 [dict get $opts max_step_ps]p" : ""}] \
+        MEASURES [join [concat $meters $measures] \n]]]
     return [dict create deck $deck names $names edges $edges cost $stop pins $driven slot $slot \
         case $case clamps $clamps]
 }

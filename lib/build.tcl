@@ -1,11 +1,13 @@
 # Build steps
 namespace eval ::gopad::build {
-    variable steps {netlist delay capacitance direct timestep merge liberty map unseen ring}
+    variable steps {netlist delay capacitance direct timestep merge capacitance_step liberty map unseen ring}
     variable core [dict create]
     # First stage and held netlist of each pad, found once a build
     variable stages [dict create]
     # Names and edges of each direct capacitance deck, kept by its maker for the collection
     variable made [dict create]
+    # Largest step in ps of the capacitance decks that check the deck's own step
+    variable fine_step_ps 5
 }
 
 # Build folder
@@ -266,8 +268,9 @@ proc ::gopad::build::pad_slews_run {padname cornername point needed} {
 }
 
 # Characterisation deck of a capacitance set
-#   The pad sets ramp PAD with the delay tables' own PAD transitions, given as slews.
-proc ::gopad::build::capacitance_gate {padname cornername set pins slews} {
+#   The pad sets ramp PAD with the delay tables' own PAD transitions, given as slews. A largest
+#   step in ps, where given, bounds every step of the transient.
+proc ::gopad::build::capacitance_gate {padname cornername set pins slews {max_step_ps {}}} {
     set pad [::gopad::pads::load $padname]
     set corner [corner $cornername]
     set th [thresholds $pad $corner]
@@ -284,15 +287,18 @@ proc ::gopad::build::capacitance_gate {padname cornername set pins slews} {
     if {$slews ne ""} {
         dict set opts pad_slews $slews
     }
+    if {$max_step_ps ne ""} {
+        dict set opts max_step_ps $max_step_ps
+    }
     return [::gopad::bench::capacitance_deck $pad $corner $set gate {} $th $nl $opts]
 }
 
 # Characterisation deck of a pad set, made once the delay run of its PAD edges has ended
-proc ::gopad::build::capacitance_pad_gate {padname cornername set point needed} {
+proc ::gopad::build::capacitance_pad_gate {padname cornername set point run max_step_ps needed} {
     variable made
     set slews [pad_slews_run $padname $cornername $point $needed]
-    set d [capacitance_gate $padname $cornername $set {} $slews]
-    dict set made $padname/$cornername/capacitance_${set}_gate [dict create names [dict get $d names] \
+    set d [capacitance_gate $padname $cornername $set {} $slews $max_step_ps]
+    dict set made $padname/$cornername/$run [dict create names [dict get $d names] \
         edges [dict get $d edges] pins [dict get $d pins] slot [dict get $d slot] clamps [dict get $d clamps]]
     puts "capacitance: $padname $cornername $set ramps PAD in [dict get $slews rise] ns rising and\
         [dict get $slews fall] ns falling, the transitions of [dict get $point job]"
@@ -327,7 +333,7 @@ proc ::gopad::build::capacitance_jobs {padname cornername point inpool {pins {}}
             set gate [dict create name $padname/$cornername/$run dir [dir runs $padname $cornername $run] \
                 step capacitance pad $padname corner $cornername method gate case [dict get $d case] \
                 cost [dict get $d cost] needs [list [dict get $point job]] \
-                make [list ::gopad::build::capacitance_pad_gate $padname $cornername $set $point]]
+                make [list ::gopad::build::capacitance_pad_gate $padname $cornername $set $point $run {}]]
         } else {
             set d [capacitance_gate $padname $cornername $set $pins [expr {$padset ? $slews : {}}]]
             set gate [job $padname $cornername capacitance $run $d method gate case [dict get $d case] \
@@ -436,6 +442,51 @@ proc ::gopad::build::capacitance_collect {padname cornername jobs {pins {}} {dec
     write_tsv [dir results $padname $cornername miller.tsv] \
         {pin edge method switching_pf held_pf miller_pf miller_pct} [::gopad::bench::miller_rows $rows]
     write_tsv [dir results $padname $cornername clamps.tsv] {pin net method clamp_v before_v run} $clamps
+}
+
+# Step: the capacitance decks whose values the Liberty holds, again at a fine largest step
+#   A fine step resolves each pin's settling, which ends the window, so these runs are the
+#   reference of the deck's own step. point and inpool as for capacitance_jobs.
+proc ::gopad::build::capacitance_step_jobs {padname cornername point inpool} {
+    variable fine_step_ps
+    set jobs {}
+    set slews {}
+    if {!$inpool} {
+        set slews [pad_slews_table $padname $cornername $point]
+    }
+    foreach set {core pad} {
+        set run capacitance_${set}_step
+        if {$set eq "pad" && $inpool} {
+            set d [capacitance_gate $padname $cornername $set {} {rise 3.0 fall 3.0} $fine_step_ps]
+            lappend jobs [dict create name $padname/$cornername/$run dir [dir runs $padname $cornername $run] \
+                step capacitance_step pad $padname corner $cornername method gate case [dict get $d case] \
+                cost [expr {[dict get $d cost] * [::gopad::bench::step_weight $fine_step_ps]}] \
+                needs [list [dict get $point job]] \
+                make [list ::gopad::build::capacitance_pad_gate $padname $cornername $set $point $run $fine_step_ps]]
+            continue
+        }
+        set d [capacitance_gate $padname $cornername $set {} [expr {$set eq "pad" ? $slews : {}}] $fine_step_ps]
+        dict set d cost [expr {[dict get $d cost] * [::gopad::bench::step_weight $fine_step_ps]}]
+        lappend jobs [job $padname $cornername capacitance_step $run $d method gate case [dict get $d case] \
+            edges [dict get $d edges] pins [dict get $d pins] slot [dict get $d slot] clamps {}]
+    }
+    return $jobs
+}
+
+# Fine-step capacitance table, in the columns of the capacitance table
+proc ::gopad::build::capacitance_step_collect {padname cornername jobs} {
+    variable made
+    set rows {}
+    foreach job $jobs {
+        if {[dict exists $made [dict get $job name]]} {
+            set job [dict merge $job [dict get $made [dict get $job name]]]
+        }
+        set values [::gopad::measure::read_run [dict get $job dir] [dict get $job names]]
+        lappend rows {*}[::gopad::bench::capacitance_rows [dict get $job dir] [dict get $job case] gate \
+            [dict get $job edges] $values]
+    }
+    write_tsv [dir results $padname $cornername capacitance_step.tsv] \
+        {pin edge case method swing_v charge_pc capacitance_pf settle_ns later_pc transition_ns run} $rows
 }
 
 # Points of the direct runs: the middle drive and load of the grid, and a point between grid
@@ -909,7 +960,7 @@ proc ::gopad::build::plan {gridname only {options {}}} {
             }
         }
         repeated corners [dict get $options corners]
-        set liberty_steps {delay capacitance direct timestep merge liberty}
+        set liberty_steps {delay capacitance direct timestep merge capacitance_step liberty}
         if {![llength [lmap step $want {expr {$step in $liberty_steps ? $step : [continue]}}]]} {
             error "--corners picks the Liberty corners, at which none of the steps [join $want {, }] is built"
         }
@@ -966,7 +1017,7 @@ proc ::gopad::build::all {gridname only {options {}}} {
     set jobs {}
     foreach padname [dict get $grid pads] {
         foreach cornername [dict get $grid corners] {
-            foreach step {delay capacitance direct timestep merge} {
+            foreach step {delay capacitance direct timestep merge capacitance_step} {
                 if {$step ni $want} continue
                 # The time step and the merge are checked at one point, at the first corner
                 if {$step in {timestep merge} && $cornername ne [lindex [dict get $grid corners] 0]} continue
@@ -979,6 +1030,10 @@ proc ::gopad::build::all {gridname only {options {}}} {
                     direct { lappend jobs {*}[direct_jobs $padname $cornername $drives $loads] }
                     timestep { lappend jobs {*}[timestep_jobs $padname $cornername $drives $loads] }
                     merge { lappend jobs {*}[merge_jobs $padname $cornername $drives $loads] }
+                    capacitance_step {
+                        set point [pad_edge_point $padname $cornername $drives $loads]
+                        lappend jobs {*}[capacitance_step_jobs $padname $cornername $point [expr {"delay" in $want}]]
+                    }
                 }
             }
         }
@@ -1027,7 +1082,7 @@ proc ::gopad::build::all {gridname only {options {}}} {
     # Tables of each step, then the Liberty
     foreach padname [dict get $grid pads] {
         foreach cornername [dict get $grid corners] {
-            foreach step {delay capacitance direct timestep merge liberty} {
+            foreach step {delay capacitance direct timestep merge capacitance_step liberty} {
                 if {$step ni $want} continue
                 if {$step in {timestep merge} && $cornername ne [lindex [dict get $grid corners] 0]} continue
                 set mine [lmap job $jobs {
@@ -1044,6 +1099,7 @@ proc ::gopad::build::all {gridname only {options {}}} {
                     direct { direct_collect $padname $cornername $mine }
                     timestep { timestep_collect $padname $cornername $mine }
                     merge { point_collect $padname $cornername $mine merge.tsv }
+                    capacitance_step { capacitance_step_collect $padname $cornername $mine }
                     liberty { liberty $padname $cornername }
                 }
                 set total [expr {$total + $core}]

@@ -47,6 +47,9 @@ stand_in ::gopad::build::point_collect {padname cornername jobs file} {
 stand_in ::gopad::build::capacitance_collect {padname cornername jobs {pins {}} {decks all}} {
     lappend ::calls [list capacitance [lmap job $jobs {dict get $job name}]]
 }
+stand_in ::gopad::build::capacitance_step_collect {padname cornername jobs} {
+    lappend ::calls [list capacitance_step [lmap job $jobs {dict get $job name}]]
+}
 
 # A merged netlist with the pad's ports, in which OUT drives one inverter and no other pin drives a gate
 proc fake_netlist {} {
@@ -155,6 +158,25 @@ test build-1.4.1 {with the delay step in the pool, each pad set's characterisati
 } -result {{capacitance_pad_gate delay_12pF 1} {capacitance_pad_direct capacitance_pad_gate 1} {capacitance_pad_off_gate delay_12pF 1} {capacitance_pad_off_direct capacitance_pad_off_gate 1} {pad_ac {} 0}} \
     -match glob -output *
 
+test build-1.4.1a {the fine-step capacitance decks are the Liberty's sets at a largest step of 5 ps, the pad set waiting for the delay deck in its pool} -body {
+    set calls [build {delay capacitance_step}]
+    set found {}
+    foreach job $::jobs {
+        if {[dict get $job step] ne "capacitance_step" || ![string match gpiov2/tt_150C_1v80_3v30/* [dict get $job name]]} continue
+        set needs [expr {[dict exists $job needs] ? [dict get $job needs] : {}}]
+        set tran [expr {[dict exists $job deck] ? [lindex [regexp -inline -line {^tran .*$} [dict get $job deck]] 0] : "made later"}]
+        lappend found [list [file tail [dict get $job name]] [dict get $job case] [lmap need $needs {file tail $need}] $tran]
+    }
+    list $found [lsearch -all -inline -index 0 $calls capacitance_step]
+} -result {{{capacitance_core_step switching {} {tran 100p 154.00000n 0 5p}} {capacitance_pad_step buffer_on delay_12pF {made later}}} {{capacitance_step {gpiov2/tt_025C_1v80_3v30/capacitance_core_step gpiov2/tt_025C_1v80_3v30/capacitance_pad_step}} {capacitance_step {gpiov2/tt_150C_1v80_3v30/capacitance_core_step gpiov2/tt_150C_1v80_3v30/capacitance_pad_step}}}} \
+    -match glob -output *
+
+test build-1.4.1b {without the delay step, the fine-step pad deck ramps PAD with the transitions of delay.tsv} -body {
+    build capacitance_step
+    set job [lindex [lmap job $::jobs {expr {[string match */tt_025C_1v80_3v30/capacitance_pad_step [dict get $job name]] ? $job : [continue]}}] 0]
+    list [lindex [regexp -inline -line {^vin_pad .*$} [dict get $job deck]] 0] [lindex [regexp -inline -line {^tran .*$} [dict get $job deck]] 0]
+} -result {{vin_pad pad 0 pwl(0.00000n 0 1.00000n 0 4.00000n 3.3 10.00000n 3.3 14.00000n 0)} {tran 100p 20.00000n 0 5p}} -match glob -output *
+
 test build-1.4.2 {without the delay step, the pad sets ramp PAD with the transitions of delay.tsv at the middle drive and load} -body {
     build capacitance
     set found {}
@@ -253,7 +275,7 @@ test build-1.5.6 {an unknown build option is an error} -body {
 
 test build-1.6 {an unknown step is an error before anything runs} -body {
     list [catch {build {delay nonsense}} message] $message $::calls
-} -result {1 {unknown step 'nonsense' (steps: netlist, delay, capacitance, direct, timestep, merge, liberty, map, unseen, ring)} {}}
+} -result {1 {unknown step 'nonsense' (steps: netlist, delay, capacitance, direct, timestep, merge, capacitance_step, liberty, map, unseen, ring)} {}}
 
 puts "build: settings refused before anything starts"
 
@@ -294,7 +316,7 @@ test build-7.12 {settings that hold: the plan of a build} -body {
 
 test build-7.13 {every step when none is named, so every option has its step, and no ring on a grid without one} -body {
     dict get [::gopad::build::plan two {} {pins OUT reuse extraction corners tt_025C_1v80_3v30}] want
-} -result {netlist delay capacitance direct timestep merge liberty map unseen} -output "build two: the grid has no pad ring, so the ring step is left out\n"
+} -result {netlist delay capacitance direct timestep merge capacitance_step liberty map unseen} -output "build two: the grid has no pad ring, so the ring step is left out\n"
 
 test build-7.13b {the ring step named on a grid without a ring fails; the CI grid keeps it} -body {
     list [catch {::gopad::build::plan two {ring} {}} message] $message [lindex [dict get [::gopad::build::plan ci {} {}] want] end]

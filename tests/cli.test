@@ -56,7 +56,7 @@ foreach {id arguments message} {
     1.5  {build --steps liberty --pins NOPE}     {--pins: NOPE is not a core pin of gpiov2 (core pins: OUT, OE_N, *)}
     1.6  {build --steps liberty --pins OUT}      {--pins applies to the capacitance step, which this build leaves out (steps: liberty)}
     1.7  {build --grid nokit}                    {unknown grid 'nokit' (known: ci, full)}
-    1.8  {build --steps liberty,nonsense}        {unknown step 'nonsense' (steps: netlist, delay, capacitance, direct, timestep, merge, liberty, map, unseen, ring)}
+    1.8  {build --steps liberty,nonsense}        {unknown step 'nonsense' (steps: netlist, delay, capacitance, direct, timestep, merge, capacitance_step, liberty, map, unseen, ring)}
     1.9  {build --corners tt_125C_1v80_3v30}     {corner tt_125C_1v80_3v30 is not a Liberty corner of grid ci (tt_025C_1v80_3v30, tt_150C_1v80_3v30)}
     1.10 {build --decks some}                    {--decks takes all or liberty, not 'some'}
     1.11 {build --reuse magic}                   {--reuse takes extraction, not 'magic'}

@@ -250,6 +250,8 @@ proc ::probe::targets {} {
             {lib/check/kit.tcl --liberty {liberty} --report {OUT} --netlist extracted --limits {limits}} \
         capacitance [list [list direct tsv $r/$cold/capacitance.tsv] [list liberty liberty $lc]] \
             {lib/check/capacitance.tcl --liberty {liberty} --direct {direct} --pad gpiov2 --report {OUT}} \
+        capacitance_step [list [list capacitance tsv $r/$cold/capacitance.tsv] [list fine tsv $r/$cold/capacitance_step.tsv]] \
+            {lib/check/capacitance_step.tcl --capacitance {capacitance} --fine {fine} --pad gpiov2 --report {OUT}} \
         pad_ac [list [list ac tsv $r/$cold/pad_ac.tsv] [list capacitance tsv $r/$cold/capacitance.tsv]] \
             {lib/check/pad_ac.tcl --liberty build/liberty/sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30.lib --capacitance {capacitance} --ac {ac} --report {OUT}} \
         three_state [list [list release tsv $r/$hot/release.tsv]] \

@@ -10,10 +10,10 @@ On a fresh machine, run these from the project's root, as root or with the Debia
 
 | command | what it does | what it writes |
 |---|---|---|
-| `./gopad run` | builds the default sample: netlists, delay and capacitance benches, the edge bench's direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30 and tt_150C_1v80_3v30, the map of gpiov2 at tt_150C_1v80_3v30 with its unseen points, and the pad ring with its supply files | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/`, `build/map/`, `build/ring/` |
+| `./gopad run` | builds the default sample: netlists, delay and capacitance benches, the capacitance decks again at a fine step, the edge bench's direct runs and the Liberty of gpiov2 at tt_025C_1v80_3v30 and tt_150C_1v80_3v30, the map of gpiov2 at tt_150C_1v80_3v30 with its unseen points, and the pad ring with its supply files | `build/netlist/`, `build/runs/`, `build/results/`, `build/liberty/`, `build/map/`, `build/ring/` |
 | `make check` | runs the tests, the build, OpenSTA and Yosys on the written Liberty, the project's accuracy checks, `signoff run signoff/gopad.toml -D corner=CORNER` once for each CI corner and the pending-list check, and prints the core-seconds of every step, then its wall time against the budget of 45 minutes, its core-minutes, the number of cores and the average number of busy cores | `build/report/`, `build/ring/`, `build/signoff/gopad-CORNER/` |
 
-`make check` builds in two parts, because signoff reads only the Liberty and runs its simulations one after another. The first part builds the netlist, the delay decks and every capacitance deck (switching, held, buffer-off, direct and PAD's small-signal deck), and writes the Liberty at both corners. signoff's fault copies run the capacitance check and rebuild OUT's capacitance on what is built when signoff starts, so every capacitance result must exist by then. signoff then runs, one configuration a corner, both side by side, beside the second part. The second part runs the pad ring's decks first, then the edge bench's direct runs, the time-step runs, the merge check's run, the map and its unseen points, with one worker a core, because both signoff runs end well before it. `--decks liberty` still builds only the capacitance decks whose values the Liberty holds.
+`make check` builds in two parts, because signoff reads only the Liberty and runs its simulations one after another. The first part builds the netlist, the delay decks and every capacitance deck (switching, held, buffer-off, direct and PAD's small-signal deck), and writes the Liberty at both corners. signoff's fault copies run the capacitance check and rebuild OUT's capacitance on what is built when signoff starts, so every capacitance result must exist by then. signoff then runs, one configuration a corner, both side by side, beside the second part. The second part runs the pad ring's decks first, then the edge bench's direct runs, the time-step runs, the merge check's run, the capacitance decks again at a fine step, the map and its unseen points, with one worker a core, because both signoff runs end well before it. `--decks liberty` still builds only the capacitance decks whose values the Liberty holds.
 
 Both commands find the kit in `$PDK_ROOT/$PDK`. When `PDK_ROOT` is unset they use /opt/pdk, and `PDK` defaults to sky130A, as `.ci/run` does. `./gopad` puts both values into its own environment before it starts anything, so Magic, netgen and ngspice find the kit's set-up files with nothing in the environment but `PATH` and `HOME`. Without that, the kit's `sky130A.magicrc` looks for its technology file under `$HOME/.ciel/` and the netlist step stops.
 
@@ -171,6 +171,7 @@ In the same run `make check` took 32.5 minutes of wall time and 221.7 core-minut
 | the merged netlist against the unmerged one, every delay and transition of one point | 0.5% | `lib/check/timestep.tcl --against unmerged` (`make check-merge`) |
 | PAD follows the pull once the driver lets go, after every disable edge | half the move of the pull and the external load alone | `lib/check/three_state.tcl` |
 | the disable tables of the full Liberty, written before any part is left out, against direct runs | 5% or 2 ps | `lib/check/arcs.tcl` (`make check-disable`) |
+| each Liberty capacitance, every core pin and PAD at both corners, against the same deck at a largest step of 5 ps (`make check-capacitance-step`) | 3% or 0.5 fF | `lib/check/capacitance_step.tcl` |
 | one delay point with the characterisation step against a 10 ps step | 1% | `lib/check/timestep.tcl` |
 | OpenSTA's OUT to PAD delay and transition at a characterised point, read with the port load less PAD's own capacitance | 0.5% | `lib/check/sta_load.tcl` |
 | every map delay and transition at 4 points that no grid value holds, against their own transients (`make check-unseen`) | 5% or 2 ps | `lib/check/unseen.tcl` |
