@@ -933,3 +933,9 @@ from the runs of the repair that followed. Each names the run that showed it.
        (``plan:bench:first_point_buf_8``).
      - ``tests/check_ring.test`` (ring-4.13, 4.13b); ``make
        check-ring-fault`` in every CI run.
+   * - B41
+     - The 100 ps step missed a core pin's settling dip, so the window ended
+       early and DM[1] rising read 10.5% low.
+     - high
+     - Corners every 20 ps for 0.8 ns after each core-pin edge.
+     - ``make check-capacitance-step`` at both corners.

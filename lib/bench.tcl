@@ -12,6 +12,21 @@ namespace eval ::gopad::bench {
     # Time left in PAD's slot after the slower of its two ramps
     variable pad_margin_ns 5.0
 
+    # Time grid after each edge of a core pin's capacitance slot
+    #   A core pin reaches 99% of its rail, dips below it when the first stage switches about
+    #   60 ps later and settles a few tenths of a nanosecond after its edge began (ENABLE_VDDIO
+    #   rising, the slowest, 0.525 ns at 25 C). The 100 ps step steps over the dip and ends the
+    #   window early: DM[1] rising read 6.245 fF against 6.977 fF at a largest step of 5 ps. With
+    #   corners every 20 ps over 0.8 ns it read 6.978 fF, and a largest step of 20 ps without
+    #   corners still left INP_DIS rising 6% short. A window that ends less than the margin
+    #   before the grid's end stops the run.
+    variable settle_pitch_ns 0.02
+    variable settle_span_ns 0.8
+    variable settle_margin_ns 0.1
+    # Price of one corner in ns of the deck's plain simulated time, for the pool's order: the
+    # core deck at 25 C took 105 s alone and 226 s with its 1520 corners
+    variable corner_price_ns 0.2
+
     # Largest distance in % of the driver's rail current and drop before a disable edge from
     # their values at the operating point of the same state
     variable hold_pct 1.5
@@ -372,10 +387,10 @@ proc ::gopad::bench::delay_names {k} {
 #   Corners every 10 ps from the OE_N edge until the driver has let go: the rail current drops
 #   in a few tenths of a nanosecond, faster than the 100 ps step can follow (corners from 1.1 ns
 #   on left the disable delay 2% off a 10 ps step).
-proc ::gopad::bench::grid_corners {start} {
+proc ::gopad::bench::grid_corners {start {count 290} {pitch 0.01}} {
     set corners {}
-    for {set i 1} {$i <= 290} {incr i} {
-        lappend corners [expr {$start + 0.01 * $i}] [expr {$i % 2 ? 1e-3 : 0}]
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend corners [expr {$start + $pitch * $i}] [expr {$i % 2 ? 1e-3 : 0}]
     }
     return $corners
 }
@@ -852,6 +867,9 @@ proc ::gopad::bench::clamp_lines {pin nets ports t1 t3} {
 proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {opts {}}} {
     variable pad_share
     variable pad_hold_ns
+    variable settle_pitch_ns
+    variable settle_span_ns
+    variable corner_price_ns
     set start 1.0
     set case [capacitance_case $set]
     set padset [expr {$case in {buffer_on buffer_off}}]
@@ -875,6 +893,7 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {
         set pins [lmap pin $pins {expr {$pin in [dict get $opts only] ? $pin : [continue]}}]
     }
     set sources [list "vqref qref 0 1e6"]
+    set grid {0 0}
     set setup {}
     set meters {}
     set measures {}
@@ -919,6 +938,7 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {
         set first [expr {$held ? "fall" : "rise"}]
         set second [expr {$held ? "rise" : "fall"}]
         set ideal {}
+        set replayed {}
         if {$method eq "gate" && [dict get $info class] in {data enable mode}} {
             lappend sources "vin_$net in_$net 0 pwl([pwl [list 0 $v0 $t1 $v0 [expr {$t1 + 0.01}] $v1 $t2 $v1 [expr {$t2 + 0.01}] $v0]])"
             lappend sources "xdrv_$net in_$net vssd vssd vccd vccd drv_$net [dict get $netlists driver_cell]"
@@ -940,6 +960,7 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {
                 }
             }
             set ideal "vin_$net $net 0 pwl([pwl $points])"
+            set replayed [lmap {time value} $points {set time}]
         } elseif {$padset && $pin eq "PAD"} {
             # Ramps as slow as the delay tables' own PAD edges, so that the charge behind
             # resistance arrives within the window as it does on a board
@@ -957,6 +978,15 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {
             lappend sources $ideal {*}[meter $net vin_$net -1]
         } else {
             lappend sources "vs_$net drv_$net $net 0" {*}[meter $net vs_$net]
+        }
+        # Step finely over each edge until the pin has settled, with no corner within 2 ps of a
+        # corner of a replayed edge, which would stall the time step
+        if {!$padset} {
+            set count [expr {int(round($settle_span_ns / $settle_pitch_ns))}]
+            foreach {time value} [concat [grid_corners $t1 $count $settle_pitch_ns] [grid_corners $t2 $count $settle_pitch_ns]] {
+                if {[llength [lmap other $replayed {expr {abs($other - $time) < 0.002 ? 1 : [continue]}}]]} continue
+                lappend grid $time $value
+            }
         }
         lappend meters "let qd_$net = v(q_$net) - v(qref)"
         foreach {edge from to target} [list $first $t1 $t2 $v1 $second $t2 $t3 $v0] {
@@ -1007,6 +1037,9 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {
     if {$k == 0} {
         error "capacitance set $set holds no pin to measure"
     }
+    if {[llength $grid] > 2} {
+        lappend sources "vgrid grid 0 pwl([pwl $grid])" "rgrid grid 0 1meg"
+    }
     set stop [expr {$start + 2 * $k * $slot + 1}]
     # Keep every pin's waveform for the direct run's sources
     set columns [lmap pin $driven {node $pin}]
@@ -1031,7 +1064,8 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {
         STEP [set ::gopad::step_ps]p STOP [ns $stop] \
         LIMIT [expr {[dict exists $opts max_step_ps] ? " 0 [dict get $opts max_step_ps]p" : ""}] \
         MEASURES [join [concat $meters $measures] \n]]]
-    return [dict create deck $deck names $names edges $edges cost $stop pins $driven slot $slot \
+    set cost [expr {$stop + $corner_price_ns * ([llength $grid] / 2 - 1)}]
+    return [dict create deck $deck names $names edges $edges cost $cost pins $driven slot $slot \
         case $case clamps $clamps]
 }
 
@@ -1212,6 +1246,8 @@ proc ::gopad::bench::capacitance_shapes {dir pins edges slot lo hi} {
 proc ::gopad::bench::capacitance_rows {dir case method edges values} {
     variable pad_share
     variable pad_hold_ns
+    variable settle_span_ns
+    variable settle_margin_ns
     set rows {}
     dict for {name info} $edges {
         lassign $info pin edge from
@@ -1231,6 +1267,10 @@ proc ::gopad::bench::capacitance_rows {dir case method edges values} {
         }
         set cap [expr {$q / $swing}]
         set settle [expr {[dict get $values ts_$name] * 1e9 - $from}]
+        if {$case ni {buffer_on buffer_off} && $settle > $settle_span_ns - $settle_margin_ns} {
+            error "run $dir: pin $pin $edge edge settled [format %.4g $settle] ns after its slot began, less than\
+                [format %g $settle_margin_ns] ns before the end of the [format %g $settle_span_ns] ns time grid that resolves its settling"
+        }
         lappend rows [list $pin $edge $case $method [format %.6g [expr {abs($swing)}]] \
             [format %.6g [expr {abs($q) * 1e12}]] [format %.6g [expr {$cap * 1e12}]] \
             [format %.4g $settle] [format %.4g [expr {$sign * [dict get $values ql_$name] * 1e12}]] \

@@ -249,7 +249,43 @@ proc ::gopad::pool::running_heavy {} {
     return $count
 }
 
-# Run every job, longest first among those whose needs have ended well, and fail on any failed run
+# Rank of each job: its cost and the costs of the longest chain of jobs that wait for it
+#   Returns a dict of job name to rank. The needs hold no cycle, which check has shown.
+proc ::gopad::pool::ranks {jobs} {
+    set cost [dict create]
+    set waiting [dict create]
+    foreach job $jobs {
+        set name [dict get $job name]
+        dict set cost $name [dict get $job cost]
+        dict set waiting $name {}
+    }
+    foreach job $jobs {
+        foreach need [needs $job] {
+            dict lappend waiting $need [dict get $job name]
+        }
+    }
+    set rank [dict create]
+    foreach name [dict keys $cost] {
+        rank_of $name $cost $waiting rank
+    }
+    return $rank
+}
+
+# Rank of one job, kept in the caller's dict of ranks
+proc ::gopad::pool::rank_of {name cost waiting rankvar} {
+    upvar 1 $rankvar rank
+    if {[dict exists $rank $name]} {
+        return [dict get $rank $name]
+    }
+    set longest 0.0
+    foreach next [dict get $waiting $name] {
+        set longest [expr {max($longest, [rank_of $next $cost $waiting rank])}]
+    }
+    dict set rank $name [expr {[dict get $cost $name] + $longest}]
+    return [dict get $rank $name]
+}
+
+# Run every job, longest chain first among those whose needs have ended well, and fail on any failed run
 #   A job holds name, dir, cost and either deck (its text) or make (a command prefix called with a
 #   dict of each needed job's result, which returns the text); needs lists the jobs it waits for,
 #   first, when true, starts it ahead of every job without it, and heavy, when true, counts it
@@ -262,8 +298,9 @@ proc ::gopad::pool::run {label jobs} {
     set running [dict create]
     set results [dict create]
     set limit [workers]
-    # Sort once, jobs marked first ahead of the rest; lsort keeps the given order among equals
-    set pending [lsort -real -decreasing -index 1 [lmap job $jobs {list $job [dict get $job cost]}]]
+    # Sort once by rank, jobs marked first ahead of the rest; lsort keeps the given order among equals
+    set rank [ranks $jobs]
+    set pending [lsort -real -decreasing -index 1 [lmap job $jobs {list $job [dict get $rank [dict get $job name]]}]]
     set pending [lsort -integer -decreasing -index 2 [lmap pair $pending {
         lappend pair [expr {[dict exists [lindex $pair 0] first] && [dict get [lindex $pair 0] first] ? 1 : 0}]
     }]]

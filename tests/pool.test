@@ -176,7 +176,7 @@ test pool-2.3 {a failed need fails the pool and none of its dependants start} -b
 } -match glob -result {{pool test: 1 run(s) failed:
 a in */failed/a: sh exited with 3
 2 run(s) not started, as a run they need failed: b, c} 0 0 1} \
-    -output "*\\\[*/4\\\] b not started (it needs a, *)*\\\[4/4\\\] c not started (it needs b, *)*"
+    -output "*\\\[*/4\\\] b not started (it needs a, *)*\\\[*/4\\\] c not started (it needs b, *)*"
 
 test pool-2.4 {a deck maker that fails fails the pool naming its job} -body {
     set ::env(GOPAD_JOBS) 1
@@ -217,6 +217,18 @@ test pool-2.9 {the longest ready job starts first, the greater cost given second
     ::gopad::pool::run "pool test" [fake_jobs $folder {{s 1 {}} {r 10 {}} {p 2 r} {q 5 r}}]
     started $folder
 } -result {r q p s} -match glob -output *
+
+test pool-2.9a {a job that another waits for starts ahead of a longer one that ends its chain, given first or second} -body {
+    set ::env(GOPAD_JOBS) 1
+    set result {}
+    foreach {label rows} {ahead {{a 6 {}} {b 4 {}} {c 4 b}} behind {{c 4 b} {b 4 {}} {a 6 {}}}} {
+        set folder [file join $scratch chain_$label]
+        ::gopad::pool::run "pool test" [fake_jobs $folder $rows]
+        lappend result [started $folder]
+    }
+    # b waits for the longer of its two chains, c alone (4) or d, e and f (4.5)
+    lappend result [lsort -stride 2 [::gopad::pool::ranks [fake_jobs [file join $scratch ranks] {{a 6 {}} {b 4 {}} {c 4 b} {d 1 b} {e 3 d} {f 0.5 e}}]]]
+} -result {{b a c} {b a c} {a 6.0 b 8.5 c 4.0 d 4.5 e 3.5 f 0.5}} -match glob -output *
 
 test pool-2.9b {a job marked first starts ahead of a longer one, given first or second} -body {
     set ::env(GOPAD_JOBS) 1
