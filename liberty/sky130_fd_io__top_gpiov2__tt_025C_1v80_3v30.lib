@@ -1,4 +1,4 @@
-/* Committed sample, generated: ./gopad build --grid ci --steps netlist,delay,capacitance,liberty --decks liberty (the first build of make check) wrote it from the sources of commit 1266285 in a fresh clone on 8 cores, 2026-12-21. signoff's rebuilt check compares build/liberty/sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30.lib with it. */
+/* Committed sample, generated: the capacitance and Liberty steps of ./gopad build --grid ci wrote it from the sources of commit f78a904 in the developers' working tree on 8 cores, 2026-12-22, over delay tables from an earlier run of the same delay decks. signoff's rebuilt check compares build/liberty/sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30.lib with it. */
 library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
   comment : "Written by gopad liberty from the results in build/results/gpiov2/tt_025C_1v80_3v30. Units and thresholds from the header of sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib (kit corner tt_tt_025C_1v80_3v30).";
   define (three_state_pullup_res, library, string);
@@ -109,25 +109,25 @@ library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.0422414;
-      rise_capacitance : 0.042837;
-      fall_capacitance : 0.0416458;
+      capacitance : 0.0422736;
+      rise_capacitance : 0.0428702;
+      fall_capacitance : 0.041677;
     }
     pin ("ANALOG_POL") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.0237606;
-      rise_capacitance : 0.0239351;
-      fall_capacitance : 0.0235861;
+      capacitance : 0.02372195;
+      rise_capacitance : 0.0239031;
+      fall_capacitance : 0.0235408;
     }
     pin ("ANALOG_SEL") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.0273277;
-      rise_capacitance : 0.0275075;
-      fall_capacitance : 0.0271479;
+      capacitance : 0.02731985;
+      rise_capacitance : 0.0275106;
+      fall_capacitance : 0.0271291;
     }
     bus (DM) {
       bus_type : sky130_fd_io__top_gpiov2_dm_bus;
@@ -138,90 +138,90 @@ library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
         direction : input;
         related_power_pin : VCCD;
         related_ground_pin : VSSD;
-        capacitance : 0.006969175;
-        rise_capacitance : 0.00714061;
-        fall_capacitance : 0.00679774;
+        capacitance : 0.007157455;
+        rise_capacitance : 0.00756461;
+        fall_capacitance : 0.0067503;
       }
       pin ("DM[1]") {
         direction : input;
         related_power_pin : VCCD;
         related_ground_pin : VSSD;
-        capacitance : 0.00600997;
-        rise_capacitance : 0.00624511;
-        fall_capacitance : 0.00577483;
+        capacitance : 0.00635172;
+        rise_capacitance : 0.00697783;
+        fall_capacitance : 0.00572561;
       }
       pin ("DM[0]") {
         direction : input;
         related_power_pin : VCCD;
         related_ground_pin : VSSD;
-        capacitance : 0.00956639;
-        rise_capacitance : 0.00976205;
-        fall_capacitance : 0.00937073;
+        capacitance : 0.009727565;
+        rise_capacitance : 0.0101269;
+        fall_capacitance : 0.00932823;
       }
     }
     pin ("ENABLE_H") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.0182128;
-      rise_capacitance : 0.0189071;
-      fall_capacitance : 0.0175185;
+      capacitance : 0.0181729;
+      rise_capacitance : 0.0188732;
+      fall_capacitance : 0.0174726;
     }
     pin ("ENABLE_INP_H") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.01166275;
-      rise_capacitance : 0.0117552;
-      fall_capacitance : 0.0115703;
+      capacitance : 0.0116784;
+      rise_capacitance : 0.0117655;
+      fall_capacitance : 0.0115913;
     }
     pin ("ENABLE_VDDA_H") {
       direction : input;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
-      capacitance : 0.03962955;
-      rise_capacitance : 0.0397018;
-      fall_capacitance : 0.0395573;
+      capacitance : 0.0395947;
+      rise_capacitance : 0.0396815;
+      fall_capacitance : 0.0395079;
     }
     pin ("ENABLE_VDDIO") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.0633778;
-      rise_capacitance : 0.0636154;
-      fall_capacitance : 0.0631402;
+      capacitance : 0.0634245;
+      rise_capacitance : 0.0636654;
+      fall_capacitance : 0.0631836;
     }
     pin ("ENABLE_VSWITCH_H") {
       direction : input;
       related_power_pin : VSWITCH;
       related_ground_pin : VSSA;
-      capacitance : 0.03308095;
-      rise_capacitance : 0.0330952;
-      fall_capacitance : 0.0330667;
+      capacitance : 0.0330161;
+      rise_capacitance : 0.0330652;
+      fall_capacitance : 0.032967;
     }
     pin ("HLD_H_N") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.006082185;
-      rise_capacitance : 0.00606776;
-      fall_capacitance : 0.00609661;
+      capacitance : 0.006049;
+      rise_capacitance : 0.00604521;
+      fall_capacitance : 0.00605279;
     }
     pin ("HLD_OVR") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.007528695;
-      rise_capacitance : 0.00768506;
-      fall_capacitance : 0.00737233;
+      capacitance : 0.00769425;
+      rise_capacitance : 0.00805883;
+      fall_capacitance : 0.00732967;
     }
     pin ("IB_MODE_SEL") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.00535679;
-      rise_capacitance : 0.00542451;
-      fall_capacitance : 0.00528907;
+      capacitance : 0.005374335;
+      rise_capacitance : 0.00547855;
+      fall_capacitance : 0.00527012;
     }
     pin ("IN") {
       direction : output;
@@ -239,25 +239,25 @@ library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.006912055;
-      rise_capacitance : 0.0070875;
-      fall_capacitance : 0.00673661;
+      capacitance : 0.00710147;
+      rise_capacitance : 0.00751539;
+      fall_capacitance : 0.00668755;
     }
     pin ("OE_N") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.02806725;
-      rise_capacitance : 0.0289556;
-      fall_capacitance : 0.0271789;
+      capacitance : 0.02807185;
+      rise_capacitance : 0.0290127;
+      fall_capacitance : 0.027131;
     }
     pin ("OUT") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.04244145;
-      rise_capacitance : 0.0436651;
-      fall_capacitance : 0.0412178;
+      capacitance : 0.0424444;
+      rise_capacitance : 0.0435871;
+      fall_capacitance : 0.0413017;
     }
     pin ("PAD") {
       direction : inout;
@@ -350,7 +350,7 @@ library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
           index_2 ("5, 12, 20, 30");
           values ("2.54417, 2.3408, 2.31475, 2.30329", \
             "2.61244, 2.48564, 2.46366, 2.45269", \
-            "2.66871, 2.53581, 2.53595, 2.52546");
+            "2.66871, 2.53581, 2.53596, 2.52546");
         }
         rise_transition (scalar) {
           values ("0");
@@ -380,9 +380,9 @@ library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.01746385;
-      rise_capacitance : 0.0177312;
-      fall_capacitance : 0.0171965;
+      capacitance : 0.01756655;
+      rise_capacitance : 0.0179739;
+      fall_capacitance : 0.0171592;
     }
     pin ("TIE_HI_ESD") {
       direction : output;
@@ -394,9 +394,9 @@ library ("sky130_fd_io__top_gpiov2__tt_025C_1v80_3v30") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.007316195;
-      rise_capacitance : 0.00749239;
-      fall_capacitance : 0.00714;
+      capacitance : 0.007501085;
+      rise_capacitance : 0.00790828;
+      fall_capacitance : 0.00709389;
     }
   }
 }

@@ -1,4 +1,4 @@
-/* Committed sample, generated: ./gopad build --grid ci --steps netlist,delay,capacitance,liberty --decks liberty (the first build of make check) wrote it from the sources of commit 1266285 in a fresh clone on 8 cores, 2026-12-21. signoff's rebuilt check compares build/liberty/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.lib with it. */
+/* Committed sample, generated: the capacitance and Liberty steps of ./gopad build --grid ci wrote it from the sources of commit f78a904 in the developers' working tree on 8 cores, 2026-12-22, over delay tables from an earlier run of the same delay decks. signoff's rebuilt check compares build/liberty/sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30.lib with it. */
 library ("sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30") {
   comment : "Written by gopad liberty from the results in build/results/gpiov2/tt_150C_1v80_3v30. Units and thresholds from the header of sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib (kit corner tt_tt_025C_1v80_3v30, the nearest shipped one). Model extrapolation: 150 C lies outside -40 to 100 C, the temperatures of the kit's Liberty files of sky130_fd_io__top_gpiov2.";
   define (three_state_pullup_res, library, string);
@@ -109,25 +109,25 @@ library ("sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.0424725;
-      rise_capacitance : 0.0429973;
-      fall_capacitance : 0.0419477;
+      capacitance : 0.04256885;
+      rise_capacitance : 0.0431093;
+      fall_capacitance : 0.0420284;
     }
     pin ("ANALOG_POL") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.0238632;
-      rise_capacitance : 0.0240064;
-      fall_capacitance : 0.02372;
+      capacitance : 0.0238762;
+      rise_capacitance : 0.0240054;
+      fall_capacitance : 0.023747;
     }
     pin ("ANALOG_SEL") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.02744425;
-      rise_capacitance : 0.0276053;
-      fall_capacitance : 0.0272832;
+      capacitance : 0.02746255;
+      rise_capacitance : 0.0276211;
+      fall_capacitance : 0.027304;
     }
     bus (DM) {
       bus_type : sky130_fd_io__top_gpiov2_dm_bus;
@@ -138,90 +138,90 @@ library ("sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30") {
         direction : input;
         related_power_pin : VCCD;
         related_ground_pin : VSSD;
-        capacitance : 0.007079165;
-        rise_capacitance : 0.00721019;
-        fall_capacitance : 0.00694814;
+        capacitance : 0.0071375;
+        rise_capacitance : 0.00737203;
+        fall_capacitance : 0.00690297;
       }
       pin ("DM[1]") {
         direction : input;
         related_power_pin : VCCD;
         related_ground_pin : VSSD;
-        capacitance : 0.00611461;
-        rise_capacitance : 0.006291;
-        fall_capacitance : 0.00593822;
+        capacitance : 0.006396335;
+        rise_capacitance : 0.00692061;
+        fall_capacitance : 0.00587206;
       }
       pin ("DM[0]") {
         direction : input;
         related_power_pin : VCCD;
         related_ground_pin : VSSD;
-        capacitance : 0.009673735;
-        rise_capacitance : 0.00982795;
-        fall_capacitance : 0.00951952;
+        capacitance : 0.00977245;
+        rise_capacitance : 0.0100691;
+        fall_capacitance : 0.0094758;
       }
     }
     pin ("ENABLE_H") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.0184177;
-      rise_capacitance : 0.0191484;
-      fall_capacitance : 0.017687;
+      capacitance : 0.0183993;
+      rise_capacitance : 0.0191444;
+      fall_capacitance : 0.0176542;
     }
     pin ("ENABLE_INP_H") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.01182925;
-      rise_capacitance : 0.0119032;
-      fall_capacitance : 0.0117553;
+      capacitance : 0.01185385;
+      rise_capacitance : 0.0119355;
+      fall_capacitance : 0.0117722;
     }
     pin ("ENABLE_VDDA_H") {
       direction : input;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
-      capacitance : 0.0396744;
-      rise_capacitance : 0.0397388;
-      fall_capacitance : 0.03961;
+      capacitance : 0.03964925;
+      rise_capacitance : 0.0397318;
+      fall_capacitance : 0.0395667;
     }
     pin ("ENABLE_VDDIO") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.0638605;
-      rise_capacitance : 0.0640806;
-      fall_capacitance : 0.0636404;
+      capacitance : 0.06391885;
+      rise_capacitance : 0.0641561;
+      fall_capacitance : 0.0636816;
     }
     pin ("ENABLE_VSWITCH_H") {
       direction : input;
       related_power_pin : VSWITCH;
       related_ground_pin : VSSA;
-      capacitance : 0.03302;
-      rise_capacitance : 0.0330055;
-      fall_capacitance : 0.0330345;
+      capacitance : 0.03296665;
+      rise_capacitance : 0.0329939;
+      fall_capacitance : 0.0329394;
     }
     pin ("HLD_H_N") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.006119835;
-      rise_capacitance : 0.00609194;
-      fall_capacitance : 0.00614773;
+      capacitance : 0.00609638;
+      rise_capacitance : 0.0060867;
+      fall_capacitance : 0.00610606;
     }
     pin ("HLD_OVR") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.00763703;
-      rise_capacitance : 0.00775417;
-      fall_capacitance : 0.00751989;
+      capacitance : 0.00767881;
+      rise_capacitance : 0.00788056;
+      fall_capacitance : 0.00747706;
     }
     pin ("IB_MODE_SEL") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.00550716;
-      rise_capacitance : 0.00558361;
-      fall_capacitance : 0.00543071;
+      capacitance : 0.005504895;
+      rise_capacitance : 0.00560539;
+      fall_capacitance : 0.0054044;
     }
     pin ("IN") {
       direction : output;
@@ -239,25 +239,25 @@ library ("sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.00702235;
-      rise_capacitance : 0.00715632;
-      fall_capacitance : 0.00688838;
+      capacitance : 0.007088595;
+      rise_capacitance : 0.00733615;
+      fall_capacitance : 0.00684104;
     }
     pin ("OE_N") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.0283471;
-      rise_capacitance : 0.0291413;
-      fall_capacitance : 0.0275529;
+      capacitance : 0.0285155;
+      rise_capacitance : 0.0293665;
+      fall_capacitance : 0.0276645;
     }
     pin ("OUT") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.0430487;
-      rise_capacitance : 0.0440642;
-      fall_capacitance : 0.0420332;
+      capacitance : 0.0431608;
+      rise_capacitance : 0.0440594;
+      fall_capacitance : 0.0422622;
     }
     pin ("PAD") {
       direction : inout;
@@ -380,9 +380,9 @@ library ("sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.0175147;
-      rise_capacitance : 0.0176899;
-      fall_capacitance : 0.0173395;
+      capacitance : 0.0176763;
+      rise_capacitance : 0.0180294;
+      fall_capacitance : 0.0173232;
     }
     pin ("TIE_HI_ESD") {
       direction : output;
@@ -394,9 +394,9 @@ library ("sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.0074245;
-      rise_capacitance : 0.00755644;
-      fall_capacitance : 0.00729256;
+      capacitance : 0.007491005;
+      rise_capacitance : 0.00773539;
+      fall_capacitance : 0.00724662;
     }
   }
 }
