@@ -17,6 +17,7 @@
 {LOAD_LINE}
 
 .control
+{SAVE}
 {SETUP}
 tran {STEP} {STOP}{LIMIT}
 {MEASURES}

@@ -1052,6 +1052,9 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {
     if {$case eq "buffer_off"} {
         dict set dutpad pins INP_DIS value 1
     }
+    # Keep only the vectors that the measures and the waveform file read: a core deck at a
+    # largest step of 5 ps grew past 3 GB with every node kept
+    set kept [concat qref [lmap net $columns {list $net q_$net}] $extra]
     set padnetlist [dict get $netlists [expr {$case eq "held" ? "held" : "pad"}]]
     set deck [fill capacitance.sp [dict create \
         CELL [dict get $pad cell] CORNER [dict get $corner name] METHOD "$set $method" \
@@ -1060,6 +1063,7 @@ proc ::gopad::bench::capacitance_deck {pad corner set method slews th netlists {
         TEMP [dict get $corner temp] RAILS [rails $pad $corner] \
         SOURCES [join $sources \n] DUT [dut $dutpad [lsort -unique [concat $driven PAD]] $extra $cell] \
         LOAD_LINE [expr {$case in {buffer_on buffer_off} ? "* PAD is driven by its own source" : "cload pad 0 5p"}] \
+        SAVE "save [join [lmap node [concat {*}$kept] {format v(%s) $node}]]" \
         SETUP [expr {[llength $setup] ? [join [concat op $setup] \n] : "* no clamps to set"}] \
         STEP [set ::gopad::step_ps]p STOP [ns $stop] \
         LIMIT [expr {[dict exists $opts max_step_ps] ? " 0 [dict get $opts max_step_ps]p" : ""}] \
