@@ -1,6 +1,6 @@
 # Pin capacitance
 
-Written by tools/capacitance_report.tcl from the run of make check at commit 1266285 on 8 cores, 2026-12-21. Every table and the figure below come from that run.
+Written by tools/capacitance_report.tcl from the run of make check at commit e9114e4 on 8 cores, 2026-12-22. Every table and the figure below come from that run.
 
 Every core-side pin of sky130_fd_io__top_gpiov2 (classes data, enable, mode and mode_h) is measured at tt_025C_1v80_3v30 and tt_150C_1v80_3v30. A pin's capacitance is the charge it takes over a rising or a falling edge, divided by the swing. Each pin is measured in two cases. In the switching case the stages after the pin are free to switch, and this is the value that the Liberty holds as rise_capacitance and fall_capacitance. In the held case the output nets of the first stage that the pin drives are clamped at the voltage they had before the edge. The Miller part is the switching value less the held value.
 
@@ -25,49 +25,49 @@ Rise and fall are the gate runs of the switching case, as the Liberty holds them
 
 | pin | class | rise (fF) | fall (fF) | held rise (fF) | held fall (fF) | Miller rise (fF) | Miller rise (%) | Miller fall (fF) | Miller fall (%) | error rise (%) | error fall (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| OUT | data | 43.665 | 41.218 | 41.135 | 41.092 | 2.530 | 5.79 | 0.126 | 0.31 | +0.29 | +0.16 |
-| OE_N | enable | 28.956 | 27.179 | 27.121 | 27.074 | 1.835 | 6.34 | 0.105 | 0.39 | -0.20 | +0.15 |
-| DM[2] | mode | 7.141 | 6.798 | 6.780 | 6.783 | 0.361 | 5.05 | 0.015 | 0.22 | +0.33 | +0.38 |
-| DM[1] | mode | 6.245 | 5.775 | 5.794 | 5.796 | 0.452 | 7.23 | -0.021 | -0.36 | +0.39 | +0.66 |
-| DM[0] | mode | 9.762 | 9.371 | 9.334 | 9.326 | 0.428 | 4.38 | 0.045 | 0.48 | +0.20 | +0.10 |
-| SLOW | mode | 17.731 | 17.197 | 17.173 | 17.145 | 0.558 | 3.15 | 0.052 | 0.30 | -0.32 | -0.09 |
-| INP_DIS | mode | 7.088 | 6.737 | 6.712 | 6.707 | 0.375 | 5.29 | 0.029 | 0.44 | +0.33 | +0.39 |
-| IB_MODE_SEL | mode | 5.425 | 5.289 | 5.273 | 5.267 | 0.151 | 2.79 | 0.022 | 0.42 | +0.67 | +0.71 |
-| VTRIP_SEL | mode | 7.492 | 7.140 | 7.113 | 7.107 | 0.380 | 5.07 | 0.033 | 0.46 | +0.31 | +0.31 |
-| HLD_OVR | mode | 7.685 | 7.372 | 7.343 | 7.334 | 0.342 | 4.45 | 0.038 | 0.51 | +0.29 | +0.25 |
-| ANALOG_EN | mode | 42.837 | 41.646 | 41.677 | 41.611 | 1.160 | 2.71 | 0.034 | 0.08 | -0.07 | +0.30 |
-| ANALOG_SEL | mode | 27.508 | 27.148 | 27.055 | 27.038 | 0.453 | 1.65 | 0.110 | 0.40 | -0.00 | +0.00 |
-| ANALOG_POL | mode | 23.935 | 23.586 | 23.434 | 23.420 | 0.501 | 2.10 | 0.166 | 0.70 | +0.29 | +0.04 |
-| ENABLE_VDDIO | mode | 63.615 | 63.140 | 63.380 | 63.268 | 0.236 | 0.37 | -0.128 | -0.20 | +0.02 | +0.03 |
-| HLD_H_N | mode_h | 6.068 | 6.097 | 5.851 | 5.838 | 0.217 | 3.58 | 0.259 | 4.25 | +0.33 | +0.68 |
-| ENABLE_H | mode_h | 18.907 | 17.518 | 17.769 | 17.730 | 1.138 | 6.02 | -0.211 | -1.21 | +0.09 | +0.22 |
-| ENABLE_INP_H | mode_h | 11.755 | 11.570 | 12.422 | 12.388 | -0.667 | -5.67 | -0.818 | -7.07 | -0.12 | -0.23 |
-| ENABLE_VDDA_H | mode_h | 39.702 | 39.557 | 39.557 | 39.545 | 0.145 | 0.37 | 0.013 | 0.03 | +0.01 | +0.08 |
-| ENABLE_VSWITCH_H | mode_h | 33.095 | 33.067 | 32.879 | 32.870 | 0.216 | 0.65 | 0.197 | 0.60 | +0.05 | +0.26 |
+| OUT | data | 43.587 | 41.302 | 41.139 | 41.091 | 2.449 | 5.62 | 0.210 | 0.51 | +0.18 | +0.51 |
+| OE_N | enable | 29.013 | 27.131 | 27.130 | 27.067 | 1.883 | 6.49 | 0.064 | 0.23 | +0.73 | +0.48 |
+| DM[2] | mode | 7.565 | 6.750 | 6.781 | 6.783 | 0.784 | 10.36 | -0.032 | -0.48 | -0.02 | +0.83 |
+| DM[1] | mode | 6.978 | 5.726 | 5.793 | 5.796 | 1.184 | 16.97 | -0.071 | -1.23 | -0.06 | -0.01 |
+| DM[0] | mode | 10.127 | 9.328 | 9.334 | 9.327 | 0.793 | 7.83 | 0.002 | 0.02 | -0.01 | +0.17 |
+| SLOW | mode | 17.974 | 17.159 | 17.182 | 17.137 | 0.792 | 4.41 | 0.023 | 0.13 | +0.11 | +0.27 |
+| INP_DIS | mode | 7.515 | 6.688 | 6.712 | 6.705 | 0.803 | 10.69 | -0.018 | -0.27 | -0.03 | +0.79 |
+| IB_MODE_SEL | mode | 5.479 | 5.270 | 5.274 | 5.269 | 0.205 | 3.73 | 0.002 | 0.03 | +0.73 | +0.01 |
+| VTRIP_SEL | mode | 7.908 | 7.094 | 7.113 | 7.107 | 0.796 | 10.06 | -0.013 | -0.18 | -0.02 | +0.67 |
+| HLD_OVR | mode | 8.059 | 7.330 | 7.343 | 7.333 | 0.715 | 8.88 | -0.004 | -0.05 | -0.00 | +0.56 |
+| ANALOG_EN | mode | 42.870 | 41.677 | 41.688 | 41.613 | 1.183 | 2.76 | 0.064 | 0.15 | +0.24 | +0.34 |
+| ANALOG_SEL | mode | 27.511 | 27.129 | 27.056 | 27.039 | 0.454 | 1.65 | 0.091 | 0.33 | +0.24 | +0.39 |
+| ANALOG_POL | mode | 23.903 | 23.541 | 23.440 | 23.409 | 0.463 | 1.94 | 0.132 | 0.56 | +0.19 | +0.32 |
+| ENABLE_VDDIO | mode | 63.665 | 63.184 | 63.392 | 63.297 | 0.273 | 0.43 | -0.113 | -0.18 | +0.28 | +0.26 |
+| HLD_H_N | mode_h | 6.045 | 6.053 | 5.850 | 5.841 | 0.196 | 3.23 | 0.212 | 3.51 | -0.03 | -0.03 |
+| ENABLE_H | mode_h | 18.873 | 17.473 | 17.766 | 17.739 | 1.107 | 5.87 | -0.266 | -1.52 | -0.03 | -0.04 |
+| ENABLE_INP_H | mode_h | 11.765 | 11.591 | 12.427 | 12.392 | -0.662 | -5.63 | -0.800 | -6.90 | -0.04 | -0.05 |
+| ENABLE_VDDA_H | mode_h | 39.681 | 39.508 | 39.557 | 39.552 | 0.124 | 0.31 | -0.044 | -0.11 | -0.04 | -0.04 |
+| ENABLE_VSWITCH_H | mode_h | 33.065 | 32.967 | 32.878 | 32.879 | 0.187 | 0.56 | 0.088 | 0.27 | -0.04 | -0.04 |
 
 ### tt_150C_1v80_3v30
 
 | pin | class | rise (fF) | fall (fF) | held rise (fF) | held fall (fF) | Miller rise (fF) | Miller rise (%) | Miller fall (fF) | Miller fall (%) | error rise (%) | error fall (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| OUT | data | 44.064 | 42.033 | 41.652 | 41.612 | 2.412 | 5.47 | 0.421 | 1.00 | -0.02 | -0.03 |
-| OE_N | enable | 29.141 | 27.553 | 27.515 | 27.470 | 1.626 | 5.58 | 0.083 | 0.30 | -0.05 | +0.38 |
-| DM[2] | mode | 7.210 | 6.948 | 6.906 | 6.907 | 0.304 | 4.22 | 0.041 | 0.60 | +0.88 | +0.16 |
-| DM[1] | mode | 6.291 | 5.938 | 5.918 | 5.921 | 0.373 | 5.92 | 0.017 | 0.29 | +1.11 | +0.24 |
-| DM[0] | mode | 9.828 | 9.520 | 9.487 | 9.482 | 0.341 | 3.46 | 0.037 | 0.39 | +0.53 | +0.12 |
-| SLOW | mode | 17.690 | 17.340 | 17.322 | 17.302 | 0.368 | 2.08 | 0.038 | 0.22 | +0.49 | -0.11 |
-| INP_DIS | mode | 7.156 | 6.888 | 6.868 | 6.863 | 0.289 | 4.03 | 0.025 | 0.36 | +0.89 | +0.16 |
-| IB_MODE_SEL | mode | 5.584 | 5.431 | 5.430 | 5.425 | 0.154 | 2.75 | 0.006 | 0.11 | +0.29 | +0.10 |
-| VTRIP_SEL | mode | 7.556 | 7.293 | 7.268 | 7.263 | 0.288 | 3.81 | 0.030 | 0.41 | +0.93 | +0.16 |
-| HLD_OVR | mode | 7.754 | 7.520 | 7.497 | 7.492 | 0.257 | 3.32 | 0.028 | 0.37 | +0.86 | +0.13 |
-| ANALOG_EN | mode | 42.997 | 41.948 | 41.909 | 41.857 | 1.088 | 2.53 | 0.091 | 0.22 | -0.10 | +0.19 |
-| ANALOG_SEL | mode | 27.605 | 27.283 | 27.164 | 27.153 | 0.442 | 1.60 | 0.130 | 0.48 | -0.04 | +0.19 |
-| ANALOG_POL | mode | 24.006 | 23.720 | 23.544 | 23.517 | 0.462 | 1.93 | 0.203 | 0.86 | -0.11 | -0.07 |
-| ENABLE_VDDIO | mode | 64.081 | 63.640 | 63.771 | 63.687 | 0.310 | 0.48 | -0.047 | -0.07 | +0.41 | +0.48 |
-| HLD_H_N | mode_h | 6.092 | 6.148 | 5.945 | 5.932 | 0.146 | 2.40 | 0.215 | 3.50 | +0.05 | +0.64 |
-| ENABLE_H | mode_h | 19.148 | 17.687 | 18.054 | 18.014 | 1.095 | 5.72 | -0.327 | -1.85 | -0.06 | +0.14 |
-| ENABLE_INP_H | mode_h | 11.903 | 11.755 | 12.669 | 12.644 | -0.766 | -6.43 | -0.889 | -7.56 | -0.31 | -0.19 |
-| ENABLE_VDDA_H | mode_h | 39.739 | 39.610 | 39.709 | 39.699 | 0.029 | 0.07 | -0.089 | -0.22 | -0.03 | +0.06 |
-| ENABLE_VSWITCH_H | mode_h | 33.005 | 33.035 | 33.038 | 33.031 | -0.032 | -0.10 | 0.004 | 0.01 | -0.01 | +0.25 |
+| OUT | data | 44.059 | 42.262 | 41.657 | 41.614 | 2.402 | 5.45 | 0.648 | 1.53 | +0.19 | +0.38 |
+| OE_N | enable | 29.366 | 27.665 | 27.524 | 27.472 | 1.843 | 6.28 | 0.193 | 0.70 | +0.65 | +0.46 |
+| DM[2] | mode | 7.372 | 6.903 | 6.905 | 6.907 | 0.467 | 6.33 | -0.004 | -0.06 | +0.51 | +0.63 |
+| DM[1] | mode | 6.921 | 5.872 | 5.919 | 5.921 | 1.002 | 14.48 | -0.049 | -0.83 | +0.16 | +0.76 |
+| DM[0] | mode | 10.069 | 9.476 | 9.489 | 9.482 | 0.580 | 5.76 | -0.006 | -0.07 | +0.31 | +0.50 |
+| SLOW | mode | 18.029 | 17.323 | 17.333 | 17.297 | 0.697 | 3.86 | 0.027 | 0.15 | +0.11 | +0.30 |
+| INP_DIS | mode | 7.336 | 6.841 | 6.868 | 6.862 | 0.468 | 6.38 | -0.021 | -0.31 | +0.48 | +0.64 |
+| IB_MODE_SEL | mode | 5.605 | 5.404 | 5.430 | 5.424 | 0.175 | 3.12 | -0.020 | -0.36 | +0.68 | +0.67 |
+| VTRIP_SEL | mode | 7.735 | 7.247 | 7.269 | 7.263 | 0.467 | 6.03 | -0.016 | -0.23 | +0.46 | +0.58 |
+| HLD_OVR | mode | 7.881 | 7.477 | 7.497 | 7.489 | 0.383 | 4.86 | -0.011 | -0.15 | +0.52 | +0.54 |
+| ANALOG_EN | mode | 43.109 | 42.028 | 41.926 | 41.865 | 1.183 | 2.75 | 0.164 | 0.39 | +0.23 | +0.35 |
+| ANALOG_SEL | mode | 27.621 | 27.304 | 27.167 | 27.153 | 0.454 | 1.64 | 0.151 | 0.55 | +0.24 | +0.37 |
+| ANALOG_POL | mode | 24.005 | 23.747 | 23.550 | 23.530 | 0.456 | 1.90 | 0.217 | 0.91 | +0.19 | +0.35 |
+| ENABLE_VDDIO | mode | 64.156 | 63.682 | 63.811 | 63.716 | 0.345 | 0.54 | -0.034 | -0.05 | +0.27 | +0.27 |
+| HLD_H_N | mode_h | 6.087 | 6.106 | 5.946 | 5.935 | 0.141 | 2.32 | 0.171 | 2.80 | -0.03 | -0.03 |
+| ENABLE_H | mode_h | 19.144 | 17.654 | 18.055 | 18.023 | 1.090 | 5.69 | -0.369 | -2.09 | -0.03 | -0.04 |
+| ENABLE_INP_H | mode_h | 11.935 | 11.772 | 12.682 | 12.645 | -0.747 | -6.26 | -0.873 | -7.42 | -0.04 | -0.05 |
+| ENABLE_VDDA_H | mode_h | 39.732 | 39.567 | 39.718 | 39.712 | 0.014 | 0.03 | -0.145 | -0.37 | -0.04 | -0.04 |
+| ENABLE_VSWITCH_H | mode_h | 32.994 | 32.939 | 33.039 | 33.037 | -0.045 | -0.14 | -0.098 | -0.30 | -0.04 | -0.04 |
 
 ## PAD
 
@@ -108,12 +108,12 @@ The largest direct-run error of each corner and case, by magnitude, and the numb
 
 | corner | case | values | largest error (%) | pin | edge | over the bound |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | switching | 38 | +0.71 | IB_MODE_SEL | fall | 0 |
-| tt_025C_1v80_3v30 | held | 38 | +0.75 | DM[0] | fall | 0 |
+| tt_025C_1v80_3v30 | switching | 38 | +0.83 | DM[2] | fall | 0 |
+| tt_025C_1v80_3v30 | held | 38 | +0.81 | INP_DIS | fall | 0 |
 | tt_025C_1v80_3v30 | buffer_on | 2 | -0.00 | PAD | fall | 0 |
 | tt_025C_1v80_3v30 | buffer_off | 2 | +0.00 | PAD | rise | 0 |
-| tt_150C_1v80_3v30 | switching | 38 | +1.11 | DM[1] | rise | 0 |
-| tt_150C_1v80_3v30 | held | 38 | +0.54 | ANALOG_SEL | rise | 0 |
+| tt_150C_1v80_3v30 | switching | 38 | +0.76 | DM[1] | fall | 0 |
+| tt_150C_1v80_3v30 | held | 38 | +0.72 | DM[2] | fall | 0 |
 | tt_150C_1v80_3v30 | buffer_on | 2 | -0.00 | PAD | fall | 0 |
 | tt_150C_1v80_3v30 | buffer_off | 2 | +0.00 | PAD | rise | 0 |
 
@@ -139,11 +139,11 @@ In the held case each output net of the first stage that a pin drives is clamped
 | ANALOG_SEL | 1 | 0.00 | sky130_fd_io__gpiov2_amux_0/sky130_fd_io__gpiov2_amux_ctl_logic_0/sky130_fd_io__gpiov2_amux_decoder_0/sky130_fd_io__inv_1_13/Y (gate run) |
 | ANALOG_POL | 1 | 0.00 | sky130_fd_io__gpiov2_amux_0/sky130_fd_io__gpiov2_amux_ctl_logic_0/sky130_fd_io__gpiov2_amux_decoder_0/sky130_fd_io__inv_1_11/A (gate run) |
 | ENABLE_VDDIO | 4 | 0.00 | sky130_fd_io__gpiov2_ipath_0/sky130_fd_io__gpiov2_ibuf_se_0/sky130_fd_io__gpiov2_inbuf_lvinv_x1_0/IN (gate run) |
-| HLD_H_N | 2 | 0.00 | sky130_fd_io__gpiov2_ctl_0/sky130_fd_io__com_ctl_hldv2_0/a_2967_3918# (gate run) |
-| ENABLE_H | 5 | 0.00 | sky130_fd_io__gpiov2_ctl_0/sky130_fd_io__com_ctl_hldv2_0/sky130_fd_io__com_ctl_ls_0/rst_h (direct run) |
+| HLD_H_N | 2 | 0.00 | sky130_fd_io__gpiov2_ctl_0/sky130_fd_io__com_ctl_hldv2_0/a_2967_3918# (direct run) |
+| ENABLE_H | 5 | 0.00 | sky130_fd_io__gpiov2_ctl_0/sky130_fd_io__com_ctl_hldv2_0/sky130_fd_io__com_ctl_ls_0/rst_h (gate run) |
 | ENABLE_INP_H | 4 | 3.33 | sky130_fd_io__gpiov2_ctl_0/a_11267_4330# (gate run) |
 | ENABLE_VDDA_H | 2 | 0.00 | a_382_14828# (direct run) |
-| ENABLE_VSWITCH_H | 2 | 0.00 | a_3218_11709# (direct run) |
+| ENABLE_VSWITCH_H | 2 | 0.00 | a_3218_11709# (gate run) |
 
 The largest difference at tt_025C_1v80_3v30 is 3.33 mV, on net sky130_fd_io__gpiov2_ctl_0/a_11267_4330# (gate run) of ENABLE_INP_H.
 
@@ -165,7 +165,7 @@ The largest difference at tt_025C_1v80_3v30 is 3.33 mV, on net sky130_fd_io__gpi
 | ANALOG_SEL | 1 | 0.00 | sky130_fd_io__gpiov2_amux_0/sky130_fd_io__gpiov2_amux_ctl_logic_0/sky130_fd_io__gpiov2_amux_decoder_0/sky130_fd_io__inv_1_13/Y (gate run) |
 | ANALOG_POL | 1 | 0.00 | sky130_fd_io__gpiov2_amux_0/sky130_fd_io__gpiov2_amux_ctl_logic_0/sky130_fd_io__gpiov2_amux_decoder_0/sky130_fd_io__inv_1_11/A (gate run) |
 | ENABLE_VDDIO | 4 | 0.00 | sky130_fd_io__gpiov2_ipath_0/sky130_fd_io__gpiov2_ibuf_se_0/sky130_fd_io__gpiov2_inbuf_lvinv_x1_0/IN (gate run) |
-| HLD_H_N | 2 | 0.00 | sky130_fd_io__gpiov2_ctl_0/sky130_fd_io__com_ctl_hldv2_0/a_2967_3918# (direct run) |
+| HLD_H_N | 2 | 0.00 | sky130_fd_io__gpiov2_ctl_0/sky130_fd_io__com_ctl_hldv2_0/a_2967_3918# (gate run) |
 | ENABLE_H | 5 | 0.00 | sky130_fd_io__gpiov2_ctl_0/sky130_fd_io__com_ctl_hldv2_0/sky130_fd_io__com_ctl_ls_0/rst_h (direct run) |
 | ENABLE_INP_H | 4 | 0.02 | sky130_fd_io__gpiov2_ctl_0/a_11267_4330# (gate run) |
 | ENABLE_VDDA_H | 2 | 0.00 | a_382_14828# (direct run) |
@@ -185,10 +185,10 @@ Direct-run errors of the Liberty's values (the switching case of the core-side p
 | -2.0 to -1.5 | 0 | 0 | 0 | 0 |
 | -1.5 to -1.0 | 0 | 0 | 0 | 0 |
 | -1.0 to -0.5 | 0 | 0 | 0 | 0 |
-| -0.5 to 0.0 | 2 | 2 | 16 | 2 |
-| 0.0 to 0.5 | 2 | 2 | 41 | 2 |
-| 0.5 to 1.0 | 0 | 0 | 10 | 0 |
-| 1.0 to 1.5 | 0 | 0 | 1 | 0 |
+| -0.5 to 0.0 | 0 | 0 | 27 | 2 |
+| 0.0 to 0.5 | 3 | 2 | 26 | 2 |
+| 0.5 to 1.0 | 1 | 2 | 15 | 0 |
+| 1.0 to 1.5 | 0 | 0 | 0 | 0 |
 | 1.5 to 2.0 | 0 | 0 | 0 | 0 |
 | 2.0 to 2.5 | 0 | 0 | 0 | 0 |
 | 2.5 to 3.0 | 0 | 0 | 0 | 0 |
