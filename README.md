@@ -64,7 +64,7 @@ OUT and OE_N are driven by sky130_fd_sc_hd__buf_4, powered from the pad's own VC
 
 Delay is measured at 50% of each pin's own rail and transition between 20% and 80%, as the kit's Liberty header of the pad states. One transient of the delay bench holds six PAD edges, two pulls and a precharge in turn, so PAD must have settled before each of them. The bench reads PAD before every edge and before each pull comes on, and stops the run unless PAD lies within 1% of VDDIO of its rail there, and moved less than 0.5% of VDDIO in the last 0.5 ns before each disable edge. PAD settles more slowly when hot, so each corner in `corners.tcl` gives two stretch factors: the first spreads every spacing between edges, and the second the two spacings that end in a disable edge and the lead of their pulls. tt_025C_1v80_3v30 takes 1.0 and 1.3, and tt_150C_1v80_3v30 1.5 and 2.0. The gates of the output driver's segments settle far more slowly than PAD (a tail of tens of nanoseconds at 150 C that does not depend on the load), and a disable's delay depends on the driver's rail current before its edge. Each corner therefore also gives a least spacing before a disable edge (`settle_ns`): 100 ns at 25 C and 175 ns at 150 C, the least of the values tried with which the delay bench's disable delays agreed with the edge bench's within 0.5% at 5, 12 and 30 pF. Before each disable edge the bench also compares the driver's rail current and PAD's drop from its rail with their values at the operating point of the same state (found with an `op` in the same deck), and stops the run when either lies more than 1.5% away. The map and the unseen points use the same bench and the same checks. The enable to PAD low comes 8.5 ns after the first disable edge, so its tables hold the enable of a pad disabled a moment before. A pad disabled long enough for leakage to settle the off transistor stacks of its pre-drivers enables more slowly, by 0.94% at 25 C and 0.69% at 150 C against the edge bench at 12 pF in the CI run of 1266285 (design review B30). A three-state disable is measured with the header's 1 kohm pull to the opposite rail, from the OE_N crossing until the driver's rail current has fallen to 10% of its value before the edge. That current falls within a few tenths of a nanosecond, so the delay deck holds a source with a corner every 10 ps around each disable edge; the time step check compares one point with a deck run at a 10 ps step throughout.
 
-Pin capacitance is the charge into the pin, from the start of the edge until the pin has settled within 1% of its final value, divided by the swing. A core pin reaches 99% of its rail, dips below it when its first stage switches about 60 ps later, and settles a few tenths of a nanosecond after its edge began. The deck's 100 ps step steps over that dip and ends the window early, so every capacitance deck of the core pins (switching, held and direct) holds a time grid with a corner every 20 ps for 0.8 ns after each edge, and a run stops when a window ends less than 0.1 ns before its grid does. Each capacitance deck keeps only the vectors that its measures and its waveform file read, because the core deck at a largest step of 5 ps grew past 3 GB with every node kept. The charge is read from a charge meter in the deck (a current-controlled current source into a 1 pF capacitor), because the `integ` measure on the deck's 100 ps step did not read a plain capacitor exactly. The direct run drives each pin from an ideal source that replays the shape and transition of the characterisation run's edge, and integrates over the same window. A straight ramp of the same 20-80% transition is not used, because a buf_4 edge ends in a slower tail than a ramp and the pad's first stage takes Miller charge during that tail (design review B4). The Liberty holds each core pin's capacitance with its first stage free to switch. The held case clamps the output nets of the first stage that the pin drives, found from the netlist as every diffusion terminal, other than a rail, of every device whose gate is on the pin's net (`lib/stage.tcl`). Both diffusion terminals are taken, because Magic writes drain and source in either order. ngspice cannot tie a source to a node inside a subcircuit, so the held decks instantiate `build/netlist/CELL.held.sp`, the same netlist with those nets appended to its ports. Each net is clamped through a switch that closes only over its pin's two edges, to a source set by `alter` to the net's operating-point value. The Miller part is the switching value less the held value (`build/results/PAD/CORNER/miller.tsv`), and `build/netlist/CELL.first_stage.tsv` lists each pin's nets. PAD is measured with OE_N = 1, once with the input buffer on and once with INP_DIS = 1. The Liberty keeps the buffer-on value, because a three-state or bidirectional pin has its capacitance measured with the driver off. Part of PAD's capacitance sits behind the resistance of its wiring and ESD, so a fast edge leaves it out. PAD is therefore ramped with the delay tables' own OUT to PAD transition of the same edge at the middle drive and load (read from the corner's delay results, so the PAD deck waits for the 12 pF delay deck), and its window ends at the last time the charge lay 0.1% of the edge's charge short of its final value. The run stops if the charge still moved by more than that over the last 1 ns of its slot. PAD is also measured a second way, as the small-signal capacitance at 10 MHz averaged over 34 DC biases from 0 to VDDIO (`decks/pad_ac.sp`, written to `pad_ac.tsv`), and `lib/check/pad_ac.tcl` holds the Liberty's PAD value and the buffer-off value to that average within 3% or 0.5 fF. The step stops if the 10 MHz and 1 MHz averages differ by more than 0.5%, because the average must come from the flat part of the frequency response. Every case has its own direct run. `tclsh tools/capacitance_report.tcl reports/capacitance.md` writes the capacitance report and its histogram plot from what `make check` leaves in `build/`.
+Pin capacitance is the charge into the pin, from the start of the edge until the pin has settled within 1% of its final value, divided by the swing. A core pin reaches 99% of its rail, dips below it when its first stage switches about 60 ps later, and settles a few tenths of a nanosecond after its edge began. The deck's 100 ps step steps over that dip and ends the window early, so every capacitance deck of the core pins (switching, held and direct) holds a time grid with a corner every 20 ps for 0.8 ns after each edge, and a run stops when a window ends less than 0.1 ns before its grid does. Each capacitance deck keeps only the vectors that its measures and its waveform file read, because the core deck at a largest step of 5 ps grew past 3 GB with every node kept. In the fresh-clone make check of 121f261, on a machine that ran the delay decks 2.7 times slower than the run of a01f9e8, the capacitance decks of the first build took 1510 core-seconds at 25 C and 1560 at 150 C, and the fine-step decks of the second build 1043 and 1057, of which the core deck took 1151 and 1156 s of wall time. That make check took 72.5 minutes of wall time against the budget of 45 (`reports/ci.md`). The charge is read from a charge meter in the deck (a current-controlled current source into a 1 pF capacitor), because the `integ` measure on the deck's 100 ps step did not read a plain capacitor exactly. The direct run drives each pin from an ideal source that replays the shape and transition of the characterisation run's edge, and integrates over the same window. A straight ramp of the same 20-80% transition is not used, because a buf_4 edge ends in a slower tail than a ramp and the pad's first stage takes Miller charge during that tail (design review B4). The Liberty holds each core pin's capacitance with its first stage free to switch. The held case clamps the output nets of the first stage that the pin drives, found from the netlist as every diffusion terminal, other than a rail, of every device whose gate is on the pin's net (`lib/stage.tcl`). Both diffusion terminals are taken, because Magic writes drain and source in either order. ngspice cannot tie a source to a node inside a subcircuit, so the held decks instantiate `build/netlist/CELL.held.sp`, the same netlist with those nets appended to its ports. Each net is clamped through a switch that closes only over its pin's two edges, to a source set by `alter` to the net's operating-point value. The Miller part is the switching value less the held value (`build/results/PAD/CORNER/miller.tsv`), and `build/netlist/CELL.first_stage.tsv` lists each pin's nets. PAD is measured with OE_N = 1, once with the input buffer on and once with INP_DIS = 1. The Liberty keeps the buffer-on value, because a three-state or bidirectional pin has its capacitance measured with the driver off. Part of PAD's capacitance sits behind the resistance of its wiring and ESD, so a fast edge leaves it out. PAD is therefore ramped with the delay tables' own OUT to PAD transition of the same edge at the middle drive and load (read from the corner's delay results, so the PAD deck waits for the 12 pF delay deck), and its window ends at the last time the charge lay 0.1% of the edge's charge short of its final value. The run stops if the charge still moved by more than that over the last 1 ns of its slot. PAD is also measured a second way, as the small-signal capacitance at 10 MHz averaged over 34 DC biases from 0 to VDDIO (`decks/pad_ac.sp`, written to `pad_ac.tsv`), and `lib/check/pad_ac.tcl` holds the Liberty's PAD value and the buffer-off value to that average within 3% or 0.5 fF. The step stops if the 10 MHz and 1 MHz averages differ by more than 0.5%, because the average must come from the flat part of the frequency response. Every case has its own direct run. `tclsh tools/capacitance_report.tcl reports/capacitance.md` writes the capacitance report and its histogram plot from what `make check` leaves in `build/`.
 
 Every deck integrates with Gear's method, as signoff's own decks do, because the replayed edges of the direct capacitance run and the dense time corners around the disable edges stalled the trapezoidal step.
 

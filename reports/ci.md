@@ -1,6 +1,6 @@
 # CI report
 
-Written by tools/ci_report.tcl from the run of make check at commit a01f9e8 on 8 cores, 2026-12-21. Every figure below comes from that run.
+Written by tools/ci_report.tcl from the run of make check at commit 121f261 on 8 cores, 2026-12-22. Every figure below comes from that run.
 
 ## Sign-off
 
@@ -12,19 +12,19 @@ signoff runs once a corner, side by side. The last line of each run:
 | corner | check | status | seconds |
 |---|---|---|---|
 | tt_025C_1v80_3v30 | lock | pass | 0.0 |
-| tt_025C_1v80_3v30 | logic | open | 101.4 |
-| tt_025C_1v80_3v30 | liberty | pass | 1.2 |
-| tt_025C_1v80_3v30 | arcs | pass | 747.2 |
-| tt_025C_1v80_3v30 | reference | n/a | 0.5 |
+| tt_025C_1v80_3v30 | logic | open | 201.1 |
+| tt_025C_1v80_3v30 | liberty | pass | 2.1 |
+| tt_025C_1v80_3v30 | arcs | pass | 1575.3 |
+| tt_025C_1v80_3v30 | reference | n/a | 0.7 |
 | tt_025C_1v80_3v30 | spec | n/a | 0.0 |
-| tt_025C_1v80_3v30 | rebuilt | pass | 0.0 |
+| tt_025C_1v80_3v30 | rebuilt | pass | 0.2 |
 | tt_025C_1v80_3v30 | goals | n/a | 0.0 |
-| tt_025C_1v80_3v30 | faults | pass | 54.6 |
+| tt_025C_1v80_3v30 | faults | pass | 138.3 |
 | tt_150C_1v80_3v30 | lock | pass | 0.0 |
-| tt_150C_1v80_3v30 | logic | open | 112.7 |
-| tt_150C_1v80_3v30 | liberty | pass | 1.4 |
-| tt_150C_1v80_3v30 | arcs | pass | 725.5 |
-| tt_150C_1v80_3v30 | reference | n/a | 0.6 |
+| tt_150C_1v80_3v30 | logic | open | 214.8 |
+| tt_150C_1v80_3v30 | liberty | pass | 3.6 |
+| tt_150C_1v80_3v30 | arcs | pass | 1638.0 |
+| tt_150C_1v80_3v30 | reference | n/a | 0.9 |
 | tt_150C_1v80_3v30 | spec | n/a | 0.0 |
 | tt_150C_1v80_3v30 | rebuilt | n/a | 0.0 |
 | tt_150C_1v80_3v30 | goals | n/a | 0.0 |
@@ -39,11 +39,11 @@ sky130_fd_io__top_gpiov2__tt_150C_1v80_3v30 is flagged in its Liberty: Model ext
 | tt_025C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 7132.3 | 7121.6 | +0.15% |
 | tt_025C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 3819.3 | 3821.5 | -0.06% |
 | tt_025C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 5855.0 | 5863.9 | -0.15% |
-| tt_025C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 2712.8 | 2755.1 | -1.54% |
+| tt_025C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 2712.8 | 2755.1 | -1.53% |
 | tt_150C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 9053.7 | 9070.5 | -0.18% |
 | tt_150C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall | 4972.6 | 4971.2 | +0.03% |
-| tt_150C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 8420.9 | 8466.2 | -0.54% |
-| tt_150C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 4539.4 | 4579.5 | -0.88% |
+| tt_150C_1v80_3v30/delay/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 8420.9 | 8466.3 | -0.54% |
+| tt_150C_1v80_3v30/slew/OUT-PAD@!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW&!INP_DIS/fall/between | 4539.4 | 4579.6 | -0.88% |
 
 ## Netlist
 
@@ -51,10 +51,10 @@ The extracted netlist of each pad as the netlist step wrote it (transistor insta
 
 | cell | what | transistors | fingers | count |
 |---|---|---|---|---|
-| sky130_fd_io__top_gpiov2 | raw | 1799 | 1799 | 18328 |
+| sky130_fd_io__top_gpiov2 | raw | 1799 | 1799 | 18329 |
 | sky130_fd_io__top_gpiov2 | unmerged | 1799 | 1799 | 10789 |
 | sky130_fd_io__top_gpiov2 | merged | 961 | 1799 | 10789 |
-| sky130_fd_io__top_gpiov2 | zero_capacitor |  |  | 7377 |
+| sky130_fd_io__top_gpiov2 | zero_capacitor |  |  | 7378 |
 | sky130_fd_io__top_gpiov2 | floating_metal |  |  | 156 |
 | sky130_fd_io__top_gpiov2 | tapless_well |  |  | 1 |
 | sky130_fd_io__top_gpiov2 | mesh_capacitor |  |  | 41 |
@@ -75,47 +75,47 @@ Devices that the netlist step replaced, as `./gopad report-netlist` prints them:
 The median abs error of all 120 delays and slews is 6.88%, against the specification's reference_extracted_pct of 10%.
 | pin | edge | ours (fF) | kit (fF) | kit attribute | error |
 |---|---|---|---|---|---|
-| ANALOG_EN | rise | 42.837 | 33.150 | rise_capacitance | +29.22% |
-| ANALOG_EN | fall | 41.646 | 32.418 | fall_capacitance | +28.47% |
-| ANALOG_POL | rise | 23.935 | 17.763 | rise_capacitance | +34.75% |
-| ANALOG_POL | fall | 23.586 | 17.592 | fall_capacitance | +34.07% |
-| ANALOG_SEL | rise | 27.508 | 16.840 | rise_capacitance | +63.35% |
-| ANALOG_SEL | fall | 27.148 | 16.681 | fall_capacitance | +62.75% |
-| DM[0] | rise | 9.762 | 6.515 | rise_capacitance | +49.84% |
-| DM[0] | fall | 9.371 | 6.147 | fall_capacitance | +52.44% |
-| DM[1] | rise | 6.245 | 4.835 | rise_capacitance | +29.16% |
-| DM[1] | fall | 5.775 | 4.514 | fall_capacitance | +27.93% |
-| DM[2] | rise | 7.141 | 6.624 | rise_capacitance | +7.80% |
-| DM[2] | fall | 6.798 | 6.255 | fall_capacitance | +8.68% |
-| ENABLE_H | rise | 18.907 | 19.112 | rise_capacitance | -1.07% |
-| ENABLE_H | fall | 17.518 | 17.265 | fall_capacitance | +1.47% |
-| ENABLE_INP_H | rise | 11.755 | 12.603 | rise_capacitance | -6.73% |
-| ENABLE_INP_H | fall | 11.570 | 12.006 | fall_capacitance | -3.63% |
-| ENABLE_VDDA_H | rise | 39.702 | 33.093 | rise_capacitance | +19.97% |
-| ENABLE_VDDA_H | fall | 39.557 | 32.927 | fall_capacitance | +20.14% |
-| ENABLE_VDDIO | rise | 63.615 | 52.525 | rise_capacitance | +21.11% |
-| ENABLE_VDDIO | fall | 63.140 | 51.413 | fall_capacitance | +22.81% |
-| ENABLE_VSWITCH_H | rise | 33.095 | 28.245 | rise_capacitance | +17.17% |
-| ENABLE_VSWITCH_H | fall | 33.067 | 28.236 | fall_capacitance | +17.11% |
-| HLD_H_N | rise | 6.068 | 5.650 | rise_capacitance | +7.39% |
-| HLD_H_N | fall | 6.097 | 5.053 | fall_capacitance | +20.65% |
-| HLD_OVR | rise | 7.685 | 7.059 | rise_capacitance | +8.87% |
-| HLD_OVR | fall | 7.372 | 6.701 | fall_capacitance | +10.02% |
-| IB_MODE_SEL | rise | 5.425 | 5.502 | rise_capacitance | -1.41% |
-| IB_MODE_SEL | fall | 5.289 | 5.179 | fall_capacitance | +2.13% |
-| INP_DIS | rise | 7.088 | 6.821 | rise_capacitance | +3.91% |
-| INP_DIS | fall | 6.737 | 6.458 | fall_capacitance | +4.31% |
-| OE_N | rise | 28.956 | 25.205 | rise_capacitance | +14.88% |
-| OE_N | fall | 27.179 | 24.019 | fall_capacitance | +13.16% |
-| OUT | rise | 43.665 | 37.418 | rise_capacitance | +16.70% |
-| OUT | fall | 41.218 | 36.167 | fall_capacitance | +13.97% |
+| ANALOG_EN | rise | 42.870 | 33.150 | rise_capacitance | +29.32% |
+| ANALOG_EN | fall | 41.677 | 32.418 | fall_capacitance | +28.56% |
+| ANALOG_POL | rise | 23.903 | 17.763 | rise_capacitance | +34.57% |
+| ANALOG_POL | fall | 23.541 | 17.592 | fall_capacitance | +33.82% |
+| ANALOG_SEL | rise | 27.511 | 16.840 | rise_capacitance | +63.36% |
+| ANALOG_SEL | fall | 27.129 | 16.681 | fall_capacitance | +62.63% |
+| DM[0] | rise | 10.127 | 6.515 | rise_capacitance | +55.44% |
+| DM[0] | fall | 9.328 | 6.147 | fall_capacitance | +51.75% |
+| DM[1] | rise | 6.978 | 4.835 | rise_capacitance | +44.32% |
+| DM[1] | fall | 5.726 | 4.514 | fall_capacitance | +26.84% |
+| DM[2] | rise | 7.565 | 6.624 | rise_capacitance | +14.20% |
+| DM[2] | fall | 6.750 | 6.255 | fall_capacitance | +7.92% |
+| ENABLE_H | rise | 18.873 | 19.112 | rise_capacitance | -1.25% |
+| ENABLE_H | fall | 17.473 | 17.265 | fall_capacitance | +1.20% |
+| ENABLE_INP_H | rise | 11.765 | 12.603 | rise_capacitance | -6.65% |
+| ENABLE_INP_H | fall | 11.591 | 12.006 | fall_capacitance | -3.45% |
+| ENABLE_VDDA_H | rise | 39.681 | 33.093 | rise_capacitance | +19.91% |
+| ENABLE_VDDA_H | fall | 39.508 | 32.927 | fall_capacitance | +19.99% |
+| ENABLE_VDDIO | rise | 63.665 | 52.525 | rise_capacitance | +21.21% |
+| ENABLE_VDDIO | fall | 63.184 | 51.413 | fall_capacitance | +22.89% |
+| ENABLE_VSWITCH_H | rise | 33.066 | 28.245 | rise_capacitance | +17.07% |
+| ENABLE_VSWITCH_H | fall | 32.967 | 28.236 | fall_capacitance | +16.76% |
+| HLD_H_N | rise | 6.045 | 5.650 | rise_capacitance | +6.99% |
+| HLD_H_N | fall | 6.053 | 5.053 | fall_capacitance | +19.79% |
+| HLD_OVR | rise | 8.059 | 7.059 | rise_capacitance | +14.16% |
+| HLD_OVR | fall | 7.330 | 6.701 | fall_capacitance | +9.38% |
+| IB_MODE_SEL | rise | 5.479 | 5.502 | rise_capacitance | -0.43% |
+| IB_MODE_SEL | fall | 5.270 | 5.179 | fall_capacitance | +1.76% |
+| INP_DIS | rise | 7.515 | 6.821 | rise_capacitance | +10.18% |
+| INP_DIS | fall | 6.688 | 6.458 | fall_capacitance | +3.55% |
+| OE_N | rise | 29.013 | 25.205 | rise_capacitance | +15.11% |
+| OE_N | fall | 27.131 | 24.019 | fall_capacitance | +12.96% |
+| OUT | rise | 43.587 | 37.418 | rise_capacitance | +16.49% |
+| OUT | fall | 41.302 | 36.167 | fall_capacitance | +14.20% |
 | PAD | rise | 2028.540 | 1117.215 | capacitance (the kit's one value for both edges) | +81.57% |
 | PAD | fall | 2019.130 | 1117.215 | capacitance (the kit's one value for both edges) | +80.73% |
-| SLOW | rise | 17.731 | 14.241 | rise_capacitance | +24.51% |
-| SLOW | fall | 17.197 | 13.990 | fall_capacitance | +22.92% |
-| VTRIP_SEL | rise | 7.492 | 6.908 | rise_capacitance | +8.46% |
-| VTRIP_SEL | fall | 7.140 | 6.543 | fall_capacitance | +9.12% |
-The median abs error of all 40 compared pin capacitances is 17.14%.
+| SLOW | rise | 17.974 | 14.241 | rise_capacitance | +26.21% |
+| SLOW | fall | 17.159 | 13.990 | fall_capacitance | +22.65% |
+| VTRIP_SEL | rise | 7.908 | 6.908 | rise_capacitance | +14.48% |
+| VTRIP_SEL | fall | 7.094 | 6.543 | fall_capacitance | +8.42% |
+The median abs error of all 40 compared pin capacitances is 16.91%.
 Result: pass
 
 ## Left out of the Liberty
@@ -123,19 +123,33 @@ Result: pass
 | cell | corner | part | kit median | limit |
 |---|---|---|---|---|
 
+## capacitance_step_tt_025C_1v80_3v30
+
+Each Liberty capacitance of build/results/gpiov2/tt_025C_1v80_3v30/capacitance.tsv against the same deck at a largest step fine enough to resolve the pin's settling, in build/results/gpiov2/tt_025C_1v80_3v30/capacitance_step.tsv. The window of each runs from the start of the edge to the pin's own settling, so a step that misses the settling ends it early. The bound is 3% of the fine-step value or 0.5 fF, whichever is larger.
+The worst value is INP_DIS fall switching: 6.688 fF at the deck's step against 6.694 fF at the fine step, 0.01 times its bound.
+0 of 40 values miss the bound.
+Result: pass
+
+## capacitance_step_tt_150C_1v80_3v30
+
+Each Liberty capacitance of build/results/gpiov2/tt_150C_1v80_3v30/capacitance.tsv against the same deck at a largest step fine enough to resolve the pin's settling, in build/results/gpiov2/tt_150C_1v80_3v30/capacitance_step.tsv. The window of each runs from the start of the edge to the pin's own settling, so a step that misses the settling ends it early. The bound is 3% of the fine-step value or 0.5 fF, whichever is larger.
+The worst value is DM[1] fall switching: 5.872 fF at the deck's step against 5.891 fF at the fine step, 0.04 times its bound.
+0 of 40 values miss the bound.
+Result: pass
+
 ## capacitance_tt_025C_1v80_3v30
 
-The worst Liberty value is SLOW rise: 17.731 fF against 17.788 fF, 0.11 times its bound.
+The worst Liberty value is OE_N rise: 29.013 fF against 28.802 fF, 0.24 times its bound.
 0 of 40 Liberty values miss the bound.
-The worst reported value is DM[0] fall held: gate 9.326 fF against direct 9.256 fF, 0.14 times its bound.
+The worst reported value is OE_N fall held: gate 27.067 fF against direct 26.971 fF, 0.12 times its bound.
 0 of 40 reported values miss the bound.
 Result: pass
 
 ## capacitance_tt_150C_1v80_3v30
 
-The worst Liberty value is SLOW rise: 17.690 fF against 17.603 fF, 0.16 times its bound.
+The worst Liberty value is OE_N rise: 29.366 fF against 29.176 fF, 0.22 times its bound.
 0 of 40 Liberty values miss the bound.
-The worst reported value is ANALOG_SEL rise held: gate 27.164 fF against direct 27.017 fF, 0.18 times its bound.
+The worst reported value is ANALOG_POL fall held: gate 23.530 fF against direct 23.459 fF, 0.10 times its bound.
 0 of 40 reported values miss the bound.
 Result: pass
 
@@ -260,28 +274,32 @@ The ngspice decks of make check's two build pools, by step and corner. The first
 
 | step | corner | core-seconds | core-minutes |
 |---|---|---|---|
-| direct | tt_025C_1v80_3v30 | 110.3 | 1.8 |
-| timestep | tt_025C_1v80_3v30 | 269.2 | 4.5 |
-| merge | tt_025C_1v80_3v30 | 141.0 | 2.4 |
-| direct | tt_150C_1v80_3v30 | 106.5 | 1.8 |
-| map | tt_150C_1v80_3v30 | 3854.9 | 64.2 |
-| unseen | tt_150C_1v80_3v30 | 321.1 | 5.4 |
-| ring | tt_150C_1v80_3v30 | 4820.3 | 80.3 |
-| delay | tt_025C_1v80_3v30 | 730.8 | 12.2 |
-| capacitance | tt_025C_1v80_3v30 | 336.8 | 5.6 |
-| delay | tt_150C_1v80_3v30 | 889.5 | 14.8 |
-| capacitance | tt_150C_1v80_3v30 | 328.7 | 5.5 |
+| direct | tt_025C_1v80_3v30 | 281.0 | 4.7 |
+| timestep | tt_025C_1v80_3v30 | 615.1 | 10.3 |
+| merge | tt_025C_1v80_3v30 | 340.3 | 5.7 |
+| capacitance_step | tt_025C_1v80_3v30 | 1042.6 | 17.4 |
+| direct | tt_150C_1v80_3v30 | 277.1 | 4.6 |
+| capacitance_step | tt_150C_1v80_3v30 | 1056.6 | 17.6 |
+| map | tt_150C_1v80_3v30 | 9101.4 | 151.7 |
+| unseen | tt_150C_1v80_3v30 | 812.7 | 13.5 |
+| ring | tt_150C_1v80_3v30 | 7944.9 | 132.4 |
+| delay | tt_025C_1v80_3v30 | 1941.3 | 32.4 |
+| capacitance | tt_025C_1v80_3v30 | 1510.1 | 25.2 |
+| delay | tt_150C_1v80_3v30 | 2440.0 | 40.7 |
+| capacitance | tt_150C_1v80_3v30 | 1560.1 | 26.0 |
 
 ## Core time
 
 | step | core-seconds | wall seconds |
 |---|---|---|
-| test | 19.2 | 21.2 |
-| liberty | 2387.3 | 399.8 |
+| test | 48.7 | 51.5 |
+| liberty | 7696.6 | 1194.5 |
 | read | 0.2 | 0.2 |
-| signoff | 1271.1 | 802.7 |
-| build | 9624.2 | 1524.6 |
-| accuracy | 1.3 | 1.3 |
-| arcs | 0.1 | 0.1 |
+| signoff | 2770.1 | 1715.5 |
+| build | 21473.9 | 3103.7 |
+| accuracy | 2.1 | 2.2 |
+| arcs | 0.2 | 0.2 |
 
-make check took 32.5 minutes of wall time against a budget of 45, and used 221.7 core-minutes on 8 cores, 6.8 busy cores on average.
+make check took 72.5 minutes of wall time against a budget of 45, and used 533.2 core-minutes on 8 cores, 7.3 busy cores on average.
+
+make check was over its 45 minute wall budget.
